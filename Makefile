@@ -1,0 +1,32 @@
+# netcorr: make char (the main job) and make test (the tests). Both set up .venv first.
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+CORNER ?= tt
+CELLS  ?= buf_8,clkbuf_8
+
+.PHONY: setup char test signoff pending clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# The main job on its embedded default: the repeaters at tt, Liberty, drivers, reports.
+char: setup
+	$(BIN)/python -m netcorr.cli char --corner $(CORNER) --cells $(CELLS)
+
+# The tests: pytest (unit tests and the small ngspice benches of the tests).
+test: setup
+	$(BIN)/python -m pytest -q
+
+signoff:
+	signoff run signoff/netcorr.toml
+
+pending: setup
+	$(BIN)/python -m netcorr.cli pending
+
+clean:
+	rm -rf build

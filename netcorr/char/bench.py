@@ -1,0 +1,99 @@
+"""What every characterisation bench of a corner shares: conditions, netlist copies, decks."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..files import write_if_changed
+from ..kit import Header, Kit, KitError, LIBRARY, corner_of
+
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str
+    vdd: float                 # V, from the kit header's nom_voltage
+    temp: float                # C, from nom_temperature
+    header: Header
+    models: Path               # the corner's one .include file in build/
+    spiceinit: tuple[str, ...]
+
+    # thresholds as fractions of the swing, per edge, from the kit header
+    def in_mid(self, edge: str) -> float:
+        return getattr(self.header, f"input_threshold_pct_{edge}") / 100.0
+
+    def out_mid(self, edge: str) -> float:
+        return getattr(self.header, f"output_threshold_pct_{edge}") / 100.0
+
+    def slew_lo(self, edge: str) -> float:
+        return getattr(self.header, f"slew_lower_threshold_pct_{edge}") / 100.0
+
+    def slew_hi(self, edge: str) -> float:
+        return getattr(self.header, f"slew_upper_threshold_pct_{edge}") / 100.0
+
+    def full_ramp(self, slew_s: float, edge: str) -> float:
+        """0-100 % time of a straight ramp whose table transition is ``slew_s``.
+
+        The table value times slew_derate_from_library is the time between the slew
+        thresholds; a straight ramp covers the whole swing in that over (hi - lo).
+        """
+        return slew_s * self.header.slew_derate_from_library / (self.slew_hi(edge) - self.slew_lo(edge))
+
+    def table_slew(self, measured_s: float) -> float:
+        """Table transition for a measured threshold-to-threshold time."""
+        return measured_s / self.header.slew_derate_from_library
+
+
+def _name_conditions(liberty_corner: str) -> tuple[float, float]:
+    """'tt_025C_1v80' -> (1.80, 25.0); 'ss_n40C_1v60' -> (1.60, -40.0)."""
+    m = re.fullmatch(r"[a-z]+_(n?)(\d+)C_(\d+)v(\d+)", liberty_corner)
+    if not m:
+        raise KitError(f"cannot read conditions from corner name {liberty_corner!r}")
+    temp = float(m.group(2)) * (-1 if m.group(1) else 1)
+    vdd = float(f"{m.group(3)}.{m.group(4)}")
+    return vdd, temp
+
+
+def conditions(kit: Kit, corner: str, build: Path) -> Conditions:
+    header = kit.header(corner)
+    vdd, temp = header.nom_voltage, header.nom_temperature
+    nvdd, ntemp = _name_conditions(corner_of(corner).liberty)
+    if abs(nvdd - vdd) > 1e-9 or abs(ntemp - temp) > 1e-9:
+        raise KitError(f"kit header {header.path} says {vdd} V, {temp} C; its name says {nvdd} V, {ntemp} C")
+    return Conditions(corner=corner, vdd=vdd, temp=temp, header=header,
+                      models=kit.write_model_include(corner, build).resolve(),
+                      spiceinit=tuple(kit.spinit_lines()))
+
+
+def netlist_copy(kit: Kit, cell: str, build: Path) -> Path:
+    """The cell's subcircuit, copied from the kit's SPICE file; characterisation simulates this copy."""
+    full = full_name(cell)
+    path = Path(build) / "char" / "netlists" / f"{full}.spice"
+    text = f"* {full}: copied from the kit's {LIBRARY}.spice by netcorr.char.bench\n" + kit.subckt(full)
+    return write_if_changed(path, text)
+
+
+def full_name(cell: str) -> str:
+    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+
+
+def instance(kit: Kit, cell: str, inpin: str, outpin: str) -> str:
+    """An instance line of a one-input, one-output cell: inpin on node in, outpin on node out."""
+    nodes = []
+    for p in kit.ports(cell):
+        if p == inpin:
+            nodes.append("in")
+        elif p == outpin:
+            nodes.append("out")
+        elif p in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif p in ("VGND", "VNB"):
+            nodes.append("vgnd")
+        else:
+            raise KitError(f"{cell}: port {p} has no place on a one-input, one-output bench")
+    return f"xdut {' '.join(nodes)} {full_name(cell)}"
+
+
+def spice_num(x: float) -> str:
+    """A number as ngspice reads it, exact to 12 digits."""
+    return f"{x:.12g}"

@@ -1,0 +1,93 @@
+"""Driver models (architecture §5): a Thevenin ramp (t0, Trise) behind Rtr per output
+pin, edge and input-slew bin, and Co per input pin and edge.
+
+Each fit takes one row of the characterised tables (one input transition, every
+load of the project's grid) and fits the 50 % delay and the slew-threshold
+transition of the Thevenin source into a lumped C to the cell's. The hand check
+simulates the fitted source into one C in ngspice and compares with the closed form.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict
+from pathlib import Path
+
+from ..spice.run import Deck, Runner, SpiceError, fill, template
+from .bench import Conditions, spice_num
+from .nldm import ArcTables
+from .pincap import PinCap
+from .thevenin import TheveninFit, fit_thevenin, thevenin_delay_slew
+
+EDGES = ("rise", "fall")
+
+
+def fit_arc(arc: ArcTables, cond: Conditions) -> dict[str, list[dict]]:
+    """{edge: [{slew, t0, trise, rtr, rms_rel_error, max_rel_error, n}, ...]} for one arc."""
+    out: dict[str, list[dict]] = {}
+    for edge in EDGES:
+        fits = []
+        for i, slew in enumerate(arc.slews):
+            delays = arc.tables[f"d_{edge}"][i]
+            slews = [s * cond.header.slew_derate_from_library for s in arc.tables[f"s_{edge}"][i]]
+            f = fit_thevenin(arc.loads, delays, slews, lo=cond.slew_lo(edge),
+                             mid=cond.out_mid(edge), hi=cond.slew_hi(edge))
+            fits.append(dict(slew=slew, **asdict(f)))
+        out[edge] = fits
+    return out
+
+
+def drivers(arcs: list[ArcTables], pins: dict[tuple[str, str], PinCap], cond: Conditions) -> dict:
+    data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "cells": {}}
+    for arc in arcs:
+        cell = data["cells"].setdefault(arc.cell, {"outputs": {}, "inputs": {}})
+        cell["outputs"][arc.outpin] = {"related_pin": arc.inpin, "edges": fit_arc(arc, cond)}
+        pin = pins[(arc.cell, arc.inpin)]
+        cell["inputs"][arc.inpin] = {"Co_rise": pin.rise_f, "Co_fall": pin.fall_f}
+    return data
+
+
+def hand_check_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: float, c: float,
+                    name: str) -> Deck:
+    """The fitted Thevenin source driving a lumped C, as a second simulation."""
+    tau = rtr * c
+    tstop = t0 + trise + 12.0 * tau
+    tstep = min(trise, tau) / 2000.0 if trise > 0 else tau / 2000.0
+    v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
+
+    def lvl(f):  # the voltage the output crosses at fraction f of its swing
+        return v0 + f * (v1 - v0)
+
+    text = fill(template("thevenin_c.sp"), edge=edge, trise=spice_num(trise), t0=spice_num(t0),
+                rtr=spice_num(rtr), cl=spice_num(c), v0=spice_num(v0), v1=spice_num(v1),
+                t0e=spice_num(t0 + trise), tstep=spice_num(tstep), tstop=spice_num(tstop),
+                mid=spice_num(lvl(cond.out_mid(edge))), lo=spice_num(lvl(cond.slew_lo(edge))),
+                hi=spice_num(lvl(cond.slew_hi(edge))))
+    return Deck(name=name, text=text, expect={"hand": ["t_mid", "t_lo", "t_hi"]})
+
+
+def hand_check(runner: Runner, cond: Conditions, edge: str, fit: dict, c: float, tag: str) -> dict:
+    """Closed-form delay and slew of a fitted source into C against ngspice's."""
+    if fit["t0"] < 0:
+        raise SpiceError("hand check needs t0 >= 0: the source ramp cannot start before time 0")
+    delay, slew = thevenin_delay_slew(fit["t0"], fit["trise"], fit["rtr"], c, lo=cond.slew_lo(edge),
+                                      mid=cond.out_mid(edge), hi=cond.slew_hi(edge))
+    deck = hand_check_deck(cond, edge, fit["t0"], fit["trise"], fit["rtr"], c, f"thevenin_hand_{tag}_{edge}")
+    (res,) = runner.run([deck])
+    r = res["hand"]
+    sim_delay = r["t_mid"]
+    sim_slew = abs(r["t_hi"] - r["t_lo"])
+    return dict(edge=edge, load=c, t0=fit["t0"], trise=fit["trise"], rtr=fit["rtr"],
+                closed_delay=delay, ngspice_delay=sim_delay,
+                closed_slew=slew, ngspice_slew=sim_slew,
+                delay_rel=(delay - sim_delay) / sim_delay, slew_rel=(slew - sim_slew) / sim_slew)
+
+
+def pick_bin(fits: list[dict], slew: float) -> dict:
+    """The fit whose input-slew bin is nearest ``slew`` (log distance; ties to the smaller)."""
+    return min(fits, key=lambda f: (abs(math.log(f["slew"] / slew)), f["slew"]))
+
+
+def save(data: dict, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True))

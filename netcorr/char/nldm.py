@@ -1,0 +1,204 @@
+"""Delay and transition tables (NLDM) of one-input cells, with grid points added where needed.
+
+The project's own index grid (not the kit's): 7 input transitions x 7 loads. Every
+interval of either axis is checked at its midpoints (both axes and the centre) by a
+fresh ngspice run against bilinear interpolation of the grid; an interval whose
+midpoints miss the refinement target is split at its midpoint, round by round, up to
+a counted limit. What is left is measured and reported, never assumed.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import Kit
+from ..spice.run import Deck, Runner, SpiceError, fill, template
+from .bench import Conditions, full_name, instance, netlist_copy, spice_num
+from .table import bilinear
+
+# The project's index grid: input_net_transition (s) and total_output_net_capacitance (F).
+SLEW_AXIS = (0.01e-9, 0.03e-9, 0.08e-9, 0.18e-9, 0.40e-9, 0.80e-9, 1.50e-9)
+LOAD_AXIS = (0.0005e-12, 0.004e-12, 0.015e-12, 0.05e-12, 0.15e-12, 0.40e-12, 1.0e-12)
+
+# Refinement target between points: half of the specification's arc bound (5 %, 2 ps).
+TARGET_PCT = 2.5
+TARGET_S = 1.0e-12
+# The specification's arc bound, against which what is left after refinement is judged.
+BOUND_PCT = 5.0
+BOUND_S = 2.0e-12
+MAX_ROUNDS = 4          # refinement rounds
+MAX_POINTS = 13         # index points an axis may reach
+QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
+LIBERTY_NAME = {"d_rise": "cell_rise", "d_fall": "cell_fall",
+                "s_rise": "rise_transition", "s_fall": "fall_transition"}
+SETTLE_FRACTION = 0.01  # the output must be within 1 % of a rail before the next edge
+
+
+@dataclass
+class ArcTables:
+    cell: str
+    inpin: str
+    outpin: str
+    corner: str
+    slews: list[float]
+    loads: list[float]
+    tables: dict[str, list[list[float]]]            # quantity -> [slew][load], seconds
+    midpoints: list[dict] = field(default_factory=list)   # last round's checks
+    rounds: int = 0
+    worst_between: dict = field(default_factory=dict)    # worst midpoint miss vs the bound
+
+    def to_json(self) -> dict:
+        return self.__dict__.copy()
+
+
+def _timing(cond: Conditions, slew: float, load: float) -> dict:
+    """Times of one point's transient: both edges, each given time to settle.
+
+    Edge starts and the stop time sit on a 1 ps grid and the output step divides
+    1 ps, so that no source breakpoint falls a rounding error away from a step.
+    """
+    tr = max(cond.full_ramp(slew, "rise"), cond.full_ramp(slew, "fall"))
+    settle = 1.0e-9 + 8.0e3 * load + tr        # 8 kohm x C covers over 5 time constants of the drivers here
+    grid = 1e-12
+    t1 = 50 * grid
+    t2 = math.ceil((t1 + tr + settle) / grid) * grid
+    tstop = math.ceil((t2 + tr + settle) / grid) * grid
+    tlow = t2 + tr + 0.95 * settle             # the settle check, inside the window
+    tstep = grid / math.ceil(50.0 * grid / tr)  # at least 50 steps over the input ramp
+    return dict(t1=t1, t2=t2, tstop=tstop, tlow=tlow, tstep=tstep)
+
+
+def point_block(cond: Conditions, pid: str, slew: float, load: float) -> str:
+    tm = _timing(cond, slew, load)
+    if abs(cond.full_ramp(slew, "rise") - cond.full_ramp(slew, "fall")) > 1e-18:
+        raise SpiceError("rise and fall slew thresholds differ: the bench drives one ramp time per point")
+    v = cond.vdd
+    return fill(template("nldm_point.sp"), id=pid,
+                tr=spice_num(cond.full_ramp(slew, "rise")), cl=spice_num(load),
+                t2=spice_num(tm["t2"]), tlow=spice_num(tm["tlow"]), tstep=spice_num(tm["tstep"]), tstop=spice_num(tm["tstop"]),
+                in_mid_r=spice_num(v * cond.in_mid("rise")), out_mid_r=spice_num(v * cond.out_mid("rise")),
+                in_mid_f=spice_num(v * cond.in_mid("fall")), out_mid_f=spice_num(v * cond.out_mid("fall")),
+                lo_r=spice_num(v * cond.slew_lo("rise")), hi_r=spice_num(v * cond.slew_hi("rise")),
+                lo_f=spice_num(v * cond.slew_lo("fall")), hi_f=spice_num(v * cond.slew_hi("fall")))
+
+
+def nldm_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
+              netlist: Path, points: list[tuple[float, float]], tag: str) -> Deck:
+    blocks, expect = [], {}
+    for k, (s, c) in enumerate(points):
+        pid = f"p{k}"
+        blocks.append(point_block(cond, pid, s, c))
+        expect[pid] = list(QUANTITIES) + ["v_high", "v_low"]
+    text = fill(template("nldm.sp"), cell=full_name(cell), corner=cond.corner,
+                t1=spice_num(_timing(cond, points[0][0], points[0][1])["t1"]),
+                vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
+                models=str(cond.models), netlist=netlist.name,
+                instance=instance(kit, cell, inpin, outpin), points="\n".join(blocks))
+    return Deck(name=f"nldm_{cell}_{cond.corner}_{tag}", text=text, expect=expect,
+                files={netlist.name: netlist}, spiceinit=cond.spiceinit)
+
+
+def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
+             netlist: Path, points: list[tuple[float, float]]) -> dict[tuple[float, float], dict]:
+    """Simulate points, one deck per input transition (rows run in parallel)."""
+    rows: dict[float, list[float]] = {}
+    for s, c in sorted(set(points)):
+        rows.setdefault(s, []).append(c)
+    decks, keys = [], []
+    for s, loads in sorted(rows.items()):
+        pts = [(s, c) for c in loads]
+        tag = f"s{s * 1e12:.4g}ps_" + "_".join(f"{c * 1e15:.4g}" for c in loads)
+        tag = tag.replace(".", "p")
+        if len(tag) > 80:
+            import hashlib
+            tag = tag[:40] + hashlib.sha256(tag.encode()).hexdigest()[:12]
+        decks.append(nldm_deck(kit, cond, cell, inpin, outpin, netlist, pts, tag))
+        keys.append(pts)
+    out = {}
+    for deck, pts, res in zip(decks, keys, runner.run(decks)):
+        for k, pt in enumerate(pts):
+            r = res[f"p{k}"]
+            if r["v_high"] < (1 - SETTLE_FRACTION) * cond.vdd or r["v_low"] > SETTLE_FRACTION * cond.vdd:
+                raise SpiceError(f"deck {deck.name}: point {pt} did not settle within its window "
+                                 f"(v_high {r['v_high']:.4g} V, v_low {r['v_low']:.4g} V)")
+            for q in QUANTITIES:
+                if not r[q] > 0:
+                    raise SpiceError(f"deck {deck.name}: point {pt} has {q} = {r[q]} (not positive)")
+            out[pt] = {"d_rise": r["d_rise"], "d_fall": r["d_fall"],
+                       "s_rise": cond.table_slew(r["s_rise"]), "s_fall": cond.table_slew(r["s_fall"])}
+    return out
+
+
+def miss_ratio(table_value: float, sim_value: float, pct: float, abs_s: float) -> float:
+    """|table - ngspice| over max(pct of ngspice, abs_s): pass <= 1."""
+    return abs(table_value - sim_value) / max(pct / 100.0 * abs(sim_value), abs_s)
+
+
+def _mid(a: float, b: float) -> float:
+    return 0.5 * (a + b)
+
+
+def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str = "A",
+                 outpin: str = "X", build: Path = Path("build"),
+                 slews=SLEW_AXIS, loads=LOAD_AXIS) -> ArcTables:
+    netlist = netlist_copy(kit, cell, build)
+    slews, loads = list(slews), list(loads)
+    memo: dict[tuple[float, float], dict] = {}
+
+    def need(points):
+        new = [p for p in points if p not in memo]
+        if new:
+            memo.update(simulate(runner, kit, cond, cell, inpin, outpin, netlist, new))
+
+    rounds = 0
+    while True:
+        grid = [(s, c) for s in slews for c in loads]
+        smid = [_mid(a, b) for a, b in zip(slews, slews[1:])]
+        cmid = [_mid(a, b) for a, b in zip(loads, loads[1:])]
+        checks = ([(s, c, "slew", i, None) for i, s in enumerate(smid) for c in loads]
+                  + [(s, c, "load", None, j) for s in slews for j, c in enumerate(cmid)]
+                  + [(s, c, "centre", i, j) for i, s in enumerate(smid) for j, c in enumerate(cmid)])
+        need(grid + [(s, c) for s, c, *_ in checks])
+        tables = {q: [[memo[(s, c)][q] for c in loads] for s in slews] for q in QUANTITIES}
+        split_s, split_c, results = set(), set(), []
+        for s, c, kind, i, j in checks:
+            worst_q, worst_t, worst_b = None, 0.0, 0.0
+            for q in QUANTITIES:
+                table_v = bilinear(slews, loads, tables[q], s, c)
+                sim_v = memo[(s, c)][q]
+                rt = miss_ratio(table_v, sim_v, TARGET_PCT, TARGET_S)
+                rb = miss_ratio(table_v, sim_v, BOUND_PCT, BOUND_S)
+                if rt > worst_t:
+                    worst_q, worst_t, worst_b = q, rt, rb
+            results.append(dict(slew=s, load=c, kind=kind, quantity=worst_q,
+                                target_ratio=worst_t, bound_ratio=worst_b))
+            if worst_t > 1.0:
+                if kind in ("slew", "centre"):
+                    split_s.add(i)
+                if kind in ("load", "centre"):
+                    split_c.add(j)
+        grow_s = [smid[i] for i in sorted(split_s)] if len(slews) < MAX_POINTS else []
+        grow_c = [cmid[j] for j in sorted(split_c)] if len(loads) < MAX_POINTS else []
+        grow_s = grow_s[: MAX_POINTS - len(slews)]
+        grow_c = grow_c[: MAX_POINTS - len(loads)]
+        if not (grow_s or grow_c) or rounds >= MAX_ROUNDS:
+            break
+        slews = sorted(slews + grow_s)
+        loads = sorted(loads + grow_c)
+        rounds += 1
+    worst = max(results, key=lambda r: (r["bound_ratio"], r["slew"], r["load"]))
+    return ArcTables(cell=full_name(cell), inpin=inpin, outpin=outpin, corner=cond.corner,
+                     slews=slews, loads=loads, tables=tables, midpoints=results, rounds=rounds,
+                     worst_between=worst)
+
+
+def save(arc: ArcTables, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(arc.to_json(), indent=1, sort_keys=True))
+
+
+def load(path: Path) -> ArcTables:
+    data = json.loads(Path(path).read_text())
+    return ArcTables(**data)

@@ -1,0 +1,138 @@
+"""netcorr command line.
+
+    netcorr char [--corner tt] [--cells buf_8,clkbuf_8] [--jobs N] [--build build]
+        characterise the cells (NLDM tables, pin capacitance), write the corner's
+        Liberty, fit the drivers, run the driver hand check, write the reports
+    netcorr pending [--file signoff/pending]
+        print the pending list and fail if an accuracy gate stands on it, or if a
+        cell that characterisation left out of the Liberty is not on it
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import platform
+import subprocess
+import sys
+import time
+from datetime import date
+from pathlib import Path
+
+DEFAULT_CELLS = ("buf_8", "clkbuf_8")       # the path repeaters (architecture §2)
+
+
+def _run_name(corner: str, cells, jobs: int) -> str:
+    try:
+        rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                             text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        rev = "no git revision"
+    from .spice.run import ngspice_version
+    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}` at {rev}, "
+            f"{ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, {date.today().isoformat()}")
+
+
+def cmd_char(args) -> int:
+    from .char import drivers as drv
+    from .char import liberty, nldm, pincap
+    from .char.bench import conditions, full_name
+    from .char.report import write_char_report, write_driver_report
+    from .kit import Kit
+    from .spice.run import Runner
+
+    build = Path(args.build)
+    cells = [c.strip() for c in args.cells.split(",") if c.strip()]
+    if not cells:
+        raise SystemExit("netcorr char: no cells given")
+    kit = Kit(args.kit)
+    cond = conditions(kit, args.corner, build)
+    runner = Runner(build, jobs=args.jobs)
+    run = _run_name(args.corner, cells, runner.jobs)
+    times = {}
+    t = time.monotonic()
+    arcs, pins, kept, missed = [], {}, [], []
+    for cell in cells:
+        arc = nldm.characterise(runner, kit, cond, cell, build=build)
+        nldm.save(arc, build / "char" / args.corner / f"{full_name(cell)}.json")
+        pin = pincap.characterise(runner, kit, cond, cell, build=build)
+        pins[(pin.cell, pin.pin)] = pin
+        arcs.append(arc)
+        if arc.worst_between["bound_ratio"] > 1.0:
+            missed.append(arc)
+        else:
+            kept.append(arc)
+    times["characterisation_s"] = time.monotonic() - t
+    t = time.monotonic()
+    lib = build / "lib" / args.corner / f"netcorr_{args.corner}.lib"
+    if kept:
+        liberty.write_library(lib, args.corner, cond.header, kept, pins,
+                              {a.cell: kit.area_um2(a.cell) for a in kept}, run)
+    elif lib.exists():
+        lib.unlink()
+    misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
+    (build / "char" / args.corner / "misses.json").write_text(json.dumps(misses, indent=1))
+    data = drv.drivers(arcs, pins, cond)
+    hand = []
+    first = arcs[0]
+    for edge in drv.EDGES:
+        fit = drv.pick_bin(data["cells"][first.cell]["outputs"][first.outpin]["edges"][edge], HAND_SLEW)
+        hand.append(dict(cell=first.cell, **drv.hand_check(runner, cond, edge, fit, HAND_LOAD,
+                                                         f"{first.cell}_{args.corner}")))
+    data["hand_check"] = hand
+    data["run"] = run
+    drv.save(data, build / "char" / args.corner / "drivers.json")
+    times["drivers_s"] = time.monotonic() - t
+    times["ngspice_processes"] = runner.started
+    times["cache_hits"] = runner.hits
+    (build / "char" / args.corner / "times.json").write_text(json.dumps(times, indent=1))
+    reports = Path(args.reports)
+    write_char_report(reports / f"char_{args.corner}.md", arcs, pins, missed, run)
+    write_driver_report(reports / f"drivers_{args.corner}.md", data, cond, run)
+    print(f"netcorr char: {len(kept)} cells written to {lib}" + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
+    print(f"netcorr char: {runner.started} ngspice runs, {runner.hits} cache hits, "
+          f"{times['characterisation_s']:.1f} s characterisation, {times['drivers_s']:.1f} s drivers")
+    return 0
+
+
+HAND_SLEW = 0.08e-9   # the hand check's input-slew bin (s) and load (F): one stated point
+HAND_LOAD = 0.05e-12
+
+
+def cmd_pending(args) -> int:
+    from .pending import check_pending
+    text = Path(args.file).read_text() if Path(args.file).is_file() else None
+    if text is None:
+        print(f"netcorr pending: {args.file} is missing", file=sys.stderr)
+        return 1
+    print(f"---- {args.file} ----")
+    print(text, end="" if text.endswith("\n") else "\n")
+    print("----")
+    problems = check_pending(text, Path(args.build), args.name)
+    for p in problems:
+        print(f"netcorr pending: {p}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="netcorr")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("char", help="characterise cells at a corner and write Liberty and drivers")
+    c.add_argument("--corner", default="tt")
+    c.add_argument("--cells", default=",".join(DEFAULT_CELLS))
+    c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    c.add_argument("--build", default="build")
+    c.add_argument("--reports", default="reports")
+    c.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
+    c.set_defaults(func=cmd_char)
+    p = sub.add_parser("pending", help="print signoff/pending and check it")
+    p.add_argument("--file", default="signoff/pending")
+    p.add_argument("--build", default="build")
+    p.add_argument("--name", default="netcorr", help="the signoff configuration's name")
+    p.set_defaults(func=cmd_pending)
+    args = ap.parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+"""Checks on signoff/pending, the one list of unmet figures.
+
+- Every row has a key and a reason of three words or more.
+- No accuracy gate stands on it: no row under the configuration's own name for the
+  checks that judge accuracy (arcs, reference), nor a spec row or goal of the line
+  and path gates (held-out line points, kit-domain line points, timed paths).
+- Every cell that characterisation left out of a corner's Liberty (build/char/
+  CORNER/misses.json) stands on it as NAME:liberty:CELL/CORNER/present with its
+  measured error, and no such row names a cell that the Liberty holds.
+"""
+from __future__ import annotations
+
+import fnmatch
+import json
+import re
+from pathlib import Path
+
+ACCURACY_CHECKS = ("arcs", "reference")
+ACCURACY_ROWS = ("lines_paper*", "lines_kit*", "paths*", "*held*out*", "*heldout*", "*unseen*",
+                 "kit_median*", "*path*")
+
+
+def parse_rows(text: str) -> list[tuple[int, str, str]]:
+    rows = []
+    for no, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        parts = s.split(None, 1)
+        key = parts[0]
+        reason = parts[1].strip() if len(parts) > 1 else ""
+        rows.append((no, key, reason))
+    return rows
+
+
+def _names_config(key_name: str, name: str) -> bool:
+    return fnmatch.fnmatchcase(name, key_name) or key_name.startswith(name + "-")
+
+
+def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
+    problems = []
+    rows = parse_rows(text)
+    present_rows = {}
+    for no, key, reason in rows:
+        where = f"line {no} ({key})"
+        if len(reason.split()) < 3:
+            problems.append(f"{where}: a row needs a reason of three words or more")
+        parts = key.split(":")
+        if len(parts) < 2 or any(not p for p in parts):
+            problems.append(f"{where}: a key is NAME:CHECK or NAME:CHECK:ITEM")
+            continue
+        kname, check = parts[0], parts[1]
+        item = ":".join(parts[2:])
+        if not _names_config(kname, name):
+            continue
+        if check in ACCURACY_CHECKS:
+            problems.append(f"{where}: the accuracy check {check} may not stand on the pending list")
+        elif check in ("spec", "goals"):
+            if not item or any(fnmatch.fnmatchcase(item.lower(), p) for p in ACCURACY_ROWS):
+                problems.append(f"{where}: an accuracy gate ({check} {item or '*'}) may not stand on the pending list")
+        elif check == "liberty" and item.endswith("/present"):
+            present_rows[item] = (no, reason)
+    miss_files = sorted(Path(build).glob("char/*/misses.json"))
+    if not miss_files:
+        problems.append(f"no build/char/CORNER/misses.json under {build}: characterisation has not run")
+    listed = set()
+    for mf in miss_files:
+        try:
+            misses = json.loads(mf.read_text())
+        except (OSError, json.JSONDecodeError) as e:
+            problems.append(f"{mf}: cannot be read ({e})")
+            continue
+        if not isinstance(misses, list):
+            problems.append(f"{mf}: not a list of misses")
+            continue
+        for m in misses:
+            try:
+                item = f"{m['cell']}/{m['corner']}/present"
+                ratio = float(m["worst_between"]["bound_ratio"])
+            except (KeyError, TypeError, ValueError):
+                problems.append(f"{mf}: a miss without cell, corner or measured error")
+                continue
+            listed.add(item)
+            if item not in present_rows:
+                problems.append(f"{m['cell']} at {m['corner']} was left out of the Liberty "
+                                f"(worst between points {ratio:.3f} of the bound) and is not listed as {name}:liberty:{item}")
+            elif not re.search(r"\d", present_rows[item][1]):
+                problems.append(f"line {present_rows[item][0]}: the row of {item} must give its measured error")
+    corners = {mf.parent.name for mf in miss_files}
+    for item, (no, _) in present_rows.items():
+        cell_corner = item.rsplit("/", 1)[0]
+        corner = cell_corner.rsplit("/", 1)[-1] if "/" in cell_corner else ""
+        if corner in corners and item not in listed:
+            problems.append(f"line {no}: {item} is written in the Liberty, so its row is stale")
+    return problems

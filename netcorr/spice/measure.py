@@ -1,0 +1,86 @@
+"""Reads the measures that a netcorr deck prints.
+
+A deck prints one line per point from its ``.control`` block::
+
+    NETCORR id=<point> <measure>=<number> <measure>=<number> ...
+
+Every such line must parse in full; every point and measure that the caller expects
+must be there, once; anything ngspice reports as an error, a failed measure or an
+ignored line fails the deck. Nothing gets a default.
+"""
+from __future__ import annotations
+
+import math
+import re
+
+PREFIX = "NETCORR"
+
+_NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+_KEY = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# Words in ngspice's output that void a run (case-insensitive search over each line).
+_FATAL = re.compile(
+    r"\berror\b|failed|\bwarning\b|ignored|abort|singular|timestep too small|"
+    r"no such vector|not found|cannot|can't|unknown|undefined|too many",
+    re.IGNORECASE,
+)
+
+
+class MeasureError(RuntimeError):
+    """A deck's output that lacks a measure, failed, or cannot be read."""
+
+
+def parse_output(deck: str, stdout: str, stderr: str, expect: dict[str, list[str]],
+                 returncode: int = 0) -> dict[str, dict[str, float]]:
+    """Return ``{point: {measure: value}}`` or raise MeasureError naming the deck."""
+    if returncode != 0:
+        raise MeasureError(f"deck {deck}: ngspice exited with code {returncode}")
+    for stream, text in (("stdout", stdout), ("stderr", stderr)):
+        for line in text.splitlines():
+            if line.startswith(PREFIX):
+                continue
+            if _FATAL.search(line):
+                raise MeasureError(f"deck {deck}: ngspice {stream}: {line.strip()}")
+    results: dict[str, dict[str, float]] = {}
+    for line in stdout.splitlines():
+        if not line.startswith(PREFIX):
+            continue
+        point, values = _parse_line(deck, line)
+        if point in results:
+            raise MeasureError(f"deck {deck}: point {point} printed twice")
+        if point not in expect:
+            raise MeasureError(f"deck {deck}: unexpected point {point}: {line.strip()}")
+        results[point] = values
+    for point, names in expect.items():
+        if point not in results:
+            raise MeasureError(f"deck {deck}: point {point} printed no measures")
+        got = results[point]
+        missing = [n for n in names if n not in got]
+        if missing:
+            raise MeasureError(f"deck {deck}: point {point} lacks {', '.join(missing)}")
+        extra = [n for n in got if n not in names]
+        if extra:
+            raise MeasureError(f"deck {deck}: point {point} printed unexpected {', '.join(extra)}")
+    return results
+
+
+def _parse_line(deck: str, line: str) -> tuple[str, dict[str, float]]:
+    tokens = line.split()
+    if tokens[0] != PREFIX or len(tokens) < 3:
+        raise MeasureError(f"deck {deck}: unparsed line {line.strip()!r}")
+    head = tokens[1]
+    if not head.startswith("id=") or not re.fullmatch(r"[A-Za-z0-9_.:-]+", head[3:]):
+        raise MeasureError(f"deck {deck}: unparsed line {line.strip()!r}")
+    point = head[3:]
+    values: dict[str, float] = {}
+    for tok in tokens[2:]:
+        key, sep, val = tok.partition("=")
+        if not sep or not _KEY.fullmatch(key) or not _NUM.fullmatch(val):
+            raise MeasureError(f"deck {deck}: unparsed token {tok!r} in line {line.strip()!r}")
+        if key in values:
+            raise MeasureError(f"deck {deck}: measure {key} twice in line {line.strip()!r}")
+        v = float(val)
+        if not math.isfinite(v):
+            raise MeasureError(f"deck {deck}: measure {key} is not finite in line {line.strip()!r}")
+        values[key] = v
+    return point, values

@@ -1,0 +1,225 @@
+"""ngspice runner: one run folder a worker, one thread a run, one cache for the kit.
+
+A deck is plain text plus the files it needs copied into the run folder (cell
+netlist copies). The cache key is the SHA-256 of the deck text, of every file that
+ngspice reads (found by following ``.include`` and ``.lib`` lines from the deck,
+recursively, and the run folder's ``.spiceinit``) and of the ngspice version
+(design review L3). An entry is written atomically, and only for a run whose every
+measure was found (design review B1: the cache lives in ``build/cache``).
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import functools
+import hashlib
+import json
+import multiprocessing as mp
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..files import atomic_write
+from .measure import MeasureError, parse_output
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+class SpiceError(RuntimeError):
+    """A deck that could not be run or read; the message names the deck and its folder."""
+
+
+@dataclass
+class Deck:
+    name: str                                     # unique, used as the file name
+    text: str                                     # the deck; includes by absolute path or by copied name
+    expect: dict[str, list[str]]                  # point -> measures it must print
+    files: dict[str, Path] = field(default_factory=dict)   # copied name -> source file
+    spiceinit: tuple[str, ...] = ()               # lines of the run folder's .spiceinit
+
+
+def template(name: str) -> str:
+    p = TEMPLATES / name
+    if not p.is_file():
+        raise SpiceError(f"no deck template {name} in {TEMPLATES}")
+    return p.read_text()
+
+
+def fill(text: str, **values) -> str:
+    """Fill ``{{name}}`` fields of a template; a field left unfilled or unused is an error."""
+    used = set()
+
+    def sub(m):
+        key = m.group(1)
+        if key not in values:
+            raise SpiceError(f"template field {{{{{key}}}}} has no value")
+        used.add(key)
+        return str(values[key])
+
+    out = re.sub(r"\{\{(\w+)\}\}", sub, text)
+    unused = set(values) - used
+    if unused:
+        raise SpiceError(f"template has no field for {', '.join(sorted(unused))}")
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version(exe: str = "ngspice") -> str:
+    path = shutil.which(exe)
+    if not path:
+        raise SpiceError(f"{exe} is not on PATH")
+    out = subprocess.run([path, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    m = re.search(r"ngspice-\S+", out.stdout + out.stderr)
+    if out.returncode != 0 or not m:
+        raise SpiceError(f"cannot read the version of {path}")
+    return m.group(0)
+
+
+# .include FILE, .inc FILE, and .lib FILE SECTION (a one-word .lib line opens a section).
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?|^\s*\.lib\s+\"?([^\"\s]+)\"?\s+\S+",
+                      re.IGNORECASE)
+
+
+def files_read(text: str, base: Path, copied: dict[str, Path]) -> list[tuple[str, Path]]:
+    """Every file ngspice reads for ``text``: (name as written, resolved source path).
+
+    Relative names resolve first against the copied files, then against ``base``;
+    included files are followed recursively (relative to the including file).
+    """
+    seen: dict[Path, str] = {}
+    order: list[tuple[str, Path]] = []
+
+    def visit(src_text: str, here: Path, top: bool):
+        for line in src_text.splitlines():
+            m = _INCLUDE.match(line)
+            if not m:
+                continue
+            name = m.group(1) or m.group(2)
+            if top and name in copied:
+                p = Path(copied[name])
+            elif top and not os.path.isabs(name):
+                raise SpiceError(f"included file {name} is neither copied into the run folder nor absolute")
+            else:
+                p = Path(name) if os.path.isabs(name) else (here / name)
+            p = p.resolve()
+            if not p.is_file():
+                raise SpiceError(f"included file {name} ({p}) is missing")
+            if p in seen:
+                continue
+            seen[p] = name
+            order.append((name, p))
+            visit(p.read_text(errors="replace"), p.parent, False)
+
+    visit(text, base, True)
+    return order
+
+
+def cache_key(deck: Deck, base: Path, exe: str = "ngspice") -> str:
+    h = hashlib.sha256()
+    h.update(ngspice_version(exe).encode())
+    h.update(b"\0deck\0" + deck.text.encode())
+    h.update(b"\0spiceinit\0" + "\n".join(deck.spiceinit).encode())
+    for name, path in files_read(deck.text, base, deck.files):
+        h.update(b"\0file\0" + name.encode() + b"\0")
+        h.update(hashlib.sha256(path.read_bytes()).digest())
+    for name in sorted(deck.files):           # copied but not included: still read by the deck's author
+        h.update(b"\0copied\0" + name.encode() + b"\0")
+        h.update(hashlib.sha256(Path(deck.files[name]).read_bytes()).digest())
+    return h.hexdigest()
+
+
+# ---- worker side -------------------------------------------------------------
+_WORKER_DIR: Path | None = None
+
+
+def _init_worker(runs: str, counter):
+    global _WORKER_DIR
+    with counter.get_lock():
+        n = counter.value
+        counter.value += 1
+    _WORKER_DIR = Path(runs) / f"w{n}"
+    _WORKER_DIR.mkdir(parents=True, exist_ok=True)
+
+
+def _run_one(deck: Deck, exe: str, folder: Path | None = None) -> dict:
+    folder = Path(folder or _WORKER_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, src in deck.files.items():
+        shutil.copyfile(src, folder / name)
+    (folder / ".spiceinit").write_text("\n".join(deck.spiceinit) + "\n")
+    sp = folder / f"{deck.name}.sp"
+    sp.write_text(deck.text)
+    env = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
+    proc = subprocess.run([exe, "-b", sp.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=env)
+    (folder / f"{deck.name}.out").write_text(proc.stdout + "\n---- stderr ----\n" + proc.stderr)
+    try:
+        return parse_output(f"{deck.name} ({sp})", proc.stdout, proc.stderr, deck.expect, proc.returncode)
+    except MeasureError as e:
+        raise SpiceError(str(e)) from None
+
+
+class Runner:
+    """Runs decks through the cache and a local process pool (one worker a core)."""
+
+    def __init__(self, build: Path, jobs: int | None = None, exe: str = "ngspice"):
+        self.build = Path(build)
+        self.cache = self.build / "cache"
+        self.runs = self.build / "runs"
+        self.jobs = jobs or os.cpu_count() or 1
+        self.exe = exe
+        self.started = 0          # ngspice processes this runner started
+        self.hits = 0
+
+    def key(self, deck: Deck) -> str:
+        return cache_key(deck, self.runs, self.exe)
+
+    def run(self, decks: list[Deck]) -> list[dict[str, dict[str, float]]]:
+        names = [d.name for d in decks]
+        if len(set(names)) != len(names):
+            raise SpiceError("two decks share a name")
+        keys = [self.key(d) for d in decks]
+        results: list[dict | None] = [None] * len(decks)
+        todo = []
+        for i, (d, k) in enumerate(zip(decks, keys)):
+            entry = self.cache / f"{k}.json"
+            if entry.is_file():
+                data = json.loads(entry.read_text())
+                if set(data.get("results", {})) != set(d.expect):
+                    raise SpiceError(f"cache entry {entry} does not hold the points of deck {d.name}")
+                results[i] = data["results"]
+                self.hits += 1
+            else:
+                todo.append(i)
+        if todo:
+            ngspice_version(self.exe)
+            self.runs.mkdir(parents=True, exist_ok=True)
+            if self.jobs == 1 or len(todo) == 1:
+                for i in todo:
+                    self.started += 1
+                    results[i] = _run_one(decks[i], self.exe, self.runs / "w0")
+                    self._store(decks[i], keys[i], results[i])
+            else:
+                ctx = mp.get_context("fork")
+                counter = ctx.Value("i", 0)
+                with cf.ProcessPoolExecutor(max_workers=min(self.jobs, len(todo)), mp_context=ctx,
+                                            initializer=_init_worker,
+                                            initargs=(str(self.runs), counter)) as pool:
+                    futs = {pool.submit(_run_one, decks[i], self.exe): i for i in todo}
+                    self.started += len(futs)
+                    try:
+                        for f in cf.as_completed(futs):
+                            i = futs[f]
+                            results[i] = f.result()
+                            self._store(decks[i], keys[i], results[i])
+                    except BaseException:
+                        for f in futs:
+                            f.cancel()
+                        raise
+        return results  # type: ignore[return-value]
+
+    def _store(self, deck: Deck, key: str, results: dict):
+        atomic_write(self.cache / f"{key}.json",
+                      json.dumps({"deck": deck.name, "results": results}, sort_keys=True))

@@ -1,0 +1,272 @@
+"""Tests for table lookup, the Liberty writer, the table bound and pin capacitance.
+
+The Liberty here is written from made-up tables (not from any shipped library) with
+the kit's real tt header, read back with liberty-parser, then read by OpenSTA and Yosys.
+"""
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from netcorr.char.liberty import write_library
+from netcorr.char.nldm import ArcTables, miss_ratio
+from netcorr.char.pincap import PinCap, from_charges
+from netcorr.char.table import bilinear
+from netcorr.kit import Kit
+from netcorr.spice.run import SpiceError
+
+# ---- bilinear --------------------------------------------------------------------
+
+X = [0.0, 1.0, 3.0]
+Y = [0.0, 2.0, 3.0, 7.0]
+
+
+def z(i, j):
+    x, y = X[i], Y[j]
+    return 1 + 2 * x + 3 * y + 5 * x * y + 0.01 * (4 * i + j + 1) ** 2
+
+
+Z = [[z(i, j) for j in range(4)] for i in range(3)]
+
+
+def test_table_entries_differ():
+    assert len({v for row in Z for v in row}) == 12
+
+
+def test_bilinear_grid_points_exact():
+    for i, x in enumerate(X):
+        for j, y in enumerate(Y):
+            assert bilinear(X, Y, Z, x, y) == Z[i][j]
+
+
+def test_bilinear_inner_interval():
+    # x = 0.4 in [0, 1]: u = 0.4; y = 2.5 in [2, 3]: v = 0.5
+    hand = 0.6 * 0.5 * Z[0][1] + 0.6 * 0.5 * Z[0][2] + 0.4 * 0.5 * Z[1][1] + 0.4 * 0.5 * Z[1][2]
+    assert bilinear(X, Y, Z, 0.4, 2.5) == pytest.approx(hand, rel=1e-12)
+
+
+def test_bilinear_last_interval():
+    # x = 2.5 in [1, 3]: u = 0.75; y = 6 in [3, 7]: v = 0.75
+    hand = 0.25 * 0.25 * Z[1][2] + 0.25 * 0.75 * Z[1][3] + 0.75 * 0.25 * Z[2][2] + 0.75 * 0.75 * Z[2][3]
+    assert bilinear(X, Y, Z, 2.5, 6.0) == pytest.approx(hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(-0.1, 1.0), (3.01, 1.0), (1.0, -1e-9), (1.0, 7.5)])
+def test_bilinear_outside(x, y):
+    with pytest.raises(ValueError, match="outside"):
+        bilinear(X, Y, Z, x, y)
+
+
+@pytest.mark.parametrize("ix, iy", [([0.0, 1.0, 1.0], Y), ([0.0, 3.0, 1.0], Y), (X, [0.0, 2.0, 2.0, 7.0])])
+def test_bilinear_non_increasing_index(ix, iy):
+    with pytest.raises(ValueError, match="increasing"):
+        bilinear(ix, iy, Z, 0.5, 1.0)
+
+
+@pytest.mark.parametrize("values", [Z[:2], [row[:3] for row in Z], Z[:2] + [Z[2][:3]]])
+def test_bilinear_shape_mismatch(values):
+    with pytest.raises(ValueError, match="shape"):
+        bilinear(X, Y, values, 0.5, 1.0)
+
+
+# ---- Liberty written and read back --------------------------------------------------
+
+CELL = "sky130_fd_sc_hd__buf_1"
+SLEWS = [0.01e-9, 0.1e-9, 0.5e-9]                  # s
+LOADS = [0.001e-12, 0.01e-12, 0.05e-12, 0.2e-12]   # F
+# Each quantity is the same made-up surface times its own factor: rise and fall differ.
+FACTOR = {"d_rise": 1.0, "d_fall": 0.7, "s_rise": 1.5, "s_fall": 1.2}
+PIN = PinCap(cell=CELL, pin="A", corner="tt", rise_f=1.7e-15, fall_f=1.6e-15)
+
+
+def model(q, s, c):
+    """Made-up delay (s) at slew s (s) and load c (F); not bilinear (the s**2 term)."""
+    return FACTOR[q] * (21.37e-12 + 0.3713 * s + 4.123e3 * c + 0.2311e9 * s * s + 1.7e13 * s * c)
+
+
+def made_up_arc() -> ArcTables:
+    tables = {q: [[model(q, s, c) for c in LOADS] for s in SLEWS] for q in FACTOR}
+    return ArcTables(cell=CELL, inpin="A", outpin="X", corner="tt", slews=list(SLEWS),
+                     loads=list(LOADS), tables=tables)
+
+
+def write_made_up(path):
+    return write_library(path, "tt", Kit().header("tt"), [made_up_arc()], {(CELL, "A"): PIN},
+                         {CELL: 3.75}, "made-up tables of tests/test_liberty.py")
+
+
+def hand_ns(q, s, c):
+    """Bilinear value of the made-up grid at (s, c), by hand from the four model corners, in ns."""
+    i = max(k for k in range(len(SLEWS) - 1) if SLEWS[k] <= s)
+    j = max(k for k in range(len(LOADS) - 1) if LOADS[k] <= c)
+    u = (s - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    v = (c - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    m = lambda a, b: model(q, SLEWS[a], LOADS[b])  # noqa: E731
+    value = ((1 - u) * (1 - v) * m(i, j) + (1 - u) * v * m(i, j + 1)
+             + u * (1 - v) * m(i + 1, j) + u * v * m(i + 1, j + 1))
+    return value / 1e-9
+
+
+@pytest.fixture
+def library(tmp_path):
+    path = write_made_up(tmp_path / "netcorr_tt.lib")
+    return path, parse_liberty(path.read_text())
+
+
+def read_table(lib, group):
+    cell = lib.get_group("cell", CELL)
+    timing = cell.get_group("pin", "X").get_groups("timing")
+    assert len(timing) == 1
+    table = timing[0].get_group(group)
+    return (table.get_array("index_1").ravel(), table.get_array("index_2").ravel(),
+            table.get_array("values"))
+
+
+def test_made_up_tables_differ():
+    arc = made_up_arc()
+    for q in FACTOR:
+        assert len({v for row in arc.tables[q] for v in row}) == 12
+    assert all(arc.tables["d_rise"][i][j] != arc.tables["d_fall"][i][j] for i in range(3) for j in range(4))
+
+
+@pytest.mark.parametrize("s, c", [
+    (0.04e-9, 0.02e-12),       # off the grid in both axes, inner intervals
+    (0.3e-9, 0.12e-12),        # last interval of both axes
+])
+def test_read_table_interpolates_to_hand_value(library, s, c):
+    _, lib = library
+    i1, i2, values = read_table(lib, "cell_rise")
+    assert values.shape == (3, 4)
+    np.testing.assert_allclose(i1, [v / 1e-9 for v in SLEWS], rtol=1e-12)    # ns
+    np.testing.assert_allclose(i2, [v / 1e-12 for v in LOADS], rtol=1e-12)   # pF
+    got = bilinear(list(i1), list(i2), values.tolist(), s / 1e-9, c / 1e-12)
+    assert got == pytest.approx(hand_ns("d_rise", s, c), rel=1e-6)
+
+
+def test_rise_and_fall_not_swapped(library):
+    """Each read table lies nearest its own quantity; the others are 14 % or more away."""
+    _, lib = library
+    for group, q in (("cell_rise", "d_rise"), ("cell_fall", "d_fall"),
+                     ("rise_transition", "s_rise"), ("fall_transition", "s_fall")):
+        _, _, values = read_table(lib, group)
+        miss = {}
+        for other in FACTOR:
+            want = np.array([[model(other, s, c) / 1e-9 for c in LOADS] for s in SLEWS])
+            miss[other] = float(np.max(np.abs(values / want - 1.0)))
+        assert min(miss, key=miss.get) == q, (group, miss)
+        assert all(m > 0.14 for other, m in miss.items() if other != q), (group, miss)
+
+
+def test_written_values_keep_1e_6(library):
+    """Every entry read back in ns equals the made-up value to 1e-6 relative."""
+    _, lib = library
+    for group, q in (("cell_rise", "d_rise"), ("cell_fall", "d_fall"),
+                     ("rise_transition", "s_rise"), ("fall_transition", "s_fall")):
+        _, _, values = read_table(lib, group)
+        want = [[model(q, s, c) / 1e-9 for c in LOADS] for s in SLEWS]
+        np.testing.assert_allclose(values, want, rtol=1e-6, err_msg=group)
+
+
+def test_header_carries_kit_units_and_thresholds(library):
+    _, lib = library
+    h = Kit().header("tt")
+    assert str(lib["time_unit"]).strip('"') == h.time_unit == "1ns"
+    assert str(lib["pulling_resistance_unit"]).strip('"') == h.pulling_resistance_unit == "1kohm"
+    assert str(lib["voltage_unit"]).strip('"') == h.voltage_unit == "1V"
+    (cap,) = lib.get_attributes("capacitive_load_unit")
+    assert float(cap[0]) == 1.0 and str(cap[1]).strip('"') == "pf"
+    assert float(lib["nom_voltage"]) == h.nom_voltage == 1.8
+    assert float(lib["nom_temperature"]) == h.nom_temperature == 25.0
+    assert float(lib["slew_derate_from_library"]) == h.slew_derate_from_library == 1.0
+    for edge in ("rise", "fall"):
+        for k, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                     ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0)):
+            name = f"{k}_{edge}"
+            assert float(lib[name]) == getattr(h, name) == v, name
+
+
+def test_pin_capacitance_in_pf(library):
+    _, lib = library
+    pin = lib.get_group("cell", CELL).get_group("pin", "A")
+    assert float(pin["rise_capacitance"]) == pytest.approx(1.7e-3, rel=1e-9)
+    assert float(pin["fall_capacitance"]) == pytest.approx(1.6e-3, rel=1e-9)
+    assert float(pin["capacitance"]) == pytest.approx(1.65e-3, rel=1e-9)
+
+
+# ---- the table bound ---------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_miss_ratio_percent_at_large_value(sign):
+    sim = 1.0e-9                                   # 5 % = 50 ps, above 2 ps
+    assert miss_ratio(sim * (1 + sign * 0.0499), sim, 5.0, 2e-12) <= 1.0
+    assert miss_ratio(sim * (1 + sign * 0.0501), sim, 5.0, 2e-12) > 1.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_miss_ratio_absolute_at_small_value(sign):
+    sim = 10.0e-12                                 # 5 % = 0.5 ps, below 2 ps
+    assert miss_ratio(sim + sign * 1.99e-12, sim, 5.0, 2e-12) <= 1.0
+    assert miss_ratio(sim + sign * 2.01e-12, sim, 5.0, 2e-12) > 1.0
+
+
+# ---- pin capacitance from charges ----------------------------------------------------
+
+def test_from_charges_spice_signs():
+    vdd = 1.8
+    p = from_charges("buf_1", "A", "tt", vdd, q_rise=-1.7e-15 * vdd, q_fall=1.6e-15 * vdd)
+    assert p.cell == CELL and p.pin == "A" and p.corner == "tt"
+    assert p.rise_f == pytest.approx(1.7e-15, rel=1e-12)
+    assert p.fall_f == pytest.approx(1.6e-15, rel=1e-12)
+    assert p.mean_f == pytest.approx(1.65e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("q_rise, q_fall", [(3.06e-15, 2.88e-15), (-3.06e-15, -2.88e-15),
+                                            (3.06e-15, -2.88e-15), (0.0, 2.88e-15)])
+def test_from_charges_wrong_sign(q_rise, q_fall):
+    with pytest.raises(SpiceError, match="sign"):
+        from_charges("buf_1", "A", "tt", 1.8, q_rise, q_fall)
+
+
+# ---- OpenSTA and Yosys read the written Liberty ----------------------------------------
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def sta_read(tmp_path, lib_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{lib_path}}}\nreport_lib_cell netcorr_tt/{CELL}\n")
+    return subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, cwd=tmp_path, timeout=120)
+
+
+def test_opensta_reads_library(tmp_path):
+    path = write_made_up(tmp_path / "netcorr_tt.lib")
+    out = sta_read(tmp_path, path)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert not [ln for ln in text.splitlines() if "Warning" in ln or "Error" in ln], text
+    assert f"Cell {CELL}" in text and "A -> X" in text
+
+
+def test_opensta_warning_is_seen(tmp_path):
+    """The check above can see a warning: a copy with a non-increasing index raises one."""
+    path = write_made_up(tmp_path / "netcorr_tt.lib")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(path.read_text().replace('index_1 ("0.01, 0.1, 0.5")', 'index_1 ("0.01, 0.5, 0.1")'))
+    out = sta_read(tmp_path, bad)
+    assert any("Warning" in ln for ln in (out.stdout + out.stderr).splitlines())
+
+
+def test_yosys_reads_library(tmp_path):
+    path = write_made_up(tmp_path / "netcorr_tt.lib")
+    out = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL, cwd=tmp_path, timeout=120)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert "warning" not in text.lower() and "error" not in text.lower(), text

@@ -1,0 +1,146 @@
+"""Tests for the ngspice runner and its cache (netcorr.spice.run), on tiny RC decks."""
+
+import json
+import math
+
+import pytest
+
+from netcorr.spice.run import Deck, Runner, SpiceError, cache_key, fill
+
+R_OHM = 1.0e3
+C_F = (1.0e-12, 2.0e-12)
+
+
+def rc_text(title="rc", netlist="r1 in out {rr}\nc1 out 0 {cl}", cl=C_F, extra="",
+            meas_val="0.5", echo=None):
+    """A step through R into C; one transient per point, each after ``alterparam`` and ``reset``."""
+    blocks = []
+    for k, c in enumerate(cl):
+        tau = R_OHM * c
+        blocks.append(f"alterparam cl={c:.12g}\nreset\n" if k else "")
+        blocks[-1] += (f"tran 1p {6 * tau:.12g} 0 2p\n"
+                       f"meas tran d_rise trig v(in) val=0.5 rise=1 targ v(out) val={meas_val} rise=1\n"
+                       + (echo or f"echo NETCORR id=p{k} d_rise=$&d_rise") + "\n")
+    return (f"* {title}\n"
+            f".param rr={R_OHM:.12g} cl={cl[0]:.12g}\n"
+            "vin in 0 pwl(0 0 100p 0 101p 1 1u 1)\n"
+            f"{netlist}\n{extra}"
+            ".control\nset num_threads=1\n" + "".join(blocks) + "quit\n.endc\n.end\n")
+
+
+def rc_deck(name, n=2, **kw) -> Deck:
+    cl = kw.pop("cl", C_F[:n])
+    return Deck(name=name, text=rc_text(cl=cl, **kw), expect={f"p{k}": ["d_rise"] for k in range(len(cl))})
+
+
+def cache_entries(runner: Runner) -> set:
+    return set(runner.cache.glob("*.json")) if runner.cache.is_dir() else set()
+
+
+def test_good_deck_hand_value(tmp_path):
+    runner = Runner(tmp_path / "build", jobs=1)
+    (res,) = runner.run([rc_deck("rc_good")])
+    assert set(res) == {"p0", "p1"} and runner.started == 1
+    for k, c in enumerate(C_F):
+        hand = 0.693 * R_OHM * c          # 50 % point of an RC step response: ln 2 x RC
+        assert abs(res[f"p{k}"]["d_rise"] / hand - 1.0) < 0.005
+    assert res["p1"]["d_rise"] / res["p0"]["d_rise"] == pytest.approx(2.0, rel=0.005)
+
+
+def test_measure_that_cannot_trigger(tmp_path):
+    runner = Runner(tmp_path / "build", jobs=1)
+    with pytest.raises(SpiceError, match="rc_notrig"):
+        runner.run([rc_deck("rc_notrig", meas_val="1.5")])      # above the 1 V step
+    assert not cache_entries(runner)
+
+
+@pytest.mark.parametrize("bad", [
+    "r2 out",                       # ngspice ignores it with a warning and still runs
+    "d1 out 0 nosuchmodel",         # undefined model
+    "xbad in out nosuchsub",        # undefined subcircuit
+])
+def test_failed_run(tmp_path, bad):
+    runner = Runner(tmp_path / "build", jobs=1)
+    with pytest.raises(SpiceError, match="rc_bad"):
+        runner.run([rc_deck("rc_bad", extra=bad + "\n")])
+    assert not cache_entries(runner)
+
+
+def test_unparsed_line(tmp_path):
+    runner = Runner(tmp_path / "build", jobs=1)
+    with pytest.raises(SpiceError, match="rc_unparsed.*t=abc"):
+        runner.run([rc_deck("rc_unparsed", n=1, echo="echo NETCORR id=p0 t=abc")])
+
+
+def test_cache_follows_nested_includes(tmp_path):
+    inner = tmp_path / "inner.inc"
+    outer = tmp_path / "outer.inc"
+    inner.write_text("* inner\n.param cl=1p\n")
+    outer.write_text("* outer\n.include inner.inc\nr1 in out {rr}\nc1 out 0 {cl}\n")
+    deck = Deck(name="rc_inc",
+                text=rc_text(netlist=f".include {outer}", cl=(1e-12,)).replace(" cl=1e-12\n", "\n", 1),
+                expect={"p0": ["d_rise"]})
+    assert ".param rr=1000\n" in deck.text
+    runner = Runner(tmp_path / "build", jobs=1)
+    (first,) = runner.run([deck])
+    key1 = runner.key(deck)
+    assert runner.started == 1 and runner.hits == 0
+    assert cache_entries(runner) == {runner.cache / f"{key1}.json"}
+
+    (again,) = runner.run([deck])
+    assert again == first and runner.started == 1 and runner.hits == 1
+    fresh = Runner(tmp_path / "build", jobs=1)               # the cache is on disk, not in the object
+    assert fresh.run([deck]) == [first] and fresh.started == 0 and fresh.hits == 1
+
+    inner.write_text("* inner\n.param cl=2p\n")              # one byte of the nested file
+    key2 = runner.key(deck)
+    assert key2 != key1
+    (changed,) = runner.run([deck])
+    assert runner.started == 2 and runner.hits == 1
+    assert changed["p0"]["d_rise"] / first["p0"]["d_rise"] == pytest.approx(2.0, rel=0.005)
+
+    edited = Deck(name="rc_inc", text=deck.text.replace("* rc\n", "* rc edited\n"), expect=deck.expect)
+    assert runner.key(edited) not in (key1, key2)
+
+    before = cache_entries(runner)
+    broken = Deck(name="rc_inc_broken", text=deck.text.replace(".control", "r2 out\n.control"),
+                  expect=deck.expect)
+    with pytest.raises(SpiceError, match="rc_inc_broken"):
+        runner.run([broken])
+    assert runner.started == 3
+    assert cache_entries(runner) == before
+
+
+def test_copied_file_is_hashed(tmp_path):
+    src = tmp_path / "src_rc.inc"
+    src.write_text("r1 in out {rr}\nc1 out 0 {cl}\n")
+    deck = Deck(name="rc_copied", text=rc_text(netlist=".include rc_part.inc", cl=(1e-12,)),
+                expect={"p0": ["d_rise"]}, files={"rc_part.inc": src})
+    runner = Runner(tmp_path / "build", jobs=1)
+    key1 = runner.key(deck)
+    (res,) = runner.run([deck])
+    assert res["p0"]["d_rise"] == pytest.approx(0.693 * R_OHM * 1e-12, rel=0.005)
+    assert (runner.runs / "w0" / "rc_part.inc").read_text() == src.read_text()
+    src.write_text("r1 in out {rr}\nc1 out 0 {cl}\n\n")
+    assert runner.key(deck) != key1
+    assert cache_key(deck, runner.runs) == runner.key(deck)
+
+
+def test_pool_keeps_deck_order(tmp_path):
+    cls = (3e-12, 1e-12, 2e-12)
+    decks = [rc_deck(f"rc_pool{k}", cl=(c,)) for k, c in enumerate(cls)]
+    runner = Runner(tmp_path / "build", jobs=2)
+    results = runner.run(decks)
+    assert runner.started == 3
+    for res, c in zip(results, cls):
+        assert res["p0"]["d_rise"] == pytest.approx(math.log(2) * R_OHM * c, rel=0.005)
+    names = {json.loads(p.read_text())["deck"] for p in cache_entries(runner)}
+    assert names == {d.name for d in decks}
+
+
+def test_fill():
+    assert fill("tran {{tstep}} {{tstop}}", tstep="1p", tstop="6n") == "tran 1p 6n"
+    with pytest.raises(SpiceError, match="tstop"):
+        fill("tran {{tstep}} {{tstop}}", tstep="1p")
+    with pytest.raises(SpiceError, match="tmax"):
+        fill("tran {{tstep}} {{tstop}}", tstep="1p", tstop="6n", tmax="2p")
