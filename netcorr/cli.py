@@ -114,6 +114,19 @@ def cmd_pending(args) -> int:
     return 1 if problems else 0
 
 
+def cmd_startup(args) -> int:
+    from .char.bench import conditions
+    from .kit import Kit
+    from .spice.startup import measure_startup
+    kit = Kit(args.kit)
+    cond = conditions(kit, args.corner, Path(args.build))
+    r = measure_startup(kit, cond, Path(args.build), repeats=args.repeats)
+    print(f"netcorr startup ({args.corner}, best of {args.repeats}): .include {r['include']['seconds']:.2f} s, "
+          f".lib {r['lib']['seconds']:.2f} s; delay {r['include']['delay_s']:.6e} s against "
+          f"{r['lib']['delay_s']:.6e} s ({'equal' if r['same_delay'] else 'NOT equal'})")
+    return 0 if r["same_delay"] else 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="netcorr")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -130,6 +143,12 @@ def main(argv=None) -> int:
     p.add_argument("--build", default="build")
     p.add_argument("--name", default="netcorr", help="the signoff configuration's name")
     p.set_defaults(func=cmd_pending)
+    s = sub.add_parser("startup", help="design review B4: ngspice start-up with .include against .lib")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--build", default="build")
+    s.add_argument("--repeats", type=int, default=3)
+    s.add_argument("--kit", default=None)
+    s.set_defaults(func=cmd_startup)
     args = ap.parse_args(argv)
     return args.func(args)
 

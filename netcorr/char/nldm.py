@@ -155,43 +155,62 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
     rounds = 0
     while True:
         grid = [(s, c) for s in slews for c in loads]
-        smid = [_mid(a, b) for a, b in zip(slews, slews[1:])]
-        cmid = [_mid(a, b) for a, b in zip(loads, loads[1:])]
-        checks = ([(s, c, "slew", i, None) for i, s in enumerate(smid) for c in loads]
-                  + [(s, c, "load", None, j) for s in slews for j, c in enumerate(cmid)]
-                  + [(s, c, "centre", i, j) for i, s in enumerate(smid) for j, c in enumerate(cmid)])
-        need(grid + [(s, c) for s, c, *_ in checks])
+        checks = midpoints(slews, loads)
+        need(grid + [(ck["slew"], ck["load"]) for ck in checks])
         tables = {q: [[memo[(s, c)][q] for c in loads] for s in slews] for q in QUANTITIES}
-        split_s, split_c, results = set(), set(), []
-        for s, c, kind, i, j in checks:
-            worst_q, worst_t, worst_b = None, 0.0, 0.0
-            for q in QUANTITIES:
-                table_v = bilinear(slews, loads, tables[q], s, c)
-                sim_v = memo[(s, c)][q]
-                rt = miss_ratio(table_v, sim_v, TARGET_PCT, TARGET_S)
-                rb = miss_ratio(table_v, sim_v, BOUND_PCT, BOUND_S)
-                if rt > worst_t:
-                    worst_q, worst_t, worst_b = q, rt, rb
-            results.append(dict(slew=s, load=c, kind=kind, quantity=worst_q,
-                                target_ratio=worst_t, bound_ratio=worst_b))
-            if worst_t > 1.0:
-                if kind in ("slew", "centre"):
-                    split_s.add(i)
-                if kind in ("load", "centre"):
-                    split_c.add(j)
-        grow_s = [smid[i] for i in sorted(split_s)] if len(slews) < MAX_POINTS else []
-        grow_c = [cmid[j] for j in sorted(split_c)] if len(loads) < MAX_POINTS else []
-        grow_s = grow_s[: MAX_POINTS - len(slews)]
-        grow_c = grow_c[: MAX_POINTS - len(loads)]
+        results, split_s, split_c = judge(slews, loads, tables, checks, memo)
+        grow_s = [_mid(slews[i], slews[i + 1]) for i in sorted(split_s)][: MAX_POINTS - len(slews)]
+        grow_c = [_mid(loads[j], loads[j + 1]) for j in sorted(split_c)][: MAX_POINTS - len(loads)]
         if not (grow_s or grow_c) or rounds >= MAX_ROUNDS:
             break
         slews = sorted(slews + grow_s)
         loads = sorted(loads + grow_c)
         rounds += 1
-    worst = max(results, key=lambda r: (r["bound_ratio"], r["slew"], r["load"]))
     return ArcTables(cell=full_name(cell), inpin=inpin, outpin=outpin, corner=cond.corner,
                      slews=slews, loads=loads, tables=tables, midpoints=results, rounds=rounds,
-                     worst_between=worst)
+                     worst_between=worst_of(results))
+
+
+def midpoints(slews: list[float], loads: list[float]) -> list[dict]:
+    """The between-point checks of a grid: midpoints of each interval of either axis, and centres."""
+    smid = [_mid(a, b) for a, b in zip(slews, slews[1:])]
+    cmid = [_mid(a, b) for a, b in zip(loads, loads[1:])]
+    return ([dict(slew=s, load=c, kind="slew", i=i, j=None) for i, s in enumerate(smid) for c in loads]
+            + [dict(slew=s, load=c, kind="load", i=None, j=j) for s in slews for j, c in enumerate(cmid)]
+            + [dict(slew=s, load=c, kind="centre", i=i, j=j)
+               for i, s in enumerate(smid) for j, c in enumerate(cmid)])
+
+
+def judge(slews, loads, tables, checks, values) -> tuple[list[dict], set[int], set[int]]:
+    """Each check's worst miss over the tables, against the target and the bound, and the
+    intervals to split: a slew midpoint that misses splits its slew interval, a load
+    midpoint its load interval, a centre both."""
+    results, split_s, split_c = [], set(), set()
+    for ck in checks:
+        s, c = ck["slew"], ck["load"]
+        target, bound = [], []
+        for q in QUANTITIES:
+            table_v = bilinear(slews, loads, tables[q], s, c)
+            sim_v = values[(s, c)][q]
+            target.append((miss_ratio(table_v, sim_v, TARGET_PCT, TARGET_S), q))
+            bound.append((miss_ratio(table_v, sim_v, BOUND_PCT, BOUND_S), q))
+        rt, qt = max(target)
+        rb, qb = max(bound)
+        results.append(dict(slew=s, load=c, kind=ck["kind"], quantity=qb, bound_ratio=rb,
+                            target_quantity=qt, target_ratio=rt))
+        if rt > 1.0:
+            if ck["kind"] in ("slew", "centre"):
+                split_s.add(ck["i"])
+            if ck["kind"] in ("load", "centre"):
+                split_c.add(ck["j"])
+    return results, split_s, split_c
+
+
+def worst_of(results: list[dict]) -> dict:
+    """The check with the largest miss against the bound (ties: the smaller slew, then load)."""
+    if not results:
+        raise ValueError("no between-point checks to judge")
+    return max(results, key=lambda r: (r["bound_ratio"], -r["slew"], -r["load"]))
 
 
 def save(arc: ArcTables, path: Path):

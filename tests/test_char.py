@@ -1,0 +1,131 @@
+"""Characterisation logic: between-point judging, worst picks, driver hand check, model include."""
+from pathlib import Path
+
+import pytest
+
+from netcorr.char import drivers, nldm
+from netcorr.char.bench import conditions
+from netcorr.kit import Kit
+from netcorr.spice.startup import measure_startup
+from netcorr.spice.run import Runner
+from netcorr.char.thevenin import thevenin_delay_slew
+
+SLEWS = [10e-12, 100e-12, 300e-12]
+LOADS = [1e-15, 10e-15, 100e-15]
+
+
+def plane(s, c):
+    """A bilinear surface: interpolation of it is exact everywhere."""
+    return 20e-12 + 0.3 * s + 2000.0 * c + 1e12 * s * c
+
+
+def key(checks, s, c):
+    """The check point nearest (s, c): midpoints carry the rounding of (a + b) / 2."""
+    return min(((k["slew"], k["load"]) for k in checks), key=lambda p: abs(p[0] - s) / s + abs(p[1] - c) / c)
+
+
+def values_of(fn, points):
+    return {p: {q: fn(*p) for q in nldm.QUANTITIES} for p in points}
+
+
+def tables_of(fn):
+    return {q: [[fn(s, c) for c in LOADS] for s in SLEWS] for q in nldm.QUANTITIES}
+
+
+def test_bilinear_surface_needs_no_split():
+    checks = nldm.midpoints(SLEWS, LOADS)
+    assert len(checks) == 2 * 3 + 3 * 2 + 2 * 2
+    res, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks,
+                             values_of(plane, [(k["slew"], k["load"]) for k in checks]))
+    assert ss == set() and sc == set()
+    assert max(r["bound_ratio"] for r in res) < 1e-9
+
+
+@pytest.mark.parametrize("bump,split_s,split_c", [
+    ((55e-12, 10e-15), {0}, set()),      # a slew midpoint of the first slew interval
+    ((300e-12, 55e-15), set(), {1}),     # a load midpoint of the last load interval
+    ((200e-12, 5.5e-15), {1}, {0}),      # a centre splits both
+])
+def test_a_miss_splits_only_its_interval(bump, split_s, split_c):
+    checks = nldm.midpoints(SLEWS, LOADS)
+    vals = values_of(plane, [(k["slew"], k["load"]) for k in checks])
+    # just past the target (2.5 %) at that point only, in one table
+    bump = key(checks, *bump)
+    vals[bump]["d_fall"] = plane(*bump) * 1.026
+    res, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks, vals)
+    assert (ss, sc) == (split_s, split_c)
+    worst = nldm.worst_of(res)
+    assert (worst["slew"], worst["load"], worst["quantity"]) == (bump[0], bump[1], "d_fall")
+
+
+def test_just_inside_the_target_needs_no_split():
+    checks = nldm.midpoints(SLEWS, LOADS)
+    vals = values_of(plane, [(k["slew"], k["load"]) for k in checks])
+    k = key(checks, 55e-12, 10e-15)
+    vals[k]["s_rise"] = plane(*k) * 1.024
+    _, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks, vals)
+    assert ss == set() and sc == set()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_pick_in_both_orders(order):
+    a = dict(slew=1e-11, load=1e-15, bound_ratio=0.4)
+    b = dict(slew=2e-11, load=2e-15, bound_ratio=0.9)
+    rows = [a, b] if order == 0 else [b, a]
+    assert nldm.worst_of(rows) is b
+    with pytest.raises(ValueError):
+        nldm.worst_of([])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pick_bin_in_both_orders(order):
+    fits = [dict(slew=50e-12), dict(slew=200e-12)]
+    fits = fits if order == 0 else fits[::-1]
+    assert drivers.pick_bin(fits, 60e-12)["slew"] == 50e-12
+    assert drivers.pick_bin(fits, 150e-12)["slew"] == 200e-12
+    assert drivers.pick_bin(fits, 100e-12)["slew"] == 50e-12   # equal log distance: the smaller
+
+
+@pytest.fixture(scope="module")
+def tt(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    return conditions(Kit(), "tt", build), Runner(build, jobs=2)
+
+
+@pytest.mark.parametrize("edge,fit", [
+    ("rise", dict(t0=60e-12, trise=25e-12, rtr=1100.0)),
+    ("fall", dict(t0=95e-12, trise=40e-12, rtr=450.0)),
+])
+def test_thevenin_hand_check_second_simulation(tt, edge, fit):
+    """Closed form of the Thevenin into C against ngspice running that Thevenin (both edges)."""
+    cond, runner = tt
+    h = drivers.hand_check(runner, cond, edge, fit, 50e-15, "test")
+    assert abs(h["delay_rel"]) < 1e-3 and abs(h["slew_rel"]) < 1e-3
+    # a factor of 2 in Rtr or the edges swapped would show: the other edge's figures differ
+    other = thevenin_delay_slew(fit["t0"], fit["trise"], 2 * fit["rtr"], 50e-15)
+    assert abs(other[0] - h["ngspice_delay"]) / h["ngspice_delay"] > 0.1
+
+
+def test_thevenin_hand_check_refuses_negative_t0(tt):
+    cond, runner = tt
+    with pytest.raises(Exception, match="t0"):
+        drivers.hand_check(runner, cond, "rise", dict(t0=-1e-12, trise=1e-11, rtr=100.0), 1e-15, "neg")
+
+
+def test_settle_check_fails_a_window_too_short(tt, monkeypatch):
+    """A window too short for the output to settle is an error, not a value."""
+    cond, runner = tt
+    monkeypatch.setattr(nldm, "_timing", lambda c, s, l: dict(t1=50e-12, t2=150e-12, tstop=300e-12,
+                                                              tlow=290e-12, tstep=1e-12))
+    kit = Kit()
+    from netcorr.char.bench import netlist_copy
+    net = netlist_copy(kit, "buf_8", runner.build)
+    with pytest.raises(Exception, match="settle|failed"):
+        nldm.simulate(runner, kit, cond, "buf_8", "A", "X", net, [(10e-12, 1e-12)])
+
+
+def test_model_include_equals_the_lib_section(tt):
+    """Design review B4: the corner's .include file gives the same delay as .lib of the section."""
+    cond, runner = tt
+    r = measure_startup(Kit(), cond, runner.build, repeats=1)
+    assert r["same_delay"] and r["include"]["delay_s"] > 0

@@ -1,0 +1,94 @@
+"""netcorr.pending: the checks CI makes on signoff/pending."""
+import json
+
+import pytest
+
+from netcorr.pending import check_pending, parse_rows
+
+BRIEF = "brief:corner:ss  the ss corner is not characterised yet\n"
+
+
+def misses(tmp_path, rows, corner="tt"):
+    d = tmp_path / "build" / "char" / corner
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "misses.json").write_text(json.dumps(rows))
+    return tmp_path / "build"
+
+
+def miss(cell, ratio, corner="tt"):
+    return {"cell": cell, "corner": corner, "worst_between": {"bound_ratio": ratio}}
+
+
+def test_clean_list_passes(tmp_path):
+    assert check_pending(BRIEF, misses(tmp_path, [])) == []
+
+
+@pytest.mark.parametrize("row", [
+    "netcorr:arcs:sky130_fd_sc_hd__buf_8/tt/delay/A-X/rise  the table is 6 % off",
+    "netcorr:reference:tt/plain  the kit median is 26 % off",
+    "netcorr:spec:lines_paper_heldout  the held-out gate misses by 7 %",
+    "netcorr:spec:paths_tt  two paths miss the 10 % bound",
+    "netcorr:goals:kit_median_error_tt_plain_pct  the median is over its bound",
+    "netcorr:spec  every spec row is waived for now",
+    "*:arcs  every arc is waived for now",
+    "netcorr-dense:arcs:x  a variant's arcs are waived",
+])
+def test_accuracy_gate_on_the_list_fails(tmp_path, row):
+    problems = check_pending(BRIEF + row + "\n", misses(tmp_path, []))
+    assert len(problems) == 1 and "accuracy" in problems[0]
+
+
+def test_other_names_are_the_projects_own(tmp_path):
+    row = "brief:arcs:all  the brief's arcs of the other cells are not built\n"
+    assert check_pending(row, misses(tmp_path, [])) == []
+
+
+@pytest.mark.parametrize("reason,ok", [("two words", False), ("now three words", True), ("", False)])
+def test_reason_needs_three_words(tmp_path, reason, ok):
+    problems = check_pending(f"brief:x:y  {reason}\n", misses(tmp_path, []))
+    assert (problems == []) == ok
+
+
+def test_garbled_key_fails(tmp_path):
+    problems = check_pending("brief::y  a key with an empty check\n", misses(tmp_path, []))
+    assert problems and "NAME:CHECK" in problems[0]
+
+
+def test_left_out_cell_must_be_listed_with_its_error(tmp_path):
+    build = misses(tmp_path, [miss("sky130_fd_sc_hd__buf_8", 1.3)])
+    assert any("left out" in p for p in check_pending(BRIEF, build))
+    row = "netcorr:liberty:sky130_fd_sc_hd__buf_8/tt/present  left out: between points 1.3 of the bound\n"
+    assert check_pending(BRIEF + row, build) == []
+    no_number = "netcorr:liberty:sky130_fd_sc_hd__buf_8/tt/present  left out of the library for now\n"
+    assert any("measured error" in p for p in check_pending(BRIEF + no_number, build))
+
+
+def test_stale_present_row_fails(tmp_path):
+    row = "netcorr:liberty:sky130_fd_sc_hd__clkbuf_8/tt/present  left out at 1.2 of the bound\n"
+    problems = check_pending(BRIEF + row, misses(tmp_path, [miss("sky130_fd_sc_hd__buf_8", 1.3)]))
+    assert any("stale" in p for p in problems)
+    assert any("buf_8 at tt was left out" in p for p in problems)
+
+
+def test_missing_build_fails(tmp_path):
+    assert any("has not run" in p for p in check_pending(BRIEF, tmp_path / "nothing"))
+
+
+def test_garbled_misses_fail(tmp_path):
+    d = tmp_path / "build" / "char" / "tt"
+    d.mkdir(parents=True)
+    (d / "misses.json").write_text("{not json")
+    assert any("cannot be read" in p for p in check_pending(BRIEF, tmp_path / "build"))
+    (d / "misses.json").write_text(json.dumps([{"cell": "x"}]))
+    assert any("without cell, corner or measured error" in p for p in check_pending(BRIEF, tmp_path / "build"))
+
+
+def test_parse_rows_skips_comments():
+    assert parse_rows("# c\n\nbrief:a:b  one two three\n") == [(3, "brief:a:b", "one two three")]
+
+
+def test_committed_list_holds_no_accuracy_gate(tmp_path):
+    """The committed signoff/pending itself, against an empty miss list."""
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text()
+    assert check_pending(text, misses(tmp_path, [])) == []
