@@ -62,7 +62,6 @@ _UNIT_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _SIMPLE = re.compile(r"^\s*([A-Za-z_]\w*)\s*:\s*(\"[^\"]*\"|" + _NUM + r")\s*;\s*$")
 _CAP_UNIT = re.compile(r"^\s*capacitive_load_unit\s*\(\s*(" + _NUM + r")\s*,\s*\"?([A-Za-z]+)\"?\s*\)\s*;\s*$")
-_UNIT_STR = re.compile(r"^(" + _NUM + r")\s*([A-Za-z]*?)(s|F|f|ohm|V)?$")
 
 _NUMERIC_KEYS = (
     "nom_voltage", "nom_temperature",
@@ -131,7 +130,8 @@ class Kit:
             raise KitError(f"kit {self.name!r} has no Liberty for corner {corner!r} ({p})")
         return p
 
-    def lef(self, cell: str) -> Path:
+    @property
+    def lef(self) -> Path:
         p = self.ref / "lef" / f"{LIBRARY}.lef"
         if not p.is_file():
             raise KitError(f"kit {self.name!r} lacks {p}")
@@ -158,7 +158,7 @@ class Kit:
     def area_um2(self, cell: str) -> float:
         """Cell area from the kit LEF's SIZE statement."""
         full = cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
-        text = self.lef(cell).read_text()
+        text = self.lef.read_text()
         m = re.search(r"^MACRO\s+" + re.escape(full) + r"\s*$(.*?)^END\s+" + re.escape(full),
                       text, re.MULTILINE | re.DOTALL)
         if not m:

@@ -56,6 +56,9 @@ def test_a_miss_splits_only_its_interval(bump, split_s, split_c):
     assert (ss, sc) == (split_s, split_c)
     worst = nldm.worst_of(res)
     assert (worst["slew"], worst["load"], worst["quantity"]) == (bump[0], bump[1], "d_fall")
+    # by hand: |x - 1.026 x| / (5 % of 1.026 x) = 0.026 / 0.0513 (the values here exceed 40 ps)
+    assert worst["bound_ratio"] == pytest.approx(0.026 / (0.05 * 1.026), rel=1e-9)
+    assert worst["target_ratio"] == pytest.approx(0.026 / (0.025 * 1.026), rel=1e-9)
 
 
 def test_just_inside_the_target_needs_no_split():

@@ -216,3 +216,18 @@ def test_fit_uses_the_thresholds_passed_in():
     # Read as 20/80 slews, the same numbers describe a slower driver.
     fit_2080 = fit_thevenin(LOADS, delays, slews)
     assert fit_2080.rtr > 1.1 * params[2]
+
+
+def test_reported_fit_errors_match_a_recomputation():
+    """rms and worst relative error, recomputed from the returned parameters by hand."""
+    loads = np.array([1e-15, 5e-15, 20e-15, 60e-15, 150e-15, 400e-15, 700e-15])
+    pairs = [thevenin_delay_slew(60e-12, 40e-12, 900.0, c) for c in loads]
+    delays = np.array([p[0] for p in pairs])
+    slews = np.array([p[1] for p in pairs])
+    delays[3] *= 1.10                      # one delay 10 % off: no exact fit exists
+    fit = fit_thevenin(loads, delays, slews)
+    model = [thevenin_delay_slew(fit.t0, fit.trise, fit.rtr, c) for c in loads]
+    rel = [(m[0] - d) / d for m, d in zip(model, delays)] + [(m[1] - s) / s for m, s in zip(model, slews)]
+    assert fit.rms_rel_error == pytest.approx(math.sqrt(sum(r * r for r in rel) / len(rel)), rel=1e-9)
+    assert fit.max_rel_error == pytest.approx(max(abs(r) for r in rel), rel=1e-9)
+    assert 0.001 < fit.max_rel_error < 0.10
