@@ -132,3 +132,30 @@ def test_model_include_equals_the_lib_section(tt):
     cond, runner = tt
     r = measure_startup(Kit(), cond, runner.build, repeats=1)
     assert r["same_delay"] and r["include"]["delay_s"] > 0
+
+
+@pytest.mark.parametrize("v_high,v_low,ok", [
+    (1.782, 0.018, True),          # exactly 1 % from each rail at 1.8 V
+    (1.7819, 0.0, False),          # just past on the high side
+    (1.8, 0.0181, False),          # just past on the low side
+    (1.8, 0.0, True),
+])
+def test_settle_limit(v_high, v_low, ok):
+    from netcorr.char.bench import settled
+    assert settled(v_high, v_low, 1.8) == ok
+
+
+def test_slope_ratio_by_hand():
+    # one pole, step, 20-80 %: delay grows by ln2 R dC, transition by ln4 R dC: ratio 2
+    import math
+    r = 1000.0
+    loads = [1e-15, 100e-15, 200e-15]
+    delays = [10e-12 + math.log(2) * r * c for c in loads]
+    slews = [5e-12 + math.log(4) * r * c for c in loads]
+    assert drivers.slope_ratio(loads, delays, slews) == pytest.approx(2.0, rel=1e-12)
+    # transition and delay swapped: the ratio is inverted, 0.5
+    assert drivers.slope_ratio(loads, slews, delays) == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(ValueError):
+        drivers.slope_ratio([1e-15], [1e-12], [1e-12])
+    with pytest.raises(ValueError):
+        drivers.slope_ratio(loads, [3e-12, 2e-12, 2e-12], slews)

@@ -94,6 +94,14 @@ def instance(kit: Kit, cell: str, inpin: str, outpin: str) -> str:
     return f"xdut {' '.join(nodes)} {full_name(cell)}"
 
 
+SETTLE_FRACTION = 0.01  # a bench's output must be within 1 % of a rail before its next edge
+
+
+def settled(v_high: float, v_low: float, vdd: float) -> bool:
+    """Whether an output reached both rails (within SETTLE_FRACTION of Vdd) before each next edge."""
+    return v_high >= (1.0 - SETTLE_FRACTION) * vdd and v_low <= SETTLE_FRACTION * vdd
+
+
 def spice_num(x: float) -> str:
     """A number as ngspice reads it, exact to 12 digits."""
     return f"{x:.12g}"

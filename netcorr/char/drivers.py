@@ -30,11 +30,29 @@ def fit_arc(arc: ArcTables, cond: Conditions) -> dict[str, list[dict]]:
         for i, slew in enumerate(arc.slews):
             delays = arc.tables[f"d_{edge}"][i]
             slews = [s * cond.header.slew_derate_from_library for s in arc.tables[f"s_{edge}"][i]]
-            f = fit_thevenin(arc.loads, delays, slews, lo=cond.slew_lo(edge),
-                             mid=cond.out_mid(edge), hi=cond.slew_hi(edge))
-            fits.append(dict(slew=slew, **asdict(f)))
+            lo, mid, hi = cond.slew_lo(edge), cond.out_mid(edge), cond.slew_hi(edge)
+            f = fit_thevenin(arc.loads, delays, slews, lo=lo, mid=mid, hi=hi)
+            model = [thevenin_delay_slew(f.t0, f.trise, f.rtr, c, lo=lo, mid=mid, hi=hi) for c in arc.loads]
+            worst_delay = max(abs(m[0] - d) / d for m, d in zip(model, delays))
+            worst_slew = max(abs(m[1] - s) / s for m, s in zip(model, slews))
+            fits.append(dict(slew=slew, worst_delay_rel_error=worst_delay,
+                             slope_ratio=slope_ratio(arc.loads, delays, slews),
+                             worst_slew_rel_error=worst_slew, **asdict(f)))
         out[edge] = fits
     return out
+
+
+def slope_ratio(loads, delays, slews) -> float:
+    """Transition slope over delay slope against C, between the two largest loads.
+
+    A single pole (a step behind Rtr into C) gives ln((1-lo)/(1-hi)) / ln(2), 2.0 for 20-80 %.
+    """
+    if len(loads) < 2 or not loads[-1] > loads[-2]:
+        raise ValueError("slope ratio needs two increasing loads")
+    dd = delays[-1] - delays[-2]
+    if not dd > 0:
+        raise ValueError("delay does not grow with load between the two largest loads")
+    return (slews[-1] - slews[-2]) / dd
 
 
 def drivers(arcs: list[ArcTables], pins: dict[tuple[str, str], PinCap], cond: Conditions) -> dict:

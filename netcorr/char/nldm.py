@@ -15,7 +15,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, full_name, instance, netlist_copy, spice_num
+from .bench import Conditions, full_name, instance, netlist_copy, settled, spice_num
 from .table import bilinear
 
 # The project's index grid: input_net_transition (s) and total_output_net_capacitance (F).
@@ -33,7 +33,6 @@ MAX_POINTS = 13         # index points an axis may reach
 QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 LIBERTY_NAME = {"d_rise": "cell_rise", "d_fall": "cell_fall",
                 "s_rise": "rise_transition", "s_fall": "fall_transition"}
-SETTLE_FRACTION = 0.01  # the output must be within 1 % of a rail before the next edge
 
 
 @dataclass
@@ -120,7 +119,7 @@ def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, 
     for deck, pts, res in zip(decks, keys, runner.run(decks)):
         for k, pt in enumerate(pts):
             r = res[f"p{k}"]
-            if r["v_high"] < (1 - SETTLE_FRACTION) * cond.vdd or r["v_low"] > SETTLE_FRACTION * cond.vdd:
+            if not settled(r["v_high"], r["v_low"], cond.vdd):
                 raise SpiceError(f"deck {deck.name}: point {pt} did not settle within its window "
                                  f"(v_high {r['v_high']:.4g} V, v_low {r['v_low']:.4g} V)")
             for q in QUANTITIES:

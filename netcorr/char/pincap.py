@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, full_name, instance, netlist_copy, spice_num
+from .bench import Conditions, full_name, instance, netlist_copy, settled, spice_num
 
 PIN_SLEW = 0.08e-9      # input transition of the bench (s), a grid point of the project's index
 PIN_LOAD = 0.015e-12    # output load of the bench (F), a grid point of the project's index
@@ -70,6 +70,6 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
     deck = pincap_deck(kit, cond, cell, inpin, outpin, netlist)
     (res,) = runner.run([deck])
     r = res["pin"]
-    if r["v_high"] < 0.99 * cond.vdd or r["v_low"] > 0.01 * cond.vdd:
+    if not settled(r["v_high"], r["v_low"], cond.vdd):
         raise SpiceError(f"deck {deck.name}: the output did not settle between edges")
     return from_charges(cell, inpin, cond.corner, cond.vdd, r["q_rise"], r["q_fall"])

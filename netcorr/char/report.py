@@ -54,19 +54,25 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
          "(relative residuals) to the cell's 50 % delay and "
          f"{cond.slew_lo('rise') * 100:g}-{cond.slew_hi('rise') * 100:g} % transition over the lumped loads "
          "of the cell's table row. Fit error: rms and worst relative error of the fitted delays and "
-         "transitions against the cell's, over that row. Co: input pin capacitance (charge over swing).",
+         "transitions against the cell's over that row, and the worst of each apart. Slope ratio: the growth "
+         "of the cell's transition with C over the growth of its delay, between the two largest loads; one "
+         "pole behind Rtr gives ln((1-lo)/(1-hi)) / ln 2 (2.0 at 20-80 %), so where the cell's ratio "
+         "differs, one Rtr cannot follow both and the fit splits the difference. Co: input pin capacitance "
+         "(charge over swing).",
          ""]
     for cell, cd in sorted(data["cells"].items()):
         for pin, co in sorted(cd["inputs"].items()):
             L.append(f"**{cell}** pin {pin}: Co rise {_ff(co['Co_rise'])} fF, fall {_ff(co['Co_fall'])} fF.")
             L.append("")
         for out, od in sorted(cd["outputs"].items()):
-            L.append(f"| {cell} {od['related_pin']}->{out} | input slew (ps) | t0 (ps) | Trise (ps) | Rtr (ohm) | fit rms | fit worst |")
-            L.append("|---|---|---|---|---|---|---|")
+            L.append(f"| {cell} {od['related_pin']}->{out} | input slew (ps) | t0 (ps) | Trise (ps) | Rtr (ohm) | fit rms | worst delay error | worst transition error | slope ratio |")
+            L.append("|---|---|---|---|---|---|---|---|---|")
             for edge in ("rise", "fall"):
                 for f in od["edges"][edge]:
                     L.append(f"| {edge} | {_ps(f['slew'])} | {_ps(f['t0'])} | {_ps(f['trise'])} | "
-                             f"{f['rtr']:.4g} | {100 * f['rms_rel_error']:.1f} % | {100 * f['max_rel_error']:.1f} % |")
+                             f"{f['rtr']:.4g} | {100 * f['rms_rel_error']:.1f} % | "
+                             f"{100 * f['worst_delay_rel_error']:.1f} % | {100 * f['worst_slew_rel_error']:.1f} % | "
+                             f"{f['slope_ratio']:.3g} |")
             L.append("")
     L.append("## Hand check")
     L.append("")
