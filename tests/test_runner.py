@@ -144,3 +144,12 @@ def test_fill():
         fill("tran {{tstep}} {{tstop}}", tstep="1p")
     with pytest.raises(SpiceError, match="tmax"):
         fill("tran {{tstep}} {{tstop}}", tstep="1p", tstop="6n", tmax="2p")
+
+
+def test_ngspice_identity_is_in_the_key(tmp_path, monkeypatch):
+    from netcorr.spice import run as runmod
+    deck = rc_deck("rc_ident", n=1)
+    key1 = runmod.cache_key(deck, tmp_path)
+    assert runmod.ngspice_identity().startswith(runmod.ngspice_version() + " ")
+    monkeypatch.setattr(runmod, "ngspice_identity", lambda exe="ngspice": "ngspice-45 another-build")
+    assert runmod.cache_key(deck, tmp_path) != key1

@@ -3,8 +3,8 @@
 A deck is plain text plus the files it needs copied into the run folder (cell
 netlist copies). The cache key is the SHA-256 of the deck text, of every file that
 ngspice reads (found by following ``.include`` and ``.lib`` lines from the deck,
-recursively, and the run folder's ``.spiceinit``) and of the ngspice version
-(design review L3). An entry is written atomically, and only for a run whose every
+recursively, and the run folder's ``.spiceinit``) and of the ngspice version and
+program (design review L3). An entry is written atomically, and only for a run whose every
 measure was found (design review B1: the cache lives in ``build/cache``).
 """
 from __future__ import annotations
@@ -77,6 +77,33 @@ def ngspice_version(exe: str = "ngspice") -> str:
     return m.group(0)
 
 
+@functools.lru_cache(maxsize=None)
+def ngspice_identity(exe: str = "ngspice") -> str:
+    """The version, and a digest of the program and of what it reads at start-up.
+
+    The digest covers the executable, its whole ``-v`` text, the installation's
+    ``spinit`` (next to the executable, ``../share/ngspice/scripts/spinit``) and every
+    code model or OSDI file that spinit names.
+    """
+    version = ngspice_version(exe)
+    path = Path(shutil.which(exe)).resolve()
+    h = hashlib.sha256()
+    h.update(subprocess.run([str(path), "-v"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL).stdout.encode())
+    h.update(hashlib.sha256(path.read_bytes()).digest())
+    spinit = path.parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if spinit.is_file():
+        text = spinit.read_text(errors="replace")
+        h.update(b"\0spinit\0" + text.encode())
+        for line in text.splitlines():
+            f = line.split()
+            if len(f) == 2 and f[0] in ("codemodel", "osdi"):
+                p = Path(f[1])
+                h.update(b"\0" + f[1].encode() + b"\0")
+                h.update(hashlib.sha256(p.read_bytes()).digest() if p.is_file() else b"missing")
+    return f"{version} {h.hexdigest()}"
+
+
 # .include FILE, .inc FILE, and .lib FILE SECTION (a one-word .lib line opens a section).
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?|^\s*\.lib\s+\"?([^\"\s]+)\"?\s+\S+",
                       re.IGNORECASE)
@@ -118,7 +145,7 @@ def files_read(text: str, base: Path, copied: dict[str, Path]) -> list[tuple[str
 
 def cache_key(deck: Deck, base: Path, exe: str = "ngspice") -> str:
     h = hashlib.sha256()
-    h.update(ngspice_version(exe).encode())
+    h.update(ngspice_identity(exe).encode())
     h.update(b"\0deck\0" + deck.text.encode())
     h.update(b"\0spiceinit\0" + "\n".join(deck.spiceinit).encode())
     for name, path in files_read(deck.text, base, deck.files):

@@ -36,6 +36,11 @@ under `$PDK_ROOT`. `signoff` is the project's sign-off:
 Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in `signoff/pending`; it is not a sign-off.
 
+## Other commands
+
+    .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
+    .venv/bin/netcorr startup     design review B4: ngspice start-up with .include against .lib
+
 ## Layout
 
     netcorr/kit.py           kit paths, corners, Liberty header reader, model include
