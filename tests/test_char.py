@@ -1,5 +1,4 @@
 """Characterisation logic: between-point judging, worst picks, driver hand check, model include."""
-from pathlib import Path
 
 import pytest
 

@@ -17,7 +17,7 @@ from ..spice.run import Deck, Runner, SpiceError, fill, template
 from .bench import Conditions, spice_num
 from .nldm import ArcTables
 from .pincap import PinCap
-from .thevenin import TheveninFit, fit_thevenin, thevenin_delay_slew
+from .thevenin import fit_thevenin, thevenin_delay_slew
 
 EDGES = ("rise", "fall")
 

@@ -8,6 +8,7 @@ a counted limit. What is left is measured and reported, never assumed.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 from dataclasses import dataclass, field
@@ -111,7 +112,6 @@ def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, 
         tag = f"s{s * 1e12:.4g}ps_" + "_".join(f"{c * 1e15:.4g}" for c in loads)
         tag = tag.replace(".", "p")
         if len(tag) > 80:
-            import hashlib
             tag = tag[:40] + hashlib.sha256(tag.encode()).hexdigest()[:12]
         decks.append(nldm_deck(kit, cond, cell, inpin, outpin, netlist, pts, tag))
         keys.append(pts)
