@@ -230,4 +230,7 @@ def test_reported_fit_errors_match_a_recomputation():
     rel = [(m[0] - d) / d for m, d in zip(model, delays)] + [(m[1] - s) / s for m, s in zip(model, slews)]
     assert fit.rms_rel_error == pytest.approx(math.sqrt(sum(r * r for r in rel) / len(rel)), rel=1e-9)
     assert fit.max_rel_error == pytest.approx(max(abs(r) for r in rel), rel=1e-9)
+    assert fit.max_delay_rel_error == pytest.approx(max(abs(r) for r in rel[:len(loads)]), rel=1e-9)
+    assert fit.max_slew_rel_error == pytest.approx(max(abs(r) for r in rel[len(loads):]), rel=1e-9)
+    assert fit.max_delay_rel_error != fit.max_slew_rel_error
     assert 0.001 < fit.max_rel_error < 0.10

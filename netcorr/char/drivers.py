@@ -32,12 +32,7 @@ def fit_arc(arc: ArcTables, cond: Conditions) -> dict[str, list[dict]]:
             slews = [s * cond.header.slew_derate_from_library for s in arc.tables[f"s_{edge}"][i]]
             lo, mid, hi = cond.slew_lo(edge), cond.out_mid(edge), cond.slew_hi(edge)
             f = fit_thevenin(arc.loads, delays, slews, lo=lo, mid=mid, hi=hi)
-            model = [thevenin_delay_slew(f.t0, f.trise, f.rtr, c, lo=lo, mid=mid, hi=hi) for c in arc.loads]
-            worst_delay = max(abs(m[0] - d) / d for m, d in zip(model, delays))
-            worst_slew = max(abs(m[1] - s) / s for m, s in zip(model, slews))
-            fits.append(dict(slew=slew, worst_delay_rel_error=worst_delay,
-                             slope_ratio=slope_ratio(arc.loads, delays, slews),
-                             worst_slew_rel_error=worst_slew, **asdict(f)))
+            fits.append(dict(slew=slew, slope_ratio=slope_ratio(arc.loads, delays, slews), **asdict(f)))
         out[edge] = fits
     return out
 

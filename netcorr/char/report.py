@@ -71,7 +71,7 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
                 for f in od["edges"][edge]:
                     L.append(f"| {edge} | {_ps(f['slew'])} | {_ps(f['t0'])} | {_ps(f['trise'])} | "
                              f"{f['rtr']:.4g} | {100 * f['rms_rel_error']:.1f} % | "
-                             f"{100 * f['worst_delay_rel_error']:.1f} % | {100 * f['worst_slew_rel_error']:.1f} % | "
+                             f"{100 * f['max_delay_rel_error']:.1f} % | {100 * f['max_slew_rel_error']:.1f} % | "
                              f"{f['slope_ratio']:.3g} |")
             L.append("")
     L.append("## Hand check")

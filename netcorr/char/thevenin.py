@@ -185,7 +185,9 @@ class TheveninFit:
 
     t0, trise in seconds, rtr in ohms; rms_rel_error and max_rel_error are the
     RMS and largest magnitude of the relative delay and slew residuals
-    (model - measured) / measured over all ``n`` loads.
+    (model - measured) / measured over all ``n`` loads; max_delay_rel_error and
+    max_slew_rel_error are the largest magnitudes of the delay and of the slew
+    residuals apart.
     """
 
     t0: float
@@ -193,6 +195,8 @@ class TheveninFit:
     rtr: float
     rms_rel_error: float
     max_rel_error: float
+    max_delay_rel_error: float
+    max_slew_rel_error: float
     n: int
 
 
@@ -296,5 +300,7 @@ def fit_thevenin(
         rtr=float(rtr),
         rms_rel_error=float(np.sqrt(np.mean(rel**2))),
         max_rel_error=float(np.max(np.abs(rel))),
+        max_delay_rel_error=float(np.max(np.abs(rel[: len(c)]))),
+        max_slew_rel_error=float(np.max(np.abs(rel[len(c):]))),
         n=len(c),
     )
