@@ -103,7 +103,7 @@ def test_thevenin_hand_check_second_simulation(tt, edge, fit):
     cond, runner = tt
     h = drivers.hand_check(runner, cond, edge, fit, 50e-15, "test")
     assert abs(h["delay_rel"]) < 1e-3 and abs(h["slew_rel"]) < 1e-3
-    # a factor of 2 in Rtr or the edges swapped would show: the other edge's figures differ
+    # a factor of 2 in Rtr would show: the closed form with 2 Rtr is over 10 % away
     other = thevenin_delay_slew(fit["t0"], fit["trise"], 2 * fit["rtr"], 50e-15)
     assert abs(other[0] - h["ngspice_delay"]) / h["ngspice_delay"] > 0.1
 

@@ -170,7 +170,8 @@ def _init_worker(runs: str, counter):
     _WORKER_DIR.mkdir(parents=True, exist_ok=True)
 
 
-def _run_one(deck: Deck, exe: str, folder: Path | None = None) -> dict:
+def run_deck(deck: Deck, exe: str = "ngspice", folder: Path | None = None) -> dict:
+    """Run one deck in a folder (default: this worker's), with no cache; return its measures."""
     folder = Path(folder or _WORKER_DIR)
     folder.mkdir(parents=True, exist_ok=True)
     for name, src in deck.files.items():
@@ -226,7 +227,7 @@ class Runner:
             if self.jobs == 1 or len(todo) == 1:
                 for i in todo:
                     self.started += 1
-                    results[i] = _run_one(decks[i], self.exe, self.runs / "w0")
+                    results[i] = run_deck(decks[i], self.exe, self.runs / "w0")
                     self._store(decks[i], keys[i], results[i])
             else:
                 ctx = mp.get_context("fork")
@@ -234,7 +235,7 @@ class Runner:
                 with cf.ProcessPoolExecutor(max_workers=min(self.jobs, len(todo)), mp_context=ctx,
                                             initializer=_init_worker,
                                             initargs=(str(self.runs), counter)) as pool:
-                    futs = {pool.submit(_run_one, decks[i], self.exe): i for i in todo}
+                    futs = {pool.submit(run_deck, decks[i], self.exe): i for i in todo}
                     self.started += len(futs)
                     try:
                         for f in cf.as_completed(futs):

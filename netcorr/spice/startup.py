@@ -1,17 +1,17 @@
 """Design review B4: ngspice start-up with the corner's one .include file against .lib.
 
 Times one small transient deck of a kit cell both ways (wall time of the whole
-ngspice process, best of N runs), and reports whether both give the same delay.
+ngspice process, with the runner's file copies, best of N runs), and reports
+whether both give the same delay.
 """
 from __future__ import annotations
 
-import subprocess
 import time
 from pathlib import Path
 
 from ..char.bench import Conditions, instance, netlist_copy
 from ..kit import Kit, corner_of
-from .measure import parse_output
+from .run import Deck, run_deck
 
 BODY = """.include {net}
 .temp {temp}
@@ -33,30 +33,20 @@ quit
 
 def measure_startup(kit: Kit, cond: Conditions, build: Path, repeats: int = 3, cell: str = "buf_8") -> dict:
     folder = Path(build) / "runs" / "startup"
-    folder.mkdir(parents=True, exist_ok=True)
     net = netlist_copy(kit, cell, build)
-    body = BODY.format(net=net.resolve(), temp=cond.temp, vdd=cond.vdd, half=cond.vdd / 2,
+    body = BODY.format(net=net.name, temp=cond.temp, vdd=cond.vdd, half=cond.vdd / 2,
                        inst=instance(kit, cell, "A", "X"))
-    (folder / ".spiceinit").write_text("\n".join(cond.spiceinit) + "\n")
     decks = {"include": f"* B4 include\n.include {cond.models}\n" + body,
              "lib": f"* B4 lib\n.lib {kit.combined_lib} {corner_of(cond.corner).section}\n" + body}
     out = {}
     for how, text in decks.items():
-        sp = folder / f"b4_{how}.sp"
-        sp.write_text(text)
+        deck = Deck(f"b4_{how}", text, {"p": ["d"]}, files={net.name: net}, spiceinit=cond.spiceinit)
         best = None
-        for _ in range(repeats):
+        for _ in range(repeats):             # the cache is bypassed: each run is a process start
             t = time.monotonic()
-            p = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True, text=True,
-                               stdin=subprocess.DEVNULL, env={"HOME": str(folder), "PATH": _path()})
+            res = run_deck(deck, folder=folder)
             dt = time.monotonic() - t
-            res = parse_output(str(sp), p.stdout, p.stderr, {"p": ["d"]}, p.returncode)
             best = dt if best is None else min(best, dt)
         out[how] = {"seconds": best, "delay_s": res["p"]["d"]}
     out["same_delay"] = out["include"]["delay_s"] == out["lib"]["delay_s"]
     return out
-
-
-def _path() -> str:
-    import os
-    return os.environ.get("PATH", "")

@@ -21,7 +21,7 @@ on main; "open" names the issue or the `signoff/pending` row that holds it.
 | B1 | Planted faults rerun whole stages | part | the cache lives in `build/cache` (netcorr/spice/run.py) and is copied with the build; the `channel_length` fault's build (`make char`) remakes only characterisation; its time is in `docs/budget.md`; the other faults come with their parts |
 | B2 | signoff runs the line bench at every corner | open | the line-study issue (`lines_paper` with `no_corners`) |
 | B3 | Convergence rules cost about 45 s a point and can exhaust memory | open | the line-study issue |
-| B4 | Characterisation that CI must redo cannot fit | part | corner models by one `.include` file listed from the `.lib` section (`netcorr/kit.py`); `netcorr startup` measured on 2026-12-19 (ngspice-45, best of 3, one buf_8 transient): 0.32 s with `.include` against 4.24 s with `.lib`, the same delay to every printed digit (8.396260e-11 s); `tests/test_char.py::test_model_include_equals_the_lib_section`; many points per process by `alterparam`/`reset` (`netcorr/spice/templates/nldm.sp`); the lockstep constraint search comes with the sequential cells (`brief:cells:sequential`) |
+| B4 | Characterisation that CI must redo cannot fit | part | corner models by one `.include` file listed from the `.lib` section (`netcorr/kit.py`); `netcorr startup` measured on 2026-12-19 (ngspice-45, best of 3, one buf_8 transient, 8 cores with other work running): 0.31 s with `.include` against 3.68 s with `.lib`, the same delay to every printed digit (8.396260e-11 s); `tests/test_char.py::test_model_include_equals_the_lib_section`; many points per process by `alterparam`/`reset` (`netcorr/spice/templates/nldm.sp`); the lockstep constraint search comes with the sequential cells (`brief:cells:sequential`) |
 | B5 | The SPEF x 1000 fault crashes or runs too long | open | the paths issue (`brief:fault:spef_x1000`) |
 
 ## Second review of the plan (cases read from the plan, not simulated there)
