@@ -1,12 +1,3 @@
-"""netcorr command line.
-
-    netcorr char [--corner tt] [--cells buf_8,clkbuf_8] [--jobs N] [--build build]
-        characterise the cells (NLDM tables, pin capacitance), write the corner's
-        Liberty, fit the drivers, run the driver hand check, write the reports
-    netcorr pending [--file signoff/pending]
-        print the pending list and fail if an accuracy gate stands on it, or if a
-        cell that characterisation left out of the Liberty is not on it
-"""
 from __future__ import annotations
 
 import argparse
@@ -116,7 +107,7 @@ def cmd_pending(args) -> int:
 def cmd_startup(args) -> int:
     from .char.bench import conditions
     from .kit import Kit
-    from .spice.startup import measure_startup
+    from .char.startup import measure_startup
     kit = Kit(args.kit)
     cond = conditions(kit, args.corner, Path(args.build))
     r = measure_startup(kit, cond, Path(args.build), repeats=args.repeats)

@@ -1,8 +1,3 @@
-"""Kit facts, read by code from the process kit under $PDK_ROOT (never typed).
-
-The corners name their model section of ``libs.tech/combined/sky130.lib.spice`` and
-the kit Liberty whose header gives voltage, temperature, units and thresholds.
-"""
 from __future__ import annotations
 
 import os
@@ -26,7 +21,7 @@ class Corner:
     liberty: str       # kit Liberty corner, e.g. tt_025C_1v80
 
 
-# Corner names of the specification; voltage and temperature come from each kit header.
+# corner names of the specification; voltage and temperature come from each kit header
 CORNERS = {
     "tt": Corner("tt", "tt", "tt_025C_1v80"),
     "ss": Corner("ss", "ss", "ss_100C_1v60"),
@@ -106,7 +101,7 @@ class Kit:
             if not p.is_file():
                 raise KitError(f"kit {self.name!r} lacks {p}")
 
-    # ---- paths -------------------------------------------------------------
+    # paths
     @property
     def ref(self) -> Path:
         return self.root / "libs.ref" / LIBRARY
@@ -137,7 +132,7 @@ class Kit:
             raise KitError(f"kit {self.name!r} lacks {p}")
         return p
 
-    # ---- facts -------------------------------------------------------------
+    # facts
     def header(self, corner: str) -> Header:
         return read_header(self.liberty(corner))
 

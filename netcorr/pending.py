@@ -1,13 +1,3 @@
-"""Checks on signoff/pending, the one list of unmet figures.
-
-- Every row has a key and a reason of three words or more.
-- No accuracy gate stands on it: no row under the configuration's own name for the
-  checks that judge accuracy (arcs, reference), nor a spec row or goal of the line
-  and path gates (held-out line points, kit-domain line points, timed paths).
-- Every cell that characterisation left out of a corner's Liberty (build/char/
-  CORNER/misses.json) stands on it as NAME:liberty:CELL/CORNER/present with its
-  measured error, and no such row names a cell that the Liberty holds.
-"""
 from __future__ import annotations
 
 import fnmatch
@@ -38,6 +28,10 @@ def _names_config(key_name: str, name: str) -> bool:
 
 
 def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
+    """Problems of the pending list: a row without a key or a reason of three words, an
+    accuracy gate under the configuration's own name, and a cell left out of a corner's
+    Liberty (build/char/CORNER/misses.json) with no row giving its measured error, or a
+    row for a cell that the Liberty holds."""
     problems = []
     rows = parse_rows(text)
     present_rows = {}

@@ -1,11 +1,9 @@
-"""Characterisation logic: between-point judging, worst picks, driver hand check, model include."""
-
 import pytest
 
 from netcorr.char import drivers, nldm
 from netcorr.char.bench import conditions
 from netcorr.kit import Kit
-from netcorr.spice.startup import measure_startup
+from netcorr.char.startup import measure_startup
 from netcorr.spice.run import Runner
 from netcorr.char.thevenin import thevenin_delay_slew
 

@@ -1,5 +1,3 @@
-"""Tests for the kit reader (netcorr.kit) and corner-name conditions (netcorr.char.bench)."""
-
 import re
 from pathlib import Path
 
@@ -8,7 +6,7 @@ import pytest
 from netcorr.char.bench import _name_conditions
 from netcorr.kit import Kit, KitError, read_header
 
-# What the reader must find in the kit's own Liberty headers.
+# what the reader must find in the kit's own Liberty headers
 THRESHOLDS = {
     "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
     "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
@@ -31,7 +29,7 @@ def test_kit_header(corner, vdd, temp):
     assert h.nom_temperature == temp
 
 
-# ---- a copy of the real tt header, damaged one line at a time -------------------
+# damaged copies of the tt header
 
 def header_lines() -> list[str]:
     lines = Kit().liberty("tt").read_text().splitlines()
@@ -103,7 +101,7 @@ def test_slew_thresholds_out_of_order(tmp_path, lower):
         read_header(write_header(tmp_path, lines))
 
 
-# ---- finding the kit -------------------------------------------------------------
+# finding the kit
 
 def test_wrong_kit_name():
     with pytest.raises(KitError, match="nokit"):
@@ -116,7 +114,7 @@ def test_pdk_root_unset(monkeypatch):
         Kit()
 
 
-# ---- model files -----------------------------------------------------------------
+# model files
 
 def test_model_lines():
     lines = Kit().model_lines("tt")
@@ -147,7 +145,7 @@ def test_write_model_include(tmp_path):
             assert Path(ln.split(None, 1)[1]).is_absolute()
 
 
-# ---- conditions from a Liberty corner name -----------------------------------------
+# conditions from corner names
 
 def test_name_conditions():
     assert _name_conditions("tt_025C_1v80") == (1.8, 25.0)

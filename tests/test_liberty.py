@@ -1,9 +1,3 @@
-"""Tests for table lookup, the Liberty writer, the table bound and pin capacitance.
-
-The Liberty here is written from made-up tables (not from any shipped library) with
-the kit's real tt header, read back with liberty-parser, then read by OpenSTA and Yosys.
-"""
-
 import shutil
 import subprocess
 
@@ -18,7 +12,7 @@ from netcorr.char.table import bilinear
 from netcorr.kit import Kit
 from netcorr.spice.run import SpiceError
 
-# ---- bilinear --------------------------------------------------------------------
+# bilinear
 
 X = [0.0, 1.0, 3.0]
 Y = [0.0, 2.0, 3.0, 7.0]
@@ -72,12 +66,12 @@ def test_bilinear_shape_mismatch(values):
         bilinear(X, Y, values, 0.5, 1.0)
 
 
-# ---- Liberty written and read back --------------------------------------------------
+# Liberty from made-up tables, read back
 
 CELL = "sky130_fd_sc_hd__buf_1"
 SLEWS = [0.01e-9, 0.1e-9, 0.5e-9]                  # s
 LOADS = [0.001e-12, 0.01e-12, 0.05e-12, 0.2e-12]   # F
-# Each quantity is the same made-up surface times its own factor: rise and fall differ.
+# each quantity is the same made-up surface times its own factor, so rise and fall differ
 FACTOR = {"d_rise": 1.0, "d_fall": 0.7, "s_rise": 1.5, "s_fall": 1.2}
 PIN = PinCap(cell=CELL, pin="A", corner="tt", rise_f=1.7e-15, fall_f=1.6e-15)
 
@@ -196,7 +190,7 @@ def test_pin_capacitance_in_pf(library):
     assert float(pin["capacitance"]) == pytest.approx(1.65e-3, rel=1e-9)
 
 
-# ---- the table bound ---------------------------------------------------------------
+# table bound
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_miss_ratio_percent_at_large_value(sign):
@@ -212,7 +206,7 @@ def test_miss_ratio_absolute_at_small_value(sign):
     assert miss_ratio(sim + sign * 2.01e-12, sim, 5.0, 2e-12) > 1.0
 
 
-# ---- pin capacitance from charges ----------------------------------------------------
+# pin capacitance from charges
 
 def test_from_charges_spice_signs():
     vdd = 1.8
@@ -230,7 +224,7 @@ def test_from_charges_wrong_sign(q_rise, q_fall):
         from_charges("buf_1", "A", "tt", 1.8, q_rise, q_fall)
 
 
-# ---- OpenSTA and Yosys read the written Liberty ----------------------------------------
+# OpenSTA and Yosys reading
 
 def tool(name):
     path = shutil.which(name)

@@ -1,5 +1,3 @@
-"""Tests for reading a deck's NETCORR lines (netcorr.spice.measure); no ngspice run."""
-
 import pytest
 
 from netcorr.spice.measure import MeasureError, parse_output

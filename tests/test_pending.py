@@ -1,4 +1,3 @@
-"""netcorr.pending: the checks CI makes on signoff/pending."""
 import json
 
 import pytest

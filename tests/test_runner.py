@@ -1,7 +1,8 @@
-"""Tests for the ngspice runner and its cache (netcorr.spice.run), on tiny RC decks."""
-
+import io
 import json
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -136,6 +137,25 @@ def test_pool_keeps_deck_order(tmp_path):
         assert res["p0"]["d_rise"] == pytest.approx(math.log(2) * R_OHM * c, rel=0.005)
     names = {json.loads(p.read_text())["deck"] for p in cache_entries(runner)}
     assert names == {d.name for d in decks}
+
+
+def test_progress_of_a_pool_and_of_its_cached_rerun(tmp_path):
+    decks = [rc_deck(f"rc_progress{k}", cl=(c,)) for k, c in enumerate((1e-12, 2e-12, 3e-12))]
+    runner = Runner(tmp_path / "build", jobs=2)
+    runner.progress_stream = io.StringIO()
+    runner.run(decks, stage="rc pool")
+    lines = runner.progress_stream.getvalue().splitlines()
+    assert [re.sub(r", \d+ s$", "", line) for line in lines] == [
+        f"netcorr: rc pool: {k}/3 decks, 0 cache hits" for k in range(4)]
+    runner.progress_stream = io.StringIO()
+    runner.run(decks, stage="rc pool")
+    assert runner.progress_stream.getvalue().startswith("netcorr: rc pool: 3/3 decks, 3 cache hits, ")
+
+
+def test_spice_imports_nothing_from_char():
+    spice = Path(__file__).resolve().parent.parent / "netcorr" / "spice"
+    for source in spice.glob("*.py"):
+        assert not re.search(r"^\s*(from|import)\s+(\.\.char|netcorr\.char)", source.read_text(), re.M), source
 
 
 def test_fill():

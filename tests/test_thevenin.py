@@ -1,5 +1,3 @@
-"""Tests for the Thevenin driver model (netcorr.char.thevenin)."""
-
 import math
 
 import numpy as np
@@ -17,7 +15,7 @@ from netcorr.char.thevenin import (
 PS = 1e-12
 FF = 1e-15
 
-# Two unequal edges of one driver: (t0, trise, rtr).
+# two unequal edges of one driver: (t0, trise, rtr)
 EDGES = {
     "rise": (60 * PS, 40 * PS, 900.0),
     "fall": (45 * PS, 25 * PS, 600.0),
@@ -38,7 +36,7 @@ def assert_recovers(fit, params, rel=1e-6):
     assert fit.rtr == pytest.approx(rtr, rel=rel)
 
 
-# ramp_rc_response ----------------------------------------------------------
+# ramp_rc_response
 
 
 def test_step_at_tau_is_one_minus_inverse_e():
@@ -57,7 +55,7 @@ def test_continuous_at_end_of_ramp():
     before = ramp_rc_response(trise * (1 - 1e-12), trise, tau)
     at = ramp_rc_response(trise, trise, tau)
     after = ramp_rc_response(trise * (1 + 1e-12), trise, tau)
-    # At t = trise: (100 - 50*(1 - e^-2))/100 = 0.5 + 0.5*e^-2
+    # at t = trise: (100 - 50*(1 - e^-2))/100 = 0.5 + 0.5*e^-2
     assert at == pytest.approx(0.5 + 0.5 * math.exp(-2.0), rel=1e-12)
     assert before == pytest.approx(at, rel=1e-9)
     assert after == pytest.approx(at, rel=1e-9)
@@ -75,7 +73,7 @@ def test_negative_time_gives_zero():
     assert ramp_rc_response(-1 * PS, 100 * PS, 50 * PS) == 0.0
 
 
-# ramp_rc_crossing ----------------------------------------------------------
+# ramp_rc_crossing
 
 
 def test_step_crossings():
@@ -113,7 +111,7 @@ def test_crossing_matches_integrated_rc_ode(trise, tau):
     half.terminal = True
     opts = dict(method="DOP853", rtol=1e-12, atol=1e-15, events=half)
 
-    # Two segments so the integrator never steps across the ramp's corner.
+    # two segments, so the integrator never steps across the ramp's corner
     ramp = solve_ivp(rhs, (0.0, trise), [0.0], **opts)
     if ramp.t_events[0].size:
         t_half = ramp.t_events[0][0]
@@ -124,7 +122,7 @@ def test_crossing_matches_integrated_rc_ode(trise, tau):
     assert ramp_rc_crossing(0.5, trise, tau) == pytest.approx(t_half, rel=1e-6)
 
 
-# fit_thevenin --------------------------------------------------------------
+# fit_thevenin
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
@@ -189,7 +187,7 @@ def test_fit_rejects_unequal_lengths():
         fit_thevenin(LOADS, delays, slews[:-1])
 
 
-# Thresholds ----------------------------------------------------------------
+# thresholds
 
 
 def test_thresholds_set_the_step_slew():
@@ -213,7 +211,7 @@ def test_fit_uses_the_thresholds_passed_in():
         )
         assert model_slew == pytest.approx(slew, rel=1e-6)
 
-    # Read as 20/80 slews, the same numbers describe a slower driver.
+    # read as 20/80 slews, the same numbers describe a slower driver
     fit_2080 = fit_thevenin(LOADS, delays, slews)
     assert fit_2080.rtr > 1.1 * params[2]
 

@@ -1,4 +1,3 @@
-"""What every characterisation bench of a corner shares: conditions, netlist copies, decks."""
 from __future__ import annotations
 
 import re

@@ -1,11 +1,3 @@
-"""Driver models (architecture §5): a Thevenin ramp (t0, Trise) behind Rtr per output
-pin, edge and input-slew bin, and Co per input pin and edge.
-
-Each fit takes one row of the characterised tables (one input transition, every
-load of the project's grid) and fits the 50 % delay and the slew-threshold
-transition of the Thevenin source into a lumped C to the cell's. The hand check
-simulates the fitted source into one C in ngspice and compares with the closed form.
-"""
 from __future__ import annotations
 
 import json
@@ -23,7 +15,10 @@ EDGES = ("rise", "fall")
 
 
 def fit_arc(arc: ArcTables, cond: Conditions) -> dict[str, list[dict]]:
-    """{edge: [{slew, t0, trise, rtr, rms_rel_error, max_rel_error, n}, ...]} for one arc."""
+    """{edge: [{slew, t0, trise, rtr, rms_rel_error, max_rel_error, n}, ...]} for one arc.
+
+    Each fit takes one table row, one input transition over every load of the grid.
+    """
     out: dict[str, list[dict]] = {}
     for edge in EDGES:
         fits = []
@@ -51,6 +46,7 @@ def slope_ratio(loads, delays, slews) -> float:
 
 
 def drivers(arcs: list[ArcTables], pins: dict[tuple[str, str], PinCap], cond: Conditions) -> dict:
+    """Driver models of architecture §5: Thevenin fits per output pin, and Co per input pin and edge."""
     data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "cells": {}}
     for arc in arcs:
         cell = data["cells"].setdefault(arc.cell, {"outputs": {}, "inputs": {}})
@@ -86,7 +82,7 @@ def hand_check(runner: Runner, cond: Conditions, edge: str, fit: dict, c: float,
     delay, slew = thevenin_delay_slew(fit["t0"], fit["trise"], fit["rtr"], c, lo=cond.slew_lo(edge),
                                       mid=cond.out_mid(edge), hi=cond.slew_hi(edge))
     deck = hand_check_deck(cond, edge, fit["t0"], fit["trise"], fit["rtr"], c, f"thevenin_hand_{tag}_{edge}")
-    (res,) = runner.run([deck])
+    (res,) = runner.run([deck], stage=f"driver hand check {tag} {edge}")
     r = res["hand"]
     sim_delay = r["t_mid"]
     sim_slew = abs(r["t_hi"] - r["t_lo"])

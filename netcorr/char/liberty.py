@@ -1,8 +1,3 @@
-"""Liberty writer: one library per corner, with the kit header's units and thresholds.
-
-Cells keep their kit names. Every table comes from the project's own ngspice runs
-(netcorr.char.nldm); no table of the kit's Liberty is read or copied.
-"""
 from __future__ import annotations
 
 from pathlib import Path

@@ -1,11 +1,3 @@
-"""Delay and transition tables (NLDM) of one-input cells, with grid points added where needed.
-
-The project's own index grid (not the kit's): 7 input transitions x 7 loads. Every
-interval of either axis is checked at its midpoints (both axes and the centre) by a
-fresh ngspice run against bilinear interpolation of the grid; an interval whose
-midpoints miss the refinement target is split at its midpoint, round by round, up to
-a counted limit. What is left is measured and reported, never assumed.
-"""
 from __future__ import annotations
 
 import hashlib
@@ -19,14 +11,14 @@ from ..spice.run import Deck, Runner, SpiceError, fill, template
 from .bench import Conditions, full_name, instance, netlist_copy, settled, spice_num
 from .table import bilinear
 
-# The project's index grid: input_net_transition (s) and total_output_net_capacitance (F).
+# the project's index grid, not the kit's: input_net_transition (s) and total_output_net_capacitance (F)
 SLEW_AXIS = (0.01e-9, 0.03e-9, 0.08e-9, 0.18e-9, 0.40e-9, 0.80e-9, 1.50e-9)
 LOAD_AXIS = (0.0005e-12, 0.004e-12, 0.015e-12, 0.05e-12, 0.15e-12, 0.40e-12, 1.0e-12)
 
-# Refinement target between points: half of the specification's arc bound (5 %, 2 ps).
+# refinement target between points: half of the specification's arc bound (5 %, 2 ps)
 TARGET_PCT = 2.5
 TARGET_S = 1.0e-12
-# The specification's arc bound, against which what is left after refinement is judged.
+# the specification's arc bound, against which what is left after refinement is judged
 BOUND_PCT = 5.0
 BOUND_S = 2.0e-12
 MAX_ROUNDS = 4          # refinement rounds
@@ -116,7 +108,7 @@ def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, 
         decks.append(nldm_deck(kit, cond, cell, inpin, outpin, netlist, pts, tag))
         keys.append(pts)
     out = {}
-    for deck, pts, res in zip(decks, keys, runner.run(decks)):
+    for deck, pts, res in zip(decks, keys, runner.run(decks, stage=f"nldm {cell} {cond.corner}")):
         for k, pt in enumerate(pts):
             r = res[f"p{k}"]
             if not settled(r["v_high"], r["v_low"], cond.vdd):

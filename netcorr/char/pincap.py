@@ -1,9 +1,3 @@
-"""Input pin capacitance per edge: charge over swing.
-
-The ideal ramp source's charge into the pin over each edge, from the edge's start
-until the next edge (the output has settled by then), divided by Vdd. The bench's
-input transition and output load are stated here.
-"""
 from __future__ import annotations
 
 import math
@@ -33,6 +27,7 @@ class PinCap:
 
 
 def pincap_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, netlist: Path) -> Deck:
+    """Each edge's charge is integrated from its start until the next edge, when the output has settled."""
     tr = cond.full_ramp(PIN_SLEW, "rise")
     grid = 1e-12
     t1 = 50 * grid
@@ -68,7 +63,7 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
                  outpin: str = "X", build: Path = Path("build")) -> PinCap:
     netlist = netlist_copy(kit, cell, build)
     deck = pincap_deck(kit, cond, cell, inpin, outpin, netlist)
-    (res,) = runner.run([deck])
+    (res,) = runner.run([deck], stage=f"pin capacitance {cell} {cond.corner}")
     r = res["pin"]
     if not settled(r["v_high"], r["v_low"], cond.vdd):
         raise SpiceError(f"deck {deck.name}: the output did not settle between edges")

@@ -1,4 +1,3 @@
-"""Short Markdown reports of characterisation and driver fits; each names its run."""
 from __future__ import annotations
 
 from pathlib import Path

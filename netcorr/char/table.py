@@ -1,4 +1,3 @@
-"""Two-axis lookup tables as Liberty and OpenSTA read them: bilinear between index points."""
 from __future__ import annotations
 
 import bisect
@@ -17,7 +16,7 @@ def _check_axis(name: str, axis: Sequence[float]):
 
 def bilinear(index_1: Sequence[float], index_2: Sequence[float], values: Sequence[Sequence[float]],
              x: float, y: float) -> float:
-    """Value at (x, y) of a table with rows over index_1 and columns over index_2.
+    """Value at (x, y) of a table with rows over index_1 and columns over index_2, as OpenSTA reads it.
 
     Inside the index range only; a point outside is an error (the project's tables
     cover what they are used for, nothing is extrapolated here).

@@ -1,46 +1,3 @@
-"""Thevenin driver model of a standard-cell output.
-
-The output stage of a cell (sky130_fd_sc_hd__buf_8 and the like) is modelled
-as a Thevenin source:
-
-* an open-circuit voltage that ramps linearly from 0 % to 100 % of the swing
-  in ``trise`` seconds,
-* starting ``t0`` seconds after the input's 50 % crossing,
-* behind a series resistance ``rtr`` (ohms),
-
-driving a load.  For a lumped load ``c`` (farads) the output node is the ramp
-filtered by a single pole with time constant ``tau = rtr * c``.
-
-Symbols (SI units throughout):
-
-    t       time in seconds; in ``ramp_rc_response`` and ``ramp_rc_crossing``
-            measured from the start of the source ramp, elsewhere from the
-            input's 50 % crossing
-    t0      source ramp start after the input's 50 % crossing [s]
-    trise   source ramp duration, 0 % to 100 % of the swing [s]
-    rtr     Thevenin series resistance [ohm]
-    c       lumped load capacitance [F]
-    tau     rtr * c [s]
-    lo, mid, hi
-            slew-low, delay and slew-high thresholds as fractions of the swing
-            (from the Liberty header: slew_lower_threshold_pct_*,
-            input/output_threshold_pct_*, slew_upper_threshold_pct_*)
-
-Normalised output of a unit ramp through one pole, t from the ramp start:
-
-    v(t) = 0                                              t < 0
-    v(t) = (t - tau * (1 - exp(-t/tau))) / trise          0 <= t <= trise
-    v(t) = 1 - tau * (exp(-(t-trise)/tau) - exp(-t/tau)) / trise
-                                                          t > trise
-
-The model's cell delay and output slew at load c are
-
-    delay = t0 + t_cross(mid)
-    slew  = t_cross(hi) - t_cross(lo)
-
-where t_cross(f) is the time at which v reaches the fraction f.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -57,7 +14,7 @@ __all__ = [
     "fit_thevenin",
 ]
 
-# Root-finder tolerance, relative to the time scale of the bracket.
+# root-finder tolerance, relative to the time scale of the bracket
 _CROSSING_RTOL = 1e-12
 
 
@@ -110,7 +67,7 @@ def ramp_rc_response(t, trise: float, tau: float):
             settle = -np.expm1(-a) / a
         else:
             settle = 1.0
-        # Clamped at 0 so the unused entries (t <= trise) cannot overflow.
+        # clamped at 0 so the unused entries (t <= trise) cannot overflow
         since_ramp_end = np.maximum(x - trise / tau, 0.0)
         v = np.where(after_ramp, 1.0 - np.exp(-since_ramp_end) * settle, v)
 
@@ -183,10 +140,11 @@ def thevenin_delay_slew(
 class TheveninFit:
     """Fitted Thevenin driver for one edge.
 
-    t0, trise in seconds, rtr in ohms; rms_rel_error and max_rel_error are the
-    RMS and largest magnitude of the relative delay and slew residuals
-    (model - measured) / measured over all ``n`` loads; max_delay_rel_error and
-    max_slew_rel_error are the largest magnitudes of the delay and of the slew
+    The source ramp starts t0 after the input's 50 % crossing and takes trise from 0 to
+    100 % of the swing, behind rtr. t0, trise in seconds, rtr in ohms; rms_rel_error
+    and max_rel_error are the RMS and largest magnitude of the relative delay and slew
+    residuals (model - measured) / measured over all ``n`` loads; max_delay_rel_error
+    and max_slew_rel_error are the largest magnitudes of the delay and of the slew
     residuals apart.
     """
 
@@ -262,8 +220,8 @@ def fit_thevenin(
     trise_start = max(intercept, 0.5 * s[0]) / (hi - lo)
     t0_start = d[0] - ramp_rc_crossing(mid, trise_start, rtr_start * c[0])
 
-    # Fit in units of order one: times in units of the smallest-load delay,
-    # resistance in units of the starting rtr.
+    # fit in units of order one: times in units of the smallest-load delay,
+    # resistance in units of the starting rtr
     t_unit = d[0]
     r_unit = rtr_start
 

@@ -1,24 +1,15 @@
-"""Reads the measures that a netcorr deck prints.
-
-A deck prints one line per point from its ``.control`` block::
-
-    NETCORR id=<point> <measure>=<number> <measure>=<number> ...
-
-Every such line must parse in full; every point and measure that the caller expects
-must be there, once; anything ngspice reports as an error, a failed measure or an
-ignored line fails the deck. Nothing gets a default.
-"""
 from __future__ import annotations
 
 import math
 import re
 
+# a deck prints one line per point: NETCORR id=<point> <measure>=<number> ...
 PREFIX = "NETCORR"
 
 _NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _KEY = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
-# Words in ngspice's output that void a run (case-insensitive search over each line).
+# words in ngspice's output that void a run, even a warning (case-insensitive, each line)
 _FATAL = re.compile(
     r"\berror\b|failed|\bwarning\b|ignored|abort|singular|timestep too small|"
     r"no such vector|not found|cannot|can't|unknown|undefined|too many",

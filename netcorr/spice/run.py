@@ -1,12 +1,3 @@
-"""ngspice runner: one run folder a worker, one thread a run, one cache for the kit.
-
-A deck is plain text plus the files it needs copied into the run folder (cell
-netlist copies). The cache key is the SHA-256 of the deck text, of every file that
-ngspice reads (found by following ``.include`` and ``.lib`` lines from the deck,
-recursively, and the run folder's ``.spiceinit``) and of the ngspice version and
-program (design review L3). An entry is written atomically, and only for a run whose every
-measure was found (design review B1: the cache lives in ``build/cache``).
-"""
 from __future__ import annotations
 
 import concurrent.futures as cf
@@ -23,6 +14,7 @@ from pathlib import Path
 
 from ..files import atomic_write
 from .measure import MeasureError, parse_output
+from .progress import Progress
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -144,6 +136,10 @@ def files_read(text: str, base: Path, copied: dict[str, Path]) -> list[tuple[str
 
 
 def cache_key(deck: Deck, base: Path, exe: str = "ngspice") -> str:
+    """SHA-256 of the ngspice identity, the deck, its .spiceinit and every file it reads or copies.
+
+    A file reached only through another include still changes the key (design review L3).
+    """
     h = hashlib.sha256()
     h.update(ngspice_identity(exe).encode())
     h.update(b"\0deck\0" + deck.text.encode())
@@ -157,7 +153,7 @@ def cache_key(deck: Deck, base: Path, exe: str = "ngspice") -> str:
     return h.hexdigest()
 
 
-# ---- worker side -------------------------------------------------------------
+# worker side
 _WORKER_DIR: Path | None = None
 
 
@@ -190,7 +186,10 @@ def run_deck(deck: Deck, exe: str = "ngspice", folder: Path | None = None) -> di
 
 
 class Runner:
-    """Runs decks through the cache and a local process pool (one worker a core)."""
+    """Runs decks through the cache in build/cache and a local process pool, one worker a core.
+
+    An entry is written atomically and only for a run whose every measure was found.
+    """
 
     def __init__(self, build: Path, jobs: int | None = None, exe: str = "ngspice"):
         self.build = Path(build)
@@ -200,11 +199,12 @@ class Runner:
         self.exe = exe
         self.started = 0          # ngspice processes this runner started
         self.hits = 0
+        self.progress_stream = None   # None: stderr
 
     def key(self, deck: Deck) -> str:
         return cache_key(deck, self.runs, self.exe)
 
-    def run(self, decks: list[Deck]) -> list[dict[str, dict[str, float]]]:
+    def run(self, decks: list[Deck], stage: str = "ngspice") -> list[dict[str, dict[str, float]]]:
         names = [d.name for d in decks]
         if len(set(names)) != len(names):
             raise SpiceError("two decks share a name")
@@ -221,32 +221,45 @@ class Runner:
                 self.hits += 1
             else:
                 todo.append(i)
-        if todo:
-            ngspice_version(self.exe)
-            self.runs.mkdir(parents=True, exist_ok=True)
-            if self.jobs == 1 or len(todo) == 1:
-                for i in todo:
-                    self.started += 1
-                    results[i] = run_deck(decks[i], self.exe, self.runs / "w0")
-                    self._store(decks[i], keys[i], results[i])
-            else:
-                ctx = mp.get_context("fork")
-                counter = ctx.Value("i", 0)
-                with cf.ProcessPoolExecutor(max_workers=min(self.jobs, len(todo)), mp_context=ctx,
-                                            initializer=_init_worker,
-                                            initargs=(str(self.runs), counter)) as pool:
-                    futs = {pool.submit(run_deck, decks[i], self.exe): i for i in todo}
-                    self.started += len(futs)
-                    try:
-                        for f in cf.as_completed(futs):
-                            i = futs[f]
-                            results[i] = f.result()
-                            self._store(decks[i], keys[i], results[i])
-                    except BaseException:
-                        for f in futs:
-                            f.cancel()
-                        raise
+        if not decks:
+            return []
+        progress = Progress(stage, len(decks), len(decks) - len(todo), self.progress_stream)
+        try:
+            self._run_todo(decks, keys, todo, results, progress)
+        finally:
+            progress.close()
         return results  # type: ignore[return-value]
+
+    def _run_todo(self, decks, keys, todo, results, progress):
+        if not todo:
+            return
+        ngspice_version(self.exe)
+        self.runs.mkdir(parents=True, exist_ok=True)
+        if self.jobs == 1 or len(todo) == 1:
+            for i in todo:
+                self.started += 1
+                results[i] = run_deck(decks[i], self.exe, self.runs / "w0")
+                self._store(decks[i], keys[i], results[i])
+                progress.advance()
+        else:
+            ctx = mp.get_context("fork")
+            counter = ctx.Value("i", 0)
+            with cf.ProcessPoolExecutor(max_workers=min(self.jobs, len(todo)), mp_context=ctx,
+                                        initializer=_init_worker,
+                                        initargs=(str(self.runs), counter)) as pool:
+                futs = {pool.submit(run_deck, decks[i], self.exe): i for i in todo}
+                self.started += len(futs)
+                try:
+                    for f in cf.as_completed(futs):
+                        i = futs[f]
+                        results[i] = f.result()
+                        self._store(decks[i], keys[i], results[i])
+                        progress.advance()
+                except BaseException:
+                    for f in futs:
+                        f.cancel()
+                    raise
+
 
     def _store(self, deck: Deck, key: str, results: dict):
         atomic_write(self.cache / f"{key}.json",

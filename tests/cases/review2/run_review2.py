@@ -1,14 +1,3 @@
-# Runner for the three cases raised by the second review of the plan (written for those cases only).
-"""Runner for the second review's three cases: fills the deck templates beside this file,
-writes runnable copies under a scratch folder in the system temp directory, runs ngspice
-(single-threaded, at most 3 processes at once) and prints the measured figures.
-
-Usage: python3 run_review2.py [case1] [case1x] [case1ltra] [case2] [case3] [case3fine LO HI STEP MODE]
-       [case3zoom MODE LO HI ROUNDS] ...
-With no argument, case1, case1ltra, case2 and case3 (coarse sweeps) are run; case1x (N up to 6400,
-several minutes) and case3fine (tg from LO to HI ps by STEP ps, MODE fall or rise) only when named.
-Nothing is written inside the source tree; waveforms are never saved to disk.
-"""
 import os
 import re
 import subprocess
@@ -18,6 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+# decks and logs go to the system temp directory, never the source tree; no waveform is saved
 WORK = os.path.join(tempfile.gettempdir(), "netcorr_review2")
 MAX_JOBS = 3
 TF = 50e-12  # case 1 time unit (time of flight)
@@ -66,7 +56,6 @@ def meas(stdout):
     return out
 
 
-# ---------------------------------------------------------------- ladders
 def rlc_ladder(n):
     """n pi sections: series R, L per section; C/n at inner nodes, C/2n at both ends."""
     lines = [".param nsec=%d" % n]
@@ -103,7 +92,7 @@ def pool_run(jobs):
         return {key: f.result() for key, f in futs.items()}
 
 
-# ---------------------------------------------------------------- case 1
+# case 1
 CASE1_POINTS = [(0.1, 0.0), (0.1, 2.0), (2.3, 0.0), (2.3, 2.0)]  # (rL/Z0, Trise/tf)
 
 
@@ -169,7 +158,7 @@ def case1_ltra(divs=(800, 3200)):
             d, meas(res[(rr, tr, d)][0])["t50far"] / TF, res[(rr, tr, d)][1]) for d in divs)))
 
 
-# ---------------------------------------------------------------- case 2
+# case 2
 def case2(ns=(5, 20, 200, 400, 800)):
     T = 750e-12
     jobs = []
@@ -197,7 +186,7 @@ def case2(ns=(5, 20, 200, 400, 800)):
           % (0.377 * 4 + 0.693, far, 100 * ((0.377 * 4 + 0.693) / far - 1)))
 
 
-# ---------------------------------------------------------------- case 3
+# case 3
 def pdk_files():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -326,7 +315,17 @@ def case3zoom(mode, lo, hi, rounds, points=11):
     print("zoom total run time %.1f s" % total)
 
 
+USAGE = """usage: python3 run_review2.py [case1] [case1x] [case1ltra] [case2] [case3]
+       [case3fine LO HI STEP MODE] [case3zoom MODE LO HI ROUNDS] ...
+Runs the second review's three cases in ngspice and prints the measured figures.
+With no argument, case1, case1ltra, case2 and case3 (coarse sweeps) are run; case1x (N up to 6400,
+several minutes) and case3fine (tg from LO to HI ps by STEP ps, MODE fall or rise) only when named."""
+
+
 def main(argv):
+    if "-h" in argv or "--help" in argv:
+        print(USAGE)
+        return
     if not argv:
         argv = ["case1", "case1ltra", "case2", "case3"]
     i = 0
@@ -349,7 +348,7 @@ def main(argv):
             case3(argv[i + 1:i + 5])
             i += 4
         else:
-            raise SystemExit("unknown argument " + a)
+            raise SystemExit("unknown argument " + a + "\n" + USAGE)
         i += 1
 
 

@@ -1,17 +1,11 @@
-"""Design review B4: ngspice start-up with the corner's one .include file against .lib.
-
-Times one small transient deck of a kit cell both ways (wall time of the whole
-ngspice process, with the runner's file copies, best of N runs), and reports
-whether both give the same delay.
-"""
 from __future__ import annotations
 
 import time
 from pathlib import Path
 
-from ..char.bench import Conditions, instance, netlist_copy
 from ..kit import Kit, corner_of
-from .run import Deck, run_deck
+from ..spice.run import Deck, run_deck
+from .bench import Conditions, instance, netlist_copy
 
 BODY = """.include {net}
 .temp {temp}
@@ -32,6 +26,7 @@ quit
 
 
 def measure_startup(kit: Kit, cond: Conditions, build: Path, repeats: int = 3, cell: str = "buf_8") -> dict:
+    """Design review B4: best wall time of one ngspice process with the corner's .include against .lib."""
     folder = Path(build) / "runs" / "startup"
     net = netlist_copy(kit, cell, build)
     body = BODY.format(net=net.name, temp=cond.temp, vdd=cond.vdd, half=cond.vdd / 2,

@@ -1,0 +1,184 @@
+Design review
+=============
+
+One row for each finding of *Design review of the architecture, round 1* (O, L and
+B) and for each case of the second review of the plan (R2). The failing case is the
+review's own, and its figures are the review's estimates unless the row names a run
+of the project. Severity is high where a claimed figure or a shipped file would be
+wrong, medium where a budget or a miss would be hidden, and low otherwise.
+
+The covered-by column names the pytest node ids and runs that show the fix. What is
+not built yet is named by its row in ``signoff/pending``. The second review's cases
+were first run as the shortest simulation that shows each, by
+``tests/cases/review2/run_review2.py``; their figures are in
+``reports/review2_cases.md`` (ngspice-45 runs of 2026-12-19).
+
+``tests/test_review.py`` reads this table and fails on a parse warning, a missing
+row, an empty cell, an unknown severity, a node id that pytest cannot collect or a
+pending row that the list lacks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - dfrtp_4, 3 x 1 mm met1, two buf_8, edfxtp_1 at tt. An INTERCONNECT entry taken
+       as the model time less OpenSTA's own cell delay makes OpenSTA with the SDF sum
+       back to the model, and an entry can go negative.
+     - high
+     - INTERCONNECT entries from the model alone: the stage's far-end time less the
+       same driver model's pin time (architecture, section 10). One entry is checked
+       against ngspice deck (a).
+     - Not built: pending row brief:paths:sdf.
+   * - O2
+     - sky130 drivers sit at Rtr/Z0 of about 15 (buf_8) to 84 (dlclkp_2). The paper's
+       ramp term 0.25 (1 + Rtr/Z0) Trise then gives about 1 ns for dfrtp_4, where a
+       ramp into RC adds about Trise/2.
+     - high
+     - The Thevenin (t0, Trise, Rtr) is fitted per edge and input-slew bin over lumped
+       and line loads and checked on a line the fit never saw. The path model uses
+       sets fitted per layer class on the kit domain, and the hand-off slew uses the
+       line part only.
+     - Lumped-load fits and their error by ``netcorr char`` (driver report),
+       tests/test_thevenin.py::test_reported_fit_errors_match_a_recomputation and
+       tests/test_char.py::test_thevenin_hand_check_second_simulation. Not built:
+       pending rows brief:drivers:line_loads and brief:fit:coefficients.
+   * - O3
+     - If every path misses, "each claimed path within 10 %" holds over zero paths.
+       The 0.377 patch in the paper's set never reaches a fitted-set path figure.
+     - medium
+     - At least 5 claimed paths per corner. Each fault names a committed, claimed path
+       whose shift is at least twice its margin. The 0.377 patch sits where the model
+       applies the coefficient, and the fault's build does not refit.
+     - Not built: pending rows brief:paths:gate and brief:fault:distributed_0377.
+   * - O4
+     - 6 mm of minimum-width met1: (39) gives about 8 repeaters, where the optimum
+       with buf_8's own 90 to 120 ps counted is about 3. h Co of buf_8 comes to about
+       14 fF against a real 7 fF.
+     - high
+     - Candidates are scored by the path model over k = 0 to ceil(k_opt) + 1 and every
+       drive strength, each with its own Rtr, input capacitance and t0. Ro and Co come
+       from a joint fit across buf_1 to buf_16, with its residual.
+     - Not built: pending rows brief:repeaters:selection and brief:drivers:joint_ro_co.
+   * - O5
+     - dlclkp_2 GCLK, 1.5 mm of met2, four flops. A CLK pin is no endpoint, with an
+       ideal clock the latency is 0 (error -100 %), and no write_path_spice deck exists.
+     - high
+     - create_clock on the port and set_propagated_clock. Each Q goes to an output
+       port with set_output_delay. The delay is the arrival at ffN/CLK less the
+       gate's CLK, and deck (c) is written from ffN/CLK.
+     - Not built: pending row brief:paths:opensta.
+   * - O6
+     - ss used nominal wires. Magic's ngspice(hrhc) style raises met1 from 125 to
+       145 mohm/sq and from 25.8 to 35.7 aF/um2, so slow wire delay was understated by
+       about 15 to 40 %.
+     - high
+     - tt extracts with the ngspice() style and ss with ngspice(hrhc). Every report
+       prints the style.
+     - Not built: pending row brief:wires:extraction.
+   * - L1
+     - rL/Z0 = 5, Rtr/Z0 = 1, CL/cL = 0.1, step input: ladder 309.5 ps, LTRA with
+       default settings 396.4 ps, LTRA at a 0.01 ps step 309.0 ps. A ringing point
+       fails "N and 2N within 0.1 %" and was dropped silently.
+     - medium
+     - The converged ladder is the truth and LTRA, with REL, ABS and step set, its
+       cross-check. A held-out point that disagrees or does not converge fails the
+       bench. Training misses are listed and counted.
+     - Not built: pending row brief:lines:paper.
+   * - L2
+     - Minimum-width met1 over the paper's ranges: 9 to 430 um, tf 0.06 to 2.8 ps,
+       delays under 10 ps. The bound is nearly always 2 ps, and max-to-min is caught
+       by rounding.
+     - medium
+     - The paper domain runs at a stated scale, tf = 50 ps. The max-to-min line is
+       named with a branch gap of at least twice its bound (rL/Z0 = 0.3,
+       Rtr/Z0 = 0.25, CL/cL = 0).
+     - Not built: pending rows brief:lines:paper and brief:fault:max_to_min.
+   * - L3
+     - Doubling the output-stage L in the copied cell netlist leaves the deck text as
+       it was. The cache hits, the Liberty does not move and the fault escapes. A
+       changed kit file is served stale.
+     - high
+     - The cache key hashes the ngspice identity, the deck and every file ngspice
+       reads, included files of included files among them. The fault changes only
+       characterisation's netlist copy.
+     - tests/test_runner.py::test_cache_follows_nested_includes,
+       tests/test_runner.py::test_copied_file_is_hashed,
+       tests/test_runner.py::test_ngspice_identity_is_in_the_key, and signoff's fault
+       channel_length, caught by arcs in every ``.ci/run``.
+   * - B1
+     - The path bench (20 paths, 2 corners, 5 decks, about 13 s each) takes about
+       22 min on 2 cores. Three path faults rerun it in copies and fault 3 rebuilds
+       characterisation twice, about 110 min in faults alone.
+     - medium
+     - One deck-hash cache in ``build/cache``, copied with the build. A fault's build
+       remakes only what its patch touches. Per-fault cold-clone times go in the
+       budget document.
+     - Signoff's fault channel_length in ``.ci/run``, its time in ``doc/budget.rst``.
+       Not built: pending rows brief:fault:distributed_0377, brief:fault:max_to_min
+       and brief:fault:spef_x1000.
+   * - B2
+     - An 8-minute study with no corner in it runs at tt and at ss, and three
+       identical scale-free class copies triple it.
+     - medium
+     - lines_paper runs once with no_corners. lines_kit runs per corner on the kit
+       domain.
+     - Not built: pending rows brief:lines:paper and brief:lines:kit.
+   * - B3
+     - A ladder at N = 1600 with a step of tf/(4N), saving all nodes, takes 34.6 s
+       and 1.48 GB. N = 3200 takes about 140 s and 6 GB.
+     - medium
+     - Decks save only v(src) and v(far). N stops at 1600 by count. The ladder steps
+       at tf/(4N) and LTRA at tf/100. Point counts are set from the measured cost.
+     - Not built: pending row brief:lines:paper.
+   * - B4
+     - 333 constraint points a corner, about 12 bisection steps each, at 2 corners:
+       8,000 runs, and at 8.25 s a process start, 9 hours on 2 cores.
+     - medium
+     - Corner models by one ``.include`` file listed from the ``.lib`` section. Many
+       points per process by alterparam and reset. A lockstep secant search for the
+       constraints. CI rebuilds every table that lines, paths and signoff read.
+     - tests/test_char.py::test_model_include_equals_the_lib_section, and the start-up
+       run given in ``doc/budget.rst``. Not built: the lockstep search, pending row
+       brief:cells:sequential.
+   * - B5
+     - With 1000 times the capacitance the clean window's measure fails, an error and
+       no catch. A 400 ns window ran past 60 s a deck, over 40 decks.
+     - medium
+     - Deck (c) runs on (b)'s fixed window. The cross-check reads (c)'s far-end
+       voltage at (b)'s 50 % time, so the fault fails by value.
+     - Not built: pending row brief:fault:spef_x1000.
+   * - R2-1
+     - One set of (25) cannot meet 5 % on held-out points over the paper domain,
+       because its ramp term depends only on Rtr/Z0 and Trise.
+     - low
+     - None: the case does not hold as stated. The time-of-flight branch of (25)
+       carries 0.15 (rL/Z0) Trise, and the paper's own set is within +4.0 % and
+       -2.1 % at the case's four points. The gate stays, and the single set's worst
+       error is reported beside any bins.
+     - run_review2.py case 1 (second review report). Not built: the fit, pending row
+       brief:fit:coefficients.
+   * - R2-2
+     - A Thevenin of 750 ohm into a distributed RC line with rL = 4 Rtr. The lumped-pin
+       INTERCONNECT entry is 1.559 T against 2.101 T from pin to far end, 25.8 % short.
+     - high
+     - The pin time comes from the same Thevenin driving the line's RC pi model. The
+       most resistive path's entry is checked against ngspice deck (a).
+     - run_review2.py case 2 (second review report). Not built: pending row
+       brief:paths:sdf.
+   * - R2-3
+     - dlclkp_2 gating at tt. A push-out criterion cannot judge an edge where GCLK must
+       stay still, and "no 50 % crossing" accepts a runt. No runt was found in 271
+       points, but near the boundary GCLK makes a full edge up to about 1.4 ns late.
+     - high
+     - A quiet-output constraint is judged by a peak-excursion limit of 10 % of Vdd
+       over a window that covers the latch's resolution, found by bisection, and
+       push-out where an edge is expected. RESET_B removal with D = 1 is simulated
+       with the sequential cells.
+     - run_review2.py case 3 (second review report). Not built: pending row
+       brief:constraint:quiet_output.
