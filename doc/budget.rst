@@ -130,7 +130,7 @@ Start-up (design review B4)
      - 0.31 s
      - 3.68 s
      - 8.396260e-11 s
-   * - STARTUP_RUN
-     - STARTUP_INCLUDE
-     - STARTUP_LIB
-     - STARTUP_DELAY
+   * - 2026-12-20, at 03ba76e, 8 cores with nothing else running
+     - 0.48 s
+     - 6.86 s
+     - 8.396260e-11 s
