@@ -56,6 +56,14 @@ empty folder, ``HOME`` empty, ``CI=true``, 8 workers. The stage times are the
 The Liberty it wrote equals the one from run A, line for line apart from the
 run-name comment.
 
+**Run C** is ``.ci/run`` again on a cold clone of 5537011 (2026-12-20, 8 cores, the
+same settings as run A), after the move of the documents and the runner's progress
+lines. It took 508 s: installs 65 s, ``make test`` 24 s (169 tests), ``make char``
+209 s (187 s tables and pin capacitance, 20 s drivers) and ``signoff run`` 210 s,
+of which the fault took 206 s. The same 66 ngspice processes ran. The start-up run
+below shows ngspice start-up on this machine 1.5 to 1.9 times slower than on 2026-12-19, which
+is in line with the longer stages.
+
 Extrapolation to 2 cores
 ------------------------
 
