@@ -5,7 +5,7 @@ BIN    := $(VENV)/bin
 CORNER ?= tt
 CELLS  ?= buf_8,clkbuf_8
 
-.PHONY: setup char test signoff pending clean
+.PHONY: setup wires char test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -14,8 +14,12 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# The drawn wires, extracted by Magic at tt (ngspice()) and ss (ngspice(hrhc)).
+wires: setup
+	$(BIN)/python -m netcorr.cli wires --corners tt,ss
+
 # The main job on its embedded default: the repeaters at tt, Liberty, drivers, reports.
-char: setup
+char: wires
 	$(BIN)/python -m netcorr.cli char --corner $(CORNER) --cells $(CELLS)
 
 # The tests: pytest (unit tests and the small ngspice benches of the tests).

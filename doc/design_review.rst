@@ -44,10 +44,15 @@ pending row that the list lacks.
        and line loads and checked on a line the fit never saw. The path model uses
        sets fitted per layer class on the kit domain, and the hand-off slew uses the
        line part only.
-     - Lumped-load fits and their error by ``netcorr char`` (driver report),
-       tests/test_thevenin.py::test_reported_fit_errors_match_a_recomputation and
-       tests/test_char.py::test_thevenin_hand_check_second_simulation. Not built:
-       pending rows brief:drivers:line_loads and brief:fit:coefficients.
+     - Fits over lumped loads and met1 and met5 lines, and the unseen met3 line, by
+       ``netcorr char`` (driver report);
+       tests/test_ladder.py::test_fit_recovers_a_thevenin_over_lumped_and_line_loads,
+       tests/test_ladder.py::test_closed_form_against_ngspice and
+       tests/test_char.py::test_thevenin_hand_check_second_simulation. The check misses
+       its 5 % bound for both repeaters: pending rows
+       brief:drivers:sky130_fd_sc_hd__buf_8/tt and
+       brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt. Not built: pending row
+       brief:fit:coefficients.
    * - O3
      - If every path misses, "each claimed path within 10 %" holds over zero paths.
        The 0.377 patch in the paper's set never reaches a fitted-set path figure.
@@ -80,7 +85,9 @@ pending row that the list lacks.
      - high
      - tt extracts with the ngspice() style and ss with ngspice(hrhc). Every report
        prints the style.
-     - Not built: pending row brief:wires:extraction.
+     - tests/test_wires.py::test_hrhc_gives_more_r_and_c_than_nominal and
+       tests/test_wires.py::test_met1_r_and_c_by_hand, which checks each corner against
+       the tech file's own variant values; the wire report of ``netcorr wires``.
    * - L1
      - rL/Z0 = 5, Rtr/Z0 = 1, CL/cL = 0.1, step input: ladder 309.5 ps, LTRA with
        default settings 396.4 ps, LTRA at a 0.01 ps step 309.0 ps. A ringing point

@@ -25,11 +25,12 @@ def _run_name(corner: str, cells, jobs: int) -> str:
 
 def cmd_char(args) -> int:
     from .char import drivers as drv
-    from .char import liberty, nldm, pincap
-    from .char.bench import conditions, full_name
+    from .char import liberty, lineload, nldm, pincap
+    from .char.bench import conditions, full_name, netlist_copy
     from .char.report import write_char_report, write_driver_report
     from .kit import Kit
     from .spice.run import Runner
+    from .wires.line import load_lines
 
     build = Path(args.build)
     cells = [c.strip() for c in args.cells.split(",") if c.strip()]
@@ -37,6 +38,7 @@ def cmd_char(args) -> int:
         raise SystemExit("netcorr char: no cells given")
     kit = Kit(args.kit)
     cond = conditions(kit, args.corner, build)
+    fit_lines, check_line = drv.line_loads(load_lines(Path(args.wires) / f"{args.corner}.json"))
     runner = Runner(build, jobs=args.jobs)
     run = _run_name(args.corner, cells, runner.jobs)
     times = {}
@@ -62,11 +64,28 @@ def cmd_char(args) -> int:
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
     (build / "char" / args.corner / "misses.json").write_text(json.dumps(misses, indent=1))
-    data = drv.drivers(arcs, pins, cond)
+    line_data = {}
+    for arc in arcs:
+        netlist = netlist_copy(kit, arc.cell, build)
+        line_data[arc.cell] = lineload.simulate(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
+                                                arc.slews, fit_lines + [check_line])
+    data = drv.drivers(arcs, pins, cond, line_data, fit_lines, runner.jobs)
+    checks = []
+    for arc in arcs:
+        fits = data["cells"][arc.cell]["outputs"][arc.outpin]["edges"]
+        checks += drv.line_check(runner, cond, arc.cell, fits, line_data[arc.cell], check_line,
+                                 f"{arc.cell}_{args.corner}")
+    data["line_check"] = {"line": dict(layer=check_line.line.layer, width_um=check_line.line.width_um,
+                                       length_um=check_line.length_m * 1e6, style=check_line.line.style,
+                                       eps_r=check_line.line.eps_r),
+                          "bound": drv.CHECK_BOUND, "points": checks}
+    fitted = {cell: d["outputs"] for cell, d in data["cells"].items()}
+    driver_misses = drv.leave_out_misses(data, checks)
+    (build / "char" / args.corner / "driver_misses.json").write_text(json.dumps(driver_misses, indent=1))
     hand = []
     first = arcs[0]
     for edge in drv.EDGES:
-        fit = drv.pick_bin(data["cells"][first.cell]["outputs"][first.outpin]["edges"][edge], HAND_SLEW)
+        fit = drv.pick_bin(fitted[first.cell][first.outpin]["edges"][edge], HAND_SLEW)
         hand.append(dict(cell=first.cell, **drv.hand_check(runner, cond, edge, fit, HAND_LOAD,
                                                          f"{first.cell}_{args.corner}")))
     data["hand_check"] = hand
@@ -80,6 +99,10 @@ def cmd_char(args) -> int:
     write_char_report(reports / f"char_{args.corner}.md", arcs, pins, missed, run)
     write_driver_report(reports / f"drivers_{args.corner}.md", data, cond, run)
     print(f"netcorr char: {len(kept)} cells written to {lib}" + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
+    for m in driver_misses:
+        w = m["worst"]
+        print(f"netcorr char: driver of {m['cell']} left out: the unseen line's far-end delay is "
+              f"{100 * w['rel']:+.1f} % off ({w['edge']}, {w['slew'] * 1e12:.4g} ps), bound {100 * m['bound']:g} %")
     print(f"netcorr char: {runner.started} ngspice runs, {runner.hits} cache hits, "
           f"{times['characterisation_s']:.1f} s characterisation, {times['drivers_s']:.1f} s drivers")
     return 0
@@ -118,6 +141,13 @@ def cmd_startup(args) -> int:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # the wire extraction keeps its own options
+    if argv[:1] == ["wires"]:
+        from .wires.extract import main as wires_main
+        return wires_main(argv[1:])
+
     ap = argparse.ArgumentParser(prog="netcorr")
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("char", help="characterise cells at a corner and write Liberty and drivers")
@@ -126,8 +156,10 @@ def main(argv=None) -> int:
     c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
     c.add_argument("--build", default="build")
     c.add_argument("--reports", default="reports")
+    c.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
     c.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
     c.set_defaults(func=cmd_char)
+    sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")

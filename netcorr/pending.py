@@ -31,10 +31,12 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
     """Problems of the pending list: a row without a key or a reason of three words, an
     accuracy gate under the configuration's own name, and a cell left out of a corner's
     Liberty (build/char/CORNER/misses.json) with no row giving its measured error, or a
-    row for a cell that the Liberty holds."""
+    row for a cell that the Liberty holds; the same for a driver model left out on the
+    unseen line (build/char/CORNER/driver_misses.json, rows brief:drivers:CELL/CORNER)."""
     problems = []
     rows = parse_rows(text)
     present_rows = {}
+    driver_rows = {}
     for no, key, reason in rows:
         where = f"line {no} ({key})"
         if len(reason.split()) < 3:
@@ -45,6 +47,8 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
             continue
         kname, check = parts[0], parts[1]
         item = ":".join(parts[2:])
+        if kname == "brief" and check == "drivers" and "/" in item:
+            driver_rows[item] = (no, reason)
         if not _names_config(kname, name):
             continue
         if check in ACCURACY_CHECKS:
@@ -86,4 +90,31 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
         corner = cell_corner.rsplit("/", 1)[-1] if "/" in cell_corner else ""
         if corner in corners and item not in listed:
             problems.append(f"line {no}: {item} is written in the Liberty, so its row is stale")
+    problems += _driver_problems(build, driver_rows)
+    return problems
+
+
+def _driver_problems(build: Path, rows: dict[str, tuple[int, str]]) -> list[str]:
+    problems, listed = [], set()
+    files = sorted(Path(build).glob("char/*/driver_misses.json"))
+    if not files:
+        return [f"no build/char/CORNER/driver_misses.json under {build}: the driver fits have not run"]
+    for mf in files:
+        try:
+            misses = json.loads(mf.read_text())
+            items = [(f"{m['cell']}/{m['corner']}", float(m["worst"]["rel"])) for m in misses]
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
+            problems.append(f"{mf}: cannot be read as driver misses ({e})")
+            continue
+        for item, rel in items:
+            listed.add(item)
+            if item not in rows:
+                problems.append(f"the driver of {item} was left out (unseen line {100 * rel:+.1f} %) "
+                                f"and is not listed as brief:drivers:{item}")
+            elif not re.search(r"\d", rows[item][1]):
+                problems.append(f"line {rows[item][0]}: the row of brief:drivers:{item} must give its measured error")
+    corners = {mf.parent.name for mf in files}
+    for item, (no, _) in rows.items():
+        if item.rsplit("/", 1)[-1] in corners and item not in listed:
+            problems.append(f"line {no}: the driver of {item} passes the unseen line, so its row is stale")
     return problems

@@ -16,7 +16,7 @@ REVIEW_IDS = ("O1", "O2", "O3", "O4", "O5", "O6", "L1", "L2", "L3",
 COLUMNS = ("id", "failing case", "severity", "fix or reason for none", "covered by")
 SEVERITIES = ("high", "medium", "low")
 NODE_ID = re.compile(r"tests/[\w/.-]+\.py::[\w\[\]:.-]+")
-PENDING_ROW = re.compile(r"\bbrief:[\w:]+")
+PENDING_ROW = re.compile(r"\bbrief:[\w:/]+")
 
 
 def parse_clean(path: Path) -> tuple[nodes.document | None, list[str]]:

@@ -111,13 +111,18 @@ def test_node_id_in_a_missing_file_fails(tmp_path):
     assert len(problems) == 1 and "does not exist" in problems[0]
 
 
-@pytest.mark.parametrize("listed, expect", [("brief:paths:sdf  a reason of words\n", 0), ("", 1)])
-def test_pending_row_must_be_on_the_list(tmp_path, listed, expect):
+@pytest.mark.parametrize("row, listed, expect", [
+    ("brief:paths:sdf", "brief:paths:sdf  a reason of words\n", 0),
+    ("brief:paths:sdf", "", 1),
+    ("brief:drivers:sky130_fd_sc_hd__buf_8/tt", "brief:drivers:sky130_fd_sc_hd__buf_8/tt  misses by 10 %\n", 0),
+    ("brief:drivers:sky130_fd_sc_hd__buf_8/tt", "brief:drivers:sky130_fd_sc_hd__buf_8  misses by 10 %\n", 1),
+])
+def test_pending_row_must_be_on_the_list(tmp_path, row, listed, expect):
     rows = good_rows()
-    rows[0][4] = "Not built: pending row brief:paths:sdf."
+    rows[0][4] = f"Not built: pending row {row}."
     pending = tmp_path / "pending"
     pending.write_text(listed)
     problems = check_review_table(write(tmp_path, table(rows)), ROOT, pending)
     assert len(problems) == expect
     if expect:
-        assert "brief:paths:sdf, which" in problems[0]
+        assert f"{row}, which" in problems[0]

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..files import write_if_changed
 from ..kit import Header, Kit, KitError, LIBRARY, corner_of
+from ..spice.run import SpiceError
 
 
 @dataclass(frozen=True)
@@ -99,6 +100,16 @@ SETTLE_FRACTION = 0.01  # a bench's output must be within 1 % of a rail before i
 def settled(v_high: float, v_low: float, vdd: float) -> bool:
     """Whether an output reached both rails (within SETTLE_FRACTION of Vdd) before each next edge."""
     return v_high >= (1.0 - SETTLE_FRACTION) * vdd and v_low <= SETTLE_FRACTION * vdd
+
+
+def check_point(deck: str, what: str, result: dict, quantities, vdd: float):
+    """A point's measures must have settled at both rails and be positive; else SpiceError."""
+    if not settled(result["v_high"], result["v_low"], vdd):
+        raise SpiceError(f"deck {deck}: {what} did not settle within its window "
+                         f"(v_high {result['v_high']:.4g} V, v_low {result['v_low']:.4g} V)")
+    for q in quantities:
+        if not result[q] > 0:
+            raise SpiceError(f"deck {deck}: {what} has {q} = {result[q]} (not positive)")
 
 
 def spice_num(x: float) -> str:

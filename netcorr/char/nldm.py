@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, full_name, instance, netlist_copy, settled, spice_num
+from .bench import Conditions, check_point, full_name, instance, netlist_copy, spice_num
 from .table import bilinear
 
 # the project's index grid, not the kit's: input_net_transition (s) and total_output_net_capacitance (F)
@@ -111,12 +111,7 @@ def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, 
     for deck, pts, res in zip(decks, keys, runner.run(decks, stage=f"nldm {cell} {cond.corner}")):
         for k, pt in enumerate(pts):
             r = res[f"p{k}"]
-            if not settled(r["v_high"], r["v_low"], cond.vdd):
-                raise SpiceError(f"deck {deck.name}: point {pt} did not settle within its window "
-                                 f"(v_high {r['v_high']:.4g} V, v_low {r['v_low']:.4g} V)")
-            for q in QUANTITIES:
-                if not r[q] > 0:
-                    raise SpiceError(f"deck {deck.name}: point {pt} has {q} = {r[q]} (not positive)")
+            check_point(deck.name, f"point {pt}", r, QUANTITIES, cond.vdd)
             out[pt] = {"d_rise": r["d_rise"], "d_fall": r["d_fall"],
                        "s_rise": cond.table_slew(r["s_rise"]), "s_fall": cond.table_slew(r["s_fall"])}
     return out

@@ -2,7 +2,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..wires.ladder import SECTIONS
+from ..wires.line import CLASSES
 from .bench import Conditions
+from .drivers import worst_check
 from .nldm import BOUND_PCT, BOUND_S, TARGET_PCT, TARGET_S, ArcTables
 
 
@@ -52,27 +55,62 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
          "(0-100 %) that starts t0 after the input's 50 % crossing, behind Rtr, fitted by least squares "
          "(relative residuals) to the cell's 50 % delay and "
          f"{cond.slew_lo('rise') * 100:g}-{cond.slew_hi('rise') * 100:g} % transition over the lumped loads "
-         "of the cell's table row. Fit error: rms and worst relative error of the fitted delays and "
-         "transitions against the cell's over that row, and the worst of each apart. Slope ratio: the growth "
-         "of the cell's transition with C over the growth of its delay, between the two largest loads; one "
+         "of the cell's table row and to its far-end 50 % delay and transition into the line loads below, "
+         f"each a {SECTIONS}-section pi ladder of a drawn wire's extracted r and c and of l from the "
+         f"stated eps_r. Fit error: rms and worst relative error over all loads; the worst delay and "
+         "transition errors of the lumped loads and of the lines apart. Slope ratio: the growth "
+         "of the cell's transition with C over the growth of its delay, between the two largest lumped loads; one "
          "pole behind Rtr gives ln((1-lo)/(1-hi)) / ln 2 (2.0 at 20-80 %), so where the cell's ratio "
          "differs, one Rtr cannot follow both and the fit splits the difference. Co: input pin capacitance "
          "(charge over swing).",
-         ""]
-    for cell, cd in sorted(data["cells"].items()):
+         "",
+         "| line load | class | width (um) | length (um) | extraction style | eps_r |",
+         "|---|---|---|---|---|---|"]
+    for x in data["fit_lines"]:
+        L.append(f"| {x['layer']} | {CLASSES[x['layer']]} | {x['width_um']:g} | {x['length_um']:g} | "
+                 f"{x['style']} | {x['eps_r']:g} |")
+    L.append("")
+    left_out = data.get("left_out", {})
+    for cell, cd in sorted({**data["cells"], **left_out}.items()):
+        if cell in left_out:
+            L.append(f"**{cell}** is left out of the driver models: its Thevenin misses the unseen line "
+                     "(below). The fits are shown for the record.")
+            L.append("")
         for pin, co in sorted(cd["inputs"].items()):
             L.append(f"**{cell}** pin {pin}: Co rise {_ff(co['Co_rise'])} fF, fall {_ff(co['Co_fall'])} fF.")
             L.append("")
         for out, od in sorted(cd["outputs"].items()):
-            L.append(f"| {cell} {od['related_pin']}->{out} | input slew (ps) | t0 (ps) | Trise (ps) | Rtr (ohm) | fit rms | worst delay error | worst transition error | slope ratio |")
-            L.append("|---|---|---|---|---|---|---|---|---|")
+            L.append(f"| {cell} {od['related_pin']}->{out} | input slew (ps) | t0 (ps) | Trise (ps) | Rtr (ohm) | fit rms | worst delay error | worst transition error | worst line delay error | worst line transition error | slope ratio |")
+            L.append("|---|---|---|---|---|---|---|---|---|---|---|")
             for edge in ("rise", "fall"):
                 for f in od["edges"][edge]:
                     L.append(f"| {edge} | {_ps(f['slew'])} | {_ps(f['t0'])} | {_ps(f['trise'])} | "
                              f"{f['rtr']:.4g} | {100 * f['rms_rel_error']:.1f} % | "
                              f"{100 * f['max_delay_rel_error']:.1f} % | {100 * f['max_slew_rel_error']:.1f} % | "
+                             f"{100 * f['max_line_delay_rel_error']:.1f} % | {100 * f['max_line_slew_rel_error']:.1f} % | "
                              f"{f['slope_ratio']:.3g} |")
             L.append("")
+    lc = data["line_check"]
+    x = lc["line"]
+    L.append("## Unseen line")
+    L.append("")
+    L.append(f"Second simulation on a line that no fit saw: {x['layer']} ({CLASSES[x['layer']]} class) at "
+             f"{x['width_um']:g} um wide and {x['length_um']:g} um long ({x['style']}, eps_r {x['eps_r']:g}). "
+             "ngspice runs the fitted Thevenin source driving the line's ladder, and the cell driving the same "
+             "ladder; the far-end 50 % delays, from the input's 50 % crossing, must agree within "
+             f"{100 * lc['bound']:g} %. The closed form is the ladder's modal solution for the same Thevenin, "
+             "which the fits use, against that Thevenin run.")
+    L.append("")
+    L.append("| cell | edge | input slew (ps) | cell far-end delay (ps) | Thevenin far-end delay (ps) | difference | closed form (ps) | closed form against ngspice |")
+    L.append("|---|---|---|---|---|---|---|---|")
+    for c in lc["points"]:
+        L.append(f"| {c['cell']} | {c['edge']} | {_ps(c['slew'])} | {_ps(c['cell_delay'])} | {_ps(c['thevenin_delay'])} | "
+                 f"{100 * c['rel']:+.2f} % | {_ps(c['closed_delay'])} | {100 * c['closed_rel']:+.3f} % |")
+    L.append("")
+    w = worst_check(lc["points"])
+    L.append(f"Worst difference: {100 * w['rel']:+.2f} % ({w['cell']}, {w['edge']}, {_ps(w['slew'])} ps), "
+             f"{'within' if abs(w['rel']) <= lc['bound'] else 'outside'} the {100 * lc['bound']:g} % bound.")
+    L.append("")
     L.append("## Hand check")
     L.append("")
     L.append("The fitted Thevenin's closed-form delay and transition into one lumped C against a second "

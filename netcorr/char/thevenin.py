@@ -6,6 +6,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
+from ..wires.ladder import LadderResponse, LineLoad
+
 __all__ = [
     "TheveninFit",
     "ramp_rc_response",
@@ -143,9 +145,10 @@ class TheveninFit:
     The source ramp starts t0 after the input's 50 % crossing and takes trise from 0 to
     100 % of the swing, behind rtr. t0, trise in seconds, rtr in ohms; rms_rel_error
     and max_rel_error are the RMS and largest magnitude of the relative delay and slew
-    residuals (model - measured) / measured over all ``n`` loads; max_delay_rel_error
-    and max_slew_rel_error are the largest magnitudes of the delay and of the slew
-    residuals apart.
+    residuals (model - measured) / measured over all ``n`` lumped loads and ``n_lines``
+    line loads; max_delay_rel_error and max_slew_rel_error are the largest magnitudes
+    of the lumped loads' delay and slew residuals apart, max_line_delay_rel_error and
+    max_line_slew_rel_error those of the line loads' far ends (nan without lines).
     """
 
     t0: float
@@ -156,6 +159,9 @@ class TheveninFit:
     max_delay_rel_error: float
     max_slew_rel_error: float
     n: int
+    n_lines: int = 0
+    max_line_delay_rel_error: float = math.nan
+    max_line_slew_rel_error: float = math.nan
 
 
 def _check_sweep(loads, delays, slews) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -183,6 +189,37 @@ def _check_sweep(loads, delays, slews) -> tuple[np.ndarray, np.ndarray, np.ndarr
     return c, d, s
 
 
+def _check_lines(lines, line_delays, line_slews) -> tuple[list, np.ndarray, np.ndarray]:
+    lines = list(lines)
+    if not all(isinstance(x, LineLoad) for x in lines):
+        raise ValueError("line loads must be LineLoad")
+    d = np.asarray(line_delays, dtype=float).reshape(-1)
+    s = np.asarray(line_slews, dtype=float).reshape(-1)
+    if not (len(lines) == len(d) == len(s)):
+        raise ValueError(f"line loads, delays and slews must have equal length, got {len(lines)}, {len(d)}, {len(s)}")
+    if not (np.all(np.isfinite(d)) and np.all(d > 0.0) and np.all(np.isfinite(s)) and np.all(s > 0.0)):
+        raise ValueError(f"line delays and slews must all be finite and > 0, got {d.tolist()}, {s.tolist()}")
+    return lines, d, s
+
+
+class _LineModel:
+    """Far-end crossings of the line loads, kept per rtr and trise: t0 only shifts them."""
+
+    def __init__(self, lines, lo: float, mid: float, hi: float):
+        self.lines, self.fracs = lines, (lo, mid, hi)
+        self.responses: dict[tuple[int, float], LadderResponse] = {}
+        self.crossings: dict[tuple[int, float, float], list[float]] = {}
+
+    def delay_slew(self, k: int, t0: float, trise: float, rtr: float) -> tuple[float, float]:
+        key = (k, rtr, trise)
+        if key not in self.crossings:
+            if (k, rtr) not in self.responses:
+                self.responses[(k, rtr)] = LadderResponse(self.lines[k], rtr)
+            self.crossings[key] = self.responses[(k, rtr)].crossings(self.fracs, trise)
+        t_lo, t_mid, t_hi = self.crossings[key]
+        return t0 + t_mid, t_hi - t_lo
+
+
 def fit_thevenin(
     loads,
     delays,
@@ -190,13 +227,18 @@ def fit_thevenin(
     lo: float = 0.2,
     mid: float = 0.5,
     hi: float = 0.8,
+    lines=(),
+    line_delays=(),
+    line_slews=(),
 ) -> TheveninFit:
-    """Least-squares fit of (t0, trise, rtr) to a sweep of lumped loads.
+    """Least-squares fit of (t0, trise, rtr) to a sweep of lumped loads and line loads.
 
     ``loads`` in farads, measured ``delays`` (input mid to output mid) and
     ``slews`` (output lo to hi) in seconds, one entry per load.  The residuals
     are relative, (model - measured) / measured, so small and large loads
-    weigh alike.  Bounds: trise >= 0, rtr > 0, t0 free.
+    weigh alike.  Bounds: trise >= 0, rtr > 0, t0 free.  ``lines`` are LineLoad
+    ladders with the measured far-end delays (input mid to far-end mid) and far-end
+    slews; their residuals join the lumped ones with the same weight.
 
     Starting point, from the data:
 
@@ -210,6 +252,8 @@ def fit_thevenin(
     """
     _check_thresholds(lo, mid, hi)
     c, d, s = _check_sweep(loads, delays, slews)
+    lines, line_d, line_s = _check_lines(lines, line_delays, line_slews)
+    line_model = _LineModel(lines, lo, mid, hi)
 
     step_slew_factor = math.log((1.0 - lo) / (1.0 - hi))
     slope, intercept = np.polyfit(c, s, 1)
@@ -231,7 +275,11 @@ def fit_thevenin(
     def residuals(x):
         t0, trise, rtr = to_params(x)
         model = np.array([thevenin_delay_slew(t0, trise, rtr, ci, lo, mid, hi) for ci in c])
-        return np.concatenate(((model[:, 0] - d) / d, (model[:, 1] - s) / s))
+        parts = [(model[:, 0] - d) / d, (model[:, 1] - s) / s]
+        if lines:
+            far = np.array([line_model.delay_slew(k, t0, trise, rtr) for k in range(len(lines))])
+            parts += [(far[:, 0] - line_d) / line_d, (far[:, 1] - line_s) / line_s]
+        return np.concatenate(parts)
 
     x_start = np.array([t0_start / t_unit, trise_start / t_unit, 1.0])
     result = least_squares(
@@ -252,13 +300,17 @@ def fit_thevenin(
     if not rtr > 0.0:
         raise RuntimeError(f"Thevenin fit reached rtr = {rtr!r} ohm, no driver resistance")
     rel = residuals(result.x)
+    n, m = len(c), len(lines)
     return TheveninFit(
         t0=float(t0),
         trise=float(trise),
         rtr=float(rtr),
         rms_rel_error=float(np.sqrt(np.mean(rel**2))),
         max_rel_error=float(np.max(np.abs(rel))),
-        max_delay_rel_error=float(np.max(np.abs(rel[: len(c)]))),
-        max_slew_rel_error=float(np.max(np.abs(rel[len(c):]))),
-        n=len(c),
+        max_delay_rel_error=float(np.max(np.abs(rel[:n]))),
+        max_slew_rel_error=float(np.max(np.abs(rel[n:2 * n]))),
+        n=n,
+        n_lines=m,
+        max_line_delay_rel_error=float(np.max(np.abs(rel[2 * n:2 * n + m]))) if m else math.nan,
+        max_line_slew_rel_error=float(np.max(np.abs(rel[2 * n + m:]))) if m else math.nan,
     )

@@ -1,0 +1,112 @@
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..kit import Kit
+from ..spice.run import Deck, Runner, SpiceError, fill, template
+from ..wires.ladder import LineLoad
+from .bench import Conditions, check_point, full_name, instance, spice_num
+from .nldm import _timing
+
+QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
+
+
+def ladder_text(sections: int) -> str:
+    """A pi ladder from node out to node far on the parameters rs, ls, cs and cl."""
+    lines = ["c0 out 0 {cs/2}"]
+    prev = "out"
+    for k in range(1, sections + 1):
+        node = "far" if k == sections else f"n{k}"
+        lines.append(f"r{k} {prev} m{k} {{rs}}")
+        lines.append(f"l{k} m{k} {node} {{ls}}")
+        cap = "{cs/2+cl}" if k == sections else "{cs}"
+        lines.append(f"c{k} {node} 0 {cap}")
+        prev = node
+    return "\n".join(lines)
+
+
+def line_timing(cond: Conditions, slew: float, load: LineLoad) -> dict:
+    # the line's own R x C joins the settle time through an equivalent lumped C
+    r_total = load.section_values()[0] * load.sections
+    return _timing(cond, slew, load.total_c * (1.0 + r_total / 8.0e3))
+
+
+def point_block(cond: Conditions, pid: str, slew: float, load: LineLoad) -> str:
+    tm = line_timing(cond, slew, load)
+    rs, ls, cs = load.section_values()
+    v = cond.vdd
+    return fill(template("line_point.sp"), id=pid, tr=spice_num(cond.full_ramp(slew, "rise")),
+                t2=spice_num(tm["t2"]), tlow=spice_num(tm["tlow"]), tstep=spice_num(tm["tstep"]),
+                tstop=spice_num(tm["tstop"]), rs=spice_num(rs), ls=spice_num(ls), cs=spice_num(cs),
+                cl=spice_num(load.cl),
+                in_mid_r=spice_num(v * cond.in_mid("rise")), out_mid_r=spice_num(v * cond.out_mid("rise")),
+                in_mid_f=spice_num(v * cond.in_mid("fall")), out_mid_f=spice_num(v * cond.out_mid("fall")),
+                lo_r=spice_num(v * cond.slew_lo("rise")), hi_r=spice_num(v * cond.slew_hi("rise")),
+                lo_f=spice_num(v * cond.slew_lo("fall")), hi_f=spice_num(v * cond.slew_hi("fall")))
+
+
+def line_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, netlist: Path,
+              slew: float, loads: list[LineLoad]) -> Deck:
+    """One input transition, the cell driving each line load in turn."""
+    if abs(cond.full_ramp(slew, "rise") - cond.full_ramp(slew, "fall")) > 1e-18:
+        raise SpiceError("rise and fall slew thresholds differ: the bench drives one ramp time per point")
+    sections = {x.sections for x in loads}
+    if len(sections) != 1:
+        raise SpiceError("the line loads of one deck must share their number of sections")
+    blocks, expect = [], {}
+    for k, load in enumerate(loads):
+        blocks.append(point_block(cond, f"p{k}", slew, load))
+        expect[f"p{k}"] = list(QUANTITIES) + ["near_rise", "near_fall", "v_high", "v_low"]
+    n = sections.pop()
+    text = fill(template("line_load.sp"), cell=full_name(cell), corner=cond.corner,
+                vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
+                sections=n, models=str(cond.models), netlist=netlist.name,
+                t1=spice_num(line_timing(cond, slew, loads[0])["t1"]),
+                instance=instance(kit, cell, inpin, outpin), ladder=ladder_text(n),
+                points="\n".join(blocks))
+    tag = f"s{slew * 1e12:.4g}ps".replace(".", "p")
+    return Deck(name=f"lines_{cell}_{cond.corner}_{tag}", text=text, expect=expect,
+                files={netlist.name: netlist}, spiceinit=cond.spiceinit)
+
+
+def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
+             netlist: Path, slews: list[float], loads: list[LineLoad]) -> dict[tuple[float, str], dict]:
+    """Far-end delays and transitions of the cell into each line load, one deck per input transition."""
+    names = [x.name for x in loads]
+    if len(set(names)) != len(names):
+        raise SpiceError("two line loads share a name")
+    decks = [line_deck(kit, cond, cell, inpin, outpin, netlist, s, loads) for s in slews]
+    out = {}
+    for deck, slew, res in zip(decks, slews, runner.run(decks, stage=f"line loads {cell} {cond.corner}")):
+        for k, load in enumerate(loads):
+            r = res[f"p{k}"]
+            check_point(deck.name, load.name, r, QUANTITIES, cond.vdd)
+            out[(slew, load.name)] = {"d_rise": r["d_rise"], "d_fall": r["d_fall"],
+                                      "s_rise": cond.table_slew(r["s_rise"]),
+                                      "s_fall": cond.table_slew(r["s_fall"]),
+                                      "near_rise": r["near_rise"], "near_fall": r["near_fall"]}
+    return out
+
+
+def thevenin_line_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: float,
+                       load: LineLoad, name: str) -> Deck:
+    """The fitted Thevenin source driving a line load, as a second simulation."""
+    if t0 < 0:
+        raise SpiceError("a Thevenin line deck needs t0 >= 0: the source ramp cannot start before time 0")
+    rs, ls, cs = load.section_values()
+    tau = (rtr + rs * load.sections) * load.total_c
+    tstop = t0 + trise + 12.0 * tau
+    tstep = min(trise, tau) / 2000.0 if trise > 0 else tau / 2000.0
+    v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
+
+    def level(f):
+        return v0 + f * (v1 - v0)
+
+    text = fill(template("thevenin_line.sp"), edge=edge, trise=spice_num(trise), t0=spice_num(t0),
+                rtr=spice_num(rtr), v0=spice_num(v0), v1=spice_num(v1), t0e=spice_num(t0 + trise),
+                sections=load.sections, line=load.name, rs=spice_num(rs), ls=spice_num(ls),
+                cs=spice_num(cs), cl=spice_num(load.cl), ladder=ladder_text(load.sections),
+                tstep=spice_num(tstep), tstop=spice_num(tstop),
+                mid=spice_num(level(cond.out_mid(edge))), lo=spice_num(level(cond.slew_lo(edge))),
+                hi=spice_num(level(cond.slew_hi(edge))))
+    return Deck(name=name, text=text, expect={"line": ["t_mid", "t_lo", "t_hi"]})

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< locali >>
+rect 0 0 10000 68
+<< labels >>
+rlabel locali 0 0 0 68 7 a
+port 1 w
+rlabel locali 10000 0 10000 68 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>

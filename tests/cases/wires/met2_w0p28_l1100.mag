@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< metal2 >>
+rect 0 0 110000 28
+<< labels >>
+rlabel metal2 0 0 0 28 7 a
+port 1 w
+rlabel metal2 110000 0 110000 28 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>

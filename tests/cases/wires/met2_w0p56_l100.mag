@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< metal2 >>
+rect 0 0 10000 56
+<< labels >>
+rlabel metal2 0 0 0 56 7 a
+port 1 w
+rlabel metal2 10000 0 10000 56 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< metal3 >>
+rect 0 0 110000 30
+<< labels >>
+rlabel metal3 0 0 0 30 7 a
+port 1 w
+rlabel metal3 110000 0 110000 30 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>

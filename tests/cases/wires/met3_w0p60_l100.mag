@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< metal3 >>
+rect 0 0 10000 60
+<< labels >>
+rlabel metal3 0 0 0 60 7 a
+port 1 w
+rlabel metal3 10000 0 10000 60 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>

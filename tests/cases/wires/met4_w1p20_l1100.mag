@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< metal4 >>
+rect 0 0 110000 120
+<< labels >>
+rlabel metal4 0 0 0 120 7 a
+port 1 w
+rlabel metal4 110000 0 110000 120 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+timestamp 0
+<< metal5 >>
+rect 0 0 10000 640
+<< labels >>
+rlabel metal5 0 0 0 640 7 a
+port 1 w
+rlabel metal5 10000 0 10000 640 3 b
+port 2 e
+<< properties >>
+string generator netcorr.wires.draw
+<< end >>
