@@ -64,6 +64,41 @@ of which the fault took 206 s. The same 66 ngspice processes ran. The start-up r
 below shows ngspice start-up on this machine 1.5 to 1.9 times slower than on 2026-12-19, which
 is in line with the longer stages.
 
+Wires and line-load driver fits
+-------------------------------
+
+**Run D** is ``.ci/run`` on a cold clone of 918a92d (2026-12-20, 8 cores, the same
+settings as run A), the first with the drawn wires and the line-load driver fits.
+It took 647 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+   * - apt installs
+     - 5 s
+   * - pip installs into ``.venv``
+     - 61 s
+   * - ``make test`` (with two Magic extractions and three small ngspice benches
+       of the wire and ladder tests)
+     - 42 s
+   * - ``make wires``: 36 wires at tt and again at ss, one Magic process a corner
+     - about 6 s, of which Magic 2.6 s a corner
+   * - ``make char`` (123 ngspice processes, no cache)
+     - 270 s: 188 s tables and pin capacitance, 83 s line loads, driver fits,
+       the unseen line and the hand check
+   * - ``signoff run`` whole
+     - 263 s, of which the channel_length fault takes 258 s
+   * - **total**
+     - **647 s**
+
+The driver stage grew from 20 s to 83 s: 19 line-load decks (the cell driving six
+fit lines and the unseen line at each input-slew bin of its table), 38 fits over
+13 lumped and 6 line loads (about 2.5 s of CPU each, run on one process a core) and
+38 Thevenin line decks. The fault's build re-simulates the line loads of the
+changed cells too, so it grew by about as much.
+
 Extrapolation to 2 cores
 ------------------------
 

@@ -3,7 +3,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 from datetime import date
@@ -13,13 +12,9 @@ DEFAULT_CELLS = ("buf_8", "clkbuf_8")       # the path repeaters (architecture Â
 
 
 def _run_name(corner: str, cells, jobs: int) -> str:
-    try:
-        rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                             text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        rev = "no git revision"
+    from .files import revision
     from .spice.run import ngspice_version
-    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}` at {rev}, "
+    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}` at {revision()}, "
             f"{ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, {date.today().isoformat()}")
 
 

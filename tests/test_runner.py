@@ -173,3 +173,28 @@ def test_ngspice_identity_is_in_the_key(tmp_path, monkeypatch):
     assert runmod.ngspice_identity().startswith(runmod.ngspice_version() + " ")
     monkeypatch.setattr(runmod, "ngspice_identity", lambda exe="ngspice": "ngspice-45 another-build")
     assert runmod.cache_key(deck, tmp_path) != key1
+
+
+def test_revision_ignores_the_reports(tmp_path, monkeypatch):
+    import subprocess
+    from netcorr.files import revision
+    run = dict(cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["git", "init", "-q"], **run)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "a.md").write_text("one\n")
+    (tmp_path / "code.py").write_text("x = 1\n")
+    subprocess.run(["git", "add", "."], **run)
+    subprocess.run(["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm", "c"], **run)
+    monkeypatch.chdir(tmp_path)
+    assert not revision().endswith("-dirty")
+    (tmp_path / "reports" / "a.md").write_text("two\n")
+    assert not revision().endswith("-dirty")
+    (tmp_path / "code.py").write_text("x = 2\n")
+    assert revision().endswith("-dirty")
+
+    # outside any checkout
+    bare = tmp_path / "reports" / "elsewhere"
+    bare.mkdir()
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path / "reports"))
+    monkeypatch.chdir(bare)
+    assert revision() == "no git revision"

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
-from ..files import atomic_write
+from ..files import atomic_write, revision
 from ..kit import KitError
 from .draw import FOLDER, LENGTHS, name, wires
 from .line import EPS_R, Line, WireError, save_lines
@@ -228,11 +228,7 @@ def write_report(path: Path, corners: list[dict], run: str, eps_r: float) -> Pat
 
 
 def run_name(command: str) -> str:
-    try:
-        rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                             text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        rev = "no git revision"
+    rev = revision()
     return f"`{command}` at {rev}, Magic {magic_version()}, {date.today().isoformat()}"
 
 
