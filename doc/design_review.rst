@@ -60,7 +60,9 @@ pending row that the list lacks.
      - At least 5 claimed paths per corner. Each fault names a committed, claimed path
        whose shift is at least twice its margin. The 0.377 patch sits where the model
        applies the coefficient, and the fault's build does not refit.
-     - Not built: pending rows brief:paths:gate and brief:fault:distributed_0377.
+     - The one place the model applies the distributed coefficient:
+       tests/test_model.py::test_distributed_coefficient_has_one_place. Not built:
+       pending rows brief:paths:gate and brief:fault:distributed_0377.
    * - O4
      - 6 mm of minimum-width met1: (39) gives about 8 repeaters, where the optimum
        with buf_8's own 90 to 120 ps counted is about 3. h Co of buf_8 comes to about

@@ -138,10 +138,13 @@ def cmd_startup(args) -> int:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
 
-    # the wire extraction keeps its own options
+    # the wire extraction and the derivations keep their own options
     if argv[:1] == ["wires"]:
         from .wires.extract import main as wires_main
         return wires_main(argv[1:])
+    if argv[:1] == ["derive"]:
+        from .model.derive import main as derive_main
+        return derive_main(argv[1:])
 
     ap = argparse.ArgumentParser(prog="netcorr")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -155,6 +158,7 @@ def main(argv=None) -> int:
     c.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
     c.set_defaults(func=cmd_char)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
+    sub.add_parser("derive", help="re-derive the unified model's constants in sympy (reports/derivation.md)")
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")

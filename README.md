@@ -10,8 +10,10 @@ by Magic at tt (style `ngspice()`) and ss (`ngspice(hrhc)`), with r, c, l, Z0 an
 unit length; the path repeaters sky130_fd_sc_hd__buf_8 and __clkbuf_8 at the tt corner:
 delay and transition tables on the project's own index grid, input pin capacitance,
 the corner's Liberty, and the Thevenin driver fits (t0, Trise, Rtr, Co) over lumped and
-line loads with their check on a line no fit saw. What the brief asks for and is not
-built yet, or misses, stands in `signoff/pending`.
+line loads with their check on a line no fit saw; the unified model's equations (16) to
+(40) and Condition I in `netcorr.model.unified`, with their constants re-derived in sympy
+(`reports/derivation.md`). What the brief asks for and is not built yet, or misses,
+stands in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -45,6 +47,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
 ## Other commands
 
     .venv/bin/netcorr wires       extract the drawn wires with Magic (make wires; make char runs it first)
+    .venv/bin/netcorr derive      re-derive the model's constants in sympy; writes reports/derivation.md
     .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
     .venv/bin/netcorr startup     design review B4: ngspice start-up with .include against .lib
 
@@ -53,6 +56,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/kit.py           kit paths, corners, Liberty header reader, model include
     netcorr/spice/           run.py (runner, cache), progress.py, measure.py, templates/*.sp
     netcorr/wires/           draw.py (.mag writer), extract.py (Magic), tech.py, line.py (r c l Z0 tf), ladder.py
+    netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations)
     netcorr/char/            nldm.py, pincap.py, lineload.py, thevenin.py, drivers.py, liberty.py, report.py, startup.py
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
