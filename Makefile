@@ -5,7 +5,7 @@ BIN    := $(VENV)/bin
 CORNER ?= tt
 CELLS  ?= buf_8,clkbuf_8
 
-.PHONY: setup wires char test signoff pending clean
+.PHONY: setup wires char lines test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -21,6 +21,10 @@ wires: setup
 # The main job on its embedded default: the repeaters at tt, Liberty, drivers, reports.
 char: wires
 	$(BIN)/python -m netcorr.cli char --corner $(CORNER) --cells $(CELLS)
+
+# The paper-domain line study (not in CI yet: see signoff/pending).
+lines: setup
+	$(BIN)/python -m netcorr.cli lines
 
 # The tests: pytest (unit tests and the small ngspice benches of the tests).
 test: setup

@@ -99,6 +99,26 @@ fit lines and the unseen line at each input-slew bin of its table), 38 fits over
 38 Thevenin line decks. The fault's build re-simulates the line loads of the
 changed cells too, so it grew by about as much.
 
+**Run E** is characterisation with 2 workers at 918a92d, ``netcorr char --jobs 2``
+into a fresh build folder, on 2026-12-20. It shared the machine with the line study
+of run F for about its last 10 minutes, so its figures are upper bounds: 785 s wall
+(509 s tables and pin capacitance, 276 s drivers), 1439 s user CPU, 187 MB peak,
+121 ngspice processes. On 2 cores characterisation of the two repeaters at tt is
+already over its 12-minute share; issue 11's lower cost per point is the way back.
+
+Line study, paper domain
+------------------------
+
+**Run F** is ``netcorr lines`` on a cold cache at 5569c0a with 6 workers on 8 cores
+(2026-12-20, with run E's 2 workers beside it): 73 points (24 and 24 training, 12 and
+12 held-out, and the named line), 33 ngspice processes, 616 s wall and 883 s of
+ngspice CPU. All ramp points and the named line converge by N = 400; 16 of the 36
+step points go on to N = 800 and 6 of them to N = 1600, where a deck of 8 points at
+tf/6400 steps costs the most.
+On 2 cores that is about 7.5 minutes, where the whole line study, both domains, has
+8. The draw is kept as it is; the counts are the plan's to set once the held-out
+rule is decided (signoff/pending, brief:lines:paper).
+
 Extrapolation to 2 cores
 ------------------------
 

@@ -98,7 +98,10 @@ pending row that the list lacks.
      - The converged ladder is the truth and LTRA, with REL, ABS and step set, its
        cross-check. A held-out point that disagrees or does not converge fails the
        bench. Training misses are listed and counted.
-     - Not built: pending row brief:lines:paper.
+     - tests/test_lines.py::test_decide,
+       tests/test_lines.py::test_convergence_rule_at_its_limit and
+       tests/test_lines.py::test_undecided_heldout_point_fails_the_bench. The rule
+       fails its own held-out draw: pending row brief:lines:paper.
    * - L2
      - Minimum-width met1 over the paper's ranges: 9 to 430 um, tf 0.06 to 2.8 ps,
        delays under 10 ps. The bound is nearly always 2 ps, and max-to-min is caught
@@ -107,7 +110,9 @@ pending row that the list lacks.
      - The paper domain runs at a stated scale, tf = 50 ps. The max-to-min line is
        named with a branch gap of at least twice its bound (rL/Z0 = 0.3,
        Rtr/Z0 = 0.25, CL/cL = 0).
-     - Not built: pending rows brief:lines:paper and brief:fault:max_to_min.
+     - tests/test_lines.py::test_named_line_branch_gap; the line is simulated by
+       ``netcorr lines``. Not built: pending rows brief:lines:paper and
+       brief:fault:max_to_min.
    * - L3
      - Doubling the output-stage L in the copied cell netlist leaves the deck text as
        it was. The cache hits, the Liberty does not move and the fault escapes. A
@@ -144,7 +149,8 @@ pending row that the list lacks.
      - medium
      - Decks save only v(src) and v(far). N stops at 1600 by count. The ladder steps
        at tf/(4N) and LTRA at tf/100. Point counts are set from the measured cost.
-     - Not built: pending row brief:lines:paper.
+     - The decks of ``netcorr lines``; their cost is in the budget document. The
+       first draw is over its share: pending row brief:lines:paper.
    * - B4
      - 333 constraint points a corner, about 12 bisection steps each, at 2 corners:
        8,000 runs, and at 8.25 s a process start, 9 hours on 2 cores.

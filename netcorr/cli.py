@@ -107,6 +107,27 @@ HAND_SLEW = 0.08e-9   # the hand check's input-slew bin (s) and load (F): one st
 HAND_LOAD = 0.05e-12
 
 
+def cmd_lines(args) -> int:
+    from .files import revision
+    from .lines.report import figures, write_report
+    from .lines.study import study
+    from .spice.run import Runner, ngspice_version
+    runner = Runner(Path(args.build), jobs=args.jobs)
+    result = study(runner)
+    out = Path(args.build) / "lines" / "paper.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1))
+    if not args.figures_only:
+        run = (f"`netcorr lines` at {revision()}, {ngspice_version()}, {runner.jobs} workers on "
+               f"{os.cpu_count()} cores, {date.today().isoformat()}")
+        write_report(Path(args.reports) / "lines_paper.md", result, run)
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.6g}")
+    for row in result["undecided_heldout"]:
+        print(f"netcorr lines: held-out point {row['name']}: {row['problem']}", file=sys.stderr)
+    return 1 if result["undecided_heldout"] else 0
+
+
 def cmd_pending(args) -> int:
     from .pending import check_pending
     text = Path(args.file).read_text() if Path(args.file).is_file() else None
@@ -159,6 +180,12 @@ def main(argv=None) -> int:
     c.set_defaults(func=cmd_char)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
     sub.add_parser("derive", help="re-derive the unified model's constants in sympy (reports/derivation.md)")
+    ln = sub.add_parser("lines", help="the paper-domain line study: ladder and LTRA over Latin hypercubes")
+    ln.add_argument("--build", default="build")
+    ln.add_argument("--reports", default="reports")
+    ln.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    ln.add_argument("--figures-only", action="store_true", help="print the figures, write no report")
+    ln.set_defaults(func=cmd_lines)
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")

@@ -47,6 +47,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
 ## Other commands
 
     .venv/bin/netcorr wires       extract the drawn wires with Magic (make wires; make char runs it first)
+    .venv/bin/netcorr lines       the paper-domain line study (make lines); writes reports/lines_paper.md
     .venv/bin/netcorr derive      re-derive the model's constants in sympy; writes reports/derivation.md
     .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
     .venv/bin/netcorr startup     design review B4: ngspice start-up with .include against .lib
@@ -56,6 +57,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/kit.py           kit paths, corners, Liberty header reader, model include
     netcorr/spice/           run.py (runner, cache), progress.py, measure.py, templates/*.sp
     netcorr/wires/           draw.py (.mag writer), extract.py (Magic), tech.py, line.py (r c l Z0 tf), ladder.py
+    netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), report.py
     netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations)
     netcorr/char/            nldm.py, pincap.py, lineload.py, thevenin.py, drivers.py, liberty.py, report.py, startup.py
     netcorr/pending.py       checks on signoff/pending
