@@ -2,10 +2,10 @@
 PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
-CORNER ?= tt
-CELLS  ?= buf_8,clkbuf_8
+CORNERS ?= tt ss
+CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16
 
-.PHONY: setup wires char lines test signoff pending clean
+.PHONY: setup wires char bench-char lines test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -18,9 +18,14 @@ $(VENV)/.installed: pyproject.toml
 wires: setup
 	$(BIN)/python -m netcorr.cli wires --corners tt,ss
 
-# The main job on its embedded default: the repeaters at tt, Liberty, drivers, reports.
+# The main job on its embedded default: every repeater drive strength at tt and ss,
+# Liberty, drivers, reports.
 char: wires
-	$(BIN)/python -m netcorr.cli char --corner $(CORNER) --cells $(CELLS)
+	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(CELLS) || exit 1; done
+
+# Old and new step rules side by side on one buf_8 row (the budget document records it).
+bench-char: setup
+	$(BIN)/python -m netcorr.char.benchmark
 
 # The paper-domain line study (not in CI yet: see signoff/pending).
 lines: setup

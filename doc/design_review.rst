@@ -133,7 +133,9 @@ pending row that the list lacks.
      - One deck-hash cache in ``build/cache``, copied with the build. A fault's build
        remakes only what its patch touches. Per-fault cold-clone times go in the
        budget document.
-     - Signoff's fault channel_length in ``.ci/run``, its time in ``doc/budget.rst``.
+     - Signoff's fault channel_length in ``.ci/run``: its patch changes the netlist
+       copies of buf_8 and clkbuf_8 alone, so its build re-simulates those two and
+       hits the copied cache for the other ten; its time is in ``doc/budget.rst``.
        Not built: pending rows brief:fault:distributed_0377, brief:fault:max_to_min
        and brief:fault:spef_x1000.
    * - B2

@@ -1,14 +1,18 @@
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import json
 import os
+import queue
 import sys
 import time
 from datetime import date
 from pathlib import Path
 
-DEFAULT_CELLS = ("buf_8", "clkbuf_8")       # the path repeaters (architecture §2)
+# every drive strength of the repeaters (architecture §5); buf_8 and clkbuf_8 are the paths'
+DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
+                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16")
 
 
 def _run_name(corner: str, cells, jobs: int) -> str:
@@ -38,18 +42,38 @@ def cmd_char(args) -> int:
     run = _run_name(args.corner, cells, runner.jobs)
     times = {}
     t = time.monotonic()
-    arcs, pins, kept, missed = [], {}, [], []
-    for cell in cells:
-        arc = nldm.characterise(runner, kit, cond, cell, build=build)
-        nldm.save(arc, build / "char" / args.corner / f"{full_name(cell)}.json")
-        pin = pincap.characterise(runner, kit, cond, cell, build=build)
+
+    # cells on lanes of their own: a cell's refinement rounds leave cores idle that others fill
+    lanes = max(1, min(len(cells), runner.jobs // LANE_JOBS))
+    lane_runners = [Runner(build, jobs=max(1, runner.jobs // lanes), lane=f"lane{i}") for i in range(lanes)]
+    free = queue.Queue()
+    for r in lane_runners:
+        free.put(r)
+
+    def one_cell(cell: str):
+        lane = free.get()
+        try:
+            arc = nldm.characterise(lane, kit, cond, cell, build=build)
+            nldm.save(arc, build / "char" / args.corner / f"{full_name(cell)}.json")
+            pin = pincap.characterise(lane, kit, cond, cell, build=build)
+            netlist = netlist_copy(kit, cell, build)
+            lines = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
+                                      arc.slews, fit_lines + [check_line], arc.settle_ohm)
+        finally:
+            free.put(lane)
+        return arc, pin, lines
+
+    with cf.ThreadPoolExecutor(max_workers=lanes) as pool:
+        done = list(pool.map(one_cell, cells))
+    runner.started += sum(r.started for r in lane_runners)
+    runner.hits += sum(r.hits for r in lane_runners)
+    arcs, pins, kept, missed, line_data = [], {}, [], [], {}
+    for arc, pin, lines in done:
         pins[(pin.cell, pin.pin)] = pin
         arcs.append(arc)
-        if arc.worst_between["bound_ratio"] > 1.0:
-            missed.append(arc)
-        else:
-            kept.append(arc)
-    times["characterisation_s"] = time.monotonic() - t
+        line_data[arc.cell] = lines
+        (missed if arc.worst_between["bound_ratio"] > 1.0 else kept).append(arc)
+    times["cells_s"] = time.monotonic() - t
     t = time.monotonic()
     lib = build / "lib" / args.corner / f"netcorr_{args.corner}.lib"
     if kept:
@@ -59,11 +83,6 @@ def cmd_char(args) -> int:
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
     (build / "char" / args.corner / "misses.json").write_text(json.dumps(misses, indent=1))
-    line_data = {}
-    for arc in arcs:
-        netlist = netlist_copy(kit, arc.cell, build)
-        line_data[arc.cell] = lineload.simulate(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
-                                                arc.slews, fit_lines + [check_line])
     data = drv.drivers(arcs, pins, cond, line_data, fit_lines, runner.jobs)
     checks = []
     for arc in arcs:
@@ -85,24 +104,26 @@ def cmd_char(args) -> int:
                                                          f"{first.cell}_{args.corner}")))
     data["hand_check"] = hand
     data["run"] = run
-    drv.save(data, build / "char" / args.corner / "drivers.json")
+    drivers_file = build / "char" / args.corner / "drivers.json"
+    drv.save(data, drivers_file)
     times["drivers_s"] = time.monotonic() - t
     times["ngspice_processes"] = runner.started
     times["cache_hits"] = runner.hits
     (build / "char" / args.corner / "times.json").write_text(json.dumps(times, indent=1))
     reports = Path(args.reports)
     write_char_report(reports / f"char_{args.corner}.md", arcs, pins, missed, run)
-    write_driver_report(reports / f"drivers_{args.corner}.md", data, cond, run)
+    write_driver_report(reports / f"drivers_{args.corner}.md", drv.load(drivers_file), cond, run)
     print(f"netcorr char: {len(kept)} cells written to {lib}" + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
     for m in driver_misses:
         w = m["worst"]
         print(f"netcorr char: driver of {m['cell']} left out: the unseen line's far-end delay is "
               f"{100 * w['rel']:+.1f} % off ({w['edge']}, {w['slew'] * 1e12:.4g} ps), bound {100 * m['bound']:g} %")
     print(f"netcorr char: {runner.started} ngspice runs, {runner.hits} cache hits, "
-          f"{times['characterisation_s']:.1f} s characterisation, {times['drivers_s']:.1f} s drivers")
+          f"{times['cells_s']:.1f} s tables, pin capacitance and line loads, {times['drivers_s']:.1f} s fits and checks")
     return 0
 
 
+LANE_JOBS = 3         # ngspice workers a cell lane keeps busy through its refinement rounds
 HAND_SLEW = 0.08e-9   # the hand check's input-slew bin (s) and load (F): one stated point
 HAND_LOAD = 0.05e-12
 

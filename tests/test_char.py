@@ -115,13 +115,13 @@ def test_thevenin_hand_check_refuses_negative_t0(tt):
 def test_settle_check_fails_a_window_too_short(tt, monkeypatch):
     """A window too short for the output to settle is an error, not a value."""
     cond, runner = tt
-    monkeypatch.setattr(nldm, "_timing", lambda c, s, l: dict(t1=50e-12, t2=150e-12, tstop=300e-12,
+    monkeypatch.setattr(nldm, "_timing", lambda c, s, l, r: dict(t1=50e-12, t2=150e-12, tstop=300e-12,
                                                               tlow=290e-12, tstep=1e-12))
     kit = Kit()
     from netcorr.char.bench import netlist_copy
     net = netlist_copy(kit, "buf_8", runner.build)
     with pytest.raises(Exception, match="settle|failed"):
-        nldm.simulate(runner, kit, cond, "buf_8", "A", "X", net, [(10e-12, 1e-12)])
+        nldm.simulate(runner, kit, cond, "buf_8", "A", "X", net, [(10e-12, 1e-12)], 8e3)
 
 
 def test_model_include_equals_the_lib_section(tt):

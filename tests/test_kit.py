@@ -156,3 +156,17 @@ def test_name_conditions():
 def test_name_conditions_garbled(name):
     with pytest.raises(KitError):
         _name_conditions(name)
+
+
+def test_ss_header_is_its_own_kit_file(tmp_path):
+    from netcorr.char.bench import conditions
+    cond = conditions(Kit(), "ss", tmp_path)
+    assert cond.header.path.name.endswith("ss_100C_1v60.lib")
+    assert (cond.vdd, cond.temp) == (1.6, 100.0)
+    assert "ss" in cond.models.read_text().splitlines()[0]
+
+
+def test_nokit_corner_fails(tmp_path):
+    from netcorr.char.bench import conditions
+    with pytest.raises(KitError, match="unknown corner 'nokit'"):
+        conditions(Kit(), "nokit", tmp_path)

@@ -5,11 +5,12 @@ import numpy as np
 import pytest
 
 from netcorr.char.bench import Conditions
-from netcorr.char.drivers import leave_out_misses, line_loads, worst_check
+from netcorr.char.drivers import leave_out_misses, line_loads, save, worst_check
+from netcorr.char.drivers import load as load_drivers
 from netcorr.char.lineload import ladder_text, thevenin_line_deck
 from netcorr.char.thevenin import fit_thevenin, thevenin_delay_slew
 from netcorr.kit import Kit
-from netcorr.spice.run import run_deck
+from netcorr.spice.run import SpiceError, run_deck
 from netcorr.wires.ladder import LadderResponse, LineLoad, line_delay_slew
 from netcorr.wires.line import C0, Line, WireError, load_lines, save_lines
 
@@ -209,7 +210,7 @@ def test_line_deck_text(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* empty\n")
     loads = [LineLoad(MET1, 500e-6), LineLoad(MET5, 5e-3, cl=2e-15)]
-    deck = line_deck(kit, cond, "buf_8", "A", "X", netlist, 80e-12, loads)
+    deck = line_deck(kit, cond, "buf_8", "A", "X", netlist, 80e-12, loads, 8e3)
     assert deck.text.startswith("* netcorr line-load bench")
     assert deck.text.count("alterparam rs =") == 2
     assert "alterparam rs = 22.5\n" in deck.text                        # 900 ohm/mm x 0.5 mm / 20
@@ -217,4 +218,42 @@ def test_line_deck_text(tmp_path):
     assert "v(far)" in deck.text and "xdut " in deck.text
     assert set(deck.expect) == {"p0", "p1"}
     with pytest.raises(Exception, match="share their number of sections"):
-        line_deck(kit, cond, "buf_8", "A", "X", netlist, 80e-12, [LineLoad(MET1, 5e-4), LineLoad(MET1, 1e-3, sections=10)])
+        line_deck(kit, cond, "buf_8", "A", "X", netlist, 80e-12,
+                  [LineLoad(MET1, 5e-4), LineLoad(MET1, 1e-3, sections=10)],
+                  8e3)
+
+
+def driver_file(tmp_path, **change):
+    fit = dict(slew=10e-12, t0=40e-12, trise=20e-12, rtr=1000.0)
+    fit.update(change)
+    data = {"corner": "tt", "fit_lines": [], "line_check": {"points": []}, "hand_check": [],
+            "cells": {"buf_8": {"outputs": {"X": {"edges": {"rise": [fit], "fall": [dict(fit)]}}}}},
+            "left_out": {}}
+    path = tmp_path / "drivers.json"
+    save(data, path)
+    return path, data
+
+
+def test_driver_file_round_trip(tmp_path):
+    path, data = driver_file(tmp_path)
+    assert load_drivers(path) == data
+
+
+@pytest.mark.parametrize("change, match", [(dict(rtr=-5.0), "out of range"), (dict(t0=None), "finite"),
+                                           (dict(trise=-1e-12), "out of range")])
+def test_garbled_driver_file_fails(tmp_path, change, match):
+    path, _ = driver_file(tmp_path, **change)
+    with pytest.raises(SpiceError, match=match):
+        load_drivers(path)
+
+
+def test_missing_or_broken_driver_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no driver file"):
+        load_drivers(tmp_path / "none.json")
+    path, data = driver_file(tmp_path)
+    path.write_text(json.dumps({k: v for k, v in data.items() if k != "hand_check"}))
+    with pytest.raises(SpiceError, match="lacks hand_check"):
+        load_drivers(path)
+    path.write_text("{\"corner\": ")
+    with pytest.raises(SpiceError, match="not a driver file"):
+        load_drivers(path)

@@ -84,7 +84,7 @@ def model(q, s, c):
 def made_up_arc() -> ArcTables:
     tables = {q: [[model(q, s, c) for c in LOADS] for s in SLEWS] for q in FACTOR}
     return ArcTables(cell=CELL, inpin="A", outpin="X", corner="tt", slews=list(SLEWS),
-                     loads=list(LOADS), tables=tables)
+                     loads=list(LOADS), tables=tables, settle_ohm=8e3)
 
 
 def write_made_up(path):

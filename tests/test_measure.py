@@ -72,3 +72,32 @@ def test_failed_meas_on_stdout():
 def test_timestep_too_small():
     fails(GOOD, stderr="doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"out\"\n",
           match="Timestep too small")
+
+
+REMNANT = ('doAnalyses: TRAN:  Timestep too small; time = 3.2585e-09, timestep = 1.25e-24: '
+           'trouble with node "vin#branch"')
+
+
+@pytest.mark.parametrize("line, stops, ok", [
+    (REMNANT, (3.2585e-9,), True),
+    (REMNANT, (3.2595e-9,), False),                                   # not a stop time of the deck
+    (REMNANT, (), False),
+    (REMNANT.replace("1.25e-24", "1.25e-15"), (3.2585e-9,), False),  # a real step, not a remnant
+    (REMNANT.replace("3.2585e-09", "later"), (3.2585e-9,), False),                 # garbled time
+])
+def test_end_remnant_only_at_a_stop_time(line, stops, ok):
+    out = "NETCORR id=p0 x=1\n"
+    line += "\n\n\ntran simulation(s) aborted"
+    if ok:
+        assert parse_output("d", out, line, {"p0": ["x"]}, 0, stops) == {"p0": {"x": 1.0}}
+    else:
+        with pytest.raises(MeasureError):
+            parse_output("d", out, line, {"p0": ["x"]}, 0, stops)
+
+
+def test_aborted_alone_still_fails():
+    with pytest.raises(MeasureError, match="aborted"):
+        parse_output("d", "NETCORR id=p0 x=1\n", "tran simulation(s) aborted", {"p0": ["x"]}, 0, (3.2585e-9,))
+    with pytest.raises(MeasureError, match="aborted"):
+        parse_output("d", "NETCORR id=p0 x=1\n", REMNANT + "\nnote\ntran simulation(s) aborted",
+                     {"p0": ["x"]}, 0, (3.2585e-9,))

@@ -198,3 +198,26 @@ def test_revision_ignores_the_reports(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path / "reports"))
     monkeypatch.chdir(bare)
     assert revision() == "no git revision"
+
+
+def test_lanes_keep_their_run_folders_apart(tmp_path):
+    a, b = Runner(tmp_path, jobs=2, lane="lane0"), Runner(tmp_path, jobs=2, lane="lane1")
+    assert a.runs != b.runs and a.runs.parent == b.runs.parent == tmp_path / "runs"
+    assert a.cache == b.cache == tmp_path / "cache"
+
+
+def test_cache_key_does_not_follow_the_build_folder(tmp_path):
+    # a fault's copy of the build sits elsewhere and must hit the cache for every cell it does not touch
+    from netcorr.char.bench import conditions, netlist_copy
+    from netcorr.char.nldm import nldm_deck
+    from netcorr.kit import Kit
+    kit = Kit()
+    keys = []
+    for folder in ("one", "two"):
+        build = tmp_path / folder
+        cond = conditions(kit, "tt", build)
+        deck = nldm_deck(kit, cond, "buf_2", "A", "X", netlist_copy(kit, "buf_2", build),
+                         [(10e-12, 1e-15)], "key", 8e3)
+        assert str(build) not in deck.text
+        keys.append(Runner(build).key(deck))
+    assert keys[0] == keys[1]

@@ -199,3 +199,28 @@ def pick_bin(fits: list[dict], slew: float) -> dict:
 def save(data: dict, path: Path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, sort_keys=True))
+
+
+def load(path: Path) -> dict:
+    """A driver file as save wrote it; a missing file, or a fit without its three values, is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no driver file (run netcorr char)")
+    try:
+        data = json.loads(path.read_text())
+        for group in ("cells", "left_out"):
+            for cell, cd in data[group].items():
+                for out, od in cd["outputs"].items():
+                    for edge in EDGES:
+                        for f in od["edges"][edge]:
+                            values = [f["slew"], f["t0"], f["trise"], f["rtr"]]
+                            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                                raise ValueError(f"{cell} {out} {edge}: a fit value is not a finite number")
+                            if not (f["rtr"] > 0 and f["trise"] >= 0):
+                                raise ValueError(f"{cell} {out} {edge}: Rtr {f['rtr']!r} or Trise {f['trise']!r} out of range")
+        missing = [k for k in ("corner", "fit_lines", "line_check", "hand_check") if k not in data]
+        if missing:
+            raise ValueError(f"lacks {', '.join(missing)}")
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError) as e:
+        raise SpiceError(f"{path}: not a driver file: {e}") from None
+    return data

@@ -6,7 +6,8 @@ from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad
 from .bench import Conditions, check_point, full_name, instance, spice_num
-from .nldm import _timing
+from .nldm import SETTLE_TAUS, _timing
+from .steps import first_lines, update_lines
 
 QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 
@@ -25,18 +26,18 @@ def ladder_text(sections: int) -> str:
     return "\n".join(lines)
 
 
-def line_timing(cond: Conditions, slew: float, load: LineLoad) -> dict:
+def line_timing(cond: Conditions, slew: float, load: LineLoad, settle_ohm: float) -> dict:
     # the line's own R x C joins the settle time through an equivalent lumped C
     r_total = load.section_values()[0] * load.sections
-    return _timing(cond, slew, load.total_c * (1.0 + r_total / 8.0e3))
+    return _timing(cond, slew, load.total_c * (1.0 + SETTLE_TAUS * r_total / settle_ohm), settle_ohm)
 
 
-def point_block(cond: Conditions, pid: str, slew: float, load: LineLoad) -> str:
-    tm = line_timing(cond, slew, load)
+def point_block(cond: Conditions, pid: str, slew: float, load: LineLoad, settle_ohm: float) -> str:
+    tm = line_timing(cond, slew, load, settle_ohm)
     rs, ls, cs = load.section_values()
     v = cond.vdd
     return fill(template("line_point.sp"), id=pid, tr=spice_num(cond.full_ramp(slew, "rise")),
-                t2=spice_num(tm["t2"]), tlow=spice_num(tm["tlow"]), tstep=spice_num(tm["tstep"]),
+                t2=spice_num(tm["t2"]), tlow=spice_num(tm["tlow"]), update=update_lines(),
                 tstop=spice_num(tm["tstop"]), rs=spice_num(rs), ls=spice_num(ls), cs=spice_num(cs),
                 cl=spice_num(load.cl),
                 in_mid_r=spice_num(v * cond.in_mid("rise")), out_mid_r=spice_num(v * cond.out_mid("rise")),
@@ -46,36 +47,46 @@ def point_block(cond: Conditions, pid: str, slew: float, load: LineLoad) -> str:
 
 
 def line_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, netlist: Path,
-              slew: float, loads: list[LineLoad]) -> Deck:
-    """One input transition, the cell driving each line load in turn."""
+              slew: float, loads: list[LineLoad], settle_ohm: float) -> Deck:
+    """One input transition, the cell driving each line load in turn, from the least total C up.
+
+    The step rule takes the previous load's far-end transitions as a bound on this one's;
+    along the order of total C that holds within the few per cent that a line's own R moves it.
+    """
     if abs(cond.full_ramp(slew, "rise") - cond.full_ramp(slew, "fall")) > 1e-18:
         raise SpiceError("rise and fall slew thresholds differ: the bench drives one ramp time per point")
     sections = {x.sections for x in loads}
     if len(sections) != 1:
         raise SpiceError("the line loads of one deck must share their number of sections")
+    if [x.total_c for x in loads] != sorted(x.total_c for x in loads):
+        raise SpiceError("the line loads of a deck run from the least total C up (the step rule needs it)")
     blocks, expect = [], {}
     for k, load in enumerate(loads):
-        blocks.append(point_block(cond, f"p{k}", slew, load))
-        expect[f"p{k}"] = list(QUANTITIES) + ["near_rise", "near_fall", "v_high", "v_low"]
+        blocks.append(point_block(cond, f"p{k}", slew, load, settle_ohm))
+        expect[f"p{k}"] = list(QUANTITIES) + ["near_rise", "near_fall", "v_high", "v_low", "tmax"]
     n = sections.pop()
     text = fill(template("line_load.sp"), cell=full_name(cell), corner=cond.corner,
                 vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
-                sections=n, models=str(cond.models), netlist=netlist.name,
-                t1=spice_num(line_timing(cond, slew, loads[0])["t1"]),
-                instance=instance(kit, cell, inpin, outpin), ladder=ladder_text(n),
+                sections=n, models=cond.models.name, netlist=netlist.name,
+                t1=spice_num(line_timing(cond, slew, loads[0], settle_ohm)["t1"]),
+                instance=instance(kit, cell, inpin, outpin), ladder=ladder_text(n), first=first_lines(),
                 points="\n".join(blocks))
     tag = f"s{slew * 1e12:.4g}ps".replace(".", "p")
     return Deck(name=f"lines_{cell}_{cond.corner}_{tag}", text=text, expect=expect,
-                files={netlist.name: netlist}, spiceinit=cond.spiceinit)
+                files={netlist.name: netlist, cond.models.name: cond.models},
+                spiceinit=cond.spiceinit,
+                stop_times=tuple(line_timing(cond, slew, x, settle_ohm)["tstop"] for x in loads))
 
 
 def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
-             netlist: Path, slews: list[float], loads: list[LineLoad]) -> dict[tuple[float, str], dict]:
+             netlist: Path, slews: list[float], loads: list[LineLoad],
+             settle_ohm: float) -> dict[tuple[float, str], dict]:
     """Far-end delays and transitions of the cell into each line load, one deck per input transition."""
     names = [x.name for x in loads]
     if len(set(names)) != len(names):
         raise SpiceError("two line loads share a name")
-    decks = [line_deck(kit, cond, cell, inpin, outpin, netlist, s, loads) for s in slews]
+    loads = sorted(loads, key=lambda x: x.total_c)
+    decks = [line_deck(kit, cond, cell, inpin, outpin, netlist, s, loads, settle_ohm) for s in slews]
     out = {}
     for deck, slew, res in zip(decks, slews, runner.run(decks, stage=f"line loads {cell} {cond.corner}")):
         for k, load in enumerate(loads):
@@ -94,9 +105,10 @@ def thevenin_line_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr
     if t0 < 0:
         raise SpiceError("a Thevenin line deck needs t0 >= 0: the source ramp cannot start before time 0")
     rs, ls, cs = load.section_values()
+    # tau bounds the far end's slowest time constant; its 80 % comes within 1.7 tau of the ramp's end
     tau = (rtr + rs * load.sections) * load.total_c
-    tstop = t0 + trise + 12.0 * tau
-    tstep = min(trise, tau) / 2000.0 if trise > 0 else tau / 2000.0
+    tstop = t0 + trise + 4.0 * tau
+    tstep = min(trise, tau) / 400.0 if trise > 0 else tau / 400.0
     v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
 
     def level(f):

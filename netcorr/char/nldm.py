@@ -9,6 +9,7 @@ from pathlib import Path
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from .bench import Conditions, check_point, full_name, instance, netlist_copy, spice_num
+from .steps import first_lines, update_lines
 from .table import bilinear
 
 # the project's index grid, not the kit's: input_net_transition (s) and total_output_net_capacitance (F)
@@ -23,6 +24,9 @@ BOUND_PCT = 5.0
 BOUND_S = 2.0e-12
 MAX_ROUNDS = 4          # refinement rounds
 MAX_POINTS = 13         # index points an axis may reach
+SETTLE_TAUS = 7         # a window gives the output this many of its time constants to settle
+PROBE_OHM = 100e3       # the probe's own window resistance: over 5 time constants of any buffer here
+PROBE_STEP = 20e-12
 QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 LIBERTY_NAME = {"d_rise": "cell_rise", "d_fall": "cell_fall",
                 "s_rise": "rise_transition", "s_fall": "fall_transition"}
@@ -37,6 +41,7 @@ class ArcTables:
     slews: list[float]
     loads: list[float]
     tables: dict[str, list[list[float]]]            # quantity -> [slew][load], seconds
+    settle_ohm: float                               # window resistance from the probe (probe_settle_ohm)
     midpoints: list[dict] = field(default_factory=list)   # last round's checks
     rounds: int = 0
     worst_between: dict = field(default_factory=dict)    # worst midpoint miss vs the bound
@@ -45,14 +50,15 @@ class ArcTables:
         return self.__dict__.copy()
 
 
-def _timing(cond: Conditions, slew: float, load: float) -> dict:
+def _timing(cond: Conditions, slew: float, load: float, settle_ohm: float) -> dict:
     """Times of one point's transient: both edges, each given time to settle.
 
-    Edge starts and the stop time sit on a 1 ps grid and the output step divides
-    1 ps, so that no source breakpoint falls a rounding error away from a step.
+    Edge starts and the stop time sit on a 1 ps grid, as the steps of netcorr.char.steps
+    do, so that no source breakpoint falls a rounding error away from a step. tstep is
+    the fixed step of the benchmark's old rule: at least 50 steps over the input ramp.
     """
     tr = max(cond.full_ramp(slew, "rise"), cond.full_ramp(slew, "fall"))
-    settle = 1.0e-9 + 8.0e3 * load + tr        # 8 kohm x C covers over 5 time constants of the drivers here
+    settle = 1.0e-9 + settle_ohm * load + tr
     grid = 1e-12
     t1 = 50 * grid
     t2 = math.ceil((t1 + tr + settle) / grid) * grid
@@ -62,14 +68,16 @@ def _timing(cond: Conditions, slew: float, load: float) -> dict:
     return dict(t1=t1, t2=t2, tstop=tstop, tlow=tlow, tstep=tstep)
 
 
-def point_block(cond: Conditions, pid: str, slew: float, load: float) -> str:
-    tm = _timing(cond, slew, load)
+def point_block(cond: Conditions, pid: str, slew: float, load: float, settle_ohm: float,
+                fixed_step: float | None = None) -> str:
+    tm = _timing(cond, slew, load, settle_ohm)
     if abs(cond.full_ramp(slew, "rise") - cond.full_ramp(slew, "fall")) > 1e-18:
         raise SpiceError("rise and fall slew thresholds differ: the bench drives one ramp time per point")
     v = cond.vdd
     return fill(template("nldm_point.sp"), id=pid,
                 tr=spice_num(cond.full_ramp(slew, "rise")), cl=spice_num(load),
-                t2=spice_num(tm["t2"]), tlow=spice_num(tm["tlow"]), tstep=spice_num(tm["tstep"]), tstop=spice_num(tm["tstop"]),
+                t2=spice_num(tm["t2"]), tlow=spice_num(tm["tlow"]), tstop=spice_num(tm["tstop"]),
+                update="" if fixed_step else update_lines(),
                 in_mid_r=spice_num(v * cond.in_mid("rise")), out_mid_r=spice_num(v * cond.out_mid("rise")),
                 in_mid_f=spice_num(v * cond.in_mid("fall")), out_mid_f=spice_num(v * cond.out_mid("fall")),
                 lo_r=spice_num(v * cond.slew_lo("rise")), hi_r=spice_num(v * cond.slew_hi("rise")),
@@ -77,23 +85,48 @@ def point_block(cond: Conditions, pid: str, slew: float, load: float) -> str:
 
 
 def nldm_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
-              netlist: Path, points: list[tuple[float, float]], tag: str) -> Deck:
+              netlist: Path, points: list[tuple[float, float]], tag: str, settle_ohm: float,
+              fixed_step: float | None = None) -> Deck:
+    """One deck of points that share an input transition, from the smallest load up.
+
+    Each point's largest step follows its edges (netcorr.char.steps); ``fixed_step``
+    holds every point at one step instead, for reference runs and the benchmark.
+    """
+    if [c for _, c in points] != sorted(c for _, c in points):
+        raise SpiceError("the points of an NLDM deck run from the smallest load up (the step rule needs it)")
     blocks, expect = [], {}
     for k, (s, c) in enumerate(points):
         pid = f"p{k}"
-        blocks.append(point_block(cond, pid, s, c))
-        expect[pid] = list(QUANTITIES) + ["v_high", "v_low"]
+        blocks.append(point_block(cond, pid, s, c, settle_ohm, fixed_step))
+        expect[pid] = list(QUANTITIES) + ["v_high", "v_low", "tmax"]
     text = fill(template("nldm.sp"), cell=full_name(cell), corner=cond.corner,
-                t1=spice_num(_timing(cond, points[0][0], points[0][1])["t1"]),
+                t1=spice_num(_timing(cond, points[0][0], points[0][1], settle_ohm)["t1"]),
                 vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
-                models=str(cond.models), netlist=netlist.name,
-                instance=instance(kit, cell, inpin, outpin), points="\n".join(blocks))
+                models=cond.models.name, netlist=netlist.name,
+                instance=instance(kit, cell, inpin, outpin), first=f"set stepmax = {spice_num(fixed_step)}" if fixed_step else first_lines(),
+                points="\n".join(blocks))
     return Deck(name=f"nldm_{cell}_{cond.corner}_{tag}", text=text, expect=expect,
-                files={netlist.name: netlist}, spiceinit=cond.spiceinit)
+                files={netlist.name: netlist, cond.models.name: cond.models},
+                spiceinit=cond.spiceinit,
+                stop_times=tuple(_timing(cond, s, c, settle_ohm)["tstop"] for s, c in points))
+
+
+def probe_settle_ohm(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
+                     netlist: Path) -> float:
+    """The window resistance of a cell's benches: SETTLE_TAUS times its output resistance, from
+    one probe point at the largest load with a window long enough for any buffer here."""
+    point = (SLEW_AXIS[0], LOAD_AXIS[-1])
+    deck = nldm_deck(kit, cond, cell, inpin, outpin, netlist, [point], "probe", PROBE_OHM, fixed_step=PROBE_STEP)
+    (res,) = runner.run([deck], stage=f"settle probe {cell} {cond.corner}")
+    r = res["p0"]
+    check_point(deck.name, f"probe {point}", r, QUANTITIES, cond.vdd)
+    poles = {e: math.log((1 - cond.slew_lo(e)) / (1 - cond.slew_hi(e))) for e in ("rise", "fall")}
+    ohm = max(r["s_rise"] / poles["rise"], r["s_fall"] / poles["fall"]) / point[1]
+    return SETTLE_TAUS * ohm
 
 
 def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
-             netlist: Path, points: list[tuple[float, float]]) -> dict[tuple[float, float], dict]:
+             netlist: Path, points: list[tuple[float, float]], settle_ohm: float) -> dict[tuple[float, float], dict]:
     """Simulate points, one deck per input transition (rows run in parallel)."""
     rows: dict[float, list[float]] = {}
     for s, c in sorted(set(points)):
@@ -105,7 +138,7 @@ def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, 
         tag = tag.replace(".", "p")
         if len(tag) > 80:
             tag = tag[:40] + hashlib.sha256(tag.encode()).hexdigest()[:12]
-        decks.append(nldm_deck(kit, cond, cell, inpin, outpin, netlist, pts, tag))
+        decks.append(nldm_deck(kit, cond, cell, inpin, outpin, netlist, pts, tag, settle_ohm))
         keys.append(pts)
     out = {}
     for deck, pts, res in zip(decks, keys, runner.run(decks, stage=f"nldm {cell} {cond.corner}")):
@@ -130,13 +163,14 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
                  outpin: str = "X", build: Path = Path("build"),
                  slews=SLEW_AXIS, loads=LOAD_AXIS) -> ArcTables:
     netlist = netlist_copy(kit, cell, build)
+    settle_ohm = probe_settle_ohm(runner, kit, cond, cell, inpin, outpin, netlist)
     slews, loads = list(slews), list(loads)
     memo: dict[tuple[float, float], dict] = {}
 
     def need(points):
         new = [p for p in points if p not in memo]
         if new:
-            memo.update(simulate(runner, kit, cond, cell, inpin, outpin, netlist, new))
+            memo.update(simulate(runner, kit, cond, cell, inpin, outpin, netlist, new, settle_ohm))
 
     rounds = 0
     while True:
@@ -153,7 +187,7 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
         loads = sorted(loads + grow_c)
         rounds += 1
     return ArcTables(cell=full_name(cell), inpin=inpin, outpin=outpin, corner=cond.corner,
-                     slews=slews, loads=loads, tables=tables, midpoints=results, rounds=rounds,
+                     slews=slews, loads=loads, tables=tables, settle_ohm=settle_ohm, midpoints=results, rounds=rounds,
                      worst_between=worst_of(results))
 
 

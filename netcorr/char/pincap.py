@@ -34,7 +34,7 @@ def pincap_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, 
     t2 = math.ceil((t1 + tr + SETTLE) / grid) * grid
     tstop = math.ceil((t2 + tr + SETTLE) / grid) * grid
     text = fill(template("pincap.sp"), cell=full_name(cell), inpin=inpin, corner=cond.corner,
-                vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), models=str(cond.models),
+                vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), models=cond.models.name,
                 netlist=netlist.name, instance=instance(kit, cell, inpin, outpin),
                 t1=spice_num(t1), t1e=spice_num(t1 + tr), t2=spice_num(t2),
                 t2e=spice_num(t2 + cond.full_ramp(PIN_SLEW, "fall")), cl=spice_num(PIN_LOAD),
@@ -42,7 +42,8 @@ def pincap_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, 
                 tlow=spice_num(tstop - 0.05 * SETTLE))
     return Deck(name=f"pincap_{cell}_{inpin}_{cond.corner}", text=text,
                 expect={"pin": ["q_rise", "q_fall", "v_high", "v_low"]},
-                files={netlist.name: netlist}, spiceinit=cond.spiceinit)
+                files={netlist.name: netlist, cond.models.name: cond.models},
+                spiceinit=cond.spiceinit)
 
 
 def from_charges(cell: str, pin: str, corner: str, vdd: float, q_rise: float, q_fall: float) -> PinCap:

@@ -62,7 +62,7 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
          "of the cell's transition with C over the growth of its delay, between the two largest lumped loads; one "
          "pole behind Rtr gives ln((1-lo)/(1-hi)) / ln 2 (2.0 at 20-80 %), so where the cell's ratio "
          "differs, one Rtr cannot follow both and the fit splits the difference. Co: input pin capacitance "
-         "(charge over swing).",
+         "(charge over swing) of the edge's input.",
          "",
          "| line load | class | width (um) | length (um) | extraction style | eps_r |",
          "|---|---|---|---|---|---|"]
@@ -71,41 +71,57 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
                  f"{x['style']} | {x['eps_r']:g} |")
     L.append("")
     left_out = data.get("left_out", {})
-    for cell, cd in sorted({**data["cells"], **left_out}.items()):
-        if cell in left_out:
-            L.append(f"**{cell}** is left out of the driver models: its Thevenin misses the unseen line "
-                     "(below). The fits are shown for the record.")
-            L.append("")
-        for pin, co in sorted(cd["inputs"].items()):
-            L.append(f"**{cell}** pin {pin}: Co rise {_ff(co['Co_rise'])} fF, fall {_ff(co['Co_fall'])} fF.")
-            L.append("")
-        for out, od in sorted(cd["outputs"].items()):
-            L.append(f"| {cell} {od['related_pin']}->{out} | input slew (ps) | t0 (ps) | Trise (ps) | Rtr (ohm) | fit rms | worst delay error | worst transition error | worst line delay error | worst line transition error | slope ratio |")
-            L.append("|---|---|---|---|---|---|---|---|---|---|---|")
-            for edge in ("rise", "fall"):
-                for f in od["edges"][edge]:
-                    L.append(f"| {edge} | {_ps(f['slew'])} | {_ps(f['t0'])} | {_ps(f['trise'])} | "
-                             f"{f['rtr']:.4g} | {100 * f['rms_rel_error']:.1f} % | "
-                             f"{100 * f['max_delay_rel_error']:.1f} % | {100 * f['max_slew_rel_error']:.1f} % | "
-                             f"{100 * f['max_line_delay_rel_error']:.1f} % | {100 * f['max_line_slew_rel_error']:.1f} % | "
-                             f"{f['slope_ratio']:.3g} |")
-            L.append("")
     lc = data["line_check"]
+    L += ["One row per cell and edge over its input-slew bins (each bin's own fit is in "
+          f"build/char/{cond.corner}/drivers.json): the range of each fitted value, the worst fit errors, the "
+          "slope ratio's range and the worst far-end delay difference on the unseen line (next section). "
+          "A cell whose Thevenin misses the unseen line is left out of the driver models and listed in "
+          "signoff/pending.",
+          "",
+          "| cell | edge | Co (fF) | t0 (ps) | Trise (ps) | Rtr (ohm) | fit rms | lumped delay | lumped transition "
+          "| line delay | line transition | slope ratio | unseen line | driver model |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, cd in sorted({**data["cells"], **left_out}.items()):
+        status = "left out" if cell in left_out else "kept"
+        ((pin, co),) = cd["inputs"].items()
+        for out, od in sorted(cd["outputs"].items()):
+            for edge in ("rise", "fall"):
+                fits = od["edges"][edge]
+                mine = [c for c in lc["points"] if c["cell"] == cell and c["edge"] == edge]
+                unseen = f"{100 * worst_check(mine)['rel']:+.1f} %" if mine else "-"
+
+                def span(key, scale=1.0, fmt="{:.4g}"):
+                    vals = [f[key] * scale for f in fits]
+                    return f"{fmt.format(min(vals))} to {fmt.format(max(vals))}"
+
+                def worst(key):
+                    return f"{100 * max(f[key] for f in fits):.1f} %"
+
+                L.append(f"| {cell} | {edge} | {_ff(co[f'Co_{edge}'])} | {span('t0', 1e12)} | {span('trise', 1e12)} | "
+                         f"{span('rtr')} | {worst('rms_rel_error')} | {worst('max_delay_rel_error')} | "
+                         f"{worst('max_slew_rel_error')} | {worst('max_line_delay_rel_error')} | "
+                         f"{worst('max_line_slew_rel_error')} | {span('slope_ratio', fmt='{:.3g}')} | {unseen} | {status} |")
+    L.append("")
     x = lc["line"]
     L.append("## Unseen line")
     L.append("")
     L.append(f"Second simulation on a line that no fit saw: {x['layer']} ({CLASSES[x['layer']]} class) at "
              f"{x['width_um']:g} um wide and {x['length_um']:g} um long ({x['style']}, eps_r {x['eps_r']:g}). "
              "ngspice runs the fitted Thevenin source driving the line's ladder, and the cell driving the same "
-             "ladder; the far-end 50 % delays, from the input's 50 % crossing, must agree within "
-             f"{100 * lc['bound']:g} %. The closed form is the ladder's modal solution for the same Thevenin, "
-             "which the fits use, against that Thevenin run.")
+             "ladder, at every input-slew bin; the far-end 50 % delays, from the input's 50 % crossing, must agree "
+             f"within {100 * lc['bound']:g} %. The closed form is the ladder's modal solution for the same "
+             "Thevenin, which the fits use, against that Thevenin run. One row per cell and edge: the bin with "
+             "the largest difference, and the largest closed-form difference over all bins.")
     L.append("")
-    L.append("| cell | edge | input slew (ps) | cell far-end delay (ps) | Thevenin far-end delay (ps) | difference | closed form (ps) | closed form against ngspice |")
-    L.append("|---|---|---|---|---|---|---|---|")
-    for c in lc["points"]:
-        L.append(f"| {c['cell']} | {c['edge']} | {_ps(c['slew'])} | {_ps(c['cell_delay'])} | {_ps(c['thevenin_delay'])} | "
-                 f"{100 * c['rel']:+.2f} % | {_ps(c['closed_delay'])} | {100 * c['closed_rel']:+.3f} % |")
+    L.append("| cell | edge | input slew (ps) | cell far-end delay (ps) | Thevenin far-end delay (ps) | difference | worst closed form against ngspice |")
+    L.append("|---|---|---|---|---|---|---|")
+    for cell in sorted({c["cell"] for c in lc["points"]}):
+        for edge in ("rise", "fall"):
+            mine = [c for c in lc["points"] if c["cell"] == cell and c["edge"] == edge]
+            w = worst_check(mine)
+            closed = max(abs(c["closed_rel"]) for c in mine)
+            L.append(f"| {cell} | {edge} | {_ps(w['slew'])} | {_ps(w['cell_delay'])} | {_ps(w['thevenin_delay'])} | "
+                     f"{100 * w['rel']:+.2f} % | {100 * closed:.3f} % |")
     L.append("")
     w = worst_check(lc["points"])
     L.append(f"Worst difference: {100 * w['rel']:+.2f} % ({w['cell']}, {w['edge']}, {_ps(w['slew'])} ps), "

@@ -78,6 +78,17 @@ def ramp_rc_response(t, trise: float, tau: float):
     return v
 
 
+def _ramp_rc_scalar(t: float, trise: float, tau: float) -> float:
+    """ramp_rc_response for one t > 0 and tau > 0, in plain floats: the fits call it millions of times."""
+    x = t / tau
+    if trise == 0.0:
+        return -math.expm1(-x)
+    if t <= trise:
+        return (tau / trise) * (x + math.expm1(-x))
+    a = trise / tau
+    return 1.0 - math.exp(-(x - a)) * (-math.expm1(-a) / a)
+
+
 def ramp_rc_crossing(frac: float, trise: float, tau: float) -> float:
     """Time from the ramp start at which ``ramp_rc_response`` reaches ``frac`` (0 < frac < 1).
 
@@ -95,8 +106,10 @@ def ramp_rc_crossing(frac: float, trise: float, tau: float) -> float:
         return 0.0
 
     t_upper = trise + tau * (math.log(1.0 / (1.0 - frac)) + 1.0)
+    if tau == 0.0:
+        return frac * trise
     root, info = brentq(
-        lambda t: ramp_rc_response(t, trise, tau) - frac,
+        lambda t: _ramp_rc_scalar(t, trise, tau) - frac,
         0.0,
         t_upper,
         xtol=_CROSSING_RTOL * t_upper,
@@ -285,12 +298,12 @@ def fit_thevenin(
     result = least_squares(
         residuals,
         x_start,
-        jac="3-point",
+        jac="2-point",
         bounds=([-np.inf, 0.0, 0.0], [np.inf, np.inf, np.inf]),
         method="trf",
-        ftol=1e-14,
-        xtol=1e-14,
-        gtol=1e-14,
+        ftol=1e-12,
+        xtol=1e-12,
+        gtol=1e-12,
         max_nfev=2000,
     )
     if result.status <= 0:

@@ -17,19 +17,48 @@ _FATAL = re.compile(
 )
 
 
+# ngspice 45 can end a transient a few ulps short of its stop time, report the remnant as
+# a step too small and call the analysis aborted; the pair is let through only at a stop
+# time of the deck, where nothing of the window is lost
+_END_REMNANT = re.compile(r"Timestep too small; time = (\S+), timestep = (\S+):")
+_ABORTED = "tran simulation(s) aborted"
+REMNANT_MAX_S = 1e-21
+
+
 class MeasureError(RuntimeError):
     """A deck's output that lacks a measure, failed, or cannot be read."""
 
 
+def end_remnant(line: str, stop_times) -> bool:
+    """Whether ``line`` reports only a rounding remnant of a step at one of ``stop_times``."""
+    m = _END_REMNANT.search(line)
+    if not m or not stop_times:
+        return False
+    try:
+        time, step = float(m.group(1)), float(m.group(2))
+    except ValueError:
+        return False
+    # ngspice prints the time to 5 significant digits
+    return step < REMNANT_MAX_S and any(abs(time - t) <= 5e-5 * t for t in stop_times)
+
+
 def parse_output(deck: str, stdout: str, stderr: str, expect: dict[str, list[str]],
-                 returncode: int = 0) -> dict[str, dict[str, float]]:
+                 returncode: int = 0, stop_times=()) -> dict[str, dict[str, float]]:
     """Return ``{point: {measure: value}}`` or raise MeasureError naming the deck."""
     if returncode != 0:
         raise MeasureError(f"deck {deck}: ngspice exited with code {returncode}")
     for stream, text in (("stdout", stdout), ("stderr", stderr)):
+        remnant = False
         for line in text.splitlines():
-            if line.startswith(PREFIX):
+            if line.startswith(PREFIX) or not line.strip():
                 continue
+            if end_remnant(line, stop_times):
+                remnant = True
+                continue
+            if remnant and line.strip() == _ABORTED:
+                remnant = False
+                continue
+            remnant = False
             if _FATAL.search(line):
                 raise MeasureError(f"deck {deck}: ngspice {stream}: {line.strip()}")
     results: dict[str, dict[str, float]] = {}

@@ -30,6 +30,7 @@ class Deck:
     expect: dict[str, list[str]]                  # point -> measures it must print
     files: dict[str, Path] = field(default_factory=dict)   # copied name -> source file
     spiceinit: tuple[str, ...] = ()               # lines of the run folder's .spiceinit
+    stop_times: tuple[float, ...] = ()            # transient stop times, for measure.end_remnant
 
 
 def template(name: str) -> str:
@@ -180,7 +181,8 @@ def run_deck(deck: Deck, exe: str = "ngspice", folder: Path | None = None) -> di
                           stdin=subprocess.DEVNULL, env=env)
     (folder / f"{deck.name}.out").write_text(proc.stdout + "\n---- stderr ----\n" + proc.stderr)
     try:
-        return parse_output(f"{deck.name} ({sp})", proc.stdout, proc.stderr, deck.expect, proc.returncode)
+        return parse_output(f"{deck.name} ({sp})", proc.stdout, proc.stderr, deck.expect, proc.returncode,
+                            deck.stop_times)
     except MeasureError as e:
         raise SpiceError(str(e)) from None
 
@@ -191,10 +193,10 @@ class Runner:
     An entry is written atomically and only for a run whose every measure was found.
     """
 
-    def __init__(self, build: Path, jobs: int | None = None, exe: str = "ngspice"):
+    def __init__(self, build: Path, jobs: int | None = None, exe: str = "ngspice", lane: str | None = None):
         self.build = Path(build)
         self.cache = self.build / "cache"
-        self.runs = self.build / "runs"
+        self.runs = self.build / "runs" / lane if lane else self.build / "runs"
         self.jobs = jobs or os.cpu_count() or 1
         self.exe = exe
         self.started = 0          # ngspice processes this runner started
@@ -242,7 +244,9 @@ class Runner:
                 self._store(decks[i], keys[i], results[i])
                 progress.advance()
         else:
-            ctx = mp.get_context("fork")
+            # forkserver, not fork: characterisation runs cells on threads, and a fork
+            # from a threaded process can copy a lock that another thread holds
+            ctx = mp.get_context("forkserver")
             counter = ctx.Value("i", 0)
             with cf.ProcessPoolExecutor(max_workers=min(self.jobs, len(todo)), mp_context=ctx,
                                         initializer=_init_worker,

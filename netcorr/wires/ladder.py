@@ -134,9 +134,13 @@ class LadderResponse:
             if k == 0:
                 out.append(0.0)
                 continue
-            out.append(float(brentq(lambda x: float(self.ramp(x, trise)) - f, grid[k - 1], grid[k],
-                                    xtol=1e-18, rtol=1e-12, maxiter=200)))
+            out.append(self._refine(f, trise, grid[k - 1], grid[k]))
         return out
+
+    def _refine(self, frac: float, trise: float, lo: float, hi: float) -> float:
+        """The crossing of ``frac`` inside the grid interval [lo, hi], by Brent's method."""
+        return float(brentq(lambda x: float(self.ramp(x, trise)) - frac, lo, hi,
+                            xtol=1e-18, rtol=1e-12, maxiter=200))
 
 
 def line_delay_slew(t0: float, trise: float, rtr: float, load: LineLoad,

@@ -11,6 +11,7 @@ vin in 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 {{ladder}}
 .control
 set num_threads=1
+{{first}}
 {{points}}
 quit
 .endc

@@ -11,6 +11,7 @@ vin in 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 cload out 0 {cl}
 .control
 set num_threads=1
+{{first}}
 {{points}}
 quit
 .endc
