@@ -67,6 +67,7 @@ def cmd_char(args) -> int:
         done = list(pool.map(one_cell, cells))
     runner.started += sum(r.started for r in lane_runners)
     runner.hits += sum(r.hits for r in lane_runners)
+    runner.cpu_s += sum(r.cpu_s for r in lane_runners)
     arcs, pins, kept, missed, line_data = [], {}, [], [], {}
     for arc, pin, lines in done:
         pins[(pin.cell, pin.pin)] = pin
@@ -108,6 +109,7 @@ def cmd_char(args) -> int:
     drv.save(data, drivers_file)
     times["drivers_s"] = time.monotonic() - t
     times["ngspice_processes"] = runner.started
+    times["ngspice_cpu_s"] = runner.cpu_s
     times["cache_hits"] = runner.hits
     (build / "char" / args.corner / "times.json").write_text(json.dumps(times, indent=1))
     reports = Path(args.reports)
@@ -118,7 +120,7 @@ def cmd_char(args) -> int:
         w = m["worst"]
         print(f"netcorr char: driver of {m['cell']} left out: the unseen line's far-end delay is "
               f"{100 * w['rel']:+.1f} % off ({w['edge']}, {w['slew'] * 1e12:.4g} ps), bound {100 * m['bound']:g} %")
-    print(f"netcorr char: {runner.started} ngspice runs, {runner.hits} cache hits, "
+    print(f"netcorr char: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits, "
           f"{times['cells_s']:.1f} s tables, pin capacitance and line loads, {times['drivers_s']:.1f} s fits and checks")
     return 0
 

@@ -221,3 +221,14 @@ def test_cache_key_does_not_follow_the_build_folder(tmp_path):
         assert str(build) not in deck.text
         keys.append(Runner(build).key(deck))
     assert keys[0] == keys[1]
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_ngspice_cpu_is_counted_once(tmp_path, jobs):
+    decks = [rc_deck(f"rc_cpu{k}_{jobs}", cl=(c,)) for k, c in enumerate((1e-12, 2e-12))]
+    runner = Runner(tmp_path / "build", jobs=jobs)
+    runner.run(decks)
+    first = runner.cpu_s
+    assert 0 < first < 60
+    runner.run(decks)
+    assert runner.cpu_s == first and runner.hits == 2

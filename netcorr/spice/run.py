@@ -7,6 +7,7 @@ import json
 import multiprocessing as mp
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -187,6 +188,18 @@ def run_deck(deck: Deck, exe: str = "ngspice", folder: Path | None = None) -> di
         raise SpiceError(str(e)) from None
 
 
+def _run_timed(deck: Deck, exe: str = "ngspice", folder: Path | None = None) -> tuple[dict, float]:
+    """run_deck, and the CPU seconds of its ngspice process.
+
+    The caller must be single-threaded (a pool worker, or a runner with one job), since the
+    children's usage is counted for the whole process.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = run_deck(deck, exe, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 class Runner:
     """Runs decks through the cache in build/cache and a local process pool, one worker a core.
 
@@ -201,6 +214,7 @@ class Runner:
         self.exe = exe
         self.started = 0          # ngspice processes this runner started
         self.hits = 0
+        self.cpu_s = 0.0          # their CPU time
         self.progress_stream = None   # None: stderr
 
     def key(self, deck: Deck) -> str:
@@ -237,10 +251,11 @@ class Runner:
             return
         ngspice_version(self.exe)
         self.runs.mkdir(parents=True, exist_ok=True)
-        if self.jobs == 1 or len(todo) == 1:
+        if self.jobs == 1:
             for i in todo:
                 self.started += 1
-                results[i] = run_deck(decks[i], self.exe, self.runs / "w0")
+                results[i], cpu = _run_timed(decks[i], self.exe, self.runs / "w0")
+                self.cpu_s += cpu
                 self._store(decks[i], keys[i], results[i])
                 progress.advance()
         else:
@@ -251,12 +266,13 @@ class Runner:
             with cf.ProcessPoolExecutor(max_workers=min(self.jobs, len(todo)), mp_context=ctx,
                                         initializer=_init_worker,
                                         initargs=(str(self.runs), counter)) as pool:
-                futs = {pool.submit(run_deck, decks[i], self.exe): i for i in todo}
+                futs = {pool.submit(_run_timed, decks[i], self.exe): i for i in todo}
                 self.started += len(futs)
                 try:
                     for f in cf.as_completed(futs):
                         i = futs[f]
-                        results[i] = f.result()
+                        results[i], cpu = f.result()
+                        self.cpu_s += cpu
                         self._store(decks[i], keys[i], results[i])
                         progress.advance()
                 except BaseException:
