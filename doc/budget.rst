@@ -119,10 +119,84 @@ On 2 cores that is about 7.5 minutes, where the whole line study, both domains, 
 8. The draw is kept as it is; the counts are the plan's to set once the held-out
 rule is decided (signoff/pending, brief:lines:paper).
 
-Extrapolation to 2 cores
-------------------------
+Every drive strength at tt and ss
+---------------------------------
 
-Characterisation takes 290 s, from run B.
+Twelve cells (buf_1 to buf_16, clkbuf_1 to clkbuf_16) at two corners, with each
+point's largest time step following its own output edges (``netcorr.char.steps``).
+
+**Step rule.** ``make bench-char`` at 1e6598e runs one buf_8 row (13 loads at a
+10 ps input, ngspice-45, one core each) under both rules, side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - CPU
+     - CPU a point
+     - peak memory
+   * - fixed step of at least 50 steps over the input ramp (e86aa0b)
+     - 46.6 s
+     - 3.59 s
+     - 182 MB
+   * - step follows the edges
+     - 4.7 s
+     - 0.36 s
+     - 35 MB
+
+That is 10.0 times less CPU a point. The 52 delays and transitions moved by at most
+0.27 % (0.78 ps, buf_8 fall delay at 150 fF).
+
+**Run G** is ``.ci/run`` on a cold clone of 1e6598e (2026-12-20, 8 cores, the same
+settings as run A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt installs
+     - 4 s
+     -
+   * - pip installs
+     - 65 s
+     -
+   * - ``make test`` (307 tests)
+     - 47 s
+     -
+   * - ``make char``, tt: 819 ngspice processes
+     - 394 s: 343 s tables, pin capacitance and line loads, 51 s fits and checks
+     - 1911 s of ngspice
+   * - ``make char``, ss: 616 ngspice processes
+     - 257 s: 206 s and 50 s
+     - 1130 s of ngspice
+   * - ``signoff run`` whole
+     - 203 s, of which the channel_length fault takes 193 s
+     -
+   * - **total**
+     - **976 s**
+     -
+
+The fault's build re-simulated only buf_8 and clkbuf_8: 185 ngspice processes (385 s
+of CPU) against 1247 cache hits. The Python side of characterisation (the driver fits
+above all) is not in the ngspice figure; a tt run at 5a334f6 under ``/usr/bin/time``
+gave it 324 s of CPU. An earlier cold run at 5a334f6, before the CPU was counted, took 1174 s.
+
+**On 2 cores**, from the CPU figures: characterisation needs about 3,040 s of ngspice
+and about 650 s of Python, some 31 minutes, against its 12-minute share: **over by
+about 19 minutes**. The fault needs about 385 s of ngspice and about 400 s of fits,
+some 7 minutes of its 10. Installs, tests and signoff's other checks take about 4
+minutes. The whole run would take about 42 minutes of the 60, but only because the
+line study and the paths, 18 minutes of shares, are not in CI yet. The overrun is in
+characterisation: twelve cells at two corners is 24 characterisations where the share
+was sized for fewer.
+
+Extrapolation to 2 cores, two repeaters at tt
+---------------------------------------------
+
+This and the next two sections describe the first slice, buf_8 and clkbuf_8 at tt
+(runs A to C), before the step rule. Characterisation takes 290 s, from run B.
 
 The channel_length fault's build, ``make char``, re-simulates every table, because
 the changed netlist copy changes every cache key (design review L3). It costs about
@@ -167,14 +241,10 @@ at one corner. The brief's full list, 19 combinational and 5 sequential cells at
 corners, won't fit at this rate, and the sequential cells also need the constraint
 searches. The same holds for the fault share: channel_length alone uses half of it.
 
-Before the drive strengths and the ss corner are added, characterisation needs a
-lower cost per point; it is never to be skipped. Candidates, none measured yet:
-
-- a larger largest step for heavily loaded points (a first attempt failed with
-  ngspice "Timestep too small" at the stop time, so this needs care);
-- shorter settle windows;
-- fewer refinement midpoints;
-- a fault build that re-simulates only the grid the committed Liberty holds.
+The step rule (section "Every drive strength at tt and ss") cut the cost a point by
+ten, and the fault's build now re-simulates only the cells its patch touches; the
+"Timestep too small" at the stop time is the ngspice end remnant that
+``netcorr.spice.measure`` lets through only at a deck's own stop time.
 
 Start-up (design review B4)
 ---------------------------
