@@ -49,9 +49,9 @@ pending row that the list lacks.
        tests/test_ladder.py::test_fit_recovers_a_thevenin_over_lumped_and_line_loads,
        tests/test_ladder.py::test_closed_form_against_ngspice and
        tests/test_char.py::test_thevenin_hand_check_second_simulation. The check misses
-       its 5 % bound for both repeaters: pending rows
-       brief:drivers:sky130_fd_sc_hd__buf_8/tt and
-       brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt. Not built: pending row
+       its 5 % bound for all twelve repeaters at both corners, each cell by 7.2 to
+       21.5 %. Each has its pending row, brief:drivers:sky130_fd_sc_hd__buf_8/tt and
+       brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt among them. Not built: pending row
        brief:fit:coefficients.
    * - O3
      - If every path misses, "each claimed path within 10 %" holds over zero paths.
