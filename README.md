@@ -5,15 +5,21 @@ repeater-insertion model of *Compact Distributed RLC Interconnect Models, Part I
 (Venkatesan, Davis, Meindl), on sky130_fd_sc_hd register-to-register and clock paths:
 where the model and OpenSTA disagree with transistor-level ngspice, and by how much.
 
-Built so far: straight wires of li1 and met1 to met5, drawn by the project and extracted
-by Magic at tt (style `ngspice()`) and ss (`ngspice(hrhc)`), with r, c, l, Z0 and tf per
-unit length; every drive strength of the repeaters (buf_1 to buf_16, clkbuf_1 to
-clkbuf_16) at tt and ss: delay and transition tables on the project's own index grid,
-input pin capacitance, each corner's Liberty, and the Thevenin driver fits (t0, Trise,
-Rtr, Co) over lumped and line loads with their check on a line no fit saw; the unified model's equations (16) to
-(40) and Condition I in `netcorr.model.unified`, with their constants re-derived in sympy
-(`reports/derivation.md`). What the brief asks for and is not built yet, or misses,
-stands in `signoff/pending`.
+Built so far:
+
+- straight wires of li1 and met1 to met5, drawn by the project and extracted by Magic
+  at tt (style `ngspice()`) and ss (`ngspice(hrhc)`), with r, c, l, Z0 and tf per unit
+  length;
+- every drive strength of the repeaters (buf_1 to buf_16, clkbuf_1 to clkbuf_16) at tt
+  and ss: delay and transition tables on the project's own index grid, input pin
+  capacitance, each corner's Liberty, and the Thevenin driver fits (t0, Trise, Rtr, Co)
+  over lumped and line loads with their check on a line no fit saw;
+- the unified model's equations (16) to (40) and Condition I in
+  `netcorr.model.unified`, with their constants re-derived in sympy
+  (`reports/derivation.md`);
+- the paper-domain line study (`netcorr lines`), not yet in CI.
+
+What the brief asks for and is not built yet, or misses, stands in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -60,7 +66,8 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/wires/           draw.py (.mag writer), extract.py (Magic), tech.py, line.py (r c l Z0 tf), ladder.py
     netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), report.py
     netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations)
-    netcorr/char/            nldm.py, pincap.py, lineload.py, thevenin.py, drivers.py, liberty.py, report.py, startup.py
+    netcorr/char/            nldm.py, steps.py, pincap.py, lineload.py, thevenin.py, drivers.py, liberty.py,
+                             report.py, startup.py, benchmark.py
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
     signoff/                 netcorr.toml, pending
