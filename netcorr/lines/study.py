@@ -149,6 +149,11 @@ def median_abs(rows: list[dict]) -> float:
     return statistics.median(abs(r["rel"]) for r in rows)
 
 
+def _undecided(t: Truth) -> dict:
+    return dict(name=t.point.name, point=asdict(t.point), problem=t.problem,
+                ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra)
+
+
 def study(runner: Runner) -> dict:
     """Every set and the named line: truths, the paper's errors, listed and failing points."""
     sets = {name: sample(name, seed, count) for name, (seed, count) in SETS.items()}
@@ -162,17 +167,14 @@ def study(runner: Runner) -> dict:
         ts = [truths[p.name] for p in pts]
         for t in ts:
             if t.problem:
-                row = dict(name=t.point.name, point=asdict(t.point), problem=t.problem,
-                           ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra)
-                (result["undecided_heldout"] if name.startswith("heldout") else result["listed"]).append(row)
+                (result["undecided_heldout"] if name.startswith("heldout") else result["listed"]).append(_undecided(t))
         rows = errors(ts)
         result["sets"][name] = dict(points=len(pts), decided=len(rows), rows=rows,
                                     worst=worst(rows) if rows else None,
                                     median_abs=median_abs(rows) if rows else None)
     t = truths[named.name]
     if t.problem:
-        result["undecided_heldout"].append(dict(name=named.name, point=asdict(named), problem=t.problem,
-                                                ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra))
+        result["undecided_heldout"].append(_undecided(t))
     result["named"] = dict(point=asdict(named), delay=t.delay, ltra=t.ltra, problem=t.problem,
                            model=model_delay(named), sections=t.sections)
     return result

@@ -88,8 +88,7 @@ class Ratios:
 
 
 def ratios(r: float, l: float, c: float, length: float, rtr: float, cl: float, trise: float = 0.0) -> Ratios:
-    _positive(l=l, c=c, length=length)
-    _non_negative(r=r, rtr=rtr, cl=cl, trise=trise)
+    _line_args(r, l, c, length, rtr, cl, trise)
     zo = z0(l, c)
     return Ratios(r * length / zo, cl / (c * length), rtr / zo, trise / tf(l, c, length))
 
