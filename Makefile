@@ -1,11 +1,14 @@
-# netcorr: make char (the main job) and make test (the tests). Both set up .venv first.
+# netcorr: make all (the main job) and make test (the tests). Both set up .venv first.
 PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 CORNERS ?= tt ss
 CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16
 
-.PHONY: setup wires char bench-char lines test signoff pending clean
+.PHONY: all setup wires char bench-char lines fit test signoff pending clean
+
+# The main job: wires, every repeater at tt and ss, and the line studies.
+all: char lines
 
 setup: $(VENV)/.installed
 
@@ -27,9 +30,16 @@ char: wires
 bench-char: setup
 	$(BIN)/python -m netcorr.char.benchmark
 
-# The paper-domain line study (not in CI yet: see signoff/pending).
+# The line studies: the paper domain, then the kit domain at each corner (from the drivers that
+# make char fitted).
 lines: setup
 	$(BIN)/python -m netcorr.cli lines
+	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli lines-kit --corner $$corner || exit 1; done
+
+# The fit of (25) on every domain after make lines: build/fits and reports/fit.md. It exits 1 while
+# a domain misses its held-out gate or has no set, so it is not in CI (see signoff/pending).
+fit: setup
+	$(BIN)/python -m netcorr.cli fit
 
 # The tests: pytest (unit tests and the small ngspice benches of the tests).
 test: setup

@@ -116,8 +116,8 @@ ngspice CPU. All ramp points and the named line converge by N = 400; 16 of the 3
 step points go on to N = 800 and 6 of them to N = 1600, where a deck of 8 points at
 tf/6400 steps costs the most.
 On 2 cores that is about 7.5 minutes, where the whole line study, both domains, has
-8. The draw is kept as it is; the counts are the plan's to set once the held-out
-rule is decided (signoff/pending, brief:lines:paper).
+8. The held-out sets are kept as drawn; the training sets were drawn again at 48
+step and 48 ramp points for the fit (run H below).
 
 Every drive strength at tt and ss
 ---------------------------------

@@ -97,11 +97,18 @@ pending row that the list lacks.
      - medium
      - The converged ladder is the truth and LTRA, with REL, ABS and step set, its
        cross-check. A held-out point that disagrees or does not converge fails the
-       bench. Training misses are listed and counted.
+       bench. Training misses are listed and counted. A step whose crossing lies on
+       the line's front does not converge by N = 1600: heldout_step_8 gives 1.00593 tf
+       at N = 1600 and 1.00464 tf at N = 3200, still 0.13 % apart. There LTRA decides,
+       its step halved from tf/100 until two agree within 0.1 % (1.00418 tf at tf/200), and the
+       ladder at N = 1600 is its cross-check within 1 %.
      - tests/test_lines.py::test_decide,
-       tests/test_lines.py::test_convergence_rule_at_its_limit and
-       tests/test_lines.py::test_undecided_heldout_point_fails_the_bench. The rule
-       fails its own held-out draw: pending row brief:lines:paper.
+       tests/test_lines.py::test_convergence_rule_at_its_limit,
+       tests/test_lines.py::test_undecided_heldout_point_fails_the_bench,
+       tests/test_kit_lines.py::test_ltra_decides_where_the_ladder_does_not_converge,
+       tests/test_kit_lines.py::test_ltra_steps_that_never_agree and
+       tests/test_kit_lines.py::test_ladder_at_1600_against_ltra; signoff's bench
+       lines_paper.
    * - L2
      - Minimum-width met1 over the paper's ranges: 9 to 430 um, tf 0.06 to 2.8 ps,
        delays under 10 ps. The bound is nearly always 2 ps, and max-to-min is caught
@@ -111,8 +118,8 @@ pending row that the list lacks.
        named with a branch gap of at least twice its bound (rL/Z0 = 0.3,
        Rtr/Z0 = 0.25, CL/cL = 0).
      - tests/test_lines.py::test_named_line_branch_gap; the line is simulated by
-       ``netcorr lines``. Not built: pending rows brief:lines:paper and
-       brief:fault:max_to_min.
+       signoff's bench lines_paper. Not built: the fitted gate it is to fail, pending
+       rows brief:fit:coefficients and brief:fault:max_to_min.
    * - L3
      - Doubling the output-stage L in the copied cell netlist leaves the deck text as
        it was. The cache hits, the Liberty does not move and the fault escapes. A
@@ -144,15 +151,17 @@ pending row that the list lacks.
      - medium
      - lines_paper runs once with no_corners. lines_kit runs per corner on the kit
        domain.
-     - Not built: pending rows brief:lines:paper and brief:lines:kit.
+     - The benches lines_paper (no_corners) and lines_kit (tt and ss) of
+       ``signoff/netcorr.toml``.
    * - B3
      - A ladder at N = 1600 with a step of tf/(4N), saving all nodes, takes 34.6 s
        and 1.48 GB. N = 3200 takes about 140 s and 6 GB.
      - medium
      - Decks save only v(src) and v(far). N stops at 1600 by count. The ladder steps
        at tf/(4N) and LTRA at tf/100. Point counts are set from the measured cost.
-     - The decks of ``netcorr lines``; their cost is in the budget document. The
-       first draw is over its share: pending row brief:lines:paper.
+     - The decks of ``netcorr lines``; their cost is in the budget document, which
+       also gives the line stages' overrun of their share. A ladder at N = 3200 that
+       saves two nodes took 114 s and 3.7 GB for one point.
    * - B4
      - 333 constraint points a corner, about 12 bisection steps each, at 2 corners:
        8,000 runs, and at 8.25 s a process start, 9 hours on 2 cores.
@@ -173,13 +182,16 @@ pending row that the list lacks.
    * - R2-1
      - One set of (25) cannot meet 5 % on held-out points over the paper domain,
        because its ramp term depends only on Rtr/Z0 and Trise.
-     - low
-     - None: the case does not hold as stated. The time-of-flight branch of (25)
-       carries 0.15 (rL/Z0) Trise, and the paper's own set is within +4.0 % and
-       -2.1 % at the case's four points. The gate stays, and the single set's worst
-       error is reported beside any bins.
-     - run_review2.py case 1 (second review report). Not built: the fit, pending row
-       brief:fit:coefficients.
+     - high
+     - The case holds, for another reason than the one stated. At the case's four
+       points the paper's own set is within +4.0 % and -2.1 %, but on the held-out
+       step point heldout_step_11 (rL/Z0 1.50, Rtr/Z0 0.98, CL/cL 0.029) the far end
+       crosses 50 % just after the line's front, at 1.147 tf, and no set of (25)
+       follows it: the fitted single set is +8.7 % off, the set of its (33) bin
+       +11.7 %. The gate stays; no fitted set is claimed.
+     - ``netcorr fit`` (fit report) and
+       tests/test_fit.py::test_fit_moves_branches_to_the_known_set. Not built: the
+       gate, pending row brief:fit:coefficients.
    * - R2-2
      - A Thevenin of 750 ohm into a distributed RC line with rL = 4 Rtr. The lumped-pin
        INTERCONNECT entry is 1.559 T against 2.101 T from pin to far end, 25.8 % short.

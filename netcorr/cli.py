@@ -5,6 +5,7 @@ import concurrent.futures as cf
 import json
 import os
 import queue
+import statistics
 import sys
 import time
 from datetime import date
@@ -130,25 +131,91 @@ HAND_SLEW = 0.08e-9   # the hand check's input-slew bin (s) and load (F): one st
 HAND_LOAD = 0.05e-12
 
 
-def cmd_lines(args) -> int:
+def _lines_run(command: str, jobs: int) -> str:
     from .files import revision
+    from .spice.run import ngspice_version
+    return (f"`{command}` at {revision()}, {ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, "
+            f"{date.today().isoformat()}")
+
+
+def cmd_lines(args) -> int:
     from .lines.report import figures, write_report
     from .lines.study import study
-    from .spice.run import Runner, ngspice_version
+    from .spice.run import Runner
     runner = Runner(Path(args.build), jobs=args.jobs)
     result = study(runner)
+    result["ngspice_cpu_s"] = runner.cpu_s
     out = Path(args.build) / "lines" / "paper.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1))
+    print(f"netcorr lines: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits",
+          file=sys.stderr)
     if not args.figures_only:
-        run = (f"`netcorr lines` at {revision()}, {ngspice_version()}, {runner.jobs} workers on "
-               f"{os.cpu_count()} cores, {date.today().isoformat()}")
-        write_report(Path(args.reports) / "lines_paper.md", result, run)
+        write_report(Path(args.reports) / "lines_paper.md", result, _lines_run("netcorr lines", runner.jobs))
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")
     for row in result["undecided_heldout"]:
         print(f"netcorr lines: held-out point {row['name']}: {row['problem']}", file=sys.stderr)
     return 1 if result["undecided_heldout"] else 0
+
+
+def cmd_lines_kit(args) -> int:
+    from .char.drivers import load
+    from .lines import kit
+    from .lines.domains import kit_samples
+    from .model.fit import judged, worst
+    from .model.unified import PAPER
+    from .spice.run import Runner
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if corner not in kit.CORNERS:
+        print(f"netcorr lines-kit: no kit domain at corner {corner!r}; the corners are {', '.join(kit.CORNERS)}",
+              file=sys.stderr)
+        return 1
+    build = Path(args.build)
+    runner = Runner(build, jobs=args.jobs)
+    result = kit.study(runner, Path(args.wires), load(build / "char" / corner / "drivers.json"), corner)
+    result["run"] = _lines_run(f"netcorr lines-kit --corner {corner}", runner.jobs)
+    result["ngspice_cpu_s"] = runner.cpu_s
+    print(f"netcorr lines-kit: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits",
+          file=sys.stderr)
+    out = build / "lines" / f"kit_{corner}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1))
+    for c in kit.LAYER_CLASSES:
+        for name, s in result["classes"][c].items():
+            print(f"{c}_{name}_points = {s['points']}")
+            print(f"{c}_{name}_decided = {len(s['rows'])}")
+
+        # the paper's set on the class, every decided point
+        training, judged_points = kit_samples(result, c)
+        rows = [judged(s, PAPER) for s in training + judged_points]
+        print(f"paper_{c}_worst_pct = {100 * worst(rows, key='abs_rel')['abs_rel']:.6g}")
+        print(f"paper_{c}_median_pct = {100 * statistics.median(r['abs_rel'] for r in rows):.6g}")
+    print(f"train_listed = {len(result['listed'])}")
+    print(f"heldout_undecided = {len(result['undecided_heldout'])}")
+    for row in result["undecided_heldout"]:
+        print(f"netcorr lines-kit: held-out point {row['name']}: {row['problem']}", file=sys.stderr)
+    return 1 if result["undecided_heldout"] else 0
+
+
+def cmd_fit(args) -> int:
+    from .lines.domains import fit_all
+    from .lines.fitreport import write_fit_report
+    from .model.fit import judged, worst
+    summary = fit_all(Path(args.build), Path(args.build) / "fits")
+    missed = 0
+    for name, d in summary.items():
+        if d["fitted"] is None:
+            errors = [d["parts"]["single_error"]] + [p["error"] for p in d["parts"]["bins"]]
+            print(f"netcorr fit: {name}: no set: {'; '.join(e for e in errors if e)}", file=sys.stderr)
+            missed += 1
+            continue
+        w = worst([judged(s, d["fitted"].coefficients(s.ratios)) for s in d["judged"]])
+        print(f"{name}_heldout_worst_ratio = {w['ratio']:.6g}")
+        missed += w["ratio"] > 1.0
+    if not args.no_report:
+        write_fit_report(Path(args.reports) / "fit.md", Path(args.build), summary, _lines_run("netcorr fit", 1))
+    return 1 if missed else 0
 
 
 def cmd_pending(args) -> int:
@@ -209,6 +276,17 @@ def main(argv=None) -> int:
     ln.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
     ln.add_argument("--figures-only", action="store_true", help="print the figures, write no report")
     ln.set_defaults(func=cmd_lines)
+    lk = sub.add_parser("lines-kit", help="the kit-domain line study at a corner, every layer class")
+    lk.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER")
+    lk.add_argument("--build", default="build")
+    lk.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
+    lk.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    lk.set_defaults(func=cmd_lines_kit)
+    ft = sub.add_parser("fit", help="fit (25) on every domain's training points (build/fits, reports/fit.md)")
+    ft.add_argument("--build", default="build")
+    ft.add_argument("--reports", default="reports")
+    ft.add_argument("--no-report", action="store_true")
+    ft.set_defaults(func=cmd_fit)
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")

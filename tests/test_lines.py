@@ -117,3 +117,23 @@ def test_undecided_heldout_point_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert "heldout_step_0" in captured.err
     saved = json.loads((tmp_path / "lines" / "paper.json").read_text())
     assert [r["name"] for r in saved["undecided_heldout"]] == ["heldout_step_0"]
+
+
+def test_ltra_refined_where_it_disagrees_with_a_converged_ladder():
+    ladder = {200: 1.0100, 400: 1.0095}
+
+    # refined LTRA settles within 1 % of the ladder
+    t = truth("a", ladder, 1.0095 * 0.985)
+    t.ltra_steps = {200: 1.0095 * 0.9950 * TF, 400: 1.0095 * 0.9955 * TF}
+    t = decide(t)
+    assert t.source == "ladder" and not t.problem
+
+    # settles, but more than 1 % off
+    t = truth("b", ladder, 1.0095 * 0.985)
+    t.ltra_steps = {200: 1.0095 * 0.9880 * TF, 400: 1.0095 * 0.9885 * TF}
+    assert "against the ladder's" in decide(t).problem
+
+    # never settles
+    t = truth("c", ladder, 1.0095 * 0.985)
+    t.ltra_steps = {n: v * TF for n, v in {200: 0.98, 400: 0.99, 800: 1.0, 1600: 1.0095}.items()}
+    assert "does not settle" in decide(t).problem

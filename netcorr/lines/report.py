@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from ..files import atomic_write  # noqa: E402
-from .bench import LTRA_AGREE, AGREE, SECTIONS, TF  # noqa: E402
+from .bench import LTRA_AGREE, LTRA_REFINE, AGREE, SECTIONS, TF  # noqa: E402
 from .study import RANGES, SETS  # noqa: E402
 
 CLAIM_PCT = 2.0     # the paper's stated error for (23) and (25), Section II-D
@@ -66,7 +66,11 @@ def write_report(path: Path, result: dict, run: str) -> Path:
          "the line through Rtr; CL loads the far end. The truth is an N-section pi RLC ladder stepped at "
          f"tf/(4N), N doubled from {SECTIONS[0]} to at most {SECTIONS[-1]} until N and 2N agree within "
          f"{100 * AGREE:g} %; ngspice's LTRA line at a tf/100 step is its cross-check, within "
-         f"{100 * LTRA_AGREE:g} %. Delay: the far end's first 50 % crossing from the start of the source ramp. "
+         f"{100 * LTRA_AGREE:g} %. Where the ladder does not converge by N = {SECTIONS[-1]} (a step whose "
+         "crossing lies on the line's front, which a ladder smears), LTRA decides: its step is halved from "
+         f"tf/{LTRA_REFINE[0]} to at most tf/{LTRA_REFINE[-1]} until two agree within {100 * AGREE:g} %, and the "
+         f"ladder at N = {SECTIONS[-1]} is its cross-check, within {100 * LTRA_AGREE:g} %. "
+         "Delay: the far end's first 50 % crossing from the start of the source ramp. "
          f"Scale: tf = {TF * 1e12:g} ps, Z0 = 50 ohm. The model is (25) with the paper's coefficients; "
          f"the paper states about {CLAIM_PCT:g} % over this domain, which is compared here, never a pass mark.",
          "",
@@ -92,6 +96,18 @@ def write_report(path: Path, result: dict, run: str) -> Path:
           + (f"ngspice {n['delay'] * 1e12:.3f} ps (N = {n['sections']}), LTRA {n['ltra'] * 1e12:.3f} ps, "
              f"(25) with the paper's set {n['model'] * 1e12:.3f} ps." if n["delay"] is not None
              else f"Its truth is undecided: {n['problem']}.")]
+    L += ["", "## Points that LTRA decides", ""]
+    by_ltra = [r for s in result["sets"].values() for r in s["rows"] if r.get("source") == "ltra"]
+    if not by_ltra:
+        L.append("None.")
+    else:
+        L += ["| point | ladder at N = 800 (tf) | ladder at N = 1600 (tf) | LTRA (tf), by step | truth (tf) |",
+              "|---|---|---|---|---|"]
+        for r in by_ltra:
+            steps = {str(LTRA_REFINE[0]): r["ltra"], **r["ltra_steps"]}
+            ltra = ", ".join(f"tf/{k}: {v / TF:.5f}" for k, v in sorted(steps.items(), key=lambda kv: int(kv[0])))
+            L.append(f"| {r['name']} | {r['ladder']['800'] / TF:.5f} | {r['ladder']['1600'] / TF:.5f} | {ltra} | "
+                     f"{r['ngspice'] / TF:.5f} |")
     L += ["", "## Points whose truth is undecided", ""]
     if not result["listed"] and not result["undecided_heldout"]:
         L.append("None.")

@@ -9,13 +9,14 @@ from scipy.stats import qmc
 
 from ..model.unified import PAPER, Coefficients, Ratios, eq26_ramp_ratio
 from ..spice.run import Runner
-from .bench import AGREE, BATCH, LTRA_AGREE, SECTIONS, TF, Point, ladder_deck, ltra_deck
+from .bench import (AGREE, BATCH, LONG_BATCH, LTRA_AGREE, LTRA_REFINE, SECTIONS, TF, Point, ladder_deck, ltra_as_rc,
+                    ltra_deck)
 
 # the paper's domain (Section II-D) and the sets drawn from it: (seed, count) per set
 RANGES = {"rl_z0": (0.1, 5.0), "cl_cl": (0.0, 0.1), "rtr_z0": (0.25, 1.0), "trise_tf": (0.0, 2.0)}
 SETS = {
-    "train_step": (101, 24),
-    "train_ramp": (102, 24),
+    "train_step": (101, 48),
+    "train_ramp": (102, 48),
     "heldout_step": (201, 12),
     "heldout_ramp": (202, 12),
 }
@@ -52,9 +53,11 @@ def named_line(path: Path = NAMED_FILE) -> Point:
 class Truth:
     point: Point
     ladder: dict[int, float] = field(default_factory=dict)   # N -> far-end 50 % delay (s)
-    ltra: float | None = None
-    delay: float | None = None          # the converged ladder's 2N value
-    sections: int | None = None
+    ltra: float | None = None                                 # LTRA at tf/100, the cross-check
+    ltra_steps: dict[int, float] = field(default_factory=dict)   # steps a flight -> delay, where refined
+    delay: float | None = None
+    sections: int | None = None        # the ladder's 2N, or None where LTRA decides
+    source: str = ""                   # "ladder" or "ltra"
     problem: str = ""
 
 
@@ -63,24 +66,87 @@ def converged(a: float, b: float) -> bool:
     return abs(a - b) <= AGREE * abs(b)
 
 
+def _first_agreeing(values: dict[int, float], order: tuple[int, ...]) -> int | None:
+    for a, b in zip(order, order[1:]):
+        if a in values and b in values and converged(values[a], values[b]):
+            return b
+    return None
+
+
+def _show(truth: Truth, delay: float) -> str:
+    """A delay in tf at the paper domain's scale, in ps elsewhere."""
+    return f"{delay / TF:.5f} tf" if isinstance(truth.point, Point) else f"{delay * 1e12:.4f} ps"
+
+
+def _ltra_values(truth: Truth) -> dict[int, float]:
+    steps = dict(truth.ltra_steps)
+    if truth.ltra is not None:
+        steps[LTRA_REFINE[0]] = truth.ltra
+    return steps
+
+
+def ltra_settled(truth: Truth) -> tuple[int | None, float | None]:
+    """LTRA's value for the cross-check: at tf/100, or where its step was refined, the finer of the
+    first two steps that agree (None while none do)."""
+    steps = _ltra_values(truth)
+    if not truth.ltra_steps:
+        return (LTRA_REFINE[0], truth.ltra) if truth.ltra is not None else (None, None)
+    fine = _first_agreeing(steps, LTRA_REFINE)
+    return (fine, steps[fine]) if fine is not None else (None, None)
+
+
+def _ladder_converged(truth: Truth) -> bool:
+    return _first_agreeing(truth.ladder, SECTIONS) is not None
+
+
 def decide(truth: Truth) -> Truth:
-    """The converged ladder's delay, and whether LTRA agrees with it."""
-    for n, n2 in zip(SECTIONS, SECTIONS[1:]):
-        if n in truth.ladder and n2 in truth.ladder and converged(truth.ladder[n], truth.ladder[n2]):
-            truth.delay, truth.sections = truth.ladder[n2], n2
-            break
-    if truth.delay is None:
-        last = [truth.ladder[n] for n in SECTIONS[-2:] if n in truth.ladder]
-        truth.problem = (f"ladder does not converge by N = {SECTIONS[-1]}"
-                         + (f" ({last[0] / TF:.5f} tf against {last[1] / TF:.5f} tf)" if len(last) == 2 else ""))
-    elif truth.ltra is None or abs(truth.ltra - truth.delay) > LTRA_AGREE * truth.delay:
-        truth.problem = (f"LTRA {truth.ltra / TF:.5f} tf against the ladder's {truth.delay / TF:.5f} tf"
-                         if truth.ltra is not None else "no LTRA run")
+    """The converged ladder's delay, checked against LTRA.
+
+    LTRA at tf/100 is the cross-check; where it is more than 1 % off, its step is halved until two
+    agree, and that value is the cross-check. Where the ladder does not converge by N = 1600 (a
+    step whose crossing lies on the line's front, which a ladder smears as about N^-2/3), LTRA
+    refined in the same way decides the delay, and the ladder at N = 1600 is its cross-check.
+    """
+    n = _first_agreeing(truth.ladder, SECTIONS)
+    fine, ltra = ltra_settled(truth)
+    if n is not None:
+        truth.delay, truth.sections, truth.source = truth.ladder[n], n, "ladder"
+        if ltra is None:
+            truth.problem = ("no LTRA run" if truth.ltra is None
+                             else f"LTRA does not settle by tf/{LTRA_REFINE[-1]} ({_show(truth, truth.ltra)} at tf/100)")
+        elif abs(ltra - truth.delay) > LTRA_AGREE * truth.delay:
+            truth.problem = f"LTRA {_show(truth, ltra)} against the ladder's {_show(truth, truth.delay)}"
+        return truth
+    last = truth.ladder.get(SECTIONS[-1])
+    ladder = (f"ladder does not converge by N = {SECTIONS[-1]}"
+              + (f" ({_show(truth, truth.ladder[SECTIONS[-2]])} against {_show(truth, last)})"
+                 if SECTIONS[-2] in truth.ladder and last is not None else ""))
+    fine = _first_agreeing(_ltra_values(truth), LTRA_REFINE)
+    if fine is None or ltra_as_rc(truth.point):
+        truth.problem = ladder + (", nor LTRA by tf/" + str(LTRA_REFINE[-1]) if fine is None
+                                  else ", and LTRA runs it as an RC line")
+        return truth
+    ltra = _ltra_values(truth)[fine]
+    if last is None or abs(last - ltra) > LTRA_AGREE * ltra:
+        truth.problem = ladder + (f"; LTRA at tf/{fine} gives {_show(truth, ltra)}, the ladder at "
+                                  f"N = {SECTIONS[-1]} " + (_show(truth, last) if last is not None else "no value"))
+        return truth
+    truth.delay, truth.source = ltra, "ltra"
     return truth
 
 
-def run_truth(runner: Runner, points: list[Point]) -> list[Truth]:
-    """Ladders at N = 200, 400, and doubled for the points that need it; LTRA for all."""
+def _needs_finer_ltra(t: Truth) -> bool:
+    if not _ladder_converged(t):
+        return not ltra_as_rc(t.point) and _first_agreeing(_ltra_values(t), LTRA_REFINE) is None
+    if not t.ltra_steps:
+        delay = t.ladder[_first_agreeing(t.ladder, SECTIONS)]
+        return abs(t.ltra - delay) > LTRA_AGREE * delay
+    return _first_agreeing(_ltra_values(t), LTRA_REFINE) is None
+
+
+def run_truth(runner: Runner, points: list) -> list[Truth]:
+    """Ladders at N = 200, 400, and doubled for the points that need it; LTRA for all, refined where
+    the ladder does not converge or LTRA disagrees with it."""
     truths = [Truth(p) for p in points]
     todo = list(range(len(points)))
     pending_sections = list(SECTIONS[:2])
@@ -92,12 +158,18 @@ def run_truth(runner: Runner, points: list[Point]) -> list[Truth]:
         todo = [i for i in todo if not converged(truths[i].ladder[prev], truths[i].ladder[last])]
         nxt = SECTIONS.index(last) + 1
         pending_sections = [SECTIONS[nxt]] if nxt < len(SECTIONS) else []
-    _ltra(runner, truths)
+    _ltra(runner, truths, LTRA_REFINE[0])
+    todo = list(range(len(points)))
+    for steps in LTRA_REFINE[1:]:
+        todo = [i for i in todo if _needs_finer_ltra(truths[i])]
+        if not todo:
+            break
+        _ltra(runner, [truths[i] for i in todo], steps)
     return [decide(t) for t in truths]
 
 
-def _batches(truths: list[Truth]) -> list[list[Truth]]:
-    return [truths[i:i + BATCH] for i in range(0, len(truths), BATCH)]
+def _batches(truths: list[Truth], size: int = BATCH) -> list[list[Truth]]:
+    return [truths[i:i + size] for i in range(0, len(truths), size)]
 
 
 def _deck_name(kind: str, batch: list[Truth]) -> str:
@@ -106,19 +178,23 @@ def _deck_name(kind: str, batch: list[Truth]) -> str:
 
 
 def _simulate(runner: Runner, truths: list[Truth], sections: int):
-    batches = _batches(truths)
+    batches = _batches(truths, BATCH if sections < 800 else LONG_BATCH)
     decks = [ladder_deck([t.point for t in b], sections, _deck_name(f"n{sections}", b)) for b in batches]
     for b, res in zip(batches, runner.run(decks, stage=f"line ladders N = {sections}")):
         for k, t in enumerate(b):
             t.ladder[sections] = res[f"p{k}"]["td"]
 
 
-def _ltra(runner: Runner, truths: list[Truth]):
+def _ltra(runner: Runner, truths: list[Truth], steps: int):
     batches = _batches(truths)
-    decks = [ltra_deck([t.point for t in b], _deck_name("ltra", b)) for b in batches]
-    for b, res in zip(batches, runner.run(decks, stage="line LTRA")):
+    kind = "ltra" if steps == LTRA_REFINE[0] else f"ltra{steps}"
+    decks = [ltra_deck([t.point for t in b], _deck_name(kind, b), steps) for b in batches]
+    for b, res in zip(batches, runner.run(decks, stage=f"line LTRA at tf/{steps}")):
         for k, t in enumerate(b):
-            t.ltra = res[f"p{k}"]["td"]
+            if steps == LTRA_REFINE[0]:
+                t.ltra = res[f"p{k}"]["td"]
+            else:
+                t.ltra_steps[steps] = res[f"p{k}"]["td"]
 
 
 def model_delay(p: Point, coef: Coefficients = PAPER) -> float:
@@ -132,7 +208,9 @@ def errors(truths: list[Truth], coef: Coefficients = PAPER) -> list[dict]:
         if t.delay is None or t.problem:
             continue
         m = model_delay(t.point, coef)
-        out.append(dict(name=t.point.name, ngspice=t.delay, model=m, rel=(m - t.delay) / t.delay))
+        out.append(dict(name=t.point.name, ngspice=t.delay, model=m, rel=(m - t.delay) / t.delay, source=t.source,
+                        ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra,
+                        ltra_steps={str(n): v for n, v in t.ltra_steps.items()}))
     return out
 
 
@@ -151,7 +229,8 @@ def median_abs(rows: list[dict]) -> float:
 
 def _undecided(t: Truth) -> dict:
     return dict(name=t.point.name, point=asdict(t.point), problem=t.problem,
-                ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra)
+                ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra,
+                ltra_steps={str(n): v for n, v in t.ltra_steps.items()})
 
 
 def study(runner: Runner) -> dict:

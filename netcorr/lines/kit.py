@@ -1,0 +1,182 @@
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from scipy.stats import qmc
+
+from ..model.unified import Ratios
+from ..spice.run import Runner
+from ..wires.line import CLASSES, Line, load_lines
+from .bench import LTRA_STEPS, STEP_EDGE, elmore, ltra_as_rc
+from .study import StudyError, run_truth
+
+# the kit domain (architecture §7): drawn wires of a class, lengths, and sources that cover the drivers
+LENGTH_UM = (50.0, 5000.0)
+RTR_OHM = (200.0, 16000.0)      # buf_16 falling at tt (221 ohm) to buf_1 rising at ss (15 kohm)
+TRISE_S = (15e-12, 120e-12)     # the drivers' fitted Trise, 16.9 ps at tt to 115.9 ps at ss
+CL_F = (1e-15, 25e-15)          # one to two of the largest input pins measured (12.3 fF)
+LAYER_CLASSES = ("local", "intermediate", "global")
+CORNERS = ("tt", "ss")
+
+# (seed, count) per set; a class and corner draw from their own seeds
+TRAIN = (301, 384)
+HELDOUT = (401, 96)
+
+# the largest step: the time scale of the crossing over this count; LTRA's convolution needs the
+# finer step (at 200 a step it was 3 % off the ladder on 1.2 mm of met1, at 800 within 0.06 %)
+STEPS_A_DELAY = 200
+LTRA_STEPS_A_DELAY = 1000
+
+
+def seeds(layer_class: str, corner: str) -> dict[str, tuple[int, int]]:
+    offset = 10 * LAYER_CLASSES.index(layer_class) + CORNERS.index(corner)
+    return {"train": (TRAIN[0] + offset, TRAIN[1]), "heldout": (HELDOUT[0] + offset, HELDOUT[1])}
+
+
+@dataclass(frozen=True)
+class KitPoint:
+    """A drawn wire of the kit at a length, behind an ideal Thevenin source (Rtr, Trise), with CL."""
+    name: str
+    layer: str
+    width_um: float
+    length_um: float
+    r: float        # ohm/m
+    l: float        # H/m
+    c: float        # F/m
+    rtr: float
+    trise: float
+    cl: float
+
+    def __post_init__(self):
+        for k in ("width_um", "length_um", "r", "l", "c", "rtr", "trise"):
+            v = getattr(self, k)
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+                raise ValueError(f"point {self.name}: {k} must be finite and > 0, got {v!r}")
+        if not (math.isfinite(self.cl) and self.cl >= 0):
+            raise ValueError(f"point {self.name}: cl must be finite and >= 0, got {self.cl!r}")
+
+    @property
+    def length(self) -> float:
+        return self.length_um * 1e-6
+
+    @property
+    def z0(self) -> float:
+        return math.sqrt(self.l / self.c)
+
+    @property
+    def tf(self) -> float:
+        return self.length * math.sqrt(self.l * self.c)
+
+    def ratios(self) -> Ratios:
+        return Ratios(self.r * self.length / self.z0, self.cl / (self.c * self.length), self.rtr / self.z0,
+                      self.trise / self.tf)
+
+    def physical(self) -> dict:
+        return dict(r=self.r * self.length, l=self.l * self.length, c=self.c * self.length, rtr=self.rtr,
+                    cl=self.cl, tr=max(self.trise, STEP_EDGE))
+
+    def scale(self) -> float:
+        """The crossing's time scale: the ramp and the Elmore delay.
+
+        Every driver has Rtr above 2.5 Z0 and Trise above 0.4 tf here, so the line's waves are damped
+        and the flight time does not set the step, as it does in the paper domain.
+        """
+        return self.trise + elmore(self.physical())
+
+    def ladder_step(self, sections: int) -> float:
+        return self.scale() / STEPS_A_DELAY
+
+    def ltra_step(self, steps: int) -> float:
+        return self.scale() / (LTRA_STEPS_A_DELAY * steps / LTRA_STEPS)
+
+
+def class_lines(lines: list[Line], layer_class: str) -> list[Line]:
+    """The class's drawn wires, every layer and width, in a fixed order."""
+    if layer_class not in LAYER_CLASSES:
+        raise ValueError(f"no layer class {layer_class!r}; the classes are {', '.join(LAYER_CLASSES)}")
+    out = sorted((x for x in lines if CLASSES[x.layer] == layer_class), key=lambda x: (x.layer, x.width_um))
+    if not out:
+        raise ValueError(f"no extracted wire of the {layer_class} class")
+    return out
+
+
+def sample(lines: list[Line], layer_class: str, set_name: str, seed: int, count: int) -> list[KitPoint]:
+    """A Latin hypercube over wire, length, Rtr, Trise and CL; length and Rtr are spread on a log scale."""
+    wires = class_lines(lines, layer_class)
+    unit = qmc.LatinHypercube(d=5, seed=seed).random(count)
+    points = []
+    for i, (u_wire, u_len, u_rtr, u_tr, u_cl) in enumerate(unit):
+        w = wires[min(int(u_wire * len(wires)), len(wires) - 1)]
+        points.append(KitPoint(
+            name=f"{layer_class}_{set_name}_{i}", layer=w.layer, width_um=w.width_um,
+            length_um=_log(LENGTH_UM, u_len), r=w.r, l=w.l, c=w.c, rtr=_log(RTR_OHM, u_rtr),
+            trise=float(TRISE_S[0] + u_tr * (TRISE_S[1] - TRISE_S[0])),
+            cl=float(CL_F[0] + u_cl * (CL_F[1] - CL_F[0]))))
+    return points
+
+
+def _log(bounds: tuple[float, float], u: float) -> float:
+    lo, hi = bounds
+    return float(lo * (hi / lo) ** u)
+
+
+def domain(wires: Path, layer_class: str, corner: str) -> dict[str, list[KitPoint]]:
+    lines = load_lines(Path(wires) / f"{corner}.json")
+    return {name: sample(lines, layer_class, name, seed, count)
+            for name, (seed, count) in seeds(layer_class, corner).items()}
+
+
+def uncovered(drivers: dict) -> list[str]:
+    """Fitted drivers (kept or left out) whose Rtr or Trise lies outside the sampled ranges."""
+    out = []
+    for group in ("cells", "left_out"):
+        for cell, cd in drivers[group].items():
+            for pin, od in cd["outputs"].items():
+                for edge, fits in od["edges"].items():
+                    for f in fits:
+                        if not RTR_OHM[0] <= f["rtr"] <= RTR_OHM[1]:
+                            out.append(f"{cell} {pin} {edge}: Rtr {f['rtr']:.4g} ohm outside "
+                                       f"{RTR_OHM[0]:g} to {RTR_OHM[1]:g} ohm")
+                        if not TRISE_S[0] <= f["trise"] <= TRISE_S[1]:
+                            out.append(f"{cell} {pin} {edge}: Trise {f['trise'] * 1e12:.4g} ps outside "
+                                       f"{TRISE_S[0] * 1e12:g} to {TRISE_S[1] * 1e12:g} ps")
+            for pin, caps in cd["inputs"].items():
+                for edge, co in caps.items():
+                    if not CL_F[0] <= co <= CL_F[1]:
+                        out.append(f"{cell} {pin} {edge}: {co * 1e15:.4g} fF outside "
+                                   f"{CL_F[0] * 1e15:g} to {CL_F[1] * 1e15:g} fF")
+    return out
+
+
+def study(runner: Runner, wires: Path, drivers: dict, corner: str) -> dict:
+    """Every class's training and held-out points at a corner, with their truths."""
+    missing = uncovered(drivers)
+    if missing:
+        raise StudyError(f"the kit domain at {corner} does not cover the fitted drivers: " + "; ".join(missing))
+    classes = {c: domain(wires, c, corner) for c in LAYER_CLASSES}
+    every = [p for sets in classes.values() for pts in sets.values() for p in pts]
+    truths = {t.point.name: t for t in run_truth(runner, every)}
+    result = {"corner": corner, "classes": {}, "undecided_heldout": [], "listed": [],
+              "settings": dict(length_um=LENGTH_UM, rtr_ohm=RTR_OHM, trise_s=TRISE_S, cl_f=CL_F,
+                               steps_a_delay=STEPS_A_DELAY)}
+    for c, sets in classes.items():
+        out = {}
+        for name, pts in sets.items():
+            rows = []
+            for p in pts:
+                t = truths[p.name]
+                if t.problem:
+                    (result["undecided_heldout"] if name == "heldout" else result["listed"]).append(
+                        dict(name=p.name, point=asdict(p), problem=t.problem))
+                    continue
+                rows.append(dict(name=p.name, point=asdict(p), delay=t.delay, source=t.source,
+                                 ltra=t.ltra, ltra_rc=ltra_as_rc(p)))
+            out[name] = dict(seed=seeds(c, corner)[name][0], points=len(pts), rows=rows)
+        result["classes"][c] = out
+    return result
+
+
+def point_of(row: dict) -> KitPoint:
+    return KitPoint(**row["point"])

@@ -1,0 +1,191 @@
+import math
+
+import pytest
+
+from netcorr.lines import bench, kit
+from netcorr.lines.bench import TF, Point, ladder_deck, ltra_as_rc, ltra_deck, stop_time
+from netcorr.lines.kit import CL_F, LENGTH_UM, RTR_OHM, TRISE_S, KitPoint, sample, seeds, uncovered
+from netcorr.lines.study import Truth, decide
+from netcorr.spice.run import SpiceError, run_deck
+from netcorr.wires.ladder import LadderResponse, LineLoad
+from netcorr.wires.line import Line
+
+# tt extraction, rounded
+LI1 = Line("li1", 0.17, r=75.29e6, c=0.08769e-9)
+MET1 = Line("met1", 0.14, r=0.8929e6, c=0.08475e-9)
+MET5 = Line("met5", 1.6, r=0.01813e6, c=0.08781e-9)
+LINES = [MET5, MET1, LI1]
+
+
+def point(name, wire, length_um, rtr, trise, cl):
+    return KitPoint(name, wire.layer, wire.width_um, length_um, wire.r, wire.l, wire.c, rtr, trise, cl)
+
+
+def test_sample_is_fixed_by_its_seed_and_in_range():
+    a = sample(LINES, "local", "train", 301, 24)
+    assert a == sample(LINES, "local", "train", 301, 24)
+    assert a != sample(LINES, "local", "train", 302, 24)
+    assert [p.name for p in a] == [f"local_train_{i}" for i in range(24)]
+    assert {p.layer for p in a} == {"li1", "met1"}
+
+    wires = {wire.layer: wire for wire in LINES}
+    for p in a + sample(LINES, "global", "heldout", 401, 12):
+        wire = wires[p.layer]
+        assert (p.width_um, p.r, p.l, p.c) == (wire.width_um, wire.r, wire.l, wire.c)
+        assert LENGTH_UM[0] <= p.length_um <= LENGTH_UM[1]
+        assert RTR_OHM[0] <= p.rtr <= RTR_OHM[1]
+        assert TRISE_S[0] <= p.trise <= TRISE_S[1]
+        assert CL_F[0] <= p.cl <= CL_F[1]
+    assert {p.layer for p in sample(LINES, "global", "heldout", 401, 12)} == {"met5"}
+
+
+def test_every_class_and_corner_draws_its_own_seeds():
+    drawn = [seed for layer_class in kit.LAYER_CLASSES for corner in kit.CORNERS
+             for seed, _ in seeds(layer_class, corner).values()]
+    assert len(drawn) == len(set(drawn)) == 12
+
+
+def test_sample_of_a_class_without_wires_fails():
+    with pytest.raises(ValueError, match="intermediate"):
+        sample(LINES, "intermediate", "train", 301, 4)
+    with pytest.raises(ValueError, match="no layer class"):
+        sample(LINES, "top", "train", 301, 4)
+
+
+def fit_of(rtr, trise):
+    return dict(slew=40e-12, t0=30e-12, trise=trise, rtr=rtr)
+
+
+def cell_of(rtr=2000.0, trise=50e-12, co=2e-15):
+    return {"outputs": {"X": {"edges": {"rise": [fit_of(rtr, trise)], "fall": [fit_of(1500.0, 40e-12)]}}},
+            "inputs": {"A": {"Co_rise": co, "Co_fall": 2.1e-15}}}
+
+
+def drivers_with(group, **values):
+    data = {"cells": {"buf_2": cell_of()}, "left_out": {"buf_8": cell_of()}}
+    data[group]["buf_4"] = cell_of(**values)
+    return data
+
+
+@pytest.mark.parametrize("group", ["cells", "left_out"])
+@pytest.mark.parametrize("key, low, high, label", [
+    ("rtr", *RTR_OHM, "X rise: Rtr"),
+    ("trise", *TRISE_S, "X rise: Trise"),
+    ("co", *CL_F, "A Co_rise:"),
+])
+def test_uncovered_just_past_each_end(group, key, low, high, label):
+    # just inside
+    for value in (low, high, low * 1.001, high * 0.999):
+        assert uncovered(drivers_with(group, **{key: value})) == [], value
+
+    # just outside
+    for value in (low * 0.999, high * 1.001):
+        found = uncovered(drivers_with(group, **{key: value}))
+        assert len(found) == 1, value
+        assert found[0].startswith(f"buf_4 {label}") and "outside" in found[0]
+
+
+def test_uncovered_without_left_out_fails():
+    with pytest.raises(KeyError):
+        uncovered({"cells": {"buf_2": cell_of()}})
+
+
+@pytest.mark.parametrize("share, as_rc", [(0.99, False), (1.01, True)])
+def test_ltra_as_rc_at_its_limit(monkeypatch, share, as_rc):
+    p = point("edge", MET1, 500.0, 2000.0, 50e-12, 5e-15)
+
+    # window by hand
+    r, l, c = p.r * 500e-6, p.l * 500e-6, p.c * 500e-6
+    elmore = 2000.0 * (c + 5e-15) + r * (c / 2 + 5e-15)
+    window = 50e-12 + 2 * math.sqrt(l * c) + 1.5 * elmore
+    assert stop_time(p) == pytest.approx(window, rel=1e-12)
+
+    value = r * window / (2 * l)
+    assert value < bench.LTRA_EXP_LIMIT
+    monkeypatch.setattr(bench, "LTRA_EXP_LIMIT", value / share)
+    assert ltra_as_rc(p) == as_rc
+
+
+def test_met1_ladder_against_the_modal_ladder(tmp_path):
+    p = point("met1_500", MET1, 500.0, 2000.0, 50e-12, 5e-15)
+    assert not ltra_as_rc(p)
+    ladder = run_deck(ladder_deck([p], 200, "met1_ladder"), folder=tmp_path / "ladder")["p0"]["td"]
+    modal = LadderResponse(LineLoad(MET1, 500e-6, 5e-15, sections=200), 2000.0).crossings([0.5], 50e-12)[0]
+    assert ladder == pytest.approx(modal, rel=5e-4)
+
+
+    # LTRA against the ladder
+    ltra = run_deck(ltra_deck([p], "met1_ltra"), folder=tmp_path / "ltra")["p0"]["td"]
+    assert ltra == pytest.approx(ladder, rel=1e-2)
+
+
+def test_li1_ltra_as_an_rc_line(tmp_path, monkeypatch):
+    p = point("li1_100", LI1, 100.0, 10e3, 50e-12, 5e-15)
+    assert ltra_as_rc(p)
+    ladder = run_deck(ladder_deck([p], 200, "li1_ladder"), folder=tmp_path / "ladder")["p0"]["td"]
+    ltra = run_deck(ltra_deck([p], "li1_ltra"), folder=tmp_path / "ltra")["p0"]["td"]
+    assert ltra == pytest.approx(ladder, rel=1e-2)
+
+    # with its inductance kept, LTRA's exp(r t / 2l) nears overflow and the run stops short
+    monkeypatch.setattr(bench, "LTRA_EXP_LIMIT", math.inf)
+    with pytest.raises(SpiceError):
+        run_deck(ltra_deck([p], "li1_rlc"), folder=tmp_path / "rlc")
+    assert "Timestep too small" in (tmp_path / "rlc" / "li1_rlc.out").read_text()
+
+
+def truth(ladder, ltra, steps):
+    return Truth(Point("fallback", 1.0, 0.0, 0.5, 0.0), ladder={n: v * TF for n, v in ladder.items()},
+                 ltra=ltra * TF, ltra_steps={n: v * TF for n, v in steps.items()})
+
+
+def smeared(last):
+    # still moving at N = 1600
+    return {200: 1.03 * last, 400: 1.015 * last, 800: 1.007 * last, 1600: last}
+
+
+def test_ltra_decides_where_the_ladder_does_not_converge():
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}))
+    assert (t.source, t.sections, t.problem) == ("ltra", None, "")
+    assert t.delay == pytest.approx(1.0009 * TF, rel=1e-12)
+
+    # first agreeing pair
+    t = decide(truth(smeared(1.003), 1.0200, {200: 1.0100, 400: 1.0005, 800: 1.0003}))
+    assert t.source == "ltra" and not t.problem
+    assert t.delay == pytest.approx(1.0003 * TF, rel=1e-12)
+
+
+def test_ltra_steps_that_never_agree():
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0011}))
+    assert t.delay is None and t.source == ""
+    assert "does not converge by N = 1600" in t.problem and "nor LTRA" in t.problem
+
+    t = decide(truth(smeared(1.003), 1.00, {200: 1.01, 400: 1.02, 800: 1.03, 1600: 1.04}))
+    assert t.delay is None and "nor LTRA by tf/1600" in t.problem
+
+
+@pytest.mark.parametrize("off, decided", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_ladder_at_1600_against_ltra(off, decided):
+    t = decide(truth(smeared(1.0009 * off), 1.0000, {200: 1.0009}))
+    if decided:
+        assert t.source == "ltra" and not t.problem
+        assert t.delay == pytest.approx(1.0009 * TF, rel=1e-12)
+    else:
+        assert t.delay is None and t.source == ""
+        assert "LTRA at tf/200" in t.problem and "N = 1600" in t.problem
+
+
+def test_ltra_without_a_ladder_at_1600():
+    t = decide(truth({200: 1.02, 400: 1.01, 800: 1.005}, 1.0000, {200: 1.0009}))
+    assert t.delay is None and "no value" in t.problem
+
+
+def test_ltra_run_as_rc_does_not_decide(monkeypatch):
+    monkeypatch.setattr(bench, "LTRA_EXP_LIMIT", 0.0)
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}))
+    assert t.delay is None and "RC line" in t.problem
+
+
+def test_a_converged_ladder_still_decides():
+    t = decide(truth({200: 1.0100, 400: 1.0095}, 1.0090, {200: 1.0089}))
+    assert (t.source, t.sections, t.problem) == ("ladder", 400, "")
+    assert t.delay == pytest.approx(1.0095 * TF, rel=1e-12)

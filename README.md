@@ -17,18 +17,23 @@ Built so far:
 - the unified model's equations (16) to (40) and Condition I in
   `netcorr.model.unified`, with their constants re-derived in sympy
   (`reports/derivation.md`);
-- the paper-domain line study (`netcorr lines`), not yet in CI.
+- the line studies, run by signoff: the paper domain (`netcorr lines`) and the kit
+  domain per layer class and corner (`netcorr lines-kit`), each an ngspice RLC ladder
+  checked against LTRA over Latin hypercubes;
+- the fit of (25) on every domain (`netcorr fit`, `reports/fit.md`). Its sets miss
+  the held-out gate, so no set is claimed and the gates are not in signoff yet.
 
 What the brief asks for and is not built yet, or misses, stands in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-Run the main job on its embedded default (the wires at tt and ss, then the twelve
-repeaters at tt and at ss; writes `build/wires/CORNER.json`,
+Run the main job on its embedded default (the wires at tt and ss, the twelve
+repeaters at tt and at ss, and the line studies; writes `build/wires/CORNER.json`,
 `build/lib/CORNER/netcorr_CORNER.lib`, `build/char/CORNER/drivers.json`,
-`reports/wires.md`, `reports/char_CORNER.md` and `reports/drivers_CORNER.md`):
+`build/lines/*.json`, `reports/wires.md`, `reports/char_CORNER.md`,
+`reports/drivers_CORNER.md` and `reports/lines_paper.md`):
 
-    make char
+    make all
 
 Pass the tests:
 
@@ -38,7 +43,7 @@ Both create `.venv` (Python 3.11) and install the package with its dependencies
 first. Long ngspice stages report progress on stderr: decks finished of the total,
 cache hits and elapsed time, as a bar on a terminal and otherwise as a line at each
 tenth done. `.ci/run` installs the system packages, calls `make test`, rebuilds with
-`make char`, runs the sign-off and checks the pending list.
+`make char` and `make lines`, runs the sign-off and checks the pending list.
 
 ## Tools the project needs
 
@@ -54,7 +59,10 @@ failed is listed in `signoff/pending`; it is not a sign-off.
 
     .venv/bin/netcorr wires       extract the drawn wires with Magic (make wires; make char runs it first)
     make bench-char               old and new time-step rules side by side on one buf_8 row
-    .venv/bin/netcorr lines       the paper-domain line study (make lines); writes reports/lines_paper.md
+    .venv/bin/netcorr lines       the paper-domain line study; writes reports/lines_paper.md
+    .venv/bin/netcorr lines-kit   the kit-domain line study at a corner (after make char)
+    make lines                    the two studies, both corners
+    .venv/bin/netcorr fit         fit (25) on every domain (make fit); writes build/fits and reports/fit.md
     .venv/bin/netcorr derive      re-derive the model's constants in sympy; writes reports/derivation.md
     .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
     .venv/bin/netcorr startup     design review B4: ngspice start-up with .include against .lib
@@ -64,8 +72,9 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/kit.py           kit paths, corners, Liberty header reader, model include
     netcorr/spice/           run.py (runner, cache), progress.py, measure.py, templates/*.sp
     netcorr/wires/           draw.py (.mag writer), extract.py (Magic), tech.py, line.py (r c l Z0 tf), ladder.py
-    netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), report.py
-    netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations)
+    netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), kit.py (kit
+                             domain), domains.py (samples, bins, fits), report.py, fitreport.py
+    netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
     netcorr/char/            nldm.py, steps.py, pincap.py, lineload.py, thevenin.py, drivers.py, liberty.py,
                              report.py, startup.py, benchmark.py
     netcorr/pending.py       checks on signoff/pending
