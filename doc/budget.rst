@@ -192,6 +192,55 @@ line study and the paths, 18 minutes of shares, are not in CI yet. The overrun i
 characterisation: twelve cells at two corners is 24 characterisations where the share
 was sized for fewer.
 
+Line studies in CI
+------------------
+
+Both studies run in ``.ci/run`` (``make lines``) and again in signoff's benches
+lines_paper and lines_kit, which find every deck in the cache. The paper domain has 48
+and 48 training points, 12 and 12 held-out and the named line; the kit domain has 384
+training and 96 held-out points for each of three classes at each corner. The fit
+(``make fit``) is not in CI while its sets miss the gate.
+
+**Run H** is ``.ci/run`` on a cold clone of 9f71c01 (2026-12-20, 8 cores, the same
+settings as run A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 55 s
+     -
+   * - ``make test``
+     - 53 s
+     -
+   * - ``make char``, tt and ss: 1435 ngspice processes
+     - 582 s
+     - 2779 s of ngspice
+   * - ``make lines``: paper domain, 91 processes
+     - 335 s for both studies
+     - 875 s of ngspice
+   * - ``make lines``: kit domain, 543 processes a corner
+     -
+     - 578 s at tt, 580 s at ss
+   * - ``signoff run`` whole, the benches from the cache and the channel_length fault
+     - 185 s, of which the fault takes 177 s
+     -
+   * - **total**
+     - **1210 s**
+     -
+
+**On 2 cores** the line studies need about 2,030 s of ngspice, some 17 minutes against
+their 8-minute share: **over by about 9 minutes**. The paper domain costs as much as
+before with twice the training points, since a point that runs to N = 1600 now has a
+deck of its own; most of its CPU is in those ladders. In the kit domain the LTRA
+cross-check, at a step of the time scale over 1,000, costs the most: in a probe of 216
+kit points at tt its runs alone took 50 s of ngspice CPU, about 0.23 s a point or some
+330 s of a corner's 580. With characterisation's 31 minutes
+the whole run comes to about 59 minutes of the 60, before the paths.
+
 Extrapolation to 2 cores, two repeaters at tt
 ---------------------------------------------
 

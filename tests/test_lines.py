@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -137,3 +138,15 @@ def test_ltra_refined_where_it_disagrees_with_a_converged_ladder():
     t = truth("c", ladder, 1.0095 * 0.985)
     t.ltra_steps = {n: v * TF for n, v in {200: 0.98, 400: 0.99, 800: 1.0, 1600: 1.0095}.items()}
     assert "does not settle" in decide(t).problem
+
+
+def test_ltra_truth_on_the_front_by_hand(tmp_path):
+    # heldout_step_8: the front arrives at tf with 2 Z0/(Z0+Rtr) exp(-rL/2Z0) of the step and
+    # charges CL through Z0, so the far end crosses 50 % at tf - Z0 CL ln(1 - 0.5/front);
+    # the loss tail behind the front is left out, and it moves the crossing by about 1e-5 tf
+    p = {q.name: q for q in sample("heldout_step", *study.SETS["heldout_step"])}["heldout_step_8"]
+    front = 2.0 / (1.0 + p.rtr_z0) * math.exp(-p.rl_z0 / 2.0)
+    hand = 1.0 - p.cl_cl * math.log(1.0 - 0.5 / front)
+    ltra = run_deck(ltra_deck([p], "front", 200), folder=tmp_path)["p0"]["td"]
+    assert ltra / TF == pytest.approx(hand, rel=5e-4)
+    assert hand == pytest.approx(1.00398, abs=1e-5)

@@ -84,14 +84,14 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str) -> Path:
           "ngspice's LTRA evaluates exp(r t / 2l) and stops with 'Timestep too small' as that nears the double's "
           f"range, so where a window reaches r t / 2l = {LTRA_EXP_LIMIT:g} the cross-check runs LTRA as an RC line.",
           "",
-          "| corner | class | set | seed | points | decided | LTRA as RC | worst LTRA against the ladder |",
+          "| corner | class | set | seed | points | decided | LTRA as RC | worst cross-check, LTRA against the ladder |",
           "|---|---|---|---|---|---|---|---|"]
     for corner in kit.CORNERS:
         result = json.loads((build / "lines" / f"kit_{corner}.json").read_text())
         for c in kit.LAYER_CLASSES:
             for name, st in result["classes"][c].items():
                 rows = st["rows"]
-                dev = max((abs(r["ltra"] - r["delay"]) / r["delay"] for r in rows), default=0.0)
+                dev = max((abs(r["ltra_check"] - r["delay"]) / r["delay"] for r in rows), default=0.0)
                 L.append(f"| {corner} | {c} | {name} | {st['seed']} | {st['points']} | {len(rows)} | "
                          f"{sum(r['ltra_rc'] for r in rows)} | {100 * dev:.2f} % |")
         for row in result["listed"] + result["undecided_heldout"]:

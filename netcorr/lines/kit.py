@@ -10,7 +10,7 @@ from ..model.unified import Ratios
 from ..spice.run import Runner
 from ..wires.line import CLASSES, Line, load_lines
 from .bench import LTRA_STEPS, STEP_EDGE, elmore, ltra_as_rc
-from .study import StudyError, run_truth
+from .study import StudyError, ltra_settled, run_truth
 
 # the kit domain (architecture §7): drawn wires of a class, lengths, and sources that cover the drivers
 LENGTH_UM = (50.0, 5000.0)
@@ -172,7 +172,7 @@ def study(runner: Runner, wires: Path, drivers: dict, corner: str) -> dict:
                         dict(name=p.name, point=asdict(p), problem=t.problem))
                     continue
                 rows.append(dict(name=p.name, point=asdict(p), delay=t.delay, source=t.source,
-                                 ltra=t.ltra, ltra_rc=ltra_as_rc(p)))
+                                 ltra=t.ltra, ltra_check=ltra_settled(t)[1], ltra_rc=ltra_as_rc(p)))
             out[name] = dict(seed=seeds(c, corner)[name][0], points=len(pts), rows=rows)
         result["classes"][c] = out
     return result
