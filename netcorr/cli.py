@@ -199,20 +199,17 @@ def cmd_lines_kit(args) -> int:
 
 
 def cmd_fit(args) -> int:
-    from .lines.domains import fit_all
+    from .lines.domains import fit_all, gate
     from .lines.fitreport import write_fit_report
-    from .model.fit import judged, worst
     summary = fit_all(Path(args.build), Path(args.build) / "fits")
     missed = 0
     for name, d in summary.items():
-        if d["fitted"] is None:
-            errors = [d["parts"]["single_error"]] + [p["error"] for p in d["parts"]["bins"]]
-            print(f"netcorr fit: {name}: no set: {'; '.join(e for e in errors if e)}", file=sys.stderr)
+        verdict, w, _, _ = gate(d)
+        if w is not None:
+            print(f"{name}_heldout_worst_ratio = {w['ratio']:.6g}")
+        if verdict != "met":
+            print(f"netcorr fit: {name}: {verdict}", file=sys.stderr)
             missed += 1
-            continue
-        w = worst([judged(s, d["fitted"].coefficients(s.ratios)) for s in d["judged"]])
-        print(f"{name}_heldout_worst_ratio = {w['ratio']:.6g}")
-        missed += w["ratio"] > 1.0
     if not args.no_report:
         write_fit_report(Path(args.reports) / "fit.md", Path(args.build), summary, _lines_run("netcorr fit", 1))
     return 1 if missed else 0

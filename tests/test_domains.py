@@ -5,7 +5,7 @@ import pytest
 from netcorr import cli
 from netcorr.lines import domains, kit, study
 from netcorr.lines.bench import TF
-from netcorr.model.fit import FitError
+from netcorr.model.fit import NAMES, FitError
 from netcorr.model.unified import Coefficients, eq26_ramp_ratio
 
 
@@ -81,3 +81,29 @@ def test_fit_all_writes_a_set_only_where_every_part_fits(tmp_path, monkeypatch):
     assert summary["paper"]["fitted"] is None
     assert "0 points cannot fit" in summary["paper"]["parts"]["bins"][1]["error"]
     assert not (tmp_path / "fits" / "paper.json").exists()
+
+
+def test_gate_verdicts():
+    result, known = paper_result()
+    training, judged = domains.paper_samples(result)
+    entry = dict(parts=domains.fit_parts("paper", training, domains.WHOLE), judged=judged)
+    verdict, w, binned, single = domains.gate(entry)
+    assert verdict == "met" and w["ratio"] < 0.01 and binned == [] and len(single) == len(judged)
+
+    # a set 10 % slow on every point
+    slow = Coefficients("slow", *(1.1 * getattr(known, k) for k in NAMES))
+    entry["parts"] = dict(entry["parts"], single=slow)
+    verdict, w, _, _ = domains.gate(entry)
+    assert verdict == "missed" and w["ratio"] > 1.0
+
+    # no set
+    entry["parts"] = dict(entry["parts"], single=None, single_error="paper: branches still change after 20 rounds")
+    verdict, w, _, _ = domains.gate(entry)
+    assert verdict.startswith("no set: paper: branches") and w is None
+
+    # bins that all fit but a single set that does not: judged on the bins, not met
+    bins = domains.cut("regime", (1.2,))
+    parts = domains.fit_parts("paper", training, bins)
+    parts = dict(parts, single=None, single_error="paper: branches still change after 20 rounds")
+    verdict, w, binned, single = domains.gate(dict(parts=parts, judged=judged))
+    assert verdict.startswith("missed (and paper: branches") and w["ratio"] < 0.01 and single == []

@@ -15,7 +15,7 @@ SECTIONS = (200, 400, 800, 1600)  # the ladder's N, doubled until N and 2N agree
 AGREE = 1e-3                      # N against 2N
 LTRA_AGREE = 1e-2                 # LTRA against the converged ladder
 LTRA_STEPS = 100                  # LTRA's time step is tf/100
-LTRA_REFINE = (100, 200, 400, 800, 1600)   # where the ladder does not converge: tf/100 halved until two agree
+LTRA_REFINE = (100, 200, 400, 800, 1600)   # tf/100 halved until two agree, where LTRA must decide or disagrees
 # ngspice's LTRA evaluates exp(r t / 2l) and fails with "Timestep too small" as that nears the
 # double's range (709.78); past this share of it the cross-check runs LTRA as an RC line (l = 0)
 LTRA_EXP_LIMIT = 600.0

@@ -3,7 +3,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from ..model.fit import WHOLE, Bin, FitError, FittedDomain, Sample, cut, fit, to_json
+from ..model.fit import WHOLE, Bin, FitError, FittedDomain, Sample, cut, fit, judged, to_json, worst
 from ..model.unified import Ratios
 from . import kit
 from .bench import TF
@@ -11,11 +11,12 @@ from .study import SETS, named_line, sample
 
 GENERATOR = "netcorr fit (netcorr/lines/domains.py and netcorr/model/fit.py); do not edit"
 
-# Bins are fixed before any fit. In the paper domain one set cannot follow the step points near
-# the branch point of (22), where the front's height decides whether the far end crosses on the
-# front, so the domain is cut on (33)'s value around 1. In the kit domain one set cannot follow a ramp's share of the
-# delay (Trise/2 plus 0.69 to 1.0 of the RC delay as Trise grows against it), so each class is cut
-# on Trise over (33)'s RC delay; the edges were set on prototype draws of other seeds.
+# Bins are fixed before any fit, their edges set on prototype draws of other seeds. In the paper
+# domain one set cannot follow the step points near the branch point of (22), where the front's
+# height decides whether the far end crosses on the front, so the domain is cut on (33)'s value
+# around 1. In the kit domain one set cannot follow a ramp's share of the delay (Trise/2 plus 0.69
+# to 1.0 of the RC delay as Trise grows against it), so each class is cut on Trise over (33)'s RC
+# delay.
 KIT_BINS = cut("share", (0.5, 1.0, 2.0, 4.0))
 BINS: dict[str, tuple[Bin, ...]] = {
     "paper": cut("regime", (0.8, 1.2)),
@@ -99,6 +100,24 @@ def fitted_domain(name: str, parts: dict) -> FittedDomain | None:
         return None
     bins = [(p["bin"], p["coef"]) for p in parts["bins"]] or [(Bin(), parts["single"])]
     return FittedDomain(name, bins, parts["single"])
+
+
+def gate(d: dict) -> tuple[str, dict | None, list[dict], list[dict]]:
+    """A domain's verdict on its judged points: "met", "missed" or "no set", the worst row that sets
+    it, and the rows of its bins' sets and of its single set (empty where a set is missing)."""
+    parts = d["parts"]
+    errors = "; ".join(e for e in [parts["single_error"]] + [p["error"] for p in parts["bins"]] if e)
+    single = [judged(s, parts["single"]) for s in d["judged"]] if parts["single"] is not None else []
+    sets = [(p["bin"], p["coef"]) for p in parts["bins"]]
+    binned = ([judged(s, next(c for b, c in sets if b.holds(s.ratios))) for s in d["judged"]]
+              if sets and all(c is not None for _, c in sets) else [])
+    rows = binned if sets else single
+    if not rows:
+        return "no set: " + errors, None, binned, single
+    w = worst(rows)
+    if w["ratio"] <= 1 and not errors:
+        return "met", w, binned, single
+    return "missed" + (f" (and {errors})" if errors else ""), w, binned, single
 
 
 def fit_all(build: Path, out: Path, corners=kit.CORNERS) -> dict[str, dict]:

@@ -9,6 +9,7 @@ from ..model.fit import BOUND_ABS, BOUND_REL, NAMES, ROUNDS, judged, worst
 from ..model.unified import PAPER
 from . import kit
 from .bench import LTRA_EXP_LIMIT
+from .domains import gate
 from .report import CLAIM_PCT
 
 SYMBOLS = {"tof_ramp": "tf term of Trise", "distributed": "r c L^2", "driver": "Rtr c L", "ramp": "Trise",
@@ -44,22 +45,18 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str) -> Path:
          "error | gate |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, d in summary.items():
-        parts, fitted = d["parts"], d["fitted"]
-        single = ([judged(s, parts["single"]) for s in d["judged"]] if parts["single"] is not None else [])
-        bin_sets = [(p["bin"], p["coef"]) for p in parts["bins"]]
-        binned = ([judged(s, next(c for b, c in bin_sets if b.holds(s.ratios))) for s in d["judged"]]
-                  if bin_sets and all(c is not None for _, c in bin_sets) else [])
-        nbins = len(parts["bins"]) or 1
-        errors = "; ".join(e for e in [parts["single_error"]] + [p["error"] for p in parts["bins"]] if e)
-        gate_rows = binned if parts["bins"] else single
-        verdict = ("no set: " + errors if not gate_rows
-                   else "met" if worst(gate_rows)["ratio"] <= 1 and fitted is not None
-                   else "missed" + (f" (and {errors})" if errors else ""))
-        binned_text = _gate(binned) if parts["bins"] else "- | - | -"
+        verdict, _, binned, single = gate(d)
+        parts = d["parts"]
         single_text = _gate(single) if single else f"no set | - | {parts['single_error']}"
-        L.append(f"| {name} | {len(d['training'])} | {len(d['judged'])} | {nbins} | {binned_text} | "
+        binned_text = _gate(binned) if parts["bins"] else "- | - | -"
+        L.append(f"| {name} | {len(d['training'])} | {len(d['judged'])} | {len(parts['bins']) or 1} | {binned_text} | "
                  f"{single_text} | {verdict} |")
     L += ["", "## Bins", "",
+          "The bins' edges were set on prototype draws of other seeds, with the ladder's modal solution as "
+          "truth. The kit domain's were set before its points were simulated. The paper domain's held-out points "
+          "had already been judged under trial fits on the earlier training sets of 24 and 24 points (a single "
+          "set, and cuts on (33) at 1, at 0.8 and 1.2, and at 1 and 1.5) before its edges were set, so its "
+          "held-out figures are not those of an unseen set.", "",
           "| domain | bin | training | judged | rounds | worst ratio | at |", "|---|---|---|---|---|---|---|"]
     for name, d in summary.items():
         for p in d["parts"]["bins"]:

@@ -25,7 +25,7 @@ TRAIN = (301, 384)
 HELDOUT = (401, 96)
 
 # the largest step: the time scale of the crossing over this count; LTRA's convolution needs the
-# finer step (at 200 a step it was 3 % off the ladder on 1.2 mm of met1, at 800 within 0.06 %)
+# finer step (at 200 a step it was 3.1 % off the ladder on 1.2 mm of met1, at 1600 within 0.1 %)
 STEPS_A_DELAY = 200
 LTRA_STEPS_A_DELAY = 1000
 
@@ -129,7 +129,7 @@ def domain(wires: Path, layer_class: str, corner: str) -> dict[str, list[KitPoin
 
 
 def uncovered(drivers: dict) -> list[str]:
-    """Fitted drivers (kept or left out) whose Rtr or Trise lies outside the sampled ranges."""
+    """Fitted drivers (kept or left out) whose Rtr, Trise or input capacitance lies outside the sampled ranges."""
     out = []
     for group in ("cells", "left_out"):
         for cell, cd in drivers[group].items():
@@ -160,7 +160,7 @@ def study(runner: Runner, wires: Path, drivers: dict, corner: str) -> dict:
     truths = {t.point.name: t for t in run_truth(runner, every)}
     result = {"corner": corner, "classes": {}, "undecided_heldout": [], "listed": [],
               "settings": dict(length_um=LENGTH_UM, rtr_ohm=RTR_OHM, trise_s=TRISE_S, cl_f=CL_F,
-                               steps_a_delay=STEPS_A_DELAY)}
+                               steps_a_delay=STEPS_A_DELAY, ltra_steps_a_delay=LTRA_STEPS_A_DELAY)}
     for c, sets in classes.items():
         out = {}
         for name, pts in sets.items():

@@ -95,10 +95,6 @@ def ltra_settled(truth: Truth) -> tuple[int | None, float | None]:
     return (fine, steps[fine]) if fine is not None else (None, None)
 
 
-def _ladder_converged(truth: Truth) -> bool:
-    return _first_agreeing(truth.ladder, SECTIONS) is not None
-
-
 def decide(truth: Truth) -> Truth:
     """The converged ladder's delay, checked against LTRA.
 
@@ -108,8 +104,8 @@ def decide(truth: Truth) -> Truth:
     refined in the same way decides the delay, and the ladder at N = 1600 is its cross-check.
     """
     n = _first_agreeing(truth.ladder, SECTIONS)
-    fine, ltra = ltra_settled(truth)
     if n is not None:
+        _, ltra = ltra_settled(truth)
         truth.delay, truth.sections, truth.source = truth.ladder[n], n, "ladder"
         if ltra is None:
             truth.problem = ("no LTRA run" if truth.ltra is None
@@ -136,11 +132,11 @@ def decide(truth: Truth) -> Truth:
 
 
 def _needs_finer_ltra(t: Truth) -> bool:
-    if not _ladder_converged(t):
+    n = _first_agreeing(t.ladder, SECTIONS)
+    if n is None:
         return not ltra_as_rc(t.point) and _first_agreeing(_ltra_values(t), LTRA_REFINE) is None
     if not t.ltra_steps:
-        delay = t.ladder[_first_agreeing(t.ladder, SECTIONS)]
-        return abs(t.ltra - delay) > LTRA_AGREE * delay
+        return abs(t.ltra - t.ladder[n]) > LTRA_AGREE * t.ladder[n]
     return _first_agreeing(_ltra_values(t), LTRA_REFINE) is None
 
 
