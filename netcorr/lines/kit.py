@@ -24,10 +24,11 @@ CORNERS = ("tt", "ss")
 TRAIN = (301, 384)
 HELDOUT = (401, 96)
 
-# the largest step: the time scale of the crossing over this count; LTRA's convolution needs the
-# finer step (at 200 a step it was 3.1 % off the ladder on 1.2 mm of met1, at 1600 within 0.1 %)
+# the largest step: the time scale of the crossing over this count, for the ladder and for LTRA's
+# first run; where LTRA is then more than 1 % off the ladder (3.1 % on 1.2 mm of met1), its step
+# is refined as in the paper domain
 STEPS_A_DELAY = 200
-LTRA_STEPS_A_DELAY = 1000
+LTRA_STEPS_A_DELAY = 200
 
 
 def seeds(layer_class: str, corner: str) -> dict[str, tuple[int, int]]:

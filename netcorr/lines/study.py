@@ -185,7 +185,8 @@ def _ltra(runner: Runner, truths: list[Truth], steps: int):
     batches = _batches(truths)
     kind = "ltra" if steps == LTRA_REFINE[0] else f"ltra{steps}"
     decks = [ltra_deck([t.point for t in b], _deck_name(kind, b), steps) for b in batches]
-    for b, res in zip(batches, runner.run(decks, stage=f"line LTRA at tf/{steps}")):
+    stage = "line LTRA" if steps == LTRA_REFINE[0] else f"line LTRA, step / {steps // LTRA_REFINE[0]}"
+    for b, res in zip(batches, runner.run(decks, stage=stage)):
         for k, t in enumerate(b):
             if steps == LTRA_REFINE[0]:
                 t.ltra = res[f"p{k}"]["td"]
