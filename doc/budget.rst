@@ -232,14 +232,23 @@ settings as run A).
      - **1210 s**
      -
 
-**On 2 cores** the line studies need about 2,030 s of ngspice, some 17 minutes against
-their 8-minute share: **over by about 9 minutes**. The paper domain costs as much as
-before with twice the training points, since a point that runs to N = 1600 now has a
-deck of its own; most of its CPU is in those ladders. In the kit domain the LTRA
-cross-check, at a step of the time scale over 1,000, costs the most: in a probe of 216
-kit points at tt its runs alone took 50 s of ngspice CPU, about 0.23 s a point or some
-330 s of a corner's 580. With characterisation's 31 minutes
-the whole run comes to about 59 minutes of the 60, before the paths.
+In run H the kit domain's LTRA cross-check ran at a step of the time scale over
+1,000 and cost the most: in a probe of 216 kit points at tt its runs alone took 50 s
+of ngspice CPU, about 0.23 s a point or some 330 s of a corner's 580. From 998394d
+LTRA's first run takes the ladder's step (the time scale over 200) and is refined
+only where it is more than 1 % off the ladder: 3 points of the 2,880.
+
+**Run I** is ``.ci/run`` on a cold clone of 1a2319f (2026-12-20, 8 cores, the same
+settings as run A): 1032 s in all, green. The line studies took 229 s wall and
+1,458 s of ngspice CPU: 773 s for the paper domain, 306 s and 379 s for the kit
+domain at tt and ss (543 and 540 processes). Characterisation took 526 s wall and
+2,491 s of ngspice, signoff 167 s, of which the fault took 159 s.
+
+**On 2 cores** the line studies need about 12 minutes against their 8-minute share:
+**over by about 4 minutes**. The paper domain's ladders at N = 800 and 1600 are most of
+it; a point that runs to N = 1600 has a deck of its own. With run G's figure for
+characterisation (31 minutes) the whole run comes to about 54 minutes of the 60, before
+the paths. No run on 2 cores was made.
 
 Extrapolation to 2 cores, two repeaters at tt
 ---------------------------------------------
