@@ -16,7 +16,7 @@ def paper_result(named_delay=TF):
     for name, (seed, count) in study.SETS.items():
         rows = []
         for p in study.sample(name, seed, count):
-            delay = eq26_ramp_ratio(domains._ratios(p), known) * TF
+            delay = eq26_ramp_ratio(p.ratios(), known) * TF
             rows.append(dict(name=p.name, ngspice=delay))
         sets[name] = dict(rows=rows)
     return dict(sets=sets, named=dict(delay=named_delay)), known

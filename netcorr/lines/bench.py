@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from ..char.lineload import ladder_text
+from ..model.unified import Ratios
 from ..spice.run import Deck, SpiceError, fill, template
 
 # the stated scale of the paper domain (design review L2): tf = 50 ps over a unit line of Z0 = 50 ohm
@@ -41,6 +42,9 @@ class Point:
                 raise ValueError(f"point {self.name}: {k} must be finite and >= 0, got {v!r}")
         if self.rtr_z0 <= 0:
             raise ValueError(f"point {self.name}: rtr_z0 must be > 0")
+
+    def ratios(self) -> Ratios:
+        return Ratios(self.rl_z0, self.cl_cl, self.rtr_z0, self.trise_tf)
 
     def physical(self) -> dict:
         return physical(self)

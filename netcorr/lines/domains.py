@@ -4,7 +4,6 @@ import json
 from pathlib import Path
 
 from ..model.fit import WHOLE, Bin, FitError, FittedDomain, Sample, cut, fit, judged, to_json, worst
-from ..model.unified import Ratios
 from . import kit
 from .bench import TF
 from .study import SETS, named_line, sample
@@ -33,19 +32,15 @@ def paper_samples(result: dict) -> tuple[list[Sample], list[Sample]]:
     points[named.name] = named
 
     def of(rows):
-        return [Sample(r["name"], _ratios(points[r["name"]]), TF, r["ngspice"]) for r in rows]
+        return [Sample(r["name"], points[r["name"]].ratios(), TF, r["ngspice"]) for r in rows]
 
     training = [s for name in SETS if name.startswith("train") for s in of(result["sets"][name]["rows"])]
     judged = [s for name in SETS if name.startswith("heldout") for s in of(result["sets"][name]["rows"])]
     n = result["named"]
     if n["delay"] is None:
         raise FitError(f"the named line {named.name} has no decided truth")
-    judged.append(Sample(named.name, _ratios(named), TF, n["delay"]))
+    judged.append(Sample(named.name, named.ratios(), TF, n["delay"]))
     return training, judged
-
-
-def _ratios(p) -> Ratios:
-    return Ratios(p.rl_z0, p.cl_cl, p.rtr_z0, p.trise_tf)
 
 
 def kit_samples(result: dict, layer_class: str) -> tuple[list[Sample], list[Sample]]:

@@ -76,8 +76,9 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str) -> Path:
           f"{kit.CL_F[1] * 1e15:g} fF. These cover every driver that characterisation fitted at either corner, "
           "kept or left out (Rtr, Trise and input capacitance); the study fails where one falls outside. The truth "
           "is the paper domain's: the ladder under the same convergence rule, with LTRA as its cross-check. "
-          f"Both step at most the ramp plus the Elmore delay over {kit.STEPS_A_DELAY} (LTRA over "
-          f"{kit.LTRA_STEPS_A_DELAY}), since every source here is at least 2.5 Z0 and its ramp at least 0.4 tf. "
+          f"The ladder steps at most the ramp plus the Elmore delay over {kit.STEPS_A_DELAY}, and LTRA's first run "
+          f"over {kit.LTRA_STEPS_A_DELAY}, since every source here is at least 2.5 Z0 and its ramp at least 0.4 tf; "
+          "where LTRA is more than 1 % off the ladder its step is refined until two runs agree. "
           "ngspice's LTRA evaluates exp(r t / 2l) and stops with 'Timestep too small' as that nears the double's "
           f"range, so where a window reaches r t / 2l = {LTRA_EXP_LIMIT:g} the cross-check runs LTRA as an RC line.",
           "",

@@ -69,7 +69,9 @@ def write_report(path: Path, result: dict, run: str) -> Path:
          f"{100 * LTRA_AGREE:g} %. Where the ladder does not converge by N = {SECTIONS[-1]} (a step whose "
          "crossing lies on the line's front, which a ladder smears), LTRA decides: its step is halved from "
          f"tf/{LTRA_REFINE[0]} to at most tf/{LTRA_REFINE[-1]} until two agree within {100 * AGREE:g} %, and the "
-         f"ladder at N = {SECTIONS[-1]} is its cross-check, within {100 * LTRA_AGREE:g} %. "
+         f"ladder at N = {SECTIONS[-1]} is its cross-check, within {100 * LTRA_AGREE:g} %. Where LTRA at "
+         f"tf/{LTRA_REFINE[0]} is more than {100 * LTRA_AGREE:g} % off a converged ladder, its step is refined the "
+         "same way and the settled value is the cross-check. "
          "Delay: the far end's first 50 % crossing from the start of the source ramp. "
          f"Scale: tf = {TF * 1e12:g} ps, Z0 = 50 ohm. The model is (25) with the paper's coefficients; "
          f"the paper states about {CLAIM_PCT:g} % over this domain, which is compared here, never a pass mark.",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from scipy.stats import qmc
 
-from ..model.unified import PAPER, Coefficients, Ratios, eq26_ramp_ratio
+from ..model.unified import PAPER, Coefficients, eq26_ramp_ratio
 from ..spice.run import Runner
 from .bench import (AGREE, BATCH, LONG_BATCH, LTRA_AGREE, LTRA_REFINE, SECTIONS, TF, Point, ladder_deck, ltra_as_rc,
                     ltra_deck)
@@ -195,7 +195,7 @@ def _ltra(runner: Runner, truths: list[Truth], steps: int):
 
 
 def model_delay(p: Point, coef: Coefficients = PAPER) -> float:
-    return eq26_ramp_ratio(Ratios(p.rl_z0, p.cl_cl, p.rtr_z0, p.trise_tf), coef) * TF
+    return eq26_ramp_ratio(p.ratios(), coef) * TF
 
 
 def errors(truths: list[Truth], coef: Coefficients = PAPER) -> list[dict]:

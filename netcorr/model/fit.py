@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from sklearn.linear_model import LinearRegression
 
-from .unified import PAPER, Coefficients, ModelError, Ratios, distributed, eq26_ramp_ratio
+from .unified import PAPER, Coefficients, ModelError, Ratios, eq26_branches, eq26_ramp_ratio
 
 ROUNDS = 20             # branch rounds before a fit is given up
 BOUND_REL = 0.05        # the held-out gate: |error| <= max(5 % of the ngspice delay, 2 ps)
@@ -35,12 +35,8 @@ class Sample:
 
 def inductive(x: Ratios, coef: Coefficients) -> bool:
     """The branch that the max of (25) takes; a tie counts as inductive."""
-    return 1.0 + coef.tof_ramp * x.rl_z0 * x.trise_tf >= distributed_over_tf(x, coef) + coef.driver * x.rtr_z0
-
-
-def distributed_over_tf(x: Ratios, coef: Coefficients) -> float:
-    """The distributed term over tf, 0.377 rL/Z0, since c L Z0 = tf."""
-    return distributed(coef, x.rl_z0, 1.0, 1.0)
+    flight, charge = eq26_branches(x, coef)
+    return flight >= charge
 
 
 def row(x: Ratios, on_inductive: bool) -> tuple[list[float], float]:
@@ -102,7 +98,7 @@ def worst(rows: list[dict], key: str = "ratio") -> dict:
 
 def regime(x: Ratios) -> float:
     """(33) for a single line with the paper's set, 0.377 rL/Z0 + 0.693 Rtr/Z0: fixed, whatever is fitted."""
-    return distributed_over_tf(x, PAPER) + PAPER.driver * x.rtr_z0
+    return eq26_branches(x, PAPER)[1]
 
 
 KEYS = ("regime", "trise", "share")

@@ -149,13 +149,18 @@ def eq25_ramp(r, l, c, length, rtr, cl, trise, coef: Coefficients = PAPER) -> fl
             + _load(coef, r, length, rtr, cl, zo))
 
 
-def eq26_ramp_ratio(x: Ratios, coef: Coefficients = PAPER) -> float:
-    """(26), (25) over tf in the basis ratios."""
+def eq26_branches(x: Ratios, coef: Coefficients = PAPER) -> tuple[float, float]:
+    """The two branches of the max of (26) over tf: time of flight, and the RC charge of (33)."""
     _non_negative(rl_z0=x.rl_z0, cl_cl=x.cl_cl, rtr_z0=x.rtr_z0, trise_tf=x.trise_tf)
 
     # the distributed term over tf is 0.377 rL/Z0, since c L Z0 = tf
     dist = distributed(coef, x.rl_z0, 1.0, 1.0)
-    return (max(1.0 + coef.tof_ramp * x.rl_z0 * x.trise_tf, dist + coef.driver * x.rtr_z0)
+    return 1.0 + coef.tof_ramp * x.rl_z0 * x.trise_tf, dist + coef.driver * x.rtr_z0
+
+
+def eq26_ramp_ratio(x: Ratios, coef: Coefficients = PAPER) -> float:
+    """(26), (25) over tf in the basis ratios."""
+    return (max(*eq26_branches(x, coef))
             + (coef.ramp + coef.ramp_driver * x.rtr_z0) * x.trise_tf
             + x.cl_cl * (coef.load_line * x.rl_z0 + coef.load_driver * x.rtr_z0 + coef.load_z0))
 
