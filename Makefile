@@ -4,6 +4,8 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 CORNERS ?= tt ss
 CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16
+# the drivers' unseen-line checks: every grid slew and two off it, or CI's four (every or ci)
+CHECK_SLEWS ?= every
 
 .PHONY: all setup wires char bench-char lines fit test signoff pending clean
 
@@ -24,7 +26,7 @@ wires: setup
 # The main job on its embedded default: every repeater drive strength at tt and ss,
 # Liberty, drivers, reports.
 char: wires
-	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(CELLS) || exit 1; done
+	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(CELLS) --check-slews $(CHECK_SLEWS) || exit 1; done
 
 # Old and new step rules side by side on one buf_8 row (the budget document records it).
 bench-char: setup

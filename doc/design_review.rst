@@ -2,9 +2,10 @@ Design review
 =============
 
 One row for each finding of *Design review of the architecture, round 1* (O, L and
-B) and for each case of the second review of the plan (R2). The failing case is the
-review's own, and its figures are the review's estimates unless the row names a run
-of the project. Severity is high where a claimed figure or a shipped file would be
+B), for each case of the second review of the plan (R2), and for each finding of the
+design review's round 2 (D1, F1, M1 to M5) and of its second reader on the Ceff driver
+(C1 to C5). The failing case is the review's own, and its figures are the review's
+estimates unless the row names a run of the project. Severity is high where a claimed figure or a shipped file would be
 wrong, medium where a budget or a miss would be hidden, and low otherwise.
 
 The covered-by column names the pytest node ids and runs that show the fix. What is
@@ -40,18 +41,13 @@ pending row that the list lacks.
        ramp term 0.25 (1 + Rtr/Z0) Trise then gives about 1 ns for dfrtp_4, where a
        ramp into RC adds about Trise/2.
      - high
-     - The Thevenin (t0, Trise, Rtr) is fitted per edge and input-slew bin over lumped
-       and line loads and checked on a line the fit never saw. The path model uses
-       sets fitted per layer class on the kit domain, and the hand-off slew uses the
-       line part only.
-     - Fits over lumped loads and met1 and met5 lines, and the unseen met3 line, by
-       ``netcorr char`` (driver report);
-       tests/test_ladder.py::test_fit_recovers_a_thevenin_over_lumped_and_line_loads,
-       tests/test_ladder.py::test_closed_form_against_ngspice and
-       tests/test_char.py::test_thevenin_hand_check_second_simulation. The check misses
-       its 5 % bound for all twelve repeaters at both corners, each cell by 7.2 to
-       21.5 %. Each has its pending row, brief:drivers:sky130_fd_sc_hd__buf_8/tt and
-       brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt among them. Not built: pending row
+     - The driver is the Ceff Thevenin of each stage, from the cell's own tables (see
+       D1), checked on six lines no fit saw. The path model uses sets fitted per layer
+       class on the kit domain, whose Rtr and Trise ranges cover every Rd and the
+       Trise of every served unseen-line stage with a margin.
+     - The unseen lines by ``netcorr char`` (driver report);
+       tests/test_kit_lines.py::test_uncovered_just_past_each_end and
+       tests/test_ladder.py::test_closed_form_against_ngspice. Not built: pending row
        brief:fit:coefficients.
    * - O3
      - If every path misses, "each claimed path within 10 %" holds over zero paths.
@@ -71,7 +67,9 @@ pending row that the list lacks.
      - Candidates are scored by the path model over k = 0 to ceil(k_opt) + 1 and every
        drive strength, each with its own Rtr, input capacitance and t0. Ro and Co come
        from a joint fit across buf_1 to buf_16, with its residual.
-     - Not built: pending rows brief:repeaters:selection and brief:drivers:joint_ro_co.
+     - The joint Ro, Co by ``netcorr char`` (driver report) and
+       tests/test_joint.py::test_hand_check_of_one_ro_and_one_co. Not built: pending
+       row brief:repeaters:selection.
    * - O5
      - dlclkp_2 GCLK, 1.5 mm of met2, four flops. A CLK pin is no endpoint, with an
        ideal clock the latency is 0 (error -100 %), and no write_path_spice deck exists.
@@ -211,3 +209,117 @@ pending row that the list lacks.
        with the sequential cells.
      - run_review2.py case 3 (second review report). Not built: pending row
        brief:constraint:quiet_output.
+   * - D1
+     - One Thevenin resistor per pin, edge and slew follows neither the cells'
+       transition nor a shielded line: all 24 drivers missed met3 at 2000 um, buf_1
+       fall by -21.4 %.
+     - high
+     - The Ceff Thevenin per stage from the cell's own tables (Dartu, Menezes and
+       Pileggi): Rd from the transition slope, Ceff of the line's RC pi model at a
+       fixed point. Six unseen lines from Ceff/C about 0.2 to 1, at every input-slew
+       bin and off the grid, both corners. The plain Thevenin is reported beside it.
+       The most shielded line, min-width met2 at 3000 um, still misses for several
+       cell edges; each is left out of the driver models and listed.
+     - The unseen lines by ``netcorr char`` (driver report);
+       tests/test_ceff.py::test_thevenin_reproduces_the_table_at_a_lumped_load,
+       tests/test_ceff.py::test_ceff_falls_as_the_line_resistance_grows,
+       tests/test_ceff.py::test_stage_against_a_second_simulation and
+       tests/test_ceff.py::test_verdict_on_a_delay_just_past_its_bound. Misses: a
+       pending row for each cell edge and corner left out, such as
+       brief:drivers:sky130_fd_sc_hd__buf_8/tt/fall.
+   * - F1
+     - Least squares cannot hold a worst-error gate: heldout_step_11 +8.7 % with one
+       set, kit_global_tt training 1.63 of the bound, three kit domains whose branch
+       rounds never settle.
+     - high
+     - A minimax linear program with branch rounds whose worst ratio never rises,
+       physical bins, fresh held-out seeds.
+     - Not built: pending row brief:fit:coefficients.
+   * - M1
+     - buf_8 rise on met2 at 3000 um: with a lumped pin time the INTERCONNECT entry is
+       29 % short.
+     - high
+     - The pin time is the near end's 50 % time of the stage's Ceff Thevenin driving
+       the line's RC pi model, which the Ceff stage gives.
+     - The pin time against ngspice in the driver report's hand check, and
+       tests/test_ceff.py::test_stage_against_a_second_simulation. Not built: pending
+       row brief:paths:sdf.
+   * - M2
+     - Step point rL/Z0 1.6, Rtr/Z0 1.0, CL/cL 0.002: a lumped LC ladder overshoots its
+       front for every N, so it cannot cross-check LTRA where LTRA decides.
+     - high
+     - Where LTRA decides, its cross-check is the exact line in the Laplace domain.
+     - Not built: pending row brief:lines:exact_line.
+   * - M3
+     - On 2 cores the kit study, the paper held-out points and the path cells overrun
+       their shares, 61.9 minutes before the constraint searches.
+     - medium
+     - Shares redrawn, and CI runs the specification's fixed sample of cells; the
+       full library in a named run. Here the unseen-line checks run at four input
+       slews in CI, in one ngspice process a cell and corner.
+     - The driver stage's cost in the budget document (run J);
+       tests/test_ceff.py::test_check_slews_every_and_ci. Not built: pending row
+       brief:ci:fixed_sample.
+   * - M4
+     - Every ss chain misses 10 % and is listed: the chain gate judges nothing and
+       passes.
+     - medium
+     - At least one claimed chain per class and corner and 5 per corner; a listed
+       chain that passes fails CI.
+     - Not built: pending row brief:repeaters:selection.
+   * - M5
+     - met5 at 6 mm with buf_16 is best unrepeated, at rL/Z0 1.45 where the global class
+       was fitted to 1.21.
+     - medium
+     - The kit domain's lengths reach the longest segment of the repeater and path
+       lines, with a failing test.
+     - The unseen lines' lengths:
+       tests/test_kit_lines.py::test_uncovered_unseen_line_length. Not built: pending
+       row brief:repeaters:selection.
+   * - C1
+     - Ro from the transition slope is about 30 % low: k of (39) 13 to 23 % high.
+     - high
+     - Ro/h is the delay slope's resistance, (d delay / d C) / ln 2, in a joint fit
+       across the drive strengths; Rd stays inside the Ceff Thevenin.
+     - The joint fit by ``netcorr char`` (driver report);
+       tests/test_joint.py::test_delay_slope_within_the_residual_of_each_buffer and
+       tests/test_joint.py::test_hand_check_of_one_ro_and_one_co.
+   * - C2
+     - The next stage's slew by root sum of squares leaves out the charge of C - Ceff:
+       buf_8 fall on 2 mm met3 -27 %.
+     - high
+     - The far-end transition of the stage's Ceff Thevenin driving the line, in the
+       ladder's closed form, judged by its effect on the receiving cell's delay (2 %).
+       It comes out slow on every line, most on the shielded ones, and a cell edge
+       whose effect passes 2 % is left out and listed.
+     - The far-end transition against ngspice by ``netcorr char`` (driver report);
+       tests/test_ceff.py::test_transition_effect_just_past_its_bound and
+       tests/test_ceff.py::test_verdict_on_an_effect_just_past_its_bound.
+   * - C3
+     - The unseen-line checks were not in the budget: 6 to 27 minutes on 2 cores for
+       the path cells.
+     - medium
+     - Every line and input slew of a cell and corner in one ngspice process; four
+       slews in CI, every slew in the main job's run.
+     - The driver stage's cost in the budget document (run J);
+       tests/test_ceff.py::test_check_slews_every_and_ci.
+   * - C4
+     - buf_1 rise on 2 mm met3 with a load axis ending at 130 fF: a clamped Ceff of
+       170 fF gave -21 % and forced Trise to 0.
+     - high
+     - A Ceff or input slew off the table's axes, a Thevenin faster than a step, or a
+       stage that does not settle in its counted rounds is an error, never a clamp.
+       A far-end transition off the slew axis is counted as a stage the model refuses.
+     - tests/test_ceff.py::test_ceff_just_past_the_load_axis,
+       tests/test_ceff.py::test_slew_just_past_the_slew_axis,
+       tests/test_ceff.py::test_stage_that_cannot_settle_in_its_rounds_fails and
+       tests/test_ceff.py::test_transition_effect_off_the_slew_axis. Not built: the
+       repeater candidates that are dropped and counted, pending row
+       brief:repeaters:selection.
+   * - C5
+     - dfrtp_4 Q on 4 mm of min-width met1: (25) at 0.79 of its bound alone gives 5.9 %
+       of the entry, so a 5 % check of the entry fails on a sound model.
+     - medium
+     - The entry's bound is the sum of its two models' bounds, 5 % of the far-end time
+       plus 5 % of the pin time, with a row per corner.
+     - Not built: pending row brief:paths:sdf.

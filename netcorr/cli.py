@@ -16,16 +16,16 @@ DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16"
                  "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16")
 
 
-def _run_name(corner: str, cells, jobs: int) -> str:
+def _run_name(corner: str, cells, jobs: int, check_slews: str) -> str:
     from .files import revision
     from .spice.run import ngspice_version
-    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}` at {revision()}, "
+    return (f"`netcorr char --corner {corner} --cells {','.join(cells)} --check-slews {check_slews}` at {revision()}, "
             f"{ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, {date.today().isoformat()}")
 
 
 def cmd_char(args) -> int:
     from .char import drivers as drv
-    from .char import liberty, lineload, nldm, pincap
+    from .char import joint, liberty, lineload, nldm, pincap
     from .char.bench import conditions, full_name, netlist_copy
     from .char.report import write_char_report, write_driver_report
     from .kit import Kit
@@ -38,9 +38,11 @@ def cmd_char(args) -> int:
         raise SystemExit("netcorr char: no cells given")
     kit = Kit(args.kit)
     cond = conditions(kit, args.corner, build)
-    fit_lines, check_line = drv.line_loads(load_lines(Path(args.wires) / f"{args.corner}.json"))
+    wires = load_lines(Path(args.wires) / f"{args.corner}.json")
+    fit_lines = drv.fit_loads(wires)
+    every = args.check_slews == "every"
     runner = Runner(build, jobs=args.jobs)
-    run = _run_name(args.corner, cells, runner.jobs)
+    run = _run_name(args.corner, cells, runner.jobs, args.check_slews)
     times = {}
     t = time.monotonic()
 
@@ -58,22 +60,27 @@ def cmd_char(args) -> int:
             nldm.save(arc, build / "char" / args.corner / f"{full_name(cell)}.json")
             pin = pincap.characterise(lane, kit, cond, cell, build=build)
             netlist = netlist_copy(kit, cell, build)
-            lines = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
-                                      arc.slews, fit_lines + [check_line], arc.settle_ohm)
+            slews = drv.check_slews(arc.slews, every)
+            grid = [s for s, on in slews if on]
+            fitted = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, grid,
+                                       fit_lines, arc.settle_ohm)
+            unseen = drv.unseen_loads(wires, pin.mean_f)
+            measured = lineload.simulate_points(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
+                                                [s for s, _ in slews], unseen, arc.settle_ohm,
+                                                f"unseen_{args.check_slews}")
         finally:
             free.put(lane)
-        return arc, pin, lines
+        return arc, pin, slews, fitted, unseen, measured
 
     with cf.ThreadPoolExecutor(max_workers=lanes) as pool:
         done = list(pool.map(one_cell, cells))
     runner.started += sum(r.started for r in lane_runners)
     runner.hits += sum(r.hits for r in lane_runners)
     runner.cpu_s += sum(r.cpu_s for r in lane_runners)
-    arcs, pins, kept, missed, line_data = [], {}, [], [], {}
-    for arc, pin, lines in done:
+    arcs, pins, kept, missed = [], {}, [], []
+    for arc, pin, *_ in done:
         pins[(pin.cell, pin.pin)] = pin
         arcs.append(arc)
-        line_data[arc.cell] = lines
         (missed if arc.worst_between["bound_ratio"] > 1.0 else kept).append(arc)
     times["cells_s"] = time.monotonic() - t
     t = time.monotonic()
@@ -85,27 +92,25 @@ def cmd_char(args) -> int:
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
     (build / "char" / args.corner / "misses.json").write_text(json.dumps(misses, indent=1))
-    data = drv.drivers(arcs, pins, cond, line_data, fit_lines, runner.jobs)
-    checks = []
-    for arc in arcs:
-        fits = data["cells"][arc.cell]["outputs"][arc.outpin]["edges"]
-        checks += drv.line_check(runner, cond, arc.cell, fits, line_data[arc.cell], check_line,
-                                 f"{arc.cell}_{args.corner}")
-    data["line_check"] = {"line": dict(layer=check_line.line.layer, width_um=check_line.line.width_um,
-                                       length_um=check_line.length_m * 1e6, style=check_line.line.style,
-                                       eps_r=check_line.line.eps_r),
-                          "bound": drv.CHECK_BOUND, "points": checks}
-    fitted = {cell: d["outputs"] for cell, d in data["cells"].items()}
+
+    # driver models, their unseen lines and the plain Thevenin beside them
+    data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {}, "left_out": {},
+            "fit_lines": [drv.line_record(x) for x in fit_lines]}
+    checks, unseen_lines = [], {}
+    for arc, pin, slews, fitted, unseen, measured in done:
+        plain = drv.plain_fits(arc, cond, fitted, fit_lines, [s for s, on in slews if on], runner.jobs)
+        data["cells"][arc.cell] = drv.driver_record(arc, cond, pin, plain)
+        checks += drv.unseen_checks(arc.cell, arc, cond, measured, unseen, slews, plain)
+        unseen_lines[arc.cell] = [drv.line_record(x) for x in unseen]
+    data["unseen"] = {"lines": unseen_lines, "slews": args.check_slews, "bound_pct": drv.BOUND_PCT,
+                      "bound_s": drv.BOUND_S, "transition_bound": drv.TRANSITION_BOUND, "points": checks}
+    families = _families(arcs)
+    data["joint"] = [f.to_json() for f in joint.fit_families(arcs, pins, families)] if families else []
+    hand_arc = next((a for a in arcs if a.cell == full_name(HAND_CELL)), arcs[0])
+    hand_line = next(x for x in done[arcs.index(hand_arc)][4] if x.name.startswith(HAND_LINE))
+    data["hand_check"] = drv.stage_hand_checks(runner, cond, hand_arc.cell, hand_arc, HAND_SLEW, hand_line)
     driver_misses = drv.leave_out_misses(data, checks)
     (build / "char" / args.corner / "driver_misses.json").write_text(json.dumps(driver_misses, indent=1))
-    hand = []
-    first = arcs[0]
-    for edge in drv.EDGES:
-        fit = drv.pick_bin(fitted[first.cell][first.outpin]["edges"][edge], HAND_SLEW)
-        hand.append(dict(cell=first.cell, **drv.hand_check(runner, cond, edge, fit, HAND_LOAD,
-                                                         f"{first.cell}_{args.corner}")))
-    data["hand_check"] = hand
-    data["run"] = run
     drivers_file = build / "char" / args.corner / "drivers.json"
     drv.save(data, drivers_file)
     times["drivers_s"] = time.monotonic() - t
@@ -118,17 +123,31 @@ def cmd_char(args) -> int:
     write_driver_report(reports / f"drivers_{args.corner}.md", drv.load(drivers_file), cond, run)
     print(f"netcorr char: {len(kept)} cells written to {lib}" + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
     for m in driver_misses:
-        w = m["worst"]
-        print(f"netcorr char: driver of {m['cell']} left out: the unseen line's far-end delay is "
-              f"{100 * w['rel']:+.1f} % off ({w['edge']}, {w['slew'] * 1e12:.4g} ps), bound {100 * m['bound']:g} %")
+        print(f"netcorr char: driver of {m['cell']} {m['edge']} left out: {'; '.join(m['reasons'])}")
     print(f"netcorr char: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits, "
-          f"{times['cells_s']:.1f} s tables, pin capacitance and line loads, {times['drivers_s']:.1f} s fits and checks")
+          f"{times['cells_s']:.1f} s tables, pin capacitance and line loads, {times['drivers_s']:.1f} s drivers and checks")
     return 0
 
 
+def _families(arcs) -> tuple[str, ...]:
+    """The buffer families with two drive strengths or more among the characterised cells."""
+    from .char.joint import FAMILIES, drive_strength
+    count = {}
+    for a in arcs:
+        family, _ = drive_strength(a.cell)
+        count[family] = count.get(family, 0) + 1
+    skipped = [f for f in FAMILIES if 0 < count.get(f, 0) < 2]
+    for f in skipped:
+        print(f"netcorr char: no joint Ro, Co for {f}: one drive strength characterised", file=sys.stderr)
+    return tuple(f for f in FAMILIES if count.get(f, 0) >= 2)
+
+
 LANE_JOBS = 3         # ngspice workers a cell lane keeps busy through its refinement rounds
-HAND_SLEW = 0.08e-9   # the hand check's input-slew bin (s) and load (F): one stated point
-HAND_LOAD = 0.05e-12
+
+# the hand check's stage: the path repeater on the most shielded unseen line at one grid slew
+HAND_CELL = "buf_8"
+HAND_LINE = "met2_w0.14_3000um"
+HAND_SLEW = 0.18e-9
 
 
 def _lines_run(command: str, jobs: int) -> str:
@@ -264,6 +283,8 @@ def main(argv=None) -> int:
     c.add_argument("--reports", default="reports")
     c.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
     c.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
+    c.add_argument("--check-slews", choices=("every", "ci"), default="every",
+                   help="unseen-line checks at every grid slew and two off it, or CI's four")
     c.set_defaults(func=cmd_char)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
     sub.add_parser("derive", help="re-derive the unified model's constants in sympy (reports/derivation.md)")

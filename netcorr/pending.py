@@ -31,8 +31,8 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
     """Problems of the pending list: a row without a key or a reason of three words, an
     accuracy gate under the configuration's own name, and a cell left out of a corner's
     Liberty (build/char/CORNER/misses.json) with no row giving its measured error, or a
-    row for a cell that the Liberty holds; the same for a driver model left out on the
-    unseen line (build/char/CORNER/driver_misses.json, rows brief:drivers:CELL/CORNER)."""
+    row for a cell that the Liberty holds; the same for a driver model's edge left out on the
+    unseen lines (build/char/CORNER/driver_misses.json, rows brief:drivers:CELL/CORNER/EDGE)."""
     problems = []
     rows = parse_rows(text)
     present_rows = {}
@@ -98,23 +98,25 @@ def _driver_problems(build: Path, rows: dict[str, tuple[int, str]]) -> list[str]
     problems, listed = [], set()
     files = sorted(Path(build).glob("char/*/driver_misses.json"))
     if not files:
-        return [f"no build/char/CORNER/driver_misses.json under {build}: the driver fits have not run"]
+        return [f"no build/char/CORNER/driver_misses.json under {build}: the driver checks have not run"]
     for mf in files:
         try:
             misses = json.loads(mf.read_text())
-            items = [(f"{m['cell']}/{m['corner']}", float(m["worst"]["rel"])) for m in misses]
+            items = [(f"{m['cell']}/{m['corner']}/{m['edge']}", "; ".join(m["reasons"])) for m in misses]
         except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
             problems.append(f"{mf}: cannot be read as driver misses ({e})")
             continue
-        for item, rel in items:
+        for item, reason in items:
             listed.add(item)
             if item not in rows:
-                problems.append(f"the driver of {item} was left out (unseen line {100 * rel:+.1f} %) "
-                                f"and is not listed as brief:drivers:{item}")
+                problems.append(f"the driver of {item} was left out ({reason}) and is not listed as brief:drivers:{item}")
             elif not re.search(r"\d", rows[item][1]):
                 problems.append(f"line {rows[item][0]}: the row of brief:drivers:{item} must give its measured error")
     corners = {mf.parent.name for mf in files}
     for item, (no, _) in rows.items():
-        if item.rsplit("/", 1)[-1] in corners and item not in listed:
-            problems.append(f"line {no}: the driver of {item} passes the unseen line, so its row is stale")
+        parts = item.split("/")
+        if len(parts) != 3:
+            problems.append(f"line {no}: a driver row is brief:drivers:CELL/CORNER/EDGE, not {item}")
+        elif parts[1] in corners and item not in listed:
+            problems.append(f"line {no}: the driver of {item} passes its unseen lines, so its row is stale")
     return problems

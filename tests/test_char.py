@@ -77,15 +77,6 @@ def test_worst_pick_in_both_orders(order):
         nldm.worst_of([])
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_pick_bin_in_both_orders(order):
-    fits = [dict(slew=50e-12), dict(slew=200e-12)]
-    fits = fits if order == 0 else fits[::-1]
-    assert drivers.pick_bin(fits, 60e-12)["slew"] == 50e-12
-    assert drivers.pick_bin(fits, 150e-12)["slew"] == 200e-12
-    assert drivers.pick_bin(fits, 100e-12)["slew"] == 50e-12   # equal log distance: the smaller
-
-
 @pytest.fixture(scope="module")
 def tt(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")

@@ -4,7 +4,7 @@ import pytest
 
 from netcorr.lines import bench, kit
 from netcorr.lines.bench import TF, Point, ladder_deck, ltra_as_rc, ltra_deck, stop_time
-from netcorr.lines.kit import CL_F, LENGTH_UM, RTR_OHM, TRISE_S, KitPoint, sample, seeds, uncovered
+from netcorr.lines.kit import CL_F, LENGTH_UM, MARGIN, RTR_OHM, TRISE_S, KitPoint, sample, seeds, uncovered
 from netcorr.lines.study import Truth, decide
 from netcorr.spice.run import SpiceError, run_deck
 from netcorr.wires.ladder import LadderResponse, LineLoad
@@ -52,42 +52,72 @@ def test_sample_of_a_class_without_wires_fails():
         sample(LINES, "top", "train", 301, 4)
 
 
-def fit_of(rtr, trise):
-    return dict(slew=40e-12, t0=30e-12, trise=trise, rtr=rtr)
-
-
-def cell_of(rtr=2000.0, trise=50e-12, co=2e-15):
-    return {"outputs": {"X": {"edges": {"rise": [fit_of(rtr, trise)], "fall": [fit_of(1500.0, 40e-12)]}}},
+def cell_of(rd=2000.0, co=2e-15):
+    return {"outputs": {"X": {"related_pin": "A", "edges": {"rise": {"rd": [rd, 2150.0, 2420.0]},
+                                                            "fall": {"rd": [1500.0, 1610.0, 1830.0]}}}},
             "inputs": {"A": {"Co_rise": co, "Co_fall": 2.1e-15}}}
 
 
-def drivers_with(group, **values):
-    data = {"cells": {"buf_2": cell_of()}, "left_out": {"buf_8": cell_of()}}
-    data[group]["buf_4"] = cell_of(**values)
+def unseen_of(trise=50e-12, error=None, length_um=2000.0):
+    point = dict(cell="buf_4", edge="rise", line="met3_w0.3_2000um", slew=70e-12, trise=trise, error=error,
+                 effect=None if error else 0.004)
+    lines = [dict(name="met2_w0.14_800um", length_um=800.0), dict(name="met3_w0.3_2000um", length_um=length_um)]
+    return {"points": [point, dict(point, cell="buf_2", edge="fall", trise=41e-12, error=None, effect=-0.003)],
+            "lines": {"buf_2": lines[:1], "buf_4": lines}}
+
+
+def drivers_with(group="cells", rd=2000.0, co=2e-15, **unseen):
+    data = {"cells": {"buf_2": cell_of()}, "left_out": {"buf_8": cell_of()}, "unseen": unseen_of(**unseen)}
+    data[group]["buf_4"] = cell_of(rd, co)
     return data
 
 
 @pytest.mark.parametrize("group", ["cells", "left_out"])
 @pytest.mark.parametrize("key, low, high, label", [
-    ("rtr", *RTR_OHM, "X rise: Rtr"),
-    ("trise", *TRISE_S, "X rise: Trise"),
-    ("co", *CL_F, "A Co_rise:"),
+    ("rd", *RTR_OHM, "buf_4 X rise: Rd"),
+    ("co", *CL_F, "buf_4 A Co_rise:"),
+    ("trise", *TRISE_S, "buf_4 rise on met3_w0.3_2000um at 70 ps: Trise"),
 ])
 def test_uncovered_just_past_each_end(group, key, low, high, label):
-    # just inside
-    for value in (low, high, low * 1.001, high * 0.999):
+    inside, outside = (low * MARGIN, high / MARGIN), (low * MARGIN * 0.999, high / MARGIN * 1.001)
+
+    # just inside the margin
+    for value in inside + (inside[0] * 1.001, inside[1] * 0.999):
         assert uncovered(drivers_with(group, **{key: value})) == [], value
 
-    # just outside
-    for value in (low * 0.999, high * 1.001):
+    # just past it, and past the range itself
+    for value in outside + (low * 0.999, high * 1.001):
         found = uncovered(drivers_with(group, **{key: value}))
         assert len(found) == 1, value
-        assert found[0].startswith(f"buf_4 {label}") and "outside" in found[0]
+        assert found[0].startswith(label) and "outside" in found[0] and "margin of 10 %" in found[0]
 
 
-def test_uncovered_without_left_out_fails():
+def test_a_refused_stage_is_not_judged():
+    assert uncovered(drivers_with(trise=TRISE_S[1] * 2, error="Ceff has not settled after 50 rounds")) == []
+    assert len(uncovered(drivers_with(trise=TRISE_S[1] * 2))) == 1
+
+
+def test_a_stage_past_the_slew_axis_is_not_judged():
+    data = drivers_with(trise=TRISE_S[1] * 2)
+    data["unseen"]["points"][0]["effect"] = None
+    assert uncovered(data) == []
+
+
+@pytest.mark.parametrize("length_um, covered", [(LENGTH_UM[1], True), (LENGTH_UM[1] * 1.001, False),
+                                                (LENGTH_UM[0], True), (LENGTH_UM[0] * 0.999, False)])
+def test_uncovered_unseen_line_length(length_um, covered):
+    found = uncovered(drivers_with(length_um=length_um))
+    assert (found == []) == covered
+    if not covered:
+        assert len(found) == 1 and found[0].startswith("unseen line met3_w0.3_2000um: length")
+
+
+@pytest.mark.parametrize("key", ["left_out", "unseen"])
+def test_uncovered_without_left_out_or_unseen_fails(key):
+    data = drivers_with()
+    del data[key]
     with pytest.raises(KeyError):
-        uncovered({"cells": {"buf_2": cell_of()}})
+        uncovered(data)
 
 
 @pytest.mark.parametrize("share, as_rc", [(0.99, False), (1.01, True)])

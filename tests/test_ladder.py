@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 
@@ -5,7 +6,9 @@ import numpy as np
 import pytest
 
 from netcorr.char.bench import Conditions
-from netcorr.char.drivers import leave_out_misses, line_loads, save, worst_check
+from netcorr.char.ceff import DriverTable
+from netcorr.char.drivers import (UNSEEN_LINES, bound_ratio, fit_loads, leave_out_misses, save, table_record,
+                                  unseen_loads, worst)
 from netcorr.char.drivers import load as load_drivers
 from netcorr.char.lineload import ladder_text, thevenin_line_deck
 from netcorr.char.thevenin import fit_thevenin, thevenin_delay_slew
@@ -91,13 +94,27 @@ def test_wire_file(tmp_path):
         load_lines(bad)
 
 
-def test_line_loads_pick_the_narrowest():
+def test_fit_and_unseen_loads_take_their_widths():
     wide = Line("met1", 0.56, r=0.2e6, c=100e-12)
-    fit, check = line_loads([wide, MET1, MET3, MET5])
-    assert {x.line for x in fit} == {MET1, MET5}
-    assert check.line == MET3
-    with pytest.raises(WireError, match="met3"):
-        line_loads([MET1, MET5])
+    met2 = {w: Line("met2", w, r=0.13e6 / w, c=(70 + 30 * w) * 1e-12) for w in (0.14, 0.56)}
+    met3_wide = Line("met3", 1.2, r=0.05e6, c=110e-12)
+    lines = [wide, MET1, MET3, MET5, met2[0.14], met2[0.56], met3_wide]
+    wires = {("met2", 0.14): met2[0.14], ("met2", 0.56): met2[0.56], ("met3", 0.3): MET3,
+             ("met3", 1.2): met3_wide, ("met5", 1.6): MET5}
+
+    fit = fit_loads(lines)
+    assert [(x.line, x.length_m, x.cl) for x in fit] == [(MET1, 200e-6, 0.0), (MET1, 500e-6, 0.0),
+                                                          (MET1, 1000e-6, 0.0), (MET5, 1000e-6, 0.0),
+                                                          (MET5, 2500e-6, 0.0), (MET5, 5000e-6, 0.0)]
+    unseen = unseen_loads(lines, 2.5e-15)
+    assert [(x.line, x.length_m, x.cl) for x in unseen] == [(wires[(layer, width)], length, 2.5e-15)
+                                                             for layer, width, length in UNSEEN_LINES]
+
+    # a width that was not extracted
+    with pytest.raises(WireError, match="met2 at 0.56"):
+        unseen_loads([x for x in lines if x is not met2[0.56]], 2.5e-15)
+    with pytest.raises(WireError, match="met5"):
+        fit_loads([wide, MET1, MET3])
 
 
 def test_ladder_text():
@@ -150,15 +167,14 @@ def check(rel, slew):
     return dict(rel=rel, slew=slew)
 
 
-def test_worst_check_both_orders():
+def test_worst_both_orders():
     a, b = check(-0.04, 10e-12), check(0.03, 80e-12)
-    assert worst_check([a, b]) is a
-    assert worst_check([b, a]) is a
+    assert worst([a, b], "rel") is a
+    assert worst([b, a], "rel") is a
     c = check(0.04, 80e-12)
-    assert worst_check([c, a]) is a          # equal size: the smaller input slew
-    assert worst_check([a, c]) is a
-    with pytest.raises(ValueError):
-        worst_check([])
+    assert worst([c, a], "rel") is a          # equal size: the smaller input slew
+    assert worst([a, c], "rel") is a
+    assert worst([], "rel") is None
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -182,24 +198,69 @@ def test_thevenin_line_deck_needs_t0():
         thevenin_line_deck(cond, "rise", -1e-12, 30e-12, 800.0, LineLoad(MET3, 2e-3), "x")
 
 
+# a made-up driver table, every value its own
+DRIVER = DriverTable(slews=(15e-12, 90e-12, 420e-12), loads=(2e-15, 11e-15, 48e-15, 150e-15),
+                     delay=((28.1e-12, 35.7e-12, 66.4e-12, 158.2e-12), (47.3e-12, 55.0e-12, 86.9e-12, 180.6e-12),
+                            (109.5e-12, 118.2e-12, 151.7e-12, 247.9e-12)),
+                     transition=((8.6e-12, 21.9e-12, 79.3e-12, 246.7e-12), (12.4e-12, 25.8e-12, 83.1e-12, 253.5e-12),
+                                 (23.7e-12, 36.2e-12, 95.8e-12, 272.4e-12)))
+
+
+def cell_record():
+    edges = {edge: dict(table=table_record(DRIVER), rd=DRIVER.rd_bins(),
+                        plain=[dict(slew=90e-12, t0=t0, trise=24e-12, rtr=1650.0)])
+             for edge, t0 in (("rise", 41e-12), ("fall", 37e-12))}
+    return {"outputs": {"X": {"related_pin": "A", "edges": edges}},
+            "inputs": {"A": {"Co_rise": 2.3e-15, "Co_fall": 2.2e-15}}}
+
+
 def driver_data(*cells):
-    return {"corner": "tt", "cells": {c: {"outputs": {}, "inputs": {}} for c in cells}}
+    return {"corner": "tt", "fit_lines": [], "unseen": {"points": [], "lines": {}}, "hand_check": [],
+            "cells": {c: cell_record() for c in cells}, "left_out": {}}
 
 
-@pytest.mark.parametrize("rel, left_out", [(0.0501, True), (-0.0501, True), (0.0499, False), (-0.0499, False)])
-def test_leave_out_just_past_the_bound(rel, left_out):
+def unseen_point(cell, edge, model, truth=100e-12):
+    return dict(cell=cell, edge=edge, slew=90e-12, line="met3_w0.3_2000um", error=None,
+                rel=(model - truth) / truth, ratio=bound_ratio(model, truth), effect=0.004)
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+@pytest.mark.parametrize("model, missed", [(105.01e-12, True), (94.99e-12, True), (104.99e-12, False),
+                                           (95.01e-12, False)])
+def test_leave_out_just_past_the_bound(edge, other, model, missed):
     data = driver_data("buf_8")
-    misses = leave_out_misses(data, [dict(cell="buf_8", rel=rel, slew=10e-12, edge="rise")])
-    assert ("buf_8" in data["left_out"]) == left_out
-    assert ("buf_8" in data["cells"]) != left_out
-    assert [m["cell"] for m in misses] == (["buf_8"] if left_out else [])
-    if left_out:
-        assert misses[0]["worst"]["rel"] == rel
+    before = copy.deepcopy(data["cells"]["buf_8"])
+    misses = leave_out_misses(data, [unseen_point("buf_8", edge, model), unseen_point("buf_8", other, 101e-12)])
+    kept = data["cells"]["buf_8"]["outputs"]["X"]["edges"]
+    if not missed:
+        assert data["cells"]["buf_8"] == before
+        assert data["left_out"] == {} and misses == []
+        return
+
+    # only the missing edge moves
+    assert kept == {other: before["outputs"]["X"]["edges"][other]}
+    assert data["left_out"]["buf_8"] == {"outputs": {"X": {"related_pin": "A", "edges": {
+        edge: before["outputs"]["X"]["edges"][edge]}}}, "inputs": before["inputs"]}
+    assert [(m["cell"], m["edge"], m["corner"]) for m in misses] == [("buf_8", edge, "tt")]
+    assert misses[0]["worst"]["rel"] == pytest.approx((model - 100e-12) / 100e-12, rel=1e-12)
+
+
+def test_leave_out_of_both_edges_removes_the_cell():
+    data = driver_data("buf_8", "clkbuf_8")
+    checks = [unseen_point("buf_8", edge, 106e-12) for edge in ("rise", "fall")]
+    checks += [unseen_point("clkbuf_8", edge, 102e-12) for edge in ("rise", "fall")]
+    misses = leave_out_misses(data, checks)
+    assert list(data["cells"]) == ["clkbuf_8"]
+    assert set(data["left_out"]["buf_8"]["outputs"]["X"]["edges"]) == {"rise", "fall"}
+    assert [(m["cell"], m["edge"]) for m in misses] == [("buf_8", "rise"), ("buf_8", "fall")]
 
 
 def test_leave_out_needs_a_check():
-    with pytest.raises(ValueError, match="no unseen-line check"):
-        leave_out_misses(driver_data("buf_8", "clkbuf_8"), [dict(cell="buf_8", rel=0.01, slew=1e-11)])
+    checks = [unseen_point("buf_8", edge, 101e-12) for edge in ("rise", "fall")]
+    with pytest.raises(ValueError, match="clkbuf_8 rise: no unseen-line check"):
+        leave_out_misses(driver_data("buf_8", "clkbuf_8"), checks)
+    with pytest.raises(ValueError, match="buf_8 fall: no unseen-line check"):
+        leave_out_misses(driver_data("buf_8"), checks[:1])
 
 
 def test_line_deck_text(tmp_path):
@@ -223,37 +284,57 @@ def test_line_deck_text(tmp_path):
                   8e3)
 
 
-def driver_file(tmp_path, **change):
-    fit = dict(slew=10e-12, t0=40e-12, trise=20e-12, rtr=1000.0)
-    fit.update(change)
-    data = {"corner": "tt", "fit_lines": [], "line_check": {"points": []}, "hand_check": [],
-            "cells": {"buf_8": {"outputs": {"X": {"edges": {"rise": [fit], "fall": [dict(fit)]}}}}},
-            "left_out": {}}
-    path = tmp_path / "drivers.json"
-    save(data, path)
-    return path, data
+def driver_file(tmp_path, group="cells", path=(), value=None):
+    data = driver_data("buf_8")
+    data[group]["clkbuf_8"] = cell_record()
+    record = data[group]["clkbuf_8"]
+    for key in path[:-1]:
+        record = record[key]
+    if path:
+        record[path[-1]] = value
+    file = tmp_path / "drivers.json"
+    save(data, file)
+    return file, data
 
 
 def test_driver_file_round_trip(tmp_path):
-    path, data = driver_file(tmp_path)
-    assert load_drivers(path) == data
+    file, data = driver_file(tmp_path)
+    assert load_drivers(file) == data
+    file, data = driver_file(tmp_path, group="left_out")
+    assert load_drivers(file) == data
 
 
-@pytest.mark.parametrize("change, match", [(dict(rtr=-5.0), "out of range"), (dict(t0=None), "finite"),
-                                           (dict(trise=-1e-12), "out of range")])
-def test_garbled_driver_file_fails(tmp_path, change, match):
-    path, _ = driver_file(tmp_path, **change)
+RISE = ("outputs", "X", "edges", "rise")
+
+
+@pytest.mark.parametrize("group", ["cells", "left_out"])
+@pytest.mark.parametrize("path, value, match", [
+    (RISE + ("rd", 1), -1500.0, "Rd is not one finite value"),
+    (RISE + ("rd",), DRIVER.rd_bins()[:2], "Rd is not one finite value"),
+    (RISE + ("rd", 0), math.nan, "Rd is not one finite value"),
+    (RISE + ("table", "delay", 1, 2), math.nan, "delay table has a value"),
+    (RISE + ("table", "slews", 1), math.nan, "not a driver file"),
+    (RISE + ("table", "loads"), [2e-15, 48e-15, 11e-15, 150e-15], "load axis"),
+    (RISE + ("plain", 0, "rtr"), -5.0, "out of range"),
+    (RISE + ("plain", 0, "t0"), None, "finite"),
+    (RISE + ("plain", 0, "trise"), -1e-12, "out of range"),
+    (("inputs", "A", "Co_fall"), 0.0, "input capacitance"),
+], ids=["negative rd", "rd count", "nan rd", "nan delay", "nan slew", "loads out of order", "negative rtr",
+        "no t0", "negative trise", "zero input capacitance"])
+def test_garbled_driver_file_fails(tmp_path, group, path, value, match):
+    file, _ = driver_file(tmp_path, group, path, value)
     with pytest.raises(SpiceError, match=match):
-        load_drivers(path)
+        load_drivers(file)
 
 
 def test_missing_or_broken_driver_file_fails(tmp_path):
     with pytest.raises(SpiceError, match="no driver file"):
         load_drivers(tmp_path / "none.json")
-    path, data = driver_file(tmp_path)
-    path.write_text(json.dumps({k: v for k, v in data.items() if k != "hand_check"}))
-    with pytest.raises(SpiceError, match="lacks hand_check"):
-        load_drivers(path)
-    path.write_text("{\"corner\": ")
+    file, data = driver_file(tmp_path)
+    for key in ("hand_check", "unseen", "left_out"):
+        file.write_text(json.dumps({k: v for k, v in data.items() if k != key}))
+        with pytest.raises(SpiceError, match=f"lacks {key}"):
+            load_drivers(file)
+    file.write_text("{\"corner\": ")
     with pytest.raises(SpiceError, match="not a driver file"):
-        load_drivers(path)
+        load_drivers(file)

@@ -19,8 +19,9 @@ def miss(cell, ratio, corner="tt"):
     return {"cell": cell, "corner": corner, "worst_between": {"bound_ratio": ratio}}
 
 
-def driver_miss(cell, rel, corner="tt"):
-    return {"cell": cell, "corner": corner, "worst": {"rel": rel}, "bound": 0.05}
+def driver_miss(cell, rel, corner="tt", edge="rise"):
+    return {"cell": cell, "corner": corner, "edge": edge, "worst": {"rel": rel},
+            "reasons": [f"far-end delay {100 * rel:+.1f} % on met2_w0.14_3000um"]}
 
 
 def test_clean_list_passes(tmp_path):
@@ -76,25 +77,38 @@ def test_stale_present_row_fails(tmp_path):
 
 def test_left_out_driver_must_be_listed_with_its_error(tmp_path):
     build = misses(tmp_path, [], drivers=[driver_miss("sky130_fd_sc_hd__buf_8", -0.104)])
-    assert any("brief:drivers:sky130_fd_sc_hd__buf_8/tt" in p for p in check_pending(BRIEF, build))
-    row = "brief:drivers:sky130_fd_sc_hd__buf_8/tt  the unseen line is -10.4 % off\n"
+    assert any("brief:drivers:sky130_fd_sc_hd__buf_8/tt/rise" in p for p in check_pending(BRIEF, build))
+    row = "brief:drivers:sky130_fd_sc_hd__buf_8/tt/rise  the unseen line is -10.4 % off\n"
     assert check_pending(BRIEF + row, build) == []
-    no_number = "brief:drivers:sky130_fd_sc_hd__buf_8/tt  the unseen line is off\n"
+    no_number = "brief:drivers:sky130_fd_sc_hd__buf_8/tt/rise  the unseen line is off\n"
     assert any("measured error" in p for p in check_pending(BRIEF + no_number, build))
 
 
+def test_driver_row_of_the_other_edge_is_stale(tmp_path):
+    row = "brief:drivers:sky130_fd_sc_hd__buf_8/tt/fall  the unseen line is -10.4 % off\n"
+    problems = check_pending(BRIEF + row, misses(tmp_path, [], drivers=[driver_miss("sky130_fd_sc_hd__buf_8", 0.1)]))
+    assert any("stale" in p and "buf_8/tt/fall" in p for p in problems)
+    assert any("buf_8/tt/rise was left out" in p for p in problems)
+
+
 def test_stale_driver_row_fails(tmp_path):
-    row = "brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt  the unseen line is -6.0 % off\n"
+    row = "brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt/fall  the unseen line is -6.0 % off\n"
     build = misses(tmp_path, [], drivers=[driver_miss("sky130_fd_sc_hd__buf_8", 0.06)])
     problems = check_pending(BRIEF + row, build)
     assert any("stale" in p and "clkbuf_8" in p for p in problems)
-    assert any("driver of sky130_fd_sc_hd__buf_8/tt was left out" in p for p in problems)
+    assert any("driver of sky130_fd_sc_hd__buf_8/tt/rise was left out" in p for p in problems)
+
+
+def test_driver_row_of_the_old_form_fails(tmp_path):
+    row = "brief:drivers:sky130_fd_sc_hd__buf_8/tt  the unseen line is -10.4 % off\n"
+    problems = check_pending(BRIEF + row, misses(tmp_path, []))
+    assert any("CELL/CORNER/EDGE" in p for p in problems)
 
 
 def test_missing_or_garbled_driver_misses_fail(tmp_path):
     build = misses(tmp_path, [])
     (build / "char" / "tt" / "driver_misses.json").unlink()
-    assert any("driver fits have not run" in p for p in check_pending(BRIEF, build))
+    assert any("driver checks have not run" in p for p in check_pending(BRIEF, build))
     (build / "char" / "tt" / "driver_misses.json").write_text(json.dumps([{"cell": "x", "corner": "tt"}]))
     assert any("cannot be read as driver misses" in p for p in check_pending(BRIEF, build))
 
@@ -122,4 +136,5 @@ def test_committed_list_holds_no_accuracy_gate(tmp_path):
     text = (Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text()
     drivers = [key.split(":", 2)[2].split("/") for _, key, _ in parse_rows(text) if key.startswith("brief:drivers:")
                and "/" in key]
-    assert check_pending(text, misses(tmp_path, [], drivers=[driver_miss(c, 0.1, corner) for c, corner in drivers])) == []
+    found = [driver_miss(c, 0.1, corner, edge) for c, corner, edge in drivers]
+    assert check_pending(text, misses(tmp_path, [], drivers=found)) == []

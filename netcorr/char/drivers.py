@@ -11,47 +11,98 @@ from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad, line_delay_slew
 from ..wires.line import Line, find
 from .bench import Conditions, spice_num
-from .lineload import thevenin_line_deck
+from .ceff import CeffError, DriverTable, PiModel, far_end, stage
 from .nldm import ArcTables
 from .pincap import PinCap
 from .thevenin import fit_thevenin, thevenin_delay_slew
 
 EDGES = ("rise", "fall")
 
-# line loads of the fits (architecture §5): the local and global classes at minimum width
-FIT_LINES = (("met1", 200e-6), ("met1", 500e-6), ("met1", 1000e-6),
-             ("met5", 1000e-6), ("met5", 2500e-6), ("met5", 5000e-6))
-# the line no fit sees, an intermediate-class wire, and the bound on its far-end delay
-CHECK_LINE = ("met3", 2000e-6)
-CHECK_BOUND = 0.05
+# line loads of the plain Thevenin's fits (architecture §5): the local and global classes at minimum width
+FIT_LINES = (("met1", 0.14, 200e-6), ("met1", 0.14, 500e-6), ("met1", 0.14, 1000e-6),
+             ("met5", 1.6, 1000e-6), ("met5", 1.6, 2500e-6), ("met5", 1.6, 5000e-6))
+
+# the lines no fit sees, from a lightly shielded C (Ceff/C near 1) to min-width met2 at 3000 um
+UNSEEN_LINES = (("met2", 0.14, 800e-6), ("met2", 0.14, 3000e-6), ("met2", 0.56, 2000e-6),
+                ("met3", 0.30, 2000e-6), ("met3", 1.20, 5000e-6), ("met5", 1.60, 4000e-6))
+
+# the specification's bound on a far-end delay, and on the receiving cell's delay moved by the
+# far-end transition's error
+BOUND_PCT = 5.0
+BOUND_S = 2.0e-12
+TRANSITION_BOUND = 0.02
 
 
-def line_loads(lines: list[Line]) -> tuple[list[LineLoad], LineLoad]:
-    """The fits' line loads and the unseen check line, from the extracted wires."""
-    fit = [LineLoad(find(lines, layer), length) for layer, length in FIT_LINES]
-    layer, length = CHECK_LINE
-    return fit, LineLoad(find(lines, layer), length)
+def _loads(lines: list[Line], table, cl: float = 0.0) -> list[LineLoad]:
+    return [LineLoad(find(lines, layer, width), length, cl=cl) for layer, width, length in table]
+
+
+def fit_loads(lines: list[Line]) -> list[LineLoad]:
+    """The plain Thevenin's line loads, from the extracted wires."""
+    return _loads(lines, FIT_LINES)
+
+
+def unseen_loads(lines: list[Line], cl: float) -> list[LineLoad]:
+    """The six unseen lines, each loaded at its far end by ``cl`` (a copy of the driving cell's input)."""
+    return _loads(lines, UNSEEN_LINES, cl)
+
+
+def line_record(load: LineLoad) -> dict:
+    r, c, _ = load.line.totals(load.length_m)
+    return dict(name=load.name, layer=load.line.layer, width_um=load.line.width_um,
+                length_um=load.length_m * 1e6, r_line=r, c_line=c, cl=load.cl, style=load.line.style,
+                eps_r=load.line.eps_r)
+
+
+def check_slews(slews: list[float], every: bool) -> list[tuple[float, bool]]:
+    """Input slews of the unseen-line checks, each with whether it lies on the grid.
+
+    Off the grid: the geometric middle of an interval below the axis's middle and of its last
+    interval, two different intervals. ``every`` takes every grid slew; otherwise the first, the
+    two off the grid and the last.
+    """
+    if len(slews) < 3:
+        raise ValueError("the unseen-line checks need a slew axis of at least 3 points")
+    middle = (len(slews) - 2) // 2
+    off = [math.sqrt(slews[middle] * slews[middle + 1]), math.sqrt(slews[-2] * slews[-1])]
+    grid = list(slews) if every else [slews[0], slews[-1]]
+    return sorted([(s, True) for s in grid] + [(s, False) for s in off])
+
+
+def edge_table(arc: ArcTables, cond: Conditions, edge: str) -> DriverTable:
+    return DriverTable.from_arc(arc, edge, cond.header.slew_derate_from_library, cond.slew_lo(edge),
+                                cond.out_mid(edge), cond.slew_hi(edge))
+
+
+def table_record(table: DriverTable) -> dict:
+    return dict(slews=list(table.slews), loads=list(table.loads), delay=[list(r) for r in table.delay],
+                transition=[list(r) for r in table.transition], lo=table.lo, mid=table.mid, hi=table.hi)
+
+
+def table_of(record: dict) -> DriverTable:
+    return DriverTable(slews=tuple(record["slews"]), loads=tuple(record["loads"]),
+                       delay=tuple(tuple(r) for r in record["delay"]),
+                       transition=tuple(tuple(r) for r in record["transition"]),
+                       lo=record["lo"], mid=record["mid"], hi=record["hi"])
 
 
 def _fit_row(job: tuple) -> dict:
     loads, delays, slews, thresholds, fit_lines, line_delays, line_slews, slew = job
     lo, mid, hi = thresholds
     f = fit_thevenin(loads, delays, slews, lo=lo, mid=mid, hi=hi, lines=fit_lines,
-                     line_delays=line_delays, line_slews=line_slews)
+                     line_delays=line_delays, line_slews=line_slews, delays_only=True)
     return dict(slew=slew, slope_ratio=slope_ratio(loads, delays, slews), **asdict(f))
 
 
-def fit_arc(arc: ArcTables, cond: Conditions, line_data: dict, fit_lines: list[LineLoad],
-            jobs: int = 1) -> dict[str, list[dict]]:
-    """{edge: [{slew, t0, trise, rtr, errors...}, ...]} for one arc.
-
-    Each fit takes one table row (one input transition over every load of the grid)
-    and the cell's far-end delays and transitions into the line loads at that transition.
-    """
+def plain_fits(arc: ArcTables, cond: Conditions, line_data: dict, fit_lines: list[LineLoad],
+               slews: list[float], jobs: int = 1) -> dict[str, list[dict]]:
+    """The plain Thevenin, one (t0, Trise, Rtr) per edge and input-slew bin of ``slews``,
+    fitted to delays alone over the table row's lumped loads and the fit lines."""
     derate = cond.header.slew_derate_from_library
     work = []
     for edge in EDGES:
-        for i, slew in enumerate(arc.slews):
+        for slew in slews:
+            i = arc.slews.index(slew)
             try:
                 far = [line_data[(slew, x.name)] for x in fit_lines]
             except KeyError as e:
@@ -87,27 +138,181 @@ def slope_ratio(loads, delays, slews) -> float:
     return (slews[-1] - slews[-2]) / dd
 
 
-def drivers(arcs: list[ArcTables], pins: dict[tuple[str, str], PinCap], cond: Conditions,
-            line_data: dict[str, dict], fit_lines: list[LineLoad], jobs: int = 1) -> dict:
-    """Driver models of architecture §5: Thevenin fits per output pin, and Co per input pin and edge.
+def bound_ratio(model: float, truth: float) -> float:
+    """|model - truth| over the specification's bound, max(5 % of truth, 2 ps); a pass is <= 1."""
+    return abs(model - truth) / max(BOUND_PCT / 100.0 * abs(truth), BOUND_S)
 
-    ``line_data`` holds, per cell, the line-load results keyed by (input transition, line name).
+
+def transition_effect(table: DriverTable, derate: float, model: float, truth: float,
+                      ceff: float) -> float | None:
+    """How far the receiving cell's delay moves when its input slew is ``model`` instead of
+    ``truth`` (measured lo-to-hi times), over its delay at ``truth``.
+
+    The receiving cell is a copy of the driver, loaded as the stage is (a repeated line of
+    equal stages). None where either slew lies outside the table's slew axis: there the model
+    refuses the next stage.
     """
-    data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "cells": {},
-            "fit_lines": [dict(layer=x.line.layer, width_um=x.line.width_um, length_um=x.length_m * 1e6,
-                               style=x.line.style, eps_r=x.line.eps_r) for x in fit_lines]}
-    for arc in arcs:
-        cell = data["cells"].setdefault(arc.cell, {"outputs": {}, "inputs": {}})
-        edges = fit_arc(arc, cond, line_data[arc.cell], fit_lines, jobs)
-        cell["outputs"][arc.outpin] = {"related_pin": arc.inpin, "edges": edges}
-        pin = pins[(arc.cell, arc.inpin)]
-        cell["inputs"][arc.inpin] = {"Co_rise": pin.rise_f, "Co_fall": pin.fall_f}
-    return data
+    try:
+        at_truth, _ = table.at(truth / derate, ceff)
+        at_model, _ = table.at(model / derate, ceff)
+    except CeffError:
+        return None
+    return (at_model - at_truth) / at_truth
+
+
+def check_point(cell: str, edge: str, table: DriverTable, derate: float, slew: float, on_grid: bool,
+                load: LineLoad, measured: dict, plain: dict | None) -> dict:
+    """One unseen-line point: the Ceff stage and the plain Thevenin against the cell's ngspice run."""
+    cell_delay = measured[f"d_{edge}"]
+    cell_transition = measured[f"s_{edge}"] * derate
+    row = dict(cell=cell, edge=edge, slew=slew, on_grid=on_grid, line=load.name, c_total=load.total_c,
+               cell_delay=cell_delay, cell_transition=cell_transition, cell_pin=measured[f"near_{edge}"],
+               error=None, plain_delay=None, plain_rel=None, plain_ratio=None)
+    if plain is not None:
+        pd, _ = line_delay_slew(plain["t0"], plain["trise"], plain["rtr"], load, lo=table.lo, mid=table.mid,
+                                hi=table.hi)
+        row.update(plain_delay=pd, plain_rel=(pd - cell_delay) / cell_delay,
+                   plain_ratio=bound_ratio(pd, cell_delay))
+    try:
+        st = stage(table, slew, PiModel.of_line(load))
+        delay, transition = far_end(table, st, load)
+    except CeffError as e:
+        row["error"] = str(e)
+        return row
+    effect = transition_effect(table, derate, transition, cell_transition, st.ceff)
+    row.update(ceff=st.ceff, rd=st.source.rd, t0=st.source.t0, trise=st.source.trise, rounds=st.rounds,
+               model_pin=st.pin_time, model_delay=delay, model_transition=transition,
+               rel=(delay - cell_delay) / cell_delay, ratio=bound_ratio(delay, cell_delay),
+               transition_rel=(transition - cell_transition) / cell_transition, effect=effect)
+    return row
+
+
+def unseen_checks(cell: str, arc: ArcTables, cond: Conditions, measured: dict, loads: list[LineLoad],
+                  slews: list[tuple[float, bool]], plain: dict[str, list[dict]]) -> list[dict]:
+    """Every edge, check slew and unseen line of one cell."""
+    derate = cond.header.slew_derate_from_library
+    out = []
+    for edge in EDGES:
+        table = edge_table(arc, cond, edge)
+        fits = {f["slew"]: f for f in plain[edge]}
+        for slew, on_grid in slews:
+            for load in loads:
+                try:
+                    m = measured[(slew, load.name)]
+                except KeyError:
+                    raise SpiceError(f"{cell}: no unseen-line result of {load.name} at {slew:.4g} s") from None
+                out.append(check_point(cell, edge, table, derate, slew, on_grid, load, m, fits.get(slew)))
+    return out
+
+
+def worst(points: list[dict], key: str) -> dict | None:
+    """The point with the largest |key| (ties: the smaller input slew); None where no point has a value."""
+    valued = [p for p in points if p.get(key) is not None]
+    if not valued:
+        return None
+    return max(valued, key=lambda p: (abs(p[key]), -p["slew"]))
+
+
+def verdict(points: list[dict]) -> dict:
+    """One cell and edge judged on its unseen-line points: kept only where every stage settled on
+    the table's axes, every far-end delay is within its bound and every judged transition effect
+    within TRANSITION_BOUND."""
+    if not points:
+        raise ValueError("no unseen-line points to judge")
+    failed = [p for p in points if p["error"]]
+    delay = worst(points, "ratio")
+    effect = worst(points, "effect")
+    reasons = []
+    if failed:
+        reasons.append(f"{len(failed)} stage(s) refused: {failed[0]['line']} at "
+                       f"{failed[0]['slew'] * 1e12:.4g} ps, {failed[0]['error']}")
+    if delay is not None and delay["ratio"] > 1.0:
+        reasons.append(f"far-end delay {100 * delay['rel']:+.1f} % on {delay['line']} at "
+                       f"{delay['slew'] * 1e12:.4g} ps input ({delay['ratio']:.2f} of the bound)")
+    if effect is not None and abs(effect["effect"]) > TRANSITION_BOUND:
+        reasons.append(f"the far-end transition moves the receiving cell's delay by "
+                       f"{100 * effect['effect']:+.2f} % on {effect['line']} at {effect['slew'] * 1e12:.4g} ps input")
+    return dict(delay=delay, effect=effect, refused=len(failed),
+                past_axes=sum(1 for p in points if not p["error"] and p["effect"] is None),
+                reasons=reasons, kept=not reasons)
+
+
+def leave_out_misses(data: dict, checks: list[dict]) -> list[dict]:
+    """Move each cell edge that misses its unseen lines from data["cells"] to data["left_out"],
+    and return those misses with their measured errors."""
+    misses = []
+    data.setdefault("left_out", {})
+    for cell in sorted(data["cells"]):
+        cd = data["cells"][cell]
+        for pin, od in cd["outputs"].items():
+            for edge in EDGES:
+                mine = [c for c in checks if c["cell"] == cell and c["edge"] == edge]
+                if not mine:
+                    raise ValueError(f"{cell} {edge}: no unseen-line check")
+                v = verdict(mine)
+                if v["kept"]:
+                    continue
+                out = data["left_out"].setdefault(cell, {"outputs": {}, "inputs": cd["inputs"]})
+                out["outputs"].setdefault(pin, {"related_pin": od["related_pin"], "edges": {}})
+                out["outputs"][pin]["edges"][edge] = od["edges"].pop(edge)
+                misses.append(dict(cell=cell, corner=data["corner"], edge=edge, reasons=v["reasons"],
+                                   worst=v["delay"]))
+        if not any(od["edges"] for od in cd["outputs"].values()):
+            del data["cells"][cell]
+    return misses
+
+
+def pi_check_deck(cond: Conditions, edge: str, st, pi: PiModel, name: str) -> Deck:
+    """The stage's Thevenin driving its pi model: the near end's mid time and the charge through Rd by then."""
+    src = st.source
+    if src.t0 < 0:
+        raise SpiceError("a pi check deck needs t0 >= 0: the source ramp cannot start before time 0")
+    tau = (src.rd + pi.r) * pi.total
+    v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
+    text = fill(template("ceff_pi.sp"), edge=edge, v0=spice_num(v0), v1=spice_num(v1), t0=spice_num(src.t0),
+                t0e=spice_num(src.t0 + src.trise), rd=spice_num(src.rd), c_near=spice_num(pi.c_near),
+                r=spice_num(pi.r), c_far=spice_num(pi.c_far), tstep=spice_num(min(src.trise, tau) / 1000.0),
+                tstop=spice_num(src.t0 + src.trise + 6.0 * tau),
+                mid=spice_num(v0 + cond.out_mid(edge) * (v1 - v0)))
+    return Deck(name=name, text=text, expect={"pi": ["t_mid", "charge"]})
+
+
+def pi_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, slew: float, load: LineLoad,
+             tag: str) -> dict:
+    """A second simulation of one stage: ngspice's near-end mid time and charge over voltage
+    against the stage's pin time and Ceff."""
+    pi = PiModel.of_line(load)
+    st = stage(table, slew, pi)
+    (res,) = runner.run([pi_check_deck(cond, edge, st, pi, f"ceff_pi_{tag}_{edge}")], stage=f"Ceff check {tag}")
+    r = res["pi"]
+    swing = cond.vdd * table.mid
+    ceff = abs(r["charge"]) / swing
+    return dict(edge=edge, slew=slew, line=load.name, c_total=pi.total, ceff=st.ceff, ngspice_ceff=ceff,
+                ceff_rel=(st.ceff - ceff) / ceff, pin_time=st.pin_time, ngspice_pin_time=r["t_mid"],
+                pin_rel=(st.pin_time - r["t_mid"]) / r["t_mid"], rounds=st.rounds, t0=st.source.t0,
+                trise=st.source.trise, rd=st.source.rd)
+
+
+def far_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, slew: float, load: LineLoad,
+              tag: str) -> dict:
+    """A second simulation of one stage's far end: ngspice of the Thevenin driving the ladder
+    against the closed form's far-end delay and transition."""
+    from .lineload import thevenin_line_deck
+    st = stage(table, slew, PiModel.of_line(load))
+    src = st.source
+    delay, transition = far_end(table, st, load)
+    (res,) = runner.run([thevenin_line_deck(cond, edge, src.t0, src.trise, src.rd, load, f"ceff_far_{tag}_{edge}")],
+                        stage=f"far-end check {tag}")
+    r = res["line"]
+    sim_transition = abs(r["t_hi"] - r["t_lo"])
+    return dict(edge=edge, slew=slew, line=load.name, closed_delay=delay, ngspice_delay=r["t_mid"],
+                delay_rel=(delay - r["t_mid"]) / r["t_mid"], closed_transition=transition,
+                ngspice_transition=sim_transition, transition_rel=(transition - sim_transition) / sim_transition)
 
 
 def hand_check_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: float, c: float,
                     name: str) -> Deck:
-    """The fitted Thevenin source driving a lumped C, as a second simulation."""
+    """A Thevenin source driving a lumped C, as a second simulation."""
     tau = rtr * c
     tstop = t0 + trise + 12.0 * tau
     tstep = min(trise, tau) / 2000.0 if trise > 0 else tau / 2000.0
@@ -125,7 +330,7 @@ def hand_check_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: f
 
 
 def hand_check(runner: Runner, cond: Conditions, edge: str, fit: dict, c: float, tag: str) -> dict:
-    """Closed-form delay and slew of a fitted source into C against ngspice's."""
+    """Closed-form delay and slew of a Thevenin source into C against ngspice's."""
     if fit["t0"] < 0:
         raise SpiceError("hand check needs t0 >= 0: the source ramp cannot start before time 0")
     delay, slew = thevenin_delay_slew(fit["t0"], fit["trise"], fit["rtr"], c, lo=cond.slew_lo(edge),
@@ -141,59 +346,33 @@ def hand_check(runner: Runner, cond: Conditions, edge: str, fit: dict, c: float,
                 delay_rel=(delay - sim_delay) / sim_delay, slew_rel=(slew - sim_slew) / sim_slew)
 
 
-def line_check(runner: Runner, cond: Conditions, cell: str, fits: dict[str, list[dict]],
-               cell_data: dict, load: LineLoad, tag: str) -> list[dict]:
-    """Second simulation on a line no fit saw: per edge and input-slew bin, ngspice of the
-    fitted Thevenin driving the line against ngspice of the cell driving it (far-end 50 %
-    delays), and the ladder's closed form against the same Thevenin run."""
-    decks, keys = [], []
-    for edge in EDGES:
-        for f in fits[edge]:
-            name = f"thevenin_line_{tag}_{edge}_s{f['slew'] * 1e12:.4g}ps".replace(".", "p")
-            decks.append(thevenin_line_deck(cond, edge, f["t0"], f["trise"], f["rtr"], load, name))
-            keys.append((edge, f))
+def stage_hand_checks(runner: Runner, cond: Conditions, cell: str, arc: ArcTables, slew: float,
+                      load: LineLoad) -> list[dict]:
+    """One stage of ``cell`` per edge, three second simulations: its Thevenin into the lumped
+    Ceff against the table there, into the pi model (Ceff and pin time), and into the line (far end)."""
     out = []
-    for (edge, f), res in zip(keys, runner.run(decks, stage=f"unseen line {tag}")):
-        r = res["line"]
-        try:
-            cell_delay = cell_data[(f["slew"], load.name)][f"d_{edge}"]
-        except KeyError:
-            raise SpiceError(f"{cell}: no line-load result of {load.name} at {f['slew']:.4g} s") from None
-        model_delay, _ = line_delay_slew(f["t0"], f["trise"], f["rtr"], load, lo=cond.slew_lo(edge),
-                                         mid=cond.out_mid(edge), hi=cond.slew_hi(edge))
-        out.append(dict(cell=cell, edge=edge, slew=f["slew"], line=load.name, cell_delay=cell_delay,
-                        thevenin_delay=r["t_mid"], closed_delay=model_delay,
-                        rel=(r["t_mid"] - cell_delay) / cell_delay,
-                        closed_rel=(model_delay - r["t_mid"]) / r["t_mid"]))
+    tag = f"{cell}_{cond.corner}"
+    for edge in EDGES:
+        table = edge_table(arc, cond, edge)
+        st = stage(table, slew, PiModel.of_line(load))
+        src = st.source
+        lumped = hand_check(runner, cond, edge, dict(t0=src.t0, trise=src.trise, rtr=src.rd), st.ceff, tag)
+        delay, transition = table.at(slew, st.ceff)
+        lumped.update(table_delay=delay, table_transition=transition)
+        out.append(dict(cell=cell, edge=edge, slew=slew, line=load.name, lumped=lumped,
+                        pi=pi_check(runner, cond, edge, table, slew, load, tag),
+                        far=far_check(runner, cond, edge, table, slew, load, tag)))
     return out
 
 
-def worst_check(checks: list[dict]) -> dict:
-    """The check with the largest |error| against the cell (ties: the smaller input slew)."""
-    if not checks:
-        raise ValueError("no line checks to judge")
-    return max(checks, key=lambda c: (abs(c["rel"]), -c["slew"]))
-
-
-def leave_out_misses(data: dict, checks: list[dict], bound: float = CHECK_BOUND) -> list[dict]:
-    """Move each cell whose worst unseen-line difference exceeds ``bound`` from data["cells"]
-    to data["left_out"], and return those misses with their measured error."""
-    misses = []
-    data.setdefault("left_out", {})
-    for cell in sorted(data["cells"]):
-        mine = [c for c in checks if c["cell"] == cell]
-        if not mine:
-            raise ValueError(f"{cell}: no unseen-line check")
-        worst = worst_check(mine)
-        if abs(worst["rel"]) > bound:
-            data["left_out"][cell] = data["cells"].pop(cell)
-            misses.append(dict(cell=cell, corner=data["corner"], worst=worst, bound=bound))
-    return misses
-
-
-def pick_bin(fits: list[dict], slew: float) -> dict:
-    """The fit whose input-slew bin is nearest ``slew`` (log distance; ties to the smaller)."""
-    return min(fits, key=lambda f: (abs(math.log(f["slew"] / slew)), f["slew"]))
+def driver_record(arc: ArcTables, cond: Conditions, pin: PinCap, plain: dict[str, list[dict]]) -> dict:
+    """A cell's driver model: per edge its table and Rd per input-slew bin, with the plain fits beside."""
+    edges = {}
+    for edge in EDGES:
+        table = edge_table(arc, cond, edge)
+        edges[edge] = dict(table=table_record(table), rd=table.rd_bins(), plain=plain[edge])
+    return {"outputs": {arc.outpin: {"related_pin": arc.inpin, "edges": edges}},
+            "inputs": {arc.inpin: {"Co_rise": pin.rise_f, "Co_fall": pin.fall_f}}}
 
 
 def save(data: dict, path: Path):
@@ -201,26 +380,50 @@ def save(data: dict, path: Path):
     path.write_text(json.dumps(data, indent=1, sort_keys=True))
 
 
+def _finite(values) -> bool:
+    return all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)
+
+
 def load(path: Path) -> dict:
-    """A driver file as save wrote it; a missing file, or a fit without its three values, is an error."""
+    """A driver file as save wrote it; a missing file, or an edge whose table or Rd cannot be used,
+    is an error."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: no driver file (run netcorr char)")
     try:
         data = json.loads(path.read_text())
+        missing = [k for k in ("corner", "fit_lines", "unseen", "hand_check", "cells", "left_out") if k not in data]
+        if missing:
+            raise ValueError(f"lacks {', '.join(missing)}")
         for group in ("cells", "left_out"):
             for cell, cd in data[group].items():
                 for out, od in cd["outputs"].items():
-                    for edge in EDGES:
-                        for f in od["edges"][edge]:
-                            values = [f["slew"], f["t0"], f["trise"], f["rtr"]]
-                            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-                                raise ValueError(f"{cell} {out} {edge}: a fit value is not a finite number")
+                    for edge, ed in od["edges"].items():
+                        if edge not in EDGES:
+                            raise ValueError(f"{cell} {out}: no edge {edge!r}")
+                        table = table_of(ed["table"])
+                        if len(ed["rd"]) != len(table.slews) or not _finite(ed["rd"]) or min(ed["rd"]) <= 0:
+                            raise ValueError(f"{cell} {out} {edge}: Rd is not one finite value > 0 a slew bin")
+                        for f in ed["plain"]:
+                            if not _finite([f["slew"], f["t0"], f["trise"], f["rtr"]]):
+                                raise ValueError(f"{cell} {out} {edge}: a plain fit value is not a finite number")
                             if not (f["rtr"] > 0 and f["trise"] >= 0):
-                                raise ValueError(f"{cell} {out} {edge}: Rtr {f['rtr']!r} or Trise {f['trise']!r} out of range")
-        missing = [k for k in ("corner", "fit_lines", "line_check", "hand_check") if k not in data]
-        if missing:
-            raise ValueError(f"lacks {', '.join(missing)}")
+                                raise ValueError(f"{cell} {out} {edge}: Rtr {f['rtr']!r} or Trise "
+                                                 f"{f['trise']!r} out of range")
+                for pin, caps in cd["inputs"].items():
+                    if not _finite(caps.values()) or min(caps.values()) <= 0:
+                        raise ValueError(f"{cell} {pin}: an input capacitance is not finite and > 0")
     except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError) as e:
         raise SpiceError(f"{path}: not a driver file: {e}") from None
     return data
+
+
+def stage_of(data: dict, cell: str, edge: str, slew: float, load: LineLoad):
+    """The Ceff stage of a kept driver model; a cell edge left out, or absent, is an error."""
+    try:
+        (od,) = data["cells"][cell]["outputs"].values()
+        ed = od["edges"][edge]
+    except (KeyError, ValueError):
+        raise CeffError(f"no driver model of {cell} {edge} at {data.get('corner')}") from None
+    return stage(table_of(ed["table"]), slew, PiModel.of_line(load))
+

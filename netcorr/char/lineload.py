@@ -48,34 +48,65 @@ def point_block(cond: Conditions, pid: str, slew: float, load: LineLoad, settle_
 
 def line_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, netlist: Path,
               slew: float, loads: list[LineLoad], settle_ohm: float) -> Deck:
-    """One input transition, the cell driving each line load in turn, from the least total C up.
+    """One input transition, the cell driving each line load in turn, from the least total C up."""
+    tag = f"s{slew * 1e12:.4g}ps".replace(".", "p")
+    return points_deck(kit, cond, cell, inpin, outpin, netlist, [(slew, x) for x in loads], settle_ohm,
+                       f"lines_{cell}_{cond.corner}_{tag}")
 
-    The step rule takes the previous load's far-end transitions as a bound on this one's;
-    along the order of total C that holds within the few per cent that a line's own R moves it.
+
+def points_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, netlist: Path,
+                points: list[tuple[float, LineLoad]], settle_ohm: float, name: str) -> Deck:
+    """The cell driving line loads at input transitions, every point in one ngspice process.
+
+    Points run by input transition and, within one, from the least total C up. The step rule
+    takes the previous load's far-end transitions as a bound on this one's; along the order of
+    total C that holds within the few per cent that a line's own R moves it, so each new input
+    transition starts again from the first point's step.
     """
-    if abs(cond.full_ramp(slew, "rise") - cond.full_ramp(slew, "fall")) > 1e-18:
+    if not points:
+        raise SpiceError("a line-load deck needs at least one point")
+    if any(abs(cond.full_ramp(s, "rise") - cond.full_ramp(s, "fall")) > 1e-18 for s, _ in points):
         raise SpiceError("rise and fall slew thresholds differ: the bench drives one ramp time per point")
-    sections = {x.sections for x in loads}
+    sections = {x.sections for _, x in points}
     if len(sections) != 1:
         raise SpiceError("the line loads of one deck must share their number of sections")
-    if [x.total_c for x in loads] != sorted(x.total_c for x in loads):
-        raise SpiceError("the line loads of a deck run from the least total C up (the step rule needs it)")
+    slews = [s for s, _ in points]
+    if slews != sorted(slews):
+        raise SpiceError("the points of a deck run by input transition (the step rule needs it)")
+    for s in set(slews):
+        totals = [x.total_c for t, x in points if t == s]
+        if totals != sorted(totals):
+            raise SpiceError("the line loads of a deck run from the least total C up (the step rule needs it)")
     blocks, expect = [], {}
-    for k, load in enumerate(loads):
+    for k, (slew, load) in enumerate(points):
+        if k > 0 and slew != points[k - 1][0]:
+            blocks.append(first_lines())
         blocks.append(point_block(cond, f"p{k}", slew, load, settle_ohm))
         expect[f"p{k}"] = list(QUANTITIES) + ["near_rise", "near_fall", "v_high", "v_low", "tmax"]
     n = sections.pop()
+    first_slew, first_load = points[0]
     text = fill(template("line_load.sp"), cell=full_name(cell), corner=cond.corner,
                 vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
                 sections=n, models=cond.models.name, netlist=netlist.name,
-                t1=spice_num(line_timing(cond, slew, loads[0], settle_ohm)["t1"]),
+                t1=spice_num(line_timing(cond, first_slew, first_load, settle_ohm)["t1"]),
                 instance=instance(kit, cell, inpin, outpin), ladder=ladder_text(n), first=first_lines(),
                 points="\n".join(blocks))
-    tag = f"s{slew * 1e12:.4g}ps".replace(".", "p")
-    return Deck(name=f"lines_{cell}_{cond.corner}_{tag}", text=text, expect=expect,
+    return Deck(name=name, text=text, expect=expect,
                 files={netlist.name: netlist, cond.models.name: cond.models},
                 spiceinit=cond.spiceinit,
-                stop_times=tuple(line_timing(cond, slew, x, settle_ohm)["tstop"] for x in loads))
+                stop_times=tuple(line_timing(cond, s, x, settle_ohm)["tstop"] for s, x in points))
+
+
+def _results(deck: Deck, points: list[tuple[float, LineLoad]], res: dict, cond: Conditions) -> dict:
+    out = {}
+    for k, (slew, load) in enumerate(points):
+        r = res[f"p{k}"]
+        check_point(deck.name, load.name, r, QUANTITIES, cond.vdd)
+        out[(slew, load.name)] = {"d_rise": r["d_rise"], "d_fall": r["d_fall"],
+                                  "s_rise": cond.table_slew(r["s_rise"]),
+                                  "s_fall": cond.table_slew(r["s_fall"]),
+                                  "near_rise": r["near_rise"], "near_fall": r["near_fall"]}
+    return out
 
 
 def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
@@ -89,14 +120,24 @@ def simulate(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, 
     decks = [line_deck(kit, cond, cell, inpin, outpin, netlist, s, loads, settle_ohm) for s in slews]
     out = {}
     for deck, slew, res in zip(decks, slews, runner.run(decks, stage=f"line loads {cell} {cond.corner}")):
-        for k, load in enumerate(loads):
-            r = res[f"p{k}"]
-            check_point(deck.name, load.name, r, QUANTITIES, cond.vdd)
-            out[(slew, load.name)] = {"d_rise": r["d_rise"], "d_fall": r["d_fall"],
-                                      "s_rise": cond.table_slew(r["s_rise"]),
-                                      "s_fall": cond.table_slew(r["s_fall"]),
-                                      "near_rise": r["near_rise"], "near_fall": r["near_fall"]}
+        out.update(_results(deck, [(slew, x) for x in loads], res, cond))
     return out
+
+
+def simulate_points(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
+                    netlist: Path, slews: list[float], loads: list[LineLoad], settle_ohm: float,
+                    tag: str) -> dict[tuple[float, str], dict]:
+    """Far-end delays and transitions of the cell into every line load at every input transition,
+    in one ngspice process."""
+    names = [x.name for x in loads]
+    if len(set(names)) != len(names):
+        raise SpiceError("two line loads share a name")
+    loads = sorted(loads, key=lambda x: x.total_c)
+    points = [(s, x) for s in sorted(slews) for x in loads]
+    deck = points_deck(kit, cond, cell, inpin, outpin, netlist, points, settle_ohm,
+                       f"{tag}_{cell}_{cond.corner}")
+    (res,) = runner.run([deck], stage=f"{tag} {cell} {cond.corner}")
+    return _results(deck, points, res, cond)
 
 
 def thevenin_line_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: float,

@@ -243,6 +243,7 @@ def fit_thevenin(
     lines=(),
     line_delays=(),
     line_slews=(),
+    delays_only: bool = False,
 ) -> TheveninFit:
     """Least-squares fit of (t0, trise, rtr) to a sweep of lumped loads and line loads.
 
@@ -251,7 +252,8 @@ def fit_thevenin(
     are relative, (model - measured) / measured, so small and large loads
     weigh alike.  Bounds: trise >= 0, rtr > 0, t0 free.  ``lines`` are LineLoad
     ladders with the measured far-end delays (input mid to far-end mid) and far-end
-    slews; their residuals join the lumped ones with the same weight.
+    slews; their residuals join the lumped ones with the same weight. With ``delays_only`` the
+    transitions are left out of the fit and only reported.
 
     Starting point, from the data:
 
@@ -285,14 +287,17 @@ def fit_thevenin(
     def to_params(x):
         return x[0] * t_unit, x[1] * t_unit, x[2] * r_unit
 
-    def residuals(x):
+    def residuals(x, every=False):
         t0, trise, rtr = to_params(x)
         model = np.array([thevenin_delay_slew(t0, trise, rtr, ci, lo, mid, hi) for ci in c])
-        parts = [(model[:, 0] - d) / d, (model[:, 1] - s) / s]
+        delay, slew = (model[:, 0] - d) / d, (model[:, 1] - s) / s
+        line_delay, line_slew = np.zeros(0), np.zeros(0)
         if lines:
             far = np.array([line_model.delay_slew(k, t0, trise, rtr) for k in range(len(lines))])
-            parts += [(far[:, 0] - line_d) / line_d, (far[:, 1] - line_s) / line_s]
-        return np.concatenate(parts)
+            line_delay, line_slew = (far[:, 0] - line_d) / line_d, (far[:, 1] - line_s) / line_s
+        if delays_only and not every:
+            return np.concatenate([delay, line_delay])
+        return np.concatenate([delay, slew, line_delay, line_slew])
 
     x_start = np.array([t0_start / t_unit, trise_start / t_unit, 1.0])
     result = least_squares(
@@ -312,7 +317,7 @@ def fit_thevenin(
     t0, trise, rtr = to_params(result.x)
     if not rtr > 0.0:
         raise RuntimeError(f"Thevenin fit reached rtr = {rtr!r} ohm, no driver resistance")
-    rel = residuals(result.x)
+    rel = residuals(result.x, every=True)
     n, m = len(c), len(lines)
     return TheveninFit(
         t0=float(t0),

@@ -71,13 +71,14 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str) -> Path:
     L += ["", "## Kit domain", "",
           "Each class's drawn wires (every layer and width of the wire report) at "
           f"{kit.LENGTH_UM[0]:g} to {kit.LENGTH_UM[1]:g} um, behind an ideal source of Rtr "
-          f"{kit.RTR_OHM[0]:g} to {kit.RTR_OHM[1]:g} ohm (length and Rtr on a log scale), Trise "
+          f"{kit.RTR_OHM[0]:g} to {kit.RTR_OHM[1]:g} ohm, Trise "
           f"{kit.TRISE_S[0] * 1e12:g} to {kit.TRISE_S[1] * 1e12:g} ps and CL {kit.CL_F[0] * 1e15:g} to "
-          f"{kit.CL_F[1] * 1e15:g} fF. These cover every driver that characterisation fitted at either corner, "
-          "kept or left out (Rtr, Trise and input capacitance); the study fails where one falls outside. The truth "
+          f"{kit.CL_F[1] * 1e15:g} fF (length, Rtr and Trise on a log scale). These cover every driver model of "
+          "either corner, kept or left out, with a margin of 10 %: its Rd, input capacitance and the Trise of its "
+          "served stages on the unseen lines; the study fails where one falls outside. The truth "
           "is the paper domain's: the ladder under the same convergence rule, with LTRA as its cross-check. "
           f"The ladder steps at most the ramp plus the Elmore delay over {kit.STEPS_A_DELAY}, and LTRA's first run "
-          f"over {kit.LTRA_STEPS_A_DELAY}, since every source here is at least 2.5 Z0 and its ramp at least 0.4 tf; "
+          f"over {kit.LTRA_STEPS_A_DELAY}, since every source here is at least 1.7 Z0 and its ramp at least 0.4 tf; "
           "where LTRA is more than 1 % off the ladder its step is refined until two runs agree. "
           "ngspice's LTRA evaluates exp(r t / 2l) and stops with 'Timestep too small' as that nears the double's "
           f"range, so where a window reaches r t / 2l = {LTRA_EXP_LIMIT:g} the cross-check runs LTRA as an RC line.",

@@ -14,9 +14,10 @@ from .study import StudyError, ltra_settled, run_truth
 
 # the kit domain (architecture §7): drawn wires of a class, lengths, and sources that cover the drivers
 LENGTH_UM = (50.0, 5000.0)
-RTR_OHM = (200.0, 16000.0)      # buf_16 falling at tt (221 ohm) to buf_1 rising at ss (15 kohm)
-TRISE_S = (15e-12, 120e-12)     # the drivers' fitted Trise, 16.9 ps at tt to 115.9 ps at ss
+RTR_OHM = (150.0, 16000.0)      # Rd: buf_16 falling at tt (172 ohm) to buf_1 rising at ss (13.2 kohm)
+TRISE_S = (15e-12, 900e-12)     # Trise of the served unseen-line stages, 36 ps at tt to 741 ps at ss
 CL_F = (1e-15, 25e-15)          # one to two of the largest input pins measured (12.3 fF)
+MARGIN = 1.1                    # the ranges reach 10 % past every driver value they cover
 LAYER_CLASSES = ("local", "intermediate", "global")
 CORNERS = ("tt", "ss")
 
@@ -81,7 +82,7 @@ class KitPoint:
     def scale(self) -> float:
         """The crossing's time scale: the ramp and the Elmore delay.
 
-        Every driver has Rtr above 2.5 Z0 and Trise above 0.4 tf here, so the line's waves are damped
+        Every driver has Rtr above 1.7 Z0 and Trise above 0.4 tf here, so the line's waves are damped
         and the flight time does not set the step, as it does in the paper domain.
         """
         return self.trise + elmore(self.physical())
@@ -104,7 +105,7 @@ def class_lines(lines: list[Line], layer_class: str) -> list[Line]:
 
 
 def sample(lines: list[Line], layer_class: str, set_name: str, seed: int, count: int) -> list[KitPoint]:
-    """A Latin hypercube over wire, length, Rtr, Trise and CL; length and Rtr are spread on a log scale."""
+    """A Latin hypercube over wire, length, Rtr, Trise and CL; length, Rtr and Trise are spread on a log scale."""
     wires = class_lines(lines, layer_class)
     unit = qmc.LatinHypercube(d=5, seed=seed).random(count)
     points = []
@@ -113,7 +114,7 @@ def sample(lines: list[Line], layer_class: str, set_name: str, seed: int, count:
         points.append(KitPoint(
             name=f"{layer_class}_{set_name}_{i}", layer=w.layer, width_um=w.width_um,
             length_um=_log(LENGTH_UM, u_len), r=w.r, l=w.l, c=w.c, rtr=_log(RTR_OHM, u_rtr),
-            trise=float(TRISE_S[0] + u_tr * (TRISE_S[1] - TRISE_S[0])),
+            trise=_log(TRISE_S, u_tr),
             cl=float(CL_F[0] + u_cl * (CL_F[1] - CL_F[0]))))
     return points
 
@@ -130,24 +131,33 @@ def domain(wires: Path, layer_class: str, corner: str) -> dict[str, list[KitPoin
 
 
 def uncovered(drivers: dict) -> list[str]:
-    """Fitted drivers (kept or left out) whose Rtr, Trise or input capacitance lies outside the sampled ranges."""
+    """Driver models (kept or left out) that the sampled ranges do not cover with MARGIN: every
+    Rd bin, the Trise of every unseen-line stage that the model serves (settled, and its far-end
+    transition on the slew axis), every input capacitance, and the unseen lines' lengths (those
+    without a margin, as the sampled lengths end at a drawn one)."""
     out = []
+
+    def outside(what: str, value: float, bounds: tuple[float, float], scale: float, unit: str, margin=MARGIN):
+        if not bounds[0] * margin <= value <= bounds[1] / margin:
+            out.append(f"{what} {value * scale:.4g} {unit} outside {bounds[0] * scale:g} to {bounds[1] * scale:g} "
+                       f"{unit}" + (f" with a margin of {100 * (margin - 1):g} %" if margin != 1.0 else ""))
+
     for group in ("cells", "left_out"):
         for cell, cd in drivers[group].items():
             for pin, od in cd["outputs"].items():
-                for edge, fits in od["edges"].items():
-                    for f in fits:
-                        if not RTR_OHM[0] <= f["rtr"] <= RTR_OHM[1]:
-                            out.append(f"{cell} {pin} {edge}: Rtr {f['rtr']:.4g} ohm outside "
-                                       f"{RTR_OHM[0]:g} to {RTR_OHM[1]:g} ohm")
-                        if not TRISE_S[0] <= f["trise"] <= TRISE_S[1]:
-                            out.append(f"{cell} {pin} {edge}: Trise {f['trise'] * 1e12:.4g} ps outside "
-                                       f"{TRISE_S[0] * 1e12:g} to {TRISE_S[1] * 1e12:g} ps")
+                for edge, ed in od["edges"].items():
+                    for rd in ed["rd"]:
+                        outside(f"{cell} {pin} {edge}: Rd", rd, RTR_OHM, 1.0, "ohm")
             for pin, caps in cd["inputs"].items():
                 for edge, co in caps.items():
-                    if not CL_F[0] <= co <= CL_F[1]:
-                        out.append(f"{cell} {pin} {edge}: {co * 1e15:.4g} fF outside "
-                                   f"{CL_F[0] * 1e15:g} to {CL_F[1] * 1e15:g} fF")
+                    outside(f"{cell} {pin} {edge}:", co, CL_F, 1e15, "fF")
+    for p in drivers["unseen"]["points"]:
+        if p["error"] is None and p["effect"] is not None:
+            outside(f"{p['cell']} {p['edge']} on {p['line']} at {p['slew'] * 1e12:.4g} ps: Trise", p["trise"],
+                    TRISE_S, 1e12, "ps")
+    for lines in drivers["unseen"]["lines"].values():
+        for x in lines:
+            outside(f"unseen line {x['name']}: length", x["length_um"], LENGTH_UM, 1.0, "um", margin=1.0)
     return out
 
 

@@ -12,8 +12,13 @@ Built so far:
   length;
 - every drive strength of the repeaters (buf_1 to buf_16, clkbuf_1 to clkbuf_16) at tt
   and ss: delay and transition tables on the project's own index grid, input pin
-  capacitance, each corner's Liberty, and the Thevenin driver fits (t0, Trise, Rtr, Co)
-  over lumped and line loads with their check on a line no fit saw;
+  capacitance and each corner's Liberty;
+- the drivers' Ceff Thevenin from the cells' own tables (Rd per input-slew bin from the
+  transition slope, Ceff of the line's RC pi model at a fixed point), checked against the
+  cell in ngspice on six lines that no fit saw, with the far-end transition and its effect
+  on the next cell's delay; the plain Thevenin (one resistor fitted to delays) reported
+  beside it; and the joint Ro, Co of the minimum repeater across the drive strengths
+  (`reports/drivers_CORNER.md`);
 - the unified model's equations (16) to (40) and Condition I in
   `netcorr.model.unified`, with their constants re-derived in sympy
   (`reports/derivation.md`);
@@ -25,10 +30,14 @@ Built so far:
 
 What the brief asks for and is not built yet, or misses, stands in `signoff/pending`.
 
+li1 is drawn, extracted and in the line study, but it is no path or repeater layer: a few
+hundred um of it is 15 to 30 kohm.
+
 ## Set-up on a fresh machine
 
 Run the main job on its embedded default (the wires at tt and ss, the twelve
-repeaters at tt and at ss, and the line studies; writes `build/wires/CORNER.json`,
+repeaters at tt and at ss with their drivers checked at every input-slew bin, and the
+line studies; writes `build/wires/CORNER.json`,
 `build/lib/CORNER/netcorr_CORNER.lib`, `build/char/CORNER/drivers.json`,
 `build/lines/*.json`, `reports/wires.md`, `reports/char_CORNER.md`,
 `reports/drivers_CORNER.md` and `reports/lines_paper.md`):
@@ -43,7 +52,9 @@ Both create `.venv` (Python 3.11) and install the package with its dependencies
 first. Long ngspice stages report progress on stderr: decks finished of the total,
 cache hits and elapsed time, as a bar on a terminal and otherwise as a line at each
 tenth done. `.ci/run` installs the system packages, calls `make test`, rebuilds with
-`make char` and `make lines`, runs the sign-off and checks the pending list.
+`make char CHECK_SLEWS=ci` (the drivers' unseen lines at four input slews: the first, one
+off the grid, one in the last interval and the last) and `make lines`, runs the sign-off
+and checks the pending list.
 
 ## Tools the project needs
 
