@@ -2,9 +2,11 @@ CI time budget
 ==============
 
 The plan's budget (architecture, section 15) is 2 cores and 60 minutes in all,
-shared as installs 3, unit tests 3, characterisation 12, line study 8, paths 10,
-signoff re-simulation 10 and faults 10 minutes. Each issue measures its part on a
-cold clone and records it here.
+shared as installs 2, unit tests 4, characterisation 15 (with the drivers' unseen
+lines), line studies 10, paths 10, signoff checks 6, faults 10 and a margin of 3
+minutes; the runs before run J were judged against the earlier shares (installs 3,
+unit tests 3, characterisation 12, line study 8, signoff re-simulation 10). Each issue
+measures its part on a cold clone and records it here.
 
 Repeaters buf_8 and clkbuf_8 at tt
 ----------------------------------
@@ -249,6 +251,74 @@ domain at tt and ss (543 and 540 processes). Characterisation took 526 s wall an
 it; a point that runs to N = 1600 has a deck of its own. With run G's figure for
 characterisation (31 minutes) the whole run comes to about 54 minutes of the 60, before
 the paths. No run on 2 cores was made.
+
+Driver models: the Ceff Thevenin and its unseen lines
+-----------------------------------------------------
+
+The driver stage now runs, per cell and corner, the cell into the plain Thevenin's six
+fit lines at the grid slews of its checks (one deck a slew) and into the six unseen
+lines at every check slew in one ngspice process. CI takes four check slews (the first,
+two off the grid, the last); the main job takes every grid slew and the two off it.
+
+**Run J** is ``.ci/run`` on a cold clone of 2b23632 (2026-12-20, 8 cores, the same
+settings as run A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 52 s
+     -
+   * - ``make test`` (510 tests)
+     - 52 s
+     -
+   * - ``make char CHECK_SLEWS=ci``, tt: 502 ngspice processes
+     - 396 s: 354 s tables, pin capacitance, line loads and unseen lines, 42 s drivers
+       and checks
+     - 1559 s of ngspice
+   * - ``make char CHECK_SLEWS=ci``, ss: 362 ngspice processes
+     - 330 s: 296 s and 35 s
+     - 1091 s of ngspice
+   * - ``make lines``, both studies on the kit domain's new ranges
+     - 435 s
+     -
+   * - ``signoff run`` whole
+     - 251 s, of which the channel_length fault takes 240 s
+     -
+   * - **total**
+     - **1524 s**
+     -
+
+Of the ngspice figures, the unseen-line decks (one a cell and corner, 24 points each)
+took 112 s at tt and 134 s at ss, and the fit-line decks at two slews 45 s and 47 s.
+In run I the fit lines ran at every grid slew, with the one unseen line of then among
+them. The drivers' Python (the plain fits at two slews, the Ceff stages and their
+closed forms, the three second simulations) took 42 s and 35 s on 8 workers.
+
+In the main job's run at every slew (``make char``, 8 cores, after a cold ss run at
+2b6ce30 with the same decks but one off-grid slew), the unseen-line decks took 294 s
+at tt and 255 s at ss, 14 and 12 decks with 90 to 114 points each, and the drivers'
+Python 79 s and 55 s with the tables in the cache.
+
+With 2 workers and every deck in the cache (``netcorr char --corner tt --check-slews ci
+--jobs 2``), the drivers' Python took 54 s wall, and the whole command 107 s wall and
+138 s of CPU.
+
+**On 2 cores** the driver stage in CI comes to about (112 + 134 + 92) / 2 s of ngspice
+and about 2 x 54 s of Python, some 4.5 minutes, inside characterisation's 15.
+Characterisation as a whole, 2,650 s of ngspice over 2, is about 22 minutes against
+its 15-minute share: **over by about 7 minutes**, from the twelve drive strengths in full,
+which the fixed sample of section 15 (pending row brief:ci:fixed_sample) brings down.
+
+The line studies took 1,685 s of ngspice for the paper domain (773 s in run I) and
+477 s and 491 s for the kit domain at tt and ss (306 s and 379 s in run I): the kit domain's Trise now reaches 900 ps and its Rtr 150 ohm, to cover the
+Ceff Thevenin's stages. On 2 cores that is about 22 minutes against the 10-minute
+share, **over by about 12 minutes**; the plan moves the paper domain's training study
+out of CI (section 8, pending row brief:fit:coefficients). Apart from the run with 2
+workers above, no run on 2 cores was made.
 
 Extrapolation to 2 cores, two repeaters at tt
 ---------------------------------------------
