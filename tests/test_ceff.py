@@ -355,3 +355,13 @@ def test_check_slews_of_the_shortest_axis():
     # three slews have two intervals, the middle one also the last: still two distinct slews off the grid
     off = [s for s, on_grid in check_slews(list(GRID[:3]), every=True) if not on_grid]
     assert len(off) == 2 and off[0] != off[1]
+
+
+def test_near_crossing_gives_up_after_its_doublings(monkeypatch):
+    response = PiResponse(NEAR_END, 900.0)
+    assert response.near_crossing(0.5, 40 * PS) > 0
+
+    # a near end that never rises: the bracket stops at its counted doublings
+    monkeypatch.setattr(PiResponse, "ramp", lambda self, t, trise: (0.0, 0.0))
+    with pytest.raises(CeffError, match="does not reach 0.5"):
+        response.near_crossing(0.5, 40 * PS)

@@ -14,6 +14,7 @@ from .thevenin import ramp_rc_crossing
 MAX_ROUNDS = 50
 SETTLE_REL = 1e-6
 MIN_LOADS = 3
+BRACKET_DOUBLINGS = 20
 
 
 class CeffError(ValueError):
@@ -147,8 +148,12 @@ class PiResponse:
     def near_crossing(self, frac: float, trise: float) -> float:
         """The first time the near end reaches frac; it rises monotonically, so a bracket holds it."""
         hi = trise + self.slowest * (math.log(1.0 / (1.0 - frac)) + 1.0)
-        while self.ramp(hi, trise)[0] < frac:
+        for _ in range(BRACKET_DOUBLINGS):
+            if self.ramp(hi, trise)[0] >= frac:
+                break
             hi *= 2.0
+        else:
+            raise CeffError(f"the near end does not reach {frac} within {hi:.3g} s")
         return float(brentq(lambda t: self.ramp(t, trise)[0] - frac, 0.0, hi, xtol=1e-18, rtol=1e-12,
                              maxiter=200))
 
@@ -213,7 +218,7 @@ def stage(table: DriverTable, slew: float, pi: PiModel, rounds: int = MAX_ROUNDS
     c = min(pi.total, table.loads[-1])
     for k in range(1, rounds + 1):
         source = thevenin_at(table, slew, c, rd)
-        c_next, pin_time = ceff_of(pi, source, table.mid)
+        c_next, _ = ceff_of(pi, source, table.mid)
         if abs(c_next - c) <= SETTLE_REL * c:
             source = thevenin_at(table, slew, c_next, rd)
             return Stage(source, c_next, pi.total, ceff_of(pi, source, table.mid)[1], k)
