@@ -147,3 +147,31 @@ def test_slope_ratio_by_hand():
         drivers.slope_ratio([1e-15], [1e-12], [1e-12])
     with pytest.raises(ValueError):
         drivers.slope_ratio(loads, [3e-12, 2e-12, 2e-12], slews)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_stage_second_simulations(tt, edge):
+    """Ceff, pin time and far end of one stage against ngspice running the stage's own source."""
+    from netcorr.char.ceff import DriverTable, PiModel, stage
+    from netcorr.wires.ladder import LineLoad
+    from netcorr.wires.line import Line
+    cond, runner = tt
+    ps, ff = 1e-12, 1e-15
+    table = DriverTable(slews=(20 * ps, 200 * ps, 900 * ps), loads=(2 * ff, 20 * ff, 80 * ff, 300 * ff),
+                        delay=((62.1 * ps, 79.4 * ps, 121.8 * ps, 268.3 * ps),
+                               (118.6 * ps, 137.2 * ps, 180.5 * ps, 329.9 * ps),
+                               (301.4 * ps, 322.8 * ps, 369.1 * ps, 521.7 * ps)),
+                        transition=((24.3 * ps, 47.9 * ps, 121.6 * ps, 392.4 * ps),
+                                    (31.8 * ps, 55.2 * ps, 129.7 * ps, 401.3 * ps),
+                                    (58.5 * ps, 83.1 * ps, 158.2 * ps, 430.8 * ps)))
+    load = LineLoad(Line("met2", 0.14, r=0.893e6, c=0.078e-9), 2000e-6, cl=3 * ff)
+    st = stage(table, 200 * ps, PiModel.of_line(load))
+    assert st.source.t0 > 0 and st.ceff < 0.8 * st.c_total
+
+    pi = drivers.pi_check(runner, cond, edge, st, load, "test")
+    assert abs(pi["ceff_rel"]) < 1e-3 and abs(pi["pin_rel"]) < 1e-3
+    far = drivers.far_check(runner, cond, edge, table, st, load, "test")
+    assert abs(far["delay_rel"]) < 2e-3 and abs(far["transition_rel"]) < 2e-3
+
+    # the total C in place of Ceff would show: it is over 20 % away from ngspice's charge
+    assert st.c_total / pi["ngspice_ceff"] > 1.2

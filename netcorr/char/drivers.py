@@ -11,7 +11,8 @@ from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad, line_delay_slew
 from ..wires.line import Line, find
 from .bench import Conditions, spice_num
-from .ceff import CeffError, DriverTable, PiModel, far_end, stage
+from .ceff import CeffError, DriverTable, PiModel, Stage, far_end, stage
+from .lineload import thevenin_line_deck
 from .nldm import ArcTables
 from .pincap import PinCap
 from .thevenin import fit_thevenin, thevenin_delay_slew
@@ -277,35 +278,30 @@ def pi_check_deck(cond: Conditions, edge: str, st, pi: PiModel, name: str) -> De
     return Deck(name=name, text=text, expect={"pi": ["t_mid", "charge"]})
 
 
-def pi_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, slew: float, load: LineLoad,
-             tag: str) -> dict:
+def pi_check(runner: Runner, cond: Conditions, edge: str, st: Stage, load: LineLoad, tag: str) -> dict:
     """A second simulation of one stage: ngspice's near-end mid time and charge over voltage
     against the stage's pin time and Ceff."""
     pi = PiModel.of_line(load)
-    st = stage(table, slew, pi)
     (res,) = runner.run([pi_check_deck(cond, edge, st, pi, f"ceff_pi_{tag}_{edge}")], stage=f"Ceff check {tag}")
     r = res["pi"]
-    swing = cond.vdd * table.mid
-    ceff = abs(r["charge"]) / swing
-    return dict(edge=edge, slew=slew, line=load.name, c_total=pi.total, ceff=st.ceff, ngspice_ceff=ceff,
+    ceff = abs(r["charge"]) / (cond.vdd * cond.out_mid(edge))
+    return dict(edge=edge, line=load.name, c_total=pi.total, ceff=st.ceff, ngspice_ceff=ceff,
                 ceff_rel=(st.ceff - ceff) / ceff, pin_time=st.pin_time, ngspice_pin_time=r["t_mid"],
                 pin_rel=(st.pin_time - r["t_mid"]) / r["t_mid"], rounds=st.rounds, t0=st.source.t0,
                 trise=st.source.trise, rd=st.source.rd)
 
 
-def far_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, slew: float, load: LineLoad,
+def far_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, st: Stage, load: LineLoad,
               tag: str) -> dict:
     """A second simulation of one stage's far end: ngspice of the Thevenin driving the ladder
     against the closed form's far-end delay and transition."""
-    from .lineload import thevenin_line_deck
-    st = stage(table, slew, PiModel.of_line(load))
     src = st.source
     delay, transition = far_end(table, st, load)
     (res,) = runner.run([thevenin_line_deck(cond, edge, src.t0, src.trise, src.rd, load, f"ceff_far_{tag}_{edge}")],
                         stage=f"far-end check {tag}")
     r = res["line"]
     sim_transition = abs(r["t_hi"] - r["t_lo"])
-    return dict(edge=edge, slew=slew, line=load.name, closed_delay=delay, ngspice_delay=r["t_mid"],
+    return dict(edge=edge, line=load.name, closed_delay=delay, ngspice_delay=r["t_mid"],
                 delay_rel=(delay - r["t_mid"]) / r["t_mid"], closed_transition=transition,
                 ngspice_transition=sim_transition, transition_rel=(transition - sim_transition) / sim_transition)
 
@@ -360,8 +356,8 @@ def stage_hand_checks(runner: Runner, cond: Conditions, cell: str, arc: ArcTable
         delay, transition = table.at(slew, st.ceff)
         lumped.update(table_delay=delay, table_transition=transition)
         out.append(dict(cell=cell, edge=edge, slew=slew, line=load.name, lumped=lumped,
-                        pi=pi_check(runner, cond, edge, table, slew, load, tag),
-                        far=far_check(runner, cond, edge, table, slew, load, tag)))
+                        pi=pi_check(runner, cond, edge, st, load, tag),
+                        far=far_check(runner, cond, edge, table, st, load, tag)))
     return out
 
 
@@ -416,14 +412,4 @@ def load(path: Path) -> dict:
     except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError) as e:
         raise SpiceError(f"{path}: not a driver file: {e}") from None
     return data
-
-
-def stage_of(data: dict, cell: str, edge: str, slew: float, load: LineLoad):
-    """The Ceff stage of a kept driver model; a cell edge left out, or absent, is an error."""
-    try:
-        (od,) = data["cells"][cell]["outputs"].values()
-        ed = od["edges"][edge]
-    except (KeyError, ValueError):
-        raise CeffError(f"no driver model of {cell} {edge} at {data.get('corner')}") from None
-    return stage(table_of(ed["table"]), slew, PiModel.of_line(load))
 
