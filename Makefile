@@ -38,9 +38,13 @@ lines: setup
 	$(BIN)/python -m netcorr.cli lines
 	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli lines-kit --corner $$corner || exit 1; done
 
-# The fit of (25) on every domain after make lines: build/fits and reports/fit.md. It exits 1 while
-# a domain misses its held-out gate or has no set, so it is not in CI (see signoff/pending).
-fit: setup
+# The fit of (25): the paper domain's training study (about an hour of ngspice CPU), the held-out
+# studies, then the minimax sets of every domain in fits/ and reports/fit.md. Commit fits/ after it;
+# it exits 1 while a domain misses its held-out gate.
+fit: char
+	$(BIN)/python -m netcorr.cli lines --training
+	$(BIN)/python -m netcorr.cli lines --study-only
+	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli lines-kit --corner $$corner --study-only || exit 1; done
 	$(BIN)/python -m netcorr.cli fit
 
 # The tests: pytest (unit tests and the small ngspice benches of the tests).

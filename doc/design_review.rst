@@ -47,8 +47,8 @@ pending row that the list lacks.
        Trise of every served unseen-line stage with a margin.
      - The unseen lines by ``netcorr char`` (driver report);
        tests/test_kit_lines.py::test_uncovered_just_past_each_end and
-       tests/test_ladder.py::test_closed_form_against_ngspice. Not built: pending row
-       brief:fit:coefficients.
+       tests/test_ladder.py::test_closed_form_against_ngspice; signoff's spec rows
+       lines_kit_local, lines_kit_intermediate and lines_kit_global on the committed sets.
    * - O3
      - If every path misses, "each claimed path within 10 %" holds over zero paths.
        The 0.377 patch in the paper's set never reaches a fitted-set path figure.
@@ -96,17 +96,22 @@ pending row that the list lacks.
      - The converged ladder is the truth and LTRA, with REL, ABS and step set, its
        cross-check. A held-out point that disagrees or does not converge fails the
        bench. Training misses are listed and counted. A step whose crossing lies on
-       the line's front does not converge by N = 1600: heldout_step_8 gives 1.00593 tf
-       at N = 1600 and 1.00464 tf at N = 3200, still 0.13 % apart. There LTRA decides,
-       its step halved from tf/100 until two agree within 0.1 % (1.00418 tf at tf/200), and the
-       ladder at N = 1600 is its cross-check within 1 %.
+       the line's front does not converge by N = 800 (seen_step_8 gives 1.00593 tf at
+       N = 1600 and 1.00464 tf at N = 3200, still 0.13 % apart). There LTRA decides,
+       its step halved from tf/100 until two agree within 0.1 %, and the exact line is
+       its cross-check within 0.5 % (see M2). On heavily damped kit lines LTRA, refined,
+       can miss a converged ladder by just over 1 % (local_heldout_34 at tt: 887.40 ps
+       against the ladder's 897.49 ps and the exact line's 897.49 ps). There the exact
+       line checks the ladder instead, within 0.5 %. That rule was added when the tt
+       study showed the point undecided, before any fit judged a held-out point.
      - tests/test_lines.py::test_decide,
        tests/test_lines.py::test_convergence_rule_at_its_limit,
        tests/test_lines.py::test_undecided_heldout_point_fails_the_bench,
        tests/test_kit_lines.py::test_ltra_decides_where_the_ladder_does_not_converge,
-       tests/test_kit_lines.py::test_ltra_steps_that_never_agree and
-       tests/test_kit_lines.py::test_ladder_at_1600_against_ltra; signoff's bench
-       lines_paper.
+       tests/test_kit_lines.py::test_ltra_steps_that_never_agree,
+       tests/test_kit_lines.py::test_exact_line_against_ltra_at_its_limit and
+       tests/test_kit_lines.py::test_exact_line_checks_a_ladder_that_ltra_misses;
+       signoff's benches lines_paper and lines_kit.
    * - L2
      - Minimum-width met1 over the paper's ranges: 9 to 430 um, tf 0.06 to 2.8 ps,
        delays under 10 ps. The bound is nearly always 2 ps, and max-to-min is caught
@@ -116,8 +121,8 @@ pending row that the list lacks.
        named with a branch gap of at least twice its bound (rL/Z0 = 0.3,
        Rtr/Z0 = 0.25, CL/cL = 0).
      - tests/test_lines.py::test_named_line_branch_gap; the line is simulated by
-       signoff's bench lines_paper. Not built: the fitted gate it is to fail, pending
-       rows brief:fit:coefficients and brief:fault:max_to_min.
+       signoff's bench lines_paper and judged by its spec row lines_paper_named_line,
+       which signoff's fault max_to_min must fail (15.0 times the bound when run here).
    * - L3
      - Doubling the output-stage L in the copied cell netlist leaves the deck text as
        it was. The cache hits, the Liberty does not move and the fault escapes. A
@@ -141,8 +146,9 @@ pending row that the list lacks.
      - Signoff's fault channel_length in ``.ci/run``: its patch changes the netlist
        copies of buf_8 and clkbuf_8 alone, so its build re-simulates those two and
        hits the copied cache for the other ten; its time is in ``doc/budget.rst``.
-       Not built: pending rows brief:fault:distributed_0377, brief:fault:max_to_min
-       and brief:fault:spef_x1000.
+       The max_to_min faults rebuild nothing and rerun the line benches on the copied
+       cache. Not built: pending rows brief:fault:distributed_0377 and
+       brief:fault:spef_x1000.
    * - B2
      - An 8-minute study with no corner in it runs at tt and at ss, and three
        identical scale-free class copies triple it.
@@ -155,8 +161,9 @@ pending row that the list lacks.
      - A ladder at N = 1600 with a step of tf/(4N), saving all nodes, takes 34.6 s
        and 1.48 GB. N = 3200 takes about 140 s and 6 GB.
      - medium
-     - Decks save only v(src) and v(far). N stops at 1600 by count. The ladder steps
-       at tf/(4N) and LTRA at tf/100. Point counts are set from the measured cost.
+     - Decks save only v(src) and v(far). N stops at 800 by count. The ladder steps
+       at tf/(4N) and LTRA at tf/100. Point counts are set from the measured cost, and
+       the paper domain's 600 training points run under ``make fit``, out of CI.
      - The decks of ``netcorr lines``; their cost is in the budget document, which
        also gives the line stages' overrun of their share. A ladder at N = 3200 that
        saves two nodes took 114 s and 3.7 GB for one point.
@@ -181,15 +188,13 @@ pending row that the list lacks.
      - One set of (25) cannot meet 5 % on held-out points over the paper domain,
        because its ramp term depends only on Rtr/Z0 and Trise.
      - high
-     - The case holds, for another reason than the one stated. At the case's four
-       points the paper's own set is within +4.0 % and -2.1 %, but on the held-out
-       step point heldout_step_11 (rL/Z0 1.50, Rtr/Z0 0.98, CL/cL 0.029) the far end
-       crosses 50 % just after the line's front, at 1.147 tf, and no set of (25)
-       follows it: the fitted single set is +8.7 % off, the set of its (33) bin
-       +11.7 %. The gate stays; no fitted set is claimed.
-     - ``netcorr fit`` (fit report) and
-       tests/test_fit.py::test_fit_moves_branches_to_the_known_set. Not built: the
-       gate, pending row brief:fit:coefficients.
+     - The case holds for one set, for another reason than the one stated: steps that
+       cross just after the line's front (seen_step_11, rL/Z0 1.50, Rtr/Z0 0.98,
+       crosses at 1.147 tf). The single minimax set holds 1.03 of the bound on the
+       fresh held-out points; the gate judges the three sets cut on the first front's
+       height, which hold 0.66 (fit report).
+     - ``make fit`` (fit report); signoff's spec row lines_paper_fit;
+       tests/test_fit.py::test_minimax_recovers_the_known_set_from_every_start.
    * - R2-2
      - A Thevenin of 750 ohm into a distributed RC line with rL = 4 Rtr. The lumped-pin
        INTERCONNECT entry is 1.559 T against 2.101 T from pin to far end, 25.8 % short.
@@ -233,8 +238,14 @@ pending row that the list lacks.
        rounds never settle.
      - high
      - A minimax linear program with branch rounds whose worst ratio never rises,
-       physical bins, fresh held-out seeds.
-     - Not built: pending row brief:fit:coefficients.
+       physical bins, fresh held-out seeds. On the fresh held-out points the binned sets
+       hold 0.66 of the bound in the paper domain and 0.27 to 0.94 in the kit classes.
+     - Signoff's spec rows lines_paper_fit, lines_kit_local, lines_kit_intermediate,
+       lines_kit_global and lines_kit_refit;
+       tests/test_fit.py::test_the_worst_ratio_never_rises_over_rounds,
+       tests/test_fit.py::test_the_last_set_is_feasible_in_the_next_round,
+       tests/test_domains.py::test_the_committed_paper_sets_carry_the_current_stamp and
+       tests/test_pending.py::test_fit_gate_on_the_list_fails.
    * - M1
      - buf_8 rise on met2 at 3000 um: with a lumped pin time the INTERCONNECT entry is
        29 % short.
@@ -249,7 +260,14 @@ pending row that the list lacks.
        front for every N, so it cannot cross-check LTRA where LTRA decides.
      - high
      - Where LTRA decides, its cross-check is the exact line in the Laplace domain.
-     - Not built: pending row brief:lines:exact_line.
+       The point crosses at 1.1683 tf on the exact line, not near 1.25 tf as the review
+       estimated; LTRA at tf/1600 gives 1.1681 tf and the ladder at N = 800 1.0121 tf.
+       In the paper study LTRA decides 81 points, within 0.10 % of the exact line.
+     - tests/test_exact.py::test_front_overshoot_point,
+       tests/test_exact.py::test_front_overshoot_against_ltra,
+       tests/test_exact.py::test_ramp_point_against_ngspice and
+       tests/test_exact.py::test_lossy_front_by_hand; the committed point
+       tests/cases/lines/front_overshoot.json.
    * - M3
      - On 2 cores the kit study, the paper held-out points and the path cells overrun
        their shares, 61.9 minutes before the constraint searches.
@@ -274,8 +292,9 @@ pending row that the list lacks.
      - The kit domain's lengths reach the longest segment of the repeater and path
        lines, with a failing test.
      - The unseen lines' lengths:
-       tests/test_kit_lines.py::test_uncovered_unseen_line_length. Not built: pending
-       row brief:repeaters:selection.
+       tests/test_kit_lines.py::test_uncovered_unseen_line_length. The kit domain's
+       lengths now reach 6000 um, the repeater study's longest line. Not built: the
+       test against the repeater lines, pending row brief:repeaters:selection.
    * - C1
      - Ro from the transition slope is about 30 % low: k of (39) 13 to 23 % high.
      - high

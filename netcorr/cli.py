@@ -162,27 +162,52 @@ def cmd_lines(args) -> int:
     from .lines.study import study
     from .spice.run import Runner
     runner = Runner(Path(args.build), jobs=args.jobs)
-    result = study(runner)
+    result = study(runner, training=args.training)
     result["ngspice_cpu_s"] = runner.cpu_s
-    out = Path(args.build) / "lines" / "paper.json"
+    out = Path(args.build) / "lines" / ("paper_training.json" if args.training else "paper.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1))
     print(f"netcorr lines: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits",
           file=sys.stderr)
+    if args.training:
+        for name, value in figures(result).items():
+            print(f"{name} = {value:.6g}")
+        return 0
     if not args.figures_only:
         write_report(Path(args.reports) / "lines_paper.md", result, _lines_run("netcorr lines", runner.jobs))
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")
     for row in result["undecided_heldout"]:
         print(f"netcorr lines: held-out point {row['name']}: {row['problem']}", file=sys.stderr)
-    return 1 if result["undecided_heldout"] else 0
+    if result["undecided_heldout"]:
+        return 1
+    return 0 if args.study_only else _paper_gate(result, Path(args.fits))
+
+
+def _paper_gate(result: dict, fits: Path) -> int:
+    from .lines.domains import committed, gate, paper_judged, paper_stamp
+    from .model.fit import FitError
+    try:
+        fitted = committed("paper", fits)
+        if fitted.stamp != paper_stamp():
+            raise FitError(f"{fits}/paper.json was made under another study or method; run make fit")
+        verdict, w, binned, _ = gate(fitted, paper_judged(result))
+    except FitError as e:
+        print(f"netcorr lines: {e}", file=sys.stderr)
+        return 1
+    named = next(r for r in binned if r["name"] == result["named"]["point"]["name"])
+    print(f"fit_heldout_worst_ratio = {w['ratio']:.6g}")
+    print(f"fit_named_line_ratio = {named['ratio']:.6g}")
+    print(f"netcorr lines: fitted sets {verdict} the gate, worst at {w['name']} ({100 * w['rel']:+.2f} %, "
+          f"{w['ratio']:.3f} of the bound)", file=sys.stderr)
+    return 0
 
 
 def cmd_lines_kit(args) -> int:
     from .char.drivers import load
     from .lines import kit
-    from .lines.domains import kit_samples
-    from .model.fit import judged, worst
+    from .lines.domains import BINS, committed, differences, domain_name, fit_domain, gate, kit_samples, kit_stamp
+    from .model.fit import FitError, judged, worst
     from .model.unified import PAPER
     from .spice.run import Runner
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
@@ -200,16 +225,42 @@ def cmd_lines_kit(args) -> int:
     out = build / "lines" / f"kit_{corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1))
+    differs = []
     for c in kit.LAYER_CLASSES:
         for name, s in result["classes"][c].items():
             print(f"{c}_{name}_points = {s['points']}")
             print(f"{c}_{name}_decided = {len(s['rows'])}")
 
         # the paper's set on the class, every decided point
-        training, judged_points = kit_samples(result, c)
-        rows = [judged(s, PAPER) for s in training + judged_points]
+        training, heldout = kit_samples(result, c)
+        rows = [judged(s, PAPER) for s in training + heldout]
         print(f"paper_{c}_worst_pct = {100 * worst(rows, key='abs_rel')['abs_rel']:.6g}")
         print(f"paper_{c}_median_pct = {100 * statistics.median(r['abs_rel'] for r in rows):.6g}")
+
+        # the committed sets on the held-out points, and a refit beside them
+        if args.study_only:
+            continue
+        name = domain_name(c, corner)
+        try:
+            fitted = committed(name, Path(args.fits))
+            verdict, w, _, _ = gate(fitted, heldout)
+        except FitError as e:
+            print(f"netcorr lines-kit: {e}", file=sys.stderr)
+            return 1
+        print(f"{c}_fit_heldout_worst_ratio = {w['ratio']:.6g}")
+        print(f"netcorr lines-kit: {name}: fitted sets {verdict} the gate, worst at {w['name']} "
+              f"({100 * w['rel']:+.2f} %, {w['ratio']:.3f} of the bound)", file=sys.stderr)
+        refit = fit_domain(name, training, BINS[c], kit_stamp(c, corner))["fitted"]
+        if refit is None:
+            differs.append(f"{name}: the refit has no set")
+            continue
+        differs += differences(fitted, refit)
+        if gate(refit, heldout)[0] != verdict:
+            differs.append(f"{name}: the refit's verdict is not the committed sets' {verdict!r}")
+    if not args.study_only:
+        print(f"refit_differs = {len(differs)}")
+    for d in differs:
+        print(f"netcorr lines-kit: refit: {d}", file=sys.stderr)
     print(f"train_listed = {len(result['listed'])}")
     print(f"heldout_undecided = {len(result['undecided_heldout'])}")
     for row in result["undecided_heldout"]:
@@ -218,19 +269,34 @@ def cmd_lines_kit(args) -> int:
 
 
 def cmd_fit(args) -> int:
-    from .lines.domains import fit_all, gate
+    from .lines.domains import BINS, candidates, cross_validate, fit_all, gate, training_studies
     from .lines.fitreport import write_fit_report
-    summary = fit_all(Path(args.build), Path(args.build) / "fits")
+    if args.cross_validate:
+        for name, key, training in training_studies(Path(args.build)):
+            for k, cv in enumerate(cross_validate(training, BINS[key], name)):
+                w = cv["worst"]
+                print(f"{name}_bin{k}_cross_validated_ratio = {w['ratio']:.6g}" if w else
+                      f"netcorr fit: {name} bin {k}: {cv['error']}")
+                print(f"netcorr fit: {name} bin {k} ({cv['bin'].label}): {cv['training']} training points"
+                      + (f", worst at {w['name']}" if w else ""), file=sys.stderr)
+        return 0
+    summary = fit_all(Path(args.build), Path(args.fits))
     missed = 0
     for name, d in summary.items():
-        verdict, w, _, _ = gate(d)
-        if w is not None:
-            print(f"{name}_heldout_worst_ratio = {w['ratio']:.6g}")
+        fitted = d["parts"]["fitted"]
+        if fitted is None:
+            print(f"netcorr fit: {name}: no set: " + "; ".join(p["error"] for p in d["parts"]["bins"] if p["error"]),
+                  file=sys.stderr)
+            missed += 1
+            continue
+        verdict, w, _, _ = gate(fitted, d["judged"])
+        print(f"{name}_heldout_worst_ratio = {w['ratio']:.6g}")
         if verdict != "met":
-            print(f"netcorr fit: {name}: {verdict}", file=sys.stderr)
+            print(f"netcorr fit: {name}: {verdict} at {w['name']}", file=sys.stderr)
             missed += 1
     if not args.no_report:
-        write_fit_report(Path(args.reports) / "fit.md", Path(args.build), summary, _lines_run("netcorr fit", 1))
+        write_fit_report(Path(args.reports) / "fit.md", Path(args.build), summary, _lines_run("netcorr fit", 1),
+                         candidates(Path(args.build)))
     return 1 if missed else 0
 
 
@@ -293,17 +359,26 @@ def main(argv=None) -> int:
     ln.add_argument("--reports", default="reports")
     ln.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
     ln.add_argument("--figures-only", action="store_true", help="print the figures, write no report")
+    ln.add_argument("--training", action="store_true",
+                    help="the training sets (make fit), in place of the held-out sets and the named line")
+    ln.add_argument("--fits", default="fits", help="folder of the committed fitted sets")
+    ln.add_argument("--study-only", action="store_true", help="the study alone, without the fitted sets' gate")
     ln.set_defaults(func=cmd_lines)
     lk = sub.add_parser("lines-kit", help="the kit-domain line study at a corner, every layer class")
     lk.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER")
     lk.add_argument("--build", default="build")
     lk.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
     lk.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    lk.add_argument("--fits", default="fits", help="folder of the committed fitted sets")
+    lk.add_argument("--study-only", action="store_true", help="the study alone, without the fitted sets' gate")
     lk.set_defaults(func=cmd_lines_kit)
     ft = sub.add_parser("fit", help="fit (25) on every domain's training points (build/fits, reports/fit.md)")
     ft.add_argument("--build", default="build")
     ft.add_argument("--reports", default="reports")
+    ft.add_argument("--fits", default="fits", help="where the fitted sets are written")
     ft.add_argument("--no-report", action="store_true")
+    ft.add_argument("--cross-validate", action="store_true",
+                    help="each bin's worst ratio on held folds of its training points, and nothing else")
     ft.set_defaults(func=cmd_fit)
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")

@@ -8,6 +8,8 @@ from pathlib import Path
 ACCURACY_CHECKS = ("arcs", "reference")
 ACCURACY_ROWS = ("lines_paper*", "lines_kit*", "paths*", "*held*out*", "*heldout*", "*unseen*",
                  "kit_median*", "*path*")
+# the project's own rows that would stand for a gate signoff judges: the fitted sets' held-out gates
+BRIEF_ACCURACY = ("fit",)
 
 
 def parse_rows(text: str) -> list[tuple[int, str, str]]:
@@ -49,6 +51,9 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
         item = ":".join(parts[2:])
         if kname == "brief" and check == "drivers" and "/" in item:
             driver_rows[item] = (no, reason)
+        if kname == "brief" and check in BRIEF_ACCURACY:
+            problems.append(f"{where}: the fitted sets' held-out gates are spec rows (lines_paper_fit, lines_kit_*) "
+                            "and may not stand on the pending list")
         if not _names_config(kname, name):
             continue
         if check in ACCURACY_CHECKS:

@@ -4,9 +4,11 @@ import math
 
 import pytest
 
-from netcorr.lines.domains import fit_parts, fitted_domain
+from netcorr.lines.domains import fit_domain, gate
+from netcorr.model import fit as fit_module
 from netcorr.model.fit import (WHOLE, NAMES, Bin, FitError, FittedDomain, Sample, bin_values, bound, cut, fit,
-                               inductive, judged, load, to_json, worst)
+                               front, inductive, judged, least_squares, load, minimax_from, minimax_round, share,
+                               to_json, worst, worst_ratio)
 from netcorr.model.unified import PAPER, Coefficients, Ratios, eq26_ramp_ratio
 
 TF = 50e-12
@@ -18,8 +20,8 @@ STEEP = Coefficients("steep", tof_ramp=0.3, distributed=0.5, driver=0.9, ramp=0.
                      load_line=0.6, load_driver=0.5, load_z0=0.3)
 
 
-def truth(name, x, coef):
-    return Sample(name, x, TF, eq26_ramp_ratio(x, coef) * TF)
+def truth(name, x, coef, scale=1.0):
+    return Sample(name, x, TF, scale * eq26_ramp_ratio(x, coef) * TF)
 
 
 def spread():
@@ -28,12 +30,12 @@ def spread():
             for k, (rl, rtr, trise) in enumerate(grid)]
 
 
-def assert_recovers(coef, expected):
+def assert_recovers(coef, expected, rel=1e-6):
     for k in NAMES:
-        assert getattr(coef, k) == pytest.approx(getattr(expected, k), rel=1e-6), k
+        assert getattr(coef, k) == pytest.approx(getattr(expected, k), rel=rel, abs=1e-9), k
 
 
-def test_fit_moves_branches_to_the_known_set():
+def test_minimax_recovers_the_known_set_from_every_start():
     samples = spread()
     assert len(samples) == 40
 
@@ -43,22 +45,129 @@ def test_fit_moves_branches_to_the_known_set():
     assert 0 < sum(on_known) < len(samples)
     assert on_known != on_paper
 
-    # fit from the paper's set
-    coef, rounds = fit(samples, "known")
-    assert_recovers(coef, KNOWN)
-    assert coef.name == "known"
-    assert rounds > 1
+    best, outcome = fit(samples, "known")
+    assert best.ratio < 1e-6
+    assert_recovers(best.coef, KNOWN, rel=1e-4)
+    assert best.coef.name == "known"
+    assert best is outcome["least_squares"]
+    assert outcome["least_squares_set"]["error"] == ""
+    assert_recovers(outcome["least_squares_set"]["coef"], KNOWN)
 
-    # one round short
+    # the other starts end at sets that keep their own branches, short of the known set
+    for start in ("rc", "paper"):
+        assert outcome[start].ratio > 1.0, start
+
+
+def test_the_worst_ratio_never_rises_over_rounds():
+    # every point starts on the RC branch, and rounds move the inductive ones over
+    samples = spread()
+    result = minimax_from(samples, "known", [False] * len(samples), "rc")
+    assert result.rounds > 2
+    for a, b in zip(result.history, result.history[1:]):
+        assert b <= a * (1 + 1e-9)
+    assert result.history[-1] < 0.5 * result.history[0]
+    assert result.ratio == pytest.approx(worst_ratio(samples, result.coef), rel=1e-12)
+
+
+def test_one_round_solves_with_the_branches_fixed():
+    samples = spread()
+    coef, t = minimax_round(samples, [inductive(s.ratios, KNOWN) for s in samples], "one")
+    assert t == pytest.approx(0.0, abs=1e-7)
+    assert_recovers(coef, KNOWN, rel=1e-4)
+
+
+def wobbly():
+    # the known set with a delay 6 % high or low by turns: no set holds every point, and the
+    # branches near the max's corner move from round to round
+    grid = itertools.product((0.2, 0.6, 1.0, 1.6, 2.4), (0.25, 0.5, 0.8, 1.1), (0.0, 0.4, 1.2))
+    return [truth(f"w{k}", Ratios(rl, (0.0, 0.05, 0.1)[k % 3], rtr, trise), KNOWN, 1.06 if k % 2 else 0.94)
+            for k, (rl, rtr, trise) in enumerate(grid)]
+
+
+@pytest.mark.parametrize("previous", [KNOWN, STEEP, PAPER])
+def test_the_last_set_is_feasible_in_the_next_round(previous):
+    # so the worst ratio never rises: the round's t is at most the last set's own worst ratio
+    samples = wobbly()
+    branches = [inductive(s.ratios, previous) for s in samples]
+    coef, t = minimax_round(samples, branches, "next")
+    assert t <= worst_ratio(samples, previous) * (1 + 1e-9)
+    assert worst_ratio(samples, coef) <= t * (1 + 1e-6)
+
+
+def scripted(monkeypatch, sets):
+    """minimax_round replaced by a script of sets, one a round."""
+    calls = []
+
+    def round_of(samples, branches, name):
+        calls.append(list(branches))
+        return sets[min(len(calls), len(sets)) - 1], 0.0
+
+    monkeypatch.setattr(fit_module, "minimax_round", round_of)
+    return calls
+
+
+def test_rounds_go_on_while_branches_move(monkeypatch):
+    # KNOWN and STEEP put some points on other branches, so each round moves them back
+    samples = spread()
+    on = {c.name: [inductive(s.ratios, c) for s in samples] for c in (KNOWN, STEEP)}
+    big = Coefficients("big", *(3 * getattr(KNOWN, k) for k in NAMES))
+    on["big"] = [inductive(s.ratios, big) for s in samples]
+    assert on["known"] != on["big"]
+
+    calls = scripted(monkeypatch, [big, KNOWN, KNOWN])
+    result = minimax_from(samples, "script", on["known"], "test")
+    assert calls == [on["known"], on["big"], on["known"]]
+    assert result.rounds == 3 and result.coef is KNOWN
+    assert result.history[-1] == result.history[-2] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_rounds_stop_when_the_ratio_settles(monkeypatch):
+    # branches move every round, but the ratio falls by less than 1e-6 of itself
+    samples = wobbly()
+    a = Coefficients("a", *(getattr(KNOWN, k) for k in NAMES))
+    b = Coefficients("b", *(3 * getattr(KNOWN, k) for k in NAMES))
+    scripted(monkeypatch, [a, b, a, b, a, b])
+    ratio_a, ratio_b = worst_ratio(samples, a), worst_ratio(samples, b)
+    result = minimax_from(samples, "script", [False] * len(samples), "test", rounds=6)
+
+    # b is worse than a, so the second round is a rise and settles at once
+    assert ratio_b > ratio_a
+    assert result.rounds == 2 and result.history == (ratio_a, ratio_b)
+
+
+def test_rounds_stop_at_their_count(monkeypatch):
+    samples = spread()
+    small = Coefficients("small", *(getattr(KNOWN, k) for k in NAMES))
+    sets = [Coefficients(f"s{k}", *((3.0 - 0.1 * k) * getattr(KNOWN, n) for n in NAMES)) for k in range(8)]
+    sets = [small if k % 2 else c for k, c in enumerate(sets)]
+    scripted(monkeypatch, sets)
+    result = minimax_from(samples, "script", [True] * len(samples), "test", rounds=4)
+    assert result.rounds <= 4
+
+
+def test_a_failed_program_is_an_error(monkeypatch):
+    class Failed:
+        status, message, x = 2, "infeasible", None
+
+    monkeypatch.setattr(fit_module, "linprog", lambda *a, **k: Failed())
+    with pytest.raises(FitError, match="status 2"):
+        minimax_round(spread(), [False] * 40, "failed")
+
+
+def test_least_squares_still_moving_is_an_error():
+    samples = spread()
+    coef, rounds = least_squares(samples, "known")
+    assert_recovers(coef, KNOWN)
+    assert rounds > 1
     with pytest.raises(FitError, match="still change"):
-        fit(samples, "known", rounds=rounds - 1)
+        least_squares(samples, "known", rounds=rounds - 1)
 
 
 def test_fit_needs_eight_points():
     eight = spread()[2::5]
     assert len(eight) == 8
-    coef, _ = fit(eight, "eight")
-    assert_recovers(coef, KNOWN)
+    best, _ = fit(eight, "eight")
+    assert best.ratio < 1e-6
     with pytest.raises(FitError, match="7 points"):
         fit(eight[:7], "seven")
 
@@ -110,44 +219,51 @@ def test_worst_both_orders():
         worst([])
 
 
-def on_share(share):
-    # Rtr/Z0 = 1 alone puts (33) at 0.693, and doubling keeps the share exact
-    return Ratios(rl_z0=0.0, cl_cl=0.0, rtr_z0=1.0, trise_tf=PAPER.driver * share)
+def test_front_by_hand():
+    # 2 Z0/(Z0 + Rtr) exp(-rL/2Z0): the design review's point, rL/Z0 1.6 and Rtr = Z0
+    assert front(Ratios(1.6, 0.002, 1.0, 0.0)) == pytest.approx(0.449329, rel=1e-6)
+    assert front(Ratios(0.0, 0.0, 0.25, 0.0)) == pytest.approx(1.6, rel=1e-12)
+
+
+def test_share_by_hand():
+    x = Ratios(rl_z0=2.0, cl_cl=0.05, rtr_z0=0.8, trise_tf=1.5)
+
+    # 0.754 + 0.693 x 0.8 x 1.05 + 0.693 x 2 x 0.05
+    rc = 0.754 + 0.58212 + 0.0693
+    assert share(x) == pytest.approx(1.5 / rc, rel=1e-12)
+    assert bin_values(x) == dict(front=front(x), share=share(x))
+    assert share(Ratios(0.0, 0.0, 0.0, 1.0)) == math.inf
+
+
+def on_share(value):
+    # Rtr/Z0 = 1 alone puts the RC delay at 0.693
+    return Ratios(rl_z0=0.0, cl_cl=0.0, rtr_z0=1.0, trise_tf=PAPER.driver * value)
 
 
 def test_share_bins_hold_every_point_once():
     bins = cut("share", (0.5, 1.0, 2.0, 4.0))
     assert [b.share for b in bins] == [(0.0, 0.5), (0.5, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, math.inf)]
-    assert all(b.regime == (0.0, math.inf) and b.trise == (0.0, math.inf) for b in bins)
-
-    shares = [0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 9.0]
-    for share in shares:
-        x = on_share(share)
-        assert bin_values(x)["share"] == share
+    assert all(b.front == (0.0, math.inf) for b in bins)
+    for value in [0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 9.0]:
+        x = on_share(value)
+        assert share(x) == pytest.approx(value, rel=1e-12)
         holding = [k for k, b in enumerate(bins) if b.holds(x)]
-        assert len(holding) == 1, share
-
-        # edges go up
-        if share in (0.5, 1.0, 2.0, 4.0):
-            assert bins[holding[0]].share[0] == share
+        assert len(holding) == 1, value
 
 
-def test_bin_values_by_hand():
-    x = Ratios(rl_z0=2.0, cl_cl=0.05, rtr_z0=0.8, trise_tf=1.5)
-
-    # (33) by hand: 0.754 + 0.5544
-    values = bin_values(x)
-    assert values["regime"] == pytest.approx(1.3084, rel=1e-12)
-    assert values["trise"] == 1.5
-    assert values["share"] == pytest.approx(1.5 / 1.3084, rel=1e-12)
+@pytest.mark.parametrize("rtr_z0, expected", [(2 / 0.4 - 1 - 1e-6, 1), (2 / 0.4 - 1 + 1e-6, 0),
+                                              (2 / 0.5 - 1 - 1e-6, 2), (2 / 0.5 - 1 + 1e-6, 1)])
+def test_front_bins_just_either_side_of_an_edge(rtr_z0, expected):
+    bins = cut("front", (0.4, 0.5))
+    x = Ratios(0.0, 0.0, rtr_z0, 0.0)
+    assert [k for k, b in enumerate(bins) if b.holds(x)] == [expected]
 
 
 def test_empty_bin_fails():
     for edges in ((1.0, 1.0), (2.0, 1.0)):
-        for key in ("regime", "trise", "share"):
+        for key in ("front", "share"):
             with pytest.raises(FitError):
                 Bin(**{key: edges})
-    assert Bin(share=(1.0, 1.0 + 1e-9)).holds(on_share(1.0))
 
 
 def test_a_point_must_lie_in_one_bin():
@@ -163,14 +279,14 @@ def test_a_point_must_lie_in_one_bin():
     overlap = FittedDomain("overlap", [(Bin(share=(0.0, 2.0)), KNOWN), (high, STEEP)], KNOWN)
     with pytest.raises(FitError, match="2 bins"):
         overlap.coefficients(on_share(1.5))
-    assert overlap.coefficients(on_share(0.5)) is KNOWN
 
 
 def fitted_example():
     digits = Coefficients("local_bin1", tof_ramp=0.123456789, distributed=0.398765432, driver=1.23456789e-3,
                        ramp=0.5, ramp_driver=0.0, load_line=7.654321e-5, load_driver=0.333333333, load_z0=2.71828183)
     bins = cut("share", (0.5, 2.0))
-    return FittedDomain("local", [(bins[0], KNOWN), (bins[1], digits), (bins[2], STEEP)], PAPER)
+    return FittedDomain("local", [(bins[0], KNOWN), (bins[1], digits), (bins[2], STEEP)], PAPER,
+                        dict(study="kit", sets={"train": [301, 384]}))
 
 
 def test_fits_file_round_trip(tmp_path):
@@ -191,6 +307,7 @@ def test_fits_file_round_trip(tmp_path):
             assert getattr(read, k) == float(f"{getattr(written, k):.6g}"), (written.name, k)
             assert getattr(read, k) == pytest.approx(getattr(written, k), rel=5e-6)
     assert back.bins[1][1].driver == 1.23457e-3
+    assert back.stamp == fitted.stamp
 
 
 def test_missing_fits_file_fails(tmp_path):
@@ -229,8 +346,12 @@ def no_bins(data):
     data["bins"] = []
 
 
+def edited_stamp(data):
+    data["stamp"]["sets"]["train"] = [301, 383]
+
+
 @pytest.mark.parametrize("garble", [drop_single, negative, unknown_bin_key, renamed_bin_key, unknown_coefficient,
-                                    no_bins])
+                                    no_bins, edited_stamp])
 def test_fits_file_with_a_bad_entry_fails(tmp_path, garble):
     data = json.loads(to_json(fitted_example(), "test_fit"))
     garble(data)
@@ -241,8 +362,7 @@ def test_fits_file_with_a_bad_entry_fails(tmp_path, garble):
 
 
 def binned_training():
-    # each bin's points follow their own set; the sets share the branch terms so that a single
-    # set over both still settles
+    # each bin's points follow their own set
     low, high = cut("share", (1.0,))
     grid = itertools.product((0.25, 1.0, 3.0), (0.3, 0.8, 1.5, 2.5), (0.0, 0.5, 1.0, 2.0))
     out = []
@@ -252,36 +372,47 @@ def binned_training():
     return (low, high), out
 
 
-def test_fit_parts_fit_each_bin_and_the_single_set():
+def test_fit_domain_fits_each_bin_and_the_single_set():
     bins, training = binned_training()
     low, high = bins
-    assert sum(low.holds(s.ratios) for s in training) == 34
-    assert sum(high.holds(s.ratios) for s in training) == 14
+    assert sum(low.holds(s.ratios) for s in training) == 35
+    assert sum(high.holds(s.ratios) for s in training) == 13
 
-    parts = fit_parts("local", training, bins)
-    fitted = fitted_domain("local", parts)
+    parts = fit_domain("local", training, bins, {"study": "test"})
+    fitted = parts["fitted"]
     assert [b for b, _ in fitted.bins] == [low, high]
-    assert_recovers(fitted.bins[0][1], KNOWN)
-    assert_recovers(fitted.bins[1][1], STEEP)
+    assert_recovers(fitted.bins[0][1], KNOWN, rel=1e-4)
+    assert_recovers(fitted.bins[1][1], STEEP, rel=1e-4)
     assert [c.name for _, c in fitted.bins] == ["local_bin0", "local_bin1"]
-    assert fitted.single.name == "local"
-
-    single, single_rounds = fit(training, "local")
-    assert fitted.single == single and parts["single_rounds"] == single_rounds
-    assert fitted.single.ramp != pytest.approx(KNOWN.ramp, rel=1e-3)
-    assert fitted.single.ramp != pytest.approx(STEEP.ramp, rel=1e-3)
+    assert fitted.single.name == "local_single" and parts["single"].ratio > 0.01
+    assert fitted.stamp == {"study": "test"}
 
     # the whole domain
-    whole = fitted_domain("paper", fit_parts("paper", spread(), WHOLE))
+    whole = fit_domain("paper", spread(), WHOLE, {})["fitted"]
     assert len(whole.bins) == 1 and whole.bins[0][1] is whole.single
-    assert_recovers(whole.single, KNOWN)
 
 
-def test_fit_parts_with_a_thin_bin():
+def test_fit_domain_with_a_thin_bin():
     bins, training = binned_training()
     high = [s for s in training if bins[1].holds(s.ratios)]
     low = [s for s in training if bins[0].holds(s.ratios)]
-    parts = fit_parts("local", low + high[:7], bins)
+    parts = fit_domain("local", low + high[:7], bins, {})
     assert "local_bin1: 7 points" in parts["bins"][1]["error"]
-    assert fitted_domain("local", parts) is None
-    assert len(fitted_domain("local", fit_parts("local", low + high[:8], bins)).bins) == 2
+    assert parts["fitted"] is None
+    assert len(fit_domain("local", low + high[:8], bins, {})["fitted"].bins) == 2
+
+
+def test_gate_judges_the_binned_sets():
+    bins, training = binned_training()
+    fitted = fit_domain("local", training, bins, {})["fitted"]
+    verdict, w, binned, single = gate(fitted, training)
+    assert verdict == "met" and w["ratio"] < 1e-3
+    assert worst(single)["ratio"] > w["ratio"]
+
+    # a set 10 % slow on every point misses, whichever bin it stands in
+    slow = Coefficients("slow", *(1.1 * getattr(KNOWN, k) for k in NAMES))
+    for k in range(2):
+        sets = list(fitted.bins)
+        sets[k] = (sets[k][0], slow)
+        verdict, w, _, _ = gate(FittedDomain("local", sets, fitted.single), training)
+        assert verdict == "missed" and w["ratio"] > 1.0

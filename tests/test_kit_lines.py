@@ -42,7 +42,7 @@ def test_sample_is_fixed_by_its_seed_and_in_range():
 def test_every_class_and_corner_draws_its_own_seeds():
     drawn = [seed for layer_class in kit.LAYER_CLASSES for corner in kit.CORNERS
              for seed, _ in seeds(layer_class, corner).values()]
-    assert len(drawn) == len(set(drawn)) == 12
+    assert len(drawn) == len(set(drawn)) == 18
 
 
 def test_sample_of_a_class_without_wires_fails():
@@ -163,55 +163,61 @@ def test_li1_ltra_as_an_rc_line(tmp_path, monkeypatch):
     assert "Timestep too small" in (tmp_path / "rlc" / "li1_rlc.out").read_text()
 
 
-def truth(ladder, ltra, steps):
+def truth(ladder, ltra, steps, exact=None):
     return Truth(Point("fallback", 1.0, 0.0, 0.5, 0.0), ladder={n: v * TF for n, v in ladder.items()},
-                 ltra=ltra * TF, ltra_steps={n: v * TF for n, v in steps.items()})
+                 ltra=ltra * TF, ltra_steps={n: v * TF for n, v in steps.items()},
+                 exact=None if exact is None else exact * TF)
 
 
 def smeared(last):
-    # still moving at N = 1600
-    return {200: 1.03 * last, 400: 1.015 * last, 800: 1.007 * last, 1600: last}
+    # still moving at N = 800
+    return {200: 1.03 * last, 400: 1.015 * last, 800: last}
 
 
 def test_ltra_decides_where_the_ladder_does_not_converge():
-    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}))
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}, exact=1.0010))
     assert (t.source, t.sections, t.problem) == ("ltra", None, "")
     assert t.delay == pytest.approx(1.0009 * TF, rel=1e-12)
 
     # first agreeing pair
-    t = decide(truth(smeared(1.003), 1.0200, {200: 1.0100, 400: 1.0005, 800: 1.0003}))
+    t = decide(truth(smeared(1.003), 1.0200, {200: 1.0100, 400: 1.0005, 800: 1.0003}, exact=1.0))
     assert t.source == "ltra" and not t.problem
     assert t.delay == pytest.approx(1.0003 * TF, rel=1e-12)
 
 
 def test_ltra_steps_that_never_agree():
-    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0011}))
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0011}, exact=1.0))
     assert t.delay is None and t.source == ""
-    assert "does not converge by N = 1600" in t.problem and "nor LTRA" in t.problem
+    assert "does not converge by N = 800" in t.problem and "nor LTRA" in t.problem
 
-    t = decide(truth(smeared(1.003), 1.00, {200: 1.01, 400: 1.02, 800: 1.03, 1600: 1.04}))
+    t = decide(truth(smeared(1.003), 1.00, {200: 1.01, 400: 1.02, 800: 1.03, 1600: 1.04}, exact=1.0))
     assert t.delay is None and "nor LTRA by tf/1600" in t.problem
 
 
-@pytest.mark.parametrize("off, decided", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
-def test_ladder_at_1600_against_ltra(off, decided):
-    t = decide(truth(smeared(1.0009 * off), 1.0000, {200: 1.0009}))
+@pytest.mark.parametrize("off, decided", [(1.0049, True), (0.9951, True), (1.0051, False), (0.9949, False)])
+def test_exact_line_against_ltra_at_its_limit(off, decided):
+    # the exact line is LTRA's cross-check within 0.5 %; the ladder at N = 800 has no say
+    exact = 1.25
+    t = decide(truth(smeared(1.01), exact * off, {200: exact * off}, exact=exact))
     if decided:
         assert t.source == "ltra" and not t.problem
-        assert t.delay == pytest.approx(1.0009 * TF, rel=1e-12)
+        assert t.delay == pytest.approx(exact * off * TF, rel=1e-12)
     else:
         assert t.delay is None and t.source == ""
-        assert "LTRA at tf/200" in t.problem and "N = 1600" in t.problem
+        assert "LTRA at tf/200" in t.problem and "the exact line 1.25000 tf" in t.problem
 
 
-def test_ltra_without_a_ladder_at_1600():
-    t = decide(truth({200: 1.02, 400: 1.01, 800: 1.005}, 1.0000, {200: 1.0009}))
-    assert t.delay is None and "no value" in t.problem
+def test_ltra_without_the_exact_line():
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}))
+    assert t.delay is None and "the exact line has no value" in t.problem
+    t.exact_problem = "no crossing by 400 steps"
+    t.problem = ""
+    assert "(no crossing by 400 steps)" in decide(t).problem
 
 
 def test_ltra_run_as_rc_does_not_decide(monkeypatch):
     monkeypatch.setattr(bench, "LTRA_EXP_LIMIT", 0.0)
-    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}))
+    t = decide(truth(smeared(1.003), 1.0000, {200: 1.0009}, exact=1.0009))
     assert t.delay is None and "RC line" in t.problem
 
 
@@ -219,3 +225,23 @@ def test_a_converged_ladder_still_decides():
     t = decide(truth({200: 1.0100, 400: 1.0095}, 1.0090, {200: 1.0089}))
     assert (t.source, t.sections, t.problem) == ("ladder", 400, "")
     assert t.delay == pytest.approx(1.0095 * TF, rel=1e-12)
+
+
+@pytest.mark.parametrize("off, decided", [(1.0049, True), (0.9951, True), (1.0051, False), (0.9949, False)])
+def test_exact_line_checks_a_ladder_that_ltra_misses(off, decided):
+    # local_heldout_34 at tt: LTRA 887.40 ps, refined, against the ladder's 897.49 ps and the
+    # exact line's 897.49 ps
+    ladder = {200: 1.0005, 400: 1.0}
+    t = decide(truth(ladder, 0.988, {200: 0.9887, 400: 0.9888}, exact=off))
+    assert t.delay == pytest.approx(TF, rel=1e-12) and t.source == "ladder"
+    if decided:
+        assert (t.problem, t.check) == ("", "exact")
+    else:
+        assert "against the ladder's" in t.problem and "the exact line" in t.problem
+
+
+def test_ltra_within_its_limit_needs_no_exact_line():
+    t = decide(truth({200: 1.0005, 400: 1.0}, 0.9905, {}))
+    assert (t.problem, t.check, t.exact) == ("", "ltra", None)
+    t = decide(truth({200: 1.0005, 400: 1.0}, 0.9895, {200: 0.9894, 400: 0.9894}))
+    assert "the exact line has no value" in t.problem

@@ -38,8 +38,8 @@ def truth(name, ladder, ltra):
 def test_decide():
     t = decide(truth("a", {200: 1.0100, 400: 1.0095}, 1.0090))
     assert t.delay == pytest.approx(1.0095 * TF) and t.sections == 400 and not t.problem
-    t = decide(truth("b", {200: 1.02, 400: 1.01, 800: 1.005, 1600: 1.003}, 1.000))
-    assert t.delay is None and "does not converge by N = 1600" in t.problem
+    t = decide(truth("b", {200: 1.02, 400: 1.01, 800: 1.005}, 1.000))
+    assert t.delay is None and "does not converge by N = 800" in t.problem
     t = decide(truth("c", {200: 1.0100, 400: 1.0095}, 1.0200))
     assert "LTRA" in t.problem
     t = decide(truth("d", {200: 1.0100, 400: 1.0095, 800: 1.0094}, 1.0095 * 1.0099))
@@ -141,10 +141,10 @@ def test_ltra_refined_where_it_disagrees_with_a_converged_ladder():
 
 
 def test_ltra_truth_on_the_front_by_hand(tmp_path):
-    # heldout_step_8: the front arrives at tf with 2 Z0/(Z0+Rtr) exp(-rL/2Z0) of the step and
+    # seen_step_8: the front arrives at tf with 2 Z0/(Z0+Rtr) exp(-rL/2Z0) of the step and
     # charges CL through Z0, so the far end crosses 50 % at tf - Z0 CL ln(1 - 0.5/front);
     # the loss tail behind the front is left out, and it moves the crossing by about 1e-5 tf
-    p = {q.name: q for q in sample("heldout_step", *study.SETS["heldout_step"])}["heldout_step_8"]
+    p = {q.name: q for q in sample("seen_step", *study.SETS["seen_step"])}["seen_step_8"]
     front = 2.0 / (1.0 + p.rtr_z0) * math.exp(-p.rl_z0 / 2.0)
     hand = 1.0 - p.cl_cl * math.log(1.0 - 0.5 / front)
     ltra = run_deck(ltra_deck([p], "front", 200), folder=tmp_path)["p0"]["td"]

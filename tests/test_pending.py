@@ -43,6 +43,15 @@ def test_accuracy_gate_on_the_list_fails(tmp_path, row):
     assert len(problems) == 1 and "accuracy" in problems[0]
 
 
+@pytest.mark.parametrize("row", [
+    "brief:fit:coefficients  the fitted sets miss the held-out gate by 2.35 times",
+    "brief:fit:kit_local_ss  the local class misses at ss",
+])
+def test_fit_gate_on_the_list_fails(tmp_path, row):
+    problems = check_pending(BRIEF + row + "\n", misses(tmp_path, []))
+    assert len(problems) == 1 and "spec rows" in problems[0]
+
+
 def test_other_names_are_the_projects_own(tmp_path):
     row = "brief:arcs:all  the brief's arcs of the other cells are not built\n"
     assert check_pending(row, misses(tmp_path, [])) == []

@@ -12,9 +12,10 @@ TF = 50e-12
 Z0 = 50.0
 STEP_EDGE = 1e-15             # a step input is a 1 fs ramp
 
-SECTIONS = (200, 400, 800, 1600)  # the ladder's N, doubled until N and 2N agree
+SECTIONS = (200, 400, 800)       # the ladder's N, doubled until N and 2N agree
 AGREE = 1e-3                      # N against 2N
 LTRA_AGREE = 1e-2                 # LTRA against the converged ladder
+EXACT_AGREE = 5e-3                # LTRA, where it decides, against the exact line
 LTRA_STEPS = 100                  # LTRA's time step is tf/100
 LTRA_REFINE = (100, 200, 400, 800, 1600)   # tf/100 halved until two agree, where LTRA must decide or disagrees
 # ngspice's LTRA evaluates exp(r t / 2l) and fails with "Timestep too small" as that nears the

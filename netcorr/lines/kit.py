@@ -13,7 +13,7 @@ from .bench import LTRA_STEPS, STEP_EDGE, elmore, ltra_as_rc
 from .study import StudyError, ltra_settled, run_truth
 
 # the kit domain (architecture §7): drawn wires of a class, lengths, and sources that cover the drivers
-LENGTH_UM = (50.0, 5000.0)
+LENGTH_UM = (50.0, 6000.0)      # to the longest line of the repeater study (1 to 6 mm, unrepeated too)
 RTR_OHM = (150.0, 16000.0)      # Rd: buf_16 falling at tt (172 ohm) to buf_1 rising at ss (13.2 kohm)
 TRISE_S = (15e-12, 900e-12)     # Trise of the served unseen-line stages, 36 ps at tt to 741 ps at ss
 CL_F = (1e-15, 25e-15)          # one to two of the largest input pins measured (12.3 fF)
@@ -21,9 +21,11 @@ MARGIN = 1.1                    # the ranges reach 10 % past every driver value 
 LAYER_CLASSES = ("local", "intermediate", "global")
 CORNERS = ("tt", "ss")
 
-# (seed, count) per set; a class and corner draw from their own seeds
+# (seed, count) per set; a class and corner draw from their own seeds. The seen sets were the
+# held-out sets while the method and bins were chosen (the study of 2b6ce30); they train now.
 TRAIN = (301, 384)
-HELDOUT = (401, 96)
+SEEN = (401, 96)
+HELDOUT = (501, 96)
 
 # the largest step: the time scale of the crossing over this count, for the ladder and for LTRA's
 # first run; where LTRA is then more than 1 % off the ladder (3.1 % on 1.2 mm of met1), its step
@@ -34,7 +36,8 @@ LTRA_STEPS_A_DELAY = 200
 
 def seeds(layer_class: str, corner: str) -> dict[str, tuple[int, int]]:
     offset = 10 * LAYER_CLASSES.index(layer_class) + CORNERS.index(corner)
-    return {"train": (TRAIN[0] + offset, TRAIN[1]), "heldout": (HELDOUT[0] + offset, HELDOUT[1])}
+    return {"train": (TRAIN[0] + offset, TRAIN[1]), "seen": (SEEN[0] + offset, SEEN[1]),
+            "heldout": (HELDOUT[0] + offset, HELDOUT[1])}
 
 
 @dataclass(frozen=True)
@@ -183,7 +186,8 @@ def study(runner: Runner, wires: Path, drivers: dict, corner: str) -> dict:
                         dict(name=p.name, point=asdict(p), problem=t.problem))
                     continue
                 rows.append(dict(name=p.name, point=asdict(p), delay=t.delay, source=t.source,
-                                 ltra=t.ltra, ltra_check=ltra_settled(t)[1], ltra_rc=ltra_as_rc(p)))
+                                 ltra=t.ltra, ltra_check=ltra_settled(t)[1], ltra_rc=ltra_as_rc(p), exact=t.exact,
+                                 check=t.check))
             out[name] = dict(seed=seeds(c, corner)[name][0], points=len(pts), rows=rows)
         result["classes"][c] = out
     return result

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from ..files import atomic_write  # noqa: E402
-from .bench import LTRA_AGREE, LTRA_REFINE, AGREE, SECTIONS, TF  # noqa: E402
+from .bench import AGREE, EXACT_AGREE, LTRA_AGREE, LTRA_REFINE, SECTIONS, TF  # noqa: E402
 from .study import RANGES, SETS  # noqa: E402
 
 CLAIM_PCT = 2.0     # the paper's stated error for (23) and (25), Section II-D
@@ -27,7 +27,7 @@ def figures(result: dict) -> dict[str, float]:
     out["train_listed"] = len(result["listed"])
     out["heldout_undecided"] = len(result["undecided_heldout"])
     n = result["named"]
-    if n["delay"] is not None:
+    if n is not None and n["delay"] is not None:
         out["named_line_ngspice_ps"] = n["delay"] * 1e12
         out["named_line_paper_ps"] = n["model"] * 1e12
     return out
@@ -35,14 +35,13 @@ def figures(result: dict) -> dict[str, float]:
 
 def scatter(result: dict, path: Path) -> Path:
     fig, ax = plt.subplots(figsize=(5.0, 5.0), dpi=100)
-    marks = {"train_step": ("o", "none"), "train_ramp": ("s", "none"),
-             "heldout_step": ("o", "full"), "heldout_ramp": ("s", "full")}
     top = 0.0
     for name, s in result["sets"].items():
         xs = [r["ngspice"] / TF for r in s["rows"]]
         ys = [r["model"] / TF for r in s["rows"]]
         top = max([top] + xs + ys)
-        marker, fill = marks[name]
+        marker = "o" if name.endswith("_step") else "s"
+        fill = "full" if name.startswith("heldout") else "none"
         ax.plot(xs, ys, linestyle="none", marker=marker, fillstyle=fill, markersize=4, label=name.replace("_", " "))
     ax.plot([0, top * 1.05], [0, top * 1.05], color="black", linewidth=0.8)
     ax.set_xlabel("ngspice ladder delay / tf")
@@ -67,9 +66,12 @@ def write_report(path: Path, result: dict, run: str) -> Path:
          f"tf/(4N), N doubled from {SECTIONS[0]} to at most {SECTIONS[-1]} until N and 2N agree within "
          f"{100 * AGREE:g} %; ngspice's LTRA line at a tf/100 step is its cross-check, within "
          f"{100 * LTRA_AGREE:g} %. Where the ladder does not converge by N = {SECTIONS[-1]} (a step whose "
-         "crossing lies on the line's front, which a ladder smears), LTRA decides: its step is halved from "
+         "crossing lies on or just after the line's front), LTRA decides: its step is halved from "
          f"tf/{LTRA_REFINE[0]} to at most tf/{LTRA_REFINE[-1]} until two agree within {100 * AGREE:g} %, and the "
-         f"ladder at N = {SECTIONS[-1]} is its cross-check, within {100 * LTRA_AGREE:g} %. Where LTRA at "
+         f"exact line is its cross-check, within {100 * EXACT_AGREE:g} %. The exact line is the line's two-port "
+         "with Rtr and CL in the Laplace domain, each transit's delay and jump taken out analytically and the rest "
+         "inverted numerically (mpmath, Talbot); a lumped ladder cannot check these points, as its step front "
+         "overshoots to about 1.27 times its height whatever N is. Where LTRA at "
          f"tf/{LTRA_REFINE[0]} is more than {100 * LTRA_AGREE:g} % off a converged ladder, its step is refined the "
          "same way and the settled value is the cross-check. "
          "Delay: the far end's first 50 % crossing from the start of the source ramp. "
@@ -80,7 +82,9 @@ def write_report(path: Path, result: dict, run: str) -> Path:
     for k, (lo, hi) in RANGES.items():
         note = " (step sets: Trise = 0)" if k == "trise_tf" else ""
         L.append(f"| {LABELS[k]} | {lo:g} to {hi:g}{note} |")
-    L += ["", "Latin hypercubes with fixed seeds, one per set, drawn before any fit.", "",
+    L += ["", "Latin hypercubes with fixed seeds, one per set. This study holds the held-out sets, drawn after the "
+          "fit's method and bins were fixed, and the named line; the training sets run under make fit and are "
+          "listed with their seeds in the fit report.", "",
           "| set | seed | points | decided | paper's worst error | at | paper's median error |",
           "|---|---|---|---|---|---|---|"]
     for name, s in result["sets"].items():
@@ -93,7 +97,7 @@ def write_report(path: Path, result: dict, run: str) -> Path:
                  f"{100 * s['median_abs']:.2f} % |")
     n = result["named"]
     L += ["", "## Named line", "",
-          f"The max-to-min line of tests/cases/lines/max_to_min.json: rL/Z0 = {n['point']['rl_z0']:g}, "
+          f"The max-to-min line: rL/Z0 = {n['point']['rl_z0']:g}, "
           f"CL/cL = {n['point']['cl_cl']:g}, Rtr/Z0 = {n['point']['rtr_z0']:g}, Trise/tf = {n['point']['trise_tf']:g}. "
           + (f"ngspice {n['delay'] * 1e12:.3f} ps (N = {n['sections']}), LTRA {n['ltra'] * 1e12:.3f} ps, "
              f"(25) with the paper's set {n['model'] * 1e12:.3f} ps." if n["delay"] is not None
@@ -103,12 +107,13 @@ def write_report(path: Path, result: dict, run: str) -> Path:
     if not by_ltra:
         L.append("None.")
     else:
-        L += ["| point | ladder at N = 800 (tf) | ladder at N = 1600 (tf) | LTRA (tf), by step | truth (tf) |",
-              "|---|---|---|---|---|"]
+        L += [f"| point | ladder at N = {SECTIONS[-2]} (tf) | ladder at N = {SECTIONS[-1]} (tf) | LTRA (tf), by step | "
+              "exact line (tf) | truth (tf) |", "|---|---|---|---|---|---|"]
         for r in by_ltra:
             steps = {str(LTRA_REFINE[0]): r["ltra"], **r["ltra_steps"]}
             ltra = ", ".join(f"tf/{k}: {v / TF:.5f}" for k, v in sorted(steps.items(), key=lambda kv: int(kv[0])))
-            L.append(f"| {r['name']} | {r['ladder']['800'] / TF:.5f} | {r['ladder']['1600'] / TF:.5f} | {ltra} | "
+            L.append(f"| {r['name']} | {r['ladder'][str(SECTIONS[-2])] / TF:.5f} | "
+                     f"{r['ladder'][str(SECTIONS[-1])] / TF:.5f} | {ltra} | {r['exact'] / TF:.5f} | "
                      f"{r['ngspice'] / TF:.5f} |")
     L += ["", "## Points whose truth is undecided", ""]
     if not result["listed"] and not result["undecided_heldout"]:

@@ -9,16 +9,26 @@ from scipy.stats import qmc
 
 from ..model.unified import PAPER, Coefficients, eq26_ramp_ratio
 from ..spice.run import Runner
-from .bench import (AGREE, BATCH, LONG_BATCH, LTRA_AGREE, LTRA_REFINE, SECTIONS, TF, Point, ladder_deck, ltra_as_rc,
-                    ltra_deck)
+from . import exact
+from .bench import (AGREE, BATCH, EXACT_AGREE, LONG_BATCH, LTRA_AGREE, LTRA_REFINE, SECTIONS, TF, Point, ladder_deck,
+                    ltra_as_rc, ltra_deck)
 
 # the paper's domain (Section II-D) and the sets drawn from it: (seed, count) per set
 RANGES = {"rl_z0": (0.1, 5.0), "cl_cl": (0.0, 0.1), "rtr_z0": (0.25, 1.0), "trise_tf": (0.0, 2.0)}
 SETS = {
     "train_step": (101, 48),
     "train_ramp": (102, 48),
-    "heldout_step": (201, 12),
-    "heldout_ramp": (202, 12),
+    "seen_step": (201, 12),
+    "seen_ramp": (202, 12),
+    "train2_step": (103, 240),
+    "train2_ramp": (104, 240),
+    "heldout_step": (211, 48),
+    "heldout_ramp": (212, 48),
+}
+# the held-out sets that fits were judged on while the method and bins were chosen; they train now
+SEEN = {
+    "seen_step": "judged as the held-out step set from the first fit to the study of 2b6ce30",
+    "seen_ramp": "judged as the held-out ramp set from the first fit to the study of 2b6ce30",
 }
 NAMED_FILE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "lines" / "max_to_min.json"
 
@@ -55,6 +65,9 @@ class Truth:
     ladder: dict[int, float] = field(default_factory=dict)   # N -> far-end 50 % delay (s)
     ltra: float | None = None                                 # LTRA at tf/100, the cross-check
     ltra_steps: dict[int, float] = field(default_factory=dict)   # steps a flight -> delay, where refined
+    exact: float | None = None                               # the exact line, where LTRA decides
+    exact_problem: str = ""
+    check: str = "ltra"                # what checked the truth: LTRA, or the exact line where LTRA missed
     delay: float | None = None
     sections: int | None = None        # the ladder's 2N, or None where LTRA decides
     source: str = ""                   # "ladder" or "ltra"
@@ -99,19 +112,30 @@ def decide(truth: Truth) -> Truth:
     """The converged ladder's delay, checked against LTRA.
 
     LTRA at tf/100 is the cross-check; where it is more than 1 % off, its step is halved until two
-    agree, and that value is the cross-check. Where the ladder does not converge by N = 1600 (a
-    step whose crossing lies on the line's front, which a ladder smears as about N^-2/3), LTRA
-    refined in the same way decides the delay, and the ladder at N = 1600 is its cross-check.
+    agree, and that value is the cross-check. Where that still misses, the exact line checks the
+    ladder instead, within 0.5 %. Where the ladder does not converge by the last N,
+    LTRA refined in the same way decides the delay and the exact line is its cross-check: a lumped
+    ladder's step front overshoots to about 1.27 times its height whatever N is, so the ladder cannot
+    check a crossing just after the front.
     """
     n = _first_agreeing(truth.ladder, SECTIONS)
     if n is not None:
         _, ltra = ltra_settled(truth)
         truth.delay, truth.sections, truth.source = truth.ladder[n], n, "ladder"
         if ltra is None:
-            truth.problem = ("no LTRA run" if truth.ltra is None
-                             else f"LTRA does not settle by tf/{LTRA_REFINE[-1]} ({_show(truth, truth.ltra)} at tf/100)")
+            problem = ("no LTRA run" if truth.ltra is None
+                       else f"LTRA does not settle by tf/{LTRA_REFINE[-1]} ({_show(truth, truth.ltra)} at tf/100)")
         elif abs(ltra - truth.delay) > LTRA_AGREE * truth.delay:
-            truth.problem = f"LTRA {_show(truth, ltra)} against the ladder's {_show(truth, truth.delay)}"
+            problem = f"LTRA {_show(truth, ltra)} against the ladder's {_show(truth, truth.delay)}"
+        else:
+            return truth
+
+        # where LTRA misses a converged ladder, the exact line decides between them
+        if truth.exact is not None and abs(truth.exact - truth.delay) <= EXACT_AGREE * truth.delay:
+            truth.check = "exact"
+        else:
+            truth.problem = problem + (f", the exact line {_show(truth, truth.exact)}" if truth.exact is not None
+                                       else f", and the exact line has no value ({truth.exact_problem})")
         return truth
     last = truth.ladder.get(SECTIONS[-1])
     ladder = (f"ladder does not converge by N = {SECTIONS[-1]}"
@@ -123,11 +147,15 @@ def decide(truth: Truth) -> Truth:
                                   else ", and LTRA runs it as an RC line")
         return truth
     ltra = _ltra_values(truth)[fine]
-    if last is None or abs(last - ltra) > LTRA_AGREE * ltra:
-        truth.problem = ladder + (f"; LTRA at tf/{fine} gives {_show(truth, ltra)}, the ladder at "
-                                  f"N = {SECTIONS[-1]} " + (_show(truth, last) if last is not None else "no value"))
+    if truth.exact is None:
+        truth.problem = ladder + f"; LTRA at tf/{fine} gives {_show(truth, ltra)} and the exact line has no value" + (
+            f" ({truth.exact_problem})" if truth.exact_problem else "")
         return truth
-    truth.delay, truth.source = ltra, "ltra"
+    if abs(truth.exact - ltra) > EXACT_AGREE * truth.exact:
+        truth.problem = ladder + (f"; LTRA at tf/{fine} gives {_show(truth, ltra)}, the exact line "
+                                  f"{_show(truth, truth.exact)}")
+        return truth
+    truth.delay, truth.source, truth.check = ltra, "ltra", "exact"
     return truth
 
 
@@ -161,7 +189,26 @@ def run_truth(runner: Runner, points: list) -> list[Truth]:
         if not todo:
             break
         _ltra(runner, [truths[i] for i in todo], steps)
+    for t in truths:
+        if _needs_exact(t):
+            _exact(t)
     return [decide(t) for t in truths]
+
+
+def _needs_exact(t: Truth) -> bool:
+    """Where LTRA decides, or misses a converged ladder."""
+    n = _first_agreeing(t.ladder, SECTIONS)
+    if n is None:
+        return True
+    _, ltra = ltra_settled(t)
+    return ltra is None or abs(ltra - t.ladder[n]) > LTRA_AGREE * t.ladder[n]
+
+
+def _exact(t: Truth):
+    try:
+        t.exact = exact.crossing(t.point.physical())
+    except exact.ExactError as e:
+        t.exact_problem = str(e)
 
 
 def _batches(truths: list[Truth], size: int = BATCH) -> list[list[Truth]]:
@@ -206,7 +253,7 @@ def errors(truths: list[Truth], coef: Coefficients = PAPER) -> list[dict]:
             continue
         m = model_delay(t.point, coef)
         out.append(dict(name=t.point.name, ngspice=t.delay, model=m, rel=(m - t.delay) / t.delay, source=t.source,
-                        ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra,
+                        ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra, exact=t.exact, check=t.check,
                         ltra_steps={str(n): v for n, v in t.ltra_steps.items()}))
     return out
 
@@ -225,20 +272,30 @@ def median_abs(rows: list[dict]) -> float:
 
 
 def _undecided(t: Truth) -> dict:
-    return dict(name=t.point.name, point=asdict(t.point), problem=t.problem,
+    return dict(name=t.point.name, point=asdict(t.point), problem=t.problem, exact=t.exact,
                 ladder={str(n): v for n, v in t.ladder.items()}, ltra=t.ltra,
                 ltra_steps={str(n): v for n, v in t.ltra_steps.items()})
 
 
-def study(runner: Runner) -> dict:
-    """Every set and the named line: truths, the paper's errors, listed and failing points."""
-    sets = {name: sample(name, seed, count) for name, (seed, count) in SETS.items()}
-    named = named_line()
-    every = [p for pts in sets.values() for p in pts] + [named]
+def training_sets() -> list[str]:
+    return [name for name in SETS if not name.startswith("heldout")]
+
+
+def heldout_sets() -> list[str]:
+    return [name for name in SETS if name.startswith("heldout")]
+
+
+def study(runner: Runner, training: bool = False) -> dict:
+    """The held-out sets and the named line, or the training sets: truths, the paper's errors,
+    listed and failing points."""
+    names = training_sets() if training else heldout_sets()
+    sets = {name: sample(name, *SETS[name]) for name in names}
+    named = None if training else named_line()
+    every = [p for pts in sets.values() for p in pts] + ([named] if named else [])
     truths = {t.point.name: t for t in run_truth(runner, every)}
     result = {"sets": {}, "listed": [], "undecided_heldout": [], "named": None,
-              "settings": dict(tf=TF, sections=SECTIONS, agree=AGREE, ltra_agree=LTRA_AGREE,
-                               sets={k: dict(seed=s, count=c) for k, (s, c) in SETS.items()})}
+              "settings": dict(tf=TF, sections=SECTIONS, agree=AGREE, ltra_agree=LTRA_AGREE, exact_agree=EXACT_AGREE,
+                               sets={k: dict(seed=SETS[k][0], count=SETS[k][1]) for k in names})}
     for name, pts in sets.items():
         ts = [truths[p.name] for p in pts]
         for t in ts:
@@ -248,9 +305,10 @@ def study(runner: Runner) -> dict:
         result["sets"][name] = dict(points=len(pts), decided=len(rows), rows=rows,
                                     worst=worst(rows) if rows else None,
                                     median_abs=median_abs(rows) if rows else None)
-    t = truths[named.name]
-    if t.problem:
-        result["undecided_heldout"].append(_undecided(t))
-    result["named"] = dict(point=asdict(named), delay=t.delay, ltra=t.ltra, problem=t.problem,
-                           model=model_delay(named), sections=t.sections)
+    if named is not None:
+        t = truths[named.name]
+        if t.problem:
+            result["undecided_heldout"].append(_undecided(t))
+        result["named"] = dict(point=asdict(named), delay=t.delay, ltra=t.ltra, exact=t.exact, problem=t.problem,
+                               model=model_delay(named), sections=t.sections)
     return result

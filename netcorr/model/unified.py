@@ -130,9 +130,14 @@ def eq21_modified_rc(r, l, c, length, rtr, cl, coef: Coefficients = PAPER) -> fl
     return distributed(coef, r, c, length) + coef.driver * rtr * c * length + _load(coef, r, length, rtr, cl, z0(l, c))
 
 
+def eq22_max(inductive: float, resistive: float) -> float:
+    """The max of (22), which (25), (26) and (31) take too: the only place it is applied."""
+    return max(inductive, resistive)
+
+
 def eq22_unified_step(r, l, c, length, rtr, cl, coef: Coefficients = PAPER) -> float:
     """(22), the step-input delay: max((20), (21)); the load term stands outside the max."""
-    return max(eq20_rlc(r, l, c, length, rtr, cl, coef), eq21_modified_rc(r, l, c, length, rtr, cl, coef))
+    return eq22_max(eq20_rlc(r, l, c, length, rtr, cl, coef), eq21_modified_rc(r, l, c, length, rtr, cl, coef))
 
 
 def eq25_ramp(r, l, c, length, rtr, cl, trise, coef: Coefficients = PAPER) -> float:
@@ -145,7 +150,7 @@ def eq25_ramp(r, l, c, length, rtr, cl, trise, coef: Coefficients = PAPER) -> fl
     zo, t_f = z0(l, c), tf(l, c, length)
     inductive = t_f + coef.tof_ramp * (r * length / zo) * trise
     resistive = distributed(coef, r, c, length) + coef.driver * rtr * c * length
-    return (max(inductive, resistive) + (coef.ramp + coef.ramp_driver * rtr / zo) * trise
+    return (eq22_max(inductive, resistive) + (coef.ramp + coef.ramp_driver * rtr / zo) * trise
             + _load(coef, r, length, rtr, cl, zo))
 
 
@@ -160,7 +165,7 @@ def eq26_branches(x: Ratios, coef: Coefficients = PAPER) -> tuple[float, float]:
 
 def eq26_ramp_ratio(x: Ratios, coef: Coefficients = PAPER) -> float:
     """(26), (25) over tf in the basis ratios."""
-    return (max(*eq26_branches(x, coef))
+    return (eq22_max(*eq26_branches(x, coef))
             + (coef.ramp + coef.ramp_driver * x.rtr_z0) * x.trise_tf
             + x.cl_cl * (coef.load_line * x.rl_z0 + coef.load_driver * x.rtr_z0 + coef.load_z0))
 
@@ -195,7 +200,7 @@ def eq29_repeated_rc(r, l, c, length, ro, co, k, h, coef: Coefficients = PAPER) 
 
 def eq31_repeated(r, l, c, length, ro, co, k, h, coef: Coefficients = PAPER) -> float:
     """(31) = (30) = max((28), (29)): max(tf, (32)'s left side) + the load part."""
-    return max(eq28_repeated_rlc(r, l, c, length, ro, co, k, h, coef),
+    return eq22_max(eq28_repeated_rlc(r, l, c, length, ro, co, k, h, coef),
                eq29_repeated_rc(r, l, c, length, ro, co, k, h, coef))
 
 
