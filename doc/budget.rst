@@ -320,6 +320,62 @@ share, **over by about 12 minutes**; the plan moves the paper domain's training 
 out of CI (section 8, pending row brief:fit:coefficients). Apart from the run with 2
 workers above, no run on 2 cores was made.
 
+The fitted sets' gates
+----------------------
+
+The line studies in CI now hold the paper domain's 96 fresh held-out points and the
+named line, judged with the committed sets, and the kit domain's training, seen and
+held-out sets per class and corner (576 points), refitted and judged. The paper
+domain's 600 training points run under ``make fit`` alone. The ladder stops at
+N = 800, and the exact line (Python, mpmath) checks each point that LTRA decides or
+that LTRA misses.
+
+**Run K** is ``.ci/run`` on a cold clone of f98d4c4 (2026-12-20, 8 cores, the same
+settings as run A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 87 s
+     -
+   * - ``make test`` (569 tests)
+     - 121 s
+     -
+   * - ``make char CHECK_SLEWS=ci``, tt then ss: 502 and 362 ngspice processes
+     - 824 s: 443 s and 296 s tables, pin capacitance, line loads and unseen lines,
+       41 s and 37 s drivers and checks
+     - 1914 s and 1102 s of ngspice
+   * - ``make lines``: the paper domain's held-out points (63 processes), then the kit
+       domain at tt and ss (650 and 652 processes), each with its refit
+     - 400 s
+     - 721 s, 735 s and 707 s of ngspice
+   * - ``signoff run`` whole
+     - 373 s: the faults 325 s (channel_length and the four max_to_min entries), the
+       benches under the spec check 46 s
+     -
+   * - **total**
+     - **1805 s**
+     -
+
+The paper domain's held-out points cost 7.4 s of ngspice each, most of it in the
+single-point decks at N = 800 of the steps that cross near the front. The tt
+characterisation took 1914 s of ngspice against 1559 s in run J with the same decks, so
+the difference lies with the machine, which ran short probes beside this run.
+
+**On 2 cores** the line studies come to (721 + 735 + 707) / 2 s, about 18 minutes,
+against their 10-minute share: **over by about 8 minutes** (22 minutes before the
+paper domain's training left CI). Characterisation, 3016 s of ngspice over 2, is about
+25 minutes against 15. No run on 2 cores was made.
+
+``make fit`` was run in its parts on this machine (not as one cold run): the paper
+domain's training and held-out studies 4107 s of ngspice (807 s wall on 6 workers),
+the kit domain at tt 742 s and at ss 862 s, and ``netcorr fit`` (every set, the
+cross-validation of the bins and of the candidate edges, the report) 110 s wall.
+
 Extrapolation to 2 cores, two repeaters at tt
 ---------------------------------------------
 

@@ -122,7 +122,8 @@ pending row that the list lacks.
        Rtr/Z0 = 0.25, CL/cL = 0).
      - tests/test_lines.py::test_named_line_branch_gap; the line is simulated by
        signoff's bench lines_paper and judged by its spec row lines_paper_named_line,
-       which signoff's fault max_to_min must fail (15.0 times the bound when run here).
+       which signoff's fault max_to_min must fail (15.0 times the bound in run K of the
+       budget document).
    * - L3
      - Doubling the output-stage L in the copied cell netlist leaves the deck text as
        it was. The cache hits, the Liberty does not move and the fault escapes. A
