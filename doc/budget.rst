@@ -376,6 +376,38 @@ domain's training and held-out studies 4107 s of ngspice (807 s wall on 6 worker
 the kit domain at tt 742 s and at ss 862 s, and ``netcorr fit`` (every set, the
 cross-validation of the bins and of the candidate edges, the report) 110 s wall.
 
+The launch flop dfrtp_4
+-----------------------
+
+dfrtp_4 is characterised before the other sequential cells, as the plan asks. Its own
+cost, from two runs of ``netcorr char --cells dfrtp_4 --check-slews ci --jobs 4`` side by
+side on 8 cores (one a corner, on a cache without its decks, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ngspice processes
+     - CPU
+     - wall, 4 workers
+   * - tt
+     - 465
+     - 2075 s
+     - 755 s
+   * - ss
+     - 459
+     - 2079 s
+     - 757 s
+
+Most of it is the constraint searches: 8 cases (setup and hold of D per edge, recovery and
+removal of RESET_B over two histories) on a 3 x 3 grid, a process a case and clock
+transition in each round, 13 to 17 rounds. **On 2 cores** dfrtp_4 alone is about
+2 x 2077 / 2 s, some 35 minutes, against the whole characterisation share of 15: the
+flops cannot stay in CI on the plan's shares at this cost, and the fixed sample (pending
+row brief:ci:fixed_sample) does not remove them, since it keeps the sequential cells in
+full. The remedy is the plan's to choose: fewer constraint points in CI (the arcs check
+judges one grid point), or the searches' windows shortened further.
+
 Extrapolation to 2 cores, two repeaters at tt
 ---------------------------------------------
 

@@ -176,8 +176,11 @@ pending row that the list lacks.
        points per process by alterparam and reset. A lockstep secant search for the
        constraints. CI rebuilds every table that lines, paths and signoff read.
      - tests/test_char.py::test_model_include_equals_the_lib_section, and the start-up
-       run given in ``doc/budget.rst``. Not built: the lockstep search, pending row
-       brief:cells:sequential.
+       run given in ``doc/budget.rst``; the lockstep search of dfrtp_4's constraints, a
+       process a case and clock transition in each round:
+       tests/test_seq.py::test_search_finds_each_least_passing_time and the second
+       simulation of each table in the flop report. Not built for the other sequential
+       cells: pending row brief:cells:sequential.
    * - B5
      - With 1000 times the capacitance the clean window's measure fails, an error and
        no catch. A 400 ns window ran past 60 s a deck, over 40 decks.
@@ -213,8 +216,11 @@ pending row that the list lacks.
        over a window that covers the latch's resolution, found by bisection, and
        push-out where an edge is expected. RESET_B removal with D = 1 is simulated
        with the sequential cells.
-     - run_review2.py case 3 (second review report). Not built: pending row
-       brief:constraint:quiet_output.
+     - run_review2.py case 3 (second review report). dfrtp_4's removal, where the output
+       must stand, is judged by the output making no 50 % crossing before a later clock
+       edge, over two histories (the clock pulsed under the clear, or idle since it came),
+       the flop report giving each. Not built: the
+       peak-excursion rule, pending row brief:constraint:quiet_output.
    * - D1
      - One Thevenin resistor per pin, edge and slew follows neither the cells'
        transition nor a shielded line: all 24 drivers missed met3 at 2000 um, buf_1

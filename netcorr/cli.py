@@ -11,9 +11,9 @@ import time
 from datetime import date
 from pathlib import Path
 
-# every drive strength of the repeaters (architecture §5); buf_8 and clkbuf_8 are the paths'
+# every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the launch flop
 DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
-                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16")
+                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4")
 
 
 def _run_name(corner: str, cells, jobs: int, check_slews: str) -> str:
@@ -25,10 +25,11 @@ def _run_name(corner: str, cells, jobs: int, check_slews: str) -> str:
 
 def cmd_char(args) -> int:
     from .char import drivers as drv
-    from .char import joint, liberty, lineload, nldm, pincap
-    from .char.bench import conditions, full_name, netlist_copy
-    from .char.report import write_char_report, write_driver_report
-    from .kit import Kit
+    from .char import joint, liberty, lineload, nldm, pincap, seqchar
+    from .char.bench import cell_netlist, conditions, full_name
+    from .char.report import write_char_report, write_driver_report, write_flop_report
+    from .char.vectors import flop
+    from .kit import Kit, KitError
     from .spice.run import Runner
     from .wires.line import load_lines
 
@@ -37,7 +38,7 @@ def cmd_char(args) -> int:
     if not cells:
         raise SystemExit("netcorr char: no cells given")
     kit = Kit(args.kit)
-    cond = conditions(kit, args.corner, build)
+    cond = conditions(kit, args.corner, build, args.parasitics)
     wires = load_lines(Path(args.wires) / f"{args.corner}.json")
     fit_lines = drv.fit_loads(wires)
     every = args.check_slews == "every"
@@ -53,13 +54,44 @@ def cmd_char(args) -> int:
     for r in lane_runners:
         free.put(r)
 
+    def sequential(cell: str) -> bool:
+        try:
+            kit.sequential(args.corner, cell)
+        except KitError:
+            return False
+        return True
+
+    def one_flop(cell: str, lane):
+        try:
+            tables = seqchar.characterise_flop(lane, kit, cond, cell, build=build)
+            seqchar.save(tables, build / "char" / args.corner / f"{full_name(cell)}.seq.json")
+            f = flop(kit.sequential(args.corner, cell))
+            netlist = cell_netlist(kit, cond, cell, build)
+            arc = tables.arcs[0]
+            pin = pincap.PinCap(tables.cell, f.clock, args.corner, tables.pins[f.clock]["rise_f"],
+                                tables.pins[f.clock]["fall_f"])
+            data_pin = tables.pins["D"]
+            slews = drv.check_slews(arc.slews, every)
+            grid = [s for s, on in slews if on]
+            fitted = seqchar.line_loads(lane, kit, cond, f, netlist, grid, fit_lines, tables.settle_ohm, "lines")
+
+            # the unseen lines end in a copy of the flop's own data pin, as a buffer's in its own input
+            unseen = drv.unseen_loads(wires, 0.5 * (data_pin["rise_f"] + data_pin["fall_f"]))
+            measured = seqchar.line_loads(lane, kit, cond, f, netlist, [s for s, _ in slews], unseen,
+                                          tables.settle_ohm, f"unseen_{args.check_slews}")
+        finally:
+            runner.started += lane.started
+            runner.hits += lane.hits
+            runner.cpu_s += lane.cpu_s
+        return arc, pin, slews, fitted, unseen, measured, tables
+
     def one_cell(cell: str):
         lane = free.get()
         try:
             arc = nldm.characterise(lane, kit, cond, cell, build=build)
             nldm.save(arc, build / "char" / args.corner / f"{full_name(cell)}.json")
             pin = pincap.characterise(lane, kit, cond, cell, build=build)
-            netlist = netlist_copy(kit, cell, build)
+            netlist = cell_netlist(kit, cond, cell, build)
             slews = drv.check_slews(arc.slews, every)
             grid = [s for s, on in slews if on]
             fitted = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, grid,
@@ -70,24 +102,46 @@ def cmd_char(args) -> int:
                                                 f"unseen_{args.check_slews}")
         finally:
             free.put(lane)
-        return arc, pin, slews, fitted, unseen, measured
+        return arc, pin, slews, fitted, unseen, measured, None
 
+    # flops one after another on every worker: a constraint round runs a process a case and
+    # clock transition side by side; then the buffers on lanes
+    flops_first = [c for c in cells if sequential(c)]
+    done = []
+    for cell in flops_first:
+        start, lane = time.monotonic(), Runner(build, jobs=runner.jobs, lane="flops")
+        done.append(one_flop(cell, lane))
+        times[f"{full_name(cell)}_s"] = time.monotonic() - start
+        times[f"{full_name(cell)}_cpu_s"] = lane.cpu_s
     with cf.ThreadPoolExecutor(max_workers=lanes) as pool:
-        done = list(pool.map(one_cell, cells))
+        done += list(pool.map(one_cell, [c for c in cells if c not in flops_first]))
     runner.started += sum(r.started for r in lane_runners)
     runner.hits += sum(r.hits for r in lane_runners)
     runner.cpu_s += sum(r.cpu_s for r in lane_runners)
-    arcs, pins, kept, missed = [], {}, [], []
-    for arc, pin, *_ in done:
-        pins[(pin.cell, pin.pin)] = pin
-        arcs.append(arc)
-        (missed if arc.worst_between["bound_ratio"] > 1.0 else kept).append(arc)
+    arcs, pins, kept, missed, flops, kept_flops = [], {}, [], [], [], []
+    for arc, pin, *_, tables in done:
+        if tables is None:
+            pins[(pin.cell, pin.pin)] = pin
+            arcs.append(arc)
+            (missed if arc.worst_between["bound_ratio"] > 1.0 else kept).append(arc)
+            continue
+        flops.append(tables)
+        for a in tables.arcs:
+            pins[(a.cell, a.inpin)] = pincap.PinCap(a.cell, a.inpin, args.corner, tables.pins[a.inpin]["rise_f"],
+                                                    tables.pins[a.inpin]["fall_f"])
+            arcs.append(a)
+        worst = max(tables.arcs, key=lambda a: a.worst_between["bound_ratio"])
+        if worst.worst_between["bound_ratio"] > 1.0:
+            missed.append(worst)
+        else:
+            kept_flops.append(tables)
     times["cells_s"] = time.monotonic() - t
     t = time.monotonic()
     lib = build / "lib" / args.corner / f"netcorr_{args.corner}.lib"
-    if kept:
+    if kept or kept_flops:
         liberty.write_library(lib, args.corner, cond.header, kept, pins,
-                              {a.cell: kit.area_um2(a.cell) for a in kept}, run)
+                              {c: kit.area_um2(c) for c in [a.cell for a in kept] + [f.cell for f in kept_flops]},
+                              run, kept_flops, {f.cell: kit.sequential(args.corner, f.cell) for f in kept_flops})
     elif lib.exists():
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
@@ -97,17 +151,21 @@ def cmd_char(args) -> int:
     data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {}, "left_out": {},
             "fit_lines": [drv.line_record(x) for x in fit_lines]}
     checks, unseen_lines = [], {}
-    for arc, pin, slews, fitted, unseen, measured in done:
+    for arc, pin, slews, fitted, unseen, measured, tables in done:
         plain = drv.plain_fits(arc, cond, fitted, fit_lines, [s for s, on in slews if on], runner.jobs)
         data["cells"][arc.cell] = drv.driver_record(arc, cond, pin, plain)
+        if tables is not None:
+            data["cells"][arc.cell]["inputs"].update({p: {"Co_rise": c["rise_f"], "Co_fall": c["fall_f"]}
+                                                      for p, c in tables.pins.items()})
         checks += drv.unseen_checks(arc.cell, arc, cond, measured, unseen, slews, plain)
         unseen_lines[arc.cell] = [drv.line_record(x) for x in unseen]
     data["unseen"] = {"lines": unseen_lines, "slews": args.check_slews, "bound_pct": drv.BOUND_PCT,
                       "bound_s": drv.BOUND_S, "transition_bound": drv.TRANSITION_BOUND, "points": checks}
-    families = _families(arcs)
-    data["joint"] = [f.to_json() for f in joint.fit_families(arcs, pins, families)] if families else []
-    hand_arc = next((a for a in arcs if a.cell == full_name(HAND_CELL)), arcs[0])
-    hand_line = next(x for x in done[arcs.index(hand_arc)][4] if x.name.startswith(HAND_LINE))
+    buffers = [a for a, *_, tables in done if tables is None]
+    families = _families(buffers)
+    data["joint"] = [f.to_json() for f in joint.fit_families(buffers, pins, families)] if families else []
+    hand_arc = next((a for a in buffers if a.cell == full_name(HAND_CELL)), arcs[0])
+    hand_line = next(x for x in next(d for d in done if d[0] is hand_arc)[4] if x.name.startswith(HAND_LINE))
     data["hand_check"] = drv.stage_hand_checks(runner, cond, hand_arc.cell, hand_arc, HAND_SLEW, hand_line)
     driver_misses = drv.leave_out_misses(data, checks)
     (build / "char" / args.corner / "driver_misses.json").write_text(json.dumps(driver_misses, indent=1))
@@ -120,8 +178,11 @@ def cmd_char(args) -> int:
     (build / "char" / args.corner / "times.json").write_text(json.dumps(times, indent=1))
     reports = Path(args.reports)
     write_char_report(reports / f"char_{args.corner}.md", arcs, pins, missed, run)
+    if flops:
+        write_flop_report(reports / f"flops_{args.corner}.md", flops, cond, run)
     write_driver_report(reports / f"drivers_{args.corner}.md", drv.load(drivers_file), cond, run)
-    print(f"netcorr char: {len(kept)} cells written to {lib}" + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
+    print(f"netcorr char: {len(kept) + len(kept_flops)} cells written to {lib}"
+          + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
     for m in driver_misses:
         print(f"netcorr char: driver of {m['cell']} {m['edge']} left out: {'; '.join(m['reasons'])}")
     print(f"netcorr char: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits, "
@@ -300,6 +361,39 @@ def cmd_fit(args) -> int:
     return 1 if missed else 0
 
 
+def cmd_gap(args) -> int:
+    from .char import gap, nldm, seqchar
+    from .char.bench import conditions
+    from .kit import Kit, KitError
+    from .spice.run import Runner
+    kit = Kit(args.kit)
+    build = Path(args.build)
+    runner = Runner(build, jobs=args.jobs)
+    rows = []
+    for corner in [c.strip() for c in args.corners.split(",") if c.strip()]:
+        for cell in [c.strip() for c in args.cells.split(",") if c.strip()]:
+            measured = {}
+            for parasitics in ("none", "c"):
+                cond = conditions(kit, corner, build, parasitics)
+                try:
+                    kit.sequential(corner, cell)
+                    measured[parasitics] = seqchar.flop_arcs(runner, kit, cond, cell, build)[1]
+                except KitError:
+                    measured[parasitics] = [nldm.characterise(runner, kit, cond, cell, build=build)]
+            for plain, extracted in zip(measured["none"], measured["c"]):
+                reference = gap.kit_tables(kit, corner, cell, plain.inpin, plain.outpin)
+                rows.append(dict(corner=corner, cell=plain.cell, arc=f"{plain.inpin} to {plain.outpin}",
+                                 plain=gap.summary(gap.errors(plain, reference)),
+                                 extracted=gap.summary(gap.errors(extracted, reference))))
+    for r in rows:
+        print(f"{r['cell']}_{r['corner']}_{r['arc'].replace(' ', '_')}_plain_median_pct = {100 * r['plain']['median']:.4g}")
+        print(f"{r['cell']}_{r['corner']}_{r['arc'].replace(' ', '_')}_extracted_median_pct = "
+              f"{100 * r['extracted']['median']:.4g}")
+    gap.write_gap_report(Path(args.reports) / "gap.md", rows, _lines_run(f"netcorr gap --corners {args.corners} "
+                                                                         f"--cells {args.cells}", runner.jobs))
+    return 0
+
+
 def cmd_pending(args) -> int:
     from .pending import check_pending
     text = Path(args.file).read_text() if Path(args.file).is_file() else None
@@ -351,6 +445,8 @@ def main(argv=None) -> int:
     c.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
     c.add_argument("--check-slews", choices=("every", "ci"), default="every",
                    help="unseen-line checks at every grid slew and two off it, or CI's four")
+    c.add_argument("--parasitics", choices=("none", "c"), default="none",
+                   help="the kit's netlist, or its layout extracted with C (the corner gap study)")
     c.set_defaults(func=cmd_char)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
     sub.add_parser("derive", help="re-derive the unified model's constants in sympy (reports/derivation.md)")
@@ -380,6 +476,14 @@ def main(argv=None) -> int:
     ft.add_argument("--cross-validate", action="store_true",
                     help="each bin's worst ratio on held folds of its training points, and nothing else")
     ft.set_defaults(func=cmd_fit)
+    g = sub.add_parser("gap", help="the corners' gap to the kit's tables: the plain netlist and the extracted layout")
+    g.add_argument("--corners", default="tt,ss")
+    g.add_argument("--cells", default="buf_8,dfrtp_4")
+    g.add_argument("--build", default="build")
+    g.add_argument("--reports", default="reports")
+    g.add_argument("--jobs", type=int, default=None)
+    g.add_argument("--kit", default=None)
+    g.set_defaults(func=cmd_gap)
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")

@@ -163,6 +163,13 @@ class Kit:
             raise KitError(f"cell {full!r} has no SIZE in the kit LEF")
         return float(s.group(1)) * float(s.group(2))
 
+    def cell_group(self, corner: str, cell: str) -> str:
+        """The cell's group in the corner's kit Liberty, braces included."""
+        return cell_group(self.liberty(corner).read_text(), cell)
+
+    def sequential(self, corner: str, cell: str) -> "Sequential":
+        return read_sequential(self.cell_group(corner, cell), cell)
+
     def spinit_lines(self) -> list[str]:
         """The kit's ngspice start-up settings (``set ...`` lines)."""
         return [ln.strip() for ln in self.spinit.read_text().splitlines()
@@ -280,3 +287,86 @@ def read_header(path: Path) -> Header:
         voltage_unit=found["voltage_unit"],
         **num,
     )
+
+
+@dataclass(frozen=True)
+class Sequential:
+    """A flip-flop as the kit's Liberty states it: its ff group and its pins."""
+    cell: str
+    state: str                  # the ff group's first name, e.g. IQ
+    clocked_on: str
+    next_state: str
+    clear: str | None
+    preset: str | None
+    inputs: tuple[str, ...]
+    outputs: dict[str, str]     # output pin -> function
+
+
+def cell_group(text: str, cell: str) -> str:
+    full = cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+    m = re.search(r'\bcell\s*\(\s*"?' + re.escape(full) + r'"?\s*\)\s*\{', text)
+    if not m:
+        raise KitError(f"cell {full!r} is not in the kit's Liberty")
+    return _group(text, m.end() - 1, full)
+
+
+def _group(text: str, start: int, what: str) -> str:
+    depth = 0
+    for i in range(start, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:i + 1]
+    raise KitError(f"{what}: its group is not closed")
+
+
+def _children(group: str, kind: str) -> list[tuple[str, str]]:
+    """The groups of a kind directly inside a group (a scan cell's test_cell holds pins too)."""
+    out, depth, i = [], 0, 0
+    pattern = re.compile(r'\b' + kind + r'\s*\(\s*"?(\w+)"?\s*\)\s*\{')
+    while i < len(group):
+        if group[i] == "{":
+            depth += 1
+        elif group[i] == "}":
+            depth -= 1
+        elif depth == 1:
+            m = pattern.match(group, i)
+            if m:
+                body = _group(group, m.end() - 1, f"{kind} {m.group(1)}")
+                out.append((m.group(1), body))
+                i = m.end() - 1 + len(body)
+                continue
+        i += 1
+    return out
+
+
+def _attribute(group: str, name: str) -> str | None:
+    m = re.search(r"(?<![\w.])" + name + r'\s*:\s*"([^"]*)"\s*;', group)
+    return m.group(1) if m else None
+
+
+def read_sequential(group: str, cell: str) -> Sequential:
+    """The ff group and the pins of a cell's Liberty group; a cell without one is an error."""
+    m = re.search(r'\bff\s*\(\s*"(\w+)"\s*,\s*"(\w+)"\s*\)\s*\{', group)
+    if not m:
+        raise KitError(f"{cell}: no ff group in the kit's Liberty")
+    ff = _group(group, m.end() - 1, f"{cell} ff")
+    clocked_on, next_state = _attribute(ff, "clocked_on"), _attribute(ff, "next_state")
+    if not clocked_on or not next_state:
+        raise KitError(f"{cell}: the ff group lacks clocked_on or next_state")
+    inputs, outputs = [], {}
+    for name, body in _children(group, "pin"):
+        direction = _attribute(body, "direction") or re.search(r"^\s*direction\s*:\s*(\w+)", body, re.MULTILINE)
+        direction = direction if isinstance(direction, str) or direction is None else direction.group(1)
+        if direction == "input":
+            inputs.append(name)
+        elif direction == "output":
+            function = _attribute(body, "function")
+            if not function:
+                raise KitError(f"{cell}: output {name} has no function")
+            outputs[name] = function
+    return Sequential(cell=cell, state=m.group(1), clocked_on=clocked_on, next_state=next_state,
+                      clear=_attribute(ff, "clear"), preset=_attribute(ff, "preset"), inputs=tuple(inputs),
+                      outputs=outputs)

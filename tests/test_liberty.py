@@ -264,3 +264,82 @@ def test_yosys_reads_library(tmp_path):
     text = out.stdout + out.stderr
     assert out.returncode == 0, text
     assert "warning" not in text.lower() and "error" not in text.lower(), text
+
+
+# a flip-flop from made-up tables, read back
+
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+RELATED = [0.01e-9, 0.4e-9, 1.5e-9]
+CONSTRAINED = [0.02e-9, 0.3e-9, 1.2e-9]
+
+
+def constraint(kind, edge, base):
+    # rows the clock's transition, columns the pin's; every entry and table differs
+    values = [[base + 10e-12 * i + 1e-12 * j for j in range(3)] for i in range(3)]
+    return dict(pin="RESET_B" if kind in ("recovery", "removal") else "D", related="CLK", kind=kind, edge=edge,
+                related_slews=list(RELATED), constrained_slews=list(CONSTRAINED), values=values, cases=[])
+
+
+def made_up_flop():
+    from netcorr.char.seqchar import FlopTables
+    clock = made_up_arc()
+    clock.cell, clock.inpin, clock.outpin = FLOP, "CLK", "Q"
+    clear = made_up_arc()
+    clear.cell, clear.inpin, clear.outpin = FLOP, "RESET_B", "Q"
+    clear.tables = {q: clear.tables[q] for q in ("d_fall", "s_fall")}
+    tables = [constraint("setup", "rise", 100e-12), constraint("setup", "fall", 200e-12),
+              constraint("hold", "rise", -300e-12), constraint("hold", "fall", -400e-12),
+              constraint("recovery", "rise", 500e-12), constraint("removal", "rise", 600e-12)]
+    pulses = [dict(pin="CLK", level=1, slews=list(RELATED), values=[0.11e-9, 0.67e-9, 2.5e-9]),
+              dict(pin="CLK", level=0, slews=list(RELATED), values=[0.09e-9, 0.68e-9, 2.6e-9]),
+              dict(pin="RESET_B", level=0, slews=list(RELATED), values=[0.24e-9, 0.69e-9, 2.7e-9])]
+    pins = {p: dict(rise_f=r, fall_f=f) for p, r, f in (("CLK", 1.3e-15, 1.2e-15), ("D", 1.1e-15, 1.0e-15),
+                                                       ("RESET_B", 1.9e-15, 1.8e-15))}
+    return FlopTables(cell=FLOP, corner="tt", clock="CLK", clear="RESET_B", output="Q", settle_ohm=2e4,
+                      arcs=[clock, clear], constraints=tables, pulses=pulses, pins=pins)
+
+
+def test_flop_reads_back_with_its_kinds_and_axes(tmp_path):
+    kit = Kit()
+    path = write_library(tmp_path / "flop.lib", "tt", kit.header("tt"), [], {}, {FLOP: 28.78},
+                         "made-up tables of tests/test_liberty.py", [made_up_flop()],
+                         {FLOP: kit.sequential("tt", "dfrtp_4")})
+    cell = parse_liberty(path.read_text()).get_group("cell", FLOP)
+    ff = cell.get_groups("ff")[0]
+    assert (str(ff["clocked_on"]).strip('"'), str(ff["next_state"]).strip('"'), str(ff["clear"]).strip('"')) == \
+        ("CLK", "D", "!RESET_B")
+
+    def timing(pin, kind):
+        found = [t for t in cell.get_group("pin", pin).get_groups("timing") if str(t["timing_type"]) == kind]
+        assert len(found) == 1, (pin, kind)
+        return found[0]
+
+    for kind, edge, base in (("setup_rising", "rise", 0.1), ("setup_rising", "fall", 0.2),
+                             ("hold_rising", "rise", -0.3), ("hold_rising", "fall", -0.4)):
+        table = timing("D", kind).get_group(f"{edge}_constraint")
+        values = table.get_array("values")
+        np.testing.assert_allclose(table.get_array("index_1").ravel(), [v / 1e-9 for v in RELATED])
+        np.testing.assert_allclose(table.get_array("index_2").ravel(), [v / 1e-9 for v in CONSTRAINED])
+        # the clock's transition moves a row by 10 ps, the pin's a column by 1 ps
+        assert values[0][0] == pytest.approx(base) and values[1][0] == pytest.approx(base + 0.01)
+        assert values[0][1] == pytest.approx(base + 0.001)
+    assert timing("RESET_B", "recovery_rising").get_group("rise_constraint").get_array("values")[0][0] == \
+        pytest.approx(0.5)
+    pulse = timing("CLK", "min_pulse_width")
+    assert pulse.get_group("rise_constraint").get_array("values").ravel()[0] == pytest.approx(0.11)
+    assert pulse.get_group("fall_constraint").get_array("values").ravel()[0] == pytest.approx(0.09)
+    clear = timing("Q", "clear")
+    assert str(clear["timing_sense"]) == "positive_unate" and str(clear["related_pin"]).strip('"') == "RESET_B"
+    assert [g.group_name for g in clear.groups if g.group_name.endswith(("fall", "rise", "transition"))] == \
+        ["cell_fall", "fall_transition"]
+    assert str(timing("Q", "rising_edge")["timing_sense"]) == "non_unate"
+
+
+def test_opensta_reads_the_flop_without_a_warning(tmp_path):
+    kit = Kit()
+    path = write_library(tmp_path / "flop.lib", "tt", kit.header("tt"), [], {}, {FLOP: 28.78}, "made-up",
+                         [made_up_flop()], {FLOP: kit.sequential("tt", "dfrtp_4")})
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert out.returncode == 0 and "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr

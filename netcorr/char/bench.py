@@ -17,6 +17,7 @@ class Conditions:
     header: Header
     models: Path               # the corner's one .include file in build/
     spiceinit: tuple[str, ...]
+    parasitics: str = "none"   # "c": the kit's layout extracted with C, in place of its netlist
 
     # thresholds as fractions of the swing, per edge, from the kit header
     def in_mid(self, edge: str) -> float:
@@ -54,15 +55,17 @@ def _name_conditions(liberty_corner: str) -> tuple[float, float]:
     return vdd, temp
 
 
-def conditions(kit: Kit, corner: str, build: Path) -> Conditions:
+def conditions(kit: Kit, corner: str, build: Path, parasitics: str = "none") -> Conditions:
     header = kit.header(corner)
     vdd, temp = header.nom_voltage, header.nom_temperature
     nvdd, ntemp = _name_conditions(corner_of(corner).liberty)
     if abs(nvdd - vdd) > 1e-9 or abs(ntemp - temp) > 1e-9:
         raise KitError(f"kit header {header.path} says {vdd} V, {temp} C; its name says {nvdd} V, {ntemp} C")
+    if parasitics not in ("none", "c"):
+        raise KitError(f"parasitics {parasitics!r}: none or c")
     return Conditions(corner=corner, vdd=vdd, temp=temp, header=header,
                       models=kit.write_model_include(corner, build).resolve(),
-                      spiceinit=tuple(kit.spinit_lines()))
+                      spiceinit=tuple(kit.spinit_lines()), parasitics=parasitics)
 
 
 def netlist_copy(kit: Kit, cell: str, build: Path) -> Path:
@@ -73,22 +76,36 @@ def netlist_copy(kit: Kit, cell: str, build: Path) -> Path:
     return write_if_changed(path, text)
 
 
+def cell_netlist(kit: Kit, cond: Conditions, cell: str, build: Path) -> Path:
+    """The netlist that characterisation simulates: the kit's, or its layout extracted with C."""
+    if cond.parasitics == "c":
+        from .extracted import extracted_netlist
+        return extracted_netlist(kit, cell, cond.corner, build)
+    return netlist_copy(kit, cell, build)
+
+
 def full_name(cell: str) -> str:
     return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
 
 
 def instance(kit: Kit, cell: str, inpin: str, outpin: str) -> str:
     """An instance line of a one-input, one-output cell: inpin on node in, outpin on node out."""
+    return instance_of(kit, cell, {inpin: "in", outpin: "out"})
+
+
+def instance_of(kit: Kit, cell: str, named: dict[str, str], others=None) -> str:
+    """An instance line: the named ports on their nodes, the supplies on vpwr and vgnd, and any
+    other port on the node ``others`` gives it (none: an error)."""
     nodes = []
     for p in kit.ports(cell):
-        if p == inpin:
-            nodes.append("in")
-        elif p == outpin:
-            nodes.append("out")
+        if p in named:
+            nodes.append(named[p])
         elif p in ("VPWR", "VPB"):
             nodes.append("vpwr")
         elif p in ("VGND", "VNB"):
             nodes.append("vgnd")
+        elif others is not None:
+            nodes.append(others(p))
         else:
             raise KitError(f"{cell}: port {p} has no place on a one-input, one-output bench")
     return f"xdut {' '.join(nodes)} {full_name(cell)}"

@@ -28,7 +28,8 @@ def template_name(arc: ArcTables) -> str:
 
 
 def write_library(path: Path, corner: str, header: Header, arcs: list[ArcTables],
-                  pins: dict[tuple[str, str], PinCap], areas: dict[str, float], run: str) -> Path:
+                  pins: dict[tuple[str, str], PinCap], areas: dict[str, float], run: str,
+                  flops: list | None = None, functions: dict | None = None) -> Path:
     """Write ``path``; ``run`` names the command and conditions that made the tables."""
     t_unit, c_unit = header.time_unit_s, header.cap_unit_f
     cap_name = next((n for v, n in _CAP_UNITS.items() if abs(v - c_unit) < 1e-3 * v), None)
@@ -70,7 +71,8 @@ def write_library(path: Path, corner: str, header: Header, arcs: list[ArcTables]
     w("    voltage_map (VGND, 0);")
     w("    voltage_map (VNB, 0);")
     done = set()
-    for arc in arcs:
+    flops = flops or []
+    for arc in arcs + [a for f in flops for a in f.arcs]:
         name = template_name(arc)
         if name in done:
             continue
@@ -122,8 +124,134 @@ def write_library(path: Path, corner: str, header: Header, arcs: list[ArcTables]
         w("            }")
         w("        }")
         w("    }")
+    for f in flops:
+        _templates(w, f, done)
+    for f in flops:
+        _flop(w, f, functions[f.cell], areas[f.cell], header)
     w("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+def constraint_template(table: dict) -> str:
+    return f"netcorr_constraint_{len(table['related_slews'])}x{len(table['constrained_slews'])}"
+
+
+def pulse_template(table: dict) -> str:
+    return f"netcorr_pulse_{len(table['slews'])}"
+
+
+def _templates(w, f, done: set):
+    for table in f.constraints:
+        name = constraint_template(table)
+        if name not in done:
+            done.add(name)
+            w(f'    lu_table_template ("{name}") {{')
+            w("        variable_1 : related_pin_transition;")
+            w("        variable_2 : constrained_pin_transition;")
+            w(f'        index_1 ("{_index(range(1, len(table["related_slews"]) + 1), 1)}");')
+            w(f'        index_2 ("{_index(range(1, len(table["constrained_slews"]) + 1), 1)}");')
+            w("    }")
+    for table in f.pulses:
+        name = pulse_template(table)
+        if name not in done:
+            done.add(name)
+            w(f'    lu_table_template ("{name}") {{')
+            w("        variable_1 : related_pin_transition;")
+            w(f'        index_1 ("{_index(range(1, len(table["slews"]) + 1), 1)}");')
+            w("    }")
+
+
+def _values(w, indent: str, rows: list[list[float]], scale: float):
+    text = [f'"{_index(row, scale)}"' for row in rows]
+    w(f"{indent}values (" + text[0] + (", \\" if len(text) > 1 else ");"))
+    for k, r in enumerate(text[1:], 1):
+        w(f"{indent}        " + r + (", \\" if k < len(text) - 1 else ");"))
+
+
+def _table(w, indent: str, group: str, template: str, index: list[list[float]], rows: list[list[float]],
+           t_unit: float, c_unit: float | None = None):
+    w(f'{indent}{group} ("{template}") {{')
+    for k, axis in enumerate(index, 1):
+        scale = c_unit if (c_unit is not None and k == 2) else t_unit
+        w(f'{indent}    index_{k} ("{_index(axis, scale)}");')
+    _values(w, indent + "    ", rows, t_unit)
+    w(f"{indent}}}")
+
+
+KINDS = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising", "removal": "removal_rising"}
+
+
+def _flop(w, f, function, area: float, header: Header):
+    """A flip-flop: its ff group from the kit's function, the clock's arcs to the output, the
+    clear's, and the constraints and pulse widths of its inputs."""
+    t_unit, c_unit = header.time_unit_s, header.cap_unit_f
+    w(f'    cell ("{f.cell}") {{')
+    w(f"        area : {_num(area)};")
+    for pg, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+        w(f'        pg_pin ("{pg}") {{')
+        w(f"            pg_type : {kind};")
+        w(f'            voltage_name : "{pg}";')
+        w("        }")
+    w(f'        ff ("{function.state}", "{function.state}_N") {{')
+    w(f'            clocked_on : "{function.clocked_on}";')
+    w(f'            next_state : "{function.next_state}";')
+    if function.clear:
+        w(f'            clear : "{function.clear}";')
+    w("        }")
+    arcs = {a.inpin: a for a in f.arcs}
+    slews = max((a.slews for a in f.arcs), key=len)
+    for pin in function.inputs:
+        cap = f.pins[pin]
+        w(f'        pin ("{pin}") {{')
+        w("            direction : input;")
+        if pin == f.clock:
+            w("            clock : true;")
+        w(f"            capacitance : {_num(0.5 * (cap['rise_f'] + cap['fall_f']) / c_unit)};")
+        w(f"            rise_capacitance : {_num(cap['rise_f'] / c_unit)};")
+        w(f"            fall_capacitance : {_num(cap['fall_f'] / c_unit)};")
+        w(f"            max_transition : {_num(slews[-1] / t_unit)};")
+        w('            related_power_pin : "VPWR";')
+        w('            related_ground_pin : "VGND";')
+        for kind in ("setup", "hold", "recovery", "removal"):
+            tables = [t for t in f.constraints if t["pin"] == pin and t["kind"] == kind]
+            if not tables:
+                continue
+            w("            timing () {")
+            w(f'                related_pin : "{tables[0]["related"]}";')
+            w(f"                timing_type : {KINDS[kind]};")
+            for t in sorted(tables, key=lambda t: t["edge"], reverse=True):
+                _table(w, "                ", f"{t['edge']}_constraint", constraint_template(t),
+                       [t["related_slews"], t["constrained_slews"]], t["values"], t_unit)
+            w("            }")
+        pulses = [t for t in f.pulses if t["pin"] == pin]
+        if pulses:
+            w("            timing () {")
+            w(f'                related_pin : "{pin}";')
+            w("                timing_type : min_pulse_width;")
+            for t in sorted(pulses, key=lambda t: -t["level"]):
+                group = "rise_constraint" if t["level"] else "fall_constraint"
+                _table(w, "                ", group, pulse_template(t), [t["slews"]], [t["values"]], t_unit)
+            w("            }")
+        w("        }")
+    w(f'        pin ("{f.output}") {{')
+    w("            direction : output;")
+    w(f'            function : "{function.state}";')
+    w(f"            max_capacitance : {_num(arcs[f.clock].loads[-1] / c_unit)};")
+    w('            related_power_pin : "VPWR";')
+    w('            related_ground_pin : "VGND";')
+    for arc in f.arcs:
+        clock = arc.inpin == f.clock
+        w("            timing () {")
+        w(f'                related_pin : "{arc.inpin}";')
+        w(f"                timing_sense : {'non_unate' if clock else 'positive_unate'};")
+        w(f"                timing_type : {'rising_edge' if clock else 'clear'};")
+        for q in ("d_rise", "d_fall", "s_rise", "s_fall"):
+            if q in arc.tables:
+                _table(w, "                ", LIBERTY_NAME[q], template_name(arc), [arc.slews, arc.loads],
+                       arc.tables[q], t_unit, c_unit)
+        w("            }")
+    w("        }")
+    w("    }")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, check_point, full_name, instance, netlist_copy, spice_num
+from .bench import Conditions, cell_netlist, check_point, full_name, instance, spice_num
 from .steps import first_lines, update_lines
 from .table import bilinear
 
@@ -161,24 +161,32 @@ def _mid(a: float, b: float) -> float:
 
 def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str = "A",
                  outpin: str = "X", build: Path = Path("build"),
-                 slews=SLEW_AXIS, loads=LOAD_AXIS) -> ArcTables:
-    netlist = netlist_copy(kit, cell, build)
-    settle_ohm = probe_settle_ohm(runner, kit, cond, cell, inpin, outpin, netlist)
+                 slews=SLEW_AXIS, loads=LOAD_AXIS, bench=None, quantities=QUANTITIES) -> ArcTables:
+    """A cell's tables on the grid, refined where a midpoint misses; ``bench`` is the settle
+    resistance and a simulate(points) of a bench other than the buffers' own."""
+    if bench is None:
+        netlist = cell_netlist(kit, cond, cell, build)
+        settle_ohm = probe_settle_ohm(runner, kit, cond, cell, inpin, outpin, netlist)
+
+        def simulate_points(points):
+            return simulate(runner, kit, cond, cell, inpin, outpin, netlist, points, settle_ohm)
+    else:
+        settle_ohm, simulate_points = bench
     slews, loads = list(slews), list(loads)
     memo: dict[tuple[float, float], dict] = {}
 
     def need(points):
         new = [p for p in points if p not in memo]
         if new:
-            memo.update(simulate(runner, kit, cond, cell, inpin, outpin, netlist, new, settle_ohm))
+            memo.update(simulate_points(new))
 
     rounds = 0
     while True:
         grid = [(s, c) for s in slews for c in loads]
         checks = midpoints(slews, loads)
         need(grid + [(ck["slew"], ck["load"]) for ck in checks])
-        tables = {q: [[memo[(s, c)][q] for c in loads] for s in slews] for q in QUANTITIES}
-        results, split_s, split_c = judge(slews, loads, tables, checks, memo)
+        tables = {q: [[memo[(s, c)][q] for c in loads] for s in slews] for q in quantities}
+        results, split_s, split_c = judge(slews, loads, tables, checks, memo, quantities)
         grow_s = [_mid(slews[i], slews[i + 1]) for i in sorted(split_s)][: MAX_POINTS - len(slews)]
         grow_c = [_mid(loads[j], loads[j + 1]) for j in sorted(split_c)][: MAX_POINTS - len(loads)]
         if not (grow_s or grow_c) or rounds >= MAX_ROUNDS:
@@ -201,7 +209,7 @@ def midpoints(slews: list[float], loads: list[float]) -> list[dict]:
                for i, s in enumerate(smid) for j, c in enumerate(cmid)])
 
 
-def judge(slews, loads, tables, checks, values) -> tuple[list[dict], set[int], set[int]]:
+def judge(slews, loads, tables, checks, values, quantities=QUANTITIES) -> tuple[list[dict], set[int], set[int]]:
     """Each check's worst miss over the tables, against the target and the bound, and the
     intervals to split: a slew midpoint that misses splits its slew interval, a load
     midpoint its load interval, a centre both."""
@@ -209,7 +217,7 @@ def judge(slews, loads, tables, checks, values) -> tuple[list[dict], set[int], s
     for ck in checks:
         s, c = ck["slew"], ck["load"]
         target, bound = [], []
-        for q in QUANTITIES:
+        for q in quantities:
             table_v = bilinear(slews, loads, tables[q], s, c)
             sim_v = values[(s, c)][q]
             target.append((miss_ratio(table_v, sim_v, TARGET_PCT, TARGET_S), q))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, full_name, instance, netlist_copy, settled, spice_num
+from .bench import Conditions, cell_netlist, full_name, instance, settled, spice_num
 
 PIN_SLEW = 0.08e-9      # input transition of the bench (s), a grid point of the project's index
 PIN_LOAD = 0.015e-12    # output load of the bench (F), a grid point of the project's index
@@ -62,7 +62,7 @@ def from_charges(cell: str, pin: str, corner: str, vdd: float, q_rise: float, q_
 
 def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str = "A",
                  outpin: str = "X", build: Path = Path("build")) -> PinCap:
-    netlist = netlist_copy(kit, cell, build)
+    netlist = cell_netlist(kit, cond, cell, build)
     deck = pincap_deck(kit, cond, cell, inpin, outpin, netlist)
     (res,) = runner.run([deck], stage=f"pin capacitance {cell} {cond.corner}")
     r = res["pin"]

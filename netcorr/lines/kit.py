@@ -16,7 +16,7 @@ from .study import StudyError, ltra_settled, run_truth
 LENGTH_UM = (50.0, 6000.0)      # to the longest line of the repeater study (1 to 6 mm, unrepeated too)
 RTR_OHM = (150.0, 16000.0)      # Rd: buf_16 falling at tt (172 ohm) to buf_1 rising at ss (13.2 kohm)
 TRISE_S = (15e-12, 900e-12)     # Trise of the served unseen-line stages, 36 ps at tt to 741 ps at ss
-CL_F = (1e-15, 25e-15)          # one to two of the largest input pins measured (12.3 fF)
+CL_F = (0.5e-15, 25e-15)        # under the least input pin (dfrtp_4 D, 1.04 fF at ss) to two of the largest (12.3 fF)
 MARGIN = 1.1                    # the ranges reach 10 % past every driver value they cover
 LAYER_CLASSES = ("local", "intermediate", "global")
 CORNERS = ("tt", "ss")

@@ -1,0 +1,349 @@
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+
+from ..spice.run import Runner, SpiceError
+from .bench import Conditions
+from .seqbench import Measure, Point, Wave
+from .vectors import Case, Flop
+
+CONSTRAINT_SLEWS = (0.01e-9, 0.40e-9, 1.50e-9)   # related and constrained pin transitions, s
+CONSTRAINT_LOAD = 0.004e-12                       # output load of the constraint benches, F
+SIDE_SLEW = 0.08e-9                               # table transition of the pins that set a state, s
+PUSH_OUT = 0.10                                   # a constraint holds to this push-out of clock-to-Q
+BRACKET = 0.6e-9                                  # the searched time spans this plus the two ramps either way, s
+ROUNDS = 24                                       # search rounds after the bracket, at most
+TOLERANCE = 1e-12                                 # a search stops when its bracket is this narrow, s
+CHECK_SHARE = 0.05                                # the second simulation moves a found value by this share
+RAIL = 0.1                                        # an output within this share of the swing is at its rail
+CONSTRAINT_STEP = 5e-12                            # largest step of a constraint or pulse point, s
+MARGIN = 0.2e-9                                   # between one pin's settled edge and the next, s
+SETTLE = 0.6e-9                                   # the output settles at the constraint load within this, s
+
+
+class SearchError(RuntimeError):
+    """A constraint search that cannot bracket or settle, or whose second simulation disagrees."""
+
+
+def ramp(cond: Conditions, slew: float) -> float:
+    return cond.full_ramp(slew, "rise")
+
+
+def centre(cond: Conditions, crossing: float, level: int, full: float) -> float:
+    """The 50 % point of an edge that passes the input threshold at ``crossing``."""
+    mid = cond.in_mid("rise" if level else "fall")
+    share = mid if level else 1.0 - mid
+    return crossing - (share - 0.5) * full
+
+
+@dataclass(frozen=True)
+class Move:
+    """The constrained pin's edge, ``offset`` after the clock's threshold (negative: before)."""
+    pin: str
+    level: int
+    ramp: float
+    offset: float
+
+
+@dataclass
+class Frame:
+    waves: dict[str, Wave]
+    t2: float                   # 50 % point of the measured clock edge
+    t3: float                   # 50 % point of the later edge
+    stop: float
+    clock_in: float             # the measured clock edge's input threshold
+    clock_ramp: float
+    moved_at: float | None = None
+
+
+def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, clock_ramp: float, lead: float,
+          trail: float, move: Move | None = None, clock_low: float | None = None, high: float | None = None,
+          clocked: bool = True) -> Frame:
+    """A clocked bench: the state set by a clock edge, the data pins at ``before`` after it, the
+    measured clock edge with ``lead`` before it and ``trail`` after it free for ``move``, the data
+    pins at ``after`` once that has passed, and a later clock edge that stores ``after``.
+
+    ``clock_low`` holds the clock high from the first edge and drops it that long before the
+    measured one (a low pulse); ``high`` ends the measured edge's high phase that long after it
+    (a high pulse). Unless ``clocked``, no clock edge comes before the measured one: the state is
+    the clear's, with the clock idle low."""
+    side = ramp(cond, SIDE_SLEW)
+    rc = clock_ramp
+    phase = max(SETTLE, rc + MARGIN)
+    waves = {f.clock: Wave(0)}
+    for pin, level in sorted({**setting, **before, **after}.items()):
+        waves.setdefault(pin, Wave(setting.get(pin, before.get(pin, level))))
+    clock = waves[f.clock]
+    t1 = 20e-12 + max(rc, side)
+    if clocked:
+        clock.to(t1, 1, rc)
+    if clock_low is None:
+        if clocked:
+            clock.to(t1 + phase, 0, rc)
+        settled = t1 + phase + rc / 2
+    else:
+        settled = t1 + SETTLE + rc / 2
+    data_at = settled + side / 2 + MARGIN
+    for pin in sorted(before):
+        waves[pin].to(data_at, before[pin], side)
+    t2 = data_at + side / 2 + MARGIN + lead + rc / 2
+    if clock_low is not None:
+        t2 = max(t2, settled + MARGIN + clock_low + rc)
+        clock.to(t2 - clock_low, 0, rc)
+    clock.to(t2, 1, rc)
+    t2 = clock.last.time
+    clock_in = clock.last.start + cond.in_mid("rise") * rc
+    moved_at = None
+    if move is not None:
+        waves[move.pin].to(centre(cond, clock_in + move.offset, move.level, move.ramp), move.level, move.ramp)
+        edge = waves[move.pin].last
+        mid = cond.in_mid("rise" if move.level else "fall")
+        moved_at = edge.start + (mid if move.level else 1.0 - mid) * edge.ramp
+    fall = t2 + (high if high is not None else max(SETTLE, trail + MARGIN, rc + MARGIN))
+    clock.to(fall, 0, rc)
+    after_at = max(fall, t2 + trail) + rc / 2 + side / 2 + MARGIN
+    for pin in sorted(after):
+        waves[pin].to(after_at, after[pin], side)
+    clock.to(after_at + side / 2 + MARGIN + rc / 2, 1, rc)
+    t3 = clock.last.time
+    return Frame(waves=waves, t2=t2, t3=t3, stop=t3 + SETTLE + rc, clock_in=clock_in, clock_ramp=rc,
+                 moved_at=moved_at)
+
+
+@dataclass
+class Trial:
+    """One simulated try of a constraint: the searched time, whether it held, and the delay."""
+    x: float
+    passed: bool
+    delay: float | None = None
+
+
+def outcome(cond: Conditions, meta: dict, result: dict, reference: float | None) -> Trial:
+    """Whether a try held: the output started at its state, and either stayed until the later
+    edge (a quiet case) or moved within the push-out and stayed moved until it."""
+    v = cond.vdd
+    start = meta["state"] * v
+    if abs(result["v_before"] - start) > RAIL * v:
+        raise SpiceError(f"the output is at {result['v_before']:.4g} V before the measured edge, not at {start:g} V")
+    early = result["t_out"] < meta["later"]
+    if meta["quiet"]:
+        return Trial(meta["x"], passed=not early)
+    if not early:
+        return Trial(meta["x"], passed=False)
+    delay = result["t_out"] - meta["reference_time"]
+    stays = abs(result["v_late"] - meta["moves_to"] * v) <= RAIL * v
+    held = reference is None or delay <= (1.0 + PUSH_OUT) * reference
+    return Trial(meta["x"], passed=stays and held, delay=delay)
+
+
+def measures(cond: Conditions, fr: Frame, moves_to: int, watch_from: float) -> list[Measure]:
+    rc = fr.clock_ramp
+    edge = "rise" if moves_to else "fall"
+    return [Measure("v_before", "find", "out", watch_from),
+            Measure("t_out", "when", "out", watch_from, cond.out_mid(edge), edge),
+            Measure("v_late", "find", "out", fr.t3 - rc / 2 - 1e-12)]
+
+
+def bracket(cond: Conditions, clock_slew: float, pin_slew: float) -> tuple[float, float]:
+    """The searched time's failing and passing ends: BRACKET and both ramps either way."""
+    span = BRACKET + ramp(cond, clock_slew) + ramp(cond, pin_slew)
+    return -span, span
+
+
+def constraint_point(f: Flop, cond: Conditions, case: Case, kind: str, x: float, clock_slew: float,
+                     pin_slew: float, pid: str) -> tuple[Point, dict]:
+    """A setup or recovery try: the constrained pin passes its threshold ``x`` before the clock's;
+    a hold or removal try: ``x`` after it."""
+    rc, rd = ramp(cond, clock_slew), ramp(cond, pin_slew)
+    lo, hi = bracket(cond, clock_slew, pin_slew)
+    early = kind in ("setup", "recovery")
+    lead = (hi if early else -lo) + rd
+    trail = (-lo if early else hi) + rd
+    move = Move(case.pin, case.levels[1], rd, -x if early else x)
+    fr = frame(f, cond, case.setting, case.before, case.after, rc, lead, trail, move, clocked=case.clocked)
+    point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, case.moves_to, fr.t2 - rc / 2),
+                  stop=fr.stop, step=CONSTRAINT_STEP, load=CONSTRAINT_LOAD)
+    return point, dict(x=x, reference_time=fr.clock_in, later=fr.t3 - rc / 2, state=case.state,
+                       moves_to=case.moves_to, quiet=case.quiet)
+
+
+def pulse_width(cond: Conditions, x: float, full: float, high: bool) -> float:
+    """The time between the 50 % points of a pulse whose thresholds lie ``x`` apart."""
+    rise, fall = cond.in_mid("rise"), cond.in_mid("fall")
+    skew = (1.0 - fall - rise) * full
+    return x - skew if high else x + skew
+
+
+def least_pulse(cond: Conditions, full: float, high: bool) -> float:
+    """The narrowest pulse that still reaches the rail, between its thresholds."""
+    rise, fall = cond.in_mid("rise"), cond.in_mid("fall")
+    skew = (1.0 - fall - rise) * full
+    room = full + 2e-12
+    return room + skew if high else room - skew
+
+
+def clock_pulse_point(f: Flop, cond: Conditions, level: int, x: float, clock_slew: float,
+                      pid: str) -> tuple[Point, dict]:
+    """A high (level 1) or low (level 0) clock pulse, ``x`` between its thresholds, around the
+    measured edge, which must store a new state."""
+    rc = ramp(cond, clock_slew)
+    sides = {k: v for k, v in f.following("D").items()}
+    width = pulse_width(cond, x, rc, bool(level))
+    kw = dict(high=width) if level else dict(clock_low=width)
+    fr = frame(f, cond, {**sides, "D": 0}, {"D": 1}, {"D": 1}, rc, 0.0, 0.0, **kw)
+    point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, 1, fr.t2 - rc / 2), stop=fr.stop,
+                  step=CONSTRAINT_STEP, load=CONSTRAINT_LOAD)
+    return point, dict(x=x, reference_time=fr.clock_in, later=fr.t3 - rc / 2, state=0, moves_to=1, quiet=False)
+
+
+def clear_pulse_point(f: Flop, cond: Conditions, x: float, clear_slew: float, pid: str) -> tuple[Point, dict]:
+    """A pulse of the clear, ``x`` between its thresholds, which must clear a stored 1; a later
+    long pulse clears it whatever happened."""
+    side, rr = ramp(cond, SIDE_SLEW), ramp(cond, clear_slew)
+    off = f.inactive()[f.clear]
+    waves = {f.clock: Wave(0), **{p: Wave(v) for p, v in f.following("D").items() if p != f.clear}, "D": Wave(1)}
+    t1 = 20e-12 + side
+    waves[f.clock].to(t1, 1, side).to(t1 + SETTLE, 0, side)
+    width = pulse_width(cond, x, rr, off == 0)
+    pulse = Wave(off)
+    pulse.to(centre(cond, t1 + SETTLE + side + MARGIN + rr, 1 - off, rr), 1 - off, rr)
+    first = pulse.last.time
+    mid = cond.in_mid("rise" if off == 0 else "fall")
+    start = pulse.last.start + (mid if off == 0 else 1.0 - mid) * rr
+    pulse.to(first + width, off, rr)
+    later = start + x + rr + SETTLE + MARGIN
+    pulse.to(later, 1 - off, rr).to(later + SETTLE + rr, off, rr)
+    waves[f.clear] = pulse
+    ms = [Measure("v_before", "find", "out", start - rr),
+          Measure("t_out", "when", "out", start - rr, cond.out_mid("fall"), "fall"),
+          Measure("v_late", "find", "out", later - rr / 2 - 1e-12)]
+    point = Point(pid=pid, waves=waves, measures=ms, stop=later + 2 * SETTLE + 2 * rr, step=CONSTRAINT_STEP,
+                  load=CONSTRAINT_LOAD)
+    return point, dict(x=x, reference_time=start, later=later - rr / 2, state=1, moves_to=0, quiet=False)
+
+
+@dataclass
+class Search:
+    """One key's bracket: the failing end ``lo``, the passing end ``hi`` and their push-out
+    margins (None where the output did not move in time)."""
+    lo: float
+    hi: float
+    reference: float | None
+    g_lo: float | None = None
+    g_hi: float | None = None
+    last: str = ""
+    rounds: int = 0
+
+    def next(self) -> float:
+        """Regula falsi where both ends have a margin, else bisection."""
+        if self.g_lo is not None and self.g_hi is not None and self.g_lo > 0 >= self.g_hi:
+            x = self.hi - self.g_hi * (self.hi - self.lo) / (self.g_hi - self.g_lo)
+            width = self.hi - self.lo
+            if self.lo + 0.02 * width < x < self.hi - 0.02 * width:
+                return x
+        return 0.5 * (self.lo + self.hi)
+
+    def update(self, x: float, passed: bool, margin: float | None):
+        # the Illinois rule: an end kept twice in a row has its margin halved
+        if passed:
+            if self.last == "hi" and self.g_lo is not None:
+                self.g_lo *= 0.5
+            self.hi, self.g_hi, self.last = x, margin, "hi"
+        else:
+            if self.last == "lo" and self.g_hi is not None:
+                self.g_hi *= 0.5
+            self.lo, self.g_lo, self.last = x, margin, "lo"
+        self.rounds += 1
+
+    def done(self) -> bool:
+        return self.hi - self.lo <= TOLERANCE
+
+
+def margin(trial: Trial, reference: float | None) -> float | None:
+    if trial.delay is None or not reference:
+        return None
+    return trial.delay / reference - 1.0 - PUSH_OUT
+
+
+@dataclass
+class Group:
+    """One table's search: its keys, how a try is built and judged, and its deck."""
+    name: str
+    keys: list
+    point_of: object            # (key, x, pid) -> (Point, meta)
+    judge: object               # (meta, result, reference) -> Trial
+    deck_of: object             # (points, name) -> Deck
+    bracket: dict                # key -> (failing end, passing end)
+    least_shape: dict | None = None
+
+
+def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
+    """Every group's least passing time for each of its keys: all groups in lockstep, one ngspice
+    process a group and round, the groups of a round side by side.
+
+    The bracket's passing end gives each key's reference delay and must pass; its failing end
+    must fail, except for a pulse whose least shape (``least_shape[key]``) passes: that shape is
+    then its value.
+    """
+    tries = {g.name: {key: [] for key in g.keys} for g in groups}
+
+    def run(xs: dict[str, dict], tag: str) -> dict[str, dict]:
+        decks, metas = [], []
+        for g in groups:
+            if not xs.get(g.name):
+                continue
+            points, meta = [], {}
+            for k, key in enumerate(g.keys):
+                if key in xs[g.name]:
+                    point, m = g.point_of(key, xs[g.name][key], f"p{k}")
+                    points.append(point)
+                    meta[f"p{k}"] = (key, m)
+            decks.append(g.deck_of(points, f"{g.name}_{tag}"))
+            metas.append((g.name, meta))
+        out = {}
+        for (name, meta), res in zip(metas, runner.run(decks, stage=f"{stage} {tag}")):
+            out[name] = {key: (m, res[pid]) for pid, (key, m) in meta.items()}
+        return out
+
+    state: dict[str, dict] = {}
+    passing = run({g.name: {key: g.bracket[key][1] for key in g.keys} for g in groups}, "pass")
+    for g in groups:
+        state[g.name] = {}
+        for key, (meta, result) in passing[g.name].items():
+            trial = g.judge(meta, result, None)
+            tries[g.name][key].append(asdict(trial))
+            if not trial.passed:
+                raise SearchError(f"{g.name} {key}: fails at the bracket's passing end, {g.bracket[key][1] * 1e12:g} ps")
+            low = (g.least_shape or {}).get(key, g.bracket[key][0])
+            state[g.name][key] = Search(lo=low, hi=g.bracket[key][1], reference=trial.delay,
+                                        g_hi=margin(trial, trial.delay))
+    failing = run({g.name: {key: s.lo for key, s in state[g.name].items()} for g in groups}, "fail")
+    for g in groups:
+        for key, (meta, result) in failing[g.name].items():
+            s = state[g.name][key]
+            trial = g.judge(meta, result, s.reference)
+            tries[g.name][key].append(asdict(trial))
+            if trial.passed:
+                if g.least_shape is None or key not in g.least_shape:
+                    raise SearchError(f"{g.name} {key}: passes at the bracket's failing end, {s.lo * 1e12:g} ps")
+                s.hi = s.lo
+            else:
+                s.g_lo = margin(trial, s.reference)
+    for r in range(ROUNDS):
+        todo = {g.name: {key: s.next() for key, s in state[g.name].items() if not s.done()} for g in groups}
+        if not any(todo.values()):
+            break
+        results = run(todo, f"r{r + 1}")
+        by_name = {g.name: g for g in groups}
+        for name, keys in results.items():
+            for key, (meta, result) in keys.items():
+                s = state[name][key]
+                trial = by_name[name].judge(meta, result, s.reference)
+                tries[name][key].append(asdict(trial))
+                s.update(todo[name][key], trial.passed, margin(trial, s.reference))
+    open_keys = [(name, key) for name, keys in state.items() for key, s in keys.items() if not s.done()]
+    if open_keys:
+        raise SearchError(f"{stage}: {len(open_keys)} points still wider than {TOLERANCE * 1e12:g} ps after "
+                          f"{ROUNDS} rounds, among them {open_keys[0]}")
+    return {name: {key: dict(value=s.hi, reference=s.reference, rounds=s.rounds, tries=tries[name][key])
+                   for key, s in keys.items()} for name, keys in state.items()}

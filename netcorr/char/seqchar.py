@@ -1,0 +1,423 @@
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import Kit
+from ..spice.run import Runner, SpiceError
+from ..wires.ladder import LineLoad
+from . import nldm
+from .bench import Conditions, cell_netlist, full_name, settled
+from .lineload import line_timing
+from .nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
+from .pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
+from .seq import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,
+                  clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome, ramp, search)
+from .seqbench import Measure, Point, Wave, seq_deck
+from .steps import next_tmax
+from .vectors import Case, Flop, cases, flop
+
+CLOCK_QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
+CLEAR_QUANTITIES = ("d_fall", "s_fall")
+SETUP_ROOM = 1.0e-9     # data settled this long before a clock edge that is not searched, s
+PROBE_OHM = nldm.PROBE_OHM
+
+
+@dataclass
+class FlopTables:
+    cell: str
+    corner: str
+    clock: str
+    clear: str | None
+    output: str
+    settle_ohm: float
+    arcs: list[ArcTables]
+    constraints: list[dict] = field(default_factory=list)
+    pulses: list[dict] = field(default_factory=list)
+    pins: dict[str, dict] = field(default_factory=dict)     # pin -> PinCap fields
+    checks: list[dict] = field(default_factory=list)
+
+    def to_json(self) -> dict:
+        data = dict(self.__dict__)
+        data["arcs"] = [a.to_json() for a in self.arcs]
+        return data
+
+
+def _edge_measures(cond: Conditions, tag: str, edge: str, start: float, node: str = "out") -> list[Measure]:
+    return [Measure(f"{tag}_mid", "when", node, start, cond.out_mid(edge), edge),
+            Measure(f"{tag}_lo", "when", node, start, cond.slew_lo(edge), edge),
+            Measure(f"{tag}_hi", "when", node, start, cond.slew_hi(edge), edge)]
+
+
+def _step(cond: Conditions, full: float, settle_ohm: float, load: float) -> float:
+    # the output's 20-80 % time grows as ln 4 times its resistance times the load, from about 15 ps
+    estimate = max(15e-12, math.log(4.0) * settle_ohm / nldm.SETTLE_TAUS * load)
+    return next_tmax(min(full, estimate), min(full, estimate))
+
+
+def clock_to_q_point(f: Flop, cond: Conditions, slew: float, load, settle_ohm: float, pid: str,
+                     node: str = "out") -> tuple[Point, dict]:
+    """The output rises after the second clock edge and falls after the third; the first sets it low."""
+    rc, side = ramp(cond, slew), ramp(cond, SIDE_SLEW)
+    total = load.total_c if isinstance(load, LineLoad) else load
+    settle = 1.0e-9 + settle_ohm * total + rc
+    if isinstance(load, LineLoad):
+        settle = line_timing(cond, slew, load, settle_ohm)["tlow"] - line_timing(cond, slew, load, settle_ohm)["t2"]
+    sides = f.following("D")
+    waves = {f.clock: Wave(0), "D": Wave(0), **{p: Wave(v) for p, v in sides.items()}}
+    clock, data = waves[f.clock], waves["D"]
+    t = 20e-12 + max(rc, side)
+    marks = {}
+    for k, level in enumerate((0, 1, 0)):
+        if k:
+            data.to(t, level, side)
+            t += side / 2 + SETUP_ROOM + rc
+        clock.to(t, 1, rc)
+        t = clock.last.time
+        marks[k] = clock.last.start + cond.in_mid("rise") * rc
+        high = max(settle, rc + MARGIN)
+        clock.to(t + high, 0, rc)
+        t += high + rc + side / 2 + MARGIN
+    ms = [Measure("v_start", "find", node, marks[1] - rc)]
+    ms += _edge_measures(cond, "r", "rise", marks[1] - rc, node)
+    ms += [Measure("v_high", "find", node, marks[2] - rc)]
+    ms += _edge_measures(cond, "f", "fall", marks[2] - rc, node)
+    stop = t + settle
+    ms += [Measure("v_low", "find", node, stop - 1e-12)]
+    if isinstance(load, LineLoad):
+        ms += [Measure("n_rise", "when", "out", marks[1] - rc, cond.out_mid("rise"), "rise"),
+               Measure("n_fall", "when", "out", marks[2] - rc, cond.out_mid("fall"), "fall")]
+    point = Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, rc, settle_ohm, total), load=load)
+    return point, dict(rise_in=marks[1], fall_in=marks[2])
+
+
+def clear_to_q_point(f: Flop, cond: Conditions, slew: float, load: float, settle_ohm: float, pid: str) -> tuple[Point, dict]:
+    """The clock stores a 1; the clear then pulls the output low and lets go after it settles."""
+    rr, side = ramp(cond, slew), ramp(cond, SIDE_SLEW)
+    settle = 1.0e-9 + settle_ohm * load + rr
+    off = f.inactive()[f.clear]
+    waves = {f.clock: Wave(0), **{p: Wave(v) for p, v in f.following("D").items() if p != f.clear}, "D": Wave(1),
+             f.clear: Wave(off)}
+    t1 = 20e-12 + max(rr, side)
+    high = max(settle, side + MARGIN)
+    waves[f.clock].to(t1, 1, side).to(t1 + high, 0, side)
+    waves[f.clear].to(centre(cond, t1 + high + side + MARGIN + rr, 1 - off, rr), 1 - off, rr)
+    first = waves[f.clear].last.time
+    mid = cond.in_mid("rise" if off == 0 else "fall")
+    start = waves[f.clear].last.start + (mid if off == 0 else 1.0 - mid) * rr
+    waves[f.clear].to(first + settle + rr, off, rr)
+    stop = first + settle + 2 * rr + MARGIN
+    ms = [Measure("v_high", "find", "out", start - rr)]
+    ms += _edge_measures(cond, "f", "fall", start - rr)
+    ms += [Measure("v_low", "find", "out", first + settle + rr / 2 - 1e-12)]
+    point = Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, rr, settle_ohm, load), load=load)
+    return point, dict(fall_in=start)
+
+
+def _deck_of(kit: Kit, cond: Conditions, f: Flop, netlist: Path, about: str):
+    def deck(points, name):
+        return seq_deck(kit, cond, f.seq.cell, f.output, netlist, points, name, about)
+    return deck
+
+
+def _nldm_values(cond: Conditions, result: dict, meta: dict, quantities) -> dict:
+    """Delays from the input's threshold; transitions between the slew thresholds, as tables give them."""
+    out = {}
+    if "d_rise" in quantities:
+        out["d_rise"] = result["r_mid"] - meta["rise_in"]
+        out["s_rise"] = cond.table_slew(result["r_hi"] - result["r_lo"])
+    out["d_fall"] = result["f_mid"] - meta["fall_in"]
+    out["s_fall"] = cond.table_slew(result["f_lo"] - result["f_hi"])
+    return out
+
+
+def nldm_simulator(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, settle_ohm: float,
+                   arc: str):
+    """A simulate(points) for nldm.characterise: one deck per input transition, loads from the least up."""
+    point_of = clock_to_q_point if arc == "clock" else clear_to_q_point
+    quantities = CLOCK_QUANTITIES if arc == "clock" else CLEAR_QUANTITIES
+    deck_of = _deck_of(kit, cond, f, netlist, f"{'clock to output' if arc == 'clock' else 'clear to output'}")
+
+    def simulate(points):
+        rows: dict[float, list[float]] = {}
+        for s, c in sorted(set(points)):
+            rows.setdefault(s, []).append(c)
+        decks, metas = [], []
+        for s, loads in sorted(rows.items()):
+            built = [point_of(f, cond, s, c, settle_ohm, f"p{k}") for k, c in enumerate(loads)]
+            digest = hashlib.sha256(repr(loads).encode()).hexdigest()[:10]
+            tag = f"s{s * 1e12:.4g}ps_{len(loads)}loads_{digest}".replace(".", "p")
+            decks.append(deck_of([p for p, _ in built], f"nldm_{f.seq.cell}_{arc}_{cond.corner}_{tag}"))
+            metas.append([(s, c, m) for c, (_, m) in zip(loads, built)])
+        out = {}
+        for deck, meta, res in zip(decks, metas, runner.run(decks, stage=f"nldm {f.seq.cell} {arc} {cond.corner}")):
+            for k, (s, c, m) in enumerate(meta):
+                r = res[f"p{k}"]
+                high, low = r["v_high"], r["v_low"]
+                if not settled(high, low, cond.vdd):
+                    raise SpiceError(f"deck {deck.name}: point {(s, c)} did not settle (v_high {high:.4g} V, "
+                                     f"v_low {low:.4g} V)")
+                if arc == "clock" and r["v_start"] > 0.01 * cond.vdd:
+                    raise SpiceError(f"deck {deck.name}: point {(s, c)} starts at {r['v_start']:.4g} V, not low")
+                values = _nldm_values(cond, r, m, quantities)
+                if not all(v > 0 for v in values.values()):
+                    raise SpiceError(f"deck {deck.name}: point {(s, c)} has a quantity <= 0: {values}")
+                out[(s, c)] = values
+        return out
+
+    return simulate, quantities
+
+
+def probe_settle_ohm(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path) -> float:
+    """SETTLE_TAUS times the output resistance, from one clock-to-output point at the largest load
+    with a window long enough for any output here, at the buffers' probe step."""
+    slew, load = SLEW_AXIS[0], LOAD_AXIS[-1]
+    point, meta = clock_to_q_point(f, cond, slew, load, PROBE_OHM, "p0")
+    point.step = nldm.PROBE_STEP
+    deck = _deck_of(kit, cond, f, netlist, "settle probe")([point], f"probe_{f.seq.cell}_{cond.corner}")
+    (res,) = runner.run([deck], stage=f"settle probe {f.seq.cell} {cond.corner}")
+    r = _nldm_values(cond, res["p0"], meta, CLOCK_QUANTITIES)
+    poles = {e: math.log((1 - cond.slew_lo(e)) / (1 - cond.slew_hi(e))) for e in ("rise", "fall")}
+    ohm = max(r["s_rise"] * cond.header.slew_derate_from_library / poles["rise"],
+              r["s_fall"] * cond.header.slew_derate_from_library / poles["fall"]) / load
+    return nldm.SETTLE_TAUS * ohm
+
+
+def recovery_cases(f: Flop) -> dict[str, list[Case]]:
+    """Recovery and removal of the clear against the clock: the clear lets go of a cleared state
+    with the data at the other level, before the edge (which must then store it) or after it
+    (which must then leave the state cleared). Each twice: after a clock pulse under the clear,
+    and with the clock idle since the clear came (the cell holds the data apart in the two)."""
+    off = f.inactive()[f.clear]
+    on = 1 - off
+    data = {**f.following("D"), "D": 1}
+    held = {**data, f.clear: on}
+    edge = "rise" if off else "fall"
+    after = {**data, f.clear: off}
+    return {"recovery": [Case(pin=f.clear, edge=edge, setting=held, before=held, state=0, stores=1, after=after,
+                              clocked=clocked) for clocked in (True, False)],
+            "removal": [Case(pin=f.clear, edge=edge, setting=held, before=held, state=0, stores=0, after=after,
+                             quiet=True, clocked=clocked) for clocked in (True, False)]}
+
+
+def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
+                      slews=CONSTRAINT_SLEWS) -> list[dict]:
+    """Setup and hold of every data pin, recovery and removal of the clear, per edge of the
+    constrained pin, over clock transition x that pin's transition; each value the largest over
+    the pin's cases. Every case's search runs beside the others."""
+    deck_of = _deck_of(kit, cond, f, netlist, "constraint search")
+    jobs = []
+    for pin in f.data:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                jobs.append((pin, kind, edge, cases(f, pin, edge, kind)))
+    if f.clear:
+        for kind, found in recovery_cases(f).items():
+            jobs.append((f.clear, kind, found[0].edge, found))
+    def judge(meta, result, reference):
+        return outcome(cond, meta, result, reference)
+
+    # a group a case and clock transition, so that a round's processes fill the cores
+    groups = []
+    for pin, kind, edge, found in jobs:
+        for n, case in enumerate(found):
+            def point_of(key, x, pid, case=case, kind=kind):
+                i, j = key
+                return constraint_point(f, cond, case, kind, x, slews[i], slews[j], pid)
+            for i in range(len(slews)):
+                keys = [(i, j) for j in range(len(slews))]
+                groups.append(Group(f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}", keys, point_of, judge,
+                                    deck_of, {k: bracket(cond, slews[k[0]], slews[k[1]]) for k in keys}))
+    found_all = search(runner, groups, f"constraints {f.seq.cell} {cond.corner}")
+    tables = []
+    for pin, kind, edge, found in jobs:
+        values = [[-math.inf] * len(slews) for _ in slews]
+        detail = []
+        for n, case in enumerate(found):
+            result = {key: r for i in range(len(slews))
+                      for key, r in found_all[f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}"].items()}
+            for (i, j), r in result.items():
+                values[i][j] = max(values[i][j], r["value"])
+            detail.append(dict(case=_case_record(case), values=[[result[(i, j)]["value"] for j in range(len(slews))]
+                                                                for i in range(len(slews))],
+                               rounds=max(r["rounds"] for r in result.values())))
+        tables.append(dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(slews),
+                           constrained_slews=list(slews), values=values, cases=detail))
+    return tables
+
+
+def _case_record(case: Case) -> dict:
+    return dict(setting=case.setting, before=case.before, state=case.state, stores=case.stores, after=case.after,
+                quiet=case.quiet, clocked=case.clocked)
+
+
+def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
+                 slews=CONSTRAINT_SLEWS) -> list[dict]:
+    """The least high and low pulse of the clock, and the least active pulse of the clear, over
+    that pin's transition."""
+    deck_of = _deck_of(kit, cond, f, netlist, "pulse width search")
+    jobs = [(f.clock, 1), (f.clock, 0)]
+    if f.clear:
+        jobs.append((f.clear, 1 - f.inactive()[f.clear]))
+    keys = list(range(len(slews)))
+
+    def judge(meta, result, reference):
+        return outcome(cond, meta, result, reference)
+
+    groups = []
+    for pin, level in jobs:
+        least = {k: least_pulse(cond, ramp(cond, slews[k]), bool(level)) for k in keys}
+
+        def point_of(key, x, pid, pin=pin, level=level):
+            if pin == f.clock:
+                return clock_pulse_point(f, cond, level, x, slews[key], pid)
+            return clear_pulse_point(f, cond, x, slews[key], pid)
+
+        groups.append(Group(f"pulse_{f.seq.cell}_{pin}_{'high' if level else 'low'}_{cond.corner}", keys, point_of,
+                            judge, deck_of, {k: (least[k], least[k] + BRACKET + least[k]) for k in keys}, least))
+    found = search(runner, groups, f"pulse widths {f.seq.cell} {cond.corner}")
+    return [dict(pin=pin, level=level, slews=list(slews), values=[found[g.name][k]["value"] for k in keys],
+                 rounds=max(r["rounds"] for r in found[g.name].values())) for (pin, level), g in zip(jobs, groups)]
+
+
+def pin_point(f: Flop, cond: Conditions, pin: str, pid: str) -> Point:
+    """The pin rises and falls once with the others still; a clock pin stores the data it already
+    holds, so the output stays."""
+    full, side = ramp(cond, PIN_SLEW), ramp(cond, SIDE_SLEW)
+    sides = f.following("D")
+    waves = {f.clock: Wave(0), **{p: Wave(v) for p, v in sides.items()}, "D": Wave(0)}
+    t = 20e-12 + max(full, side)
+    if pin != f.clock:
+        waves[f.clock].to(t, 1, side).to(t + 0.6e-9, 0, side)
+        t += 0.6e-9 + side + MARGIN
+    else:
+        waves[f.clock].to(t, 1, full).to(t + 0.6e-9, 0, full)
+        t += 0.6e-9 + full + MARGIN
+    wave = waves[pin]
+    first = 1 - (wave.edges[-1].level if wave.edges else wave.start)
+    settle = 2.0e-9
+    a = t + full / 2
+    wave.to(a, first, full)
+    one = wave.last.start
+    wave.to(a + settle, 1 - first, full)
+    two = wave.last.start
+    stop = two + settle + full
+    rise_at, fall_at = (one, two) if first else (two, one)
+    ms = [Measure("q_rise", "integ", pin.lower(), rise_at, stop=rise_at + settle),
+          Measure("q_fall", "integ", pin.lower(), fall_at, stop=fall_at + settle)]
+    return Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, full, 1.0, 0.0), load=PIN_LOAD)
+
+
+def pin_capacitances(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path) -> dict[str, PinCap]:
+    deck_of = _deck_of(kit, cond, f, netlist, "pin capacitance")
+    pins = list(f.seq.inputs)
+    decks = [deck_of([pin_point(f, cond, pin, "p0")], f"pincap_{f.seq.cell}_{pin}_{cond.corner}") for pin in pins]
+    out = {}
+    for pin, res in zip(pins, runner.run(decks, stage=f"pin capacitance {f.seq.cell} {cond.corner}")):
+        r = res["p0"]
+        out[pin] = from_charges(f.seq.cell, pin, cond.corner, cond.vdd, r["q_rise"], r["q_fall"])
+    return out
+
+
+def second_simulation(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, table: dict) -> dict:
+    """The table's largest value checked again at one point: the cell holds at the value plus
+    CHECK_SHARE of it in every case, and fails at the value less that in the case that sets it."""
+    deck_of = _deck_of(kit, cond, f, netlist, "constraint check")
+    i, j = max(((i, j) for i in range(len(table["related_slews"])) for j in range(len(table["constrained_slews"]))),
+               key=lambda ij: (abs(table["values"][ij[0]][ij[1]]), ij))
+    value = table["values"][i][j]
+    step = CHECK_SHARE * abs(value)
+    kind = table["kind"]
+    found = cases(f, table["pin"], table["edge"], kind) if kind in ("setup", "hold") else recovery_cases(f)[kind]
+    slews = (table["related_slews"][i], table["constrained_slews"][j])
+    name = f"check_{kind}_{f.seq.cell}_{table['pin']}_{table['edge']}_{cond.corner}"
+    decks, metas = [], []
+    for n, case in enumerate(found):
+        built = [constraint_point(f, cond, case, kind, x, *slews, pid)
+                 for x, pid in ((bracket(cond, *slews)[1], "reference"), (value + step, "above"),
+                                (value - step, "below"))]
+        decks.append(deck_of([p for p, _ in built], f"{name}_{n}"))
+        metas.append([m for _, m in built])
+    out = dict(pin=table["pin"], kind=kind, edge=table["edge"], related_slew=slews[0], constrained_slew=slews[1],
+               value=value, step=step, cases=[])
+    for res, (ref_meta, above_meta, below_meta) in zip(runner.run(decks, stage=name), metas):
+        reference = outcome(cond, ref_meta, res["reference"], None).delay
+        held = outcome(cond, above_meta, res["above"], reference)
+        broke = outcome(cond, below_meta, res["below"], reference)
+        out["cases"].append(dict(held=held.passed, broke=not broke.passed, delay_held=held.delay,
+                                 delay_broke=broke.delay, reference=reference))
+    if not all(c["held"] for c in out["cases"]) or not any(c["broke"] for c in out["cases"]):
+        raise SearchError(f"{name}: the second simulation disagrees with the search at {value * 1e12:.4g} ps: "
+                          f"{out['cases']}")
+    return out
+
+
+def flop_arcs(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path = Path("build"),
+              slews=SLEW_AXIS, loads=LOAD_AXIS) -> tuple[float, list[ArcTables]]:
+    """The settle resistance, and the tables of the clock's arc to the output and of the clear's."""
+    f = flop(kit.sequential(cond.corner, cell))
+    netlist = cell_netlist(kit, cond, cell, build)
+    settle_ohm = probe_settle_ohm(runner, kit, cond, f, netlist)
+    arcs = []
+    clock_sim, clock_q = nldm_simulator(runner, kit, cond, f, netlist, settle_ohm, "clock")
+    arcs.append(nldm.characterise(runner, kit, cond, cell, f.clock, f.output, build, slews, loads,
+                                  bench=(settle_ohm, clock_sim), quantities=clock_q))
+    if f.clear:
+        clear_sim, clear_q = nldm_simulator(runner, kit, cond, f, netlist, settle_ohm, "clear")
+        arcs.append(nldm.characterise(runner, kit, cond, cell, f.clear, f.output, build, slews, loads,
+                                      bench=(settle_ohm, clear_sim), quantities=clear_q))
+    return settle_ohm, arcs
+
+
+def characterise_flop(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path = Path("build"),
+                      slews=SLEW_AXIS, loads=LOAD_AXIS) -> FlopTables:
+    f = flop(kit.sequential(cond.corner, cell))
+    netlist = cell_netlist(kit, cond, cell, build)
+    settle_ohm, arcs = flop_arcs(runner, kit, cond, cell, build, slews, loads)
+    constraints = constraint_tables(runner, kit, cond, f, netlist)
+    checks = [second_simulation(runner, kit, cond, f, netlist, t) for t in constraints]
+    pulses = pulse_tables(runner, kit, cond, f, netlist)
+    pins = pin_capacitances(runner, kit, cond, f, netlist)
+    return FlopTables(cell=full_name(cell), corner=cond.corner, clock=f.clock, clear=f.clear, output=f.output,
+                      settle_ohm=settle_ohm, arcs=arcs, constraints=constraints, pulses=pulses,
+                      pins={p: dict(rise_f=c.rise_f, fall_f=c.fall_f) for p, c in pins.items()}, checks=checks)
+
+
+def save(tables: FlopTables, path: Path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(tables.to_json(), indent=1, sort_keys=True))
+
+
+def load(path: Path) -> FlopTables:
+    data = json.loads(Path(path).read_text())
+    data["arcs"] = [ArcTables(**a) for a in data["arcs"]]
+    return FlopTables(**data)
+
+
+def line_loads(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, slews: list[float],
+               loads: list[LineLoad], settle_ohm: float, tag: str) -> dict[tuple[float, str], dict]:
+    """The clock-to-output arc into each line load at each clock transition, far end and pin,
+    every point in one ngspice process (as netcorr.char.lineload gives a buffer's)."""
+    names = [x.name for x in loads]
+    if len(set(names)) != len(names):
+        raise SpiceError("two line loads share a name")
+    loads = sorted(loads, key=lambda x: x.total_c)
+    keys = [(s, x) for s in sorted(slews) for x in loads]
+    built = [clock_to_q_point(f, cond, s, x, settle_ohm, f"p{k}", node="far") for k, (s, x) in enumerate(keys)]
+    deck = _deck_of(kit, cond, f, netlist, "clock to output into line loads")([p for p, _ in built],
+                                                                              f"{tag}_{f.seq.cell}_{cond.corner}")
+    (res,) = runner.run([deck], stage=f"{tag} {f.seq.cell} {cond.corner}")
+    out = {}
+    for k, ((s, x), (_, meta)) in enumerate(zip(keys, built)):
+        r = res[f"p{k}"]
+        if not settled(r["v_high"], r["v_low"], cond.vdd):
+            raise SpiceError(f"deck {deck.name}: {x.name} at {s * 1e12:g} ps did not settle")
+        values = _nldm_values(cond, r, meta, CLOCK_QUANTITIES)
+        values["near_rise"] = r["n_rise"] - meta["rise_in"]
+        values["near_fall"] = r["n_fall"] - meta["fall_in"]
+        out[(s, x.name)] = values
+    return out

@@ -1,0 +1,215 @@
+import math
+
+import pytest
+
+from netcorr.char import seq
+from netcorr.char.function import Expression, FunctionError
+from netcorr.char.seq import Group, Search, SearchError, Trial, least_pulse, pulse_width, search
+from netcorr.char.seqbench import Edge, Point, Wave
+from netcorr.char.vectors import VectorError, cases, flop
+from netcorr.kit import KitError, Sequential, read_sequential
+from netcorr.spice.run import SpiceError
+
+DFRTP = Sequential("dfrtp_4", "IQ", "CLK", "D", "!RESET_B", None, ("CLK", "D", "RESET_B"), {"Q": "IQ"})
+SDFXTP = Sequential("sdfxtp_1", "IQ", "CLK", "(D&!SCE) | (SCD&SCE)", None, None, ("CLK", "D", "SCD", "SCE"),
+                    {"Q": "IQ"})
+EDFXTP = Sequential("edfxtp_1", "IQ", "CLK", "(D&DE) | (IQ&!DE)", None, None, ("CLK", "D", "DE"), {"Q": "IQ"})
+
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("(D&!SCE) | (SCD&SCE)", dict(D=1, SCE=0, SCD=0), 1),
+    ("(D&!SCE) | (SCD&SCE)", dict(D=1, SCE=1, SCD=0), 0),
+    ("(D&DE) | (IQ&!DE)", dict(D=0, DE=0, IQ=1), 1),
+    ("!RESET_B", dict(RESET_B=0), 1),
+    ("A B", dict(A=1, B=0), 0),
+    ("A'+B", dict(A=1, B=0), 0),
+    ("A ^ B", dict(A=1, B=0), 1),
+    ("!(A|B)&1", dict(A=0, B=0), 1),
+])
+def test_functions_by_hand(text, values, expected):
+    assert Expression(text)(values) == expected
+
+
+@pytest.mark.parametrize("text", ["", "(A&B", "A&", "A $ B"])
+def test_garbled_function_fails(text):
+    with pytest.raises(FunctionError):
+        Expression(text)(dict(A=1, B=1))
+
+
+def test_function_without_a_value_fails():
+    with pytest.raises(FunctionError, match="no value for 'B'"):
+        Expression("A&B")(dict(A=1))
+
+
+def test_roles_of_the_flops():
+    f = flop(DFRTP)
+    assert (f.clock, f.clear, f.data, f.output) == ("CLK", "RESET_B", ("D",), "Q")
+    assert f.inactive() == {"RESET_B": 1}
+    assert f.state_after({"D": 1, "RESET_B": 0}, 1) == 0
+    assert flop(SDFXTP).following("D") == {"SCD": 0, "SCE": 0}
+    assert flop(EDFXTP).following("D") == {"DE": 1}
+
+
+def test_a_flop_without_one_output_or_with_a_preset_fails():
+    with pytest.raises(VectorError, match="0 outputs"):
+        flop(Sequential("x", "IQ", "CLK", "D", None, None, ("CLK", "D"), {"Q": "IQ_N"}))
+    with pytest.raises(VectorError, match="preset"):
+        flop(Sequential("x", "IQ", "CLK", "D", None, "!SET_B", ("CLK", "D", "SET_B"), {"Q": "IQ"}))
+    with pytest.raises(VectorError, match="no data pins"):
+        flop(Sequential("x", "IQ", "CLK", "D&E", None, None, ("CLK", "D"), {"Q": "IQ"}))
+
+
+def test_setup_and_hold_cases_by_hand():
+    f = flop(DFRTP)
+    (setup,) = cases(f, "D", "rise", "setup")
+    assert (setup.before["D"], setup.state, setup.stores, setup.quiet) == (0, 0, 1, False)
+    (hold,) = cases(f, "D", "rise", "hold")
+    assert (hold.before["D"], hold.state, hold.stores, hold.quiet) == (0, 1, 0, False)
+    assert hold.setting["D"] == 1 and hold.after["D"] == 0
+
+
+def test_a_select_pin_stores_either_level():
+    stored = [c.stores for c in cases(flop(SDFXTP), "SCE", "rise", "setup")]
+    assert stored == [0, 1]
+
+
+def test_an_enable_that_only_a_violation_shows_is_quiet():
+    f = flop(EDFXTP)
+    quiet = cases(f, "DE", "rise", "hold")
+    assert all(c.quiet and c.stores == c.state for c in quiet) and len(quiet) == 2
+    assert not any(c.quiet for c in cases(f, "DE", "rise", "setup"))
+
+
+def test_a_case_of_no_data_pin_fails():
+    with pytest.raises(VectorError, match="not a data pin"):
+        cases(flop(DFRTP), "CLK", "rise", "setup")
+    with pytest.raises(VectorError, match="setup or hold"):
+        cases(flop(DFRTP), "D", "rise", "recovery")
+
+
+def test_kit_group_reads_its_own_pins_only():
+    group = '''{
+        ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+        pin ("CLK") { direction : "input"; }
+        pin ("D") { direction : "input"; }
+        pin ("Q") { direction : "output"; function : "IQ"; }
+        test_cell () { pin ("D") { direction : "input"; } pin ("Q") { direction : "output"; function : "IQ"; } }
+    }'''
+    s = read_sequential(group, "x")
+    assert s.inputs == ("CLK", "D") and s.outputs == {"Q": "IQ"} and s.clear is None
+    with pytest.raises(KitError, match="no ff group"):
+        read_sequential("{ pin (\"A\") { direction : input; } }", "x")
+
+
+def test_a_wave_with_overlapping_edges_fails():
+    wave = Wave(0).to(1e-9, 1, 0.2e-9).to(1.2e-9, 0, 0.2e-9)
+    with pytest.raises(SpiceError, match="starts before"):
+        wave.check("CLK")
+    Wave(0).to(1e-9, 1, 0.2e-9).to(1.202e-9, 0, 0.2e-9).check("CLK")
+    assert Wave(1).to(1e-9, 1, 0.1e-9).edges == []
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_pulse_width_against_its_least_shape(high):
+    class Half:
+        def in_mid(self, edge):
+            return 0.5
+
+    class Skewed:
+        def in_mid(self, edge):
+            return 0.3 if edge == "rise" else 0.6
+
+    assert pulse_width(Half(), 0.5e-9, 0.2e-9, high) == 0.5e-9
+    assert least_pulse(Half(), 0.2e-9, high) == pytest.approx(0.202e-9)
+
+    # thresholds at 30 % (rise) and 60 % (fall): the rise crosses 0.3 of its ramp in, the fall 0.4
+    x = pulse_width(Skewed(), 0.5e-9, 0.2e-9, high)
+    assert x == pytest.approx(0.5e-9 - 0.1 * 0.2e-9 if high else 0.5e-9 + 0.1 * 0.2e-9)
+    assert pulse_width(Skewed(), least_pulse(Skewed(), 0.2e-9, high), 0.2e-9, high) == pytest.approx(0.202e-9)
+
+
+def made_up(limits, slope=50e-12, reference=200e-12, cliff=None):
+    """A search group over made-up cells: the delay grows as the time falls towards each key's
+    limit, and a try fails outright below the cliff."""
+    def point_of(key, x, pid):
+        return Point(pid, {}, [], 1e-9, 1e-12), dict(key=key, x=x)
+
+    def judge(meta, result, ref):
+        x, limit = meta["x"], limits[meta["key"]]
+        if cliff is not None and x < limits[meta["key"]] - cliff:
+            return Trial(x, passed=False)
+        delay = reference * (1 + 0.1 * math.exp((limit - x) / slope))
+        held = ref is None or delay <= 1.1 * ref
+        return Trial(x, passed=held, delay=delay)
+
+    def deck_of(points, name):
+        return name
+
+    return point_of, judge, deck_of
+
+
+class Runner:
+    def __init__(self):
+        self.decks = []
+
+    def run(self, decks, stage=""):
+        self.decks.append(list(decks))
+        return [{} for _ in decks]
+
+
+def test_search_finds_each_least_passing_time(monkeypatch):
+    limits = {"a": 100e-12, "b": -40e-12, "c": 350e-12}
+    point_of, judge, deck_of = made_up(limits, cliff=150e-12)
+    runner = Runner()
+    monkeypatch.setattr(Runner, "run", lambda self, decks, stage="": [
+        {f"p{k}": {} for k in range(3)} for _ in decks])
+    ends = {key: (-1.5e-9, 2.5e-9) for key in limits}
+    found = search(runner, [Group("made_up", list(limits), point_of, judge, deck_of, ends)], "test")
+    for key, limit in limits.items():
+        # delay / reference = 1.1, the reference taken at the bracket's passing end, solved by hand
+        ref = 200e-12 * (1 + 0.1 * math.exp((limit - 2.5e-9) / 50e-12))
+        target = limit - 50e-12 * math.log((1.1 * ref / 200e-12 - 1) / 0.1)
+        assert found["made_up"][key]["value"] == pytest.approx(target, abs=seq.TOLERANCE)
+        assert found["made_up"][key]["value"] >= target - 1e-15
+
+
+def test_search_fails_where_the_bracket_does_not_hold(monkeypatch):
+    monkeypatch.setattr(Runner, "run", lambda self, decks, stage="": [{"p0": {}} for _ in decks])
+    point_of, judge, deck_of = made_up({"a": 3e-9}, cliff=0.1e-9)
+    with pytest.raises(SearchError, match="fails at the bracket's passing end"):
+        search(Runner(), [Group("late", ["a"], point_of, judge, deck_of, {"a": (-1.5e-9, 2.5e-9)})], "test")
+    point_of, judge, deck_of = made_up({"a": -2e-9})
+    with pytest.raises(SearchError, match="passes at the bracket's failing end"):
+        search(Runner(), [Group("early", ["a"], point_of, judge, deck_of, {"a": (-1.5e-9, 2.5e-9)})], "test")
+
+
+def test_a_least_shape_that_passes_is_the_value(monkeypatch):
+    monkeypatch.setattr(Runner, "run", lambda self, decks, stage="": [{"p0": {}} for _ in decks])
+    point_of, judge, deck_of = made_up({"a": -2e-9})
+    found = search(Runner(), [Group("pulse", ["a"], point_of, judge, deck_of, {"a": (0.1e-9, 2.5e-9)},
+                                    {"a": 0.1e-9})], "test")
+    assert found["pulse"]["a"]["value"] == 0.1e-9
+
+
+def test_search_rounds_are_counted(monkeypatch):
+    monkeypatch.setattr(Runner, "run", lambda self, decks, stage="": [{"p0": {}} for _ in decks])
+    monkeypatch.setattr(seq, "ROUNDS", 3)
+    point_of, judge, deck_of = made_up({"a": 100e-12}, cliff=1e-12)
+    with pytest.raises(SearchError, match="after 3 rounds"):
+        search(Runner(), [Group("slow", ["a"], point_of, judge, deck_of, {"a": (-1.5e-9, 2.5e-9)})], "test")
+
+
+@pytest.mark.parametrize("width, done", [(seq.TOLERANCE * 0.999, True), (seq.TOLERANCE * 1.001, False)])
+def test_search_stops_just_inside_its_tolerance(width, done):
+    assert Search(lo=0.0, hi=width, reference=1.0).done() == done
+
+
+def test_regula_falsi_between_margins_and_bisection_without():
+    s = Search(lo=0.0, hi=100e-12, reference=1.0, g_lo=0.3, g_hi=-0.1)
+    assert s.next() == pytest.approx(75e-12)
+    assert Search(lo=0.0, hi=100e-12, reference=1.0, g_lo=None, g_hi=-0.1).next() == pytest.approx(50e-12)
+
+    # the Illinois rule halves the end kept twice
+    s.update(70e-12, True, -0.05)
+    s.update(60e-12, True, -0.02)
+    assert s.g_lo == pytest.approx(0.15)
