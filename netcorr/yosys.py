@@ -66,8 +66,10 @@ def map_design(liberty: Path, design: Path, top: str, folder: Path, buffer: tupl
     script.write_text(SCRIPT.format(liberty=liberty, design=design, top=top, buffer=" ".join(buffer)))
     what = f"{design.name} onto {liberty}"
 
-    # abc's temporary files and yosys's cache of Liberty converted for abc stay in the run folder
-    env = {**os.environ, "TMPDIR": str(folder)}
+    # abc's temporary files and yosys's cache of Liberty converted for abc stay in the run folder.
+    # yosys-abc of Yosys 0.69 hangs after writing its netlist when TERM is unset or dumb, as in CI,
+    # so the run names a plain terminal type.
+    env = {**os.environ, "TMPDIR": str(folder), "TERM": "vt100"}
     try:
         run = subprocess.run([yosys, "-q", "-l", log.name, "-s", script.name], cwd=folder, env=env,
                              capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)

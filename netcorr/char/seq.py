@@ -53,7 +53,6 @@ class Frame:
     stop: float
     clock_in: float             # the measured clock edge's input threshold
     clock_ramp: float
-    moved_at: float | None = None
 
 
 def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, clock_ramp: float, lead: float,
@@ -93,12 +92,9 @@ def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, c
     clock.to(t2, 1, rc)
     t2 = clock.last.time
     clock_in = clock.last.start + cond.in_mid("rise") * rc
-    moved_at = None
     if move is not None:
+        # the edge's start moves to the grid, so the try's time is good to half a picosecond
         waves[move.pin].to(centre(cond, clock_in + move.offset, move.level, move.ramp), move.level, move.ramp)
-        edge = waves[move.pin].last
-        mid = cond.in_mid("rise" if move.level else "fall")
-        moved_at = edge.start + (mid if move.level else 1.0 - mid) * edge.ramp
     fall = t2 + (high if high is not None else max(SETTLE, trail + MARGIN, rc + MARGIN))
     clock.to(fall, 0, rc)
     after_at = max(fall, t2 + trail) + rc / 2 + side / 2 + MARGIN
@@ -106,8 +102,7 @@ def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, c
         waves[pin].to(after_at, after[pin], side)
     clock.to(after_at + side / 2 + MARGIN + rc / 2, 1, rc)
     t3 = clock.last.time
-    return Frame(waves=waves, t2=t2, t3=t3, stop=t3 + SETTLE + rc, clock_in=clock_in, clock_ramp=rc,
-                 moved_at=moved_at)
+    return Frame(waves=waves, t2=t2, t3=t3, stop=t3 + SETTLE + rc, clock_in=clock_in, clock_ramp=rc)
 
 
 @dataclass
