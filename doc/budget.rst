@@ -399,6 +399,36 @@ side on 8 cores (one a corner, on a cache without its decks, 2026-12-20):
      - 2079 s
      - 757 s
 
+**Run L** is ``.ci/run`` on a cold clone of 25437ad (2026-12-20, 8 cores, the same
+settings as run A), with dfrtp_4 characterised first at each corner on all 8 workers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 73 s
+     -
+   * - ``make test`` (620 tests, one expected failure)
+     - 131 s
+     -
+   * - ``make char CHECK_SLEWS=ci``, tt: dfrtp_4, then the twelve buffers on lanes
+     - 1094 s: dfrtp_4 589 s, the buffers 462 s, drivers and checks 43 s
+     - 4309 s of ngspice, dfrtp_4 2223 s of it
+   * - ``make char CHECK_SLEWS=ci``, ss
+     - 907 s: dfrtp_4 620 s, the buffers 249 s, drivers and checks 38 s
+     - 3357 s of ngspice, dfrtp_4 2432 s of it
+   * - ``make lines``
+     - 333 s
+     -
+
+Characterisation took 2009 s of wall on 8 cores, 734 s in run J: dfrtp_4 alone 589 s and
+620 s, 2223 s and 2432 s of ngspice. Signoff in run L failed on its liberty check (a
+pending row that signoff does not want for a corner with no Liberty), so its stage time is
+not given here; the run after the fix is the cold-clone check of the closing note.
+
 Most of it is the constraint searches: 8 cases (setup and hold of D per edge, recovery and
 removal of RESET_B over two histories) on a 3 x 3 grid, a process a case and clock
 transition in each round, 13 to 17 rounds. **On 2 cores** dfrtp_4 alone is about

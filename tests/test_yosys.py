@@ -62,7 +62,9 @@ def test_netlist(tmp_path, text, message):
         read_netlist(netlist, "top")
 
 
-@pytest.mark.xfail(strict=True, raises=YosysError, reason="the committed samples hold no flip-flop yet")
+@pytest.mark.xfail(strict=True, raises=YosysError,
+                   reason="a listed miss (brief:yosys:mapping): the committed sample holds dfrtp_4 but no enable flop "
+                          "and no logic cell, so the enable register's mux cannot map")
 @pytest.mark.parametrize("liberty", SAMPLES, ids=lambda p: p.name)
 def test_sample_registers(tmp_path, liberty):
     mapped = map_design(liberty, REGISTERS, "registers", tmp_path)
