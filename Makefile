@@ -3,11 +3,14 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 CORNERS ?= tt ss
-CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16,dfrtp_4
+CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16,dfrtp_4,sdfxtp_1,edfxtp_1
+# CI's sample (architecture §15): the paths' cells in full, the other drive strengths' driver models
+PATH_CELLS ?= buf_8,clkbuf_8,dfrtp_4,sdfxtp_1,edfxtp_1
+SAMPLED    ?= buf_1,buf_2,buf_4,buf_6,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_16
 # the drivers' unseen-line checks: every grid slew and two off it, or CI's four (every or ci)
 CHECK_SLEWS ?= every
 
-.PHONY: all setup wires char bench-char lines fit test signoff pending clean
+.PHONY: all setup wires char char-sample bench-char lines fit test signoff signoff-full pending clean
 
 # The main job: wires, every repeater at tt and ss, and the line studies.
 all: char lines
@@ -23,10 +26,15 @@ $(VENV)/.installed: pyproject.toml
 wires: setup
 	$(BIN)/python -m netcorr.cli wires --corners tt,ss
 
-# The main job on its embedded default: every repeater drive strength at tt and ss,
+# The main job on its embedded default: every repeater drive strength and the flops at tt and ss,
 # Liberty, drivers, reports.
 char: wires
 	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(CELLS) --check-slews $(CHECK_SLEWS) || exit 1; done
+
+# CI's sample: the paths' cells in full with CI's four unseen-line slews, the other drive strengths'
+# driver models at a few loads and slews; its Liberty goes to build/sample/lib.
+char-sample: wires
+	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --lib-dir build/sample/lib || exit 1; done
 
 # Old and new step rules side by side on one buf_8 row (the budget document records it).
 bench-char: setup
@@ -53,6 +61,10 @@ test: setup
 
 signoff:
 	signoff run signoff/netcorr.toml
+
+# the full library's sign-off, after make char
+signoff-full:
+	signoff run signoff/netcorr_full.toml
 
 pending: setup
 	$(BIN)/python -m netcorr.cli pending

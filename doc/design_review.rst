@@ -280,11 +280,16 @@ pending row that the list lacks.
        their shares, 61.9 minutes before the constraint searches.
      - medium
      - Shares redrawn, and CI runs the specification's fixed sample of cells; the
-       full library in a named run. Here the unseen-line checks run at four input
-       slews in CI, in one ngspice process a cell and corner.
-     - The driver stage's cost in the budget document (run J);
-       tests/test_ceff.py::test_check_slews_every_and_ci. Not built: pending row
-       brief:ci:fixed_sample.
+       full library in a named run. Here CI characterises buf_8, clkbuf_8 and the
+       flops in full, with the unseen-line checks at four input slews, and the other
+       drive strengths' driver models on three slews and four loads
+       (``make char-sample``); ``make char`` and signoff/netcorr_full.toml build and
+       sign off the full library.
+     - The stage times in the budget document (runs N and O);
+       tests/test_ceff.py::test_check_slews_every_and_ci,
+       tests/test_char.py::test_sample_grid_is_refined_only_when_asked,
+       tests/test_pending.py::test_row_of_a_sampled_cell_is_not_stale. The 2-core
+       budget is not met: pending row brief:ci:budget.
    * - M4
      - Every ss chain misses 10 % and is listed: the chain gate judges nothing and
        passes.

@@ -11,15 +11,16 @@ import time
 from datetime import date
 from pathlib import Path
 
-# every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the launch flop
+# every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the flops
 DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
-                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4")
+                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
 
 
-def _run_name(corner: str, cells, jobs: int, check_slews: str) -> str:
+def _run_name(corner: str, cells, jobs: int, check_slews: str, sampled=()) -> str:
     from .files import revision
     from .spice.run import ngspice_version
-    return (f"`netcorr char --corner {corner} --cells {','.join(cells)} --check-slews {check_slews}` at {revision()}, "
+    also = f" --sampled {','.join(sampled)}" if sampled else ""
+    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}{also} --check-slews {check_slews}` at {revision()}, "
             f"{ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, {date.today().isoformat()}")
 
 
@@ -37,19 +38,25 @@ def cmd_char(args) -> int:
     cells = [c.strip() for c in args.cells.split(",") if c.strip()]
     if not cells:
         raise SystemExit("netcorr char: no cells given")
+    sampled = [c.strip() for c in args.sampled.split(",") if c.strip()]
+    both = sorted(set(cells) & set(sampled))
+    if both:
+        raise SystemExit(f"netcorr char: {', '.join(both)} both in full and sampled")
     kit = Kit(args.kit)
     cond = conditions(kit, args.corner, build, args.parasitics)
     wires = load_lines(Path(args.wires) / f"{args.corner}.json")
     fit_lines = drv.fit_loads(wires)
     every = args.check_slews == "every"
-    runner = Runner(build, jobs=args.jobs)
-    run = _run_name(args.corner, cells, runner.jobs, args.check_slews)
+    runner = Runner(build, jobs=args.jobs, lane=args.corner)
+    run = _run_name(args.corner, cells, runner.jobs, args.check_slews, sampled)
     times = {}
     t = time.monotonic()
 
-    # cells on lanes of their own: a cell's refinement rounds leave cores idle that others fill
+    # cells on lanes of their own: a cell's refinement rounds leave cores idle that others fill.
+    # Every run folder names the corner, so that two corners can run side by side.
     lanes = max(1, min(len(cells), runner.jobs // LANE_JOBS))
-    lane_runners = [Runner(build, jobs=max(1, runner.jobs // lanes), lane=f"lane{i}") for i in range(lanes)]
+    lane_runners = [Runner(build, jobs=max(1, runner.jobs // lanes), lane=f"{args.corner}_lane{i}")
+                    for i in range(lanes)]
     free = queue.Queue()
     for r in lane_runners:
         free.put(r)
@@ -104,17 +111,32 @@ def cmd_char(args) -> int:
             free.put(lane)
         return arc, pin, slews, fitted, unseen, measured, None
 
+    def one_sampled(cell: str):
+        lane = free.get()
+        try:
+            arc = nldm.characterise(lane, kit, cond, cell, build=build, slews=drv.SAMPLE_SLEWS,
+                                    loads=drv.SAMPLE_LOADS, max_rounds=0)
+            pin = pincap.characterise(lane, kit, cond, cell, build=build)
+            netlist = cell_netlist(kit, cond, cell, build)
+            fitted = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, list(arc.slews),
+                                       fit_lines, arc.settle_ohm)
+        finally:
+            free.put(lane)
+        return arc, pin, fitted
+
     # flops one after another on every worker: a constraint round runs a process a case and
     # clock transition side by side; then the buffers on lanes
     flops_first = [c for c in cells if sequential(c)]
     done = []
     for cell in flops_first:
-        start, lane = time.monotonic(), Runner(build, jobs=runner.jobs, lane="flops")
+        start, lane = time.monotonic(), Runner(build, jobs=runner.jobs, lane=f"{args.corner}_flops")
         done.append(one_flop(cell, lane))
         times[f"{full_name(cell)}_s"] = time.monotonic() - start
         times[f"{full_name(cell)}_cpu_s"] = lane.cpu_s
     with cf.ThreadPoolExecutor(max_workers=lanes) as pool:
-        done += list(pool.map(one_cell, [c for c in cells if c not in flops_first]))
+        buffers = pool.map(one_cell, [c for c in cells if c not in flops_first])
+        samples = list(pool.map(one_sampled, sampled))
+        done += list(buffers)
     runner.started += sum(r.started for r in lane_runners)
     runner.hits += sum(r.hits for r in lane_runners)
     runner.cpu_s += sum(r.cpu_s for r in lane_runners)
@@ -137,7 +159,7 @@ def cmd_char(args) -> int:
             kept_flops.append(tables)
     times["cells_s"] = time.monotonic() - t
     t = time.monotonic()
-    lib = build / "lib" / args.corner / f"netcorr_{args.corner}.lib"
+    lib = Path(args.lib_dir or build / "lib") / args.corner / f"netcorr_{args.corner}.lib"
     if kept or kept_flops:
         liberty.write_library(lib, args.corner, cond.header, kept, pins,
                               {c: kit.area_um2(c) for c in [a.cell for a in kept] + [f.cell for f in kept_flops]},
@@ -146,6 +168,8 @@ def cmd_char(args) -> int:
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
     (build / "char" / args.corner / "misses.json").write_text(json.dumps(misses, indent=1))
+    (build / "char" / args.corner / "checked.json").write_text(json.dumps(
+        {"cells": [full_name(c) for c in cells], "sampled": [full_name(c) for c in sampled]}, indent=1))
 
     # driver models, their unseen lines and the plain Thevenin beside them
     data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {}, "left_out": {},
@@ -161,7 +185,12 @@ def cmd_char(args) -> int:
         unseen_lines[arc.cell] = [drv.line_record(x) for x in unseen]
     data["unseen"] = {"lines": unseen_lines, "slews": args.check_slews, "bound_pct": drv.BOUND_PCT,
                       "bound_s": drv.BOUND_S, "transition_bound": drv.TRANSITION_BOUND, "points": checks}
-    buffers = [a for a, *_, tables in done if tables is None]
+    data["sampled"] = {}
+    for arc, pin, fitted in samples:
+        plain = drv.plain_fits(arc, cond, fitted, fit_lines, list(arc.slews), runner.jobs)
+        data["sampled"][arc.cell] = drv.driver_record(arc, cond, pin, plain)
+        pins[(pin.cell, pin.pin)] = pin
+    buffers = [a for a, *_, tables in done if tables is None] + [arc for arc, *_ in samples]
     families = _families(buffers)
     data["joint"] = [f.to_json() for f in joint.fit_families(buffers, pins, families)] if families else []
     hand_arc = next((a for a in buffers if a.cell == full_name(HAND_CELL)), arcs[0])
@@ -361,6 +390,18 @@ def cmd_fit(args) -> int:
     return 1 if missed else 0
 
 
+def cmd_signoff_report(args) -> int:
+    from .files import revision
+    from .signoff_report import load, write
+    config = Path(args.config)
+    report = load(Path(args.build) / "signoff" / config.stem / "report.json")
+    run = (f"`signoff run {config}` (signoff {report.get('version', '?')}) on the build of {revision()}, "
+           f"{date.today().isoformat()}")
+    write(Path(args.out), report, run)
+    print(f"netcorr signoff-report: SIGNOFF {report['verdict']}, written to {args.out}")
+    return 0
+
+
 def cmd_gap(args) -> int:
     from .char import gap, nldm, seqchar
     from .char.bench import conditions
@@ -438,6 +479,9 @@ def main(argv=None) -> int:
     c = sub.add_parser("char", help="characterise cells at a corner and write Liberty and drivers")
     c.add_argument("--corner", default="tt")
     c.add_argument("--cells", default=",".join(DEFAULT_CELLS))
+    c.add_argument("--sampled", default="",
+                   help="cells whose driver models alone are built, at a few loads and slews (CI's sample)")
+    c.add_argument("--lib-dir", default=None, help="where the corner's Liberty goes (default: BUILD/lib)")
     c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
     c.add_argument("--build", default="build")
     c.add_argument("--reports", default="reports")
@@ -484,6 +528,11 @@ def main(argv=None) -> int:
     g.add_argument("--jobs", type=int, default=None)
     g.add_argument("--kit", default=None)
     g.set_defaults(func=cmd_gap)
+    r = sub.add_parser("signoff-report", help="a signoff run's short report, from its report.json")
+    r.add_argument("--config", default="signoff/netcorr_full.toml")
+    r.add_argument("--build", default="build")
+    r.add_argument("--out", default="reports/signoff_full.md")
+    r.set_defaults(func=cmd_signoff_report)
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")

@@ -89,17 +89,34 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
                                 f"(worst between points {ratio:.3f} of the bound) and is not listed as {name}:liberty:{item}")
             elif not re.search(r"\d", present_rows[item][1]):
                 problems.append(f"line {present_rows[item][0]}: the row of {item} must give its measured error")
-    corners = {mf.parent.name for mf in miss_files}
+    checked = _checked(build, problems)
     for item, (no, _) in present_rows.items():
         cell_corner = item.rsplit("/", 1)[0]
-        corner = cell_corner.rsplit("/", 1)[-1] if "/" in cell_corner else ""
-        if corner in corners and item not in listed:
+        cell, corner = cell_corner.rsplit("/", 1) if "/" in cell_corner else ("", "")
+        if cell in checked.get(corner, set()) and item not in listed:
             problems.append(f"line {no}: {item} is written in the Liberty, so its row is stale")
-    problems += _driver_problems(build, driver_rows)
+    problems += _driver_problems(build, driver_rows, checked)
     return problems
 
 
-def _driver_problems(build: Path, rows: dict[str, tuple[int, str]]) -> list[str]:
+def _checked(build: Path, problems: list[str]) -> dict[str, set[str]]:
+    """The cells characterised in full at each corner (build/char/CORNER/checked.json): only
+    their rows can be stale, as CI's sample leaves the other drive strengths unjudged."""
+    out = {}
+    for path in sorted(Path(build).glob("char/*/misses.json")):
+        f = path.parent / "checked.json"
+        try:
+            cells = json.loads(f.read_text())["cells"]
+            if not isinstance(cells, list) or not all(isinstance(c, str) for c in cells):
+                raise TypeError("cells is not a list of names")
+        except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
+            problems.append(f"{f}: cannot be read as the characterised cells ({e})")
+            continue
+        out[path.parent.name] = set(cells)
+    return out
+
+
+def _driver_problems(build: Path, rows: dict[str, tuple[int, str]], checked: dict[str, set[str]]) -> list[str]:
     problems, listed = [], set()
     files = sorted(Path(build).glob("char/*/driver_misses.json"))
     if not files:
@@ -117,11 +134,10 @@ def _driver_problems(build: Path, rows: dict[str, tuple[int, str]]) -> list[str]
                 problems.append(f"the driver of {item} was left out ({reason}) and is not listed as brief:drivers:{item}")
             elif not re.search(r"\d", rows[item][1]):
                 problems.append(f"line {rows[item][0]}: the row of brief:drivers:{item} must give its measured error")
-    corners = {mf.parent.name for mf in files}
     for item, (no, _) in rows.items():
         parts = item.split("/")
         if len(parts) != 3:
             problems.append(f"line {no}: a driver row is brief:drivers:CELL/CORNER/EDGE, not {item}")
-        elif parts[1] in corners and item not in listed:
+        elif parts[0] in checked.get(parts[1], set()) and item not in listed:
             problems.append(f"line {no}: the driver of {item} passes its unseen lines, so its row is stale")
     return problems

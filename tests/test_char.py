@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from netcorr.char import drivers, nldm
@@ -65,6 +67,34 @@ def test_just_inside_the_target_needs_no_split():
     vals[k]["s_rise"] = plane(*k) * 1.024
     _, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks, vals)
     assert ss == set() and sc == set()
+
+
+def curved(s, c):
+    """A surface whose midpoints miss a bilinear table on the sample grid."""
+    return 20e-12 + 2e8 * s * s + 2000.0 * c + 1e12 * s * c
+
+
+@pytest.mark.parametrize("rounds", [0, 1])
+def test_sample_grid_is_refined_only_when_asked(tmp_path, rounds):
+    bench = (1e4, lambda points: values_of(curved, points))
+    arc = nldm.characterise(None, None, SimpleNamespace(corner="tt"), "buf_1", build=tmp_path,
+                            slews=drivers.SAMPLE_SLEWS, loads=drivers.SAMPLE_LOADS, bench=bench, max_rounds=rounds)
+    assert arc.rounds == rounds
+    assert (arc.slews == list(drivers.SAMPLE_SLEWS)) == (rounds == 0)
+    assert (arc.loads == list(drivers.SAMPLE_LOADS)) == (rounds == 0)
+    if rounds == 0:
+        assert arc.worst_between["bound_ratio"] > 1
+
+
+def test_sample_grid_lies_on_the_axes():
+    assert set(drivers.SAMPLE_SLEWS) < set(nldm.SLEW_AXIS) and set(drivers.SAMPLE_LOADS) < set(nldm.LOAD_AXIS)
+    assert drivers.SAMPLE_SLEWS[-1] == nldm.SLEW_AXIS[-1] and drivers.SAMPLE_LOADS[-2:] == nldm.LOAD_AXIS[-2:]
+
+
+def test_cells_both_in_full_and_sampled_fail():
+    from netcorr import cli
+    with pytest.raises(SystemExit, match="buf_8 both in full and sampled"):
+        cli.main(["char", "--cells", "buf_8,dfrtp_4", "--sampled", "buf_1,buf_8"])
 
 
 @pytest.mark.parametrize("order", [0, 1])

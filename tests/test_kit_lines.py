@@ -67,12 +67,13 @@ def unseen_of(trise=50e-12, error=None, length_um=2000.0):
 
 
 def drivers_with(group="cells", rd=2000.0, co=2e-15, **unseen):
-    data = {"cells": {"buf_2": cell_of()}, "left_out": {"buf_8": cell_of()}, "unseen": unseen_of(**unseen)}
+    data = {"cells": {"buf_2": cell_of()}, "left_out": {"buf_8": cell_of()}, "sampled": {"buf_1": cell_of()},
+            "unseen": unseen_of(**unseen)}
     data[group]["buf_4"] = cell_of(rd, co)
     return data
 
 
-@pytest.mark.parametrize("group", ["cells", "left_out"])
+@pytest.mark.parametrize("group", ["cells", "left_out", "sampled"])
 @pytest.mark.parametrize("key, low, high, label", [
     ("rd", *RTR_OHM, "buf_4 X rise: Rd"),
     ("co", *CL_F, "buf_4 A Co_rise:"),
@@ -112,7 +113,7 @@ def test_uncovered_unseen_line_length(length_um, covered):
         assert len(found) == 1 and found[0].startswith("unseen line met3_w0.3_2000um: length")
 
 
-@pytest.mark.parametrize("key", ["left_out", "unseen"])
+@pytest.mark.parametrize("key", ["left_out", "sampled", "unseen"])
 def test_uncovered_without_left_out_or_unseen_fails(key):
     data = drivers_with()
     del data[key]

@@ -14,7 +14,7 @@ from netcorr.char.lineload import ladder_text, thevenin_line_deck
 from netcorr.char.thevenin import fit_thevenin, thevenin_delay_slew
 from netcorr.kit import Kit
 from netcorr.spice.run import SpiceError, run_deck
-from netcorr.wires.ladder import LadderResponse, LineLoad, line_delay_slew
+from netcorr.wires.ladder import SHORT_RAMP, LadderResponse, LineLoad, line_delay_slew
 from netcorr.wires.line import C0, Line, WireError, load_lines, save_lines
 
 # made-up wires of the size of sky130's, so that these tests need no extraction
@@ -57,6 +57,41 @@ def test_sections_converge():
     a = line_delay_slew(36e-12, 20e-12, 1100.0, LineLoad(MET1, 1e-3, sections=20))
     b = line_delay_slew(36e-12, 20e-12, 1100.0, LineLoad(MET1, 1e-3, sections=200))
     assert a == pytest.approx(b, rel=1e-3)
+
+
+@pytest.mark.parametrize("share", [0.999, 1.001])
+def test_short_ramp_is_a_step_at_its_middle(share):
+    resp = LadderResponse(LineLoad(MET1, 1e-3, cl=20e-15), 700.0)
+    trise = share * SHORT_RAMP * resp.fastest
+    t = np.linspace(0.0, 10 * resp.slowest, 41)
+    assert resp.ramp(t, trise) == pytest.approx(resp.step(t - trise / 2), abs=1e-7)
+    tiny = resp.ramp(t, 1e-22)
+    assert tiny == pytest.approx(resp.step(t), abs=1e-9)
+    assert resp.crossings((0.5,), 1e-22) == pytest.approx(resp.crossings((0.5,), 0.0), rel=1e-9)
+
+
+class Rounded(LadderResponse):
+    """A response whose scalar values lie ``offset`` off its vector values."""
+    offset = 0.0
+
+    def ramp(self, t, trise):
+        v = super().ramp(t, trise)
+        return v + self.offset if np.ndim(t) == 0 else v
+
+
+@pytest.mark.parametrize("offset, ok", [(-0.9e-9, True), (0.9e-9, True), (-1.1e-9, False), (1.1e-9, False)])
+def test_crossing_at_a_grid_point_within_rounding(offset, ok):
+    resp = Rounded(LineLoad(MET1, 1e-3), 700.0)
+    grid = np.linspace(0.0, 40e-12, 81)
+    frac = float(resp.ramp(grid, 20e-12)[40])
+    exact = LadderResponse(LineLoad(MET1, 1e-3), 700.0)._refine(frac, 20e-12, grid[39], grid[40])
+    resp.offset = offset
+    lo, hi = (grid[39], grid[40]) if offset < 0 else (grid[40], grid[41])
+    if ok:
+        assert resp._refine(frac, 20e-12, lo, hi) == pytest.approx(exact, rel=1e-9)
+    else:
+        with pytest.raises(WireError, match="outside its grid interval"):
+            resp._refine(frac, 20e-12, lo, hi)
 
 
 @pytest.mark.parametrize("kwargs", [dict(length_m=0.0), dict(length_m=-1e-6), dict(length_m=1e-3, cl=-1e-15),
@@ -216,7 +251,7 @@ def cell_record():
 
 def driver_data(*cells):
     return {"corner": "tt", "fit_lines": [], "unseen": {"points": [], "lines": {}}, "hand_check": [],
-            "cells": {c: cell_record() for c in cells}, "left_out": {}}
+            "cells": {c: cell_record() for c in cells}, "left_out": {}, "sampled": {}}
 
 
 def unseen_point(cell, edge, model, truth=100e-12):
@@ -302,12 +337,14 @@ def test_driver_file_round_trip(tmp_path):
     assert load_drivers(file) == data
     file, data = driver_file(tmp_path, group="left_out")
     assert load_drivers(file) == data
+    file, data = driver_file(tmp_path, group="sampled")
+    assert load_drivers(file) == data
 
 
 RISE = ("outputs", "X", "edges", "rise")
 
 
-@pytest.mark.parametrize("group", ["cells", "left_out"])
+@pytest.mark.parametrize("group", ["cells", "left_out", "sampled"])
 @pytest.mark.parametrize("path, value, match", [
     (RISE + ("rd", 1), -1500.0, "Rd is not one finite value"),
     (RISE + ("rd",), DRIVER.rd_bins()[:2], "Rd is not one finite value"),
@@ -331,7 +368,7 @@ def test_missing_or_broken_driver_file_fails(tmp_path):
     with pytest.raises(SpiceError, match="no driver file"):
         load_drivers(tmp_path / "none.json")
     file, data = driver_file(tmp_path)
-    for key in ("hand_check", "unseen", "left_out"):
+    for key in ("hand_check", "unseen", "left_out", "sampled"):
         file.write_text(json.dumps({k: v for k, v in data.items() if k != key}))
         with pytest.raises(SpiceError, match=f"lacks {key}"):
             load_drivers(file)

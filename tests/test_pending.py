@@ -7,11 +7,15 @@ from netcorr.pending import check_pending, parse_rows
 BRIEF = "brief:corner:ss  the ss corner is not characterised yet\n"
 
 
-def misses(tmp_path, rows, corner="tt", drivers=()):
+CHECKED = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_1"]
+
+
+def misses(tmp_path, rows, corner="tt", drivers=(), checked=CHECKED, sampled=()):
     d = tmp_path / "build" / "char" / corner
     d.mkdir(parents=True, exist_ok=True)
     (d / "misses.json").write_text(json.dumps(rows))
     (d / "driver_misses.json").write_text(json.dumps(list(drivers)))
+    (d / "checked.json").write_text(json.dumps({"cells": list(checked), "sampled": list(sampled)}))
     return tmp_path / "build"
 
 
@@ -106,6 +110,23 @@ def test_stale_driver_row_fails(tmp_path):
     problems = check_pending(BRIEF + row, build)
     assert any("stale" in p and "clkbuf_8" in p for p in problems)
     assert any("driver of sky130_fd_sc_hd__buf_8/tt/rise was left out" in p for p in problems)
+
+
+def test_row_of_a_sampled_cell_is_not_stale(tmp_path):
+    rows = ("brief:drivers:sky130_fd_sc_hd__clkbuf_8/tt/fall  the unseen line is -6.0 % off\n"
+            "netcorr:liberty:sky130_fd_sc_hd__clkbuf_8/tt/present  worst between points 1.2 of the bound\n")
+    build = misses(tmp_path, [], checked=["sky130_fd_sc_hd__buf_8"], sampled=["sky130_fd_sc_hd__clkbuf_8"])
+    assert check_pending(BRIEF + rows, build) == []
+    build = misses(tmp_path, [], checked=["sky130_fd_sc_hd__clkbuf_8"])
+    assert len([p for p in check_pending(BRIEF + rows, build) if "stale" in p]) == 2
+
+
+def test_missing_or_garbled_checked_cells_fail(tmp_path):
+    build = misses(tmp_path, [])
+    (build / "char" / "tt" / "checked.json").unlink()
+    assert any("as the characterised cells" in p for p in check_pending(BRIEF, build))
+    (build / "char" / "tt" / "checked.json").write_text(json.dumps({"cells": "buf_8"}))
+    assert any("as the characterised cells" in p for p in check_pending(BRIEF, build))
 
 
 def test_driver_row_of_the_old_form_fails(tmp_path):

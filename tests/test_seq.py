@@ -3,9 +3,10 @@ import math
 import pytest
 
 from netcorr.char import seq
+from netcorr.char import seqchar as seq_char
 from netcorr.char.function import Expression, FunctionError
 from netcorr.char.seq import Group, Search, SearchError, Trial, least_pulse, pulse_width, search
-from netcorr.char.seqbench import Edge, Point, Wave
+from netcorr.char.seqbench import GRID, Edge, Point, Wave
 from netcorr.char.vectors import VectorError, cases, flop
 from netcorr.kit import KitError, Sequential, read_sequential
 from netcorr.spice.run import SpiceError
@@ -213,3 +214,75 @@ def test_regula_falsi_between_margins_and_bisection_without():
     s.update(70e-12, True, -0.05)
     s.update(60e-12, True, -0.02)
     assert s.g_lo == pytest.approx(0.15)
+
+
+VDD = 1.8
+COND = type("Cond", (), {"vdd": VDD})()
+META = dict(x=50e-12, reference_time=0.0, later=1e-9, state=0, moves_to=1, quiet=False)
+
+
+def result(t_out, v_before=0.0, v_late=VDD):
+    return dict(v_before=v_before, t_out=t_out, v_late=v_late)
+
+
+def case_results(above, below, reference=100e-12):
+    return {"reference": result(reference), "above": result(above), "below": result(below)}
+
+
+CHECK = dict(name="check_setup_x_D_rise_tt", value=50e-12, cases=[])
+
+
+def test_second_simulation_holds_above_and_breaks_below():
+    out = seq_char.judge_check(COND, [[META] * 3] * 2, [case_results(105e-12, 109e-12),
+                                                        case_results(104e-12, 111e-12)], CHECK)
+    assert [c["held"] for c in out["cases"]] == [True, True]
+    assert [c["broke"] for c in out["cases"]] == [False, True]
+
+
+@pytest.mark.parametrize("above, below", [(105e-12, 109e-12), (111e-12, 120e-12)],
+                         ids=["none breaks below", "a case fails above"])
+def test_second_simulation_that_disagrees_fails(above, below):
+    with pytest.raises(SearchError, match="disagrees with the search at 50 ps"):
+        seq_char.judge_check(COND, [[META] * 3] * 2, [case_results(above, below), case_results(104e-12, 109e-12)],
+                             CHECK)
+
+
+def test_second_simulation_with_a_result_missing_fails():
+    with pytest.raises(ValueError):
+        seq_char.judge_check(COND, [[META] * 3] * 2, [case_results(105e-12, 120e-12)], CHECK)
+
+
+@pytest.mark.parametrize("share, ok", [(0.099, True), (0.101, False)])
+def test_output_off_its_rail_before_the_edge(share, ok):
+    res = result(105e-12, v_before=share * VDD)
+    if ok:
+        assert seq.outcome(COND, META, res, 100e-12).passed
+    else:
+        with pytest.raises(SpiceError, match="before the measured edge"):
+            seq.outcome(COND, META, res, 100e-12)
+
+
+@pytest.mark.parametrize("share, held", [(0.099, True), (0.101, False)])
+def test_output_that_does_not_stay_moved_fails(share, held):
+    assert seq.outcome(COND, META, result(105e-12, v_late=(1 - share) * VDD), 100e-12).passed == held
+
+
+class Ramps:
+    vdd = VDD
+
+    def full_ramp(self, slew, edge):
+        return slew / 0.6
+
+    def in_mid(self, edge):
+        return 0.5
+
+
+@pytest.mark.parametrize("pin, edge, kind", [("DE", "fall", "setup"), ("DE", "rise", "hold"), ("D", "rise", "setup")])
+def test_later_edge_comes_a_store_time_after_the_later_vector(pin, edge, kind):
+    f = flop(EDFXTP)
+    for case in cases(f, pin, edge, kind):
+        fr = seq.frame(f, Ramps(), case.setting, case.before, case.after, 60e-12, 0.8e-9, 0.8e-9)
+        later = fr.waves["CLK"].last
+        assert later.time == fr.t3 and later.level == 1
+        moved = [fr.waves[p].last.end for p in case.after if fr.waves[p].edges]
+        assert moved and later.start - max(moved) >= seq.STORE - GRID

@@ -10,7 +10,10 @@ LIBERTY = CASES / "netcorr_test.lib"
 REGISTERS = CASES / "registers.v"
 BUFFERS = CASES / "buffers.v"
 TESTBUF = ("testbuf", "A", "X")
-SAMPLES = [ROOT / "lib" / "netcorr_tt.lib"]
+# the committed libraries, each with the buffer that goes on a fed-through output
+SAMPLES = [(ROOT / "lib" / "netcorr_tt.lib", "sky130_fd_sc_hd__buf_1"),
+           (ROOT / "lib" / "sample" / "netcorr_tt.lib", "sky130_fd_sc_hd__buf_8")]
+IDS = ["full", "sample"]
 
 
 def test_registers_map_to_the_flop(tmp_path):
@@ -62,17 +65,16 @@ def test_netlist(tmp_path, text, message):
         read_netlist(netlist, "top")
 
 
-@pytest.mark.xfail(strict=True, raises=YosysError,
-                   reason="a listed miss (brief:yosys:mapping): the committed sample holds dfrtp_4 but no enable flop "
-                          "and no logic cell, so the enable register's mux cannot map")
-@pytest.mark.parametrize("liberty", SAMPLES, ids=lambda p: p.name)
-def test_sample_registers(tmp_path, liberty):
-    mapped = map_design(liberty, REGISTERS, "registers", tmp_path)
+@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
+def test_sample_registers(tmp_path, liberty, buffer):
+    mapped = map_design(liberty, REGISTERS, "registers", tmp_path, (buffer, "A", "X"))
     assert mapped["internal"] == {}
-    assert mapped["cells"]["sky130_fd_sc_hd__dfrtp_4"] >= 1
+    assert mapped["cells"]["sky130_fd_sc_hd__edfxtp_1"] == 1
+    assert mapped["cells"]["sky130_fd_sc_hd__dfrtp_4"] + mapped["cells"].get("sky130_fd_sc_hd__sdfxtp_1", 0) == 2
+    assert mapped["cells"][buffer] == 2
 
 
-@pytest.mark.parametrize("liberty", SAMPLES, ids=lambda p: p.name)
-def test_sample_buffers(tmp_path, liberty):
-    mapped = map_design(liberty, BUFFERS, "buffers", tmp_path)
-    assert mapped == {"cells": {"sky130_fd_sc_hd__buf_1": 3}, "internal": {}}
+@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
+def test_sample_buffers(tmp_path, liberty, buffer):
+    mapped = map_design(liberty, BUFFERS, "buffers", tmp_path, (buffer, "A", "X"))
+    assert mapped == {"cells": {buffer: 3}, "internal": {}}

@@ -13,7 +13,7 @@ from ..wires.line import Line, find
 from .bench import Conditions, spice_num
 from .ceff import CeffError, DriverTable, PiModel, Stage, far_end, stage
 from .lineload import thevenin_line_deck
-from .nldm import ArcTables
+from .nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from .pincap import PinCap
 from .thevenin import fit_thevenin, thevenin_delay_slew
 
@@ -26,6 +26,12 @@ FIT_LINES = (("met1", 0.14, 200e-6), ("met1", 0.14, 500e-6), ("met1", 0.14, 1000
 # the lines no fit sees, from a lightly shielded C (Ceff/C near 1) to min-width met2 at 3000 um
 UNSEEN_LINES = (("met2", 0.14, 800e-6), ("met2", 0.14, 3000e-6), ("met2", 0.56, 2000e-6),
                 ("met3", 0.30, 2000e-6), ("met3", 1.20, 5000e-6), ("met5", 1.60, 4000e-6))
+
+# CI's sample (architecture §15): the other drive strengths' driver models on three slews and four
+# loads of the grid, unrefined and with no unseen lines; the full library's run checks them. The
+# two largest loads are the grid's, as Rd is read between them.
+SAMPLE_SLEWS = (SLEW_AXIS[0], SLEW_AXIS[3], SLEW_AXIS[-1])
+SAMPLE_LOADS = (LOAD_AXIS[0], LOAD_AXIS[3], LOAD_AXIS[-2], LOAD_AXIS[-1])
 
 # the specification's bound on a far-end delay, and on the receiving cell's delay moved by the
 # far-end transition's error
@@ -388,10 +394,11 @@ def load(path: Path) -> dict:
         raise SpiceError(f"{path}: no driver file (run netcorr char)")
     try:
         data = json.loads(path.read_text())
-        missing = [k for k in ("corner", "fit_lines", "unseen", "hand_check", "cells", "left_out") if k not in data]
+        missing = [k for k in ("corner", "fit_lines", "unseen", "hand_check", "cells", "left_out", "sampled")
+                   if k not in data]
         if missing:
             raise ValueError(f"lacks {', '.join(missing)}")
-        for group in ("cells", "left_out"):
+        for group in ("cells", "left_out", "sampled"):
             for cell, cd in data[group].items():
                 for out, od in cd["outputs"].items():
                     for edge, ed in od["edges"].items():

@@ -161,7 +161,8 @@ def _mid(a: float, b: float) -> float:
 
 def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: str = "A",
                  outpin: str = "X", build: Path = Path("build"),
-                 slews=SLEW_AXIS, loads=LOAD_AXIS, bench=None, quantities=QUANTITIES) -> ArcTables:
+                 slews=SLEW_AXIS, loads=LOAD_AXIS, bench=None, quantities=QUANTITIES,
+                 max_rounds: int = MAX_ROUNDS) -> ArcTables:
     """A cell's tables on the grid, refined where a midpoint misses; ``bench`` is the settle
     resistance and a simulate(points) of a bench other than the buffers' own."""
     if bench is None:
@@ -189,7 +190,7 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
         results, split_s, split_c = judge(slews, loads, tables, checks, memo, quantities)
         grow_s = [_mid(slews[i], slews[i + 1]) for i in sorted(split_s)][: MAX_POINTS - len(slews)]
         grow_c = [_mid(loads[j], loads[j + 1]) for j in sorted(split_c)][: MAX_POINTS - len(loads)]
-        if not (grow_s or grow_c) or rounds >= MAX_ROUNDS:
+        if not (grow_s or grow_c) or rounds >= max_rounds:
             break
         slews = sorted(slews + grow_s)
         loads = sorted(loads + grow_c)

@@ -207,6 +207,18 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
         L.append(f"{lead} far-end transition (ps) | {_ps(far['closed_transition'])} | "
                  f"{_ps(far['ngspice_transition'])} | {_pct(far['transition_rel'], 3)} |")
     L.append("")
+    if data.get("sampled"):
+        L += ["", "## Sampled driver models", "",
+              "CI's sample: the other drive strengths' driver models, from tables of three input slews and four "
+              "loads of the grid with no refinement, and plain fits at those slews. They see no unseen line; "
+              "the full library's run judges them.", "",
+              "| cell | edge | Rd (ohm) | slews (ps) |", "|---|---|---|---|"]
+        for cell, cd in sorted(data["sampled"].items()):
+            for od in cd["outputs"].values():
+                for edge, ed in od["edges"].items():
+                    rd = ed["rd"]
+                    L.append(f"| {cell} | {edge} | {min(rd):.4g} to {max(rd):.4g} | "
+                             f"{', '.join(_ps(s) for s in ed['table']['slews'])} |")
     if data.get("joint"):
         L += report_lines([FamilyFit.from_json(f) for f in data["joint"]])
     path = Path(path)

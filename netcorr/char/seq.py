@@ -18,6 +18,9 @@ CHECK_SHARE = 0.05                                # the second simulation moves 
 RAIL = 0.1                                        # an output within this share of the swing is at its rail
 CONSTRAINT_STEP = 5e-12                            # largest step of a constraint or pulse point, s
 MARGIN = 0.2e-9                                   # between one pin's settled edge and the next, s
+# from the later vector's settled edge to the later clock edge, which must store it: edfxtp_1's
+# DE at ss needs more than MARGIN there, and its quiet cases then never moved the output
+STORE = 0.5e-9
 SETTLE = 0.6e-9                                   # the output settles at the constraint load within this, s
 
 
@@ -100,7 +103,7 @@ def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, c
     after_at = max(fall, t2 + trail) + rc / 2 + side / 2 + MARGIN
     for pin in sorted(after):
         waves[pin].to(after_at, after[pin], side)
-    clock.to(after_at + side / 2 + MARGIN + rc / 2, 1, rc)
+    clock.to(after_at + side / 2 + STORE + rc / 2, 1, rc)
     t3 = clock.last.time
     return Frame(waves=waves, t2=t2, t3=t3, stop=t3 + SETTLE + rc, clock_in=clock_in, clock_ramp=rc)
 

@@ -23,6 +23,10 @@ from .vectors import Case, Flop, cases, flop
 CLOCK_QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 CLEAR_QUANTITIES = ("d_fall", "s_fall")
 SETUP_ROOM = 1.0e-9     # data settled this long before a clock edge that is not searched, s
+
+# a table row's loads in decks of this many: a flop's row at the least clock transition runs at
+# 1 ps steps throughout and took 2.5 minutes of one core in a single deck of 13 loads
+ROW_POINTS = 4
 PROBE_OHM = nldm.PROBE_OHM
 
 
@@ -136,7 +140,8 @@ def _nldm_values(cond: Conditions, result: dict, meta: dict, quantities) -> dict
 
 def nldm_simulator(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, settle_ohm: float,
                    arc: str):
-    """A simulate(points) for nldm.characterise: one deck per input transition, loads from the least up."""
+    """A simulate(points) for nldm.characterise: decks of up to ROW_POINTS loads of one input
+    transition, from the least load up."""
     point_of = clock_to_q_point if arc == "clock" else clear_to_q_point
     quantities = CLOCK_QUANTITIES if arc == "clock" else CLEAR_QUANTITIES
     deck_of = _deck_of(kit, cond, f, netlist, f"{'clock to output' if arc == 'clock' else 'clear to output'}")
@@ -146,7 +151,10 @@ def nldm_simulator(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist:
         for s, c in sorted(set(points)):
             rows.setdefault(s, []).append(c)
         decks, metas = [], []
-        for s, loads in sorted(rows.items()):
+        chunks = []
+        for s, row in sorted(rows.items()):
+            chunks += [(s, row[k:k + ROW_POINTS]) for k in range(0, len(row), ROW_POINTS)]
+        for s, loads in chunks:
             built = [point_of(f, cond, s, c, settle_ohm, f"p{k}") for k, c in enumerate(loads)]
             digest = hashlib.sha256(repr(loads).encode()).hexdigest()[:10]
             tag = f"s{s * 1e12:.4g}ps_{len(loads)}loads_{digest}".replace(".", "p")
@@ -322,9 +330,8 @@ def pin_capacitances(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlis
     return out
 
 
-def second_simulation(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, table: dict) -> dict:
-    """The table's largest value checked again at one point: the cell holds at the value plus
-    CHECK_SHARE of it in every case, and fails at the value less that in the case that sets it."""
+def check_decks(kit: Kit, cond: Conditions, f: Flop, netlist: Path, table: dict) -> tuple[list, list, dict]:
+    """The decks of a table's second simulation, one a case, with what judging them needs."""
     deck_of = _deck_of(kit, cond, f, netlist, "constraint check")
     i, j = max(((i, j) for i in range(len(table["related_slews"])) for j in range(len(table["constrained_slews"]))),
                key=lambda ij: (abs(table["values"][ij[0]][ij[1]]), ij))
@@ -341,17 +348,38 @@ def second_simulation(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
                                 (value - step, "below"))]
         decks.append(deck_of([p for p, _ in built], f"{name}_{n}"))
         metas.append([m for _, m in built])
-    out = dict(pin=table["pin"], kind=kind, edge=table["edge"], related_slew=slews[0], constrained_slew=slews[1],
-               value=value, step=step, cases=[])
-    for res, (ref_meta, above_meta, below_meta) in zip(runner.run(decks, stage=name), metas):
+    out = dict(name=name, pin=table["pin"], kind=kind, edge=table["edge"], related_slew=slews[0],
+               constrained_slew=slews[1], value=value, step=step, cases=[])
+    return decks, metas, out
+
+
+def judge_check(cond: Conditions, metas: list, results: list[dict], out: dict) -> dict:
+    """Every case must hold above the value and one must break below it."""
+    out = dict(out, cases=[])
+    for res, (ref_meta, above_meta, below_meta) in zip(results, metas, strict=True):
         reference = outcome(cond, ref_meta, res["reference"], None).delay
         held = outcome(cond, above_meta, res["above"], reference)
         broke = outcome(cond, below_meta, res["below"], reference)
         out["cases"].append(dict(held=held.passed, broke=not broke.passed, delay_held=held.delay,
                                  delay_broke=broke.delay, reference=reference))
     if not all(c["held"] for c in out["cases"]) or not any(c["broke"] for c in out["cases"]):
-        raise SearchError(f"{name}: the second simulation disagrees with the search at {value * 1e12:.4g} ps: "
-                          f"{out['cases']}")
+        raise SearchError(f"{out['name']}: the second simulation disagrees with the search at "
+                          f"{out['value'] * 1e12:.4g} ps: {out['cases']}")
+    return out
+
+
+def second_simulations(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
+                       tables: list[dict]) -> list[dict]:
+    """Each table's largest value checked again at one point: the cell holds at the value plus
+    CHECK_SHARE of it in every case, and fails at the value less that in a case. Every table's
+    decks run side by side."""
+    planned = [check_decks(kit, cond, f, netlist, t) for t in tables]
+    results = runner.run([d for decks, _, _ in planned for d in decks],
+                         stage=f"constraint checks {f.seq.cell} {cond.corner}")
+    out, at = [], 0
+    for decks, metas, record in planned:
+        out.append(judge_check(cond, metas, results[at:at + len(decks)], record))
+        at += len(decks)
     return out
 
 
@@ -378,7 +406,7 @@ def characterise_flop(runner: Runner, kit: Kit, cond: Conditions, cell: str, bui
     netlist = cell_netlist(kit, cond, cell, build)
     settle_ohm, arcs = flop_arcs(runner, kit, cond, cell, build, slews, loads)
     constraints = constraint_tables(runner, kit, cond, f, netlist)
-    checks = [second_simulation(runner, kit, cond, f, netlist, t) for t in constraints]
+    checks = second_simulations(runner, kit, cond, f, netlist, constraints)
     pulses = pulse_tables(runner, kit, cond, f, netlist)
     pins = pin_capacitances(runner, kit, cond, f, netlist)
     return FlopTables(cell=full_name(cell), corner=cond.corner, clock=f.clock, clear=f.clear, output=f.output,
@@ -401,23 +429,25 @@ def load(path: Path) -> FlopTables:
 def line_loads(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, slews: list[float],
                loads: list[LineLoad], settle_ohm: float, tag: str) -> dict[tuple[float, str], dict]:
     """The clock-to-output arc into each line load at each clock transition, far end and pin,
-    every point in one ngspice process (as netcorr.char.lineload gives a buffer's)."""
+    a deck a clock transition."""
     names = [x.name for x in loads]
     if len(set(names)) != len(names):
         raise SpiceError("two line loads share a name")
     loads = sorted(loads, key=lambda x: x.total_c)
-    keys = [(s, x) for s in sorted(slews) for x in loads]
-    built = [clock_to_q_point(f, cond, s, x, settle_ohm, f"p{k}", node="far") for k, (s, x) in enumerate(keys)]
-    deck = _deck_of(kit, cond, f, netlist, "clock to output into line loads")([p for p, _ in built],
-                                                                              f"{tag}_{f.seq.cell}_{cond.corner}")
-    (res,) = runner.run([deck], stage=f"{tag} {f.seq.cell} {cond.corner}")
+    deck_of = _deck_of(kit, cond, f, netlist, "clock to output into line loads")
+    decks, metas = [], []
+    for n, s in enumerate(sorted(slews)):
+        built = [clock_to_q_point(f, cond, s, x, settle_ohm, f"p{k}", node="far") for k, x in enumerate(loads)]
+        decks.append(deck_of([p for p, _ in built], f"{tag}_{f.seq.cell}_{cond.corner}_s{n}"))
+        metas.append([(s, x, meta) for x, (_, meta) in zip(loads, built)])
     out = {}
-    for k, ((s, x), (_, meta)) in enumerate(zip(keys, built)):
-        r = res[f"p{k}"]
-        if not settled(r["v_high"], r["v_low"], cond.vdd):
-            raise SpiceError(f"deck {deck.name}: {x.name} at {s * 1e12:g} ps did not settle")
-        values = _nldm_values(cond, r, meta, CLOCK_QUANTITIES)
-        values["near_rise"] = r["n_rise"] - meta["rise_in"]
-        values["near_fall"] = r["n_fall"] - meta["fall_in"]
-        out[(s, x.name)] = values
+    for deck, meta, res in zip(decks, metas, runner.run(decks, stage=f"{tag} {f.seq.cell} {cond.corner}")):
+        for k, (s, x, m) in enumerate(meta):
+            r = res[f"p{k}"]
+            if not settled(r["v_high"], r["v_low"], cond.vdd):
+                raise SpiceError(f"deck {deck.name}: {x.name} at {s * 1e12:g} ps did not settle")
+            values = _nldm_values(cond, r, m, CLOCK_QUANTITIES)
+            values["near_rise"] = r["n_rise"] - m["rise_in"]
+            values["near_fall"] = r["n_fall"] - m["fall_in"]
+            out[(s, x.name)] = values
     return out

@@ -134,7 +134,7 @@ def domain(wires: Path, layer_class: str, corner: str) -> dict[str, list[KitPoin
 
 
 def uncovered(drivers: dict) -> list[str]:
-    """Driver models (kept or left out) that the sampled ranges do not cover with MARGIN: every
+    """Driver models (kept, left out or sampled) that the sampled ranges do not cover with MARGIN: every
     Rd bin, the Trise of every unseen-line stage that the model serves (settled, and its far-end
     transition on the slew axis), every input capacitance, and the unseen lines' lengths (those
     without a margin, as the sampled lengths end at a drawn one)."""
@@ -145,7 +145,7 @@ def uncovered(drivers: dict) -> list[str]:
             out.append(f"{what} {value * scale:.4g} {unit} outside {bounds[0] * scale:g} to {bounds[1] * scale:g} "
                        f"{unit}" + (f" with a margin of {100 * (margin - 1):g} %" if margin != 1.0 else ""))
 
-    for group in ("cells", "left_out"):
+    for group in ("cells", "left_out", "sampled"):
         for cell, cd in drivers[group].items():
             for pin, od in cd["outputs"].items():
                 for edge, ed in od["edges"].items():

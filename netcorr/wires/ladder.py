@@ -10,6 +10,12 @@ from .line import Line, WireError
 
 SECTIONS = 20     # pi sections of a line load, in the benches and in the fit alike
 
+# a crossing's end value may lie this far (a share of the swing) on the wrong side of its
+# threshold: a ramp's response is a difference of two integrals of the step, divided by the
+# ramp's duration, and rounds apart between a vector of times and one time
+ROUNDING = 1e-9
+SHORT_RAMP = 1e-3
+
 
 @dataclass(frozen=True)
 class LineLoad:
@@ -93,6 +99,7 @@ class LadderResponse:
         if abs(self.final - 1.0) > 1e-6:
             raise WireError(f"ladder response settles at {self.final!r} of the source, not 1")
         self.slowest = float(-1.0 / np.max(lam.real))
+        self.fastest = float(1.0 / np.max(np.abs(lam)))
 
     def step(self, t):
         t = np.maximum(np.asarray(t, dtype=float), 0.0)
@@ -108,6 +115,12 @@ class LadderResponse:
         """Response to a source that goes 0 to 1 over ``trise`` from t = 0."""
         if trise == 0.0:
             return self.step(t)
+
+        # a ramp far shorter than the fastest mode is a step at its middle: the difference
+        # of the two integrals would cancel to noise (0.1 % of the swing at trise near 1e-22 s,
+        # where the plain Thevenin's fit drives it)
+        if trise < SHORT_RAMP * self.fastest:
+            return self.step(np.asarray(t, dtype=float) - 0.5 * trise)
         t = np.asarray(t, dtype=float)
         return (self.step_integral(t) - self.step_integral(t - trise)) / trise
 
@@ -138,9 +151,21 @@ class LadderResponse:
         return out
 
     def _refine(self, frac: float, trise: float, lo: float, hi: float) -> float:
-        """The crossing of ``frac`` inside the grid interval [lo, hi], by Brent's method."""
-        return float(brentq(lambda x: float(self.ramp(x, trise)) - frac, lo, hi,
-                            xtol=1e-18, rtol=1e-12, maxiter=200))
+        """The crossing of ``frac`` inside the grid interval [lo, hi], by Brent's method.
+
+        The grid's sums and the scalar ones here round apart: where an end lies on the wrong
+        side by no more than ROUNDING, the crossing is that end; by more, it is an error."""
+        def gap(x):
+            return float(self.ramp(x, trise)) - frac
+
+        below, above = gap(lo), gap(hi)
+        if below >= 0.0 or above <= 0.0:
+            end, miss = (lo, below) if below >= 0.0 else (hi, -above)
+            if miss > ROUNDING:
+                raise WireError(f"the crossing of {frac} lies outside its grid interval "
+                                f"[{lo:.6g}, {hi:.6g}] s by {miss:.3g} of the swing")
+            return end
+        return float(brentq(gap, lo, hi, xtol=1e-18, rtol=1e-12, maxiter=200))
 
 
 def line_delay_slew(t0: float, trise: float, rtr: float, load: LineLoad,

@@ -13,12 +13,13 @@ Built so far:
 - every drive strength of the repeaters (buf_1 to buf_16, clkbuf_1 to clkbuf_16) at tt
   and ss: delay and transition tables on the project's own index grid, input pin
   capacitance and each corner's Liberty;
-- the launch and capture flop dfrtp_4 at tt and ss: clock-to-Q and clear-to-Q tables,
-  setup, hold, recovery and removal over clock x pin transition (a lockstep search to a
-  10 % push-out of clock-to-Q, each table checked again at one point), the least pulse of
-  the clock and the clear, each pin's capacitance, and its Q driver model
-  (`reports/flops_CORNER.md`); the ff group and the pins' functions come from the kit's
-  Liberty;
+- the launch and capture flops dfrtp_4, sdfxtp_1 and edfxtp_1 at tt and ss: clock-to-Q
+  (and clear-to-Q) tables, setup and hold of every data pin, recovery and removal over
+  clock x pin transition (a lockstep search to a 10 % push-out of clock-to-Q, each table
+  checked again at one point), the least pulse of the clock and the clear, each pin's
+  capacitance, and the Q driver models (`reports/flops_CORNER.md`); the ff groups and the
+  pins' functions come from the kit's Liberty, and Yosys maps a small design onto the
+  written Liberty;
 - the drivers' Ceff Thevenin from the cells' own tables (Rd per input-slew bin from the
   transition slope, Ceff of the line's RC pi model at a fixed point), checked against the
   cell in ngspice on six lines that no fit saw, with the far-end transition and its effect
@@ -39,7 +40,7 @@ Built so far:
   held-out points that no fit saw, with the point that sets each worst ratio.
 
 What the brief asks for and is not built yet, or misses, stands in `signoff/pending`. The
-ss corner's Liberty is among them: with dfrtp_4 in, its median error against the kit's ss
+ss corner's Liberty is among them: with the flops in, its median error against the kit's ss
 tables passes signoff's limit of 25 %, so it is left out of the written library; the
 corner gap study (`netcorr gap`, `reports/gap.md`) measures how much of that the kit's
 layout capacitance explains.
@@ -50,13 +51,18 @@ hundred um of it is 15 to 30 kohm.
 ## Set-up on a fresh machine
 
 Run the main job on its embedded default (the wires at tt and ss, the twelve
-repeaters and dfrtp_4 at tt and at ss with their drivers checked at every input-slew bin, and the
+repeaters and the three flops at tt and at ss with their drivers checked at every input-slew bin, and the
 line studies' held-out points judged with the committed sets of `fits/`; writes `build/wires/CORNER.json`,
 `build/lib/CORNER/netcorr_CORNER.lib`, `build/char/CORNER/drivers.json`,
-`build/lines/*.json`, `reports/wires.md`, `reports/char_CORNER.md`,
+`build/lines/*.json`, `reports/wires.md`, `reports/char_CORNER.md`, `reports/flops_CORNER.md`,
 `reports/drivers_CORNER.md` and `reports/lines_paper.md`):
 
     make all
+
+and sign off the full library it wrote (`reports/signoff_full.md` is the short report of
+the last such run):
+
+    make signoff-full
 
 Pass the tests:
 
@@ -65,17 +71,22 @@ Pass the tests:
 Both create `.venv` (Python 3.11) and install the package with its dependencies
 first. Long ngspice stages report progress on stderr: decks finished of the total,
 cache hits and elapsed time, as a bar on a terminal and otherwise as a line at each
-tenth done. `.ci/run` installs the system packages, calls `make test`, rebuilds with
-`make char CHECK_SLEWS=ci` (the drivers' unseen lines at four input slews: the first, one
-off the grid, one in the last interval and the last) and `make lines`, runs the sign-off
-and checks the pending list.
+tenth done. `.ci/run` installs the system packages, calls `make test`, rebuilds CI's
+sample with `make char-sample` and the line studies with `make lines`, runs the sign-off
+and checks the pending list. The sample holds the paths' cells in full (buf_8, clkbuf_8
+and the flops, with the drivers' unseen lines at four input slews: the first, one off the
+grid, one in the last interval and the last) and the other drive strengths' driver models
+on three input slews and four loads, with no unseen lines; its Liberty goes to
+`build/sample/lib/CORNER`.
 
 ## Tools the project needs
 
 On PATH: `ngspice` (45), `magic` (8.3), OpenSTA's `sta`, `yosys`, and `signoff`; the
-sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off:
+sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off, of CI's sample and of
+the full library:
 
     signoff run signoff/netcorr.toml
+    signoff run signoff/netcorr_full.toml
 
 Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in `signoff/pending`; it is not a sign-off.
@@ -114,9 +125,10 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/yosys.py         Yosys mapping of a small design onto a written Liberty
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
-    signoff/                 netcorr.toml, pending
-    lib/                     the committed Liberty sample of tt (generated by netcorr char); the ss corner's
-                             Liberty is built but left out of the written library (signoff/pending)
+    signoff/                 netcorr.toml (CI's sample), netcorr_full.toml (the full library), pending
+    lib/                     the committed Liberty of tt, the full library and CI's sample in sample/ (generated
+                             by netcorr char); the ss corner's Liberty is built but left out of the written
+                             library (signoff/pending)
     fits/                    committed sets of (25), one file a domain (generated by netcorr fit)
     reports/                 committed short reports (generated; each names its run)
     doc/                     design_review.rst (the design review table), budget.rst
