@@ -7,6 +7,7 @@ from netcorr.char import seqchar as seq_char
 from netcorr.char.function import Expression, FunctionError
 from netcorr.char.seq import Group, Search, SearchError, Trial, least_pulse, pulse_width, search
 from netcorr.char.seqbench import GRID, Edge, Point, Wave
+from netcorr.char import vectors
 from netcorr.char.vectors import VectorError, cases, flop
 from netcorr.kit import KitError, Sequential, read_sequential
 from netcorr.spice.run import SpiceError
@@ -276,6 +277,9 @@ class Ramps:
     def in_mid(self, edge):
         return 0.5
 
+    def out_mid(self, edge):
+        return 0.5
+
 
 @pytest.mark.parametrize("pin, edge, kind", [("DE", "fall", "setup"), ("DE", "rise", "hold"), ("D", "rise", "setup")])
 def test_later_edge_comes_a_store_time_after_the_later_vector(pin, edge, kind):
@@ -286,3 +290,33 @@ def test_later_edge_comes_a_store_time_after_the_later_vector(pin, edge, kind):
         assert later.time == fr.t3 and later.level == 1
         moved = [fr.waves[p].last.end for p in case.after if fr.waves[p].edges]
         assert moved and later.start - max(moved) >= seq.STORE - GRID
+
+
+@pytest.mark.parametrize("seq, count", [(DFRTP, 2), (EDFXTP, 2), (SDFXTP, 8)])
+def test_pulse_cases_move_the_state_every_way(seq, count):
+    f = flop(seq)
+    found = vectors.pulse_cases(f)
+    assert len(found) == count
+    for case in found:
+        assert f.state_after(case.vector, case.state) == 1 - case.state
+    assert {c.state for c in found} == {0, 1}
+    if seq is SDFXTP:
+        assert any(c.vector["SCE"] == 1 for c in found) and any(c.vector["SCE"] == 0 for c in found)
+
+
+def test_pulse_cases_of_a_flop_that_cannot_move_fail():
+    stuck = Sequential("stuck", "IQ", "CLK", "IQ", None, None, ("CLK", "D"), {"Q": "IQ"})
+    with pytest.raises(VectorError, match="moves the state both ways"):
+        vectors.pulse_cases(flop(stuck))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_clock_pulse_point_starts_at_the_case_state(level):
+    f = flop(SDFXTP)
+    for case in vectors.pulse_cases(f):
+        point, meta = seq.clock_pulse_point(f, Ramps(), level, 100e-12, 60e-12, "p0", case)
+        assert meta["state"] == case.state and meta["moves_to"] == 1 - case.state
+        waves = dict(point.waves)
+        for pin, value in case.vector.items():
+            w = waves[pin]
+            assert (w.edges[-1].level if w.edges else w.start) == value

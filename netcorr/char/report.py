@@ -272,9 +272,10 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
                         + ("" if case.get("clocked", True) else ", clock idle"))
                 rows = "; ".join(", ".join(f"{v * 1e12:.1f}" for v in row) for row in c["values"])
                 L.append(f"- {t['kind']} {t['pin']} {t['edge']}, {what}: {rows}")
-        L += ["", "| pulse | pin | transitions (ps) | least width (ps) |", "|---|---|---|---|"]
+        L += ["", "A clock pulse's least width is the largest over every data vector that moves the state.", "",
+              "| pulse | pin | vectors | transitions (ps) | least width (ps) |", "|---|---|---|---|---|"]
         for t in f.pulses:
-            L.append(f"| {'high' if t['level'] else 'low'} | {t['pin']} | "
+            L.append(f"| {'high' if t['level'] else 'low'} | {t['pin']} | {t.get('cases', 1)} | "
                      f"{', '.join(_ps(s) for s in t['slews'])} | {', '.join(f'{v * 1e12:.1f}' for v in t['values'])} |")
         L += ["", "| pin | rise (fF) | fall (fF) |", "|---|---|---|"]
         for pin, c in f.pins.items():

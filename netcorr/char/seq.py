@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass
 from ..spice.run import Runner, SpiceError
 from .bench import Conditions
 from .seqbench import Measure, Point, Wave
-from .vectors import Case, Flop
+from .vectors import Case, Flop, PulseCase
 
 CONSTRAINT_SLEWS = (0.01e-9, 0.40e-9, 1.50e-9)   # related and constrained pin transitions, s
 CONSTRAINT_LOAD = 0.004e-12                       # output load of the constraint benches, F
@@ -181,17 +181,18 @@ def least_pulse(cond: Conditions, full: float, high: bool) -> float:
 
 
 def clock_pulse_point(f: Flop, cond: Conditions, level: int, x: float, clock_slew: float,
-                      pid: str) -> tuple[Point, dict]:
+                      pid: str, case: PulseCase) -> tuple[Point, dict]:
     """A high (level 1) or low (level 0) clock pulse, ``x`` between its thresholds, around the
-    measured edge, which must store a new state."""
+    measured edge, which must store the state that the case's vector gives."""
     rc = ramp(cond, clock_slew)
-    sides = {k: v for k, v in f.following("D").items()}
     width = pulse_width(cond, x, rc, bool(level))
     kw = dict(high=width) if level else dict(clock_low=width)
-    fr = frame(f, cond, {**sides, "D": 0}, {"D": 1}, {"D": 1}, rc, 0.0, 0.0, **kw)
-    point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, 1, fr.t2 - rc / 2), stop=fr.stop,
+    moves_to = 1 - case.state
+    fr = frame(f, cond, f.setting(case.state), case.vector, case.vector, rc, 0.0, 0.0, **kw)
+    point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, moves_to, fr.t2 - rc / 2), stop=fr.stop,
                   step=CONSTRAINT_STEP, load=CONSTRAINT_LOAD)
-    return point, dict(x=x, reference_time=fr.clock_in, later=fr.t3 - rc / 2, state=0, moves_to=1, quiet=False)
+    return point, dict(x=x, reference_time=fr.clock_in, later=fr.t3 - rc / 2, state=case.state,
+                       moves_to=moves_to, quiet=False)
 
 
 def clear_pulse_point(f: Flop, cond: Conditions, x: float, clear_slew: float, pid: str) -> tuple[Point, dict]:

@@ -18,7 +18,7 @@ from .seq import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Gro
                   clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome, ramp, search)
 from .seqbench import Measure, Point, Wave, seq_deck
 from .steps import next_tmax
-from .vectors import Case, Flop, cases, flop
+from .vectors import Case, Flop, cases, flop, pulse_cases
 
 CLOCK_QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 CLEAR_QUANTITIES = ("d_fall", "s_fall")
@@ -264,31 +264,39 @@ def _case_record(case: Case) -> dict:
 
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
                  slews=CONSTRAINT_SLEWS) -> list[dict]:
-    """The least high and low pulse of the clock, and the least active pulse of the clear, over
-    that pin's transition."""
+    """The least high and low pulse of the clock, the largest over every vector that moves the
+    state, and the least active pulse of the clear, over that pin's transition."""
     deck_of = _deck_of(kit, cond, f, netlist, "pulse width search")
-    jobs = [(f.clock, 1), (f.clock, 0)]
+    found_cases = pulse_cases(f)
+    jobs = [(f.clock, 1, found_cases), (f.clock, 0, found_cases)]
     if f.clear:
-        jobs.append((f.clear, 1 - f.inactive()[f.clear]))
+        jobs.append((f.clear, 1 - f.inactive()[f.clear], [None]))
     keys = list(range(len(slews)))
 
     def judge(meta, result, reference):
         return outcome(cond, meta, result, reference)
 
     groups = []
-    for pin, level in jobs:
+    for pin, level, job_cases in jobs:
         least = {k: least_pulse(cond, ramp(cond, slews[k]), bool(level)) for k in keys}
+        for n, case in enumerate(job_cases):
+            def point_of(key, x, pid, pin=pin, level=level, case=case):
+                if pin == f.clock:
+                    return clock_pulse_point(f, cond, level, x, slews[key], pid, case)
+                return clear_pulse_point(f, cond, x, slews[key], pid)
 
-        def point_of(key, x, pid, pin=pin, level=level):
-            if pin == f.clock:
-                return clock_pulse_point(f, cond, level, x, slews[key], pid)
-            return clear_pulse_point(f, cond, x, slews[key], pid)
-
-        groups.append(Group(f"pulse_{f.seq.cell}_{pin}_{'high' if level else 'low'}_{cond.corner}", keys, point_of,
-                            judge, deck_of, {k: (least[k], least[k] + BRACKET + least[k]) for k in keys}, least))
+            name = f"pulse_{f.seq.cell}_{pin}_{'high' if level else 'low'}" + (f"_{n}" if case else "")
+            groups.append(Group(f"{name}_{cond.corner}", keys, point_of, judge, deck_of,
+                                {k: (least[k], least[k] + BRACKET + least[k]) for k in keys}, least))
     found = search(runner, groups, f"pulse widths {f.seq.cell} {cond.corner}")
-    return [dict(pin=pin, level=level, slews=list(slews), values=[found[g.name][k]["value"] for k in keys],
-                 rounds=max(r["rounds"] for r in found[g.name].values())) for (pin, level), g in zip(jobs, groups)]
+    out, at = [], 0
+    for pin, level, job_cases in jobs:
+        mine = groups[at:at + len(job_cases)]
+        at += len(job_cases)
+        out.append(dict(pin=pin, level=level, slews=list(slews), cases=len(job_cases),
+                        values=[max(found[g.name][k]["value"] for g in mine) for k in keys],
+                        rounds=max(r["rounds"] for g in mine for r in found[g.name].values())))
+    return out
 
 
 def pin_point(f: Flop, cond: Conditions, pin: str, pid: str) -> Point:

@@ -57,6 +57,22 @@ class Flop:
         raise VectorError(f"{self.seq.cell}: the state follows {pin} under no side values")
 
 
+@dataclass(frozen=True)
+class PulseCase:
+    """A clock pulse's data: the state before it and a vector whose edge stores the other state."""
+    state: int
+    vector: dict[str, int]
+
+
+def pulse_cases(f: Flop) -> list[PulseCase]:
+    """Every vector of the data pins that moves the state, from either state: a short pulse can
+    fail on one data path and not another (sdfxtp_1's SCD through SCE)."""
+    found = [PulseCase(q, v) for q in (0, 1) for v in f.vectors() if f.state_after(v, q) != q]
+    if not any(c.state == 0 for c in found) or not any(c.state == 1 for c in found):
+        raise VectorError(f"{f.seq.cell}: no vector moves the state both ways")
+    return found
+
+
 def flop(seq: Sequential) -> Flop:
     if seq.preset:
         raise VectorError(f"{seq.cell}: a preset is not built")
