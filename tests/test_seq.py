@@ -316,6 +316,9 @@ def test_clock_pulse_point_starts_at_the_case_state(level):
     for case in vectors.pulse_cases(f):
         point, meta = seq.clock_pulse_point(f, Ramps(), level, 100e-12, 60e-12, "p0", case)
         assert meta["state"] == case.state and meta["moves_to"] == 1 - case.state
+        measured = next(e for e in point.waves["CLK"].edges if e.time >= meta["reference_time"])
+        settled = max(e.end for pin in case.vector for e in point.waves[pin].edges if e.end < measured.start)
+        assert measured.start - settled >= seq.STORE - GRID
         waves = dict(point.waves)
         for pin, value in case.vector.items():
             w = waves[pin]

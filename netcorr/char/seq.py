@@ -188,7 +188,10 @@ def clock_pulse_point(f: Flop, cond: Conditions, level: int, x: float, clock_sle
     width = pulse_width(cond, x, rc, bool(level))
     kw = dict(high=width) if level else dict(clock_low=width)
     moves_to = 1 - case.state
-    fr = frame(f, cond, f.setting(case.state), case.vector, case.vector, rc, 0.0, 0.0, **kw)
+
+    # the vector settles STORE before the measured edge too: sdfxtp_1's SCE at ss needs more than
+    # MARGIN, and no pulse then stored
+    fr = frame(f, cond, f.setting(case.state), case.vector, case.vector, rc, STORE, 0.0, **kw)
     point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, moves_to, fr.t2 - rc / 2), stop=fr.stop,
                   step=CONSTRAINT_STEP, load=CONSTRAINT_LOAD)
     return point, dict(x=x, reference_time=fr.clock_in, later=fr.t3 - rc / 2, state=case.state,
