@@ -33,7 +33,8 @@ def load(path: Path) -> dict:
 
 def worst_arcs(report: dict) -> dict[tuple[str, str], dict]:
     """Per cell and corner, the delay or slew item of the arcs check furthest from ngspice, by its
-    ratio to max(5 %, 2 ps) of the ngspice value (the worse of the two ngspice figures)."""
+    ratio to max(5 %, 2 ps) of the ngspice value. Where signoff gives a range over the side
+    states, the value is its largest, the slowest side state that a table must give."""
     try:
         items = report["checks"]["arcs"]["items"]
     except KeyError:
@@ -50,8 +51,8 @@ def worst_arcs(report: dict) -> dict[tuple[str, str], dict]:
             raise ReportError(f"arcs item {item['name']}: no table_ps and ngspice_ps figures") from None
         if not truths:
             raise ReportError(f"arcs item {item['name']}: no ngspice figure")
-        ratios = [(abs(table - t) / max(BOUND_PCT / 100 * abs(t), BOUND_PS), t) for t in truths]
-        ratio, truth = max(ratios)
+        truth = max(truths)
+        ratio = abs(table - truth) / max(BOUND_PCT / 100 * abs(truth), BOUND_PS)
         key = (parts[0], parts[1])
         if key not in out or ratio > out[key]["ratio"]:
             out[key] = dict(item=item["name"], table_ps=table, ngspice_ps=truth,

@@ -22,11 +22,17 @@ CAP = {"name": "cell_a/tt/capacitance/A", "status": "pass", "text": "capacitance
 
 
 def test_worst_arc_by_hand():
-    # A: 3 ps over max(5 ps, 2 ps) = 0.6; B: the worse truth 52 ps, 3 ps over max(2.6 ps, 2 ps) = 1.154
+    # A: 3 ps over max(5 ps, 2 ps) = 0.6; B: the slowest side state 52 ps, 3 ps over max(2.6 ps, 2 ps) = 1.154
     worst = worst_arcs(report(A, B, CAP))
     w = worst[("cell_a", "tt")]
     assert w["item"] == B["name"] and w["ngspice_ps"] == 52.0
     assert w["ratio"] == pytest.approx(3.0 / 2.6) and w["error_pct"] == pytest.approx(-300.0 / 52.0)
+
+
+def test_a_range_of_side_states_is_judged_at_its_slowest():
+    # dfrtp_4's clear to Q slew at tt: the table holds the slowest side state, 44.5 ps, not 36.9 ps
+    worst = worst_arcs(report(item("cell_a/tt/slew/RESET_B-Q/fall", 44.43, [36.91, 44.50])))
+    assert worst[("cell_a", "tt")]["ratio"] == pytest.approx(0.07 / 2.225)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
