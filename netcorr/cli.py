@@ -392,12 +392,13 @@ def cmd_fit(args) -> int:
 
 def cmd_signoff_report(args) -> int:
     from .files import revision
-    from .signoff_report import load, write
+    from .signoff_report import cell_medians, load, write
     config = Path(args.config)
-    report = load(Path(args.build) / "signoff" / config.stem / "report.json")
+    folder = Path(args.build) / "signoff" / config.stem
+    report = load(folder / "report.json")
     run = (f"`signoff run {config}` (signoff {report.get('version', '?')}) on the build of {revision()}, "
            f"{date.today().isoformat()}")
-    write(Path(args.out), report, run)
+    write(Path(args.out), report, run, cell_medians(folder / "models", report))
     print(f"netcorr signoff-report: SIGNOFF {report['verdict']}, written to {args.out}")
     return 0
 

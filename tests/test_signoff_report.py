@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from netcorr.signoff_report import ReportError, load, worst_arcs, write
+from netcorr.signoff_report import ReportError, cell_medians, load, worst_arcs, write
 
 
 def item(name, table, truths, status="pass"):
@@ -86,3 +86,40 @@ def test_written_report(tmp_path):
     assert "Verdict: SIGNOFF PASS." in text and "the run a test run" in text
     assert "| cell_a | tt | slew/A-X/fall/between | 49.0 | 52.0 | -5.77 % | 1.15 |" in text
     assert "| kit_median_error_tt_plain_pct | 14.72 |" in text
+
+
+def reference_csv(folder, corner, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    lines += [f"{c},A-X,{t},cell_rise,0 0,{own},{kit}" for c, t, own, kit in rows]
+    (folder / f"reference.{corner}.csv").write_text("\n".join(lines) + "\n")
+
+
+ROWS = [("cell_a", "combinational", 90.0, 100.0), ("cell_a", "combinational", 130.0, 100.0),
+        ("cell_a", "combinational", 120.0, 100.0), ("cell_b", "rising_edge", 95.0, 100.0),
+        ("cell_b", "setup_rising", 10.0, 100.0)]
+
+
+@pytest.mark.parametrize("figure", [15.0, 15.009, 14.991])
+def test_cell_medians_by_hand(tmp_path, figure):
+    # cell_a: 10, 30, 20 % -> 20 %; cell_b: 5 % (its setup is a constraint); every cell: 5, 10, 20, 30 -> 15 %
+    reference_csv(tmp_path, "tt", ROWS)
+    r = report(A)
+    r["figures"] = {"kit_median_error_tt_plain_pct": figure}
+    medians = cell_medians(tmp_path, r)
+    assert medians["tt"] == pytest.approx({"cell_a": 20.0, "cell_b": 5.0})
+
+
+@pytest.mark.parametrize("figure", [15.0 + 0.011, 15.0 - 0.011, None])
+def test_cell_medians_that_miss_signoffs_figure_fail(tmp_path, figure):
+    reference_csv(tmp_path, "tt", ROWS)
+    r = report(A)
+    r["figures"] = {} if figure is None else {"kit_median_error_tt_plain_pct": figure}
+    with pytest.raises(ReportError, match="median over every cell"):
+        cell_medians(tmp_path, r)
+
+
+def test_garbled_reference_table_fails(tmp_path):
+    reference_csv(tmp_path, "tt", [("cell_a", "combinational", "x", 100.0)])
+    with pytest.raises(ReportError, match="cannot be read"):
+        cell_medians(tmp_path, report(A))
