@@ -438,6 +438,110 @@ row brief:ci:fixed_sample) does not remove them, since it keeps the sequential c
 full. The remedy is the plan's to choose: fewer constraint points in CI (the arcs check
 judges one grid point), or the searches' windows shortened further.
 
+**Run M** is ``.ci/run`` on a cold clone of f70fa25 (2026-12-20, 8 cores, the same
+settings as run A), after that fix: 2888 s, green. Tests took 117 s, characterisation
+1820 s, the line studies 393 s and signoff 492 s, of which the five faults took 438 s.
+
+The flops and CI's sample
+-------------------------
+
+sdfxtp_1 and edfxtp_1 join dfrtp_4, and CI moves to the specification's fixed sample
+(``make char-sample``): buf_8, clkbuf_8 and the three flops in full at both corners, with
+the drivers' unseen lines at CI's four slews, and the other ten drive strengths' driver
+models on three slews and four loads of the grid, unrefined and with no unseen lines. The
+full library is the main job's (``make char``), signed off by
+``signoff/netcorr_full.toml``.
+
+**Run N** is ``.ci/run`` on a cold clone of 75c697b (2026-12-21, 8 cores, the same
+settings as run A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 79 s
+     -
+   * - ``make test`` (677 tests)
+     - 144 s
+     -
+   * - ``make char-sample``, tt: the three flops one after another on all 8 workers,
+       then buf_8, clkbuf_8 and the ten sampled drive strengths on lanes
+     - 2285 s: the flops 2087 s, the other cells 151 s, drivers and checks 47 s
+     - 9826 s of ngspice in 2536 processes, the flops 9241 s of it
+   * - ``make char-sample``, ss
+     - 2646 s: the flops 2463 s, the other cells 139 s, drivers and checks 45 s
+     - 10569 s of ngspice in 2486 processes, the flops 10100 s of it
+   * - ``make lines``: the paper domain's held-out points (63 processes), then the kit
+       domain at tt and ss (650 and 652 processes)
+     - 409 s
+     - 711 s, 746 s and 821 s of ngspice
+   * - ``signoff run`` whole: the faults 942 s (channel_length rebuilds CI's sample on a
+       copy, the flops from its cache; the four max_to_min entries), the benches under the
+       spec check 60 s
+     - 1005 s
+     -
+   * - **total**
+     - **6578 s**
+     -
+
+Each flop's share, wall on 8 workers and ngspice CPU, from run N's cold caches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt wall
+     - tt CPU
+     - ss wall
+     - ss CPU
+   * - dfrtp_4
+     - 535 s
+     - 2347 s
+     - 607 s
+     - 2630 s
+   * - sdfxtp_1
+     - 777 s
+     - 3486 s
+     - 917 s
+     - 3740 s
+   * - edfxtp_1
+     - 776 s
+     - 3408 s
+     - 939 s
+     - 3730 s
+
+sdfxtp_1 has 12 constraint tables with 16 cases and edfxtp_1 8 tables with 12, against
+dfrtp_4's 6 tables with 8; their searches ran 15 to 18 rounds, and the clock pulses of
+sdfxtp_1 search 8 data vectors. The ten sampled drive strengths took 50 ngspice
+processes and about 145 s of CPU a corner (a development run at 6e71d22), against about
+127 s a buffer and corner in full (run G).
+
+**Run O** is the full library's run at 418e72a: ``make char`` on the development build's
+cache (the flops' clock pulses were new, 264 ngspice processes and 335 s of ngspice CPU at
+tt, 246 and 319 s at ss; 625 s and 563 s wall), then ``signoff run
+signoff/netcorr_full.toml``: SIGNOFF PASS on the fifteen cells at tt, its checks 64 s
+(logic 20 s, arcs 34 s, reference 6 s, liberty 2 s, rebuilt 2 s). Its short report is
+``reports/signoff_full.md``. A cold full run would add the ten other drive strengths in
+full to run N's characterisation, about 127 s of ngspice a buffer and corner (run G),
+and their unseen lines at every slew.
+
+**On 2 cores** run N's characterisation is (9826 + 10569) / 2 s of ngspice, about 170
+minutes, against its 15-minute share: **over by about 155 minutes**, and the whole run
+passes the 60 minutes by far. The flops are 95 % of it (19341 s of 20395), most of that in
+their constraint searches. The fixed sample took the ten other drive strengths' full
+tables out of CI (about 2,500 s of ngspice at both corners at run G's rate), but it keeps
+the sequential cells in full, as the plan asks, so it cannot close the budget. The line
+studies, (711 + 746 + 821) / 2 s, are about 19 minutes against their 10. No run on 2 cores
+was made.
+
+The plan's method does not meet its budget with the flops in CI (pending row
+brief:ci:budget). The remedy is the plan's to choose: CI could simulate each constraint
+table at the grid point that its second simulation and signoff's arcs check judge, with the
+full tables in the named run; or the budget could count the flops at their measured cost.
+
 Extrapolation to 2 cores, two repeaters at tt
 ---------------------------------------------
 
