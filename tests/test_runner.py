@@ -232,3 +232,84 @@ def test_ngspice_cpu_is_counted_once(tmp_path, jobs):
     assert 0 < first < 60
     runner.run(decks)
     assert runner.cpu_s == first and runner.hits == 2
+
+
+def nested_deck(tmp_path) -> tuple[Deck, Path, Path]:
+    """A deck that includes outer.inc by absolute path, which includes inner.inc, and copies a part."""
+    inner, outer, part = tmp_path / "inner.inc", tmp_path / "outer.inc", tmp_path / "src_part.inc"
+    inner.write_text("* inner\n.param cl=1p\n")
+    outer.write_text("* outer\n.include inner.inc\nr1 in out {rr}\n")
+    part.write_text("c1 out 0 {cl}\n")
+    deck = Deck(name="rc_memo", text=rc_text(netlist=f".include {outer}\n.include part.inc", cl=(1e-12,)),
+                expect={"p0": ["d_rise"]}, files={"part.inc": part})
+    return deck, inner, part
+
+
+def test_key_reads_each_file_once_until_it_changes(tmp_path, monkeypatch):
+    from netcorr.spice import run as runmod
+    monkeypatch.setattr(runmod, "_SETTLED_NS", 0)      # memoise the files just written
+    deck, inner, part = nested_deck(tmp_path)
+    key1 = cache_key(deck, tmp_path)
+    digests, includes = runmod._digest.cache_info(), runmod._included.cache_info()
+    assert cache_key(deck, tmp_path) == key1
+    assert runmod._digest.cache_info().misses == digests.misses
+    assert runmod._digest.cache_info().hits == digests.hits + 4          # outer, inner, part twice
+    assert runmod._included.cache_info().misses == includes.misses
+    assert runmod._included.cache_info().hits == includes.hits + 3
+
+    inner.write_text("* inner\n.param cl=22p\n")
+    key2 = cache_key(deck, tmp_path)
+    assert key2 != key1
+    part.write_text("c1 out 0 {cl} \n")
+    key3 = cache_key(deck, tmp_path)
+    assert key3 not in (key1, key2)
+
+    extra = tmp_path / "extra.inc"                    # copied but not included
+    extra.write_text("* one\n")
+    copied = Deck(name=deck.name, text=deck.text, expect=deck.expect, files={**deck.files, "extra.inc": extra})
+    key4 = cache_key(copied, tmp_path)
+    extra.write_text("* one two\n")
+    assert cache_key(copied, tmp_path) not in (key3, key4)
+
+
+def test_key_follows_a_rewrite_within_one_timestamp_tick(tmp_path, monkeypatch):
+    # timestamps of one second, as on a coarse filesystem: a rewrite of the same size keeps the signature
+    from netcorr.spice import run as runmod
+    tick = 1_000_000_000
+    signature = runmod._signature
+
+    def coarse(path, what):
+        mtime, size, inode, ctime = signature(path, what)
+        return mtime // tick * tick, size, inode, ctime // tick * tick
+
+    monkeypatch.setattr(runmod, "_signature", coarse)
+    deck, inner, _ = nested_deck(tmp_path)
+    key1 = cache_key(deck, tmp_path)
+    inner.write_text("* inner\n.param cl=2p\n")
+    assert cache_key(deck, tmp_path) != key1
+
+
+def test_key_of_a_deck_whose_file_went_missing(tmp_path, monkeypatch):
+    from netcorr.spice import run as runmod
+    monkeypatch.setattr(runmod, "_SETTLED_NS", 0)
+    deck, inner, part = nested_deck(tmp_path)
+    cache_key(deck, tmp_path)
+    inner.unlink()
+    with pytest.raises(SpiceError, match="inner.inc.*missing"):
+        cache_key(deck, tmp_path)
+    inner.write_text("* inner\n.param cl=1p\n")
+    cache_key(deck, tmp_path)
+    part.unlink()
+    with pytest.raises(SpiceError, match="part.inc.*missing"):
+        cache_key(deck, tmp_path)
+
+
+def test_jobs_follow_the_cpu_affinity(tmp_path, monkeypatch):
+    import os
+    from netcorr import cli
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    runner = Runner(tmp_path / "build")
+    assert runner.jobs == 2
+    assert "2 workers on 2 cores" in cli._run_name("tt", ["buf_8"], runner.jobs, "grid")
+    assert "2 workers on 2 cores" in cli._lines_run("netcorr lines", runner.jobs)
+    assert "3 workers on 2 cores" in cli._lines_run("netcorr lines", Runner(tmp_path / "build", jobs=3).jobs)

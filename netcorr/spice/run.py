@@ -9,7 +9,9 @@ import os
 import re
 import resource
 import shutil
+import stat
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -103,37 +105,78 @@ _INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?|^\s*\.lib\s+\"?
                       re.IGNORECASE)
 
 
-def files_read(text: str, base: Path, copied: dict[str, Path]) -> list[tuple[str, Path]]:
-    """Every file ngspice reads for ``text``: (name as written, resolved source path).
+# a file whose inode changed in the last two seconds is read again for every key: timestamps
+# tick coarsely, so a rewrite of the same size within one tick keeps its stat signature
+_SETTLED_NS = 2_000_000_000
 
-    Relative names resolve first against the copied files, then against ``base``;
-    included files are followed recursively (relative to the including file).
-    """
-    seen: dict[Path, str] = {}
-    order: list[tuple[str, Path]] = []
 
-    def visit(src_text: str, here: Path, top: bool):
-        for line in src_text.splitlines():
-            m = _INCLUDE.match(line)
-            if not m:
-                continue
+def _signature(path: Path, what: str) -> tuple[int, int, int, int]:
+    try:
+        st = path.stat()
+    except OSError:
+        st = None
+    if st is None or not stat.S_ISREG(st.st_mode):
+        raise SpiceError(f"{what} is missing")
+    return st.st_mtime_ns, st.st_size, st.st_ino, st.st_ctime_ns
+
+
+def _memoised(function, path: Path, signature: tuple[int, int, int, int]):
+    if time.time_ns() - signature[3] < _SETTLED_NS:
+        return function.__wrapped__(path, signature)
+    return function(path, signature)
+
+
+@functools.lru_cache(maxsize=None)
+def _included(path: Path, signature: tuple[int, int, int, int]) -> tuple[tuple[str, Path], ...]:
+    """The files one file includes: (name as written, resolved path), in order."""
+    out = []
+    for line in path.read_text(errors="replace").splitlines():
+        m = _INCLUDE.match(line)
+        if m:
             name = m.group(1) or m.group(2)
-            if top and name in copied:
-                p = Path(copied[name])
-            elif top and not os.path.isabs(name):
-                raise SpiceError(f"included file {name} is neither copied into the run folder nor absolute")
-            else:
-                p = Path(name) if os.path.isabs(name) else (here / name)
-            p = p.resolve()
-            if not p.is_file():
-                raise SpiceError(f"included file {name} ({p}) is missing")
-            if p in seen:
-                continue
-            seen[p] = name
-            order.append((name, p))
-            visit(p.read_text(errors="replace"), p.parent, False)
+            out.append((name, (Path(name) if os.path.isabs(name) else path.parent / name).resolve()))
+    return tuple(out)
 
-    visit(text, base, True)
+
+@functools.lru_cache(maxsize=None)
+def _digest(path: Path, signature: tuple[int, int, int, int]) -> bytes:
+    return hashlib.sha256(path.read_bytes()).digest()
+
+
+def files_read(text: str, base: Path,
+               copied: dict[str, Path]) -> list[tuple[str, Path, tuple[int, int, int, int]]]:
+    """Every file ngspice reads for ``text``: (name as written, resolved source path, stat signature).
+
+    Relative names in ``text`` must be copied files; included files are followed
+    recursively (relative to the including file). A file's includes are read once a
+    process for each stat signature (st_mtime_ns, st_size, st_ino, st_ctime_ns).
+    """
+    top = []
+    for line in text.splitlines():
+        m = _INCLUDE.match(line)
+        if not m:
+            continue
+        name = m.group(1) or m.group(2)
+        if name in copied:
+            top.append((name, Path(copied[name]).resolve()))
+        elif os.path.isabs(name):
+            top.append((name, Path(name).resolve()))
+        else:
+            raise SpiceError(f"included file {name} is neither copied into the run folder nor absolute")
+
+    seen: set[Path] = set()
+    order: list[tuple[str, Path, tuple[int, int, int, int]]] = []
+
+    def visit(included):
+        for name, path in included:
+            if path in seen:
+                continue
+            signature = _signature(path, f"included file {name} ({path})")
+            seen.add(path)
+            order.append((name, path, signature))
+            visit(_memoised(_included, path, signature))
+
+    visit(top)
     return order
 
 
@@ -141,18 +184,26 @@ def cache_key(deck: Deck, base: Path, exe: str = "ngspice") -> str:
     """SHA-256 of the ngspice identity, the deck, its .spiceinit and every file it reads or copies.
 
     A file reached only through another include still changes the key (design review L3).
+    Each file is read and hashed once a process for each stat signature.
     """
     h = hashlib.sha256()
     h.update(ngspice_identity(exe).encode())
     h.update(b"\0deck\0" + deck.text.encode())
     h.update(b"\0spiceinit\0" + "\n".join(deck.spiceinit).encode())
-    for name, path in files_read(deck.text, base, deck.files):
+    for name, path, signature in files_read(deck.text, base, deck.files):
         h.update(b"\0file\0" + name.encode() + b"\0")
-        h.update(hashlib.sha256(path.read_bytes()).digest())
+        h.update(_memoised(_digest, path, signature))
     for name in sorted(deck.files):           # copied but not included: still read by the deck's author
+        path = Path(deck.files[name]).resolve()
+        signature = _signature(path, f"copied file {name} ({path})")
         h.update(b"\0copied\0" + name.encode() + b"\0")
-        h.update(hashlib.sha256(Path(deck.files[name]).read_bytes()).digest())
+        h.update(_memoised(_digest, path, signature))
     return h.hexdigest()
+
+
+def cores() -> int:
+    """The cores this process may run on: its CPU affinity, which taskset or a cpuset narrows."""
+    return len(os.sched_getaffinity(0))
 
 
 # worker side
@@ -210,7 +261,7 @@ class Runner:
         self.build = Path(build)
         self.cache = self.build / "cache"
         self.runs = self.build / "runs" / lane if lane else self.build / "runs"
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or cores()
         self.exe = exe
         self.started = 0          # ngspice processes this runner started
         self.hits = 0
