@@ -3,14 +3,22 @@ from pathlib import Path
 
 import pytest
 
-from netcorr.char.bench import conditions, netlist_copy
+from netcorr.char.bench import conditions, netlist_copy, spice_num
+from netcorr.char.benchmark import worst_change
 from netcorr.char.nldm import LOAD_AXIS, QUANTITIES, SLEW_AXIS, nldm_deck
-from netcorr.char.steps import FIRST_TMAX, TMAX_CEILING, next_tmax, update_lines
+from netcorr.char.seqbench import STEP_SKEW, seq_deck
+from netcorr.char.seqchar import CLEAR_QUANTITIES, CLOCK_QUANTITIES, _nldm_values, clock_to_q_point, row_deck
+from netcorr.char.steps import FIRST_TMAX, TMAX_CEILING, first_lines, next_tmax, update_lines
+from netcorr.char.vectors import flop
 from netcorr.kit import Kit
-from netcorr.spice.run import Deck, Runner, run_deck
+from netcorr.spice.run import Deck, Runner, SpiceError, run_deck
+from netcorr.wires.ladder import LineLoad
+from netcorr.wires.line import Line
 
 PS = 1e-12
+FF = 1e-15
 SETTLE_OHM = 8e3     # buf_8's window of e86aa0b
+FLOP_OHM = 13.3e3    # dfrtp_4's window from its probe at tt
 
 # (shorter transition in ps, step in ps) just either side of each limit of the rule
 LIMITS = [(4.99, 0.25), (5.01, 0.5), (9.99, 0.5), (10.01, 1.0), (29.99, 2.0), (30.01, 3.0),
@@ -90,3 +98,148 @@ def test_sample_steps_follow_the_rule(sample):
             want = next_tmax(new[(s, a)]["s_rise"], new[(s, a)]["s_fall"])
             assert new[(s, b)]["tmax"] == pytest.approx(want, rel=1e-6)
         assert all(new[(s, c)]["tmax"] <= TMAX_CEILING for c in loads)
+
+
+def test_update_of_one_transition_and_of_none():
+    one = update_lines(("f_lo - f_hi",)).splitlines()
+    assert one[0] == "let next = f_lo - f_hi" and not any(line.startswith("if f_lo") for line in one)
+    with pytest.raises(ValueError):
+        update_lines(())
+
+
+def test_skew_comes_after_the_rule():
+    lines = update_lines(("a", "b"), skew=STEP_SKEW).splitlines()
+    assert lines[-2:] == [f"let next = next * {spice_num(STEP_SKEW)}", "set stepmax = \"$&next\""]
+    assert update_lines(("a", "b")) == update_lines(("a", "b"), skew=1.0)
+    assert "let next = next * " not in update_lines()
+    assert first_lines(STEP_SKEW) == f"set stepmax = {spice_num(FIRST_TMAX * STEP_SKEW)}"
+
+
+def test_ngspice_follows_the_rule_on_measured_edges(tmp_path):
+    # each pair of transitions in both orders, as the flops' decks give them, with the skew
+    blocks, want = [], []
+    for k, (shorter, _) in enumerate(LIMITS):
+        for n, (rise, fall) in enumerate(((shorter, 2 * shorter), (2 * shorter, shorter))):
+            blocks += ["let r_lo = 1e-9", f"let r_hi = 1e-9 + {rise}e-12", "let f_hi = 3e-9",
+                       f"let f_lo = 3e-9 + {fall}e-12", update_lines(("r_hi - r_lo", "f_lo - f_hi"), STEP_SKEW),
+                       f"echo NETCORR id=p{k}_{n} tmax=$stepmax"]
+            want.append((f"p{k}_{n}", next_tmax(rise * PS, fall * PS) * STEP_SKEW))
+    text = "\n".join(["* step rule on edges", "v1 a 0 0", "r1 a 0 1", ".control"] + blocks + ["quit", ".endc", ".end"])
+    res = run_deck(Deck(name="edges", text=text, expect={pid: ["tmax"] for pid, _ in want}), folder=tmp_path)
+    for pid, tmax in want:
+        assert res[pid]["tmax"] == pytest.approx(tmax, rel=1e-5), pid
+
+
+@pytest.fixture(scope="module")
+def dfrtp(tmp_path_factory):
+    build = tmp_path_factory.mktemp("flop_steps")
+    kit = Kit()
+    cond = conditions(kit, "tt", build)
+    return build, kit, cond, flop(kit.sequential("tt", "dfrtp_4")), netlist_copy(kit, "dfrtp_4", build)
+
+
+@pytest.mark.parametrize("arc, transitions", [("clock", ("r_hi - r_lo", "f_lo - f_hi")), ("clear", ("f_lo - f_hi",))])
+def test_flop_deck_updates_the_step_after_each_point(dfrtp, arc, transitions):
+    _, kit, cond, f, netlist = dfrtp
+    loads = [LOAD_AXIS[0], LOAD_AXIS[1], LOAD_AXIS[2]]
+    deck, _ = row_deck(kit, cond, f, netlist, FLOP_OHM, arc, SLEW_AXIS[0], loads)
+    text, update = deck.text, update_lines(transitions, STEP_SKEW)
+    first = text.index(first_lines(STEP_SKEW))
+    marks = [text.index(f"echo NETCORR id=p{k} ") for k in range(len(loads))]
+    ends = [text.index("\nalterparam", at) for at in marks[:-1]] + [text.index("\nquit")]
+    assert text.count(update) == len(loads) and text.count("set stepmax") == 1 + len(loads)
+    assert first < text.index("tran $stepmax") < marks[0]
+    for at, end in zip(marks, ends):
+        assert update in text[at:end]
+    assert all(deck.expect[f"p{k}"][-1] == "tmax" for k in range(len(loads)))
+
+
+def test_flop_deck_of_fixed_steps_keeps_them(dfrtp):
+    _, kit, cond, f, netlist = dfrtp
+    deck, _ = row_deck(kit, cond, f, netlist, FLOP_OHM, "clock", SLEW_AXIS[0], [LOAD_AXIS[0], LOAD_AXIS[1]],
+                       follow=False)
+    assert "stepmax" not in deck.text and "tran $" not in deck.text
+    assert f"tran {spice_num(PS * STEP_SKEW)} " in deck.text
+    assert all("tmax" not in names for names in deck.expect.values())
+
+
+@pytest.mark.parametrize("loads", [[4 * FF, 0.5 * FF], [0.5 * FF, 15 * FF, 4 * FF]])
+def test_flop_points_out_of_load_order_fail(dfrtp, loads):
+    _, kit, cond, f, netlist = dfrtp
+    with pytest.raises(SpiceError, match="least load up"):
+        row_deck(kit, cond, f, netlist, FLOP_OHM, "clock", SLEW_AXIS[0], loads)
+    row_deck(kit, cond, f, netlist, FLOP_OHM, "clock", SLEW_AXIS[0], loads, follow=False)
+
+
+def test_flop_deck_on_the_rule_needs_lumped_loads_and_transitions(dfrtp):
+    _, kit, cond, f, netlist = dfrtp
+    line = LineLoad(Line("met2", 0.14, r=0.893e6, c=0.078e-9), 200e-6, cl=2 * FF)
+    wired, _ = clock_to_q_point(f, cond, SLEW_AXIS[0], line, FLOP_OHM, "p0")
+    bare, _ = clock_to_q_point(f, cond, SLEW_AXIS[0], LOAD_AXIS[0], FLOP_OHM, "p0")
+    bare.transitions = ()
+    for point in (wired, bare):
+        with pytest.raises(SpiceError, match="lumped loads"):
+            seq_deck(kit, cond, "dfrtp_4", f.output, netlist, [point], "rule", "test", follow=True)
+
+
+def test_flop_row_of_a_garbled_arc_fails(dfrtp):
+    _, kit, cond, f, netlist = dfrtp
+    with pytest.raises(ValueError, match="arc"):
+        row_deck(kit, cond, f, netlist, FLOP_OHM, "clk", SLEW_AXIS[0], [LOAD_AXIS[0]])
+
+
+@pytest.fixture(scope="module")
+def flop_rows(dfrtp):
+    """dfrtp_4 at tt, 10 ps: the clock's row at the three least loads and the clear's at the two
+    least, each on the step rule and at the fixed steps of _step."""
+    build, kit, cond, f, netlist = dfrtp
+    rows = [("clock", LOAD_AXIS[:3], CLOCK_QUANTITIES), ("clear", LOAD_AXIS[:2], CLEAR_QUANTITIES)]
+    built = [(arc, follow, quantities) + row_deck(kit, cond, f, netlist, FLOP_OHM, arc, SLEW_AXIS[0], list(loads),
+                                                   follow)
+             for arc, loads, quantities in rows for follow in (True, False)]
+    results = Runner(build, jobs=2).run([deck for _, _, _, deck, _ in built], stage="flop step rule sample")
+    out = {}
+    for (arc, follow, quantities, _, meta), res in zip(built, results):
+        out[(arc, follow)] = [(res[f"p{k}"], _nldm_values(cond, res[f"p{k}"], m, quantities), c)
+                              for k, (_, c, m) in enumerate(meta)]
+    return out
+
+
+@pytest.mark.parametrize("arc", ["clock", "clear"])
+def test_flop_rules_agree(flop_rows, arc):
+    for (_, new, c), (_, old, _) in zip(flop_rows[(arc, True)], flop_rows[(arc, False)], strict=True):
+        for q in old:
+            assert abs(new[q] - old[q]) <= 0.005 * abs(old[q]), (arc, c, q, old[q], new[q])
+
+
+@pytest.mark.parametrize("arc", ["clock", "clear"])
+def test_flop_steps_follow_the_rule(flop_rows, arc):
+    row = flop_rows[(arc, True)]
+    assert row[0][0]["tmax"] == pytest.approx(FIRST_TMAX * STEP_SKEW, rel=1e-5)
+    for (before, _, _), (after, _, _) in zip(row, row[1:]):
+        fall = before["f_lo"] - before["f_hi"]
+        rise = before["r_hi"] - before["r_lo"] if arc == "clock" else fall
+        assert after["tmax"] == pytest.approx(next_tmax(rise, fall) * STEP_SKEW, rel=1e-5)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_benchmark_picks_the_worst_change_either_way(swap):
+    old = [{"d_rise": 100 * PS, "s_rise": 20 * PS}, {"d_rise": 200 * PS, "s_rise": 40 * PS}]
+    new = [{"d_rise": 100.2 * PS, "s_rise": 20 * PS}, {"d_rise": 200 * PS, "s_rise": 40.3 * PS}]
+    if swap:
+        old, new = new, old
+    rel, absolute, at = worst_change([1 * FF, 2 * FF], old, new)
+    assert at == (2 * FF, "s_rise") and rel == pytest.approx(0.3 / (40.3 if swap else 40), rel=1e-9)
+    assert absolute == pytest.approx(0.3 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ([{"d_rise": 1 * PS}], [{"s_rise": 1 * PS}]),
+    ([{"d_rise": 1 * PS}], [{"d_rise": 0.0}]),
+    ([{"d_rise": 1 * PS}], [{"d_rise": math.nan}]),
+    ([{}], [{}]),
+    ([{"d_rise": 1 * PS}], []),
+])
+def test_benchmark_of_missing_or_garbled_figures_fails(old, new):
+    with pytest.raises(ValueError):
+        worst_change([1 * FF], old, new)

@@ -9,11 +9,13 @@ from ..spice.run import Deck, SpiceError, fill, template
 from ..wires.ladder import LineLoad
 from .bench import Conditions, full_name, instance_of, spice_num
 from .lineload import ladder_text
+from .steps import first_lines, update_lines
 
 GAP = 1e-12             # least time between one edge's end and the next edge's start on a pin
 GRID = 1e-12            # edges start on a 1 ps grid, as in the buffers' benches
 # the largest step is a hair off whole picoseconds: where a run of full steps lands a rounding
-# error short of a source corner, ngspice 45 stops with a step too small
+# error short of a source corner, ngspice 45 stops with a step too small. The step rule's
+# steps are whole picoseconds too and take the same skew.
 STEP_SKEW = 1.000707
 
 
@@ -94,13 +96,15 @@ class Measure:
 @dataclass
 class Point:
     """One transient: every pin's wave, the output's load, what to measure, the stop time and the
-    largest step."""
+    largest step. ``transitions`` are the output's edges as expressions of the measures, from
+    which a deck on the step rule takes the next point's largest step."""
     pid: str
     waves: dict[str, Wave]
     measures: list[Measure]
     stop: float
     step: float
     load: float | LineLoad = 0.0
+    transitions: tuple[str, ...] = ()
 
     def shape(self) -> tuple:
         return tuple((pin, self.waves[pin].shape()) for pin in sorted(self.waves))
@@ -144,10 +148,20 @@ def instance(kit: Kit, cell: str, output: str) -> str:
 
 
 def seq_deck(kit: Kit, cond: Conditions, cell: str, output: str, netlist: Path, points: list[Point],
-             name: str, about: str) -> Deck:
-    """Points of one shape (the same pins, edges and load kind) in one ngspice process."""
+             name: str, about: str, follow: bool = False) -> Deck:
+    """Points of one shape (the same pins, edges and load kind) in one ngspice process.
+
+    Each point runs at its own largest step; with ``follow`` the points run from the least
+    lumped load up and each one's step follows the previous point's transitions instead
+    (netcorr.char.steps), the first point's FIRST_TMAX.
+    """
     if not points:
         raise SpiceError(f"deck {name}: no points")
+    if follow:
+        if any(isinstance(p.load, LineLoad) or not p.transitions for p in points):
+            raise SpiceError(f"deck {name}: the step rule needs lumped loads and each point's transitions")
+        if [p.load for p in points] != sorted(p.load for p in points):
+            raise SpiceError(f"deck {name}: the points of a deck on the step rule run from the least load up")
     shape = points[0].shape()
     ladder = isinstance(points[0].load, LineLoad)
     for p in points:
@@ -171,15 +185,19 @@ def seq_deck(kit: Kit, cond: Conditions, cell: str, output: str, netlist: Path, 
     for p in points:
         values = _values(p)
         alters = "\n".join(f"alterparam {k} = {spice_num(v)}" for k, v in values.items())
-        blocks.append(fill(template("seq_point.sp"), id=p.pid, alters=alters, tstep=spice_num(p.step * STEP_SKEW),
-                           tstop=spice_num(p.stop), measures="\n".join(m.line(cond.vdd) for m in p.measures),
-                           values=" ".join(f"{m.name}=$&{m.name}" for m in p.measures)))
-        expect[p.pid] = [m.name for m in p.measures]
+        printed = " ".join(f"{m.name}=$&{m.name}" for m in p.measures)
+        if follow:
+            tstep, printed, update = "$stepmax", printed + " tmax=$stepmax", update_lines(p.transitions, STEP_SKEW)
+        else:
+            tstep, update = spice_num(p.step * STEP_SKEW), ""
+        blocks.append(fill(template("seq_point.sp"), id=p.pid, alters=alters, tstep=tstep, tstop=spice_num(p.stop),
+                           measures="\n".join(m.line(cond.vdd) for m in p.measures), values=printed, update=update))
+        expect[p.pid] = [m.name for m in p.measures] + (["tmax"] if follow else [])
     text = fill(template("seq.sp"), cell=full_name(cell), corner=cond.corner, vdd=spice_num(cond.vdd),
                 temp=spice_num(cond.temp), about=about, models=cond.models.name, netlist=netlist.name,
                 params=" ".join(f"{k}={spice_num(v)}" for k, v in first.items()),
                 sources="\n".join(_source(pin, points[0].waves[pin]) for pin in sorted(points[0].waves)),
                 instance=instance(kit, cell, output), load=load,
-                points="\n".join(blocks))
+                first=first_lines(STEP_SKEW) if follow else "", points="\n".join(blocks))
     return Deck(name=name, text=text, expect=expect, files={netlist.name: netlist, cond.models.name: cond.models},
                 spiceinit=cond.spiceinit, stop_times=tuple(p.stop for p in points))

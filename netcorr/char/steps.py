@@ -28,18 +28,21 @@ def next_tmax(s_rise: float, s_fall: float) -> float:
     return min(math.floor(x / PS) * PS, TMAX_CEILING)
 
 
-def first_lines() -> str:
-    """Control lines at the top of a deck: the first point's largest step."""
-    return f"set stepmax = {spice_num(FIRST_TMAX)}"
+def first_lines(skew: float = 1.0) -> str:
+    """Control lines at the top of a deck: the first point's largest step, times ``skew``."""
+    return f"set stepmax = {spice_num(FIRST_TMAX * skew)}"
 
 
-def update_lines(rise: str = "s_rise", fall: str = "s_fall") -> str:
-    """Control lines after a point's measures: next_tmax in ngspice's control language."""
-    return "\n".join([
-        f"let next = {rise}",
-        f"if {fall} < next",
-        f"  let next = {fall}",
-        "end",
+def update_lines(transitions: tuple[str, ...] = ("s_rise", "s_fall"), skew: float = 1.0) -> str:
+    """Control lines after a point's measures: next_tmax of the shortest of ``transitions``
+    (names or expressions of the point's measures) in ngspice's control language, times ``skew``."""
+    if not transitions:
+        raise ValueError("a step update needs at least one transition")
+    first, *rest = transitions
+    lines = [f"let next = {first}"]
+    for other in rest:
+        lines += [f"if {other} < next", f"  let next = {other}", "end"]
+    lines += [
         f"let next = next / {STEPS_PER_EDGE}",
         "if next < 1e-12",
         "  if next < 5e-13",
@@ -53,5 +56,8 @@ def update_lines(rise: str = "s_rise", fall: str = "s_fall") -> str:
         f"if next > {spice_num(TMAX_CEILING)}",
         f"  let next = {spice_num(TMAX_CEILING)}",
         "end",
-        "set stepmax = \"$&next\"",
-    ])
+    ]
+    if skew != 1.0:
+        lines.append(f"let next = next * {spice_num(skew)}")
+    lines.append("set stepmax = \"$&next\"")
+    return "\n".join(lines)

@@ -12,6 +12,7 @@ vvgnd vgnd 0 0
 {{load}}
 .control
 set num_threads=1
+{{first}}
 {{points}}
 quit
 .endc
