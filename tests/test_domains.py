@@ -233,3 +233,22 @@ def test_the_paper_gate_prints_its_figures(tmp_path, capsys):
     assert float(figures["fit_named_line_ratio"]) == pytest.approx(
         abs(eq26_ramp_ratio(study.named_line().ratios(), KNOWN) * TF - TF) / (0.05 * TF), rel=1e-4)
     assert "worst at" in out.err
+
+
+def test_the_fit_needs_the_whole_kit_study(tmp_path):
+    write_studies(tmp_path)
+    _, held = kit_row("local_heldout_0")
+    heldout_only = {"corner": "tt", "sets": ["heldout"],
+                    "classes": {c: {"heldout": {"rows": [held]}} for c in kit.LAYER_CLASSES}}
+    assert [s.name for s in domains.kit_judged(heldout_only, "local")] == ["local_heldout_0"]
+
+    # CI's held-out study has its own file and never stands for the whole study
+    (tmp_path / "lines" / kit.study_file("tt", training=False)).write_text(json.dumps(heldout_only))
+    with pytest.raises(FitError, match=r"kit_tt.json: no line study \(run netcorr lines-kit --corner tt --training"):
+        domains.studies(tmp_path, corners=("tt",))
+
+    # a held-out study where the whole one belongs
+    (tmp_path / "lines" / kit.study_file("tt", training=True)).write_text(json.dumps(heldout_only))
+    for read in (domains.studies, domains.training_studies):
+        with pytest.raises(FitError, match="the kit study at tt has no local set train, seen"):
+            read(tmp_path, corners=("tt",))

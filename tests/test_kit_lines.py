@@ -1,14 +1,19 @@
+import json
 import math
 
 import pytest
 
-from netcorr.lines import bench, kit
+from netcorr import cli
+from netcorr.char import drivers
+from netcorr.lines import bench, domains, kit
 from netcorr.lines.bench import TF, Point, ladder_deck, ltra_as_rc, ltra_deck, stop_time
 from netcorr.lines.kit import CL_F, LENGTH_UM, MARGIN, RTR_OHM, TRISE_S, KitPoint, sample, seeds, uncovered
 from netcorr.lines.study import Truth, decide
+from netcorr.model.fit import FitError, FittedDomain, to_json
+from netcorr.model.unified import PAPER, eq26_ramp_ratio
 from netcorr.spice.run import SpiceError, run_deck
 from netcorr.wires.ladder import LadderResponse, LineLoad
-from netcorr.wires.line import Line
+from netcorr.wires.line import Line, save_lines
 
 # tt extraction, rounded
 LI1 = Line("li1", 0.17, r=75.29e6, c=0.08769e-9)
@@ -246,3 +251,141 @@ def test_ltra_within_its_limit_needs_no_exact_line():
     assert (t.problem, t.check, t.exact) == ("", "ltra", None)
     t = decide(truth({200: 1.0005, 400: 1.0}, 0.9895, {200: 0.9894, 400: 0.9894}))
     assert "the exact line has no value" in t.problem
+
+
+MET3 = Line("met3", 0.3, r=0.1567e6, c=0.08569e-9)
+
+
+def fake_truths(ran):
+    """Each point's truth set by the paper's coefficients; the names of the points run go to ran."""
+    def run_truth(runner, points):
+        ran.extend(p.name for p in points)
+        out = []
+        for p in points:
+            delay = eq26_ramp_ratio(p.ratios(), PAPER) * p.tf
+            out.append(Truth(p, ladder={200: delay, 400: delay}, ltra=delay, delay=delay, sections=400,
+                             source="ladder"))
+        return out
+    return run_truth
+
+
+def kit_wires(tmp_path):
+    save_lines([LI1, MET1, MET3, MET5], tmp_path / "wires" / "tt.json")
+    return tmp_path / "wires"
+
+
+def test_a_heldout_study_runs_the_heldout_points_alone(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(kit, "run_truth", fake_truths(ran))
+    result = kit.study(None, kit_wires(tmp_path), drivers_with(), "tt", kit.HELDOUT_STUDY)
+    assert result["sets"] == ["heldout"]
+    for c in kit.LAYER_CLASSES:
+        seed, count = seeds(c, "tt")["heldout"]
+        drawn = sample([LI1, MET1, MET3, MET5], c, "heldout", seed, count)
+        assert list(result["classes"][c]) == ["heldout"]
+        held = result["classes"][c]["heldout"]
+        assert (held["seed"], held["points"]) == (seed, count)
+        assert [r["name"] for r in held["rows"]] == [f"{c}_heldout_{i}" for i in range(count)]
+        assert [kit.point_of(r) for r in held["rows"]] == drawn
+    assert len(ran) == 3 * kit.HELDOUT[1] and all("_heldout_" in name for name in ran)
+
+
+def test_the_whole_study_draws_train_and_seen(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(kit, "run_truth", fake_truths(ran))
+    result = kit.study(None, kit_wires(tmp_path), drivers_with(), "tt", kit.WHOLE_STUDY)
+    for c in kit.LAYER_CLASSES:
+        assert {n: (s["seed"], s["points"], len(s["rows"])) for n, s in result["classes"][c].items()} == {
+            n: (seed, count, count) for n, (seed, count) in seeds(c, "tt").items()}
+    assert len(ran) == 3 * (kit.TRAIN[1] + kit.SEEN[1] + kit.HELDOUT[1])
+
+
+@pytest.mark.parametrize("sets", [(), ("heldout", "test"), ("training",)])
+def test_a_study_of_unknown_sets_fails(tmp_path, sets):
+    with pytest.raises(ValueError, match="the sets are train, seen, heldout"):
+        kit.domain(kit_wires(tmp_path), "local", "tt", sets)
+
+
+def commit(tmp_path, sets):
+    (tmp_path / "fits").mkdir(exist_ok=True)
+    for c in kit.LAYER_CLASSES:
+        (tmp_path / "fits" / f"kit_{c}_tt.json").write_text(to_json(sets(c), "test"))
+
+
+def paper_sets(c, stamp=None):
+    return FittedDomain(domains.domain_name(c, "tt"), [(b, PAPER) for b in domains.BINS[c]], PAPER,
+                        stamp or domains.kit_stamp(c, "tt"))
+
+
+def lines_kit(tmp_path, monkeypatch, *options):
+    """netcorr lines-kit at tt on fake truths, judged with the sets in tmp_path/fits."""
+    ran = []
+    monkeypatch.setattr(kit, "run_truth", fake_truths(ran))
+    monkeypatch.setattr(drivers, "load", lambda path: drivers_with())
+    monkeypatch.setattr(cli, "_lines_run", lambda command, jobs: command)
+    code = cli.main(["lines-kit", "--corner", "tt", "--build", str(tmp_path / "build"), "--wires",
+                     str(kit_wires(tmp_path)), "--fits", str(tmp_path / "fits"), *options])
+    return code, ran
+
+
+def test_lines_kit_judges_the_heldout_points_alone(tmp_path, monkeypatch, capsys):
+    commit(tmp_path, paper_sets)
+    code, ran = lines_kit(tmp_path, monkeypatch)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0 and len(ran) == 3 * kit.HELDOUT[1]
+    for c in kit.LAYER_CLASSES:
+        assert figures.pop(f"{c}_heldout_points") == figures.pop(f"{c}_heldout_decided") == "96"
+        assert float(figures.pop(f"{c}_fit_heldout_worst_ratio")) < 1e-3
+        assert float(figures.pop(f"paper_{c}_worst_pct")) < 1e-6
+        assert float(figures.pop(f"paper_{c}_median_pct")) < 1e-6
+    assert figures == {"heldout_undecided": "0"}
+
+    # its own file, never the one that netcorr fit reads
+    lines = tmp_path / "build" / "lines"
+    assert sorted(p.name for p in lines.iterdir()) == ["kit_heldout_tt.json"]
+    result = json.loads((lines / "kit_heldout_tt.json").read_text())
+    assert result["run"] == "netcorr lines-kit --corner tt"
+    with pytest.raises(FitError, match="has no local set train, seen"):
+        domains.kit_samples(result, "local")
+
+
+def test_lines_kit_training_refits_every_set(tmp_path, monkeypatch, capsys):
+    # the paper's set made every truth, but a bin's coefficient that no point there bears on refits to 0
+    commit(tmp_path, paper_sets)
+    code, ran = lines_kit(tmp_path, monkeypatch, "--training")
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.splitlines())
+    assert code == 0 and len(ran) == 3 * (kit.TRAIN[1] + kit.SEEN[1] + kit.HELDOUT[1])
+    for c in kit.LAYER_CLASSES:
+        assert [figures[f"{c}_{n}_points"] for n in ("train", "seen", "heldout")] == ["384", "96", "96"]
+        assert float(figures[f"{c}_fit_heldout_worst_ratio"]) < 1e-3
+    assert (figures["train_listed"], figures["heldout_undecided"]) == ("0", "0")
+    assert int(figures["refit_differs"]) > 0 and "refit against 0.15 committed" in out.err
+
+    # the sets that make fit would commit from this study
+    result = json.loads((tmp_path / "build" / "lines" / "kit_tt.json").read_text())
+    assert result["sets"] == ["train", "seen", "heldout"]
+    assert len(domains.kit_samples(result, "global")[0]) == kit.TRAIN[1] + kit.SEEN[1]
+    commit(tmp_path, lambda c: domains.fit_domain(domains.domain_name(c, "tt"), domains.kit_samples(result, c)[0],
+                                                  domains.BINS[c], domains.kit_stamp(c, "tt"))["fitted"])
+    assert lines_kit(tmp_path, monkeypatch, "--training")[0] == 0
+    assert "refit_differs = 0" in capsys.readouterr().out.splitlines()
+
+
+def test_lines_kit_study_for_the_fit(tmp_path, monkeypatch, capsys):
+    code, _ = lines_kit(tmp_path, monkeypatch, "--training", "--study-only")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert "refit_differs" not in figures and not any(k.endswith("_fit_heldout_worst_ratio") for k in figures)
+    result = json.loads((tmp_path / "build" / "lines" / "kit_tt.json").read_text())
+    assert result["run"] == "netcorr lines-kit --corner tt --training --study-only"
+    assert all(list(result["classes"][c]) == ["train", "seen", "heldout"] for c in kit.LAYER_CLASSES)
+
+
+def test_lines_kit_fails_on_sets_of_another_study(tmp_path, monkeypatch, capsys):
+    stale = dict(domains.kit_stamp("local", "tt"), sets={"train": [301, 383], "seen": [401, 96]})
+    commit(tmp_path, lambda c: paper_sets(c, stale))
+    code, _ = lines_kit(tmp_path, monkeypatch)
+    out = capsys.readouterr()
+    assert code == 1 and "kit_local_tt.json was made under another study or method" in out.err
+    assert "local_fit_heldout_worst_ratio" not in out.out

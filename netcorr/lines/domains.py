@@ -33,7 +33,7 @@ CANDIDATES = {
 BINS: dict[str, tuple[Bin, ...]] = {"paper": PAPER_BINS, "local": KIT_BINS, "intermediate": KIT_BINS,
                                     "global": KIT_BINS}
 
-# a refit in CI against the committed sets, which keep six significant digits
+# a refit in the named run against the committed sets, which keep six significant digits
 REFIT_REL = 1e-3
 REFIT_ABS = 1e-6
 
@@ -97,18 +97,28 @@ def paper_judged(result: dict) -> list[Sample]:
     return out
 
 
-def kit_samples(result: dict, layer_class: str) -> tuple[list[Sample], list[Sample]]:
-    """Training points (the training set and the seen set) and the held-out points of a class."""
+def _kit_points(result: dict, layer_class: str, names: tuple[str, ...]) -> list[Sample]:
     sets = result["classes"][layer_class]
-
-    def of(name):
-        out = []
+    missing = [name for name in names if name not in sets]
+    if missing:
+        raise FitError(f"the kit study at {result['corner']} has no {layer_class} set {', '.join(missing)}; "
+                       "netcorr lines-kit --training draws every set")
+    out = []
+    for name in names:
         for r in sets[name]["rows"]:
             p = kit.point_of(r)
             out.append(Sample(r["name"], p.ratios(), p.tf, r["delay"]))
-        return out
+    return out
 
-    return of("train") + of("seen"), of("heldout")
+
+def kit_judged(result: dict, layer_class: str) -> list[Sample]:
+    """The held-out points of a class."""
+    return _kit_points(result, layer_class, ("heldout",))
+
+
+def kit_samples(result: dict, layer_class: str) -> tuple[list[Sample], list[Sample]]:
+    """Training points (the training set and the seen set) and the held-out points of a class."""
+    return _kit_points(result, layer_class, ("train", "seen")), kit_judged(result, layer_class)
 
 
 def domain_name(layer_class: str, corner: str) -> str:
@@ -190,10 +200,10 @@ def committed(name: str, fits: Path = FITS) -> FittedDomain:
 def studies(build: Path, corners=kit.CORNERS) -> list[tuple[str, str, list[Sample], list[Sample], dict]]:
     """Every domain: its name, its key in BINS, training and judged points, and its stamp."""
     lines = Path(build) / "lines"
-    out = [("paper", "paper", paper_training(read(lines / "paper_training.json")),
+    out = [("paper", "paper", paper_training(read(lines / "paper_training.json", "netcorr lines --training")),
             paper_judged(read(lines / "paper.json")), paper_stamp())]
     for corner in corners:
-        result = read(lines / f"kit_{corner}.json")
+        result = read(lines / kit.study_file(corner, training=True), _kit_command(corner))
         for c in kit.LAYER_CLASSES:
             training, judged_points = kit_samples(result, c)
             out.append((domain_name(c, corner), c, training, judged_points, kit_stamp(c, corner)))
@@ -203,9 +213,9 @@ def studies(build: Path, corners=kit.CORNERS) -> list[tuple[str, str, list[Sampl
 def training_studies(build: Path, corners=kit.CORNERS) -> list[tuple[str, str, list[Sample]]]:
     """Every domain's training points alone, for cross-validation before a held-out point is judged."""
     lines = Path(build) / "lines"
-    out = [("paper", "paper", paper_training(read(lines / "paper_training.json")))]
+    out = [("paper", "paper", paper_training(read(lines / "paper_training.json", "netcorr lines --training")))]
     for corner in corners:
-        result = read(lines / f"kit_{corner}.json")
+        result = read(lines / kit.study_file(corner, training=True), _kit_command(corner))
         out += [(domain_name(c, corner), c, kit_samples(result, c)[0]) for c in kit.LAYER_CLASSES]
     return out
 
@@ -239,9 +249,13 @@ def fit_all(build: Path, out: Path = FITS, corners=kit.CORNERS) -> dict[str, dic
     return summary
 
 
-def read(path: Path) -> dict:
+def _kit_command(corner: str) -> str:
+    return f"netcorr lines-kit --corner {corner} --training --study-only"
+
+
+def read(path: Path, command: str = "netcorr lines") -> dict:
     if not path.is_file():
-        raise FitError(f"{path}: no line study (run netcorr lines)")
+        raise FitError(f"{path}: no line study (run {command})")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as e:

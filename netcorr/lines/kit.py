@@ -27,6 +27,10 @@ TRAIN = (301, 384)
 SEEN = (401, 96)
 HELDOUT = (501, 96)
 
+# CI draws the held-out set alone; make fit and the named run draw every set, for the fit and its refit
+WHOLE_STUDY = ("train", "seen", "heldout")
+HELDOUT_STUDY = ("heldout",)
+
 # the largest step: the time scale of the crossing over this count, for the ladder and for LTRA's
 # first run; where LTRA is then more than 1 % off the ladder (3.1 % on 1.2 mm of met1), its step
 # is refined as in the paper domain
@@ -127,10 +131,17 @@ def _log(bounds: tuple[float, float], u: float) -> float:
     return float(lo * (hi / lo) ** u)
 
 
-def domain(wires: Path, layer_class: str, corner: str) -> dict[str, list[KitPoint]]:
+def study_file(corner: str, training: bool) -> str:
+    """The study's file under build/lines. netcorr fit reads the whole study's, so the held-out study
+    has a file of its own and never stands where fit expects training points."""
+    return f"kit_{corner}.json" if training else f"kit_heldout_{corner}.json"
+
+
+def domain(wires: Path, layer_class: str, corner: str, sets: tuple[str, ...]) -> dict[str, list[KitPoint]]:
+    if not sets or any(name not in WHOLE_STUDY for name in sets):
+        raise ValueError(f"kit sets {', '.join(sets) or 'none'}: the sets are {', '.join(WHOLE_STUDY)}")
     lines = load_lines(Path(wires) / f"{corner}.json")
-    return {name: sample(lines, layer_class, name, seed, count)
-            for name, (seed, count) in seeds(layer_class, corner).items()}
+    return {name: sample(lines, layer_class, name, *seeds(layer_class, corner)[name]) for name in sets}
 
 
 def uncovered(drivers: dict) -> list[str]:
@@ -164,20 +175,20 @@ def uncovered(drivers: dict) -> list[str]:
     return out
 
 
-def study(runner: Runner, wires: Path, drivers: dict, corner: str) -> dict:
-    """Every class's training and held-out points at a corner, with their truths."""
+def study(runner: Runner, wires: Path, drivers: dict, corner: str, sets: tuple[str, ...]) -> dict:
+    """Every class's points of the named sets at a corner, with their truths."""
     missing = uncovered(drivers)
     if missing:
         raise StudyError(f"the kit domain at {corner} does not cover the fitted drivers: " + "; ".join(missing))
-    classes = {c: domain(wires, c, corner) for c in LAYER_CLASSES}
-    every = [p for sets in classes.values() for pts in sets.values() for p in pts]
+    classes = {c: domain(wires, c, corner, sets) for c in LAYER_CLASSES}
+    every = [p for drawn in classes.values() for pts in drawn.values() for p in pts]
     truths = {t.point.name: t for t in run_truth(runner, every)}
-    result = {"corner": corner, "classes": {}, "undecided_heldout": [], "listed": [],
+    result = {"corner": corner, "sets": list(sets), "classes": {}, "undecided_heldout": [], "listed": [],
               "settings": dict(length_um=LENGTH_UM, rtr_ohm=RTR_OHM, trise_s=TRISE_S, cl_f=CL_F,
                                steps_a_delay=STEPS_A_DELAY, ltra_steps_a_delay=LTRA_STEPS_A_DELAY)}
-    for c, sets in classes.items():
+    for c, drawn in classes.items():
         out = {}
-        for name, pts in sets.items():
+        for name, pts in drawn.items():
             rows = []
             for p in pts:
                 t = truths[p.name]
