@@ -4,13 +4,13 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 CORNERS ?= tt ss
 CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16,dfrtp_4,sdfxtp_1,edfxtp_1
-# CI's sample (architecture §15): the paths' cells in full, the other drive strengths' driver models
-PATH_CELLS ?= buf_8,clkbuf_8,dfrtp_4,sdfxtp_1,edfxtp_1
+# CI's sample (architecture §15): the paths' cells, the other drive strengths' driver models
+PATH_CELLS ?= buf_8,clkbuf_8,dfrtp_4
 SAMPLED    ?= buf_1,buf_2,buf_4,buf_6,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_16
 # the drivers' unseen-line checks: every grid slew and two off it, or CI's four (every or ci)
 CHECK_SLEWS ?= every
 
-.PHONY: all setup wires char char-sample bench-char lines fit test signoff signoff-full pending clean
+.PHONY: all setup wires char char-sample char-sample-tt char-sample-ss bench-char lines fit test signoff signoff-full pending clean
 
 # The main job: wires, every repeater at tt and ss, and the line studies.
 all: char lines
@@ -31,28 +31,36 @@ wires: setup
 char: wires
 	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(CELLS) --check-slews $(CHECK_SLEWS) || exit 1; done
 
-# CI's sample: the paths' cells in full with CI's four unseen-line slews, the other drive strengths'
-# driver models at a few loads and slews; its Liberty goes to build/sample/lib.
-char-sample: wires
-	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli char --corner $$corner --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --lib-dir build/sample/lib || exit 1; done
+# CI's sample: at tt the paths' cells with each constraint table at its checked grid point, CI's
+# four unseen-line slews and the Liberty in build/sample/lib; at ss their delay and transition
+# tables and drivers, no Liberty; the other drive strengths' driver models at both corners.
+char-sample: char-sample-tt char-sample-ss
 
-# Old and new step rules side by side on one buf_8 row (the budget document records it).
+char-sample-tt: wires
+	$(BIN)/python -m netcorr.cli char --corner tt --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --constraints checked --lib-dir build/sample/lib
+
+char-sample-ss: wires
+	$(BIN)/python -m netcorr.cli char --corner ss --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --constraints none --no-liberty --lib-dir build/sample/lib
+
+# Old and new step rules side by side on one buf_8 row and one dfrtp_4 clock-to-Q row (the budget document records it).
 bench-char: setup
 	$(BIN)/python -m netcorr.char.benchmark
 
-# The line studies: the paper domain, then the kit domain at each corner (from the drivers that
-# make char fitted).
+# CI's line studies: the paper domain's held-out points and named line, then the kit domain's
+# held-out points at each corner (from the drivers that make char fitted), each judged with the
+# committed sets of fits/.
 lines: setup
 	$(BIN)/python -m netcorr.cli lines
 	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli lines-kit --corner $$corner || exit 1; done
 
-# The fit of (25): the paper domain's training study (about an hour of ngspice CPU), the held-out
-# studies, then the minimax sets of every domain in fits/ and reports/fit.md. Commit fits/ after it;
-# it exits 1 while a domain misses its held-out gate.
+# The fit of (25): the paper domain's training study (about an hour of ngspice CPU), its held-out
+# study, the kit domain's whole study at each corner (training, seen and held-out sets), then the
+# minimax sets of every domain in fits/ and reports/fit.md. Commit fits/ after it; it exits 1 while
+# a domain misses its held-out gate.
 fit: char
 	$(BIN)/python -m netcorr.cli lines --training
 	$(BIN)/python -m netcorr.cli lines --study-only
-	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli lines-kit --corner $$corner --study-only || exit 1; done
+	for corner in $(CORNERS); do $(BIN)/python -m netcorr.cli lines-kit --corner $$corner --training --study-only || exit 1; done
 	$(BIN)/python -m netcorr.cli fit
 
 # The tests: pytest (unit tests and the small ngspice benches of the tests).

@@ -16,12 +16,13 @@ DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16"
                  "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
 
 
-def _run_name(corner: str, cells, jobs: int, check_slews: str, sampled=()) -> str:
+def _run_name(corner: str, cells, jobs: int, check_slews: str, sampled=(), options: str = "") -> str:
     from .files import revision
-    from .spice.run import ngspice_version
+    from .spice.run import cores, ngspice_version
     also = f" --sampled {','.join(sampled)}" if sampled else ""
-    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}{also} --check-slews {check_slews}` at {revision()}, "
-            f"{ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, {date.today().isoformat()}")
+    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}{also} --check-slews {check_slews}{options}` "
+            f"at {revision()}, "
+            f"{ngspice_version()}, {jobs} workers on {cores()} cores, {date.today().isoformat()}")
 
 
 def cmd_char(args) -> int:
@@ -42,13 +43,17 @@ def cmd_char(args) -> int:
     both = sorted(set(cells) & set(sampled))
     if both:
         raise SystemExit(f"netcorr char: {', '.join(both)} both in full and sampled")
+    if args.constraints == "none" and not args.no_liberty:
+        raise SystemExit("netcorr char: --constraints none leaves the flops without constraints; give --no-liberty")
     kit = Kit(args.kit)
     cond = conditions(kit, args.corner, build, args.parasitics)
     wires = load_lines(Path(args.wires) / f"{args.corner}.json")
     fit_lines = drv.fit_loads(wires)
     every = args.check_slews == "every"
     runner = Runner(build, jobs=args.jobs, lane=args.corner)
-    run = _run_name(args.corner, cells, runner.jobs, args.check_slews, sampled)
+    options = (f" --constraints {args.constraints}" if args.constraints != "full" else "") + \
+        (" --no-liberty" if args.no_liberty else "")
+    run = _run_name(args.corner, cells, runner.jobs, args.check_slews, sampled, options)
     times = {}
     t = time.monotonic()
 
@@ -70,7 +75,7 @@ def cmd_char(args) -> int:
 
     def one_flop(cell: str, lane):
         try:
-            tables = seqchar.characterise_flop(lane, kit, cond, cell, build=build)
+            tables = seqchar.characterise_flop(lane, kit, cond, cell, build=build, constraints=args.constraints)
             seqchar.save(tables, build / "char" / args.corner / f"{full_name(cell)}.seq.json")
             f = flop(kit.sequential(args.corner, cell))
             netlist = cell_netlist(kit, cond, cell, build)
@@ -160,10 +165,11 @@ def cmd_char(args) -> int:
     times["cells_s"] = time.monotonic() - t
     t = time.monotonic()
     lib = Path(args.lib_dir or build / "lib") / args.corner / f"netcorr_{args.corner}.lib"
-    if kept or kept_flops:
+    if (kept or kept_flops) and not args.no_liberty:
         liberty.write_library(lib, args.corner, cond.header, kept, pins,
                               {c: kit.area_um2(c) for c in [a.cell for a in kept] + [f.cell for f in kept_flops]},
-                              run, kept_flops, {f.cell: kit.sequential(args.corner, f.cell) for f in kept_flops})
+                              run, kept_flops, {f.cell: kit.sequential(args.corner, f.cell) for f in kept_flops},
+                              CONSTRAINT_NOTES[args.constraints] if kept_flops else "")
     elif lib.exists():
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
@@ -210,7 +216,8 @@ def cmd_char(args) -> int:
     if flops:
         write_flop_report(reports / f"flops_{args.corner}.md", flops, cond, run)
     write_driver_report(reports / f"drivers_{args.corner}.md", drv.load(drivers_file), cond, run)
-    print(f"netcorr char: {len(kept) + len(kept_flops)} cells written to {lib}"
+    print(f"netcorr char: no Liberty written (--no-liberty); {len(kept) + len(kept_flops)} cells kept" if args.no_liberty
+          else f"netcorr char: {len(kept) + len(kept_flops)} cells written to {lib}"
           + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
     for m in driver_misses:
         print(f"netcorr char: driver of {m['cell']} {m['edge']} left out: {'; '.join(m['reasons'])}")
@@ -232,6 +239,15 @@ def _families(arcs) -> tuple[str, ...]:
     return tuple(f for f in FAMILIES if count.get(f, 0) >= 2)
 
 
+# what the Liberty header says of the flops' constraint tables
+CONSTRAINT_NOTES = {
+    "full": "",
+    "checked": "Constraint and pulse-width tables hold their checked grid point alone (related pin "
+               "10 ps, constrained pin 400 ps; a pulse at 10 ps), CI's sample; the full tables are the "
+               "named run's (make char).",
+    "none": "",
+}
+
 LANE_JOBS = 3         # ngspice workers a cell lane keeps busy through its refinement rounds
 
 # the hand check's stage: the path repeater on the most shielded unseen line at one grid slew
@@ -242,8 +258,8 @@ HAND_SLEW = 0.18e-9
 
 def _lines_run(command: str, jobs: int) -> str:
     from .files import revision
-    from .spice.run import ngspice_version
-    return (f"`{command}` at {revision()}, {ngspice_version()}, {jobs} workers on {os.cpu_count()} cores, "
+    from .spice.run import cores, ngspice_version
+    return (f"`{command}` at {revision()}, {ngspice_version()}, {jobs} workers on {cores()} cores, "
             f"{date.today().isoformat()}")
 
 
@@ -296,7 +312,8 @@ def _paper_gate(result: dict, fits: Path) -> int:
 def cmd_lines_kit(args) -> int:
     from .char.drivers import load
     from .lines import kit
-    from .lines.domains import BINS, committed, differences, domain_name, fit_domain, gate, kit_samples, kit_stamp
+    from .lines.domains import (BINS, committed, differences, domain_name, fit_domain, gate, kit_judged, kit_samples,
+                                kit_stamp)
     from .model.fit import FitError, judged, worst
     from .model.unified import PAPER
     from .spice.run import Runner
@@ -307,12 +324,14 @@ def cmd_lines_kit(args) -> int:
         return 1
     build = Path(args.build)
     runner = Runner(build, jobs=args.jobs)
-    result = kit.study(runner, Path(args.wires), load(build / "char" / corner / "drivers.json"), corner)
-    result["run"] = _lines_run(f"netcorr lines-kit --corner {corner}", runner.jobs)
+    sets = kit.WHOLE_STUDY if args.training else kit.HELDOUT_STUDY
+    result = kit.study(runner, Path(args.wires), load(build / "char" / corner / "drivers.json"), corner, sets)
+    options = (" --training" if args.training else "") + (" --study-only" if args.study_only else "")
+    result["run"] = _lines_run(f"netcorr lines-kit --corner {corner}{options}", runner.jobs)
     result["ngspice_cpu_s"] = runner.cpu_s
     print(f"netcorr lines-kit: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits",
           file=sys.stderr)
-    out = build / "lines" / f"kit_{corner}.json"
+    out = build / "lines" / kit.study_file(corner, args.training)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1))
     differs = []
@@ -322,17 +341,19 @@ def cmd_lines_kit(args) -> int:
             print(f"{c}_{name}_decided = {len(s['rows'])}")
 
         # the paper's set on the class, every decided point
-        training, heldout = kit_samples(result, c)
+        training, heldout = kit_samples(result, c) if args.training else ([], kit_judged(result, c))
         rows = [judged(s, PAPER) for s in training + heldout]
         print(f"paper_{c}_worst_pct = {100 * worst(rows, key='abs_rel')['abs_rel']:.6g}")
         print(f"paper_{c}_median_pct = {100 * statistics.median(r['abs_rel'] for r in rows):.6g}")
 
-        # the committed sets on the held-out points, and a refit beside them
+        # the committed sets on the held-out points
         if args.study_only:
             continue
         name = domain_name(c, corner)
         try:
             fitted = committed(name, Path(args.fits))
+            if fitted.stamp != kit_stamp(c, corner):
+                raise FitError(f"{args.fits}/{name}.json was made under another study or method; run make fit")
             verdict, w, _, _ = gate(fitted, heldout)
         except FitError as e:
             print(f"netcorr lines-kit: {e}", file=sys.stderr)
@@ -340,6 +361,10 @@ def cmd_lines_kit(args) -> int:
         print(f"{c}_fit_heldout_worst_ratio = {w['ratio']:.6g}")
         print(f"netcorr lines-kit: {name}: fitted sets {verdict} the gate, worst at {w['name']} "
               f"({100 * w['rel']:+.2f} %, {w['ratio']:.3f} of the bound)", file=sys.stderr)
+
+        # a refit beside them
+        if not args.training:
+            continue
         refit = fit_domain(name, training, BINS[c], kit_stamp(c, corner))["fitted"]
         if refit is None:
             differs.append(f"{name}: the refit has no set")
@@ -347,11 +372,12 @@ def cmd_lines_kit(args) -> int:
         differs += differences(fitted, refit)
         if gate(refit, heldout)[0] != verdict:
             differs.append(f"{name}: the refit's verdict is not the committed sets' {verdict!r}")
-    if not args.study_only:
+    if args.training and not args.study_only:
         print(f"refit_differs = {len(differs)}")
     for d in differs:
         print(f"netcorr lines-kit: refit: {d}", file=sys.stderr)
-    print(f"train_listed = {len(result['listed'])}")
+    if args.training:
+        print(f"train_listed = {len(result['listed'])}")
     print(f"heldout_undecided = {len(result['undecided_heldout'])}")
     for row in result["undecided_heldout"]:
         print(f"netcorr lines-kit: held-out point {row['name']}: {row['problem']}", file=sys.stderr)
@@ -483,7 +509,11 @@ def main(argv=None) -> int:
     c.add_argument("--sampled", default="",
                    help="cells whose driver models alone are built, at a few loads and slews (CI's sample)")
     c.add_argument("--lib-dir", default=None, help="where the corner's Liberty goes (default: BUILD/lib)")
-    c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    c.add_argument("--no-liberty", action="store_true", help="write no Liberty at this corner (CI's ss sample)")
+    c.add_argument("--constraints", choices=("full", "checked", "none"), default="full",
+                   help="the flops' constraint and pulse-width tables: every grid point, each table's checked "
+                        "grid point alone (CI's sample), or none")
+    c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     c.add_argument("--build", default="build")
     c.add_argument("--reports", default="reports")
     c.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
@@ -498,20 +528,25 @@ def main(argv=None) -> int:
     ln = sub.add_parser("lines", help="the paper-domain line study: ladder and LTRA over Latin hypercubes")
     ln.add_argument("--build", default="build")
     ln.add_argument("--reports", default="reports")
-    ln.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    ln.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     ln.add_argument("--figures-only", action="store_true", help="print the figures, write no report")
     ln.add_argument("--training", action="store_true",
                     help="the training sets (make fit), in place of the held-out sets and the named line")
     ln.add_argument("--fits", default="fits", help="folder of the committed fitted sets")
     ln.add_argument("--study-only", action="store_true", help="the study alone, without the fitted sets' gate")
     ln.set_defaults(func=cmd_lines)
-    lk = sub.add_parser("lines-kit", help="the kit-domain line study at a corner, every layer class")
+    lk = sub.add_parser("lines-kit", help="the kit-domain line study at a corner, every layer class: the held-out "
+                        "points judged with the committed sets (build/lines/kit_heldout_CORNER.json)")
     lk.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER")
     lk.add_argument("--build", default="build")
     lk.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
-    lk.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
+    lk.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     lk.add_argument("--fits", default="fits", help="folder of the committed fitted sets")
-    lk.add_argument("--study-only", action="store_true", help="the study alone, without the fitted sets' gate")
+    lk.add_argument("--training", action="store_true",
+                    help="every set, training and seen too, and a refit compared with the committed sets (make fit, "
+                         "the named run); written to build/lines/kit_CORNER.json, which netcorr fit reads")
+    lk.add_argument("--study-only", action="store_true",
+                    help="the study alone, without the committed sets' gate or the refit")
     lk.set_defaults(func=cmd_lines_kit)
     ft = sub.add_parser("fit", help="fit (25) on every domain's training points (build/fits, reports/fit.md)")
     ft.add_argument("--build", default="build")

@@ -205,3 +205,9 @@ def test_stage_second_simulations(tt, edge):
 
     # the total C in place of Ceff would show: it is over 20 % away from ngspice's charge
     assert st.c_total / pi["ngspice_ceff"] > 1.2
+
+
+def test_char_with_no_constraints_must_write_no_liberty():
+    from netcorr import cli
+    with pytest.raises(SystemExit, match="give --no-liberty"):
+        cli.main(["char", "--cells", "dfrtp_4", "--constraints", "none"])

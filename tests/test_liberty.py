@@ -343,3 +343,40 @@ def test_opensta_reads_the_flop_without_a_warning(tmp_path):
     script.write_text(f"read_liberty {path}\nexit\n")
     out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     assert out.returncode == 0 and "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr
+
+
+def checked_flop():
+    # each constraint and pulse table at its checked grid point alone, as CI's sample writes it
+    f = made_up_flop()
+    for t in f.constraints:
+        t["related_slews"], t["constrained_slews"] = [0.01e-9], [0.4e-9]
+        t["values"] = [[t["values"][0][1]]]
+    for t in f.pulses:
+        t["slews"], t["values"] = [0.01e-9], [t["values"][0]]
+    return f
+
+
+def test_checked_point_tables_read_back_with_their_one_point_and_the_header_note(tmp_path):
+    kit = Kit()
+    path = write_library(tmp_path / "flop.lib", "tt", kit.header("tt"), [], {}, {FLOP: 28.78}, "made-up",
+                         [checked_flop()], {FLOP: kit.sequential("tt", "dfrtp_4")}, "one point a table")
+    text = path.read_text()
+    assert "   one point a table\n" in text.split("*/")[0]
+    cell = parse_liberty(text).get_group("cell", FLOP)
+    setup = [t for t in cell.get_group("pin", "D").get_groups("timing") if str(t["timing_type"]) == "setup_rising"]
+    table = setup[0].get_group("fall_constraint")
+    np.testing.assert_allclose(table.get_array("index_1").ravel(), [0.01])
+    np.testing.assert_allclose(table.get_array("index_2").ravel(), [0.4])
+    assert table.get_array("values").ravel() == pytest.approx([0.201])
+    pulse = [t for t in cell.get_group("pin", "CLK").get_groups("timing") if str(t["timing_type"]) == "min_pulse_width"]
+    assert pulse[0].get_group("rise_constraint").get_array("values").ravel() == pytest.approx([0.11])
+
+
+def test_opensta_reads_the_checked_point_tables_without_a_warning(tmp_path):
+    kit = Kit()
+    path = write_library(tmp_path / "flop.lib", "tt", kit.header("tt"), [], {}, {FLOP: 28.78}, "made-up",
+                         [checked_flop()], {FLOP: kit.sequential("tt", "dfrtp_4")}, "one point a table")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert out.returncode == 0 and "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr

@@ -323,3 +323,34 @@ def test_clock_pulse_point_starts_at_the_case_state(level):
         for pin, value in case.vector.items():
             w = waves[pin]
             assert (w.edges[-1].level if w.edges else w.start) == value
+
+
+def grid_table(related, constrained):
+    return dict(kind="setup", pin="D", edge="rise", related_slews=list(related), constrained_slews=list(constrained),
+                values=[[1e-12 * (10 * i + j) for j in range(len(constrained))] for i in range(len(related))])
+
+
+def test_checked_point_is_the_fixed_grid_point_not_the_largest():
+    # the largest value sits at the last corner; the checked point stays at 10 ps and 400 ps
+    assert seq_char.checked_point(grid_table((0.01e-9, 0.4e-9, 1.5e-9), (0.01e-9, 0.4e-9, 1.5e-9))) == (0, 1)
+    assert seq_char.checked_point(grid_table((0.01e-9,), (0.4e-9,))) == (0, 0)
+
+
+@pytest.mark.parametrize("related, constrained", [((0.4e-9, 1.5e-9), (0.01e-9, 0.4e-9)),
+                                                  ((0.01e-9,), (0.01e-9, 1.5e-9))],
+                         ids=["no related point", "no constrained point"])
+def test_table_without_its_checked_point_fails(related, constrained):
+    with pytest.raises(SearchError, match="no grid point at the checked transitions"):
+        seq_char.checked_point(grid_table(related, constrained))
+
+
+def test_constraint_grids_of_the_sample():
+    full, checked = seq_char.CONSTRAINT_GRIDS["full"], seq_char.CONSTRAINT_GRIDS["checked"]
+    assert checked == ((0.01e-9,), (0.4e-9,), (0.01e-9,))
+    assert all(set(c) <= set(f) for c, f in zip(checked, full))
+    assert seq_char.CONSTRAINT_GRIDS["none"] is None
+
+
+def test_an_unknown_constraint_grid_fails():
+    with pytest.raises(ValueError, match="constraints must be one of"):
+        seq_char.characterise_flop(None, None, None, "dfrtp_4", constraints="some")

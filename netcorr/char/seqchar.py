@@ -24,9 +24,13 @@ CLOCK_QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 CLEAR_QUANTITIES = ("d_fall", "s_fall")
 SETUP_ROOM = 1.0e-9     # data settled this long before a clock edge that is not searched, s
 
-# a table row's loads in decks of this many: a flop's row at the least clock transition runs at
-# 1 ps steps throughout and took 2.5 minutes of one core in a single deck of 13 loads
-ROW_POINTS = 4
+# every table checks its grid point at these related and constrained transitions, and CI's
+# sample simulates that point alone (architecture §15); a pulse width's point is the first
+CHECKED_SLEWS = (CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[1])
+CONSTRAINT_GRIDS = {"full": (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS),
+                    "checked": ((CHECKED_SLEWS[0],), (CHECKED_SLEWS[1],), (CONSTRAINT_SLEWS[0],)),
+                    "none": None}
+
 PROBE_OHM = nldm.PROBE_OHM
 
 
@@ -57,6 +61,7 @@ def _edge_measures(cond: Conditions, tag: str, edge: str, start: float, node: st
 
 
 def _step(cond: Conditions, full: float, settle_ohm: float, load: float) -> float:
+    """A point's fixed largest step, for the decks that keep one (line loads, pin capacitances)."""
     # the output's 20-80 % time grows as ln 4 times its resistance times the load, from about 15 ps
     estimate = max(15e-12, math.log(4.0) * settle_ohm / nldm.SETTLE_TAUS * load)
     return next_tmax(min(full, estimate), min(full, estimate))
@@ -94,7 +99,8 @@ def clock_to_q_point(f: Flop, cond: Conditions, slew: float, load, settle_ohm: f
     if isinstance(load, LineLoad):
         ms += [Measure("n_rise", "when", "out", marks[1] - rc, cond.out_mid("rise"), "rise"),
                Measure("n_fall", "when", "out", marks[2] - rc, cond.out_mid("fall"), "fall")]
-    point = Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, rc, settle_ohm, total), load=load)
+    point = Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, rc, settle_ohm, total), load=load,
+                  transitions=("r_hi - r_lo", "f_lo - f_hi"))
     return point, dict(rise_in=marks[1], fall_in=marks[2])
 
 
@@ -117,7 +123,8 @@ def clear_to_q_point(f: Flop, cond: Conditions, slew: float, load: float, settle
     ms = [Measure("v_high", "find", "out", start - rr)]
     ms += _edge_measures(cond, "f", "fall", start - rr)
     ms += [Measure("v_low", "find", "out", first + settle + rr / 2 - 1e-12)]
-    point = Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, rr, settle_ohm, load), load=load)
+    point = Point(pid=pid, waves=waves, measures=ms, stop=stop, step=_step(cond, rr, settle_ohm, load), load=load,
+                  transitions=("f_lo - f_hi",))
     return point, dict(fall_in=start)
 
 
@@ -138,30 +145,40 @@ def _nldm_values(cond: Conditions, result: dict, meta: dict, quantities) -> dict
     return out
 
 
+def row_deck(kit: Kit, cond: Conditions, f: Flop, netlist: Path, settle_ohm: float, arc: str, slew: float,
+             loads: list[float], follow: bool = True):
+    """One deck of an arc's row, the loads of one input transition from the least up, and each
+    point's (slew, load, meta). Each point's largest step follows the previous point's output
+    transitions, or without ``follow`` is its own fixed _step."""
+    if arc not in ("clock", "clear"):
+        raise ValueError(f"arc must be clock or clear, got {arc!r}")
+    point_of = clock_to_q_point if arc == "clock" else clear_to_q_point
+    built = [point_of(f, cond, slew, c, settle_ohm, f"p{k}") for k, c in enumerate(loads)]
+    digest = hashlib.sha256(repr(loads).encode()).hexdigest()[:10]
+    tag = f"s{slew * 1e12:.4g}ps_{len(loads)}loads_{digest}{'' if follow else '_fixed'}".replace(".", "p")
+    deck = seq_deck(kit, cond, f.seq.cell, f.output, netlist, [p for p, _ in built],
+                    f"nldm_{f.seq.cell}_{arc}_{cond.corner}_{tag}", f"{arc} to output", follow)
+    return deck, [(slew, c, m) for c, (_, m) in zip(loads, built)]
+
+
 def nldm_simulator(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, settle_ohm: float,
                    arc: str):
-    """A simulate(points) for nldm.characterise: decks of up to ROW_POINTS loads of one input
-    transition, from the least load up."""
-    point_of = clock_to_q_point if arc == "clock" else clear_to_q_point
+    """A simulate(points) for nldm.characterise: a deck a row of one input transition, from the
+    least load up, on the step rule."""
+    if arc not in ("clock", "clear"):
+        raise ValueError(f"arc must be clock or clear, got {arc!r}")
     quantities = CLOCK_QUANTITIES if arc == "clock" else CLEAR_QUANTITIES
-    deck_of = _deck_of(kit, cond, f, netlist, f"{'clock to output' if arc == 'clock' else 'clear to output'}")
 
     def simulate(points):
         rows: dict[float, list[float]] = {}
         for s, c in sorted(set(points)):
             rows.setdefault(s, []).append(c)
-        decks, metas = [], []
-        chunks = []
-        for s, row in sorted(rows.items()):
-            chunks += [(s, row[k:k + ROW_POINTS]) for k in range(0, len(row), ROW_POINTS)]
-        for s, loads in chunks:
-            built = [point_of(f, cond, s, c, settle_ohm, f"p{k}") for k, c in enumerate(loads)]
-            digest = hashlib.sha256(repr(loads).encode()).hexdigest()[:10]
-            tag = f"s{s * 1e12:.4g}ps_{len(loads)}loads_{digest}".replace(".", "p")
-            decks.append(deck_of([p for p, _ in built], f"nldm_{f.seq.cell}_{arc}_{cond.corner}_{tag}"))
-            metas.append([(s, c, m) for c, (_, m) in zip(loads, built)])
+        # a row stays whole: a split row's every deck would start again at FIRST_TMAX, and on the
+        # step rule dfrtp_4's row of 13 loads at 10 ps takes about 10 s of one core (make bench-char)
+        built = [row_deck(kit, cond, f, netlist, settle_ohm, arc, s, row) for s, row in sorted(rows.items())]
+        decks = [deck for deck, _ in built]
         out = {}
-        for deck, meta, res in zip(decks, metas, runner.run(decks, stage=f"nldm {f.seq.cell} {arc} {cond.corner}")):
+        for (deck, meta), res in zip(built, runner.run(decks, stage=f"nldm {f.seq.cell} {arc} {cond.corner}")):
             for k, (s, c, m) in enumerate(meta):
                 r = res[f"p{k}"]
                 high, low = r["v_high"], r["v_low"]
@@ -212,7 +229,7 @@ def recovery_cases(f: Flop) -> dict[str, list[Case]]:
 
 
 def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
-                      slews=CONSTRAINT_SLEWS) -> list[dict]:
+                      related=CONSTRAINT_SLEWS, constrained=CONSTRAINT_SLEWS) -> list[dict]:
     """Setup and hold of every data pin, recovery and removal of the clear, per edge of the
     constrained pin, over clock transition x that pin's transition; each value the largest over
     the pin's cases. Every case's search runs beside the others."""
@@ -234,26 +251,26 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
         for n, case in enumerate(found):
             def point_of(key, x, pid, case=case, kind=kind):
                 i, j = key
-                return constraint_point(f, cond, case, kind, x, slews[i], slews[j], pid)
-            for i in range(len(slews)):
-                keys = [(i, j) for j in range(len(slews))]
+                return constraint_point(f, cond, case, kind, x, related[i], constrained[j], pid)
+            for i in range(len(related)):
+                keys = [(i, j) for j in range(len(constrained))]
                 groups.append(Group(f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}", keys, point_of, judge,
-                                    deck_of, {k: bracket(cond, slews[k[0]], slews[k[1]]) for k in keys}))
+                                    deck_of, {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
     found_all = search(runner, groups, f"constraints {f.seq.cell} {cond.corner}")
     tables = []
     for pin, kind, edge, found in jobs:
-        values = [[-math.inf] * len(slews) for _ in slews]
+        values = [[-math.inf] * len(constrained) for _ in related]
         detail = []
         for n, case in enumerate(found):
-            result = {key: r for i in range(len(slews))
+            result = {key: r for i in range(len(related))
                       for key, r in found_all[f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}"].items()}
             for (i, j), r in result.items():
                 values[i][j] = max(values[i][j], r["value"])
-            detail.append(dict(case=_case_record(case), values=[[result[(i, j)]["value"] for j in range(len(slews))]
-                                                                for i in range(len(slews))],
+            detail.append(dict(case=_case_record(case), values=[[result[(i, j)]["value"] for j in range(len(constrained))]
+                                                                for i in range(len(related))],
                                rounds=max(r["rounds"] for r in result.values())))
-        tables.append(dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(slews),
-                           constrained_slews=list(slews), values=values, cases=detail))
+        tables.append(dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(related),
+                           constrained_slews=list(constrained), values=values, cases=detail))
     return tables
 
 
@@ -341,8 +358,7 @@ def pin_capacitances(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlis
 def check_decks(kit: Kit, cond: Conditions, f: Flop, netlist: Path, table: dict) -> tuple[list, list, dict]:
     """The decks of a table's second simulation, one a case, with what judging them needs."""
     deck_of = _deck_of(kit, cond, f, netlist, "constraint check")
-    i, j = max(((i, j) for i in range(len(table["related_slews"])) for j in range(len(table["constrained_slews"]))),
-               key=lambda ij: (abs(table["values"][ij[0]][ij[1]]), ij))
+    i, j = checked_point(table)
     value = table["values"][i][j]
     step = CHECK_SHARE * abs(value)
     kind = table["kind"]
@@ -359,6 +375,15 @@ def check_decks(kit: Kit, cond: Conditions, f: Flop, netlist: Path, table: dict)
     out = dict(name=name, pin=table["pin"], kind=kind, edge=table["edge"], related_slew=slews[0],
                constrained_slew=slews[1], value=value, step=step, cases=[])
     return decks, metas, out
+
+
+def checked_point(table: dict) -> tuple[int, int]:
+    """The indices of the table's checked grid point, CHECKED_SLEWS; a table without it fails."""
+    try:
+        return (table["related_slews"].index(CHECKED_SLEWS[0]), table["constrained_slews"].index(CHECKED_SLEWS[1]))
+    except ValueError:
+        raise SearchError(f"{table['kind']} of {table['pin']} {table['edge']}: no grid point at the checked "
+                          f"transitions {CHECKED_SLEWS[0] * 1e12:g} ps and {CHECKED_SLEWS[1] * 1e12:g} ps") from None
 
 
 def judge_check(cond: Conditions, metas: list, results: list[dict], out: dict) -> dict:
@@ -378,7 +403,7 @@ def judge_check(cond: Conditions, metas: list, results: list[dict], out: dict) -
 
 def second_simulations(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
                        tables: list[dict]) -> list[dict]:
-    """Each table's largest value checked again at one point: the cell holds at the value plus
+    """Each table checked again at its checked grid point: the cell holds at the value plus
     CHECK_SHARE of it in every case, and fails at the value less that in a case. Every table's
     decks run side by side."""
     planned = [check_decks(kit, cond, f, netlist, t) for t in tables]
@@ -409,16 +434,24 @@ def flop_arcs(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path
 
 
 def characterise_flop(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path = Path("build"),
-                      slews=SLEW_AXIS, loads=LOAD_AXIS) -> FlopTables:
+                      slews=SLEW_AXIS, loads=LOAD_AXIS, constraints: str = "full") -> FlopTables:
+    """The flop's tables; ``constraints`` is "full" (every grid point), "checked" (each
+    constraint and pulse-width table at its checked grid point alone, CI's sample) or "none"."""
+    if constraints not in CONSTRAINT_GRIDS:
+        raise ValueError(f"constraints must be one of {', '.join(CONSTRAINT_GRIDS)}, got {constraints!r}")
     f = flop(kit.sequential(cond.corner, cell))
     netlist = cell_netlist(kit, cond, cell, build)
     settle_ohm, arcs = flop_arcs(runner, kit, cond, cell, build, slews, loads)
-    constraints = constraint_tables(runner, kit, cond, f, netlist)
-    checks = second_simulations(runner, kit, cond, f, netlist, constraints)
-    pulses = pulse_tables(runner, kit, cond, f, netlist)
+    grid = CONSTRAINT_GRIDS[constraints]
+    tables, checks, pulses = [], [], []
+    if grid is not None:
+        related, constrained, pulse = grid
+        tables = constraint_tables(runner, kit, cond, f, netlist, related, constrained)
+        checks = second_simulations(runner, kit, cond, f, netlist, tables)
+        pulses = pulse_tables(runner, kit, cond, f, netlist, pulse)
     pins = pin_capacitances(runner, kit, cond, f, netlist)
     return FlopTables(cell=full_name(cell), corner=cond.corner, clock=f.clock, clear=f.clear, output=f.output,
-                      settle_ohm=settle_ohm, arcs=arcs, constraints=constraints, pulses=pulses,
+                      settle_ohm=settle_ohm, arcs=arcs, constraints=tables, pulses=pulses,
                       pins={p: dict(rise_f=c.rise_f, fall_f=c.fall_f) for p, c in pins.items()}, checks=checks)
 
 

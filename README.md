@@ -64,6 +64,10 @@ the last such run):
 
     make signoff-full
 
+The named run is `make char`, `make fit` and `make signoff-full`: the full library with
+every constraint table, the kit line study's training points and its refit
+(`netcorr lines-kit --training`), judged by `signoff/netcorr_full.toml`.
+
 Pass the tests:
 
     make test
@@ -73,11 +77,23 @@ first. Long ngspice stages report progress on stderr: decks finished of the tota
 cache hits and elapsed time, as a bar on a terminal and otherwise as a line at each
 tenth done. `.ci/run` installs the system packages, calls `make test`, rebuilds CI's
 sample with `make char-sample` and the line studies with `make lines`, runs the sign-off
-and checks the pending list. The sample holds the paths' cells in full (buf_8, clkbuf_8
-and the flops, with the drivers' unseen lines at four input slews: the first, one off the
-grid, one in the last interval and the last) and the other drive strengths' driver models
-on three input slews and four loads, with no unseen lines; its Liberty goes to
-`build/sample/lib/CORNER`.
+and checks the pending list. CI's sample (`make char-sample`, architecture section 15):
+
+- at tt, buf_8, clkbuf_8 and dfrtp_4: delay and transition tables, pin capacitance,
+  each constraint and pulse-width table at its checked grid point alone (related pin
+  10 ps, constrained pin 400 ps, as the sample's Liberty header says), and the drivers
+  with their unseen lines at four input slews (the first, one off the grid, one in the
+  last interval and the last); its Liberty goes to `build/sample/lib/tt` and is
+  compared with `lib/sample/netcorr_tt.lib`;
+- at ss, the same cells' delay and transition tables and drivers, with no Liberty;
+- at both corners, the other ten drive strengths' driver models on three input slews and
+  four loads, with no unseen lines;
+- the line studies' held-out points: the paper domain's and its named line, and the kit
+  domain's at both corners, judged by the committed sets of `fits/`.
+
+sdfxtp_1 and edfxtp_1, and the full constraint tables, are the named run's; the committed
+full Liberty `lib/netcorr_tt.lib` is what the Yosys test reads for them. Job counts follow
+the CPU affinity, so `taskset -c 0,1 .ci/run` runs two workers.
 
 ## Tools the project needs
 
@@ -94,11 +110,13 @@ failed is listed in `signoff/pending`; it is not a sign-off.
 ## Other commands
 
     .venv/bin/netcorr wires       extract the drawn wires with Magic (make wires; make char runs it first)
-    make bench-char               old and new time-step rules side by side on one buf_8 row
+    make bench-char               old and new time-step rules side by side on one buf_8 row and one dfrtp_4
+                                  clock-to-Q row
     .venv/bin/netcorr lines       the paper domain's held-out points and named line, judged with fits/paper.json;
                                   writes reports/lines_paper.md
-    .venv/bin/netcorr lines-kit   the kit domain at a corner (after make char): its study, the committed sets on
-                                  the held-out points, and a refit compared with them
+    .venv/bin/netcorr lines-kit   the kit domain at a corner (after make char): its held-out points judged with
+                                  the committed sets; --training adds the training and seen points and a refit
+                                  compared with the committed sets (make fit, the named run)
     make lines                    the two studies, both corners
     make fit                      the paper domain's training study, the held-out studies and the fit of (25);
                                   writes fits/ (commit it) and reports/fit.md
