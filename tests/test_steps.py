@@ -171,15 +171,25 @@ def test_flop_points_out_of_load_order_fail(dfrtp, loads):
     row_deck(kit, cond, f, netlist, FLOP_OHM, "clock", SLEW_AXIS[0], loads, follow=False)
 
 
-def test_flop_deck_on_the_rule_needs_lumped_loads_and_transitions(dfrtp):
+def test_flop_deck_on_the_rule_needs_transitions(dfrtp):
     _, kit, cond, f, netlist = dfrtp
-    line = LineLoad(Line("met2", 0.14, r=0.893e6, c=0.078e-9), 200e-6, cl=2 * FF)
-    wired, _ = clock_to_q_point(f, cond, SLEW_AXIS[0], line, FLOP_OHM, "p0")
     bare, _ = clock_to_q_point(f, cond, SLEW_AXIS[0], LOAD_AXIS[0], FLOP_OHM, "p0")
     bare.transitions = ()
-    for point in (wired, bare):
-        with pytest.raises(SpiceError, match="lumped loads"):
-            seq_deck(kit, cond, "dfrtp_4", f.output, netlist, [point], "rule", "test", follow=True)
+    with pytest.raises(SpiceError, match="each point's transitions"):
+        seq_deck(kit, cond, "dfrtp_4", f.output, netlist, [bare], "rule", "test", follow=True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_flop_line_loads_on_the_rule_run_by_total_c(dfrtp, order):
+    _, kit, cond, f, netlist = dfrtp
+    lines = [LineLoad(Line("met2", 0.14, r=0.893e6, c=0.078e-9), length, cl=2 * FF) for length in (200e-6, 400e-6)]
+    points = [clock_to_q_point(f, cond, SLEW_AXIS[0], lines[k], FLOP_OHM, f"p{n}")[0] for n, k in enumerate(order)]
+    if order == (0, 1):
+        deck = seq_deck(kit, cond, "dfrtp_4", f.output, netlist, points, "rule", "test", follow=True)
+        assert deck.text.count(update_lines(("r_hi - r_lo", "f_lo - f_hi"), STEP_SKEW)) == 2
+    else:
+        with pytest.raises(SpiceError, match="least load up"):
+            seq_deck(kit, cond, "dfrtp_4", f.output, netlist, points, "rule", "test", follow=True)
 
 
 def test_flop_row_of_a_garbled_arc_fails(dfrtp):

@@ -152,15 +152,17 @@ def seq_deck(kit: Kit, cond: Conditions, cell: str, output: str, netlist: Path, 
     """Points of one shape (the same pins, edges and load kind) in one ngspice process.
 
     Each point runs at its own largest step; with ``follow`` the points run from the least
-    lumped load up and each one's step follows the previous point's transitions instead
-    (netcorr.char.steps), the first point's FIRST_TMAX.
+    load up (a line load by its total C, as the buffers' line-load decks) and each one's step
+    follows the previous point's transitions instead (netcorr.char.steps), the first point's
+    FIRST_TMAX.
     """
     if not points:
         raise SpiceError(f"deck {name}: no points")
     if follow:
-        if any(isinstance(p.load, LineLoad) or not p.transitions for p in points):
-            raise SpiceError(f"deck {name}: the step rule needs lumped loads and each point's transitions")
-        if [p.load for p in points] != sorted(p.load for p in points):
+        if any(not p.transitions for p in points):
+            raise SpiceError(f"deck {name}: the step rule needs each point's transitions")
+        sizes = [p.load.total_c if isinstance(p.load, LineLoad) else p.load for p in points]
+        if sizes != sorted(sizes):
             raise SpiceError(f"deck {name}: the points of a deck on the step rule run from the least load up")
     shape = points[0].shape()
     ladder = isinstance(points[0].load, LineLoad)

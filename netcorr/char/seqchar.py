@@ -128,9 +128,9 @@ def clear_to_q_point(f: Flop, cond: Conditions, slew: float, load: float, settle
     return point, dict(fall_in=start)
 
 
-def _deck_of(kit: Kit, cond: Conditions, f: Flop, netlist: Path, about: str):
+def _deck_of(kit: Kit, cond: Conditions, f: Flop, netlist: Path, about: str, follow: bool = False):
     def deck(points, name):
-        return seq_deck(kit, cond, f.seq.cell, f.output, netlist, points, name, about)
+        return seq_deck(kit, cond, f.seq.cell, f.output, netlist, points, name, about, follow)
     return deck
 
 
@@ -470,12 +470,12 @@ def load(path: Path) -> FlopTables:
 def line_loads(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, slews: list[float],
                loads: list[LineLoad], settle_ohm: float, tag: str) -> dict[tuple[float, str], dict]:
     """The clock-to-output arc into each line load at each clock transition, far end and pin,
-    a deck a clock transition."""
+    a deck a clock transition, from the least total C up on the step rule."""
     names = [x.name for x in loads]
     if len(set(names)) != len(names):
         raise SpiceError("two line loads share a name")
     loads = sorted(loads, key=lambda x: x.total_c)
-    deck_of = _deck_of(kit, cond, f, netlist, "clock to output into line loads")
+    deck_of = _deck_of(kit, cond, f, netlist, "clock to output into line loads", follow=True)
     decks, metas = [], []
     for n, s in enumerate(sorted(slews)):
         built = [clock_to_q_point(f, cond, s, x, settle_ohm, f"p{k}", node="far") for k, x in enumerate(loads)]
