@@ -3,8 +3,8 @@ Design review
 
 One row for each finding of *Design review of the architecture, round 1* (O, L and
 B), for each case of the second review of the plan (R2), and for each finding of the
-design review's round 2 (D1, F1, M1 to M5) and of its second reader on the Ceff driver
-(C1 to C5). The failing case is the review's own, and its figures are the review's
+design review's round 2 (D1, F1, M1 to M5), of its second reader on the Ceff driver
+(C1 to C5) and of round 3 on CI's sample (D3-3, D3-4). The failing case is the review's own, and its figures are the review's
 estimates unless the row names a run of the project. Severity is high where a claimed figure or a shipped file would be
 wrong, medium where a budget or a miss would be hidden, and low otherwise.
 
@@ -281,15 +281,15 @@ pending row that the list lacks.
      - medium
      - Shares redrawn, and CI runs the specification's fixed sample of cells; the
        full library in a named run. Here CI characterises buf_8, clkbuf_8 and the
-       flops in full, with the unseen-line checks at four input slews, and the other
-       drive strengths' driver models on three slews and four loads
+       paths' cells (buf_8, clkbuf_8 and dfrtp_4 at tt, their tables and drivers at
+       ss), with the unseen-line checks at four input slews, and the other drive
+       strengths' driver models on three slews and four loads
        (``make char-sample``); ``make char`` and signoff/netcorr_full.toml build and
-       sign off the full library.
-     - The stage times in the budget document (runs N and O);
+       sign off the full library (row D3-3).
+     - The stage times in the budget document (runs N, O and P);
        tests/test_ceff.py::test_check_slews_every_and_ci,
        tests/test_char.py::test_sample_grid_is_refined_only_when_asked,
-       tests/test_pending.py::test_row_of_a_sampled_cell_is_not_stale. The 2-core
-       budget is not met: pending row brief:ci:budget.
+       tests/test_pending.py::test_row_of_a_sampled_cell_is_not_stale.
    * - M4
      - Every ss chain misses 10 % and is listed: the chain gate judges nothing and
        passes.
@@ -354,3 +354,33 @@ pending row that the list lacks.
      - The entry's bound is the sum of its two models' bounds, 5 % of the far-end time
        plus 5 % of the pin time, with a row per corner.
      - Not built: pending row brief:paths:sdf.
+   * - D3-3
+     - Characterisation in CI still passed its share: run N less sdfxtp_1, edfxtp_1
+       and the ss constraints leaves 4131 CPU-s, 34 minutes on 2 cores, against 20.
+     - high
+     - CI's sample at tt is buf_8, clkbuf_8 and dfrtp_4, each constraint and
+       pulse-width table simulated at its checked grid point alone (related pin 10 ps,
+       constrained pin 400 ps), the point that its second simulation checks in every
+       run; at ss their delay and transition tables and drivers only. The flops'
+       clock-to-output, clear-to-output and line-load decks take the buffers' step
+       rule; the runner hashes each file once a process; job counts follow the CPU
+       affinity. sdfxtp_1, edfxtp_1 and the full tables are the named run's.
+     - Run P of the budget document (``.ci/run`` on a cold clone pinned to two
+       cores); tests/test_seq.py::test_checked_point_is_the_fixed_grid_point_not_the_largest,
+       tests/test_liberty.py::test_checked_point_tables_read_back_with_their_one_point_and_the_header_note,
+       tests/test_steps.py::test_flop_line_loads_on_the_rule_run_by_total_c,
+       tests/test_runner.py::test_key_reads_each_file_once_until_it_changes and
+       tests/test_runner.py::test_jobs_follow_the_cpu_affinity.
+   * - D3-4
+     - The refit stayed in CI while its training points left it: CI's configuration
+       kept ``lines_kit_refit``, whose figure a held-out run never prints.
+     - medium
+     - CI's kit study draws the held-out points alone and judges them with the
+       committed sets, which must carry the current study's stamp; the training
+       points and the refit run under ``make fit`` and in the named run's
+       configuration (bench ``lines_kit_training``, row ``lines_kit_refit``).
+     - Run P of the budget document;
+       tests/test_domains.py::test_the_committed_paper_sets_carry_the_current_stamp,
+       tests/test_kit_lines.py::test_a_heldout_study_runs_the_heldout_points_alone,
+       tests/test_kit_lines.py::test_lines_kit_training_refits_every_set and
+       tests/test_kit_lines.py::test_lines_kit_fails_on_sets_of_another_study.
