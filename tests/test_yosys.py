@@ -9,6 +9,7 @@ CASES = ROOT / "tests" / "cases" / "yosys"
 LIBERTY = CASES / "netcorr_test.lib"
 REGISTERS = CASES / "registers.v"
 BUFFERS = CASES / "buffers.v"
+SAMPLE_REGISTERS = CASES / "sample_registers.v"
 TESTBUF = ("testbuf", "A", "X")
 # the committed libraries, each with the buffer that goes on a fed-through output
 SAMPLES = [(ROOT / "lib" / "netcorr_tt.lib", "sky130_fd_sc_hd__buf_1"),
@@ -65,13 +66,21 @@ def test_netlist(tmp_path, text, message):
         read_netlist(netlist, "top")
 
 
-@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
-def test_sample_registers(tmp_path, liberty, buffer):
+def test_full_library_registers(tmp_path):
+    liberty, buffer = SAMPLES[0]
     mapped = map_design(liberty, REGISTERS, "registers", tmp_path, (buffer, "A", "X"))
     assert mapped["internal"] == {}
     assert mapped["cells"]["sky130_fd_sc_hd__edfxtp_1"] == 1
     assert mapped["cells"]["sky130_fd_sc_hd__dfrtp_4"] + mapped["cells"].get("sky130_fd_sc_hd__sdfxtp_1", 0) == 2
     assert mapped["cells"][buffer] == 2
+
+
+# CI's sample holds dfrtp_4 as its one flop and no logic cell, so its registers have neither an
+# enable nor a scan input; sdfxtp_1 and edfxtp_1 are mapped from the full library above
+@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
+def test_sample_registers(tmp_path, liberty, buffer):
+    mapped = map_design(liberty, SAMPLE_REGISTERS, "sample_registers", tmp_path, (buffer, "A", "X"))
+    assert mapped == {"cells": {"sky130_fd_sc_hd__dfrtp_4": 2, buffer: 2}, "internal": {}}
 
 
 @pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
