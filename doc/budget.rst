@@ -145,6 +145,21 @@ Against run N (6578 s on 8 cores), the levers of section 15 did this:
 - The channel_length fault rebuilds the tt sample alone, the corner whose Liberty the
   arcs check judges.
 
+The named run after run P
+-------------------------
+
+**Run Q** is the named run's ``make char`` at d87baad on cores 2 to 7 (6 workers, beside
+run P), on a cache that held CI's sample, then ``signoff run signoff/netcorr_full.toml``.
+The tt characterisation took 2060 s of tables, pin capacitance and line loads and 111 s
+of drivers, 9182 s of ngspice in 2508 processes; ss took 1608 s and 87 s, 7129 s of
+ngspice in 2364 processes. The first sign-off failed its rebuilt check alone: on the new
+step rule two arcs refine to other grids (dfrtp_4's clear arc 13 x 10 where it was
+12 x 10, edfxtp_1's clock arc 13 x 8 where it was 13 x 9), so the committed full Liberty
+was written again from this run. The second gave ``SIGNOFF PASS``
+(``reports/signoff_full.md``): logic 20 s, liberty 2 s, arcs 28 s, reference 4 s, the
+kit study's refit at both corners (bench lines_kit_training, 319 s cold in the first
+run, 51 s from the cache) and rebuilt 1 s.
+
 Step rule on a flop row
 -----------------------
 
