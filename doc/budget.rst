@@ -99,7 +99,13 @@ with ``SIGNOFF PASS`` and a clean pending check.
      - **2413 s**
      -
 
-Each fault's time, from its patch to its report, with the five sharing the two cores:
+**Run R** repeated run P on a cold clone of 2b1e9ed with the same settings, beside run Q's
+sign-off on cores 2 to 7: 2348 s in all, installs 60 s, tests 144 s, characterisation
+1245 s, line studies 551 s and ``signoff run`` 348 s (the faults 312 s), ending with
+``SIGNOFF PASS``.
+
+Each fault's time in run P, from its patch to its report, with the five sharing the two
+cores:
 
 .. list-table::
    :header-rows: 1
