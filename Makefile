@@ -7,6 +7,7 @@ CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_
 # CI's sample (architecture §15): the paths' cells, the other drive strengths' driver models
 PATH_CELLS ?= buf_8,clkbuf_8,dfrtp_4
 SAMPLED    ?= buf_1,buf_2,buf_4,buf_6,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_16
+SAMPLE_ARGS = --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --lib-dir build/sample/lib
 # the drivers' unseen-line checks: every grid slew and two off it, or CI's four (every or ci)
 CHECK_SLEWS ?= every
 
@@ -37,10 +38,10 @@ char: wires
 char-sample: char-sample-tt char-sample-ss
 
 char-sample-tt: wires
-	$(BIN)/python -m netcorr.cli char --corner tt --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --constraints checked --lib-dir build/sample/lib
+	$(BIN)/python -m netcorr.cli char --corner tt $(SAMPLE_ARGS) --constraints checked
 
 char-sample-ss: wires
-	$(BIN)/python -m netcorr.cli char --corner ss --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --constraints none --no-liberty --lib-dir build/sample/lib
+	$(BIN)/python -m netcorr.cli char --corner ss $(SAMPLE_ARGS) --constraints none --no-liberty
 
 # Old and new step rules side by side on one buf_8 row and one dfrtp_4 clock-to-Q row (the budget document records it).
 bench-char: setup

@@ -169,7 +169,7 @@ def cmd_char(args) -> int:
         liberty.write_library(lib, args.corner, cond.header, kept, pins,
                               {c: kit.area_um2(c) for c in [a.cell for a in kept] + [f.cell for f in kept_flops]},
                               run, kept_flops, {f.cell: kit.sequential(args.corner, f.cell) for f in kept_flops},
-                              CONSTRAINT_NOTES[args.constraints] if kept_flops else "")
+                              CHECKED_NOTE if kept_flops and args.constraints == "checked" else "")
     elif lib.exists():
         lib.unlink()
     misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
@@ -239,14 +239,10 @@ def _families(arcs) -> tuple[str, ...]:
     return tuple(f for f in FAMILIES if count.get(f, 0) >= 2)
 
 
-# what the Liberty header says of the flops' constraint tables
-CONSTRAINT_NOTES = {
-    "full": "",
-    "checked": "Constraint and pulse-width tables hold their checked grid point alone (related pin "
-               "10 ps, constrained pin 400 ps; a pulse at 10 ps), CI's sample; the full tables are the "
-               "named run's (make char).",
-    "none": "",
-}
+# what the Liberty header says of the flops' constraint tables in CI's sample
+CHECKED_NOTE = ("Constraint and pulse-width tables hold their checked grid point alone (related pin 10 ps, "
+                "constrained pin 400 ps; a pulse at 10 ps), CI's sample; the full tables are the named run's "
+                "(make char).")
 
 LANE_JOBS = 3         # ngspice workers a cell lane keeps busy through its refinement rounds
 
@@ -294,9 +290,7 @@ def _paper_gate(result: dict, fits: Path) -> int:
     from .lines.domains import committed, gate, paper_judged, paper_stamp
     from .model.fit import FitError
     try:
-        fitted = committed("paper", fits)
-        if fitted.stamp != paper_stamp():
-            raise FitError(f"{fits}/paper.json was made under another study or method; run make fit")
+        fitted = committed("paper", fits, paper_stamp())
         verdict, w, binned, _ = gate(fitted, paper_judged(result))
     except FitError as e:
         print(f"netcorr lines: {e}", file=sys.stderr)
@@ -351,9 +345,7 @@ def cmd_lines_kit(args) -> int:
             continue
         name = domain_name(c, corner)
         try:
-            fitted = committed(name, Path(args.fits))
-            if fitted.stamp != kit_stamp(c, corner):
-                raise FitError(f"{args.fits}/{name}.json was made under another study or method; run make fit")
+            fitted = committed(name, Path(args.fits), kit_stamp(c, corner))
             verdict, w, _, _ = gate(fitted, heldout)
         except FitError as e:
             print(f"netcorr lines-kit: {e}", file=sys.stderr)

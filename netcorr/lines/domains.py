@@ -193,8 +193,12 @@ def differences(committed: FittedDomain, refit: FittedDomain) -> list[str]:
     return out
 
 
-def committed(name: str, fits: Path = FITS) -> FittedDomain:
-    return load(Path(fits) / f"{name}.json")
+def committed(name: str, fits: Path, stamp: dict) -> FittedDomain:
+    """The committed sets of a domain; sets made under another study or method than ``stamp`` fail."""
+    fitted = load(Path(fits) / f"{name}.json")
+    if fitted.stamp != stamp:
+        raise FitError(f"{fits}/{name}.json was made under another study or method; run make fit")
+    return fitted
 
 
 def studies(build: Path, corners=kit.CORNERS) -> list[tuple[str, str, list[Sample], list[Sample], dict]]:
