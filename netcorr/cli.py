@@ -1,255 +1,44 @@
 from __future__ import annotations
 
 import argparse
-import concurrent.futures as cf
 import json
 import os
-import queue
 import statistics
 import sys
-import time
 from datetime import date
 from pathlib import Path
 
-# every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the flops
-DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
-                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
+from .char.characterise import DEFAULT_CELLS
 
-
-def _run_name(corner: str, cells, jobs: int, check_slews: str, sampled=(), options: str = "") -> str:
-    from .files import revision
-    from .spice.run import cores, ngspice_version
-    also = f" --sampled {','.join(sampled)}" if sampled else ""
-    return (f"`netcorr char --corner {corner} --cells {','.join(cells)}{also} --check-slews {check_slews}{options}` "
-            f"at {revision()}, "
-            f"{ngspice_version()}, {jobs} workers on {cores()} cores, {date.today().isoformat()}")
 
 
 def cmd_char(args) -> int:
-    from .char import drivers as drv
-    from .char import joint, liberty, lineload, nldm, pincap, seqchar
-    from .char.bench import cell_netlist, conditions, full_name
-    from .char.report import write_char_report, write_driver_report, write_flop_report
-    from .char.vectors import flop
-    from .kit import Kit, KitError
-    from .spice.run import Runner
-    from .wires.line import load_lines
+    from .char.characterise import Request, characterise
 
-    build = Path(args.build)
-    cells = [c.strip() for c in args.cells.split(",") if c.strip()]
-    if not cells:
-        raise SystemExit("netcorr char: no cells given")
-    sampled = [c.strip() for c in args.sampled.split(",") if c.strip()]
-    both = sorted(set(cells) & set(sampled))
-    if both:
-        raise SystemExit(f"netcorr char: {', '.join(both)} both in full and sampled")
-    if args.constraints == "none" and not args.no_liberty:
-        raise SystemExit("netcorr char: --constraints none leaves the flops without constraints; give --no-liberty")
-    kit = Kit(args.kit)
-    cond = conditions(kit, args.corner, build, args.parasitics)
-    wires = load_lines(Path(args.wires) / f"{args.corner}.json")
-    fit_lines = drv.fit_loads(wires)
-    every = args.check_slews == "every"
-    runner = Runner(build, jobs=args.jobs, lane=args.corner)
-    options = (f" --constraints {args.constraints}" if args.constraints != "full" else "") + \
-        (" --no-liberty" if args.no_liberty else "")
-    run = _run_name(args.corner, cells, runner.jobs, args.check_slews, sampled, options)
-    times = {}
-    t = time.monotonic()
-
-    # cells on lanes of their own: a cell's refinement rounds leave cores idle that others fill.
-    # Every run folder names the corner, so that two corners can run side by side.
-    lanes = max(1, min(len(cells), runner.jobs // LANE_JOBS))
-    lane_runners = [Runner(build, jobs=max(1, runner.jobs // lanes), lane=f"{args.corner}_lane{i}")
-                    for i in range(lanes)]
-    free = queue.Queue()
-    for r in lane_runners:
-        free.put(r)
-
-    def sequential(cell: str) -> bool:
-        try:
-            kit.sequential(args.corner, cell)
-        except KitError:
-            return False
-        return True
-
-    def one_flop(cell: str, lane):
-        try:
-            tables = seqchar.characterise_flop(lane, kit, cond, cell, build=build, constraints=args.constraints)
-            seqchar.save(tables, build / "char" / args.corner / f"{full_name(cell)}.seq.json")
-            f = flop(kit.sequential(args.corner, cell))
-            netlist = cell_netlist(kit, cond, cell, build)
-            arc = tables.arcs[0]
-            pin = pincap.PinCap(tables.cell, f.clock, args.corner, tables.pins[f.clock]["rise_f"],
-                                tables.pins[f.clock]["fall_f"])
-            data_pin = tables.pins["D"]
-            slews = drv.check_slews(arc.slews, every)
-            grid = [s for s, on in slews if on]
-            fitted = seqchar.line_loads(lane, kit, cond, f, netlist, grid, fit_lines, tables.settle_ohm, "lines")
-
-            # the unseen lines end in a copy of the flop's own data pin, as a buffer's in its own input
-            unseen = drv.unseen_loads(wires, 0.5 * (data_pin["rise_f"] + data_pin["fall_f"]))
-            measured = seqchar.line_loads(lane, kit, cond, f, netlist, [s for s, _ in slews], unseen,
-                                          tables.settle_ohm, f"unseen_{args.check_slews}")
-        finally:
-            runner.started += lane.started
-            runner.hits += lane.hits
-            runner.cpu_s += lane.cpu_s
-        return arc, pin, slews, fitted, unseen, measured, tables
-
-    def one_cell(cell: str):
-        lane = free.get()
-        try:
-            arc = nldm.characterise(lane, kit, cond, cell, build=build)
-            nldm.save(arc, build / "char" / args.corner / f"{full_name(cell)}.json")
-            pin = pincap.characterise(lane, kit, cond, cell, build=build)
-            netlist = cell_netlist(kit, cond, cell, build)
-            slews = drv.check_slews(arc.slews, every)
-            grid = [s for s, on in slews if on]
-            fitted = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, grid,
-                                       fit_lines, arc.settle_ohm)
-            unseen = drv.unseen_loads(wires, pin.mean_f)
-            measured = lineload.simulate_points(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
-                                                [s for s, _ in slews], unseen, arc.settle_ohm,
-                                                f"unseen_{args.check_slews}")
-        finally:
-            free.put(lane)
-        return arc, pin, slews, fitted, unseen, measured, None
-
-    def one_sampled(cell: str):
-        lane = free.get()
-        try:
-            arc = nldm.characterise(lane, kit, cond, cell, build=build, slews=drv.SAMPLE_SLEWS,
-                                    loads=drv.SAMPLE_LOADS, max_rounds=0)
-            pin = pincap.characterise(lane, kit, cond, cell, build=build)
-            netlist = cell_netlist(kit, cond, cell, build)
-            fitted = lineload.simulate(lane, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, list(arc.slews),
-                                       fit_lines, arc.settle_ohm)
-        finally:
-            free.put(lane)
-        return arc, pin, fitted
-
-    # flops one after another on every worker: a constraint round runs a process a case and
-    # clock transition side by side; then the buffers on lanes
-    flops_first = [c for c in cells if sequential(c)]
-    done = []
-    for cell in flops_first:
-        start, lane = time.monotonic(), Runner(build, jobs=runner.jobs, lane=f"{args.corner}_flops")
-        done.append(one_flop(cell, lane))
-        times[f"{full_name(cell)}_s"] = time.monotonic() - start
-        times[f"{full_name(cell)}_cpu_s"] = lane.cpu_s
-    with cf.ThreadPoolExecutor(max_workers=lanes) as pool:
-        buffers = pool.map(one_cell, [c for c in cells if c not in flops_first])
-        samples = list(pool.map(one_sampled, sampled))
-        done += list(buffers)
-    runner.started += sum(r.started for r in lane_runners)
-    runner.hits += sum(r.hits for r in lane_runners)
-    runner.cpu_s += sum(r.cpu_s for r in lane_runners)
-    arcs, pins, kept, missed, flops, kept_flops = [], {}, [], [], [], []
-    for arc, pin, *_, tables in done:
-        if tables is None:
-            pins[(pin.cell, pin.pin)] = pin
-            arcs.append(arc)
-            (missed if arc.worst_between["bound_ratio"] > 1.0 else kept).append(arc)
-            continue
-        flops.append(tables)
-        for a in tables.arcs:
-            pins[(a.cell, a.inpin)] = pincap.PinCap(a.cell, a.inpin, args.corner, tables.pins[a.inpin]["rise_f"],
-                                                    tables.pins[a.inpin]["fall_f"])
-            arcs.append(a)
-        worst = max(tables.arcs, key=lambda a: a.worst_between["bound_ratio"])
-        if worst.worst_between["bound_ratio"] > 1.0:
-            missed.append(worst)
-        else:
-            kept_flops.append(tables)
-    times["cells_s"] = time.monotonic() - t
-    t = time.monotonic()
-    lib = Path(args.lib_dir or build / "lib") / args.corner / f"netcorr_{args.corner}.lib"
-    if (kept or kept_flops) and not args.no_liberty:
-        liberty.write_library(lib, args.corner, cond.header, kept, pins,
-                              {c: kit.area_um2(c) for c in [a.cell for a in kept] + [f.cell for f in kept_flops]},
-                              run, kept_flops, {f.cell: kit.sequential(args.corner, f.cell) for f in kept_flops},
-                              CHECKED_NOTE if kept_flops and args.constraints == "checked" else "")
-    elif lib.exists():
-        lib.unlink()
-    misses = [{"cell": a.cell, "corner": args.corner, "worst_between": a.worst_between} for a in missed]
-    (build / "char" / args.corner / "misses.json").write_text(json.dumps(misses, indent=1))
-    (build / "char" / args.corner / "checked.json").write_text(json.dumps(
-        {"cells": [full_name(c) for c in cells], "sampled": [full_name(c) for c in sampled]}, indent=1))
-
-    # driver models, their unseen lines and the plain Thevenin beside them
-    data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {}, "left_out": {},
-            "fit_lines": [drv.line_record(x) for x in fit_lines]}
-    checks, unseen_lines = [], {}
-    for arc, pin, slews, fitted, unseen, measured, tables in done:
-        plain = drv.plain_fits(arc, cond, fitted, fit_lines, [s for s, on in slews if on], runner.jobs)
-        data["cells"][arc.cell] = drv.driver_record(arc, cond, pin, plain)
-        if tables is not None:
-            data["cells"][arc.cell]["inputs"].update({p: {"Co_rise": c["rise_f"], "Co_fall": c["fall_f"]}
-                                                      for p, c in tables.pins.items()})
-        checks += drv.unseen_checks(arc.cell, arc, cond, measured, unseen, slews, plain)
-        unseen_lines[arc.cell] = [drv.line_record(x) for x in unseen]
-    data["unseen"] = {"lines": unseen_lines, "slews": args.check_slews, "bound_pct": drv.BOUND_PCT,
-                      "bound_s": drv.BOUND_S, "transition_bound": drv.TRANSITION_BOUND, "points": checks}
-    data["sampled"] = {}
-    for arc, pin, fitted in samples:
-        plain = drv.plain_fits(arc, cond, fitted, fit_lines, list(arc.slews), runner.jobs)
-        data["sampled"][arc.cell] = drv.driver_record(arc, cond, pin, plain)
-        pins[(pin.cell, pin.pin)] = pin
-    buffers = [a for a, *_, tables in done if tables is None] + [arc for arc, *_ in samples]
-    families = _families(buffers)
-    data["joint"] = [f.to_json() for f in joint.fit_families(buffers, pins, families)] if families else []
-    hand_arc = next((a for a in buffers if a.cell == full_name(HAND_CELL)), arcs[0])
-    hand_line = next(x for x in next(d for d in done if d[0] is hand_arc)[4] if x.name.startswith(HAND_LINE))
-    data["hand_check"] = drv.stage_hand_checks(runner, cond, hand_arc.cell, hand_arc, HAND_SLEW, hand_line)
-    driver_misses = drv.leave_out_misses(data, checks)
-    (build / "char" / args.corner / "driver_misses.json").write_text(json.dumps(driver_misses, indent=1))
-    drivers_file = build / "char" / args.corner / "drivers.json"
-    drv.save(data, drivers_file)
-    times["drivers_s"] = time.monotonic() - t
-    times["ngspice_processes"] = runner.started
-    times["ngspice_cpu_s"] = runner.cpu_s
-    times["cache_hits"] = runner.hits
-    (build / "char" / args.corner / "times.json").write_text(json.dumps(times, indent=1))
-    reports = Path(args.reports)
-    write_char_report(reports / f"char_{args.corner}.md", arcs, pins, missed, run)
-    if flops:
-        write_flop_report(reports / f"flops_{args.corner}.md", flops, cond, run)
-    write_driver_report(reports / f"drivers_{args.corner}.md", drv.load(drivers_file), cond, run)
-    print(f"netcorr char: no Liberty written (--no-liberty); {len(kept) + len(kept_flops)} cells kept" if args.no_liberty
-          else f"netcorr char: {len(kept) + len(kept_flops)} cells written to {lib}"
-          + (f"; left out: {', '.join(a.cell for a in missed)}" if missed else ""))
-    for m in driver_misses:
+    try:
+        request = Request(corner=args.corner, cells=_names(args.cells), sampled=_names(args.sampled),
+                          check_slews=args.check_slews, constraints=args.constraints, liberty=not args.no_liberty,
+                          lib_dir=Path(args.lib_dir) if args.lib_dir else None, build=Path(args.build),
+                          wires=Path(args.wires), reports=Path(args.reports), kit=args.kit,
+                          parasitics=args.parasitics, jobs=args.jobs)
+    except ValueError as e:
+        raise SystemExit(f"netcorr char: {e}") from None
+    done = characterise(request)
+    kept = len(done.kept)
+    print(f"netcorr char: no Liberty written (--no-liberty); {kept} cells kept" if done.library is None
+          else f"netcorr char: {kept} cells written to {done.library}"
+          + (f"; left out: {', '.join(done.missed)}" if done.missed else ""))
+    for m in done.driver_misses:
         print(f"netcorr char: driver of {m['cell']} {m['edge']} left out: {'; '.join(m['reasons'])}")
+    runner = done.runner
     print(f"netcorr char: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits, "
-          f"{times['cells_s']:.1f} s tables, pin capacitance and line loads, {times['drivers_s']:.1f} s drivers and checks")
+          f"{done.times['cells_s']:.1f} s tables, pin capacitance and line loads, "
+          f"{done.times['drivers_s']:.1f} s drivers and checks")
     return 0
 
 
-def _families(arcs) -> tuple[str, ...]:
-    """The buffer families with two drive strengths or more among the characterised cells."""
-    from .char.joint import FAMILIES, drive_strength
-    count = {}
-    for a in arcs:
-        family, _ = drive_strength(a.cell)
-        count[family] = count.get(family, 0) + 1
-    skipped = [f for f in FAMILIES if 0 < count.get(f, 0) < 2]
-    for f in skipped:
-        print(f"netcorr char: no joint Ro, Co for {f}: one drive strength characterised", file=sys.stderr)
-    return tuple(f for f in FAMILIES if count.get(f, 0) >= 2)
-
-
-# what the Liberty header says of the flops' constraint tables in CI's sample
-CHECKED_NOTE = ("Constraint and pulse-width tables hold their checked grid point alone (related pin 10 ps, "
-                "constrained pin 400 ps; a pulse at 10 ps), CI's sample; the full tables are the named run's "
-                "(make char).")
-
-LANE_JOBS = 3         # ngspice workers a cell lane keeps busy through its refinement rounds
-
-# the hand check's stage: the path repeater on the most shielded unseen line at one grid slew
-HAND_CELL = "buf_8"
-HAND_LINE = "met2_w0.14_3000um"
-HAND_SLEW = 0.18e-9
+def _names(text: str) -> tuple[str, ...]:
+    return tuple(c.strip() for c in text.split(",") if c.strip())
 
 
 def _lines_run(command: str, jobs: int) -> str:
@@ -304,7 +93,7 @@ def _paper_gate(result: dict, fits: Path) -> int:
 
 
 def cmd_lines_kit(args) -> int:
-    from .char.drivers import load
+    from .drivers.checks import load
     from .lines import kit
     from .lines.domains import (BINS, committed, differences, domain_name, fit_domain, gate, kit_judged, kit_samples,
                                 kit_stamp)
@@ -422,7 +211,8 @@ def cmd_signoff_report(args) -> int:
 
 
 def cmd_gap(args) -> int:
-    from .char import gap, nldm, seqchar
+    from .char import gap, nldm
+    from .seq import tables as seqchar
     from .char.bench import conditions
     from .kit import Kit, KitError
     from .spice.run import Runner

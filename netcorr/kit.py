@@ -10,6 +10,10 @@ from .files import write_if_changed
 LIBRARY = "sky130_fd_sc_hd"
 
 
+def full_name(cell: str) -> str:
+    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+
+
 class KitError(RuntimeError):
     """A kit file or fact that is missing or cannot be read."""
 

@@ -3,9 +3,9 @@ import math
 import pytest
 from scipy.integrate import solve_ivp
 
-from netcorr.char.ceff import CeffError, DriverTable, PiModel, PiResponse, stage, thevenin_at
-from netcorr.char.drivers import TRANSITION_BOUND, bound_ratio, check_slews, transition_effect, verdict, worst
-from netcorr.char.thevenin import thevenin_delay_slew
+from netcorr.drivers.ceff import CeffError, DriverTable, PiModel, PiResponse, stage, thevenin_at
+from netcorr.drivers.checks import TRANSITION_BOUND, bound_ratio, check_slews, transition_effect, verdict, worst
+from netcorr.drivers.thevenin import thevenin_delay_slew
 from netcorr.kit import Kit
 
 PS = 1e-12

@@ -2,12 +2,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from netcorr.char import drivers, nldm
+from netcorr.char import nldm
+from netcorr.drivers import checks as drivers
 from netcorr.char.bench import conditions
 from netcorr.kit import Kit
 from netcorr.char.startup import measure_startup
 from netcorr.spice.run import Runner
-from netcorr.char.thevenin import thevenin_delay_slew
+from netcorr.drivers.thevenin import thevenin_delay_slew
 
 SLEWS = [10e-12, 100e-12, 300e-12]
 LOADS = [1e-15, 10e-15, 100e-15]
@@ -182,7 +183,7 @@ def test_slope_ratio_by_hand():
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_stage_second_simulations(tt, edge):
     """Ceff, pin time and far end of one stage against ngspice running the stage's own source."""
-    from netcorr.char.ceff import DriverTable, PiModel, stage
+    from netcorr.drivers.ceff import DriverTable, PiModel, stage
     from netcorr.wires.ladder import LineLoad
     from netcorr.wires.line import Line
     cond, runner = tt

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from netcorr.char.joint import (
+from netcorr.drivers.joint import (
     delay_slope,
     drive_strength,
     fit_families,

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from netcorr import cli
-from netcorr.char import drivers
+from netcorr.drivers import checks as drivers
 from netcorr.lines import bench, domains, kit
 from netcorr.lines.bench import TF, Point, ladder_deck, ltra_as_rc, ltra_deck, stop_time
 from netcorr.lines.kit import CL_F, LENGTH_UM, MARGIN, RTR_OHM, TRISE_S, KitPoint, sample, seeds, uncovered

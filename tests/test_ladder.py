@@ -6,12 +6,12 @@ import numpy as np
 import pytest
 
 from netcorr.char.bench import Conditions
-from netcorr.char.ceff import DriverTable
-from netcorr.char.drivers import (UNSEEN_LINES, bound_ratio, fit_loads, leave_out_misses, save, table_record,
+from netcorr.drivers.ceff import DriverTable
+from netcorr.drivers.checks import (UNSEEN_LINES, bound_ratio, fit_loads, leave_out_misses, save, table_record,
                                   unseen_loads, worst)
-from netcorr.char.drivers import load as load_drivers
-from netcorr.char.lineload import ladder_text, thevenin_line_deck
-from netcorr.char.thevenin import fit_thevenin, thevenin_delay_slew
+from netcorr.drivers.checks import load as load_drivers
+from netcorr.drivers.lineload import ladder_text, thevenin_line_deck
+from netcorr.drivers.thevenin import fit_thevenin, thevenin_delay_slew
 from netcorr.kit import Kit
 from netcorr.spice.run import SpiceError, run_deck
 from netcorr.wires.ladder import SHORT_RAMP, LadderResponse, LineLoad, line_delay_slew
@@ -300,7 +300,7 @@ def test_leave_out_needs_a_check():
 
 def test_line_deck_text(tmp_path):
     from netcorr.char.bench import conditions
-    from netcorr.char.lineload import line_deck
+    from netcorr.drivers.lineload import line_deck
     kit = Kit()
     cond = conditions(kit, "tt", tmp_path)
     netlist = tmp_path / "cell.spice"

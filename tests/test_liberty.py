@@ -281,7 +281,7 @@ def constraint(kind, edge, base):
 
 
 def made_up_flop():
-    from netcorr.char.seqchar import FlopTables
+    from netcorr.seq.tables import FlopTables
     clock = made_up_arc()
     clock.cell, clock.inpin, clock.outpin = FLOP, "CLK", "Q"
     clear = made_up_arc()

@@ -307,9 +307,10 @@ def test_key_of_a_deck_whose_file_went_missing(tmp_path, monkeypatch):
 def test_jobs_follow_the_cpu_affinity(tmp_path, monkeypatch):
     import os
     from netcorr import cli
+    from netcorr.char.characterise import run_name
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
     runner = Runner(tmp_path / "build")
     assert runner.jobs == 2
-    assert "2 workers on 2 cores" in cli._run_name("tt", ["buf_8"], runner.jobs, "grid")
+    assert "2 workers on 2 cores" in run_name("tt", ["buf_8"], runner.jobs, "grid")
     assert "2 workers on 2 cores" in cli._lines_run("netcorr lines", runner.jobs)
     assert "3 workers on 2 cores" in cli._lines_run("netcorr lines", Runner(tmp_path / "build", jobs=3).jobs)

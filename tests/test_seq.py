@@ -2,13 +2,13 @@ import math
 
 import pytest
 
-from netcorr.char import seq
-from netcorr.char import seqchar as seq_char
-from netcorr.char.function import Expression, FunctionError
-from netcorr.char.seq import Group, Search, SearchError, Trial, least_pulse, pulse_width, search
-from netcorr.char.seqbench import GRID, Edge, Point, Wave
-from netcorr.char import vectors
-from netcorr.char.vectors import VectorError, cases, flop
+from netcorr.seq import search as seq
+from netcorr.seq import tables as seq_char
+from netcorr.seq.function import Expression, FunctionError
+from netcorr.seq.search import Group, Search, SearchError, Trial, least_pulse, pulse_width, search
+from netcorr.seq.bench import GRID, Edge, Point, Wave
+from netcorr.seq import vectors
+from netcorr.seq.vectors import VectorError, cases, flop
 from netcorr.kit import KitError, Sequential, read_sequential
 from netcorr.spice.run import SpiceError
 

@@ -6,10 +6,10 @@ import pytest
 from netcorr.char.bench import conditions, netlist_copy, spice_num
 from netcorr.char.benchmark import worst_change
 from netcorr.char.nldm import LOAD_AXIS, QUANTITIES, SLEW_AXIS, nldm_deck
-from netcorr.char.seqbench import STEP_SKEW, seq_deck
-from netcorr.char.seqchar import CLEAR_QUANTITIES, CLOCK_QUANTITIES, _nldm_values, clock_to_q_point, row_deck
+from netcorr.seq.bench import STEP_SKEW, seq_deck
+from netcorr.seq.tables import CLEAR_QUANTITIES, CLOCK_QUANTITIES, _nldm_values, clock_to_q_point, row_deck
 from netcorr.char.steps import FIRST_TMAX, TMAX_CEILING, first_lines, next_tmax, update_lines
-from netcorr.char.vectors import flop
+from netcorr.seq.vectors import flop
 from netcorr.kit import Kit
 from netcorr.spice.run import Deck, Runner, SpiceError, run_deck
 from netcorr.wires.ladder import LineLoad

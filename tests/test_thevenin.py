@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from netcorr.char.thevenin import (
+from netcorr.drivers.thevenin import (
     TheveninFit,
     fit_thevenin,
     ramp_rc_crossing,
@@ -236,7 +236,7 @@ def test_reported_fit_errors_match_a_recomputation():
 
 @pytest.mark.parametrize("trise, tau", [(0.0, 10e-12), (20e-12, 10e-12), (10e-12, 30e-12)])
 def test_scalar_response_is_the_array_one(trise, tau):
-    from netcorr.char.thevenin import _ramp_rc_scalar
+    from netcorr.drivers.thevenin import _ramp_rc_scalar
     for t in (1e-13, 0.999 * trise, trise + 1e-15, 1.001 * trise + 1e-13, 5 * tau, 40 * tau):
         if t > 0:
             assert _ramp_rc_scalar(t, trise, tau) == pytest.approx(ramp_rc_response(t, trise, tau), abs=1e-15)

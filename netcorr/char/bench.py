@@ -5,8 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..files import write_if_changed
-from ..kit import Header, Kit, KitError, LIBRARY, corner_of
+from ..kit import Header, Kit, KitError, LIBRARY, corner_of, full_name
 from ..spice.run import SpiceError
+from .extracted import extracted_netlist
 
 
 @dataclass(frozen=True)
@@ -79,13 +80,8 @@ def netlist_copy(kit: Kit, cell: str, build: Path) -> Path:
 def cell_netlist(kit: Kit, cond: Conditions, cell: str, build: Path) -> Path:
     """The netlist that characterisation simulates: the kit's, or its layout extracted with C."""
     if cond.parasitics == "c":
-        from .extracted import extracted_netlist
         return extracted_netlist(kit, cell, cond.corner, build)
     return netlist_copy(kit, cell, build)
-
-
-def full_name(cell: str) -> str:
-    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
 
 
 def instance(kit: Kit, cell: str, inpin: str, outpin: str) -> str:

@@ -11,8 +11,8 @@ from ..kit import Kit
 from ..spice.run import Runner, run_deck
 from .bench import conditions, netlist_copy
 from .nldm import LOAD_AXIS, QUANTITIES, _timing, nldm_deck
-from .seqchar import CLOCK_QUANTITIES, _nldm_values, probe_settle_ohm, row_deck
-from .vectors import flop
+from ..seq.tables import CLOCK_QUANTITIES, _nldm_values, probe_settle_ohm, row_deck
+from ..seq.vectors import flop
 
 # the fixed samples: one buf_8 row and dfrtp_4's clock-to-output row at a 10 ps input over the
 # load axis and its midpoints

@@ -9,10 +9,9 @@ from collections import Counter
 from pathlib import Path
 
 from ..files import write_if_changed
-from ..kit import Kit, KitError
+from ..kit import Kit, KitError, full_name
 from ..wires.extract import STYLES, TIMEOUT_S, magic, magic_version
 from ..wires.line import WireError
-from .bench import full_name
 
 
 class ExtractError(RuntimeError):

@@ -4,8 +4,8 @@ import math
 import statistics
 from dataclasses import asdict, dataclass
 
-from .nldm import ArcTables
-from .pincap import PinCap
+from ..char.nldm import ArcTables
+from ..char.pincap import PinCap
 
 EDGES = ("rise", "fall")
 # the minimum repeater's buffer families, each fitted apart

@@ -3,8 +3,8 @@ from __future__ import annotations
 from dataclasses import asdict, dataclass
 
 from ..spice.run import Runner, SpiceError
-from .bench import Conditions
-from .seqbench import Measure, Point, Wave
+from ..char.bench import Conditions
+from .bench import Measure, Point, Wave
 from .vectors import Case, Flop, PulseCase
 
 CONSTRAINT_SLEWS = (0.01e-9, 0.40e-9, 1.50e-9)   # related and constrained pin transitions, s

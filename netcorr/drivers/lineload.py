@@ -5,9 +5,9 @@ from pathlib import Path
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad
-from .bench import Conditions, check_point, full_name, instance, spice_num
-from .nldm import SETTLE_TAUS, _timing
-from .steps import first_lines, update_lines
+from ..char.bench import Conditions, check_point, full_name, instance, spice_num
+from ..char.nldm import SETTLE_TAUS, _timing
+from ..char.steps import first_lines, update_lines
 
 QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from ..wires.ladder import LadderResponse, LineLoad
-from .table import bilinear
+from ..char.table import bilinear
 from .thevenin import ramp_rc_crossing
 
 # the fixed point of Ceff: rounds are counted, and a stage that has not settled by then is an error

@@ -9,15 +9,15 @@ from pathlib import Path
 from ..kit import Kit
 from ..spice.run import Runner, SpiceError
 from ..wires.ladder import LineLoad
-from . import nldm
-from .bench import Conditions, cell_netlist, full_name, settled
-from .lineload import line_timing
-from .nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
-from .pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
-from .seq import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,
+from ..char import nldm
+from ..char.bench import Conditions, cell_netlist, full_name, settled
+from ..drivers.lineload import line_timing
+from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
+from ..char.pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
+from .search import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,
                   clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome, ramp, search)
-from .seqbench import Measure, Point, Wave, seq_deck
-from .steps import next_tmax
+from .bench import Measure, Point, Wave, seq_deck
+from ..char.steps import next_tmax
 from .vectors import Case, Flop, cases, flop, pulse_cases
 
 CLOCK_QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")

@@ -10,11 +10,11 @@ from pathlib import Path
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad, line_delay_slew
 from ..wires.line import Line, find
-from .bench import Conditions, spice_num
+from ..char.bench import Conditions, spice_num
 from .ceff import CeffError, DriverTable, PiModel, Stage, far_end, stage
 from .lineload import thevenin_line_deck
-from .nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
-from .pincap import PinCap
+from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
+from ..char.pincap import PinCap
 from .thevenin import fit_thevenin, thevenin_delay_slew
 
 EDGES = ("rise", "fall")

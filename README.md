@@ -136,10 +136,13 @@ failed is listed in `signoff/pending`; it is not a sign-off.
                              exact line), kit.py (kit domain), domains.py (samples, bins, fits, refit check),
                              report.py, fitreport.py
     netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
-    netcorr/char/            nldm.py, steps.py, pincap.py, lineload.py, thevenin.py, drivers.py, liberty.py,
-                             report.py, startup.py, benchmark.py; flops: function.py (Liberty functions),
-                             vectors.py (the benches' input vectors), seqbench.py (decks), seq.py (benches
-                             and the lockstep search), seqchar.py; extracted.py and gap.py (the corner gap)
+    netcorr/char/            characterise.py (one corner's characterisation), nldm.py, steps.py, pincap.py,
+                             liberty.py, report.py, startup.py, benchmark.py; extracted.py and gap.py (the corner gap)
+    netcorr/seq/             the flops: function.py (Liberty functions), vectors.py (the benches' input vectors),
+                             bench.py (decks), search.py (the lockstep search), tables.py (clock-to-Q, constraints,
+                             pulse widths, the Q line loads)
+    netcorr/drivers/         output.py (the DC output characteristic), ceff.py, thevenin.py, joint.py (Ro and Co),
+                             lineload.py, checks.py (unseen lines, hand checks), models.py (driver files)
     netcorr/yosys.py         Yosys mapping of a small design onto a written Liberty
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
