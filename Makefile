@@ -11,7 +11,7 @@ SAMPLE_ARGS = --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --lib-
 # the drivers' unseen-line checks: every grid slew and two off it, or CI's four (every or ci)
 CHECK_SLEWS ?= every
 
-.PHONY: all setup wires char char-sample char-sample-tt char-sample-ss bench-char lines fit test signoff signoff-full pending clean
+.PHONY: all setup wires char char-sample char-sample-tt char-sample-ss driver-rule bench-char lines fit test signoff signoff-full pending clean
 
 # The main job: wires, every repeater at tt and ss, and the line studies.
 all: char lines
@@ -42,6 +42,12 @@ char-sample-tt: wires
 
 char-sample-ss: wires
 	$(BIN)/python -m netcorr.cli char --corner ss $(SAMPLE_ARGS) --constraints none --no-liberty
+
+# The rule for the driver's R: every candidate on the training loads at both corners (reports/driver_rule.md),
+# and the fresh unseen lines' far-end transition estimates (tests/cases/drivers/unseen_estimates.json). It
+# fails where the figures choose another rule than the model's. Commit both after it.
+driver-rule: wires
+	$(BIN)/python -m netcorr.cli driver-rule --corners tt,ss
 
 # Old and new step rules side by side on one buf_8 row and one dfrtp_4 clock-to-Q row (the budget document records it).
 bench-char: setup

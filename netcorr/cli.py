@@ -37,6 +37,40 @@ def cmd_char(args) -> int:
     return 0
 
 
+def cmd_driver_rule(args) -> int:
+    from .char.bench import conditions
+    from .drivers.checks import choose, training_summary
+    from .drivers.models import ESTIMATED_CELLS, estimates, training_study
+    from .files import atomic_write
+    from .drivers.report import write_rule_report
+    from .drivers.resistance import CHOSEN
+    from .files import revision
+    from .kit import Kit
+    from .spice.run import Runner, cores, ngspice_version
+    from .wires.line import load_lines
+
+    kit = Kit(args.kit)
+    build = Path(args.build)
+    points, judged = [], []
+    for corner in _names(args.corners):
+        cond = conditions(kit, corner, build)
+        runner = Runner(build, jobs=args.jobs, lane=corner)
+        wires = load_lines(Path(args.wires) / f"{corner}.json")
+        found, done, curves = training_study(runner, kit, cond, list(_names(args.cells)), build, wires)
+        points += [dict(p, corner=corner) for p in found]
+        judged += estimates(done, cond, curves, wires, ESTIMATED_CELLS)
+    pick = choose(training_summary(points))
+    run = (f"`netcorr driver-rule --corners {args.corners} --cells {args.cells}` at {revision()}, "
+           f"{ngspice_version()}, {runner.jobs} workers on {cores()} cores, {date.today().isoformat()}")
+    write_rule_report(Path(args.reports) / "driver_rule.md", points, pick, CHOSEN.name, run)
+    print(f"netcorr driver-rule: the training figures choose {pick}; the model uses {CHOSEN.name}")
+    if pick != CHOSEN.name:
+        return 1
+    atomic_write(Path(args.estimates), json.dumps({"generated": f"by netcorr driver-rule from the run {run}",
+                                                   "estimates": judged}, indent=1) + "\n")
+    return 0
+
+
 def _names(text: str) -> tuple[str, ...]:
     return tuple(c.strip() for c in text.split(",") if c.strip())
 
@@ -305,6 +339,18 @@ def main(argv=None) -> int:
     c.add_argument("--parasitics", choices=("none", "c"), default="none",
                    help="the kit's netlist, or its layout extracted with C (the corner gap study)")
     c.set_defaults(func=cmd_char)
+    dr = sub.add_parser("driver-rule", help="the candidate rules for the driver's R on the training loads, both "
+                                            "corners (reports/driver_rule.md); fails if the model uses another")
+    dr.add_argument("--corners", default="tt,ss")
+    dr.add_argument("--cells", default=",".join(DEFAULT_CELLS))
+    dr.add_argument("--jobs", type=int, default=None)
+    dr.add_argument("--build", default="build")
+    dr.add_argument("--reports", default="reports")
+    dr.add_argument("--wires", default="build/wires")
+    dr.add_argument("--kit", default=None)
+    dr.add_argument("--estimates", default="tests/cases/drivers/unseen_estimates.json",
+                    help="where the fresh lines' far-end transition estimates go (design review D3-5)")
+    dr.set_defaults(func=cmd_driver_rule)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
     sub.add_parser("derive", help="re-derive the unified model's constants in sympy (reports/derivation.md)")
     ln = sub.add_parser("lines", help="the paper-domain line study: ladder and LTRA over Latin hypercubes")

@@ -54,7 +54,7 @@ def assert_reproduces(driver):
         for c in LOADS + (25.5 * FF,):
             source = thevenin_at(driver, slew, c, rd)
             delay, transition = driver.at(slew, c)
-            closed = thevenin_delay_slew(source.t0, source.trise, source.rd, c, lo=driver.lo, mid=driver.mid,
+            closed = thevenin_delay_slew(source.t0, source.trise, source.r, c, lo=driver.lo, mid=driver.mid,
                                          hi=driver.hi)
             assert closed == pytest.approx((delay, transition), rel=1e-9), (slew, c)
             assert source.trise > 0
@@ -155,7 +155,7 @@ def pi_rates(pi, rd, source):
 def test_stage_against_a_second_simulation():
     driver = table()
     st = stage(driver, 150 * PS, NEAR_END)
-    t0, trise, rd = st.source.t0, st.source.trise, st.source.rd
+    t0, trise, rd = st.source.t0, st.source.trise, st.source.r
     assert t0 > 0
 
     # the stage's own source from time 0, the input's mid crossing
@@ -255,7 +255,7 @@ def test_bound_ratio_just_past_each_limit(truth, off, passes):
 
 
 def point(slew=70 * PS, error=None, ratio=0.4, effect=0.005, line="met2_w0.14_800um"):
-    row = dict(cell="buf_4", edge="rise", slew=slew, line=line, error=error)
+    row = dict(cell="buf_4", edge="rise", slew=slew, line=line, error=error, seen=False)
     if error is None:
         row.update(rel=0.01, ratio=ratio, effect=effect)
     return row

@@ -57,30 +57,30 @@ def test_sample_of_a_class_without_wires_fails():
         sample(LINES, "top", "train", 301, 4)
 
 
-def cell_of(rd=2000.0, co=2e-15):
-    return {"outputs": {"X": {"related_pin": "A", "edges": {"rise": {"rd": [rd, 2150.0, 2420.0]},
-                                                            "fall": {"rd": [1500.0, 1610.0, 1830.0]}}}},
+def cell_of(r=2000.0, co=2e-15):
+    return {"outputs": {"X": {"related_pin": "A", "edges": {"rise": {"r": r}, "fall": {"r": 1500.0}}}},
             "inputs": {"A": {"Co_rise": co, "Co_fall": 2.1e-15}}}
 
 
-def unseen_of(trise=50e-12, error=None, length_um=2000.0):
-    point = dict(cell="buf_4", edge="rise", line="met3_w0.3_2000um", slew=70e-12, trise=trise, error=error,
-                 effect=None if error else 0.004)
+def unseen_of(trise=50e-12, error=None, length_um=2000.0, stage_r=1800.0):
+    point = dict(cell="buf_4", edge="rise", line="met3_w0.3_2000um", slew=70e-12, trise=trise, r=stage_r,
+                 error=error, effect=None if error else 0.004)
     lines = [dict(name="met2_w0.14_800um", length_um=800.0), dict(name="met3_w0.3_2000um", length_um=length_um)]
-    return {"points": [point, dict(point, cell="buf_2", edge="fall", trise=41e-12, error=None, effect=-0.003)],
+    return {"points": [point, dict(point, cell="buf_2", edge="fall", trise=41e-12, r=1400.0, error=None,
+                                   effect=-0.003)],
             "lines": {"buf_2": lines[:1], "buf_4": lines}}
 
 
-def drivers_with(group="cells", rd=2000.0, co=2e-15, **unseen):
-    data = {"cells": {"buf_2": cell_of()}, "left_out": {"buf_8": cell_of()}, "sampled": {"buf_1": cell_of()},
-            "unseen": unseen_of(**unseen)}
-    data[group]["buf_4"] = cell_of(rd, co)
+def drivers_with(group="cells", r=2000.0, co=2e-15, **unseen):
+    data = {"cells": {"buf_2": cell_of()}, "sampled": {"buf_1": cell_of()}, "unseen": unseen_of(**unseen)}
+    data[group]["buf_4"] = cell_of(r, co)
     return data
 
 
-@pytest.mark.parametrize("group", ["cells", "left_out", "sampled"])
+@pytest.mark.parametrize("group", ["cells", "sampled"])
 @pytest.mark.parametrize("key, low, high, label", [
-    ("rd", *RTR_OHM, "buf_4 X rise: Rd"),
+    ("r", *RTR_OHM, "buf_4 X rise: R"),
+    ("stage_r", *RTR_OHM, "buf_4 rise on met3_w0.3_2000um at 70 ps: R"),
     ("co", *CL_F, "buf_4 A Co_rise:"),
     ("trise", *TRISE_S, "buf_4 rise on met3_w0.3_2000um at 70 ps: Trise"),
 ])
@@ -118,8 +118,8 @@ def test_uncovered_unseen_line_length(length_um, covered):
         assert len(found) == 1 and found[0].startswith("unseen line met3_w0.3_2000um: length")
 
 
-@pytest.mark.parametrize("key", ["left_out", "sampled", "unseen"])
-def test_uncovered_without_left_out_or_unseen_fails(key):
+@pytest.mark.parametrize("key", ["cells", "sampled", "unseen"])
+def test_uncovered_without_a_group_or_unseen_fails(key):
     data = drivers_with()
     del data[key]
     with pytest.raises(KeyError):

@@ -7,9 +7,10 @@ import pytest
 
 from netcorr.char.bench import Conditions
 from netcorr.drivers.ceff import DriverTable
-from netcorr.drivers.checks import (UNSEEN_LINES, bound_ratio, fit_loads, leave_out_misses, save, table_record,
+from netcorr.drivers.checks import (SEEN_LINES, bound_ratio, fit_loads, judge, save, table_record,
                                   unseen_loads, worst)
 from netcorr.drivers.checks import load as load_drivers
+from netcorr.drivers.output import Curve, Discharge, EdgeResult, Supply, edge_json
 from netcorr.drivers.lineload import ladder_text, thevenin_line_deck
 from netcorr.drivers.thevenin import fit_thevenin, thevenin_delay_slew
 from netcorr.kit import Kit
@@ -133,7 +134,9 @@ def test_fit_and_unseen_loads_take_their_widths():
     wide = Line("met1", 0.56, r=0.2e6, c=100e-12)
     met2 = {w: Line("met2", w, r=0.13e6 / w, c=(70 + 30 * w) * 1e-12) for w in (0.14, 0.56)}
     met3_wide = Line("met3", 1.2, r=0.05e6, c=110e-12)
-    lines = [wide, MET1, MET3, MET5, met2[0.14], met2[0.56], met3_wide]
+    fresh = [Line("met1", 0.28, r=0.45e6, c=88e-12), Line("met3", 0.6, r=0.08e6, c=89e-12),
+             Line("met4", 0.3, r=0.16e6, c=76e-12), Line("met5", 3.2, r=0.009e6, c=98e-12)]
+    lines = [wide, MET1, MET3, MET5, met2[0.14], met2[0.56], met3_wide] + fresh
     wires = {("met2", 0.14): met2[0.14], ("met2", 0.56): met2[0.56], ("met3", 0.3): MET3,
              ("met3", 1.2): met3_wide, ("met5", 1.6): MET5}
 
@@ -141,13 +144,13 @@ def test_fit_and_unseen_loads_take_their_widths():
     assert [(x.line, x.length_m, x.cl) for x in fit] == [(MET1, 200e-6, 0.0), (MET1, 500e-6, 0.0),
                                                           (MET1, 1000e-6, 0.0), (MET5, 1000e-6, 0.0),
                                                           (MET5, 2500e-6, 0.0), (MET5, 5000e-6, 0.0)]
-    unseen = unseen_loads(lines, 2.5e-15)
-    assert [(x.line, x.length_m, x.cl) for x in unseen] == [(wires[(layer, width)], length, 2.5e-15)
-                                                             for layer, width, length in UNSEEN_LINES]
+    unseen = unseen_loads(lines, 2.5e-15, True)
+    assert [(x.line, x.length_m, x.cl) for x in unseen[-len(SEEN_LINES):]] == [
+        (wires[(layer, width)], length, 2.5e-15) for layer, width, length in SEEN_LINES]
 
     # a width that was not extracted
     with pytest.raises(WireError, match="met2 at 0.56"):
-        unseen_loads([x for x in lines if x is not met2[0.56]], 2.5e-15)
+        unseen_loads([x for x in lines if x is not met2[0.56]], 2.5e-15, True)
     with pytest.raises(WireError, match="met5"):
         fit_loads([wide, MET1, MET3])
 
@@ -241,8 +244,16 @@ DRIVER = DriverTable(slews=(15e-12, 90e-12, 420e-12), loads=(2e-15, 11e-15, 48e-
                                  (23.7e-12, 36.2e-12, 95.8e-12, 272.4e-12)))
 
 
+def output_record(edge):
+    curve = Curve(edge=edge, vdd=1.8, points=tuple((0.018 * k, 1e-4 * k * (1 + 0.01 * k)) for k in range(1, 51)))
+    return edge_json(EdgeResult(level=1.8 if edge == "rise" else 0.0, curve=curve,
+                                supply=Supply("vpwr" if edge == "rise" else "vgnd", "x", 1.0, 0.0),
+                                discharge=Discharge(8e-12, 2e-9, 180.0, 2e-9, 1.0, 5e-11)))
+
+
 def cell_record():
-    edges = {edge: dict(table=table_record(DRIVER), rd=DRIVER.rd_bins(),
+    edges = {edge: dict(table=table_record(DRIVER), rd=DRIVER.rd_bins(), r=1200.0, rule="range 0.05-0.3",
+                        output=output_record(edge), verdict=dict(kept=True, reasons=[]),
                         plain=[dict(slew=90e-12, t0=t0, trise=24e-12, rtr=1650.0)])
              for edge, t0 in (("rise", 41e-12), ("fall", 37e-12))}
     return {"outputs": {"X": {"related_pin": "A", "edges": edges}},
@@ -250,52 +261,48 @@ def cell_record():
 
 
 def driver_data(*cells):
-    return {"corner": "tt", "fit_lines": [], "unseen": {"points": [], "lines": {}}, "hand_check": [],
-            "cells": {c: cell_record() for c in cells}, "left_out": {}, "sampled": {}}
+    return {"corner": "tt", "vdd": 1.8, "rule": "range 0.05-0.3", "fit_lines": [], "unseen": {"points": [], "lines": {}},
+            "training": {"rules": [], "points": []}, "hand_check": [], "cells": {c: cell_record() for c in cells},
+            "sampled": {}}
 
 
-def unseen_point(cell, edge, model, truth=100e-12):
-    return dict(cell=cell, edge=edge, slew=90e-12, line="met3_w0.3_2000um", error=None,
+def unseen_point(cell, edge, model, truth=100e-12, seen=False):
+    return dict(cell=cell, edge=edge, slew=90e-12, line="met3_w0.3_2000um", error=None, seen=seen,
                 rel=(model - truth) / truth, ratio=bound_ratio(model, truth), effect=0.004)
 
 
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
 @pytest.mark.parametrize("model, missed", [(105.01e-12, True), (94.99e-12, True), (104.99e-12, False),
                                            (95.01e-12, False)])
-def test_leave_out_just_past_the_bound(edge, other, model, missed):
+def test_judge_just_past_the_bound_keeps_every_edge(edge, other, model, missed):
     data = driver_data("buf_8")
-    before = copy.deepcopy(data["cells"]["buf_8"])
-    misses = leave_out_misses(data, [unseen_point("buf_8", edge, model), unseen_point("buf_8", other, 101e-12)])
-    kept = data["cells"]["buf_8"]["outputs"]["X"]["edges"]
+    misses = judge(data, [unseen_point("buf_8", edge, model), unseen_point("buf_8", other, 101e-12)])
+    edges = data["cells"]["buf_8"]["outputs"]["X"]["edges"]
+    assert set(edges) == {"rise", "fall"}
+    assert edges[other]["verdict"] == dict(kept=True, reasons=[])
+    assert edges[edge]["verdict"]["kept"] is not missed
     if not missed:
-        assert data["cells"]["buf_8"] == before
-        assert data["left_out"] == {} and misses == []
+        assert misses == []
         return
-
-    # only the missing edge moves
-    assert kept == {other: before["outputs"]["X"]["edges"][other]}
-    assert data["left_out"]["buf_8"] == {"outputs": {"X": {"related_pin": "A", "edges": {
-        edge: before["outputs"]["X"]["edges"][edge]}}}, "inputs": before["inputs"]}
     assert [(m["cell"], m["edge"], m["corner"]) for m in misses] == [("buf_8", edge, "tt")]
     assert misses[0]["worst"]["rel"] == pytest.approx((model - 100e-12) / 100e-12, rel=1e-12)
 
 
-def test_leave_out_of_both_edges_removes_the_cell():
-    data = driver_data("buf_8", "clkbuf_8")
-    checks = [unseen_point("buf_8", edge, 106e-12) for edge in ("rise", "fall")]
-    checks += [unseen_point("clkbuf_8", edge, 102e-12) for edge in ("rise", "fall")]
-    misses = leave_out_misses(data, checks)
-    assert list(data["cells"]) == ["clkbuf_8"]
-    assert set(data["left_out"]["buf_8"]["outputs"]["X"]["edges"]) == {"rise", "fall"}
-    assert [(m["cell"], m["edge"]) for m in misses] == [("buf_8", "rise"), ("buf_8", "fall")]
+def test_a_seen_line_is_not_judged():
+    data = driver_data("buf_8")
+    points = [unseen_point("buf_8", e, 101e-12) for e in ("rise", "fall")]
+    misses = judge(data, points + [unseen_point("buf_8", "rise", 130e-12, seen=True)])
+    assert misses == []
+    with pytest.raises(ValueError, match="no unseen-line points"):
+        judge(driver_data("buf_8"), [unseen_point("buf_8", e, 101e-12, seen=True) for e in ("rise", "fall")])
 
 
-def test_leave_out_needs_a_check():
-    checks = [unseen_point("buf_8", edge, 101e-12) for edge in ("rise", "fall")]
+def test_judge_needs_a_check():
+    points = [unseen_point("buf_8", edge, 101e-12) for edge in ("rise", "fall")]
     with pytest.raises(ValueError, match="clkbuf_8 rise: no unseen-line check"):
-        leave_out_misses(driver_data("buf_8", "clkbuf_8"), checks)
+        judge(driver_data("buf_8", "clkbuf_8"), points)
     with pytest.raises(ValueError, match="buf_8 fall: no unseen-line check"):
-        leave_out_misses(driver_data("buf_8"), checks[:1])
+        judge(driver_data("buf_8"), points[:1])
 
 
 def test_line_deck_text(tmp_path):
@@ -335,8 +342,6 @@ def driver_file(tmp_path, group="cells", path=(), value=None):
 def test_driver_file_round_trip(tmp_path):
     file, data = driver_file(tmp_path)
     assert load_drivers(file) == data
-    file, data = driver_file(tmp_path, group="left_out")
-    assert load_drivers(file) == data
     file, data = driver_file(tmp_path, group="sampled")
     assert load_drivers(file) == data
 
@@ -344,11 +349,13 @@ def test_driver_file_round_trip(tmp_path):
 RISE = ("outputs", "X", "edges", "rise")
 
 
-@pytest.mark.parametrize("group", ["cells", "left_out", "sampled"])
+@pytest.mark.parametrize("group", ["cells", "sampled"])
 @pytest.mark.parametrize("path, value, match", [
     (RISE + ("rd", 1), -1500.0, "Rd is not one finite value"),
     (RISE + ("rd",), DRIVER.rd_bins()[:2], "Rd is not one finite value"),
     (RISE + ("rd", 0), math.nan, "Rd is not one finite value"),
+    (RISE + ("r",), -5.0, "R -5.0 is not finite"),
+    (RISE + ("output", "curve", 3, 1), -1e-4, "not positive"),
     (RISE + ("table", "delay", 1, 2), math.nan, "delay table has a value"),
     (RISE + ("table", "slews", 1), math.nan, "not a driver file"),
     (RISE + ("table", "loads"), [2e-15, 48e-15, 11e-15, 150e-15], "load axis"),
@@ -356,11 +363,20 @@ RISE = ("outputs", "X", "edges", "rise")
     (RISE + ("plain", 0, "t0"), None, "finite"),
     (RISE + ("plain", 0, "trise"), -1e-12, "out of range"),
     (("inputs", "A", "Co_fall"), 0.0, "input capacitance"),
-], ids=["negative rd", "rd count", "nan rd", "nan delay", "nan slew", "loads out of order", "negative rtr",
-        "no t0", "negative trise", "zero input capacitance"])
+], ids=["negative rd", "rd count", "nan rd", "negative r", "negative current", "nan delay", "nan slew",
+        "loads out of order", "negative rtr", "no t0", "negative trise", "zero input capacitance"])
 def test_garbled_driver_file_fails(tmp_path, group, path, value, match):
     file, _ = driver_file(tmp_path, group, path, value)
     with pytest.raises(SpiceError, match=match):
+        load_drivers(file)
+
+
+def test_a_cell_edge_without_a_verdict_fails(tmp_path):
+    file, _ = driver_file(tmp_path, "cells", RISE + ("verdict",), {})
+    with pytest.raises(SpiceError, match="not a driver file"):
+        load_drivers(file)
+    file, _ = driver_file(tmp_path, "cells", RISE + ("verdict", "kept"), "yes")
+    with pytest.raises(SpiceError, match="no verdict"):
         load_drivers(file)
 
 
@@ -368,10 +384,13 @@ def test_missing_or_broken_driver_file_fails(tmp_path):
     with pytest.raises(SpiceError, match="no driver file"):
         load_drivers(tmp_path / "none.json")
     file, data = driver_file(tmp_path)
-    for key in ("hand_check", "unseen", "left_out", "sampled"):
+    for key in ("hand_check", "unseen", "training", "rule", "sampled"):
         file.write_text(json.dumps({k: v for k, v in data.items() if k != key}))
         with pytest.raises(SpiceError, match=f"lacks {key}"):
             load_drivers(file)
+    file.write_text(json.dumps(dict(data, rule="chord")))
+    with pytest.raises(SpiceError, match="no rule 'chord'"):
+        load_drivers(file)
     file.write_text("{\"corner\": ")
     with pytest.raises(SpiceError, match="not a driver file"):
         load_drivers(file)

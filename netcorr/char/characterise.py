@@ -9,6 +9,7 @@ from datetime import date
 from pathlib import Path
 
 from ..drivers import checks, models
+from ..drivers.report import write_driver_report
 from ..files import revision
 from ..kit import Kit, KitError, full_name
 from ..seq import tables as seq_tables
@@ -16,7 +17,7 @@ from ..spice.run import Runner, cores, ngspice_version
 from ..wires.line import load_lines
 from . import liberty, nldm, pincap
 from .bench import Conditions, cell_netlist, conditions
-from .report import write_char_report, write_driver_report, write_flop_report
+from .report import write_char_report, write_flop_report
 
 # every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the flops
 DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
@@ -160,7 +161,8 @@ def characterise(request: Request) -> Summary:
     (cells_dir / "checked.json").write_text(json.dumps(
         {"cells": [full_name(c) for c in request.cells], "sampled": [full_name(c) for c in request.sampled]},
         indent=1))
-    driver_misses = models.driver_models(runner, kit, cond, done, samples, pins, cells_dir, run, request.check_slews)
+    driver_misses = models.driver_models(runner, kit, cond, done, samples, pins, cells_dir, run, request.check_slews,
+                                          build)
     times["drivers_s"] = time.monotonic() - t
     times.update(ngspice_processes=runner.started, ngspice_cpu_s=runner.cpu_s, cache_hits=runner.hits)
     (cells_dir / "times.json").write_text(json.dumps(times, indent=1))

@@ -160,28 +160,30 @@ class PiResponse:
 
 @dataclass(frozen=True)
 class Thevenin:
-    """A ramp of duration trise starting t0 after the input's mid crossing, behind rd."""
+    """A ramp of duration trise starting t0 after the input's mid crossing, behind r."""
 
     t0: float
     trise: float
-    rd: float
+    r: float
 
 
-def thevenin_at(table: DriverTable, slew: float, c: float, rd: float) -> Thevenin:
-    """The source behind rd that reproduces the table's delay and transition into a lumped c."""
+def thevenin_at(table: DriverTable, slew: float, c: float, r: float) -> Thevenin:
+    """The source behind r that reproduces the table's delay and transition into a lumped c."""
     delay, transition = table.at(slew, c)
-    tau = rd * c
+    tau = r * c
     fastest = tau * table.step_factor
     if not transition > fastest:
         raise CeffError(f"the table's transition at {c * 1e15:.4g} fF ({transition * 1e12:.4g} ps) is "
-                        f"faster than a step behind Rd ({fastest * 1e12:.4g} ps)")
+                        f"faster than a step behind R ({fastest * 1e12:.4g} ps)")
 
     def slew_of(trise):
         return ramp_rc_crossing(table.hi, trise, tau) - ramp_rc_crossing(table.lo, trise, tau) - transition
 
-    # a ramp through one pole rises no faster than the ramp, so the root lies below transition/(hi - lo)
-    trise = brentq(slew_of, 0.0, transition / (table.hi - table.lo), xtol=1e-18, rtol=1e-12, maxiter=200)
-    return Thevenin(t0=delay - ramp_rc_crossing(table.mid, trise, tau), trise=float(trise), rd=rd)
+    # a ramp through one pole rises no faster than the ramp, so the root lies below transition/(hi - lo);
+    # the bracket ends a little past it, where a pole far faster than the ramp leaves rounding alone
+    upper = transition / (table.hi - table.lo) * (1.0 + 1e-6)
+    trise = brentq(slew_of, 0.0, upper, xtol=1e-18, rtol=1e-12, maxiter=200)
+    return Thevenin(t0=delay - ramp_rc_crossing(table.mid, trise, tau), trise=float(trise), r=r)
 
 
 @dataclass(frozen=True)
@@ -201,26 +203,27 @@ def ceff_of(pi: PiModel, source: Thevenin, mid: float) -> tuple[float, float]:
     Ceff is the charge the pi model holds at the near end's mid time over that voltage.
     """
     if pi.r == 0.0:
-        return pi.total, source.t0 + ramp_rc_crossing(mid, source.trise, source.rd * pi.total)
-    response = PiResponse(pi, source.rd)
+        return pi.total, source.t0 + ramp_rc_crossing(mid, source.trise, source.r * pi.total)
+    response = PiResponse(pi, source.r)
     t_mid = response.near_crossing(mid, source.trise)
     near, far = response.ramp(t_mid, source.trise)
     return (pi.c_near * near + pi.c_far * far) / near, source.t0 + t_mid
 
 
-def stage(table: DriverTable, slew: float, pi: PiModel, rounds: int = MAX_ROUNDS) -> Stage:
-    """Ceff and its Thevenin at a fixed point, from the total C down.
+def stage(table: DriverTable, slew: float, pi: PiModel, rounds: int = MAX_ROUNDS, r: float | None = None) -> Stage:
+    """Ceff and its Thevenin behind r (Rd of the table where none is given) at a fixed point,
+    from the total C down.
 
     The first trial is the total C, or the load axis's end where the total lies past it;
     every trial after it must lie on the axis.
     """
-    rd = table.rd(slew)
+    r = table.rd(slew) if r is None else r
     c = min(pi.total, table.loads[-1])
     for k in range(1, rounds + 1):
-        source = thevenin_at(table, slew, c, rd)
+        source = thevenin_at(table, slew, c, r)
         c_next, _ = ceff_of(pi, source, table.mid)
         if abs(c_next - c) <= SETTLE_REL * c:
-            source = thevenin_at(table, slew, c_next, rd)
+            source = thevenin_at(table, slew, c_next, r)
             return Stage(source, c_next, pi.total, ceff_of(pi, source, table.mid)[1], k)
         c = c_next
     raise CeffError(f"Ceff has not settled after {rounds} rounds ({c * 1e15:.6g} fF, "
@@ -230,6 +233,6 @@ def stage(table: DriverTable, slew: float, pi: PiModel, rounds: int = MAX_ROUNDS
 def far_end(table: DriverTable, st: Stage, load: LineLoad) -> tuple[float, float]:
     """Far-end mid time from the input's mid crossing, and the far end's lo-to-hi transition,
     of the stage's Thevenin driving the line's ladder."""
-    t_lo, t_mid, t_hi = LadderResponse(load, st.source.rd).crossings((table.lo, table.mid, table.hi),
+    t_lo, t_mid, t_hi = LadderResponse(load, st.source.r).crossings((table.lo, table.mid, table.hi),
                                                                      st.source.trise)
     return st.source.t0 + t_mid, t_hi - t_lo

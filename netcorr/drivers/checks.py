@@ -4,14 +4,17 @@ import concurrent.futures as cf
 import json
 import math
 import multiprocessing as mp
+import tomllib
 from dataclasses import asdict
 from pathlib import Path
 
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad, line_delay_slew
-from ..wires.line import Line, find
+from ..wires.line import CLASSES, Line, find
 from ..char.bench import Conditions, spice_num
 from .ceff import CeffError, DriverTable, PiModel, Stage, far_end, stage
+from .output import Curve, EdgeResult, edge_from_json, edge_json
+from .resistance import CANDIDATES, CHOSEN, RULES, TABLE, Rule, fixed_r, lumped_refusals, settle
 from .lineload import thevenin_line_deck
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PinCap
@@ -23,9 +26,13 @@ EDGES = ("rise", "fall")
 FIT_LINES = (("met1", 0.14, 200e-6), ("met1", 0.14, 500e-6), ("met1", 0.14, 1000e-6),
              ("met5", 1.6, 1000e-6), ("met5", 1.6, 2500e-6), ("met5", 1.6, 5000e-6))
 
-# the lines no fit sees, from a lightly shielded C (Ceff/C near 1) to min-width met2 at 3000 um
-UNSEEN_LINES = (("met2", 0.14, 800e-6), ("met2", 0.14, 3000e-6), ("met2", 0.56, 2000e-6),
-                ("met3", 0.30, 2000e-6), ("met3", 1.20, 5000e-6), ("met5", 1.60, 4000e-6))
+# the first six unseen lines: they chose the output characteristic's R, so they are seen now and
+# the named run reports them beside the fresh lines without judging them
+SEEN_LINES = (("met2", 0.14, 800e-6), ("met2", 0.14, 3000e-6), ("met2", 0.56, 2000e-6),
+              ("met3", 0.30, 2000e-6), ("met3", 1.20, 5000e-6), ("met5", 1.60, 4000e-6))
+
+# the fresh unseen lines, committed before the method ran on them
+FRESH_FILE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "drivers" / "unseen_lines.toml"
 
 # CI's sample (architecture §15): the other drive strengths' driver models on three slews and four
 # loads of the grid, unrefined and with no unseen lines; the full library's run checks them. The
@@ -38,6 +45,7 @@ SAMPLE_LOADS = (LOAD_AXIS[0], LOAD_AXIS[3], LOAD_AXIS[-2], LOAD_AXIS[-1])
 BOUND_PCT = 5.0
 BOUND_S = 2.0e-12
 TRANSITION_BOUND = 0.02
+MIN_FRESH = 6
 
 
 def _loads(lines: list[Line], table, cl: float = 0.0) -> list[LineLoad]:
@@ -49,9 +57,38 @@ def fit_loads(lines: list[Line]) -> list[LineLoad]:
     return _loads(lines, FIT_LINES)
 
 
-def unseen_loads(lines: list[Line], cl: float) -> list[LineLoad]:
-    """The six unseen lines, each loaded at its far end by ``cl`` (a copy of the driving cell's input)."""
-    return _loads(lines, UNSEEN_LINES, cl)
+def line_name(layer: str, width_um: float, length_m: float) -> str:
+    return f"{layer}_w{width_um:g}_{length_m * 1e6:g}um"
+
+
+def fresh_lines(path: Path = FRESH_FILE) -> tuple[tuple[str, float, float], ...]:
+    """The fresh unseen lines as (layer, width in um, length in m); a line that repeats, is a fit or
+    seen line, or names no layer is an error."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["line"]
+        found = tuple((str(r["layer"]), float(r["width_um"]), float(r["length_um"]) * 1e-6) for r in rows)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
+        raise SpiceError(f"{path}: not a list of unseen lines: {e}") from None
+    names = [line_name(*x) for x in found]
+    taken = {line_name(*x) for x in FIT_LINES + SEEN_LINES}
+    for (layer, width, length), name in zip(found, names):
+        if layer not in CLASSES or not (width > 0 and length > 0):
+            raise SpiceError(f"{path}: {name} is no drawn layer of positive width and length")
+        if name in taken or names.count(name) > 1:
+            raise SpiceError(f"{path}: {name} is a fit line, a seen line or given twice")
+    if len(found) < MIN_FRESH:
+        raise SpiceError(f"{path}: {len(found)} lines, fewer than {MIN_FRESH}")
+    return found
+
+
+def seen_names() -> set[str]:
+    return {line_name(*x) for x in SEEN_LINES}
+
+
+def unseen_loads(lines: list[Line], cl: float, seen: bool) -> list[LineLoad]:
+    """The fresh unseen lines, and the seen ones with ``seen``, each loaded at its far end by ``cl``
+    (a copy of the driving cell's input)."""
+    return _loads(lines, fresh_lines() + (SEEN_LINES if seen else ()), cl)
 
 
 def line_record(load: LineLoad) -> dict:
@@ -167,36 +204,68 @@ def transition_effect(table: DriverTable, derate: float, model: float, truth: fl
     return (at_model - at_truth) / at_truth
 
 
+def model_figures(rule: Rule, table: DriverTable, derate: float, slew: float, load: LineLoad, cell_delay: float,
+                  cell_transition: float, curve: Curve | None) -> dict:
+    """One driver model on one line against the cell's far end: delay and transition, their
+    errors and the transition's effect on the next delay; a stage the model refuses keeps its reason."""
+    try:
+        st = settle(rule, table, slew, load, curve)
+        delay, transition = far_end(table, st, load)
+    except CeffError as e:
+        return dict(error=str(e))
+    return dict(error=None, ceff=st.ceff, r=st.source.r, t0=st.source.t0, trise=st.source.trise, rounds=st.rounds,
+                model_pin=st.pin_time, model_delay=delay, model_transition=transition,
+                rel=(delay - cell_delay) / cell_delay, ratio=bound_ratio(delay, cell_delay),
+                transition_rel=(transition - cell_transition) / cell_transition,
+                effect=transition_effect(table, derate, transition, cell_transition, st.ceff))
+
+
 def check_point(cell: str, edge: str, table: DriverTable, derate: float, slew: float, on_grid: bool,
-                load: LineLoad, measured: dict, plain: dict | None) -> dict:
-    """One unseen-line point: the Ceff stage and the plain Thevenin against the cell's ngspice run."""
+                load: LineLoad, measured: dict, plain: dict | None, curve: Curve | None, seen: bool = False,
+                rule: Rule = CHOSEN) -> dict:
+    """One unseen-line point: the driver model under ``rule`` against the cell's ngspice run, with
+    the table-only Ceff Thevenin (Rd) and the plain Thevenin beside it as findings."""
     cell_delay = measured[f"d_{edge}"]
     cell_transition = measured[f"s_{edge}"] * derate
-    row = dict(cell=cell, edge=edge, slew=slew, on_grid=on_grid, line=load.name, c_total=load.total_c,
+    row = dict(cell=cell, edge=edge, slew=slew, on_grid=on_grid, line=load.name, seen=seen, c_total=load.total_c,
                cell_delay=cell_delay, cell_transition=cell_transition, cell_pin=measured[f"near_{edge}"],
-               error=None, plain_delay=None, plain_rel=None, plain_ratio=None)
+               rule=rule.name, plain_delay=None, plain_rel=None, plain_ratio=None)
     if plain is not None:
         pd, _ = line_delay_slew(plain["t0"], plain["trise"], plain["rtr"], load, lo=table.lo, mid=table.mid,
                                 hi=table.hi)
         row.update(plain_delay=pd, plain_rel=(pd - cell_delay) / cell_delay,
                    plain_ratio=bound_ratio(pd, cell_delay))
-    try:
-        st = stage(table, slew, PiModel.of_line(load))
-        delay, transition = far_end(table, st, load)
-    except CeffError as e:
-        row["error"] = str(e)
-        return row
-    effect = transition_effect(table, derate, transition, cell_transition, st.ceff)
-    row.update(ceff=st.ceff, rd=st.source.rd, t0=st.source.t0, trise=st.source.trise, rounds=st.rounds,
-               model_pin=st.pin_time, model_delay=delay, model_transition=transition,
-               rel=(delay - cell_delay) / cell_delay, ratio=bound_ratio(delay, cell_delay),
-               transition_rel=(transition - cell_transition) / cell_transition, effect=effect)
+    rd = model_figures(TABLE, table, derate, slew, load, cell_delay, cell_transition, None)
+    row.update({f"rd_{k}": rd.get(k) for k in ("error", "r", "model_delay", "rel", "ratio", "transition_rel",
+                                               "effect")})
+    row.update(model_figures(rule, table, derate, slew, load, cell_delay, cell_transition, curve))
     return row
 
 
+def training_points(cell: str, edge: str, table: DriverTable, derate: float, fitted: dict, fit_lines: list[LineLoad],
+                    slews: list[float], curve: Curve | None) -> list[dict]:
+    """Every rule of resistance.CANDIDATES and Rd on the training lines (the plain Thevenin's fit
+    lines) at the grid's check slews: the figures that choose the rule."""
+    out = []
+    for slew in slews:
+        for load in fit_lines:
+            try:
+                m = fitted[(slew, load.name)]
+            except KeyError:
+                raise SpiceError(f"{cell}: no fit-line result of {load.name} at {slew:.4g} s") from None
+            cell_delay, cell_transition = m[f"d_{edge}"], m[f"s_{edge}"] * derate
+            for rule in (TABLE,) + CANDIDATES:
+                figures = model_figures(rule, table, derate, slew, load, cell_delay, cell_transition, curve)
+                out.append(dict(cell=cell, edge=edge, slew=slew, line=load.name, rule=rule.name,
+                                **{k: figures.get(k) for k in ("error", "r", "ceff", "rel", "ratio", "effect")}))
+    return out
+
+
 def unseen_checks(cell: str, arc: ArcTables, cond: Conditions, measured: dict, loads: list[LineLoad],
-                  slews: list[tuple[float, bool]], plain: dict[str, list[dict]]) -> list[dict]:
-    """Every edge, check slew and unseen line of one cell."""
+                  slews: list[tuple[float, bool]], plain: dict[str, list[dict]], curves: dict[str, Curve],
+                  seen: set[str] = frozenset()) -> list[dict]:
+    """Every edge, check slew and unseen line of one cell; the lines named in ``seen`` are reported
+    and not judged."""
     derate = cond.header.slew_derate_from_library
     out = []
     for edge in EDGES:
@@ -208,7 +277,8 @@ def unseen_checks(cell: str, arc: ArcTables, cond: Conditions, measured: dict, l
                     m = measured[(slew, load.name)]
                 except KeyError:
                     raise SpiceError(f"{cell}: no unseen-line result of {load.name} at {slew:.4g} s") from None
-                out.append(check_point(cell, edge, table, derate, slew, on_grid, load, m, fits.get(slew)))
+                out.append(check_point(cell, edge, table, derate, slew, on_grid, load, m, fits.get(slew),
+                                       curves.get(edge), load.name in seen))
     return out
 
 
@@ -224,6 +294,7 @@ def verdict(points: list[dict]) -> dict:
     """One cell and edge judged on its unseen-line points: kept only where every stage settled on
     the table's axes, every far-end delay is within its bound and every judged transition effect
     within TRANSITION_BOUND."""
+    points = [p for p in points if not p["seen"]]
     if not points:
         raise ValueError("no unseen-line points to judge")
     failed = [p for p in points if p["error"]]
@@ -244,28 +315,50 @@ def verdict(points: list[dict]) -> dict:
                 reasons=reasons, kept=not reasons)
 
 
-def leave_out_misses(data: dict, checks: list[dict]) -> list[dict]:
-    """Move each cell edge that misses its unseen lines from data["cells"] to data["left_out"],
-    and return those misses with their measured errors."""
+def training_summary(points: list[dict]) -> list[dict]:
+    """Per rule: its points, refusals, worst far-end delay and worst transition effect on the
+    training lines, and the cell edges whose every training point lies within both bounds."""
+    out = []
+    for rule in (TABLE,) + CANDIDATES:
+        mine = [p for p in points if p["rule"] == rule.name]
+        if not mine:
+            continue
+        judged = [dict(p, seen=False) for p in mine]
+        edges = sorted({(p.get("corner", ""), p["cell"], p["edge"]) for p in mine})
+        within = sum(1 for k in edges
+                     if verdict([p for p in judged if (p.get("corner", ""), p["cell"], p["edge"]) == k])["kept"])
+        out.append(dict(rule=rule.name, points=len(mine), refused=sum(1 for p in mine if p["error"]),
+                        delay=worst(mine, "ratio"), effect=worst(mine, "effect"), within=within, edges=len(edges)))
+    return out
+
+
+def choose(summaries: list[dict]) -> str:
+    """The candidate with the most cell edges within both bounds on the training lines, both
+    corners together; a tie goes to the lower worst far-end delay ratio. Rd is no candidate."""
+    names = [r.name for r in CANDIDATES]
+    scored = [s for s in summaries if s["rule"] in names]
+    if {s["rule"] for s in scored} != set(names):
+        raise ValueError("the training figures lack a candidate")
+    best = max(scored, key=lambda s: (s["within"], -(s["delay"]["ratio"] if s["delay"] else float("inf"))))
+    return best["rule"]
+
+
+def judge(data: dict, points: list[dict]) -> list[dict]:
+    """Give each cell edge of data["cells"] its verdict on the unseen lines, keeping every edge:
+    the path model and the SDF use listed edges too, and mark them. Returns the misses with
+    their measured errors."""
     misses = []
-    data.setdefault("left_out", {})
     for cell in sorted(data["cells"]):
-        cd = data["cells"][cell]
-        for pin, od in cd["outputs"].items():
+        for pin, od in data["cells"][cell]["outputs"].items():
             for edge in EDGES:
-                mine = [c for c in checks if c["cell"] == cell and c["edge"] == edge]
+                mine = [p for p in points if p["cell"] == cell and p["edge"] == edge]
                 if not mine:
                     raise ValueError(f"{cell} {edge}: no unseen-line check")
                 v = verdict(mine)
-                if v["kept"]:
-                    continue
-                out = data["left_out"].setdefault(cell, {"outputs": {}, "inputs": cd["inputs"]})
-                out["outputs"].setdefault(pin, {"related_pin": od["related_pin"], "edges": {}})
-                out["outputs"][pin]["edges"][edge] = od["edges"].pop(edge)
-                misses.append(dict(cell=cell, corner=data["corner"], edge=edge, reasons=v["reasons"],
-                                   worst=v["delay"]))
-        if not any(od["edges"] for od in cd["outputs"].values()):
-            del data["cells"][cell]
+                od["edges"][edge]["verdict"] = dict(kept=v["kept"], reasons=v["reasons"])
+                if not v["kept"]:
+                    misses.append(dict(cell=cell, corner=data["corner"], edge=edge, reasons=v["reasons"],
+                                       worst=v["delay"]))
     return misses
 
 
@@ -274,10 +367,10 @@ def pi_check_deck(cond: Conditions, edge: str, st, pi: PiModel, name: str) -> De
     src = st.source
     if src.t0 < 0:
         raise SpiceError("a pi check deck needs t0 >= 0: the source ramp cannot start before time 0")
-    tau = (src.rd + pi.r) * pi.total
+    tau = (src.r + pi.r) * pi.total
     v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
     text = fill(template("ceff_pi.sp"), edge=edge, v0=spice_num(v0), v1=spice_num(v1), t0=spice_num(src.t0),
-                t0e=spice_num(src.t0 + src.trise), rd=spice_num(src.rd), c_near=spice_num(pi.c_near),
+                t0e=spice_num(src.t0 + src.trise), rd=spice_num(src.r), c_near=spice_num(pi.c_near),
                 r=spice_num(pi.r), c_far=spice_num(pi.c_far), tstep=spice_num(min(src.trise, tau) / 1000.0),
                 tstop=spice_num(src.t0 + src.trise + 6.0 * tau),
                 mid=spice_num(v0 + cond.out_mid(edge) * (v1 - v0)))
@@ -294,7 +387,7 @@ def pi_check(runner: Runner, cond: Conditions, edge: str, st: Stage, load: LineL
     return dict(edge=edge, line=load.name, c_total=pi.total, ceff=st.ceff, ngspice_ceff=ceff,
                 ceff_rel=(st.ceff - ceff) / ceff, pin_time=st.pin_time, ngspice_pin_time=r["t_mid"],
                 pin_rel=(st.pin_time - r["t_mid"]) / r["t_mid"], rounds=st.rounds, t0=st.source.t0,
-                trise=st.source.trise, rd=st.source.rd)
+                trise=st.source.trise, rd=st.source.r)
 
 
 def far_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, st: Stage, load: LineLoad,
@@ -303,7 +396,7 @@ def far_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, s
     against the closed form's far-end delay and transition."""
     src = st.source
     delay, transition = far_end(table, st, load)
-    (res,) = runner.run([thevenin_line_deck(cond, edge, src.t0, src.trise, src.rd, load, f"ceff_far_{tag}_{edge}")],
+    (res,) = runner.run([thevenin_line_deck(cond, edge, src.t0, src.trise, src.r, load, f"ceff_far_{tag}_{edge}")],
                         stage=f"far-end check {tag}")
     r = res["line"]
     sim_transition = abs(r["t_hi"] - r["t_lo"])
@@ -349,16 +442,16 @@ def hand_check(runner: Runner, cond: Conditions, edge: str, fit: dict, c: float,
 
 
 def stage_hand_checks(runner: Runner, cond: Conditions, cell: str, arc: ArcTables, slew: float,
-                      load: LineLoad) -> list[dict]:
+                      load: LineLoad, output: dict[str, EdgeResult]) -> list[dict]:
     """One stage of ``cell`` per edge, three second simulations: its Thevenin into the lumped
     Ceff against the table there, into the pi model (Ceff and pin time), and into the line (far end)."""
     out = []
     tag = f"{cell}_{cond.corner}"
     for edge in EDGES:
         table = edge_table(arc, cond, edge)
-        st = stage(table, slew, PiModel.of_line(load))
+        st = settle(CHOSEN, table, slew, load, output[edge].curve)
         src = st.source
-        lumped = hand_check(runner, cond, edge, dict(t0=src.t0, trise=src.trise, rtr=src.rd), st.ceff, tag)
+        lumped = hand_check(runner, cond, edge, dict(t0=src.t0, trise=src.trise, rtr=src.r), st.ceff, tag)
         delay, transition = table.at(slew, st.ceff)
         lumped.update(table_delay=delay, table_transition=transition)
         out.append(dict(cell=cell, edge=edge, slew=slew, line=load.name, lumped=lumped,
@@ -367,12 +460,18 @@ def stage_hand_checks(runner: Runner, cond: Conditions, cell: str, arc: ArcTable
     return out
 
 
-def driver_record(arc: ArcTables, cond: Conditions, pin: PinCap, plain: dict[str, list[dict]]) -> dict:
-    """A cell's driver model: per edge its table and Rd per input-slew bin, with the plain fits beside."""
+def driver_record(arc: ArcTables, cond: Conditions, pin: PinCap, plain: dict[str, list[dict]],
+                  output: dict[str, EdgeResult]) -> dict:
+    """A cell's driver model: per edge its table, its output characteristic and the rule's R, with
+    Rd per input-slew bin and the plain fits beside."""
     edges = {}
     for edge in EDGES:
         table = edge_table(arc, cond, edge)
-        edges[edge] = dict(table=table_record(table), rd=table.rd_bins(), plain=plain[edge])
+        curve = output[edge].curve
+        edges[edge] = dict(table=table_record(table), rule=CHOSEN.name, output=edge_json(output[edge]),
+                           r=fixed_r(CHOSEN, curve) if CHOSEN.kind == "range" else None,
+                           lumped_refusals={r.name: lumped_refusals(r, table, curve) for r in (TABLE,) + CANDIDATES},
+                           rd=table.rd_bins(), plain=plain[edge])
     return {"outputs": {arc.outpin: {"related_pin": arc.inpin, "edges": edges}},
             "inputs": {arc.inpin: {"Co_rise": pin.rise_f, "Co_fall": pin.fall_f}}}
 
@@ -394,16 +493,23 @@ def load(path: Path) -> dict:
         raise SpiceError(f"{path}: no driver file (run netcorr char)")
     try:
         data = json.loads(path.read_text())
-        missing = [k for k in ("corner", "fit_lines", "unseen", "hand_check", "cells", "left_out", "sampled")
+        missing = [k for k in ("corner", "rule", "fit_lines", "unseen", "training", "hand_check", "cells", "sampled")
                    if k not in data]
         if missing:
             raise ValueError(f"lacks {', '.join(missing)}")
-        for group in ("cells", "left_out", "sampled"):
+        if data["rule"] not in RULES:
+            raise ValueError(f"no rule {data['rule']!r}")
+        for group in ("cells", "sampled"):
             for cell, cd in data[group].items():
                 for out, od in cd["outputs"].items():
                     for edge, ed in od["edges"].items():
                         if edge not in EDGES:
                             raise ValueError(f"{cell} {out}: no edge {edge!r}")
+                        if group == "cells" and not isinstance(ed["verdict"]["kept"], bool):
+                            raise ValueError(f"{cell} {out} {edge}: no verdict")
+                        edge_from_json(edge, data["vdd"], ed["output"])
+                        if ed["r"] is not None and not (_finite([ed["r"]]) and ed["r"] > 0):
+                            raise ValueError(f"{cell} {out} {edge}: R {ed['r']!r} is not finite and > 0")
                         table = table_of(ed["table"])
                         if len(ed["rd"]) != len(table.slews) or not _finite(ed["rd"]) or min(ed["rd"]) <= 0:
                             raise ValueError(f"{cell} {out} {edge}: Rd is not one finite value > 0 a slew bin")
@@ -416,7 +522,7 @@ def load(path: Path) -> dict:
                 for pin, caps in cd["inputs"].items():
                     if not _finite(caps.values()) or min(caps.values()) <= 0:
                         raise ValueError(f"{cell} {pin}: an input capacitance is not finite and > 0")
-    except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError) as e:
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError, SpiceError) as e:
         raise SpiceError(f"{path}: not a driver file: {e}") from None
     return data
 

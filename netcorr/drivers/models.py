@@ -1,21 +1,28 @@
 from __future__ import annotations
 
+import concurrent.futures as cf
 import json
+import multiprocessing as mp
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..char import nldm, pincap
 from ..char.bench import Conditions, cell_netlist
-from ..kit import Kit, full_name
+from ..kit import Kit, KitError, full_name
 from ..seq import tables as seq_tables
 from ..seq.vectors import flop
 from ..spice.run import Runner
-from . import checks, joint, lineload
+from . import checks, joint, lineload, output, resistance
+from .ceff import CeffError, far_end
 
-# the hand check's stage: the path repeater on the most shielded unseen line at one grid slew
+# the cells whose far-end transitions on the fresh lines must lie on the slew axis at both corners
+# (design review D3-5): CI's sample, the paths' repeaters and launch flop
+ESTIMATED_CELLS = ("buf_8", "clkbuf_8", "dfrtp_4")
+
+# the hand check's stage: the path repeater on the most shielded fresh line at one grid slew
 HAND_CELL = "buf_8"
-HAND_LINE = "met2_w0.14_3000um"
+HAND_LINE = "met1_w0.14_2500um"
 HAND_SLEW = 0.18e-9
 
 
@@ -34,9 +41,9 @@ class Done:
 
 
 def buffer_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path, wires, every: bool,
-                 check_slews: str):
+                 check_slews: str | None):
     """A buffer in full: its tables, pin capacitance, the fit lines at the grid's check slews and the
-    unseen lines at every check slew."""
+    unseen lines at every check slew (none without ``check_slews``, the rule's training study)."""
     arc = nldm.characterise(runner, kit, cond, cell, build=build)
     pin = pincap.characterise(runner, kit, cond, cell, build=build)
     netlist = cell_netlist(kit, cond, cell, build)
@@ -45,15 +52,17 @@ def buffer_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: P
     fit_lines = checks.fit_loads(wires)
     fitted = lineload.simulate(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, grid, fit_lines,
                                arc.settle_ohm)
-    unseen = checks.unseen_loads(wires, pin.mean_f)
-    measured = lineload.simulate_points(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
-                                        [s for s, _ in slews], unseen, arc.settle_ohm, f"unseen_{check_slews}")
+    unseen, measured = [], {}
+    if check_slews:
+        unseen = checks.unseen_loads(wires, pin.mean_f, every)
+        measured = lineload.simulate_points(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
+                                            [s for s, _ in slews], unseen, arc.settle_ohm, f"unseen_{check_slews}")
     return Done(arc=arc, pin=pin, slews=slews, fit_lines=fit_lines, fitted=fitted, unseen=unseen,
                  measured=measured)
 
 
 def flop_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path, wires, every: bool,
-               check_slews: str, constraints: str):
+               check_slews: str | None, constraints: str):
     """A flop in full: its tables and constraints, then its Q driving the fit and unseen lines."""
     tables = seq_tables.characterise_flop(runner, kit, cond, cell, build=build, constraints=constraints)
     f = flop(kit.sequential(cond.corner, cell))
@@ -68,9 +77,11 @@ def flop_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Pat
     fitted = seq_tables.line_loads(runner, kit, cond, f, netlist, grid, fit_lines, tables.settle_ohm, "lines")
 
     # the unseen lines end in a copy of the flop's own data pin, as a buffer's in its own input
-    unseen = checks.unseen_loads(wires, 0.5 * (data_pin["rise_f"] + data_pin["fall_f"]))
-    measured = seq_tables.line_loads(runner, kit, cond, f, netlist, [s for s, _ in slews], unseen, tables.settle_ohm,
-                                     f"unseen_{check_slews}")
+    unseen, measured = [], {}
+    if check_slews:
+        unseen = checks.unseen_loads(wires, 0.5 * (data_pin["rise_f"] + data_pin["fall_f"]), every)
+        measured = seq_tables.line_loads(runner, kit, cond, f, netlist, [s for s, _ in slews], unseen,
+                                         tables.settle_ohm, f"unseen_{check_slews}")
     return Done(arc=arc, pin=pin, slews=slews, fit_lines=fit_lines, fitted=fitted, unseen=unseen, measured=measured,
                  tables=tables)
 
@@ -101,28 +112,57 @@ def families(arcs) -> tuple[str, ...]:
     return tuple(f for f in joint.FAMILIES if count.get(f, 0) >= 2)
 
 
-def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list, samples: list, pins: dict,
-                  folder: Path, run: str, check_slews: str) -> list[dict]:
-    """Every cell's driver model, its unseen-line checks with the plain Thevenin beside it, the joint
-    Ro and Co, and the hand checks; writes drivers.json and driver_misses.json in ``folder`` and
-    returns the misses."""
-    data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {}, "left_out": {}}
+def output_curves(runner: Runner, kit: Kit, cond: Conditions, cells: list[str], build: Path) -> dict:
+    """Every cell's output characteristic at the corner: cell, then edge, to its result."""
+    found = output.characterise_many(runner, kit, cond, cells, build)
+    return {full_name(cell): next(iter(o.pins.values())) for cell, o in found.items()}
+
+
+def _training(job: tuple) -> list[dict]:
+    return checks.training_points(*job)
+
+
+def training(done: list[Done], cond: Conditions, curves: dict, jobs: int) -> list[dict]:
+    """The candidates' figures on every cell's fit lines, a process a core."""
+    derate = cond.header.slew_derate_from_library
+    work = [(d.arc.cell, edge, checks.edge_table(d.arc, cond, edge), derate, d.fitted, d.fit_lines,
+             [s for s, on in d.slews if on], curves[d.arc.cell][edge].curve)
+            for d in done for edge in checks.EDGES]
+    if jobs > 1:
+        with cf.ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("fork")) as pool:
+            parts = list(pool.map(_training, work))
+    else:
+        parts = [_training(job) for job in work]
+    return [row for part in parts for row in part]
+
+
+def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list[Done], samples: list[Done], pins: dict,
+                  folder: Path, run: str, check_slews: str, build: Path) -> list[dict]:
+    """Every cell's driver model with its output characteristic, its unseen-line checks with Rd and
+    the plain Thevenin beside it, the rule's training figures, the joint Ro and Co and the hand
+    checks; writes drivers.json and driver_misses.json in ``folder`` and returns the misses."""
+    curves = output_curves(runner, kit, cond, [d.arc.cell for d in done + samples], build)
+    data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {},
+            "rule": resistance.CHOSEN.name}
     found, unseen_lines = [], {}
     for d in done:
         grid = [s for s, on in d.slews if on]
         plain = checks.plain_fits(d.arc, cond, d.fitted, d.fit_lines, grid, runner.jobs)
-        data["cells"][d.arc.cell] = checks.driver_record(d.arc, cond, d.pin, plain)
+        data["cells"][d.arc.cell] = checks.driver_record(d.arc, cond, d.pin, plain, curves[d.arc.cell])
         if d.tables is not None:
             data["cells"][d.arc.cell]["inputs"].update({p: {"Co_rise": c["rise_f"], "Co_fall": c["fall_f"]}
                                                         for p, c in d.tables.pins.items()})
-        found += checks.unseen_checks(d.arc.cell, d.arc, cond, d.measured, d.unseen, d.slews, plain)
-        unseen_lines[d.arc.cell] = [checks.line_record(x) for x in d.unseen]
+        found += checks.unseen_checks(d.arc.cell, d.arc, cond, d.measured, d.unseen, d.slews, plain,
+                                      {e: r.curve for e, r in curves[d.arc.cell].items()}, checks.seen_names())
+        unseen_lines[d.arc.cell] = [dict(checks.line_record(x), seen=x.name in checks.seen_names()) for x in d.unseen]
     data["unseen"] = {"lines": unseen_lines, "slews": check_slews, "bound_pct": checks.BOUND_PCT,
                       "bound_s": checks.BOUND_S, "transition_bound": checks.TRANSITION_BOUND, "points": found}
+    data["training"] = {"rules": [r.name for r in (resistance.TABLE,) + resistance.CANDIDATES],
+                        "points": training(done, cond, curves, runner.jobs)}
     data["sampled"] = {}
     for d in samples:
         plain = checks.plain_fits(d.arc, cond, d.fitted, d.fit_lines, list(d.arc.slews), runner.jobs)
-        data["sampled"][d.arc.cell] = checks.driver_record(d.arc, cond, d.pin, plain)
+        data["sampled"][d.arc.cell] = checks.driver_record(d.arc, cond, d.pin, plain, curves[d.arc.cell])
         pins[(d.pin.cell, d.pin.pin)] = d.pin
     data["fit_lines"] = [checks.line_record(x) for x in (done + samples)[0].fit_lines]
 
@@ -131,9 +171,69 @@ def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list, sample
     data["joint"] = [f.to_json() for f in joint.fit_families(buffers, pins, both)] if both else []
     hand = next((d for d in done if d.arc.cell == full_name(HAND_CELL)), done[0])
     hand_line = next(x for x in hand.unseen if x.name.startswith(HAND_LINE))
-    data["hand_check"] = checks.stage_hand_checks(runner, cond, hand.arc.cell, hand.arc, HAND_SLEW, hand_line)
-    misses = checks.leave_out_misses(data, found)
+    data["hand_check"] = checks.stage_hand_checks(runner, cond, hand.arc.cell, hand.arc, HAND_SLEW, hand_line,
+                                                  curves[hand.arc.cell])
+    misses = checks.judge(data, found)
     (folder / "driver_misses.json").write_text(json.dumps(misses, indent=1))
     checks.save(data, folder / "drivers.json")
     return misses
 
+
+def training_study(runner: Runner, kit: Kit, cond: Conditions, cells: list[str], build: Path, wires):
+    """The rule's training figures at a corner: every cell's tables, fit lines and output
+    characteristic, and no unseen line. Returns the figures, the cells and their curves."""
+    done = []
+    for cell in cells:
+        try:
+            kit.sequential(cond.corner, cell)
+            done.append(flop_lines(runner, kit, cond, cell, build, wires, True, None, "full"))
+        except KitError:
+            done.append(buffer_lines(runner, kit, cond, cell, build, wires, True, None))
+    curves = output_curves(runner, kit, cond, cells, build)
+    return training(done, cond, curves, runner.jobs), done, curves
+
+
+def estimates(done: list[Done], cond: Conditions, curves: dict, wires, cells: tuple[str, ...]) -> list[dict]:
+    """Each named cell's far-end transition on each fresh line by the driver model, the worst over
+    both edges and every slew of its table's axis, with Ceff/C over them (design review D3-5)."""
+    derate = cond.header.slew_derate_from_library
+    out = []
+    for d in done:
+        if d.arc.cell not in {full_name(c) for c in cells}:
+            continue
+        cl = d.pin.mean_f if d.tables is None else 0.5 * (d.tables.pins["D"]["rise_f"] + d.tables.pins["D"]["fall_f"])
+        for load in checks.unseen_loads(wires, cl, False):
+            worst_transition, shares, refused = 0.0, [], []
+            for edge in checks.EDGES:
+                table = checks.edge_table(d.arc, cond, edge)
+                for slew in table.slews:
+                    try:
+                        st = resistance.settle(resistance.CHOSEN, table, slew, load, curves[d.arc.cell][edge].curve)
+                        _, transition = far_end(table, st, load)
+                    except CeffError as e:
+                        refused.append(f"{edge} at {slew * 1e12:.4g} ps: {e}")
+                        continue
+                    worst_transition = max(worst_transition, transition / derate)
+                    shares.append(st.ceff / st.c_total)
+            out.append(dict(corner=cond.corner, cell=d.arc.cell, line=load.name, rule=resistance.CHOSEN.name,
+                            far_transition=worst_transition, slew_axis_end=d.arc.slews[-1],
+                            ceff_share=[min(shares), max(shares)] if shares else None, refused=refused))
+    return out
+
+
+def estimate_problems(rows: list[dict], lines: set[str], cells: tuple[str, ...], corners: tuple[str, ...]) -> list[str]:
+    """What keeps the fresh lines from being judged (design review D3-5): a named cell, corner and
+    line without an estimate, a stage the model refuses, or a far-end transition past the slew axis."""
+    problems = []
+    for corner in corners:
+        for cell in cells:
+            have = {r["line"] for r in rows if r["corner"] == corner and r["cell"] == full_name(cell)}
+            problems += [f"{cell} at {corner}: no estimate on {x}" for x in sorted(lines - have)]
+    for r in rows:
+        at = f"{r['cell']} at {r['corner']} on {r['line']}"
+        if r["refused"]:
+            problems.append(f"{at}: {len(r['refused'])} stages refused, {r['refused'][0]}")
+        if not r["far_transition"] <= r["slew_axis_end"]:
+            problems.append(f"{at}: far-end transition {r['far_transition'] * 1e12:.4g} ps past the slew axis's "
+                            f"{r['slew_axis_end'] * 1e12:.4g} ps")
+    return problems

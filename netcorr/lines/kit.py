@@ -145,10 +145,10 @@ def domain(wires: Path, layer_class: str, corner: str, sets: tuple[str, ...]) ->
 
 
 def uncovered(drivers: dict) -> list[str]:
-    """Driver models (kept, left out or sampled) that the sampled ranges do not cover with MARGIN: every
-    Rd bin, the Trise of every unseen-line stage that the model serves (settled, and its far-end
-    transition on the slew axis), every input capacitance, and the unseen lines' lengths (those
-    without a margin, as the sampled lengths end at a drawn one)."""
+    """Driver models (every edge, listed ones too, and the sampled) that the sampled ranges do not cover
+    with MARGIN: every edge's R, the Trise and R of every unseen-line stage that the model serves
+    (settled, and its far-end transition on the slew axis), every input capacitance, and the unseen
+    lines' lengths (those without a margin, as the sampled lengths end at a drawn one)."""
     out = []
 
     def outside(what: str, value: float, bounds: tuple[float, float], scale: float, unit: str, margin=MARGIN):
@@ -156,19 +156,20 @@ def uncovered(drivers: dict) -> list[str]:
             out.append(f"{what} {value * scale:.4g} {unit} outside {bounds[0] * scale:g} to {bounds[1] * scale:g} "
                        f"{unit}" + (f" with a margin of {100 * (margin - 1):g} %" if margin != 1.0 else ""))
 
-    for group in ("cells", "left_out", "sampled"):
+    for group in ("cells", "sampled"):
         for cell, cd in drivers[group].items():
             for pin, od in cd["outputs"].items():
                 for edge, ed in od["edges"].items():
-                    for rd in ed["rd"]:
-                        outside(f"{cell} {pin} {edge}: Rd", rd, RTR_OHM, 1.0, "ohm")
+                    if ed["r"] is not None:
+                        outside(f"{cell} {pin} {edge}: R", ed["r"], RTR_OHM, 1.0, "ohm")
             for pin, caps in cd["inputs"].items():
                 for edge, co in caps.items():
                     outside(f"{cell} {pin} {edge}:", co, CL_F, 1e15, "fF")
     for p in drivers["unseen"]["points"]:
         if p["error"] is None and p["effect"] is not None:
-            outside(f"{p['cell']} {p['edge']} on {p['line']} at {p['slew'] * 1e12:.4g} ps: Trise", p["trise"],
-                    TRISE_S, 1e12, "ps")
+            at = f"{p['cell']} {p['edge']} on {p['line']} at {p['slew'] * 1e12:.4g} ps"
+            outside(f"{at}: Trise", p["trise"], TRISE_S, 1e12, "ps")
+            outside(f"{at}: R", p["r"], RTR_OHM, 1.0, "ohm")
     for lines in drivers["unseen"]["lines"].values():
         for x in lines:
             outside(f"unseen line {x['name']}: length", x["length_um"], LENGTH_UM, 1.0, "um", margin=1.0)

@@ -92,37 +92,38 @@ class LadderResponse:
         if np.max(lam.real) >= 0.0:
             raise WireError("ladder state matrix has a mode that does not decay")
         coef = np.linalg.solve(vec, b * d)
-        out = vec[n, :] / d[n]
         self.lam = lam
-        self.weight = out * coef            # step response: sum w (exp(lam t) - 1) / lam
-        self.final = float(np.real(np.sum(-self.weight / lam)))
-        if abs(self.final - 1.0) > 1e-6:
-            raise WireError(f"ladder response settles at {self.final!r} of the source, not 1")
+        self.weight = vec[n, :] / d[n] * coef            # step response: sum w (exp(lam t) - 1) / lam
+        self.near_weight = vec[0, :] / d[0] * coef       # the same at the driver's pin
+        for w in (self.near_weight, self.weight):
+            self.final = float(np.real(np.sum(-w / lam)))
+            if abs(self.final - 1.0) > 1e-6:
+                raise WireError(f"ladder response settles at {self.final!r} of the source, not 1")
         self.slowest = float(-1.0 / np.max(lam.real))
         self.fastest = float(1.0 / np.max(np.abs(lam)))
 
-    def step(self, t):
+    def step(self, t, near: bool = False):
         t = np.maximum(np.asarray(t, dtype=float), 0.0)
         x = np.multiply.outer(t, self.lam)
-        return np.real(np.expm1(x) @ (self.weight / self.lam))
+        return np.real(np.expm1(x) @ ((self.near_weight if near else self.weight) / self.lam))
 
-    def step_integral(self, t):
+    def step_integral(self, t, near: bool = False):
         t = np.maximum(np.asarray(t, dtype=float), 0.0)
         x = np.multiply.outer(t, self.lam)
-        return np.real((np.expm1(x) - x) @ (self.weight / self.lam ** 2))
+        return np.real((np.expm1(x) - x) @ ((self.near_weight if near else self.weight) / self.lam ** 2))
 
-    def ramp(self, t, trise: float):
-        """Response to a source that goes 0 to 1 over ``trise`` from t = 0."""
+    def ramp(self, t, trise: float, near: bool = False):
+        """Response to a source that goes 0 to 1 over ``trise`` from t = 0, at the far end or the near."""
         if trise == 0.0:
-            return self.step(t)
+            return self.step(t, near)
 
         # a ramp far shorter than the fastest mode is a step at its middle: the difference
         # of the two integrals would cancel to noise (0.1 % of the swing at trise near 1e-22 s,
         # where the plain Thevenin's fit drives it)
         if trise < SHORT_RAMP * self.fastest:
-            return self.step(np.asarray(t, dtype=float) - 0.5 * trise)
+            return self.step(np.asarray(t, dtype=float) - 0.5 * trise, near)
         t = np.asarray(t, dtype=float)
-        return (self.step_integral(t) - self.step_integral(t - trise)) / trise
+        return (self.step_integral(t, near) - self.step_integral(t - trise, near)) / trise
 
     def crossings(self, fracs, trise: float) -> list[float]:
         """First times the far end reaches each of ``fracs``, from the ramp's start.

@@ -20,12 +20,17 @@ Built so far:
   capacitance, and the Q driver models (`reports/flops_CORNER.md`); the ff groups and the
   pins' functions come from the kit's Liberty, and Yosys maps a small design onto the
   written Liberty;
-- the drivers' Ceff Thevenin from the cells' own tables (Rd per input-slew bin from the
-  transition slope, Ceff of the line's RC pi model at a fixed point), checked against the
-  cell in ngspice on six lines that no fit saw, with the far-end transition and its effect
-  on the next cell's delay; the plain Thevenin (one resistor fitted to delays) reported
-  beside it; and the joint Ro, Co of the minimum repeater across the drive strengths
-  (`reports/drivers_CORNER.md`);
+- the drivers' Ceff Thevenin: the cell's own tables give the ramp (t0, Trise) at Ceff of the line's
+  RC pi model, and its resistance R comes from the cell's DC output characteristic (an ngspice
+  sweep of the output from its rail, a flop's state set by a clock edge first), by the rule that
+  the training loads chose (`netcorr driver-rule`, `reports/driver_rule.md`); each driver is
+  checked against the cell in ngspice on fresh lines that no fit or rule saw, with the far-end
+  transition and its effect on the next cell's delay; the table-only Ceff Thevenin (Rd from the
+  transition slope) and the plain Thevenin (one resistor fitted to delays) are reported beside
+  it; and the joint Ro, Co of the minimum repeater across the drive strengths
+  (`reports/drivers_CORNER.md`). `build/char/CORNER/drivers.json` keeps every edge with its
+  verdict: the path model and the SDF entries use every stage's driver, an edge that missed its
+  unseen lines too, and mark it; the misses stand in `signoff/pending`;
 - the unified model's equations (16) to (40) and Condition I in
   `netcorr.model.unified`, with their constants re-derived in sympy
   (`reports/derivation.md`);
@@ -82,16 +87,17 @@ and checks the pending list. CI's sample (`make char-sample`, architecture secti
 - at tt, buf_8, clkbuf_8 and dfrtp_4: delay and transition tables, pin capacitance,
   each constraint and pulse-width table at its checked grid point alone (related pin
   10 ps, constrained pin 400 ps, as the sample's Liberty header says), and the drivers
-  with their unseen lines at four input slews (the first, one off the grid, one in the
+  with their fresh unseen lines at four input slews (the first, one off the grid, one in the
   last interval and the last); its Liberty goes to `build/sample/lib/tt` and is
   compared with `lib/sample/netcorr_tt.lib`;
 - at ss, the same cells' delay and transition tables and drivers, with no Liberty;
 - at both corners, the other ten drive strengths' driver models on three input slews and
-  four loads, with no unseen lines;
+  four loads, with their output characteristics and no unseen lines;
 - the line studies' held-out points: the paper domain's and its named line, and the kit
   domain's at both corners, judged by the committed sets of `fits/`.
 
-sdfxtp_1 and edfxtp_1, and the full constraint tables, are the named run's; the committed
+sdfxtp_1 and edfxtp_1, the full constraint tables and the six lines that chose the method (reported
+as seen beside the fresh ones, not judged) are the named run's; the committed
 full Liberty `lib/netcorr_tt.lib` is what the Yosys test reads for them. Job counts follow
 the CPU affinity, so `taskset -c 0,1 .ci/run` runs two workers.
 
@@ -112,6 +118,9 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     .venv/bin/netcorr wires       extract the drawn wires with Magic (make wires; make char runs it first)
     make bench-char               old and new time-step rules side by side on one buf_8 row and one dfrtp_4
                                   clock-to-Q row
+    make driver-rule              the candidate rules for the driver's R on the training loads at both corners
+                                  (reports/driver_rule.md) and the fresh lines' far-end transition estimates
+                                  (tests/cases/drivers/unseen_estimates.json); fails if the model uses another rule
     .venv/bin/netcorr lines       the paper domain's held-out points and named line, judged with fits/paper.json;
                                   writes reports/lines_paper.md
     .venv/bin/netcorr lines-kit   the kit domain at a corner (after make char): its held-out points judged with
