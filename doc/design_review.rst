@@ -4,7 +4,7 @@ Design review
 One row for each finding of *Design review of the architecture, round 1* (O, L and
 B), for each case of the second review of the plan (R2), and for each finding of the
 design review's round 2 (D1, F1, M1 to M5), of its second reader on the Ceff driver
-(C1 to C5) and of round 3 on CI's sample (D3-3, D3-4). The failing case is the review's own, and its figures are the review's
+(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5). The failing case is the review's own, and its figures are the review's
 estimates unless the row names a run of the project. Severity is high where a claimed figure or a shipped file would be
 wrong, medium where a budget or a miss would be hidden, and low otherwise.
 
@@ -354,6 +354,29 @@ pending row that the list lacks.
      - The entry's bound is the sum of its two models' bounds, 5 % of the far-end time
        plus 5 % of the pin time, with a row per corner.
      - Not built: pending row brief:paths:sdf.
+   * - D3-1
+     - A DC run cannot set a sequential cell's output state: with the clock settled the
+       latch loop may settle either way, so a chord of dfrtp_4 Q could be taken against
+       the wrong device.
+     - high
+     - The output bench sets a flop's state with a clock edge in the same transient,
+       checks the output's level (within 1 % of Vdd of its rail) before the switch onto
+       the sweep closes, and checks that the swept current comes from the edge's own
+       supply (within 3 %) with the other supply carrying under 3 % of it.
+     - tests/test_output.py::test_each_edge_from_its_own_device,
+       tests/test_output.py::test_state_from_the_wrong_rail_fails and
+       tests/test_output.py::test_current_from_the_wrong_side_fails.
+   * - D3-2
+     - Listed driver edges would leave the path model and the SDF without drivers: a
+       path of dfrtp_4, buf_8, buf_8 and dfrtp_4 would get one INTERCONNECT entry of
+       three.
+     - high
+     - ``drivers.json`` keeps every edge with its verdict; a miss is listed in
+       ``signoff/pending`` and stays in the file, for the path model and the SDF to use
+       and mark. Not built: the marking itself, pending rows brief:paths:sdf and
+       brief:report:paths.
+     - tests/test_ladder.py::test_judge_just_past_the_bound_keeps_every_edge and
+       tests/test_ladder.py::test_a_cell_edge_without_a_verdict_fails.
    * - D3-3
      - Characterisation in CI still passed its share: run N less sdfxtp_1, edfxtp_1
        and the ss constraints leaves 4131 CPU-s, 34 minutes on 2 cores, against 20.
@@ -384,3 +407,14 @@ pending row that the list lacks.
        tests/test_kit_lines.py::test_a_heldout_study_runs_the_heldout_points_alone,
        tests/test_kit_lines.py::test_lines_kit_training_refits_every_set and
        tests/test_kit_lines.py::test_lines_kit_fails_on_sets_of_another_study.
+   * - D3-5
+     - Fresh lines past the slew axis cannot be judged: min-width met1 at 4.5 mm at ss
+       gives far-end transitions of 1.65 to 2.6 ns for buf_8, clkbuf_8 and dfrtp_4,
+       past every axis's 1.5 ns.
+     - medium
+     - The fresh lines reach 3 mm at minimum width, and the driver model's estimate of
+       each stage's far-end transition, written by ``make driver-rule`` before the lines
+       ran, lies on the slew axis for buf_8, clkbuf_8 and dfrtp_4 at both corners (the
+       worst, dfrtp_4 on 3 mm of met1 at 0.28 um at ss, 1.33 ns).
+     - tests/test_resistance.py::test_estimates_just_past_the_slew_axis_fail and
+       tests/test_resistance.py::test_the_committed_fresh_lines_lie_on_the_slew_axis_at_both_corners.

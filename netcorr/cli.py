@@ -29,7 +29,7 @@ def cmd_char(args) -> int:
           else f"netcorr char: {kept} cells written to {done.library}"
           + (f"; left out: {', '.join(done.missed)}" if done.missed else ""))
     for m in done.driver_misses:
-        print(f"netcorr char: driver of {m['cell']} {m['edge']} left out: {'; '.join(m['reasons'])}")
+        print(f"netcorr char: driver of {m['cell']} {m['edge']} listed: {'; '.join(m['reasons'])}")
     runner = done.runner
     print(f"netcorr char: {runner.started} ngspice runs ({runner.cpu_s:.0f} s of CPU), {runner.hits} cache hits, "
           f"{done.times['cells_s']:.1f} s tables, pin capacitance and line loads, "
@@ -279,7 +279,14 @@ def cmd_gap(args) -> int:
 
 
 def cmd_pending(args) -> int:
-    from .pending import check_pending
+    from .pending import check_pending, driver_rows
+    if args.driver_rows:
+        try:
+            print("\n".join(driver_rows(Path(args.build))))
+        except ValueError as e:
+            print(f"netcorr pending: {e}", file=sys.stderr)
+            return 1
+        return 0
     text = Path(args.file).read_text() if Path(args.file).is_file() else None
     if text is None:
         print(f"netcorr pending: {args.file} is missing", file=sys.stderr)
@@ -401,6 +408,8 @@ def main(argv=None) -> int:
     p.add_argument("--file", default="signoff/pending")
     p.add_argument("--build", default="build")
     p.add_argument("--name", default="netcorr", help="the signoff configuration's name")
+    p.add_argument("--driver-rows", action="store_true",
+                   help="print the rows of the driver misses under BUILD, for signoff/pending, and check nothing")
     p.set_defaults(func=cmd_pending)
     s = sub.add_parser("startup", help="design review B4: ngspice start-up with .include against .lib")
     s.add_argument("--corner", default="tt")

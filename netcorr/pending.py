@@ -33,7 +33,7 @@ def check_pending(text: str, build: Path, name: str = "netcorr") -> list[str]:
     """Problems of the pending list: a row without a key or a reason of three words, an
     accuracy gate under the configuration's own name, and a cell left out of a corner's
     Liberty (build/char/CORNER/misses.json) with no row giving its measured error, or a
-    row for a cell that the Liberty holds; the same for a driver model's edge left out on the
+    row for a cell that the Liberty holds; the same for a driver model's edge that misses its
     unseen lines (build/char/CORNER/driver_misses.json, rows brief:drivers:CELL/CORNER/EDGE)."""
     problems = []
     rows = parse_rows(text)
@@ -131,7 +131,8 @@ def _driver_problems(build: Path, rows: dict[str, tuple[int, str]], checked: dic
         for item, reason in items:
             listed.add(item)
             if item not in rows:
-                problems.append(f"the driver of {item} was left out ({reason}) and is not listed as brief:drivers:{item}")
+                problems.append(f"the driver of {item} missed its unseen lines ({reason}) and is not listed as "
+                                f"brief:drivers:{item}")
             elif not re.search(r"\d", rows[item][1]):
                 problems.append(f"line {rows[item][0]}: the row of brief:drivers:{item} must give its measured error")
     for item, (no, _) in rows.items():
@@ -141,3 +142,21 @@ def _driver_problems(build: Path, rows: dict[str, tuple[int, str]], checked: dic
         elif parts[0] in checked.get(parts[1], set()) and item not in listed:
             problems.append(f"line {no}: the driver of {item} passes its unseen lines, so its row is stale")
     return problems
+
+
+def driver_rows(build: Path) -> list[str]:
+    """The rows brief:drivers:CELL/CORNER/EDGE of every driver miss under ``build``, each with its
+    measured errors, in the order of the corners and cells; a missing or garbled file is an error."""
+    files = sorted(Path(build).glob("char/*/driver_misses.json"), key=lambda f: (f.parent.name != "tt", f.parent.name))
+    if not files:
+        raise ValueError(f"no build/char/CORNER/driver_misses.json under {build}: the driver checks have not run")
+    rows = []
+    for mf in files:
+        try:
+            misses = json.loads(mf.read_text())
+            rows += [f"brief:drivers:{m['cell']}/{m['corner']}/{m['edge']}  misses its fresh unseen lines (every "
+                     f"input slew), kept in drivers.json for the path model to use and mark: {'; '.join(m['reasons'])}"
+                     for m in misses]
+        except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
+            raise ValueError(f"{mf}: cannot be read as driver misses ({e})") from None
+    return rows

@@ -101,7 +101,7 @@ def test_driver_row_of_the_other_edge_is_stale(tmp_path):
     row = "brief:drivers:sky130_fd_sc_hd__buf_8/tt/fall  the unseen line is -10.4 % off\n"
     problems = check_pending(BRIEF + row, misses(tmp_path, [], drivers=[driver_miss("sky130_fd_sc_hd__buf_8", 0.1)]))
     assert any("stale" in p and "buf_8/tt/fall" in p for p in problems)
-    assert any("buf_8/tt/rise was left out" in p for p in problems)
+    assert any("buf_8/tt/rise missed its unseen lines" in p for p in problems)
 
 
 def test_stale_driver_row_fails(tmp_path):
@@ -109,7 +109,7 @@ def test_stale_driver_row_fails(tmp_path):
     build = misses(tmp_path, [], drivers=[driver_miss("sky130_fd_sc_hd__buf_8", 0.06)])
     problems = check_pending(BRIEF + row, build)
     assert any("stale" in p and "clkbuf_8" in p for p in problems)
-    assert any("driver of sky130_fd_sc_hd__buf_8/tt/rise was left out" in p for p in problems)
+    assert any("driver of sky130_fd_sc_hd__buf_8/tt/rise missed its unseen lines" in p for p in problems)
 
 
 def test_row_of_a_sampled_cell_is_not_stale(tmp_path):
@@ -168,3 +168,21 @@ def test_committed_list_holds_no_accuracy_gate(tmp_path):
                and "/" in key]
     found = [driver_miss(c, 0.1, corner, edge) for c, corner, edge in drivers]
     assert check_pending(text, misses(tmp_path, [], drivers=found)) == []
+
+
+def test_driver_rows_carry_each_miss_and_fail_without_a_file(tmp_path):
+    from netcorr.pending import driver_rows
+    with pytest.raises(ValueError, match="have not run"):
+        driver_rows(tmp_path)
+    for corner in ("ss", "tt"):
+        d = tmp_path / "char" / corner
+        d.mkdir(parents=True)
+        (d / "driver_misses.json").write_text(json.dumps([dict(cell="sky130_fd_sc_hd__buf_8", corner=corner,
+                                                               edge="fall", reasons=["far-end delay +6.1 %"])]))
+    rows = driver_rows(tmp_path)
+    assert [r.split()[0] for r in rows] == ["brief:drivers:sky130_fd_sc_hd__buf_8/tt/fall",
+                                            "brief:drivers:sky130_fd_sc_hd__buf_8/ss/fall"]
+    assert rows[0].endswith("far-end delay +6.1 %")
+    (tmp_path / "char" / "ss" / "driver_misses.json").write_text("[{\"cell\": 1}]")
+    with pytest.raises(ValueError, match="cannot be read"):
+        driver_rows(tmp_path)

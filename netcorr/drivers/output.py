@@ -55,8 +55,6 @@ SUPPLY_TOL = 0.03
 DISCHARGE_TOL = 0.02
 
 
-
-
 @dataclass(frozen=True)
 class Curve:
     """One edge's DC output characteristic: (v, I), v the deviation from the rail (V), I > 0
@@ -112,8 +110,6 @@ class OutputCurves:
     vdd: float
     temp: float
     pins: dict[str, dict[str, EdgeResult]]     # output pin -> edge -> result
-
-
 
 
 def check_curve(curve: Curve, what: str):
@@ -224,8 +220,6 @@ def discharge_ok(ratio: float) -> bool:
     return math.isfinite(ratio) and abs(ratio - 1) <= DISCHARGE_TOL
 
 
-
-
 @dataclass(frozen=True)
 class Role:
     """What drives the output: a buffer's input A, or a flop's clock, clear and data."""
@@ -271,8 +265,6 @@ def discharge_c(cell: str, role: Role) -> float:
     if not (family and digits.isdigit() and int(digits) > 0):
         raise KitError(f"{cell}: the name ends in no drive strength")
     return C_PER_DRIVE[role.kind] * int(digits)
-
-
 
 
 @dataclass(frozen=True)
@@ -437,8 +429,6 @@ def output_deck(kit: Kit, cond: Conditions, cell: str, netlist: Path, role: Role
                 stop_times=(t.stop, t.tail_stop))
 
 
-
-
 def _get(results: dict, deck: str, point: str, name: str) -> float:
     try:
         v = results[point][name]
@@ -533,8 +523,6 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str,
     b = bench(kit, cond, cell, build)
     (res,) = runner.run([b.deck], stage=f"output characteristic {cell} {cond.corner}")
     return read(b, res)
-
-
 
 
 def edge_json(r: EdgeResult) -> dict:

@@ -92,7 +92,7 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
           "C ln 4. The supply column is the share of the swept current that the edge's own rail carries.", "",
           "| cell | edge | " + " | ".join(f"chord {f:g} Vdd (ohm)" for f in CHORDS)
           + " | R (ohm) | Rd (ohm) | R / Rd | C (pF) | tail (ps) | R C ln 4 (ps) | ratio | supply |",
-          "|---|---|" + "---|" * (len(CHORDS) + 9)]
+          "|---|---|" + "---|" * (len(CHORDS) + 8)]
     for group in ("cells", "sampled"):
         for cell, edge, ed in _edges(data, group):
             o = ed["output"]

@@ -129,6 +129,11 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str, candidate
                 use = "held out" if name == "heldout" else "training"
                 L.append(f"| kit {c} {corner} | {name} | {seed} | {count} | {use} | "
                          f"{KIT_SEEN if name == 'seen' else 'no'} |")
+    offsets = sorted({kit.seeds(c, corner)["heldout"][0] - kit.HELDOUT[0]
+                      for c in kit.LAYER_CLASSES for corner in kit.CORNERS})
+    L += ["", f"The kit domain's former held-out sets (seeds {kit.FORMER_HELDOUT + offsets[0]} to "
+          f"{kit.FORMER_HELDOUT + offsets[-1]}) judged the sets fitted while the drivers' R was Rd, the table's "
+          "transition slope; they are seen, and the sets of the grown ranges are judged on fresh seeds."]
 
     L += ["", "## Kit domain", "",
           "Each class's drawn wires (every layer and width of the wire report) at "
@@ -136,8 +141,8 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str, candidate
           f"{kit.RTR_OHM[0]:g} to {kit.RTR_OHM[1]:g} ohm, Trise "
           f"{kit.TRISE_S[0] * 1e12:g} to {kit.TRISE_S[1] * 1e12:g} ps and CL {kit.CL_F[0] * 1e15:g} to "
           f"{kit.CL_F[1] * 1e15:g} fF (length, Rtr and Trise on a log scale). These cover every driver model of "
-          "either corner, kept or left out, with a margin of 10 %: its Rd, input capacitance and the Trise of its "
-          "served stages on the unseen lines; the study fails where one falls outside. The truth "
+          "either corner, claimed or listed, with a margin of 10 %: its R, input capacitance and the Trise and R of "
+          "its served stages on the unseen lines; the study fails where one falls outside. The truth "
           "is the paper domain's: the ladder under the same convergence rule, with LTRA as its cross-check. "
           f"The ladder steps at most the ramp plus the Elmore delay over {kit.STEPS_A_DELAY}, and LTRA's first run "
           f"over {kit.LTRA_STEPS_A_DELAY}, since every source here is at least 1.7 Z0 and its ramp at least 0.4 tf; "
