@@ -209,3 +209,40 @@ def test_the_committed_fresh_lines_lie_on_the_slew_axis_at_both_corners():
     # Ceff/C from about 0.2 to 1 over the lines
     shares = [s for r in rows for s in r["ceff_share"]]
     assert min(shares) <= 0.3 and max(shares) >= 0.9
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_estimates_take_the_worst_transition_of_both_edges_and_every_slew(tmp_path, slower):
+    from types import SimpleNamespace
+    from netcorr.char.bench import conditions
+    from netcorr.char.nldm import ArcTables
+    from netcorr.char.pincap import PinCap
+    from netcorr.drivers.checks import edge_table, far_end
+    from netcorr.drivers.models import Done, estimates
+    from netcorr.kit import Kit
+    cond = conditions(Kit(), "tt", tmp_path)
+    derate = cond.header.slew_derate_from_library
+    scale = {"rise": 1.0, "fall": 1.0, slower: 1.3}
+    tables = {}
+    for edge in ("rise", "fall"):
+        tables[f"d_{edge}"] = [list(r) for r in TABLE_.delay]
+        tables[f"s_{edge}"] = [[v * scale[edge] / derate for v in r] for r in TABLE_.transition]
+    arc = ArcTables(cell="sky130_fd_sc_hd__x", inpin="A", outpin="X", corner="tt", slews=list(TABLE_.slews),
+                    loads=list(TABLE_.loads), tables=tables, settle_ohm=1e3)
+    done = Done(arc=arc, pin=PinCap("sky130_fd_sc_hd__x", "A", "tt", 2e-15, 2e-15), slews=[], fit_lines=[],
+                fitted={}, unseen=[], measured={})
+    curves = {"sky130_fd_sc_hd__x": {e: SimpleNamespace(curve=linear(200.0, edge=e)) for e in ("rise", "fall")}}
+    wires = [Line(layer, width, r=0.125e6 / width, c=85e-12) for layer, width in
+             {(x[0], x[1]) for x in fresh_lines()}]
+    rows = estimates([done], cond, curves, wires, ("x",))
+    assert len(rows) == len(fresh_lines())
+    for row in rows:
+        load = next(checks.unseen_loads(wires, 2e-15, False)[k] for k, x in enumerate(fresh_lines())
+                    if line_name(*x) == row["line"])
+        found = []
+        for edge in ("rise", "fall"):
+            table = edge_table(arc, cond, edge)
+            for slew in table.slews:
+                st = settle(CHOSEN, table, slew, load, linear(200.0, edge=edge))
+                found.append(far_end(table, st, load)[1] / derate)
+        assert row["far_transition"] == pytest.approx(max(found), rel=1e-12)

@@ -235,7 +235,7 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
             L.append(f"| {cell} | {edge} | {ed['r']:.4g} | {min(ed['rd']):.4g} to {max(ed['rd']):.4g} | "
                      f"{', '.join(_ps(s) for s in ed['table']['slews'])} |")
     if data["joint"]:
-        L += report_lines([FamilyFit.from_json(f) for f in data["joint"]])
+        L += [""] + report_lines([FamilyFit.from_json(f) for f in data["joint"]])
     atomic_write(Path(path), "\n".join(L) + "\n")
 
 

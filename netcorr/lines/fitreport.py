@@ -131,9 +131,12 @@ def write_fit_report(path: Path, build: Path, summary: dict, run: str, candidate
                          f"{KIT_SEEN if name == 'seen' else 'no'} |")
     offsets = sorted({kit.seeds(c, corner)["heldout"][0] - kit.HELDOUT[0]
                       for c in kit.LAYER_CLASSES for corner in kit.CORNERS})
-    L += ["", f"The kit domain's former held-out sets (seeds {kit.FORMER_HELDOUT + offsets[0]} to "
-          f"{kit.FORMER_HELDOUT + offsets[-1]}) judged the sets fitted while the drivers' R was Rd, the table's "
-          "transition slope; they are seen, and the sets of the grown ranges are judged on fresh seeds."]
+    first, second = kit.FORMER_HELDOUT
+    L += ["", f"The kit domain's former held-out sets are seen: seeds {first + offsets[0]} to {first + offsets[-1]} "
+          "judged the sets fitted while the drivers' R was Rd, the table's transition slope, and seeds "
+          f"{second + offsets[0]} to {second + offsets[-1]} the sets of the ranges grown to R with Trise from "
+          "15 ps, where the global class at tt missed (1.37 of its bound). The sets of the present ranges are "
+          "judged on fresh seeds."]
 
     L += ["", "## Kit domain", "",
           "Each class's drawn wires (every layer and width of the wire report) at "

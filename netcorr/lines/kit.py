@@ -15,7 +15,11 @@ from .study import StudyError, ltra_settled, run_truth
 # the kit domain (architecture §7): drawn wires of a class, lengths, and sources that cover the drivers
 LENGTH_UM = (50.0, 6000.0)      # to the longest line of the repeater study (1 to 6 mm, unrepeated too)
 RTR_OHM = (120.0, 16000.0)      # R: buf_16 falling at tt (154 ohm) to buf_1 rising at ss (11.2 kohm)
-TRISE_S = (15e-12, 2000e-12)    # Trise of the served unseen-line stages, 37 ps at tt to 1.72 ns (sdfxtp_1 falling on 4 mm of met5 at tt)
+# Trise of the served unseen-line stages, 37 ps at tt to 1.72 ns (sdfxtp_1 falling on 4 mm of met5 at
+# tt). The range starts at 30 ps, under the least stage with the margin: below it, ramps of 15 to 30 ps
+# on long met5 lines behind a low Rtr held the global class's fit at tt to 1.36 of its bound on its
+# training points, a corner that no driver reaches.
+TRISE_S = (30e-12, 2000e-12)
 CL_F = (0.5e-15, 25e-15)        # under the least input pin (dfrtp_4 D, 1.04 fF at ss) to two of the largest (12.3 fF)
 MARGIN = 1.1                    # the ranges reach 10 % past every driver value they cover
 LAYER_CLASSES = ("local", "intermediate", "global")
@@ -23,12 +27,12 @@ CORNERS = ("tt", "ss")
 
 # (seed, count) per set; a class and corner draw from their own seeds. The seen sets were the
 # held-out sets while the method and bins were chosen (the study of 2b6ce30); they train now.
-# The held-out sets of seed 501 judged the sets fitted while the drivers' R was Rd; the ranges grew
-# with R from the output characteristic, so the held-out sets draw fresh seeds.
+# The held-out sets of seed 501 judged the sets fitted while the drivers' R was Rd, and those of seed
+# 601 the sets of the grown ranges with Trise from 15 ps; each change of the ranges draws fresh seeds.
 TRAIN = (301, 384)
 SEEN = (401, 96)
-HELDOUT = (601, 96)
-FORMER_HELDOUT = 501
+HELDOUT = (701, 96)
+FORMER_HELDOUT = (501, 601)
 
 # CI draws the held-out set alone; make fit and the named run draw every set, for the fit and its refit
 WHOLE_STUDY = ("train", "seen", "heldout")

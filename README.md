@@ -134,6 +134,8 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     .venv/bin/netcorr gap         buf_8 and dfrtp_4 on the kit's netlist and on its layout extracted with C
                                   (Magic), each against the kit's tables; writes reports/gap.md
     .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
+    .venv/bin/netcorr pending --driver-rows
+                                  the rows of the driver edges that miss their unseen lines, for signoff/pending
     .venv/bin/netcorr startup     design review B4: ngspice start-up with .include against .lib
 
 ## Layout
