@@ -234,6 +234,7 @@ One stage per edge, each part against a second ngspice run: the stage's Thevenin
 | sky130_fd_sc_hd__buf_8 | fall | 180 | met1_w0.14_2500um | pin time (ps) | 183.9 | 183.9 | -0.000 % |
 | sky130_fd_sc_hd__buf_8 | fall | 180 | met1_w0.14_2500um | far-end delay (ps) | 407.1 | 407.1 | +0.000 % |
 | sky130_fd_sc_hd__buf_8 | fall | 180 | met1_w0.14_2500um | far-end transition (ps) | 362.7 | 362.7 | -0.000 % |
+
 ## Minimum repeater
 
 Ro and Co of the minimum repeater: per corner, family and output edge, a joint fit of R = Ro/h and Cin = h Co by least squares in log space, h the drive strength. R is the median over input transitions of the delay slope d delay / d C between the two largest loads, over ln 2; Cin is the input pin capacitance of the same edge. A residual is the cell's value over the fit's, less one.
