@@ -128,7 +128,9 @@ def characterise(request: Request) -> Summary:
     # then the buffers on lanes of their own: a cell's refinement rounds leave cores idle that
     # others fill. Every run folder names the corner, so that two corners can run side by side.
     buffers = [c for c in request.cells if c not in flops]
-    lanes = max(1, min(len(buffers) + len(request.sampled), runner.jobs // LANE_JOBS))
+    # On fewer than two lanes' worth of cores there are still two lanes: a cell's one-deck stages (the
+    # settle probe, its unseen lines in one process) would otherwise leave the other core idle.
+    lanes = max(1, min(len(buffers) + len(request.sampled), max(runner.jobs // LANE_JOBS, min(runner.jobs, 2))))
     lane_runners = [Runner(build, jobs=max(1, runner.jobs // lanes), lane=f"{request.corner}_lane{i}")
                     for i in range(lanes)]
     free = queue.Queue()

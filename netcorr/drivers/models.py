@@ -88,16 +88,13 @@ def flop_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Pat
 
 def sampled_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path, wires, every: bool,
                   check_slews: str):
-    """A sampled drive strength: its driver model's tables on a few slews and loads, and the fit lines."""
+    """A sampled drive strength: its driver model's tables on a few slews and loads; no line load, as
+    it meets no unseen line and has no plain Thevenin."""
     arc = nldm.characterise(runner, kit, cond, cell, build=build, slews=checks.SAMPLE_SLEWS,
                             loads=checks.SAMPLE_LOADS, max_rounds=0)
     pin = pincap.characterise(runner, kit, cond, cell, build=build)
-    netlist = cell_netlist(kit, cond, cell, build)
-    fit_lines = checks.fit_loads(wires)
-    fitted = lineload.simulate(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist, list(arc.slews),
-                               fit_lines, arc.settle_ohm)
-    return Done(arc=arc, pin=pin, slews=[(s, True) for s in arc.slews], fit_lines=fit_lines, fitted=fitted,
-                 unseen=[], measured={})
+    return Done(arc=arc, pin=pin, slews=[(s, True) for s in arc.slews], fit_lines=[], fitted={}, unseen=[],
+                measured={})
 
 
 def families(arcs) -> tuple[str, ...]:
@@ -160,11 +157,13 @@ def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list[Done], 
     data["training"] = {"rules": [r.name for r in (resistance.TABLE,) + resistance.CANDIDATES],
                         "points": training(done, cond, curves, runner.jobs)}
     data["sampled"] = {}
+    # a sampled cell meets no unseen line, so the plain Thevenin, a finding beside the unseen lines,
+    # is not fitted for it: that took most of CI's driver stage
     for d in samples:
-        plain = checks.plain_fits(d.arc, cond, d.fitted, d.fit_lines, list(d.arc.slews), runner.jobs)
-        data["sampled"][d.arc.cell] = checks.driver_record(d.arc, cond, d.pin, plain, curves[d.arc.cell])
+        data["sampled"][d.arc.cell] = checks.driver_record(d.arc, cond, d.pin, {e: [] for e in checks.EDGES},
+                                                           curves[d.arc.cell])
         pins[(d.pin.cell, d.pin.pin)] = d.pin
-    data["fit_lines"] = [checks.line_record(x) for x in (done + samples)[0].fit_lines]
+    data["fit_lines"] = [checks.line_record(x) for x in done[0].fit_lines]
 
     buffers = [d.arc for d in done if d.tables is None] + [d.arc for d in samples]
     both = families(buffers)

@@ -228,8 +228,8 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
     if data["sampled"]:
         L += ["", "## Sampled driver models", "",
               "CI's sample: the other drive strengths' driver models, from tables of three input slews and four "
-              "loads of the grid with no refinement, their output characteristics and plain fits at those slews. "
-              "They see no unseen line; the full library's run judges them.", "",
+              "loads of the grid with no refinement, and their output characteristics. They see no unseen line "
+              "and have no plain Thevenin; the full library's run judges them.", "",
               "| cell | edge | R (ohm) | Rd (ohm) | slews (ps) |", "|---|---|---|---|---|"]
         for cell, edge, ed in _edges(data, "sampled"):
             L.append(f"| {cell} | {edge} | {ed['r']:.4g} | {min(ed['rd']):.4g} to {max(ed['rd']):.4g} | "

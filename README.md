@@ -92,7 +92,7 @@ and checks the pending list. CI's sample (`make char-sample`, architecture secti
   compared with `lib/sample/netcorr_tt.lib`;
 - at ss, the same cells' delay and transition tables and drivers, with no Liberty;
 - at both corners, the other ten drive strengths' driver models on three input slews and
-  four loads, with their output characteristics and no unseen lines;
+  four loads, with their output characteristics, no line load and no unseen line;
 - the line studies' held-out points: the paper domain's and its named line, and the kit
   domain's at both corners, judged by the committed sets of `fits/`.
 
