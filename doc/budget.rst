@@ -3,7 +3,7 @@ CI time budget
 
 The budget of the architecture, section 15, is 2 cores and 60 minutes in all, measured by
 ``.ci/run`` on a cold clone pinned to two cores. The shares below are the plan's, redrawn
-from run P where a stage is cheaper or dearer; the total stands. Runs A to O were judged
+from run T where a stage is cheaper or dearer; the total stands. Runs A to S were judged
 against earlier shares, which their conclusions name. The newest run comes first; the
 earlier runs follow, each with the figures that later issues used.
 
@@ -12,35 +12,35 @@ earlier runs follow, each with the figures that later issues used.
 
    * - stage
      - plan's share
-     - run P, 2 cores
-     - share from run P
+     - run T, 2 cores
+     - share from run T
    * - installs (apt, pip into ``.venv``)
      - 2 min
-     - 1.4 min (81 s)
+     - 1.2 min (74 s)
      - 2 min
-   * - unit tests (``make test``, 730 tests)
+   * - unit tests (``make test``, 767 tests)
      - 4 min
-     - 3.0 min (180 s)
+     - 3.1 min (185 s)
      - 4 min
    * - characterisation of CI's sample (``make char-sample``)
      - 22 min
-     - 24.0 min (1440 s)
-     - 25 min
+     - 20.3 min (1219 s)
+     - 23 min
    * - line studies, held-out points (``make lines``)
      - 8 min
-     - 7.2 min (433 s)
-     - 8 min
+     - 9.0 min (542 s)
+     - 10 min
    * - paths, CI's sample
      - 10 min
      - not built
      - 10 min
    * - signoff checks other than faults
      - 4 min
-     - 0.8 min (48 s)
+     - 0.4 min (23 s)
      - 2 min
    * - faults (five, side by side)
      - 8 min
-     - 4.3 min (258 s)
+     - 4.5 min (271 s)
      - 6 min
    * - margin
      - 2 min
@@ -48,10 +48,82 @@ earlier runs follow, each with the figures that later issues used.
      - 3 min
    * - **total**
      - **60 min**
-     - **40.2 min (2413 s)**
+     - **38.6 min (2315 s)**
      - **60 min**
 
-With the paths' share still free, run P ends at 50.2 minutes of the 60.
+With the paths' share still free, run T ends at 48.6 minutes of the 60.
+
+Runs S and T: the driver's R from the output characteristic
+-----------------------------------------------------------
+
+**Run S** is ``.ci/run`` on a cold clone of 48564c6 with the settings of run P (``HOME``
+an empty folder, ``CI=true``, ``taskset -c 0,1``; the named run's characterisation on
+cached tables and its sign-off ran on cores 2 to 7 for part of it). It ended with
+``SIGNOFF PASS`` and a clean pending check after 3024 s: installs 85 s, tests 206 s,
+characterisation 1877 s (tt 968 s of tables, pin capacitance and line loads and 129 s
+of drivers; ss 656 s and 112 s), line studies 511 s, ``signoff run`` 344 s (the faults
+322 s, channel_length 318 s of it). With the paths' 10 minutes that is 60.4 minutes,
+past the budget. Two causes, both in CI's sample:
+
+- one cell lane on two cores: at tt the ngspice CPU was run P's (1428 s against 1432 s)
+  while the wall time grew by 113 s, as each cell's one-deck stages (its settle probe,
+  its unseen lines in one process) left the other core idle;
+- the ten sampled drive strengths still simulated the fit lines and fitted the plain
+  Thevenin, which no check of theirs reads: of the driver stage at tt on the cache, 72 s
+  of 99 s under a profiler went to plain fits.
+
+**Run T** is the same on a cold clone of f0719bf, two lanes of one worker each on two
+cores and the sampled drive strengths with neither line loads nor plain fits, nothing
+else on the machine: 2315 s, ``SIGNOFF PASS`` and a clean pending check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 74 s
+     -
+   * - ``make test``: 767 tests
+     - 185 s
+     -
+   * - ``make char-sample``, tt: buf_8, clkbuf_8 and dfrtp_4, their output
+       characteristics and seven fresh unseen lines at four slews; the ten other drive
+       strengths' tables and output characteristics
+     - 741 s: 686 s tables, pin capacitance and line loads (dfrtp_4 441 s of it), 55 s
+       drivers and checks
+     - 1633 s of ngspice in 377 processes, dfrtp_4 690 s of it
+   * - ``make char-sample``, ss: the same, no Liberty
+     - 468 s: 412 s (dfrtp_4 250 s) and 56 s
+     - 1040 s of ngspice in 203 processes, dfrtp_4 418 s of it
+   * - ``make lines``: the paper domain's held-out points and named line (63
+       processes), the kit domain's held-out points of seed 701 at tt and ss (108 and 112)
+     - 542 s
+     - 657 s, 134 s and 146 s of ngspice
+   * - ``signoff run`` whole: rebuilt 0 s, liberty 2 s, reference 4 s, logic 20 s, arcs
+       21 s, spec 17 s; the five faults side by side, 271 s (channel_length 267 s,
+       max_to_min 28 s, its local, intermediate and global rows 38, 33 and 33 s)
+     - 294 s
+     -
+   * - ``make pending``
+     - under 1 s
+     -
+   * - **total**
+     - **2315 s**
+     -
+
+The line studies grew by 109 s on run P: the kit domain's held-out points now reach a
+Trise of 2 ns (it was 0.9 ns) and so longer windows, and the paper domain's held-out
+points took 97 s more CPU on the same decks.
+
+The named run of the driver models (``netcorr char`` at 965813b, every cell, tt on cores 0
+to 3 and ss on cores 4 to 7, on the cache of run Q): tt 794 s of tables, pin capacitance
+and line loads and 358 s of drivers and checks, 1088 s of new ngspice in 51 processes (the
+output characteristics and the fresh and seen unseen lines); ss 694 s and 307 s, 1024 s in
+51. ``make driver-rule`` on that cache took about 5 minutes for both corners. The kit
+study's training at both corners with the refit (``netcorr lines-kit --training``, then
+``netcorr fit``) took about 8 minutes on 8 cores.
 
 Run P: CI's sample on two cores
 -------------------------------
