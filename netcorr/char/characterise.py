@@ -16,7 +16,7 @@ from ..seq import tables as seq_tables
 from ..spice.run import Runner, cores, ngspice_version
 from ..wires.line import load_lines
 from . import liberty, nldm, pincap
-from .bench import Conditions, cell_netlist, conditions
+from .bench import Conditions, conditions
 from .report import write_char_report, write_flop_report
 
 # every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the flops

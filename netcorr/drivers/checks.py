@@ -12,7 +12,7 @@ from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad, line_delay_slew
 from ..wires.line import CLASSES, Line, find
 from ..char.bench import Conditions, spice_num
-from .ceff import CeffError, DriverTable, PiModel, Stage, far_end, stage
+from .ceff import CeffError, DriverTable, PiModel, Stage, far_end
 from .output import Curve, EdgeResult, edge_from_json, edge_json
 from .resistance import CANDIDATES, CHOSEN, RULES, TABLE, Rule, fixed_r, lumped_refusals, settle
 from .lineload import thevenin_line_deck
