@@ -138,6 +138,14 @@ def _fit_row(job: tuple) -> dict:
     return dict(slew=slew, slope_ratio=slope_ratio(loads, delays, slews), **asdict(f))
 
 
+def pooled(function, items: list, jobs: int) -> list:
+    """``function`` over each item, a forked process a core where there are two or more."""
+    if jobs > 1:
+        with cf.ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("fork")) as pool:
+            return list(pool.map(function, items))
+    return [function(item) for item in items]
+
+
 def plain_fits(arc: ArcTables, cond: Conditions, line_data: dict, fit_lines: list[LineLoad],
                slews: list[float], jobs: int = 1) -> dict[str, list[dict]]:
     """The plain Thevenin, one (t0, Trise, Rtr) per edge and input-slew bin of ``slews``,
@@ -158,11 +166,7 @@ def plain_fits(arc: ArcTables, cond: Conditions, line_data: dict, fit_lines: lis
                                 [r[f"s_{edge}"] * derate for r in far], slew)))
 
     # the fits are independent and each takes seconds: one process a core
-    if jobs > 1:
-        with cf.ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("fork")) as pool:
-            fits = list(pool.map(_fit_row, [job for _, job in work]))
-    else:
-        fits = [_fit_row(job) for _, job in work]
+    fits = pooled(_fit_row, [job for _, job in work], jobs)
     out: dict[str, list[dict]] = {edge: [] for edge in EDGES}
     for (edge, _), f in zip(work, fits):
         out[edge].append(f)

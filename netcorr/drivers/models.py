@@ -1,8 +1,6 @@
 from __future__ import annotations
 
-import concurrent.futures as cf
 import json
-import multiprocessing as mp
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -125,12 +123,7 @@ def training(done: list[Done], cond: Conditions, curves: dict, jobs: int) -> lis
     work = [(d.arc.cell, edge, checks.edge_table(d.arc, cond, edge), derate, d.fitted, d.fit_lines,
              [s for s, on in d.slews if on], curves[d.arc.cell][edge].curve)
             for d in done for edge in checks.EDGES]
-    if jobs > 1:
-        with cf.ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("fork")) as pool:
-            parts = list(pool.map(_training, work))
-    else:
-        parts = [_training(job) for job in work]
-    return [row for part in parts for row in part]
+    return [row for part in checks.pooled(_training, work, jobs) for row in part]
 
 
 def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list[Done], samples: list[Done], pins: dict,

@@ -3,22 +3,16 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..char.bench import Conditions
+from ..char.report import _ff, _ps
 from ..files import atomic_write
 from ..wires.ladder import SECTIONS
 from ..wires.line import CLASSES
 from .checks import EDGES, training_summary, worst
 from .joint import FamilyFit, report_lines
+from .output import edge_from_json
 from .resistance import RULES
 
 CHORDS = (0.05, 0.1, 0.3, 0.5)
-
-
-def _ps(x: float) -> str:
-    return f"{x * 1e12:.4g}"
-
-
-def _ff(x: float) -> str:
-    return f"{x * 1e15:.4g}"
 
 
 def _pct(x: float | None, digits: int = 1) -> str:
@@ -27,14 +21,6 @@ def _pct(x: float | None, digits: int = 1) -> str:
 
 def _at(p: dict, cell: bool = False) -> str:
     return (f"{p['cell']} {p['edge']}, " if cell else "") + f"{p['line']}, {_ps(p['slew'])} ps"
-
-
-def _chord(points: list, fraction: float, vdd: float) -> float:
-    v = fraction * vdd
-    for (v0, i0), (v1, i1) in zip(points, points[1:]):
-        if v0 <= v <= v1:
-            return v / (i0 + (i1 - i0) * (v - v0) / (v1 - v0))
-    raise ValueError(f"the curve does not reach {fraction} of Vdd")
 
 
 def _beside(points: list[dict]) -> str:
@@ -96,11 +82,12 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
     for group in ("cells", "sampled"):
         for cell, edge, ed in _edges(data, group):
             o = ed["output"]
+            curve = edge_from_json(edge, data["vdd"], o).curve
             d = o["discharge"]
             rd = ed["rd"]
             r = ed["r"]
             L.append(f"| {cell} | {edge} | "
-                     + " | ".join(f"{_chord(o['curve'], f, data['vdd']):.4g}" for f in CHORDS)
+                     + " | ".join(f"{curve.chord(f):.4g}" for f in CHORDS)
                      + f" | {r:.4g} | {min(rd):.4g} to {max(rd):.4g} | {r / max(rd):.2f} to {r / min(rd):.2f} | "
                      f"{d['c_load_f'] * 1e12:g} | {_ps(d['t_measured_s'])} | {_ps(d['t_curve_s'])} | "
                      f"{d['ratio']:.4f} | {o['supply']['edge_share']:.4f} |")

@@ -6,7 +6,7 @@ import numpy as np
 
 from ..spice.run import SpiceError
 from ..wires.ladder import LadderResponse, LineLoad
-from .ceff import CeffError, DriverTable, PiModel, Stage, stage
+from .ceff import CeffError, DriverTable, PiModel, Stage, stage, thevenin_at
 from .output import Curve, range_resistance
 
 # the window rule's rounds are counted, as Ceff's are
@@ -91,7 +91,6 @@ def _window(table: DriverTable, slew: float, pi: PiModel, load: LineLoad, curve:
 def lumped_refusals(rule: Rule, table: DriverTable, curve: Curve | None) -> int:
     """Table points (every slew and load) where no ramp behind the rule's R gives the table's
     transition; the window rule has no lumped R and is counted on its lines alone."""
-    from .ceff import thevenin_at
     if rule.kind == "window":
         return 0
     count = 0
