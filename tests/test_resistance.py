@@ -246,3 +246,11 @@ def test_estimates_take_the_worst_transition_of_both_edges_and_every_slew(tmp_pa
                 st = settle(CHOSEN, table, slew, load, linear(200.0, edge=edge))
                 found.append(far_end(table, st, load)[1] / derate)
         assert row["far_transition"] == pytest.approx(max(found), rel=1e-12)
+
+
+def test_a_window_that_does_not_settle_in_its_rounds_fails(monkeypatch):
+    from netcorr.drivers import resistance
+    load = LineLoad(MET1, 2500e-6, cl=2e-15)
+    monkeypatch.setattr(resistance, "WINDOW_ROUNDS", 1)
+    with pytest.raises(CeffError, match="has not settled after 1 rounds"):
+        settle(RULES["window"], TABLE_, 90e-12, load, bent())
