@@ -3,9 +3,9 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 CORNERS ?= tt ss
-CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16,dfrtp_4,sdfxtp_1,edfxtp_1
+CELLS   ?= buf_1,buf_2,buf_4,buf_6,buf_8,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16,dfrtp_4,sdfxtp_1,edfxtp_1,dlxtp_1,dlclkp_2
 # CI's sample (architecture §15): the paths' cells, the other drive strengths' driver models
-PATH_CELLS ?= buf_8,clkbuf_8,dfrtp_4
+PATH_CELLS ?= buf_8,clkbuf_8,dfrtp_4,dlclkp_2
 SAMPLED    ?= buf_1,buf_2,buf_4,buf_6,buf_12,buf_16,clkbuf_1,clkbuf_2,clkbuf_4,clkbuf_16
 SAMPLE_ARGS = --cells $(PATH_CELLS) --sampled $(SAMPLED) --check-slews ci --lib-dir build/sample/lib
 # the drivers' unseen-line checks: every grid slew and two off it, or CI's four (every or ci)

@@ -9,6 +9,7 @@ from datetime import date
 from pathlib import Path
 
 from .char.characterise import DEFAULT_CELLS
+from .drivers.models import RULE_CELLS
 
 
 
@@ -248,7 +249,7 @@ def cmd_gap(args) -> int:
     from .char import gap, nldm
     from .seq import tables as seqchar
     from .char.bench import conditions
-    from .kit import Kit, KitError
+    from .kit import Kit
     from .spice.run import Runner
     kit = Kit(args.kit)
     build = Path(args.build)
@@ -259,10 +260,13 @@ def cmd_gap(args) -> int:
             measured = {}
             for parasitics in ("none", "c"):
                 cond = conditions(kit, corner, build, parasitics)
-                try:
-                    kit.sequential(corner, cell)
+                kind = kit.kind(corner, cell)
+                if kind in ("ff", "latch"):
                     measured[parasitics] = seqchar.flop_arcs(runner, kit, cond, cell, build)[1]
-                except KitError:
+                elif kind == "clock_gate":
+                    g = kit.clock_gate(corner, cell)
+                    measured[parasitics] = [nldm.characterise(runner, kit, cond, cell, g.clock, g.output, build)]
+                else:
                     measured[parasitics] = [nldm.characterise(runner, kit, cond, cell, build=build)]
             for plain, extracted in zip(measured["none"], measured["c"]):
                 reference = gap.kit_tables(kit, corner, cell, plain.inpin, plain.outpin)
@@ -349,7 +353,7 @@ def main(argv=None) -> int:
     dr = sub.add_parser("driver-rule", help="the candidate rules for the driver's R on the training loads, both "
                                             "corners (reports/driver_rule.md); fails if the model uses another")
     dr.add_argument("--corners", default="tt,ss")
-    dr.add_argument("--cells", default=",".join(DEFAULT_CELLS))
+    dr.add_argument("--cells", default=",".join(RULE_CELLS))
     dr.add_argument("--jobs", type=int, default=None)
     dr.add_argument("--build", default="build")
     dr.add_argument("--reports", default="reports")

@@ -174,6 +174,18 @@ class Kit:
     def sequential(self, corner: str, cell: str) -> "Sequential":
         return read_sequential(self.cell_group(corner, cell), cell)
 
+    def clock_gate(self, corner: str, cell: str) -> "ClockGate":
+        return read_clock_gate(self.cell_group(corner, cell), cell)
+
+    def kind(self, corner: str, cell: str) -> str:
+        """What characterises a cell: ff, latch, clock_gate or combinational."""
+        group = self.cell_group(corner, cell)
+        if _attribute(group, "clock_gating_integrated_cell"):
+            return "clock_gate"
+        if not re.search(r'\b(ff|latch)\s*\(', group):
+            return "combinational"
+        return read_sequential(group, cell).kind
+
     def spinit_lines(self) -> list[str]:
         """The kit's ngspice start-up settings (``set ...`` lines)."""
         return [ln.strip() for ln in self.spinit.read_text().splitlines()
@@ -295,15 +307,32 @@ def read_header(path: Path) -> Header:
 
 @dataclass(frozen=True)
 class Sequential:
-    """A flip-flop as the kit's Liberty states it: its ff group and its pins."""
+    """A flip-flop or a latch as the kit's Liberty states it: its ff or latch group and its pins.
+    A latch's enable stands in ``clocked_on`` and its data_in in ``next_state``: the state follows
+    the data while the enable is high and holds from its fall."""
     cell: str
-    state: str                  # the ff group's first name, e.g. IQ
+    state: str                  # the group's first name, e.g. IQ
     clocked_on: str
     next_state: str
     clear: str | None
     preset: str | None
     inputs: tuple[str, ...]
     outputs: dict[str, str]     # output pin -> function
+    kind: str = "ff"            # ff or latch
+
+
+@dataclass(frozen=True)
+class ClockGate:
+    """An integrated clock gate as the kit's Liberty states it: its clock_gating_integrated_cell
+    and the pins it names, the gated output's state_function and the statetable behind it."""
+    cell: str
+    style: str                  # clock_gating_integrated_cell, e.g. latch_posedge
+    clock: str
+    enable: str
+    output: str
+    state_function: str
+    internal: tuple[str, ...]
+    statetable: tuple[str, str, str]    # input names, internal names, table
 
 
 def cell_group(text: str, cell: str) -> str:
@@ -351,26 +380,76 @@ def _attribute(group: str, name: str) -> str | None:
     return m.group(1) if m else None
 
 
+def _direction(body: str) -> str | None:
+    found = _attribute(body, "direction")
+    if found:
+        return found
+    m = re.search(r"^\s*direction\s*:\s*(\w+)", body, re.MULTILINE)
+    return m.group(1) if m else None
+
+
 def read_sequential(group: str, cell: str) -> Sequential:
-    """The ff group and the pins of a cell's Liberty group; a cell without one is an error."""
-    m = re.search(r'\bff\s*\(\s*"(\w+)"\s*,\s*"(\w+)"\s*\)\s*\{', group)
-    if not m:
-        raise KitError(f"{cell}: no ff group in the kit's Liberty")
-    ff = _group(group, m.end() - 1, f"{cell} ff")
-    clocked_on, next_state = _attribute(ff, "clocked_on"), _attribute(ff, "next_state")
+    """The ff or latch group and the pins of a cell's Liberty group; a cell with neither, or with
+    both, is an error."""
+    found = {kind: re.search(r'\b' + kind + r'\s*\(\s*"(\w+)"\s*,\s*"(\w+)"\s*\)\s*\{', group)
+             for kind in ("ff", "latch")}
+    kinds = [k for k, m in found.items() if m]
+    if len(kinds) != 1:
+        raise KitError(f"{cell}: {'no' if not kinds else 'both an'} ff {'or' if not kinds else 'and a'} latch "
+                       f"group in the kit's Liberty")
+    kind = kinds[0]
+    m = found[kind]
+    body = _group(group, m.end() - 1, f"{cell} {kind}")
+    names = ("clocked_on", "next_state") if kind == "ff" else ("enable", "data_in")
+    clocked_on, next_state = (_attribute(body, n) for n in names)
     if not clocked_on or not next_state:
-        raise KitError(f"{cell}: the ff group lacks clocked_on or next_state")
+        raise KitError(f"{cell}: the {kind} group lacks {names[0]} or {names[1]}")
     inputs, outputs = [], {}
-    for name, body in _children(group, "pin"):
-        direction = _attribute(body, "direction") or re.search(r"^\s*direction\s*:\s*(\w+)", body, re.MULTILINE)
-        direction = direction if isinstance(direction, str) or direction is None else direction.group(1)
+    for name, pin in _children(group, "pin"):
+        direction = _direction(pin)
         if direction == "input":
             inputs.append(name)
         elif direction == "output":
-            function = _attribute(body, "function")
+            function = _attribute(pin, "function")
             if not function:
                 raise KitError(f"{cell}: output {name} has no function")
             outputs[name] = function
     return Sequential(cell=cell, state=m.group(1), clocked_on=clocked_on, next_state=next_state,
-                      clear=_attribute(ff, "clear"), preset=_attribute(ff, "preset"), inputs=tuple(inputs),
-                      outputs=outputs)
+                      clear=_attribute(body, "clear"), preset=_attribute(body, "preset"), inputs=tuple(inputs),
+                      outputs=outputs, kind=kind)
+
+
+def _flag(body: str, name: str) -> bool:
+    return bool(re.search(r"(?<![\w.])" + name + r'\s*:\s*"?true"?\s*;', body))
+
+
+def read_clock_gate(group: str, cell: str) -> ClockGate:
+    """The clock gate's style, the pins its flags name, the gated output's state_function and the
+    statetable; a cell that is no integrated clock gate, or lacks one of them, is an error."""
+    style = _attribute(group, "clock_gating_integrated_cell")
+    if not style:
+        raise KitError(f"{cell}: no clock_gating_integrated_cell in the kit's Liberty")
+    roles, internal = {}, []
+    for name, pin in _children(group, "pin"):
+        for role in ("clock", "enable", "out"):
+            if _flag(pin, f"clock_gate_{role}_pin"):
+                if role in roles:
+                    raise KitError(f"{cell}: two pins are clock_gate_{role}_pin")
+                roles[role] = (name, pin)
+        if _direction(pin) == "internal":
+            internal.append(name)
+    missing = [r for r in ("clock", "enable", "out") if r not in roles]
+    if missing:
+        raise KitError(f"{cell}: no clock_gate_{missing[0]}_pin")
+    function = _attribute(roles["out"][1], "state_function")
+    if not function:
+        raise KitError(f"{cell}: the gated output {roles['out'][0]} has no state_function")
+    m = re.search(r'\bstatetable\s*\(\s*"([^"]*)"\s*,\s*"([^"]*)"\s*\)\s*\{', group)
+    if not m:
+        raise KitError(f"{cell}: no statetable")
+    table = _attribute(_group(group, m.end() - 1, f"{cell} statetable"), "table")
+    if not table:
+        raise KitError(f"{cell}: the statetable has no table")
+    return ClockGate(cell=cell, style=style, clock=roles["clock"][0], enable=roles["enable"][0],
+                     output=roles["out"][0], state_function=function, internal=tuple(internal),
+                     statetable=(m.group(1), m.group(2), table))

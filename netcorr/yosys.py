@@ -15,7 +15,7 @@ SCRIPT = """\
 read_liberty -lib "{liberty}"
 read_verilog "{design}"
 synth -flatten -top {top}
-dfflibmap -liberty "{liberty}"
+{gating}dfflibmap -liberty "{liberty}"
 abc -liberty "{liberty}"
 opt_clean
 insbuf -buf {buffer}
@@ -26,9 +26,17 @@ write_verilog -noattr mapped.v
 write_json mapped.json
 """
 
+# clockgate passes over, with no warning, an enabled flop whose clock edge no clock gate of the
+# library takes; the select makes such a flop an error
+GATING = """\
+clockgate -liberty "{liberty}"
+select -assert-none t:$_DFFE_* t:$_DFFSRE_* t:$_SDFFE_* t:$_SDFFCE_* t:$_ALDFFE_*
+"""
+
 # fine and coarse types alike
 FLOP = re.compile(r"\$_?(ff|dff|adff|sdff|aldff|dlatch|adlatch|sr)", re.IGNORECASE)
 LEGALIZE = re.compile(r"ERROR: FF \S+ \(type (\$\w+)\) cannot be legalized: .*")
+UNGATED = re.compile(r"ERROR: Assertion failed: selection is not empty: .*")
 
 HARMLESS = [
     # yosys hands abc the logic between the flops alone, so the default script's scorr finds no latch
@@ -41,16 +49,24 @@ HARMLESS = [
     re.compile(r"Warnings: \d+ unique messages?, \d+ total"),
 ]
 
+# yosys warns of each latch an always block infers, whatever the style; in a design whose latches
+# are meant the warning is no error, and dfflibmap still fails on a latch the library lacks
+LATCH_INFERRED = re.compile(r"Warning: Latch inferred for signal `.+' from process `.+': \S+")
+
 
 class YosysError(RuntimeError):
     """A design that yosys could not map onto a Liberty, or a mapped netlist that cannot be read."""
 
 
-def map_design(liberty: Path, design: Path, top: str, folder: Path, buffer: tuple[str, str, str] = BUFFER) -> dict:
+def map_design(liberty: Path, design: Path, top: str, folder: Path, buffer: tuple[str, str, str] = BUFFER,
+               gating: bool = False, latches: bool = False) -> dict:
     """Map ``design`` onto ``liberty`` with dfflibmap and abc, in ``folder``.
 
     Returns ``{"cells": {library cell: count}, "internal": {yosys cell: count}}``. ``buffer``
     goes on each output that is driven straight from an input or from another output's net.
+    With ``gating`` each set of flops on one clock and enable gets a clock gate of the library
+    and loses its enable; an enabled flop that no clock gate takes is an error. With ``latches``
+    the design's latches are meant, and yosys's warning for each is not an error.
     """
     liberty, design, folder = Path(liberty).resolve(), Path(design).resolve(), Path(folder).resolve()
     for path in (liberty, design):
@@ -63,7 +79,8 @@ def map_design(liberty: Path, design: Path, top: str, folder: Path, buffer: tupl
     script, log, netlist = folder / "map.ys", folder / "yosys.log", folder / "mapped.json"
     for path in (log, netlist, folder / "mapped.v"):
         path.unlink(missing_ok=True)
-    script.write_text(SCRIPT.format(liberty=liberty, design=design, top=top, buffer=" ".join(buffer)))
+    script.write_text(SCRIPT.format(liberty=liberty, design=design, top=top, buffer=" ".join(buffer),
+                                    gating=GATING.format(liberty=liberty) if gating else ""))
     what = f"{design.name} onto {liberty}"
 
     # abc's temporary files and yosys's cache of Liberty converted for abc stay in the run folder.
@@ -82,10 +99,14 @@ def map_design(liberty: Path, design: Path, top: str, folder: Path, buffer: tupl
         unmapped = next((m for line in lines if (m := LEGALIZE.search(line))), None)
         if unmapped:
             raise YosysError(f"unmapped flop {unmapped[1]} mapping {what}: {unmapped[0]}")
+        if any(UNGATED.search(line) for line in lines):
+            raise YosysError(f"ungated flop mapping {what}: the library has no clock gate for an enabled flop's "
+                             f"clock edge; see {log}")
         tail = "\n".join(run.stderr.strip().splitlines()[-20:])
         raise YosysError(f"yosys exited with {run.returncode} mapping {what}; see {log}:\n{tail}")
+    harmless = HARMLESS + ([LATCH_INFERRED] if latches else [])
     bad = [line for line in lines if ("ERROR" in line or "Warning" in line)
-           and not any(p.fullmatch(line.strip()) for p in HARMLESS)]
+           and not any(p.fullmatch(line.strip()) for p in harmless)]
     if bad:
         raise YosysError(f"yosys warned mapping {what}; see {log}:\n" + "\n".join(bad))
     return read_netlist(netlist, top)

@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import subprocess
 
@@ -257,13 +258,16 @@ def test_opensta_warning_is_seen(tmp_path):
     assert any("Warning" in ln for ln in (out.stdout + out.stderr).splitlines())
 
 
-def test_yosys_reads_library(tmp_path):
-    path = write_made_up(tmp_path / "netcorr_tt.lib")
+def yosys_reads_cleanly(path):
     out = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True,
-                         text=True, stdin=subprocess.DEVNULL, cwd=tmp_path, timeout=120)
+                         text=True, stdin=subprocess.DEVNULL, cwd=path.parent, timeout=120)
     text = out.stdout + out.stderr
     assert out.returncode == 0, text
     assert "warning" not in text.lower() and "error" not in text.lower(), text
+
+
+def test_yosys_reads_library(tmp_path):
+    yosys_reads_cleanly(write_made_up(tmp_path / "netcorr_tt.lib"))
 
 
 # a flip-flop from made-up tables, read back
@@ -273,11 +277,14 @@ RELATED = [0.01e-9, 0.4e-9, 1.5e-9]
 CONSTRAINED = [0.02e-9, 0.3e-9, 1.2e-9]
 
 
-def constraint(kind, edge, base):
+def constraint(kind, edge, base, pin=None, related="CLK", related_edge=None):
     # rows the clock's transition, columns the pin's; every entry and table differs
     values = [[base + 10e-12 * i + 1e-12 * j for j in range(3)] for i in range(3)]
-    return dict(pin="RESET_B" if kind in ("recovery", "removal") else "D", related="CLK", kind=kind, edge=edge,
-                related_slews=list(RELATED), constrained_slews=list(CONSTRAINED), values=values, cases=[])
+    table = dict(pin=pin or ("RESET_B" if kind in ("recovery", "removal") else "D"), related=related, kind=kind,
+                 edge=edge, related_slews=list(RELATED), constrained_slews=list(CONSTRAINED), values=values, cases=[])
+    if related_edge:
+        table["related_edge"] = related_edge
+    return table
 
 
 def made_up_flop():
@@ -380,3 +387,184 @@ def test_opensta_reads_the_checked_point_tables_without_a_warning(tmp_path):
     script.write_text(f"read_liberty {path}\nexit\n")
     out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     assert out.returncode == 0 and "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr
+
+
+# a latch and a clock gate from made-up tables, read back
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_2"
+# setup and hold bases of the latch's D against GATE's fall and of the gate's GATE against CLK's rise
+LATCH_BASES = {("setup", "rise"): 150e-12, ("setup", "fall"): 250e-12,
+               ("hold", "rise"): -50e-12, ("hold", "fall"): -120e-12}
+GATE_BASES = {("setup", "rise"): 70e-12, ("setup", "fall"): 130e-12,
+              ("hold", "rise"): -30e-12, ("hold", "fall"): 40e-12}
+
+
+def arc_of(cell, inpin, outpin, factor=1.0):
+    arc = made_up_arc()
+    arc.cell, arc.inpin, arc.outpin = cell, inpin, outpin
+    arc.tables = {q: [[factor * v for v in row] for row in t] for q, t in arc.tables.items()}
+    return arc
+
+
+def made_up_latch():
+    from netcorr.seq.tables import FlopTables
+    # the data's arc at half the enable's, so the two arcs' tables differ
+    arcs = [arc_of(LATCH, "GATE", "Q"), arc_of(LATCH, "D", "Q", 0.5)]
+    tables = [constraint(kind, edge, base, "D", "GATE", "fall") for (kind, edge), base in LATCH_BASES.items()]
+    pulses = [dict(pin="GATE", level=1, slews=list(RELATED), values=[0.21e-9, 0.57e-9, 2.3e-9])]
+    pins = {p: dict(rise_f=r, fall_f=f) for p, r, f in (("D", 1.7e-15, 1.6e-15), ("GATE", 1.8e-15, 1.9e-15))}
+    return FlopTables(cell=LATCH, corner="tt", clock="GATE", clear=None, output="Q", settle_ohm=2e4, arcs=arcs,
+                      constraints=tables, pulses=pulses, pins=pins, kind="latch")
+
+
+def made_up_gate():
+    from netcorr.seq.tables import FlopTables
+    tables = [constraint(kind, edge, base, "GATE", "CLK", "rise") for (kind, edge), base in GATE_BASES.items()]
+    pulses = [dict(pin="CLK", level=0, slews=list(RELATED), values=[0.19e-9, 0.61e-9, 2.4e-9])]
+    pins = {p: dict(rise_f=r, fall_f=f) for p, r, f in (("CLK", 4.3e-15, 4.0e-15), ("GATE", 1.76e-15, 1.87e-15))}
+    return FlopTables(cell=GATE, corner="tt", clock="CLK", clear=None, output="GCLK", settle_ohm=2e4,
+                      arcs=[arc_of(GATE, "CLK", "GCLK")], constraints=tables, pulses=pulses, pins=pins,
+                      kind="clock_gate")
+
+
+def functions(kit):
+    return {FLOP: kit.sequential("tt", "dfrtp_4"), LATCH: kit.sequential("tt", "dlxtp_1"),
+            GATE: kit.clock_gate("tt", "dlclkp_2")}
+
+
+def write_sequential(path, flops, functions_of=None):
+    kit = Kit()
+    return write_library(path, "tt", kit.header("tt"), [], {}, {f.cell: kit.area_um2(f.cell) for f in flops},
+                         "made-up tables of tests/test_liberty.py", flops, functions_of or functions(kit))
+
+
+def text_of(group, name):
+    return str(group[name]).strip('"')
+
+
+def timing_of(cell, pin, kind):
+    found = [t for t in cell.get_group("pin", pin).get_groups("timing") if str(t["timing_type"]) == kind]
+    assert len(found) == 1, (pin, kind, len(found))
+    return found[0]
+
+
+def assert_constraint(timing, related, bases, kind):
+    """Both edges' tables of a kind in their own groups, each the made-up table entry by entry:
+    a swapped rise and fall, or a swapped row and column, fails."""
+    assert text_of(timing, "related_pin") == related
+    for edge in ("rise", "fall"):
+        table = timing.get_group(f"{edge}_constraint")
+        np.testing.assert_allclose(table.get_array("index_1").ravel(), [v / 1e-9 for v in RELATED])
+        np.testing.assert_allclose(table.get_array("index_2").ravel(), [v / 1e-9 for v in CONSTRAINED])
+        # the related pin's transition moves a row by 10 ps, the pin's a column by 1 ps
+        want = [[(bases[(kind, edge)] + 10e-12 * i + 1e-12 * j) / 1e-9 for j in range(3)] for i in range(3)]
+        np.testing.assert_allclose(table.get_array("values"), want, rtol=1e-9, atol=1e-12, err_msg=(kind, edge))
+
+
+def test_made_up_latch_and_gate_tables_differ():
+    for bases in (LATCH_BASES, GATE_BASES):
+        assert len(set(bases.values())) == 4
+    for f in (made_up_latch(), made_up_gate()):
+        for t in f.constraints:
+            assert len({v for row in t["values"] for v in row}) == 9
+    enable, data = made_up_latch().arcs
+    assert enable.tables["d_rise"][0][0] != data.tables["d_rise"][0][0]
+
+
+def test_latch_reads_back_with_its_group_checks_and_arcs(tmp_path):
+    path = write_sequential(tmp_path / "latch.lib", [made_up_latch()])
+    cell = parse_liberty(path.read_text()).get_group("cell", LATCH)
+    (latch,) = cell.get_groups("latch")
+    assert [str(a).strip('"') for a in latch.args] == ["IQ", "IQ_N"]
+    assert (text_of(latch, "data_in"), text_of(latch, "enable")) == ("D", "GATE")
+    assert not cell.get_groups("ff")
+    for kind in ("setup", "hold"):
+        assert_constraint(timing_of(cell, "D", f"{kind}_falling"), "GATE", LATCH_BASES, kind)
+    assert not [t for t in cell.get_group("pin", "D").get_groups("timing") if "rising" in str(t["timing_type"])]
+    q = cell.get_group("pin", "Q")
+    assert text_of(q, "function") == "IQ"
+    arcs = {text_of(t, "related_pin"): t for t in q.get_groups("timing")}
+    assert sorted(arcs) == ["D", "GATE"]
+    assert (str(arcs["GATE"]["timing_type"]), str(arcs["GATE"]["timing_sense"])) == ("rising_edge", "non_unate")
+    assert (str(arcs["D"]["timing_type"]), str(arcs["D"]["timing_sense"])) == ("combinational", "positive_unate")
+    # each arc its own tables: the data's are half the enable's
+    first = model("d_rise", SLEWS[0], LOADS[0]) / 1e-9
+    assert arcs["GATE"].get_group("cell_rise").get_array("values")[0][0] == pytest.approx(first, rel=1e-6)
+    assert arcs["D"].get_group("cell_rise").get_array("values")[0][0] == pytest.approx(0.5 * first, rel=1e-6)
+    pulse = timing_of(cell, "GATE", "min_pulse_width")
+    np.testing.assert_allclose(pulse.get_group("rise_constraint").get_array("values").ravel(), [0.21, 0.57, 2.3])
+    assert not pulse.get_groups("fall_constraint")
+    assert text_of(cell.get_group("pin", "GATE"), "clock") == "true"
+
+
+def test_clock_gate_reads_back_with_its_statetable_flags_and_checks(tmp_path):
+    kit = Kit()
+    gate = kit.clock_gate("tt", "dlclkp_2")
+    path = write_sequential(tmp_path / "gate.lib", [made_up_gate()])
+    cell = parse_liberty(path.read_text()).get_group("cell", GATE)
+    assert text_of(cell, "clock_gating_integrated_cell") == "latch_posedge"
+    (statetable,) = cell.get_groups("statetable")
+    assert tuple(str(a).strip('"') for a in statetable.args) + (text_of(statetable, "table"),) == gate.statetable
+    assert gate.statetable[2]
+    m0 = cell.get_group("pin", "M0")
+    assert (text_of(m0, "direction"), text_of(m0, "internal_node")) == ("internal", "M0")
+    flags = {str(p.args[0]).strip('"'): sorted(a.name for a in p.attributes if a.name.startswith("clock_gate_"))
+             for p in cell.get_groups("pin")}
+    assert flags == {"M0": [], "CLK": ["clock_gate_clock_pin"], "GATE": ["clock_gate_enable_pin"],
+                     "GCLK": ["clock_gate_out_pin"]}
+    for pin, flag in (("CLK", "clock_gate_clock_pin"), ("GATE", "clock_gate_enable_pin"),
+                      ("GCLK", "clock_gate_out_pin")):
+        assert text_of(cell.get_group("pin", pin), flag) == "true"
+    gclk = cell.get_group("pin", "GCLK")
+    assert text_of(gclk, "state_function") == "(CLK*M0)"
+    (arc,) = gclk.get_groups("timing")
+    assert (text_of(arc, "related_pin"), str(arc["timing_type"]), str(arc["timing_sense"])) == \
+        ("CLK", "combinational", "positive_unate")
+    for kind in ("setup", "hold"):
+        assert_constraint(timing_of(cell, "GATE", f"{kind}_rising"), "CLK", GATE_BASES, kind)
+    assert not [t for t in cell.get_group("pin", "GATE").get_groups("timing") if "falling" in str(t["timing_type"])]
+    pulse = timing_of(cell, "CLK", "min_pulse_width")
+    np.testing.assert_allclose(pulse.get_group("fall_constraint").get_array("values").ravel(), [0.19, 0.61, 2.4])
+    assert not pulse.get_groups("rise_constraint")
+
+
+def write_everything(path):
+    kit = Kit()
+    flops = [made_up_flop(), made_up_latch(), made_up_gate()]
+    areas = {CELL: 3.75, **{f.cell: kit.area_um2(f.cell) for f in flops}}
+    return write_library(path, "tt", kit.header("tt"), [made_up_arc()], {(CELL, "A"): PIN}, areas,
+                         "made-up tables of tests/test_liberty.py", flops, functions(kit))
+
+
+def test_opensta_reads_the_latch_and_the_clock_gate_without_a_warning(tmp_path):
+    path = write_everything(tmp_path / "netcorr_tt.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n"
+                      + "".join(f"report_lib_cell netcorr_tt/{c}\n" for c in (CELL, FLOP, LATCH, GATE)))
+    out = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL, cwd=tmp_path, timeout=120)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert "Warning" not in text and "Error" not in text, text
+    for c in (CELL, FLOP, LATCH, GATE):
+        assert f"Cell {c}" in text, text
+
+
+def test_yosys_reads_the_latch_and_the_clock_gate(tmp_path):
+    yosys_reads_cleanly(write_everything(tmp_path / "netcorr_tt.lib"))
+
+
+@pytest.mark.parametrize("function, message", [
+    (lambda kit: dataclasses.replace(kit.clock_gate("tt", "dlclkp_2"), statetable=()), "statetable .* is not whole"),
+    (lambda kit: dataclasses.replace(kit.clock_gate("tt", "dlclkp_2"), statetable=("CLK GATE", "M0", "")),
+     "statetable .* is not whole"),
+    (lambda kit: dataclasses.replace(kit.clock_gate("tt", "dlclkp_2"), internal=()), "not its internal pins"),
+    (lambda kit: dataclasses.replace(kit.clock_gate("tt", "dlclkp_2"), output="Q"), "its function of CLK to Q"),
+    (lambda kit: kit.sequential("tt", "dlxtp_1"), "not a ClockGate"),
+], ids=["no statetable", "empty table", "no internal pin", "other output", "sequential"])
+def test_a_clock_gate_with_a_broken_function_raises_before_writing(tmp_path, function, message):
+    path = tmp_path / "gate.lib"
+    with pytest.raises(ValueError, match=message):
+        write_sequential(path, [made_up_gate()], {GATE: function(Kit())})
+    assert not path.exists()

@@ -27,6 +27,8 @@ EDFXTP = Sequential("edfxtp_1", "IQ", "CLK", "(D&DE) | (IQ&!DE)", None, None, ("
     ("A'+B", dict(A=1, B=0), 0),
     ("A ^ B", dict(A=1, B=0), 1),
     ("!(A|B)&1", dict(A=0, B=0), 1),
+    ("(CLK*M0)", dict(CLK=1, M0=0), 0),
+    ("(CLK*M0)", dict(CLK=1, M0=1), 1),
 ])
 def test_functions_by_hand(text, values, expected):
     assert Expression(text)(values) == expected
@@ -99,7 +101,7 @@ def test_kit_group_reads_its_own_pins_only():
     }'''
     s = read_sequential(group, "x")
     assert s.inputs == ("CLK", "D") and s.outputs == {"Q": "IQ"} and s.clear is None
-    with pytest.raises(KitError, match="no ff group"):
+    with pytest.raises(KitError, match="no ff or latch group"):
         read_sequential("{ pin (\"A\") { direction : input; } }", "x")
 
 

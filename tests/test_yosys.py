@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ LIBERTY = CASES / "netcorr_test.lib"
 REGISTERS = CASES / "registers.v"
 BUFFERS = CASES / "buffers.v"
 SAMPLE_REGISTERS = CASES / "sample_registers.v"
+GATED = CASES / "gated.v"
 TESTBUF = ("testbuf", "A", "X")
 # the committed libraries, each with the buffer that goes on a fed-through output
 SAMPLES = [(ROOT / "lib" / "netcorr_tt.lib", "sky130_fd_sc_hd__buf_1"),
@@ -87,3 +89,63 @@ def test_sample_registers(tmp_path, liberty, buffer):
 def test_sample_buffers(tmp_path, liberty, buffer):
     mapped = map_design(liberty, BUFFERS, "buffers", tmp_path, (buffer, "A", "X"))
     assert mapped == {"cells": {buffer: 3}, "internal": {}}
+
+
+def test_gated_registers_and_latch_map_to_the_clock_gate_and_latch(tmp_path):
+    mapped = map_design(LIBERTY, GATED, "gated", tmp_path, TESTBUF, gating=True, latches=True)
+    assert mapped == {"cells": {"testdfrtp": 4, "testdlclkp": 1, "testdlxtp": 1}, "internal": {}}
+    # the four flops take the gated clock, and the enable only the clock gate
+    netlist = (tmp_path / "mapped.v").read_text()
+    gate = re.search(r"testdlclkp \S+ \(\s*\.CLK\(clk\),\s*\.GATE\(enable\),\s*\.GCLK\((\S+)\)\s*\);", netlist)
+    assert gate, netlist
+    assert len(re.findall(r"\.CLK\(" + re.escape(gate[1]) + r"\)", netlist)) == 4, netlist
+    assert netlist.count("(enable)") == 1, netlist
+
+
+def test_gated_design_without_gating_keeps_its_enables(tmp_path):
+    # the test library has no enabled flop, so each enable's mux is built of its logic cells
+    mapped = map_design(LIBERTY, GATED, "gated", tmp_path, TESTBUF, latches=True)
+    assert "testdlclkp" not in mapped["cells"]
+    assert mapped["cells"]["testdfrtp"] == 4 and mapped["cells"]["testdlxtp"] == 1
+
+
+def test_a_latch_the_design_does_not_declare_meant_fails(tmp_path):
+    with pytest.raises(YosysError, match="Latch inferred"):
+        map_design(LIBERTY, GATED, "gated", tmp_path, TESTBUF, gating=True)
+
+
+def without(cell):
+    text = LIBERTY.read_text()
+    start = text.index(f'    cell ("{cell}")')
+    end = text.index("\n    }\n", start) + len("\n    }\n")
+    return text[:start] + text[end:]
+
+
+def test_liberty_without_clock_gate(tmp_path):
+    liberty = tmp_path / "nogate.lib"
+    liberty.write_text(without("testdlclkp"))
+    with pytest.raises(YosysError, match="ungated flop"):
+        map_design(liberty, GATED, "gated", tmp_path / "run", TESTBUF, gating=True, latches=True)
+
+
+def test_liberty_without_latch(tmp_path):
+    liberty = tmp_path / "nolatch.lib"
+    liberty.write_text(without("testdlxtp"))
+    with pytest.raises(YosysError, match=r"unmapped flop \$_DLATCH_P_"):
+        map_design(liberty, GATED, "gated", tmp_path / "run", TESTBUF, gating=True, latches=True)
+
+
+# a committed library maps the gated design once it holds the latch and the clock gate, and
+# until then the mapping fails
+@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
+def test_committed_gated(tmp_path, liberty, buffer):
+    cells = set(re.findall(r'^\s*cell\s*\(\s*"(\w+)"\s*\)', liberty.read_text(), re.MULTILINE))
+    assert buffer in cells
+    latch, gate = "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"
+    if {latch, gate} <= cells:
+        mapped = map_design(liberty, GATED, "gated", tmp_path, (buffer, "A", "X"), gating=True, latches=True)
+        assert mapped["cells"][gate] == 1 and mapped["cells"][latch] == 1
+        assert mapped["internal"] == {}
+    else:
+        with pytest.raises(YosysError, match=r"ungated flop|unmapped flop \$_DLATCH_P_"):
+            map_design(liberty, GATED, "gated", tmp_path, (buffer, "A", "X"), gating=True, latches=True)

@@ -89,6 +89,20 @@ def instance(kit: Kit, cell: str, inpin: str, outpin: str) -> str:
     return instance_of(kit, cell, {inpin: "in", outpin: "out"})
 
 
+def arc_instance(kit: Kit, corner: str, cell: str, inpin: str, outpin: str) -> str:
+    """An arc's instance line: inpin on node in, outpin on out, and a port that must hold still
+    for the arc on the rail that lets it through (a latch's enable for its data, a clock gate's
+    enable for its clock, both high)."""
+    named = {inpin: "in", outpin: "out"}
+    if any(p not in named and p not in ("VPWR", "VPB", "VGND", "VNB") for p in kit.ports(cell)):
+        kind = kit.kind(corner, cell)
+        if kind == "latch" and inpin != kit.sequential(corner, cell).clocked_on:
+            named[kit.sequential(corner, cell).clocked_on] = "vpwr"
+        elif kind == "clock_gate" and inpin == kit.clock_gate(corner, cell).clock:
+            named[kit.clock_gate(corner, cell).enable] = "vpwr"
+    return instance_of(kit, cell, named)
+
+
 def instance_of(kit: Kit, cell: str, named: dict[str, str], others=None) -> str:
     """An instance line: the named ports on their nodes, the supplies on vpwr and vgnd, and any
     other port on the node ``others`` gives it (none: an error)."""

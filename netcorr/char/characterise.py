@@ -11,7 +11,7 @@ from pathlib import Path
 from ..drivers import checks, models
 from ..drivers.report import write_driver_report
 from ..files import revision
-from ..kit import Kit, KitError, full_name
+from ..kit import Kit, full_name
 from ..seq import tables as seq_tables
 from ..spice.run import Runner, cores, ngspice_version
 from ..wires.line import load_lines
@@ -19,9 +19,11 @@ from . import liberty, nldm, pincap
 from .bench import Conditions, conditions
 from .report import write_char_report, write_flop_report
 
-# every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', and the flops
+# every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', the flops,
+# the latch and the clock gate
 DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
-                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
+                 "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1",
+                 "dlxtp_1", "dlclkp_2")
 
 # what the Liberty header says of the flops' constraint tables in CI's sample
 CHECKED_NOTE = ("Constraint and pulse-width tables hold their checked grid point alone (related pin 10 ps, "
@@ -103,22 +105,16 @@ def characterise(request: Request) -> Summary:
     times = {}
     t = time.monotonic()
 
-    def sequential(cell: str) -> bool:
-        try:
-            kit.sequential(request.corner, cell)
-        except KitError:
-            return False
-        return True
-
-    # flops one after another on every worker: a constraint round runs a process a case and
-    # clock transition side by side
-    flops = [c for c in request.cells if sequential(c)]
+    # flops, the latch and the clock gate one after another on every worker: a constraint round
+    # runs a process a case and clock transition side by side
+    kinds = {c: kit.kind(request.corner, c) for c in request.cells}
+    flops = [c for c in request.cells if kinds[c] != "combinational"]
     done: list[models.Done] = []
     for cell in flops:
         start, lane = time.monotonic(), Runner(build, jobs=runner.jobs, lane=f"{request.corner}_flops")
+        lines = models.gate_lines if kinds[cell] == "clock_gate" else models.flop_lines
         try:
-            done.append(models.flop_lines(lane, kit, cond, cell, build, wires, every, request.check_slews,
-                                          request.constraints))
+            done.append(lines(lane, kit, cond, cell, build, wires, every, request.check_slews, request.constraints))
         finally:
             _add(runner, lane)
         seq_tables.save(done[-1].tables, cells_dir / f"{full_name(cell)}.seq.json")
@@ -200,8 +196,10 @@ def _write_library(request: Request, kit: Kit, cond: Conditions, done: list[mode
     written = None
     if (kept or kept_flops) and request.liberty:
         cells = [a.cell for a in kept] + [f.cell for f in kept_flops]
+        functions = {f.cell: (kit.clock_gate if f.kind == "clock_gate" else kit.sequential)(request.corner, f.cell)
+                     for f in kept_flops}
         liberty.write_library(lib, request.corner, cond.header, kept, pins, {c: kit.area_um2(c) for c in cells},
-                              run, kept_flops, {f.cell: kit.sequential(request.corner, f.cell) for f in kept_flops},
+                              run, kept_flops, functions,
                               CHECKED_NOTE if kept_flops and request.constraints == "checked" else "")
         written = lib
     elif lib.exists():

@@ -2,7 +2,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..kit import Header, corner_of
+from ..kit import ClockGate, Header, corner_of
+from ..seq.function import Expression
 from .nldm import LIBERTY_NAME, ArcTables
 from .pincap import PinCap
 
@@ -130,7 +131,10 @@ def write_library(path: Path, corner: str, header: Header, arcs: list[ArcTables]
     for f in flops:
         _templates(w, f, done)
     for f in flops:
-        _flop(w, f, functions[f.cell], areas[f.cell], header)
+        if f.kind == "clock_gate":
+            _clock_gate(w, f, functions[f.cell], areas[f.cell], header)
+        else:
+            _flop(w, f, functions[f.cell], areas[f.cell], header)
     w("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -184,13 +188,13 @@ def _table(w, indent: str, group: str, template: str, index: list[list[float]], 
     w(f"{indent}}}")
 
 
-KINDS = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising", "removal": "removal_rising"}
+def timing_type(table: dict) -> str:
+    """A constraint's Liberty timing_type: its kind and the related pin's edge (a latch's setup
+    and hold are against its enable's fall)."""
+    return f"{table['kind']}_{'falling' if table.get('related_edge', 'rise') == 'fall' else 'rising'}"
 
 
-def _flop(w, f, function, area: float, header: Header):
-    """A flip-flop: its ff group from the kit's function, the clock's arcs to the output, the
-    clear's, and the constraints and pulse widths of its inputs."""
-    t_unit, c_unit = header.time_unit_s, header.cap_unit_f
+def _head(w, f, area: float):
     w(f'    cell ("{f.cell}") {{')
     w(f"        area : {_num(area)};")
     for pg, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
@@ -198,63 +202,143 @@ def _flop(w, f, function, area: float, header: Header):
         w(f"            pg_type : {kind};")
         w(f'            voltage_name : "{pg}";')
         w("        }")
-    w(f'        ff ("{function.state}", "{function.state}_N") {{')
-    w(f'            clocked_on : "{function.clocked_on}";')
-    w(f'            next_state : "{function.next_state}";')
+
+
+def _input(w, f, pin: str, header: Header, slews, flags: tuple[str, ...] = ()):
+    """An input pin: its capacitance, the constraints against it and its pulse widths."""
+    t_unit, c_unit = header.time_unit_s, header.cap_unit_f
+    cap = f.pins[pin]
+    w(f'        pin ("{pin}") {{')
+    w("            direction : input;")
+    if pin == f.clock:
+        w("            clock : true;")
+    for flag in flags:
+        w(f"            {flag} : true;")
+    w(f"            capacitance : {_num(0.5 * (cap['rise_f'] + cap['fall_f']) / c_unit)};")
+    w(f"            rise_capacitance : {_num(cap['rise_f'] / c_unit)};")
+    w(f"            fall_capacitance : {_num(cap['fall_f'] / c_unit)};")
+    w(f"            max_transition : {_num(slews[-1] / t_unit)};")
+    w('            related_power_pin : "VPWR";')
+    w('            related_ground_pin : "VGND";')
+    for kind in ("setup", "hold", "recovery", "removal"):
+        tables = [t for t in f.constraints if t["pin"] == pin and t["kind"] == kind]
+        if not tables:
+            continue
+        w("            timing () {")
+        w(f'                related_pin : "{tables[0]["related"]}";')
+        w(f"                timing_type : {timing_type(tables[0])};")
+        for t in sorted(tables, key=lambda t: t["edge"], reverse=True):
+            _table(w, "                ", f"{t['edge']}_constraint", constraint_template(t),
+                   [t["related_slews"], t["constrained_slews"]], t["values"], t_unit)
+        w("            }")
+    pulses = [t for t in f.pulses if t["pin"] == pin]
+    if pulses:
+        w("            timing () {")
+        w(f'                related_pin : "{pin}";')
+        w("                timing_type : min_pulse_width;")
+        for t in sorted(pulses, key=lambda t: -t["level"]):
+            group = "rise_constraint" if t["level"] else "fall_constraint"
+            _table(w, "                ", group, pulse_template(t), [t["slews"]], [t["values"]], t_unit)
+        w("            }")
+    w("        }")
+
+
+def _arc(w, arc: ArcTables, sense: str, kind: str, header: Header):
+    w("            timing () {")
+    w(f'                related_pin : "{arc.inpin}";')
+    w(f"                timing_sense : {sense};")
+    w(f"                timing_type : {kind};")
+    for q in ("d_rise", "d_fall", "s_rise", "s_fall"):
+        if q in arc.tables:
+            _table(w, "                ", LIBERTY_NAME[q], template_name(arc), [arc.slews, arc.loads],
+                   arc.tables[q], header.time_unit_s, header.cap_unit_f)
+    w("            }")
+
+
+def _flop(w, f, function, area: float, header: Header):
+    """A flip-flop or a latch: its ff or latch group from the kit's function, the clock's (the
+    enable's) arcs to the output, the clear's or the open latch's data's, and the constraints and
+    pulse widths of its inputs."""
+    _head(w, f, area)
+    if function.kind == "latch":
+        w(f'        latch ("{function.state}", "{function.state}_N") {{')
+        w(f'            data_in : "{function.next_state}";')
+        w(f'            enable : "{function.clocked_on}";')
+    else:
+        w(f'        ff ("{function.state}", "{function.state}_N") {{')
+        w(f'            clocked_on : "{function.clocked_on}";')
+        w(f'            next_state : "{function.next_state}";')
     if function.clear:
         w(f'            clear : "{function.clear}";')
     w("        }")
     arcs = {a.inpin: a for a in f.arcs}
     slews = max((a.slews for a in f.arcs), key=len)
     for pin in function.inputs:
-        cap = f.pins[pin]
-        w(f'        pin ("{pin}") {{')
-        w("            direction : input;")
-        if pin == f.clock:
-            w("            clock : true;")
-        w(f"            capacitance : {_num(0.5 * (cap['rise_f'] + cap['fall_f']) / c_unit)};")
-        w(f"            rise_capacitance : {_num(cap['rise_f'] / c_unit)};")
-        w(f"            fall_capacitance : {_num(cap['fall_f'] / c_unit)};")
-        w(f"            max_transition : {_num(slews[-1] / t_unit)};")
-        w('            related_power_pin : "VPWR";')
-        w('            related_ground_pin : "VGND";')
-        for kind in ("setup", "hold", "recovery", "removal"):
-            tables = [t for t in f.constraints if t["pin"] == pin and t["kind"] == kind]
-            if not tables:
-                continue
-            w("            timing () {")
-            w(f'                related_pin : "{tables[0]["related"]}";')
-            w(f"                timing_type : {KINDS[kind]};")
-            for t in sorted(tables, key=lambda t: t["edge"], reverse=True):
-                _table(w, "                ", f"{t['edge']}_constraint", constraint_template(t),
-                       [t["related_slews"], t["constrained_slews"]], t["values"], t_unit)
-            w("            }")
-        pulses = [t for t in f.pulses if t["pin"] == pin]
-        if pulses:
-            w("            timing () {")
-            w(f'                related_pin : "{pin}";')
-            w("                timing_type : min_pulse_width;")
-            for t in sorted(pulses, key=lambda t: -t["level"]):
-                group = "rise_constraint" if t["level"] else "fall_constraint"
-                _table(w, "                ", group, pulse_template(t), [t["slews"]], [t["values"]], t_unit)
-            w("            }")
-        w("        }")
+        _input(w, f, pin, header, slews)
     w(f'        pin ("{f.output}") {{')
     w("            direction : output;")
     w(f'            function : "{function.state}";')
-    w(f"            max_capacitance : {_num(arcs[f.clock].loads[-1] / c_unit)};")
+    w(f"            max_capacitance : {_num(arcs[f.clock].loads[-1] / header.cap_unit_f)};")
     w('            related_power_pin : "VPWR";')
     w('            related_ground_pin : "VGND";')
     for arc in f.arcs:
-        clock = arc.inpin == f.clock
-        w("            timing () {")
-        w(f'                related_pin : "{arc.inpin}";')
-        w(f"                timing_sense : {'non_unate' if clock else 'positive_unate'};")
-        w(f"                timing_type : {'rising_edge' if clock else 'clear'};")
-        for q in ("d_rise", "d_fall", "s_rise", "s_fall"):
-            if q in arc.tables:
-                _table(w, "                ", LIBERTY_NAME[q], template_name(arc), [arc.slews, arc.loads],
-                       arc.tables[q], t_unit, c_unit)
-        w("            }")
+        if arc.inpin == f.clock:
+            _arc(w, arc, "non_unate", "rising_edge", header)
+        elif arc.inpin == f.clear:
+            _arc(w, arc, "positive_unate", "clear", header)
+        else:
+            _arc(w, arc, "positive_unate", "combinational", header)
+    w("        }")
+    w("    }")
+
+
+def check_clock_gate(f, gate):
+    """A clock gate's function must be whole and name the tables' pins, or the written cell would
+    read without a word and time wrong."""
+    problems = []
+    if not isinstance(gate, ClockGate):
+        problems.append(f"its function is a {type(gate).__name__}, not a ClockGate")
+    else:
+        if len(gate.statetable) != 3 or not all(part.strip() for part in gate.statetable):
+            problems.append(f"its statetable {gate.statetable!r} is not whole")
+        named = Expression(gate.state_function).names() - {gate.clock}
+        if not named or not named <= set(gate.internal):
+            problems.append(f"its state_function {gate.state_function!r} names {sorted(named)}, "
+                            f"not its internal pins {list(gate.internal)}")
+        if (f.clock, f.output) != (gate.clock, gate.output):
+            problems.append(f"its tables are of {f.clock} to {f.output}, its function of {gate.clock} to {gate.output}")
+        missing = [p for p in (gate.clock, gate.enable) if p not in f.pins]
+        if missing:
+            problems.append(f"no capacitance of {', '.join(missing)}")
+    if problems:
+        raise ValueError(f"clock gate {f.cell}: " + "; ".join(problems))
+
+
+def _clock_gate(w, f, gate, area: float, header: Header):
+    """An integrated clock gate: the kit's style, statetable and internal node, the clock's arc to
+    the gated output, the enable's gating checks and the clock's pulse width."""
+    check_clock_gate(f, gate)
+    _head(w, f, area)
+    w(f'        clock_gating_integrated_cell : "{gate.style}";')
+    inputs, internal, table = gate.statetable
+    w(f'        statetable ("{inputs}", "{internal}") {{')
+    w(f'            table : "{table}";')
+    w("        }")
+    for name in gate.internal:
+        w(f'        pin ("{name}") {{')
+        w("            direction : internal;")
+        w(f'            internal_node : "{name}";')
+        w("        }")
+    (arc,) = f.arcs
+    _input(w, f, gate.clock, header, arc.slews, ("clock_gate_clock_pin",))
+    _input(w, f, gate.enable, header, arc.slews, ("clock_gate_enable_pin",))
+    w(f'        pin ("{gate.output}") {{')
+    w("            direction : output;")
+    w("            clock_gate_out_pin : true;")
+    w(f'            state_function : "{gate.state_function}";')
+    w(f"            max_capacitance : {_num(arc.loads[-1] / header.cap_unit_f)};")
+    w('            related_power_pin : "VPWR";')
+    w('            related_ground_pin : "VGND";')
+    _arc(w, arc, "positive_unate", "combinational", header)
     w("        }")
     w("    }")

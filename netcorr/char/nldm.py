@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, cell_netlist, check_point, full_name, instance, spice_num
+from .bench import Conditions, arc_instance, cell_netlist, check_point, full_name, spice_num
 from .steps import first_lines, update_lines
 from .table import bilinear
 
@@ -103,7 +103,7 @@ def nldm_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str,
                 t1=spice_num(_timing(cond, points[0][0], points[0][1], settle_ohm)["t1"]),
                 vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
                 models=cond.models.name, netlist=netlist.name,
-                instance=instance(kit, cell, inpin, outpin), first=f"set stepmax = {spice_num(fixed_step)}" if fixed_step else first_lines(),
+                instance=arc_instance(kit, cond.corner, cell, inpin, outpin), first=f"set stepmax = {spice_num(fixed_step)}" if fixed_step else first_lines(),
                 points="\n".join(blocks))
     return Deck(name=f"nldm_{cell}_{cond.corner}_{tag}", text=text, expect=expect,
                 files={netlist.name: netlist, cond.models.name: cond.models},

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
-from .bench import Conditions, cell_netlist, full_name, instance, settled, spice_num
+from .bench import Conditions, arc_instance, cell_netlist, full_name, settled, spice_num
 
 PIN_SLEW = 0.08e-9      # input transition of the bench (s), a grid point of the project's index
 PIN_LOAD = 0.015e-12    # output load of the bench (F), a grid point of the project's index
@@ -35,7 +35,7 @@ def pincap_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, 
     tstop = math.ceil((t2 + tr + SETTLE) / grid) * grid
     text = fill(template("pincap.sp"), cell=full_name(cell), inpin=inpin, corner=cond.corner,
                 vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), models=cond.models.name,
-                netlist=netlist.name, instance=instance(kit, cell, inpin, outpin),
+                netlist=netlist.name, instance=arc_instance(kit, cond.corner, cell, inpin, outpin),
                 t1=spice_num(t1), t1e=spice_num(t1 + tr), t2=spice_num(t2),
                 t2e=spice_num(t2 + cond.full_ramp(PIN_SLEW, "fall")), cl=spice_num(PIN_LOAD),
                 tstep=spice_num(grid / math.ceil(50 * grid / tr)), tstop=spice_num(tstop),

@@ -5,7 +5,7 @@ from pathlib import Path
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad
-from ..char.bench import Conditions, check_point, full_name, instance, spice_num
+from ..char.bench import Conditions, arc_instance, check_point, full_name, spice_num
 from ..char.nldm import SETTLE_TAUS, _timing
 from ..char.steps import first_lines, update_lines
 
@@ -89,7 +89,7 @@ def points_deck(kit: Kit, cond: Conditions, cell: str, inpin: str, outpin: str, 
                 vdd=spice_num(cond.vdd), temp=spice_num(cond.temp), inpin=inpin, outpin=outpin,
                 sections=n, models=cond.models.name, netlist=netlist.name,
                 t1=spice_num(line_timing(cond, first_slew, first_load, settle_ohm)["t1"]),
-                instance=instance(kit, cell, inpin, outpin), ladder=ladder_text(n), first=first_lines(),
+                instance=arc_instance(kit, cond.corner, cell, inpin, outpin), ladder=ladder_text(n), first=first_lines(),
                 points="\n".join(blocks))
     return Deck(name=name, text=text, expect=expect,
                 files={netlist.name: netlist, cond.models.name: cond.models},

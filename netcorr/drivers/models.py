@@ -7,8 +7,8 @@ from pathlib import Path
 
 from ..char import nldm, pincap
 from ..char.bench import Conditions, cell_netlist
-from ..kit import Kit, KitError, full_name
-from ..seq import tables as seq_tables
+from ..kit import Kit, full_name
+from ..seq import gate, tables as seq_tables
 from ..seq.vectors import flop
 from ..spice.run import Runner
 from . import checks, joint, lineload, output, resistance
@@ -17,6 +17,10 @@ from .ceff import CeffError, far_end
 # the cells whose far-end transitions on the fresh lines must lie on the slew axis at both corners
 # (design review D3-5): CI's sample, the paths' repeaters and launch flop
 ESTIMATED_CELLS = ("buf_8", "clkbuf_8", "dfrtp_4")
+
+# the cells on whose training loads the rule for R was fixed (reports/driver_rule.md)
+RULE_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
+              "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
 
 # the hand check's stage: the path repeater on the most shielded fresh line at one grid slew
 HAND_CELL = "buf_8"
@@ -44,7 +48,14 @@ def buffer_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: P
     unseen lines at every check slew (none without ``check_slews``, the rule's training study)."""
     arc = nldm.characterise(runner, kit, cond, cell, build=build)
     pin = pincap.characterise(runner, kit, cond, cell, build=build)
-    netlist = cell_netlist(kit, cond, cell, build)
+    return _arc_lines(runner, kit, cond, arc, pin, build, wires, every, check_slews)
+
+
+def _arc_lines(runner: Runner, kit: Kit, cond: Conditions, arc, pin, build: Path, wires, every: bool,
+               check_slews: str | None, tables=None) -> "Done":
+    """An arc on the buffers' line benches: the fit lines at the grid's check slews, and the
+    unseen lines, which end in a copy of its input pin, at every check slew."""
+    netlist = cell_netlist(kit, cond, arc.cell, build)
     slews = checks.check_slews(arc.slews, every)
     grid = [s for s, on in slews if on]
     fit_lines = checks.fit_loads(wires)
@@ -56,7 +67,7 @@ def buffer_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: P
         measured = lineload.simulate_points(runner, kit, cond, arc.cell, arc.inpin, arc.outpin, netlist,
                                             [s for s, _ in slews], unseen, arc.settle_ohm, f"unseen_{check_slews}")
     return Done(arc=arc, pin=pin, slews=slews, fit_lines=fit_lines, fitted=fitted, unseen=unseen,
-                 measured=measured)
+                 measured=measured, tables=tables)
 
 
 def flop_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path, wires, every: bool,
@@ -82,6 +93,25 @@ def flop_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Pat
                                          tables.settle_ohm, f"unseen_{check_slews}")
     return Done(arc=arc, pin=pin, slews=slews, fit_lines=fit_lines, fitted=fitted, unseen=unseen, measured=measured,
                  tables=tables)
+
+
+def gate_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path, wires, every: bool,
+               check_slews: str | None, constraints: str):
+    """A clock gate in full: its tables and gating checks, then its gated clock driving the fit and
+    unseen lines on the buffers' line benches, the enable held high."""
+    tables = gate.characterise_gate(runner, kit, cond, cell, build=build, constraints=constraints)
+    arc = tables.arcs[0]
+    pin = pincap.PinCap(tables.cell, arc.inpin, cond.corner, tables.pins[arc.inpin]["rise_f"],
+                        tables.pins[arc.inpin]["fall_f"])
+    return _arc_lines(runner, kit, cond, arc, pin, build, wires, every, check_slews, tables)
+
+
+def far_pin(d: Done) -> float:
+    """The capacitance at the far end of a cell's unseen lines: a flop's or latch's own data pin,
+    else the cell's own driving input."""
+    if d.tables is None or d.tables.kind == "clock_gate":
+        return d.pin.mean_f
+    return 0.5 * (d.tables.pins["D"]["rise_f"] + d.tables.pins["D"]["fall_f"])
 
 
 def sampled_lines(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path, wires, every: bool,
@@ -176,11 +206,12 @@ def training_study(runner: Runner, kit: Kit, cond: Conditions, cells: list[str],
     characteristic, and no unseen line. Returns the figures, the cells and their curves."""
     done = []
     for cell in cells:
-        try:
-            kit.sequential(cond.corner, cell)
-            done.append(flop_lines(runner, kit, cond, cell, build, wires, True, None, "full"))
-        except KitError:
+        kind = kit.kind(cond.corner, cell)
+        if kind == "combinational":
             done.append(buffer_lines(runner, kit, cond, cell, build, wires, True, None))
+        else:
+            lines = gate_lines if kind == "clock_gate" else flop_lines
+            done.append(lines(runner, kit, cond, cell, build, wires, True, None, "full"))
     curves = output_curves(runner, kit, cond, cells, build)
     return training(done, cond, curves, runner.jobs), done, curves
 
@@ -193,8 +224,7 @@ def estimates(done: list[Done], cond: Conditions, curves: dict, wires, cells: tu
     for d in done:
         if d.arc.cell not in {full_name(c) for c in cells}:
             continue
-        cl = d.pin.mean_f if d.tables is None else 0.5 * (d.tables.pins["D"]["rise_f"] + d.tables.pins["D"]["fall_f"])
-        for load in checks.unseen_loads(wires, cl, False):
+        for load in checks.unseen_loads(wires, far_pin(d), False):
             worst_transition, shares, refused = 0.0, [], []
             for edge in checks.EDGES:
                 table = checks.edge_table(d.arc, cond, edge)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..char.bench import Conditions, cell_netlist, instance_of, settled, spice_num
-from ..kit import Kit, KitError, full_name
+from ..kit import ClockGate, Kit, KitError, full_name
 from ..seq.function import Expression
 from ..seq.vectors import Flop, flop
 from ..spice.run import Deck, Runner, SpiceError, fill, template
@@ -36,12 +36,12 @@ FIRST_STEP = 1e-12
 # The discharge check's load scales with the drive strength, as R does with its inverse. Its 20 %
 # to 5 % tail must take 20x the cell's own delay, so that the output stage's gate has reached its
 # rail and the tail sees the device of the static curve (buf_8 34x, dfrtp_4 31x at tt).
-C_PER_DRIVE = {"buffer": 1e-12, "flop": 4e-12}
+C_PER_DRIVE = {"buffer": 1e-12, "flop": 4e-12, "gate": 1e-12}
 MIN_TAIL_RATIO = 20.0
 
 # Twice the slowest settling measured to 1 % of Vdd at ss (buf_1 47 ns, dfrtp_4 and sdfxtp_1
 # 146 ns); a level check before each edge and before the switches close refuses a short window.
-SETTLE = {"buffer": 100e-9, "flop": 300e-9}
+SETTLE = {"buffer": 100e-9, "flop": 300e-9, "gate": 300e-9}
 
 # the second transient's largest step, a share of the shorter tail
 TAIL_STEPS = 50
@@ -222,14 +222,16 @@ def discharge_ok(ratio: float) -> bool:
 
 @dataclass(frozen=True)
 class Role:
-    """What drives the output: a buffer's input A, or a flop's clock, clear and data."""
+    """What drives the output: a buffer's input A, a flop's or latch's clock, clear and data, or a
+    clock gate's clock with its enable held high."""
     output: str
     inputs: tuple[str, ...]
     flop: Flop | None = None
+    gate: ClockGate | None = None
 
     @property
     def kind(self) -> str:
-        return "flop" if self.flop else "buffer"
+        return "flop" if self.flop else "gate" if self.gate else "buffer"
 
 
 def _pin_function(group: str, pin: str) -> str | None:
@@ -243,14 +245,15 @@ def _pin_function(group: str, pin: str) -> str | None:
 
 
 def role_of(kit: Kit, corner: str, cell: str) -> Role:
-    """A flop (any cell Kit.sequential reads) or a non-inverting buffer with input A, output X."""
-    try:
-        seq = kit.sequential(corner, cell)
-    except KitError:
-        seq = None
-    if seq is not None:
-        f = flop(seq)
+    """A flop or latch (any cell Kit.sequential reads), a clock gate, or a non-inverting buffer with
+    input A, output X."""
+    kind = kit.kind(corner, cell)
+    if kind in ("ff", "latch"):
+        f = flop(kit.sequential(corner, cell))
         return Role(output=f.output, inputs=(f.clock,) + ((f.clear,) if f.clear else ()) + f.data, flop=f)
+    if kind == "clock_gate":
+        g = kit.clock_gate(corner, cell)
+        return Role(output=g.output, inputs=(g.clock, g.enable), gate=g)
     signals = [p for p in kit.ports(cell) if p not in SUPPLY_PINS]
     function = _pin_function(kit.cell_group(corner, cell), "X") if sorted(signals) == ["A", "X"] else None
     if function is None or any(Expression(function)({"A": a}) != a for a in (0, 1)):
@@ -279,7 +282,7 @@ class Timing:
 
 def timing(role: Role) -> Timing:
     settle = SETTLE[role.kind]
-    edge_at = T_SET + settle if role.flop else T_SET
+    edge_at = T_SET + settle if role.kind != "buffer" else T_SET
     close = edge_at + settle
     ramp = close + HOLD
     samples = tuple(ramp + k / STEPS * SWEEP for k in range(1, STEPS + 1))
@@ -302,11 +305,24 @@ def _pwl(node: str, start: int, edges: list[tuple[float, int]]) -> str:
 def _stimulus(role: Role, state: int, tag: str, t: Timing, measured: bool) -> tuple[list[str], dict[str, str]]:
     """Input sources on nodes <pin>_<tag>. The swept copy (``measured`` False): the state set once
     (a buffer's input held at its final rail; a flop's clear inactive, data at Flop.setting(state),
-    one clock pulse, the clock then idle low). The loaded and bare copies: the other state first
-    (a buffer's DC solution; a flop's clock pulse with the other setting), then the measured edge
-    at t.edge_at (a fast input edge; the clock edge that stores ``state``)."""
+    one clock pulse, the clock then idle low; a clock gate's enable high and, for a 1, one rising
+    clock edge). The loaded and bare copies: the other state first (a buffer's DC solution; a
+    flop's clock pulse with the other setting; a clock gate's clock low, or risen), then the
+    measured edge at t.edge_at (a fast input edge; the clock edge that stores ``state``; the clock
+    edge itself)."""
     nodes = {p: f"{p.lower()}_{tag}" for p in role.inputs}
     lines = []
+    if role.gate is not None:
+        # the clock starts low, so the open latch takes the enable's high level whatever the DC
+        # solution
+        g = role.gate
+        lines.append(_pwl(nodes[g.enable], 1, []))
+        if measured:
+            clock = [(t.edge_at, 1)] if state else [(T_SET, 1), (t.edge_at, 0)]
+        else:
+            clock = [(T_SET, 1)] if state else []
+        lines.append(_pwl(nodes[g.clock], 0, clock))
+        return lines, nodes
     if role.flop is None:
         (pin,) = role.inputs
         if measured:

@@ -73,7 +73,8 @@ class Wave:
 class Measure:
     """``when``: the absolute time a node first passes a fraction of the swing in a direction
     after ``start``; ``find``: a node's voltage at ``start``; ``integ``: the charge through a
-    pin's source from ``start`` to ``stop``."""
+    pin's source from ``start`` to ``stop``; ``max`` and ``min``: a node's highest and lowest
+    voltage from ``start`` to ``stop``."""
     name: str
     kind: str
     node: str
@@ -88,6 +89,9 @@ class Measure:
                     f"{self.direction}=1 from={spice_num(self.start)}")
         if self.kind == "find":
             return f"meas tran {self.name} find v({self.node}) at={spice_num(self.start)}"
+        if self.kind in ("max", "min"):
+            return (f"meas tran {self.name} {self.kind} v({self.node}) from={spice_num(self.start)} "
+                    f"to={spice_num(self.stop)}")
         if self.kind == "integ":
             return f"meas tran {self.name} integ i(v{self.node}) from={spice_num(self.start)} to={spice_num(self.stop)}"
         raise SpiceError(f"no measure of kind {self.kind!r}")

@@ -12,7 +12,7 @@ class FunctionError(ValueError):
 
 @dataclass(frozen=True)
 class Expression:
-    """A Liberty boolean function: ``!`` and postfix ``'`` for not, ``&`` or a space for and,
+    """A Liberty boolean function: ``!`` and postfix ``'`` for not, ``&``, ``*`` or a space for and,
     ``|`` or ``+`` for or, ``^`` for xor, parentheses, 0 and 1."""
     text: str
 
@@ -42,7 +42,7 @@ def _tokens(text: str) -> list[tuple[str, str]]:
             out.append(("name", name))
         elif constant:
             out.append(("constant", constant))
-        elif other in "!'&|+^()":
+        elif other in "!'&*|+^()":
             out.append(("operator", other))
         elif other.strip():
             raise FunctionError(f"{text!r}: cannot read {other!r}")
@@ -79,7 +79,7 @@ class _Parser:
         value = self.negated()
         while True:
             kind, token = self.peek()
-            if self.take("&"):
+            if self.take("&") or self.take("*"):
                 value = value & self.negated()
             elif kind in ("name", "constant") or (kind, token) in (("operator", "!"), ("operator", "(")):
                 value = value & self.negated()

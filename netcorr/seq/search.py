@@ -22,6 +22,12 @@ MARGIN = 0.2e-9                                   # between one pin's settled ed
 # DE at ss needs more than MARGIN there, and its quiet cases then never moved the output
 STORE = 0.5e-9
 SETTLE = 0.6e-9                                   # the output settles at the constraint load within this, s
+# where the output must stay still, a try holds while its peak excursion over the quiet window
+# stays within this share of Vdd (second review, case 3)
+QUIET_LIMIT = 0.10
+# a quiet window's least length: near the boundary dlclkp_2 made full edges up to about 1.4 ns
+# after CLK, as its latch resolved
+RESOLUTION = 2.0e-9
 
 
 class SearchError(RuntimeError):
@@ -110,22 +116,37 @@ def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, c
 
 @dataclass
 class Trial:
-    """One simulated try of a constraint: the searched time, whether it held, and the delay."""
+    """One simulated try of a constraint: the searched time, whether it held, and the delay or,
+    where the output must stay still, its peak excursion."""
     x: float
     passed: bool
     delay: float | None = None
+    excursion: float | None = None
+
+
+def excursion(cond: Conditions, meta: dict, result: dict) -> float:
+    """The output's largest distance from its rest level over the quiet window, V. A window
+    shorter than RESOLUTION could end before a late edge, and fails."""
+    start, end = meta["window"]
+    if not end - start >= RESOLUTION:
+        raise SearchError(f"the quiet window of {(end - start) * 1e9:.4g} ns ends before the latch's resolution, "
+                          f"{RESOLUTION * 1e9:g} ns")
+    rest = meta.get("rest", meta["state"]) * cond.vdd
+    return max(result["v_peak"] - rest, rest - result["v_least"])
 
 
 def outcome(cond: Conditions, meta: dict, result: dict, reference: float | None) -> Trial:
-    """Whether a try held: the output started at its state, and either stayed until the later
-    edge (a quiet case) or moved within the push-out and stayed moved until it."""
+    """Whether a try held: the output started at its state, and either stayed within QUIET_LIMIT
+    of its rest level over the quiet window (a quiet case) or moved within the push-out and stayed
+    moved until the later edge."""
     v = cond.vdd
     start = meta["state"] * v
     if abs(result["v_before"] - start) > RAIL * v:
         raise SpiceError(f"the output is at {result['v_before']:.4g} V before the measured edge, not at {start:g} V")
-    early = result["t_out"] < meta["later"]
     if meta["quiet"]:
-        return Trial(meta["x"], passed=not early)
+        peak = excursion(cond, meta, result)
+        return Trial(meta["x"], passed=peak <= QUIET_LIMIT * v, excursion=peak)
+    early = result["t_out"] < meta["later"]
     if not early:
         return Trial(meta["x"], passed=False)
     delay = result["t_out"] - meta["reference_time"]
@@ -134,12 +155,25 @@ def outcome(cond: Conditions, meta: dict, result: dict, reference: float | None)
     return Trial(meta["x"], passed=stays and held, delay=delay)
 
 
-def measures(cond: Conditions, fr: Frame, moves_to: int, watch_from: float) -> list[Measure]:
-    rc = fr.clock_ramp
+def measures_between(cond: Conditions, moves_to: int, before_at: float, watch_from: float, later: float,
+                     quiet: bool = False, window_from: float | None = None) -> list[Measure]:
+    """The output at ``before_at``, its first crossing after ``watch_from`` and its level just
+    before ``later``; where it must stay still, its highest and lowest voltage from
+    ``window_from`` (default ``watch_from``) to ``later`` too."""
     edge = "rise" if moves_to else "fall"
-    return [Measure("v_before", "find", "out", watch_from),
-            Measure("t_out", "when", "out", watch_from, cond.out_mid(edge), edge),
-            Measure("v_late", "find", "out", fr.t3 - rc / 2 - 1e-12)]
+    out = [Measure("v_before", "find", "out", before_at),
+           Measure("t_out", "when", "out", watch_from, cond.out_mid(edge), edge),
+           Measure("v_late", "find", "out", later - 1e-12)]
+    if quiet:
+        start = watch_from if window_from is None else window_from
+        out += [Measure("v_peak", "max", "out", start, stop=later),
+                Measure("v_least", "min", "out", start, stop=later)]
+    return out
+
+
+def measures(cond: Conditions, fr: Frame, moves_to: int, watch_from: float, quiet: bool = False) -> list[Measure]:
+    """A clocked frame's measures, watched from the measured edge to the later one."""
+    return measures_between(cond, moves_to, watch_from, watch_from, fr.t3 - fr.clock_ramp / 2, quiet)
 
 
 def bracket(cond: Conditions, clock_slew: float, pin_slew: float) -> tuple[float, float]:
@@ -157,12 +191,15 @@ def constraint_point(f: Flop, cond: Conditions, case: Case, kind: str, x: float,
     early = kind in ("setup", "recovery")
     lead = (hi if early else -lo) + rd
     trail = (-lo if early else hi) + rd
+    if case.quiet:
+        trail = max(trail, RESOLUTION)
     move = Move(case.pin, case.levels[1], rd, -x if early else x)
     fr = frame(f, cond, case.setting, case.before, case.after, rc, lead, trail, move, clocked=case.clocked)
-    point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, case.moves_to, fr.t2 - rc / 2),
+    watch = fr.t2 - rc / 2
+    point = Point(pid=pid, waves=fr.waves, measures=measures(cond, fr, case.moves_to, watch, case.quiet),
                   stop=fr.stop, step=CONSTRAINT_STEP, load=CONSTRAINT_LOAD)
     return point, dict(x=x, reference_time=fr.clock_in, later=fr.t3 - rc / 2, state=case.state,
-                       moves_to=case.moves_to, quiet=case.quiet)
+                       moves_to=case.moves_to, quiet=case.quiet, window=(watch, fr.t3 - rc / 2))
 
 
 def pulse_width(cond: Conditions, x: float, full: float, high: bool) -> float:

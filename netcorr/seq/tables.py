@@ -15,10 +15,11 @@ from ..drivers.lineload import line_timing
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
 from .search import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,
-                  clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome, ramp, search)
+                     clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome, ramp, search)
 from .bench import Measure, Point, Wave, seq_deck
 from ..char.steps import next_tmax
-from .vectors import Case, Flop, cases, flop, pulse_cases
+from .vectors import Case, Flop, PulseCase, cases, flop, pulse_cases
+from . import latch
 
 CLOCK_QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 CLEAR_QUANTITIES = ("d_fall", "s_fall")
@@ -47,6 +48,7 @@ class FlopTables:
     pulses: list[dict] = field(default_factory=list)
     pins: dict[str, dict] = field(default_factory=dict)     # pin -> PinCap fields
     checks: list[dict] = field(default_factory=list)
+    kind: str = "ff"                                        # ff, latch or clock_gate
 
     def to_json(self) -> dict:
         data = dict(self.__dict__)
@@ -282,12 +284,10 @@ def _case_record(case: Case) -> dict:
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
                  slews=CONSTRAINT_SLEWS) -> list[dict]:
     """The least high and low pulse of the clock, the largest over every vector that moves the
-    state, and the least active pulse of the clear, over that pin's transition."""
+    state, and the least active pulse of the clear, over that pin's transition. A latch has its
+    enable's high pulse alone: with the data still, a low pulse changes nothing."""
     deck_of = _deck_of(kit, cond, f, netlist, "pulse width search")
-    found_cases = pulse_cases(f)
-    jobs = [(f.clock, 1, found_cases), (f.clock, 0, found_cases)]
-    if f.clear:
-        jobs.append((f.clear, 1 - f.inactive()[f.clear], [None]))
+    jobs = pulse_jobs(f)
     keys = list(range(len(slews)))
 
     def judge(meta, result, reference):
@@ -298,9 +298,7 @@ def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: P
         least = {k: least_pulse(cond, ramp(cond, slews[k]), bool(level)) for k in keys}
         for n, case in enumerate(job_cases):
             def point_of(key, x, pid, pin=pin, level=level, case=case):
-                if pin == f.clock:
-                    return clock_pulse_point(f, cond, level, x, slews[key], pid, case)
-                return clear_pulse_point(f, cond, x, slews[key], pid)
+                return pulse_point(f, cond, pin, level, case, x, slews[key], pid)
 
             name = f"pulse_{f.seq.cell}_{pin}_{'high' if level else 'low'}" + (f"_{n}" if case else "")
             groups.append(Group(f"{name}_{cond.corner}", keys, point_of, judge, deck_of,
@@ -313,6 +311,68 @@ def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: P
         out.append(dict(pin=pin, level=level, slews=list(slews), cases=len(job_cases),
                         values=[max(found[g.name][k]["value"] for g in mine) for k in keys],
                         rounds=max(r["rounds"] for g in mine for r in found[g.name].values())))
+    return out
+
+
+def pulse_point(f: Flop, cond: Conditions, pin: str, level: int, case: PulseCase | None, x: float, slew: float,
+                pid: str) -> tuple[Point, dict]:
+    if pin == f.clock:
+        return clock_pulse_point(f, cond, level, x, slew, pid, case)
+    return clear_pulse_point(f, cond, x, slew, pid)
+
+
+def pulse_jobs(f: Flop) -> list[tuple[str, int, list]]:
+    """Each pulse table's pin, level and cases, in the order pulse_tables writes them."""
+    found_cases = pulse_cases(f)
+    jobs = [(f.clock, level, found_cases) for level in ((1,) if f.seq.kind == "latch" else (1, 0))]
+    if f.clear:
+        jobs.append((f.clear, 1 - f.inactive()[f.clear], [None]))
+    return jobs
+
+
+def pulse_check_decks(cond: Conditions, deck_of, cell: str, table: dict, builders: list) -> tuple[list, list, dict]:
+    """A pulse table's second simulation at its first transition, a deck a case: the passing end
+    for the reference, the value plus CHECK_SHARE of it and the value less that. ``builders``
+    are the cases' (x, slew, pid) -> (Point, meta)."""
+    slew, value = table["slews"][0], table["values"][0]
+    step = CHECK_SHARE * abs(value)
+    least = least_pulse(cond, ramp(cond, slew), bool(table["level"]))
+    if value - step < least:
+        raise SearchError(f"{cell} {table['pin']}: a pulse of {value * 1e12:.4g} ps less {100 * CHECK_SHARE:g} % is "
+                          f"narrower than the least shape, {least * 1e12:.4g} ps, and cannot be checked")
+    kind = f"{'high' if table['level'] else 'low'} pulse"
+    name = f"check_pulse_{full_name(cell)}_{table['pin']}_{'high' if table['level'] else 'low'}_{cond.corner}"
+    decks, metas = [], []
+    for n, build in enumerate(builders):
+        built = [build(x, slew, pid) for x, pid in ((least + BRACKET + least, "reference"), (value + step, "above"),
+                                                    (value - step, "below"))]
+        decks.append(deck_of([p for p, _ in built], f"{name}_{n}"))
+        metas.append([m for _, m in built])
+    out = dict(name=name, pin=table["pin"], kind=kind, edge="-", related_slew=slew, constrained_slew=slew,
+               value=value, step=step, cases=[])
+    return decks, metas, out
+
+
+def pulse_checks(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path, pulses: list[dict]) -> list[dict]:
+    """Each pulse-width table checked again at its first transition: every case works at the value
+    plus CHECK_SHARE of it, and one fails at the value less that."""
+    deck_of = _deck_of(kit, cond, f, netlist, "pulse width check")
+    planned = []
+    for table, (pin, level, job_cases) in zip(pulses, pulse_jobs(f), strict=True):
+        builders = [lambda x, slew, pid, pin=pin, level=level, case=case: pulse_point(f, cond, pin, level, case, x,
+                                                                                    slew, pid)
+                    for case in job_cases]
+        planned.append(pulse_check_decks(cond, deck_of, f.seq.cell, table, builders))
+    return run_checks(runner, cond, planned, f"pulse width checks {f.seq.cell} {cond.corner}")
+
+
+def run_checks(runner: Runner, cond: Conditions, planned: list, stage: str) -> list[dict]:
+    """Every planned second simulation side by side, each judged by judge_check."""
+    results = runner.run([d for decks, _, _ in planned for d in decks], stage=stage)
+    out, at = [], 0
+    for decks, metas, record in planned:
+        out.append(judge_check(cond, metas, results[at:at + len(decks)], record))
+        at += len(decks)
     return out
 
 
@@ -357,22 +417,35 @@ def pin_capacitances(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlis
 
 def check_decks(kit: Kit, cond: Conditions, f: Flop, netlist: Path, table: dict) -> tuple[list, list, dict]:
     """The decks of a table's second simulation, one a case, with what judging them needs."""
-    deck_of = _deck_of(kit, cond, f, netlist, "constraint check")
+    kind = table["kind"]
+    if f.seq.kind == "latch":
+        return constraint_check_decks(cond, _deck_of(kit, cond, f, netlist, "latch constraint check"),
+                                      f"check_latch_{kind}_{f.seq.cell}_{table['pin']}_{table['edge']}_{cond.corner}",
+                                      table, latch.latch_cases(f, table["edge"], kind),
+                                      lambda case, x, a, b, pid: latch.latch_point(f, cond, case, kind, x, a, b, pid))
+    found = cases(f, table["pin"], table["edge"], kind) if kind in ("setup", "hold") else recovery_cases(f)[kind]
+    return constraint_check_decks(cond, _deck_of(kit, cond, f, netlist, "constraint check"),
+                                  f"check_{kind}_{f.seq.cell}_{table['pin']}_{table['edge']}_{cond.corner}",
+                                  table, found, lambda case, x, a, b, pid: constraint_point(f, cond, case, kind, x, a,
+                                                                                            b, pid))
+
+
+def constraint_check_decks(cond: Conditions, deck_of, name: str, table: dict, found: list, point) -> tuple[list, list,
+                                                                                                              dict]:
+    """A table's second simulation at its checked grid point, a deck a case: the passing end for
+    the reference, the value plus CHECK_SHARE of it and the value less that. ``point`` is
+    (case, x, related transition, constrained transition, pid) -> (Point, meta)."""
     i, j = checked_point(table)
     value = table["values"][i][j]
     step = CHECK_SHARE * abs(value)
-    kind = table["kind"]
-    found = cases(f, table["pin"], table["edge"], kind) if kind in ("setup", "hold") else recovery_cases(f)[kind]
     slews = (table["related_slews"][i], table["constrained_slews"][j])
-    name = f"check_{kind}_{f.seq.cell}_{table['pin']}_{table['edge']}_{cond.corner}"
     decks, metas = [], []
     for n, case in enumerate(found):
-        built = [constraint_point(f, cond, case, kind, x, *slews, pid)
-                 for x, pid in ((bracket(cond, *slews)[1], "reference"), (value + step, "above"),
-                                (value - step, "below"))]
+        built = [point(case, x, *slews, pid) for x, pid in ((bracket(cond, *slews)[1], "reference"),
+                                                            (value + step, "above"), (value - step, "below"))]
         decks.append(deck_of([p for p, _ in built], f"{name}_{n}"))
         metas.append([m for _, m in built])
-    out = dict(name=name, pin=table["pin"], kind=kind, edge=table["edge"], related_slew=slews[0],
+    out = dict(name=name, pin=table["pin"], kind=table["kind"], edge=table["edge"], related_slew=slews[0],
                constrained_slew=slews[1], value=value, step=step, cases=[])
     return decks, metas, out
 
@@ -394,7 +467,8 @@ def judge_check(cond: Conditions, metas: list, results: list[dict], out: dict) -
         held = outcome(cond, above_meta, res["above"], reference)
         broke = outcome(cond, below_meta, res["below"], reference)
         out["cases"].append(dict(held=held.passed, broke=not broke.passed, delay_held=held.delay,
-                                 delay_broke=broke.delay, reference=reference))
+                                 delay_broke=broke.delay, reference=reference, excursion_held=held.excursion,
+                                 excursion_broke=broke.excursion))
     if not all(c["held"] for c in out["cases"]) or not any(c["broke"] for c in out["cases"]):
         raise SearchError(f"{out['name']}: the second simulation disagrees with the search at "
                           f"{out['value'] * 1e12:.4g} ps: {out['cases']}")
@@ -407,18 +481,13 @@ def second_simulations(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netl
     CHECK_SHARE of it in every case, and fails at the value less that in a case. Every table's
     decks run side by side."""
     planned = [check_decks(kit, cond, f, netlist, t) for t in tables]
-    results = runner.run([d for decks, _, _ in planned for d in decks],
-                         stage=f"constraint checks {f.seq.cell} {cond.corner}")
-    out, at = [], 0
-    for decks, metas, record in planned:
-        out.append(judge_check(cond, metas, results[at:at + len(decks)], record))
-        at += len(decks)
-    return out
+    return run_checks(runner, cond, planned, f"constraint checks {f.seq.cell} {cond.corner}")
 
 
 def flop_arcs(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path = Path("build"),
               slews=SLEW_AXIS, loads=LOAD_AXIS) -> tuple[float, list[ArcTables]]:
-    """The settle resistance, and the tables of the clock's arc to the output and of the clear's."""
+    """The settle resistance, and the tables of the clock's arc to the output, of the clear's
+    and of an open latch's data."""
     f = flop(kit.sequential(cond.corner, cell))
     netlist = cell_netlist(kit, cond, cell, build)
     settle_ohm = probe_settle_ohm(runner, kit, cond, f, netlist)
@@ -426,6 +495,9 @@ def flop_arcs(runner: Runner, kit: Kit, cond: Conditions, cell: str, build: Path
     clock_sim, clock_q = nldm_simulator(runner, kit, cond, f, netlist, settle_ohm, "clock")
     arcs.append(nldm.characterise(runner, kit, cond, cell, f.clock, f.output, build, slews, loads,
                                   bench=(settle_ohm, clock_sim), quantities=clock_q))
+    if f.seq.kind == "latch":
+        # the open latch's data arc, on the buffers' bench with the enable held high
+        arcs.append(nldm.characterise(runner, kit, cond, cell, f.data[0], f.output, build, slews, loads))
     if f.clear:
         clear_sim, clear_q = nldm_simulator(runner, kit, cond, f, netlist, settle_ohm, "clear")
         arcs.append(nldm.characterise(runner, kit, cond, cell, f.clear, f.output, build, slews, loads,
@@ -446,13 +518,16 @@ def characterise_flop(runner: Runner, kit: Kit, cond: Conditions, cell: str, bui
     tables, checks, pulses = [], [], []
     if grid is not None:
         related, constrained, pulse = grid
-        tables = constraint_tables(runner, kit, cond, f, netlist, related, constrained)
+        searched = latch.constraint_tables if f.seq.kind == "latch" else constraint_tables
+        tables = searched(runner, kit, cond, f, netlist, related, constrained)
         checks = second_simulations(runner, kit, cond, f, netlist, tables)
         pulses = pulse_tables(runner, kit, cond, f, netlist, pulse)
+        checks += pulse_checks(runner, kit, cond, f, netlist, pulses)
     pins = pin_capacitances(runner, kit, cond, f, netlist)
     return FlopTables(cell=full_name(cell), corner=cond.corner, clock=f.clock, clear=f.clear, output=f.output,
                       settle_ohm=settle_ohm, arcs=arcs, constraints=tables, pulses=pulses,
-                      pins={p: dict(rise_f=c.rise_f, fall_f=c.fall_f) for p, c in pins.items()}, checks=checks)
+                      pins={p: dict(rise_f=c.rise_f, fall_f=c.fall_f) for p, c in pins.items()}, checks=checks,
+                      kind=f.seq.kind)
 
 
 def save(tables: FlopTables, path: Path):

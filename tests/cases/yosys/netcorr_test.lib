@@ -57,4 +57,45 @@ library ("netcorr_test") {
             function : "IQ";
         }
     }
+    cell ("testdlxtp") {
+        latch ("IQ", "IQ_N") {
+            data_in : "D";
+            enable : "GATE";
+        }
+        pin ("D") {
+            direction : input;
+        }
+        pin ("GATE") {
+            direction : input;
+            clock : true;
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+        }
+    }
+    cell ("testdlclkp") {
+        clock_gating_integrated_cell : "latch_posedge";
+        statetable ("CLK GATE", "M0") {
+            table : "L L : - : L,L H : - : H,H - : - : N";
+        }
+        pin ("M0") {
+            direction : internal;
+            internal_node : "M0";
+        }
+        pin ("CLK") {
+            direction : input;
+            clock : true;
+            clock_gate_clock_pin : true;
+        }
+        pin ("GATE") {
+            direction : input;
+            clock_gate_enable_pin : true;
+        }
+        pin ("GCLK") {
+            direction : output;
+            clock_gate_out_pin : true;
+            state_function : "(CLK*M0)";
+        }
+    }
 }

@@ -1,0 +1,117 @@
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from ..kit import Kit
+from ..spice.run import Runner
+from ..char.bench import Conditions
+from .bench import GRID, Point, Wave, seq_deck
+from .search import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, CONSTRAINT_STEP, MARGIN, RESOLUTION, SETTLE,
+                     SIDE_SLEW, Group, SearchError, bracket, centre, measures_between, outcome, ramp, search)
+from .vectors import Case, Flop
+
+KINDS = ("setup", "hold")
+
+
+def latch_cases(f: Flop, edge: str, kind: str) -> list[Case]:
+    """The one case of a setup or hold of the latch's data against the enable's fall. Setup: the
+    data moves to its second level while the latch is open, and the closing edge must store it.
+    Hold: the data moves after the closing edge, and the output must stay still."""
+    if kind not in KINDS:
+        raise SearchError(f"a latch constraint is setup or hold, not {kind!r}")
+    if edge not in ("rise", "fall"):
+        raise SearchError(f"an edge is rise or fall, not {edge!r}")
+    (pin,) = f.data
+    a, b = (0, 1) if edge == "rise" else (1, 0)
+    stores = b if kind == "setup" else a
+    return [Case(pin=pin, edge=edge, setting={pin: a}, before={pin: a}, state=a, stores=stores, after={pin: b},
+                 quiet=kind == "hold")]
+
+
+def latch_point(f: Flop, cond: Conditions, case: Case, kind: str, x: float, enable_slew: float, data_slew: float,
+                pid: str) -> tuple[Point, dict]:
+    """A try of the latch: the enable opens it with the data at the case's first level, the data
+    moves ``x`` before the enable's closing threshold (setup) or ``x`` after it (hold), and the
+    enable opens it again later with the data at its second level, which moves the output whatever
+    happened. A setup's delay runs from the data's threshold, as the output follows the data."""
+    rc, rd, side = ramp(cond, enable_slew), ramp(cond, data_slew), ramp(cond, SIDE_SLEW)
+    lo, hi = bracket(cond, enable_slew, data_slew)
+    early = kind == "setup"
+    lead = (hi if early else -lo) + rd
+    trail = (-lo if early else hi) + rd
+    pin = case.pin
+    waves = {f.clock: Wave(0), pin: Wave(case.setting[pin])}
+    enable = waves[f.clock]
+    t1 = 20e-12 + max(rc, side)
+    enable.to(t1, 1, rc)
+    settled = t1 + rc / 2 + SETTLE
+    enable.to(settled + MARGIN + lead + rc / 2, 0, rc)
+    t2 = enable.last.time
+    closing = enable.last.start + (1.0 - cond.in_mid("fall")) * rc
+    crossing = closing - x if early else closing + x
+    waves[pin].to(centre(cond, crossing, case.levels[1], rd), case.levels[1], rd)
+    # the later edge's start moves to the grid, so the window gets a grid step over RESOLUTION
+    window_end = max(closing + trail + rd / 2 + MARGIN + SETTLE, t2 - rc / 2 + RESOLUTION + GRID)
+    enable.to(window_end + rc / 2, 1, rc)
+    t3 = enable.last.time
+    # the output may follow the data before the closing edge, so its crossing is watched from the
+    # open latch's settled output, the quiet window from the closing edge
+    watch = t2 - rc / 2
+    point = Point(pid=pid, waves=waves,
+                  measures=measures_between(cond, case.moves_to, settled, settled, t3 - rc / 2, case.quiet,
+                                            window_from=watch),
+                  stop=t3 + SETTLE + rc, step=CONSTRAINT_STEP, load=CONSTRAINT_LOAD)
+    return point, dict(x=x, reference_time=crossing, later=t3 - rc / 2, state=case.state, moves_to=case.moves_to,
+                       quiet=case.quiet, window=(watch, t3 - rc / 2))
+
+
+def _deck_of(kit: Kit, cond: Conditions, f: Flop, netlist: Path, about: str):
+    def deck(points, name):
+        return seq_deck(kit, cond, f.seq.cell, f.output, netlist, points, name, about)
+    return deck
+
+
+def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
+                      related=CONSTRAINT_SLEWS, constrained=CONSTRAINT_SLEWS) -> list[dict]:
+    """Setup and hold of the data against the enable's fall, per edge of the data, over enable
+    transition x data transition."""
+    deck_of = _deck_of(kit, cond, f, netlist, "latch constraint search")
+
+    def judge(meta, result, reference):
+        return outcome(cond, meta, result, reference)
+
+    jobs = [(kind, edge, latch_cases(f, edge, kind)) for kind in KINDS for edge in ("rise", "fall")]
+    groups = []
+    for kind, edge, found in jobs:
+        for n, case in enumerate(found):
+            def point_of(key, x, pid, case=case, kind=kind):
+                i, j = key
+                return latch_point(f, cond, case, kind, x, related[i], constrained[j], pid)
+            for i in range(len(related)):
+                keys = [(i, j) for j in range(len(constrained))]
+                groups.append(Group(_group_name(f, kind, edge, n, i, cond), keys, point_of, judge, deck_of,
+                                    {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
+    found_all = search(runner, groups, f"latch constraints {f.seq.cell} {cond.corner}")
+    tables = []
+    for kind, edge, found in jobs:
+        values = [[-math.inf] * len(constrained) for _ in related]
+        detail = []
+        for n, case in enumerate(found):
+            result = {key: r for i in range(len(related))
+                      for key, r in found_all[_group_name(f, kind, edge, n, i, cond)].items()}
+            for (i, j), r in result.items():
+                values[i][j] = max(values[i][j], r["value"])
+            detail.append(dict(case=dict(setting=case.setting, before=case.before, state=case.state,
+                                         stores=case.stores, after=case.after, quiet=case.quiet, clocked=True),
+                               values=[[result[(i, j)]["value"] for j in range(len(constrained))]
+                                       for i in range(len(related))],
+                               rounds=max(r["rounds"] for r in result.values())))
+        tables.append(dict(pin=f.data[0], related=f.clock, related_edge="fall", kind=kind, edge=edge,
+                           related_slews=list(related), constrained_slews=list(constrained), values=values,
+                           cases=detail))
+    return tables
+
+
+def _group_name(f: Flop, kind: str, edge: str, n: int, i: int, cond: Conditions) -> str:
+    return f"latch_{kind}_{f.seq.cell}_{f.data[0]}_{edge}_{n}_s{i}_{cond.corner}"

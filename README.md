@@ -20,6 +20,15 @@ Built so far:
   capacitance, and the Q driver models (`reports/flops_CORNER.md`); the ff groups and the
   pins' functions come from the kit's Liberty, and Yosys maps a small design onto the
   written Liberty;
+- the latch dlxtp_1 and the clock gate dlclkp_2 at tt and ss, in the same report: the latch's
+  GATE-to-Q and open D-to-Q tables, setup and hold of D against GATE's fall and GATE's least
+  high pulse, with its `latch` group; the clock gate's CLK-to-GCLK tables (GATE held high),
+  GATE's setup and hold against CLK's rise as clock-gating checks, CLK's least low pulse, with
+  the kit's `clock_gating_integrated_cell`, statetable and pin flags; the Q and GCLK driver
+  models. Where the output must stay still (removal, the latch's hold, GCLK with GATE low
+  across CLK's rise) a constraint holds while the output's peak excursion stays within 10 % of
+  Vdd over a window of at least 2 ns from the edge, long enough for a late edge as a latch
+  resolves; each search and each pulse width is checked again at one point;
 - the drivers' Ceff Thevenin: the cell's own tables give the ramp (t0, Trise) at Ceff of the line's
   RC pi model, and its resistance R comes from the cell's DC output characteristic (an ngspice
   sweep of the output from its rail, a flop's state set by a clock edge first), by the rule that
@@ -56,7 +65,8 @@ hundred um of it is 15 to 30 kohm.
 ## Set-up on a fresh machine
 
 Run the main job on its embedded default (the wires at tt and ss, the twelve
-repeaters and the three flops at tt and at ss with their drivers checked at every input-slew bin, and the
+repeaters, the three flops, the latch and the clock gate at tt and at ss with their drivers checked at every
+input-slew bin, and the
 line studies' held-out points judged with the committed sets of `fits/`; writes `build/wires/CORNER.json`,
 `build/lib/CORNER/netcorr_CORNER.lib`, `build/char/CORNER/drivers.json`,
 `build/lines/*.json`, `reports/wires.md`, `reports/char_CORNER.md`, `reports/flops_CORNER.md`,
@@ -84,7 +94,7 @@ tenth done. `.ci/run` installs the system packages, calls `make test`, rebuilds 
 sample with `make char-sample` and the line studies with `make lines`, runs the sign-off
 and checks the pending list. CI's sample (`make char-sample`, architecture section 15):
 
-- at tt, buf_8, clkbuf_8 and dfrtp_4: delay and transition tables, pin capacitance,
+- at tt, buf_8, clkbuf_8, dfrtp_4 and dlclkp_2: delay and transition tables, pin capacitance,
   each constraint and pulse-width table at its checked grid point alone (related pin
   10 ps, constrained pin 400 ps, as the sample's Liberty header says), and the drivers
   with their fresh unseen lines at four input slews (the first, one off the grid, one in the
@@ -96,7 +106,7 @@ and checks the pending list. CI's sample (`make char-sample`, architecture secti
 - the line studies' held-out points: the paper domain's and its named line, and the kit
   domain's at both corners, judged by the committed sets of `fits/`.
 
-sdfxtp_1 and edfxtp_1, the full constraint tables and the six lines that chose the method (reported
+sdfxtp_1, edfxtp_1, dlxtp_1, the full constraint tables and the six lines that chose the method (reported
 as seen beside the fresh ones, not judged) are the named run's; the committed
 full Liberty `lib/netcorr_tt.lib` is what the Yosys test reads for them. Job counts follow
 the CPU affinity, so `taskset -c 0,1 .ci/run` runs two workers.
