@@ -170,6 +170,27 @@ def test_gate_low_pulse_is_the_searched_width_between_thresholds(stored):
     assert before.start < clock.edges[1].start
 
 
+@pytest.mark.parametrize("slew", seq.CONSTRAINT_SLEWS)
+def test_every_bench_of_the_grid_has_edges_apart(slew):
+    f = flop(LATCH)
+    for other in seq.CONSTRAINT_SLEWS:
+        for x in seq.bracket(Ramps(), slew, other):
+            for kind in latch.KINDS:
+                for edge in ("rise", "fall"):
+                    (case,) = latch.latch_cases(f, edge, kind)
+                    built = [latch.latch_point(f, Ramps(), case, kind, x, slew, other, "p0"),
+                             gate.gating_point(GATE, Ramps(), gate.gate_case(kind, edge), x, slew, other, "p0")]
+                    for point, _ in built:
+                        for pin, wave in point.waves.items():
+                            wave.check(pin)
+    for stored in (0, 1):
+        least = seq.least_pulse(Ramps(), Ramps().full_ramp(slew, "rise"), False)
+        for x in (least, least + seq.BRACKET + least):
+            point, _ = gate.pulse_point(GATE, Ramps(), x, slew, stored, "p0")
+            for pin, wave in point.waves.items():
+                wave.check(pin)
+
+
 def test_a_gating_case_of_another_kind_fails():
     with pytest.raises(SearchError, match="setup or hold"):
         gate.gate_case("recovery", "rise")

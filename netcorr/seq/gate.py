@@ -89,7 +89,7 @@ def pulse_point(g: ClockGate, cond: Conditions, x: float, clock_slew: float, sto
     t2 = clock.last.time
     rising = clock.last.start + cond.in_mid("rise") * rc
     quiet = stored == 1
-    high = max(RESOLUTION, SETTLE)
+    high = max(RESOLUTION, SETTLE, rc + MARGIN)
     clock.to(t2 + high, 0, rc)
     fall_start = clock.last.start
     window_end = clock.last.end + SETTLE
