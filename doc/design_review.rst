@@ -179,8 +179,8 @@ pending row that the list lacks.
        run given in ``doc/budget.rst``; the lockstep search of dfrtp_4's constraints, a
        process a case and clock transition in each round:
        tests/test_seq.py::test_search_finds_each_least_passing_time and the second
-       simulation of each table in the flop report. Not built for the other sequential
-       cells: pending row brief:cells:sequential.
+       simulation of each table in the flop report, which holds the latch's and the
+       clock gate's searches too.
    * - B5
      - With 1000 times the capacitance the clean window's measure fails, an error and
        no catch. A 400 ns window ran past 60 s a deck, over 40 decks.
@@ -216,11 +216,22 @@ pending row that the list lacks.
        over a window that covers the latch's resolution, found by bisection, and
        push-out where an edge is expected. RESET_B removal with D = 1 is simulated
        with the sequential cells.
-     - run_review2.py case 3 (second review report). dfrtp_4's removal, where the output
-       must stand, is judged by the output making no 50 % crossing before a later clock
-       edge, over two histories (the clock pulsed under the clear, or idle since it came),
-       the flop report giving each. Not built: the
-       peak-excursion rule, pending row brief:constraint:quiet_output.
+     - run_review2.py case 3 (second review report). Every constraint where the output
+       must stay still takes the rule: dlclkp_2's GATE low across CLK's rise and its CLK
+       low pulse, dlxtp_1's hold, dfrtp_4's removal over two histories (the clock pulsed
+       under the clear, or idle since it came) and edfxtp_1's DE where only a violation
+       shows, the window at least 2 ns from the edge:
+       tests/test_quiet.py::test_a_still_low_output_holds_to_its_limit,
+       tests/test_quiet.py::test_a_still_high_output_holds_to_its_limit,
+       tests/test_quiet.py::test_a_window_that_ends_before_a_late_edge_fails and
+       tests/test_quiet.py::test_quiet_points_measure_their_window_and_moving_ones_do_not;
+       the second simulation of each table in the flop report (the excursion above and
+       below the value). What changed, named run at 873e679 against the one at 965813b:
+       dfrtp_4's removal tables at tt and ss by 0.0 ps at every point, each try falling on
+       the same side under both rules (at the checked point Q stays within 0.1 % of Vdd
+       5 % above the value and makes a full edge 5 % below it); edfxtp_1's DE fall setup
+       at ss by +1.2 ps at the 10 ps, 10 ps point (220.8 ps), a runt under 50 % that the
+       old rule passed.
    * - D1
      - One Thevenin resistor per pin, edge and slew follows neither the cells'
        transition nor a shielded line: all 24 drivers missed met3 at 2000 um, buf_1
