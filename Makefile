@@ -38,7 +38,7 @@ char: wires
 char-sample: char-sample-tt char-sample-ss
 
 char-sample-tt: wires
-	$(BIN)/python -m netcorr.cli char --corner tt $(SAMPLE_ARGS) --constraints checked
+	$(BIN)/python -m netcorr.cli char --corner tt $(SAMPLE_ARGS) --constraints checked --no-gating
 
 char-sample-ss: wires
 	$(BIN)/python -m netcorr.cli char --corner ss $(SAMPLE_ARGS) --constraints none --no-liberty

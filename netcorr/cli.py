@@ -21,7 +21,7 @@ def cmd_char(args) -> int:
                           check_slews=args.check_slews, constraints=args.constraints, liberty=not args.no_liberty,
                           lib_dir=Path(args.lib_dir) if args.lib_dir else None, build=Path(args.build),
                           wires=Path(args.wires), reports=Path(args.reports), kit=args.kit,
-                          parasitics=args.parasitics, jobs=args.jobs)
+                          parasitics=args.parasitics, jobs=args.jobs, gating=not args.no_gating)
     except ValueError as e:
         raise SystemExit(f"netcorr char: {e}") from None
     done = characterise(request)
@@ -340,6 +340,8 @@ def main(argv=None) -> int:
     c.add_argument("--constraints", choices=("full", "checked", "none"), default="full",
                    help="the flops' constraint and pulse-width tables: every grid point, each table's checked "
                         "grid point alone (CI's sample), or none")
+    c.add_argument("--no-gating", action="store_true",
+                   help="leave the clock gate's gating checks and pulse width to the named run (CI's sample)")
     c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     c.add_argument("--build", default="build")
     c.add_argument("--reports", default="reports")

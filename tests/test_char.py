@@ -212,3 +212,17 @@ def test_char_with_no_constraints_must_write_no_liberty():
     from netcorr import cli
     with pytest.raises(SystemExit, match="give --no-liberty"):
         cli.main(["char", "--cells", "dfrtp_4", "--constraints", "none"])
+
+
+@pytest.mark.parametrize("constraints, gating, kinds, notes", [
+    ("checked", False, ("ff", "clock_gate"), ("CHECKED", "NO_GATING")),
+    ("checked", True, ("ff", "clock_gate"), ("CHECKED",)),
+    ("full", False, ("clock_gate",), ("NO_GATING",)),
+    ("full", False, ("ff",), ()),
+])
+def test_the_sample_liberty_says_what_its_sequential_tables_leave_out(constraints, gating, kinds, notes):
+    from netcorr.char import characterise as char
+    request = char.Request(corner="tt", cells=("dfrtp_4",), constraints=constraints, gating=gating)
+    assert ("--no-gating" in request.options()) == (not gating)
+    note = char._note(request, [SimpleNamespace(kind=k) for k in kinds])
+    assert note == " ".join(getattr(char, f"{n}_NOTE") for n in notes)

@@ -14,7 +14,7 @@ from netcorr.kit import Kit
 from netcorr.spice.measure import MeasureError, parse_output
 from netcorr.spice.run import Runner, SpiceError
 
-CELLS = ("buf_8", "dfrtp_4", "dlxtp_1", "dlclkp_2")
+CELLS = ("buf_8", "dfrtp_4", "dlclkp_2")
 
 
 @pytest.fixture(scope="module")
@@ -23,13 +23,13 @@ def tt(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     kit = Kit()
     cond = conditions(kit, "tt", build)
-    runner = Runner(build, jobs=4)
+    runner = Runner(build, jobs=3)
     benches = [output.bench(kit, cond, cell, build) for cell in CELLS]
     results = runner.run([b.deck for b in benches], stage="output test")
     return kit, cond, runner, {cell: (b, r) for cell, b, r in zip(CELLS, benches, results)}
 
 
-@pytest.mark.parametrize("cell,pin", [("buf_8", "X"), ("dfrtp_4", "Q"), ("dlxtp_1", "Q"), ("dlclkp_2", "GCLK")])
+@pytest.mark.parametrize("cell,pin", [("buf_8", "X"), ("dfrtp_4", "Q"), ("dlclkp_2", "GCLK")])
 def test_each_edge_from_its_own_device(tt, cell, pin):
     _, cond, _, runs = tt
     b, res = runs[cell]

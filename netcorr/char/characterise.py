@@ -25,10 +25,12 @@ DEFAULT_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16"
                  "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1",
                  "dlxtp_1", "dlclkp_2")
 
-# what the Liberty header says of the flops' constraint tables in CI's sample
+# what the Liberty header says of the flops' constraint tables in CI's sample, and of a clock gate
+# written without its gating checks
 CHECKED_NOTE = ("Constraint and pulse-width tables hold their checked grid point alone (related pin 10 ps, "
                 "constrained pin 400 ps; a pulse at 10 ps), CI's sample; the full tables are the named run's "
                 "(make char).")
+NO_GATING_NOTE = "The clock gate's gating checks and pulse width are the named run's (make char)."
 
 LANE_JOBS = 3         # ngspice workers a cell lane keeps busy through its refinement rounds
 
@@ -50,6 +52,7 @@ class Request:
     kit: str | None = None
     parasitics: str = "none"
     jobs: int | None = None
+    gating: bool = True
 
     def __post_init__(self):
         if not self.cells:
@@ -66,7 +69,7 @@ class Request:
 
     def options(self) -> str:
         return ((f" --constraints {self.constraints}" if self.constraints != "full" else "")
-                + ("" if self.liberty else " --no-liberty"))
+                + ("" if self.liberty else " --no-liberty") + ("" if self.gating else " --no-gating"))
 
 
 @dataclass
@@ -112,9 +115,11 @@ def characterise(request: Request) -> Summary:
     done: list[models.Done] = []
     for cell in flops:
         start, lane = time.monotonic(), Runner(build, jobs=runner.jobs, lane=f"{request.corner}_flops")
-        lines = models.gate_lines if kinds[cell] == "clock_gate" else models.flop_lines
+        gate = kinds[cell] == "clock_gate"
+        lines = models.gate_lines if gate else models.flop_lines
+        constraints = "none" if gate and not request.gating else request.constraints
         try:
-            done.append(lines(lane, kit, cond, cell, build, wires, every, request.check_slews, request.constraints))
+            done.append(lines(lane, kit, cond, cell, build, wires, every, request.check_slews, constraints))
         finally:
             _add(runner, lane)
         seq_tables.save(done[-1].tables, cells_dir / f"{full_name(cell)}.seq.json")
@@ -174,6 +179,15 @@ def characterise(request: Request) -> Summary:
                    runner=runner, times=times)
 
 
+def _note(request: Request, kept_flops: list) -> str:
+    notes = []
+    if kept_flops and request.constraints == "checked":
+        notes.append(CHECKED_NOTE)
+    if not request.gating and any(f.kind == "clock_gate" for f in kept_flops):
+        notes.append(NO_GATING_NOTE)
+    return " ".join(notes)
+
+
 def _write_library(request: Request, kit: Kit, cond: Conditions, done: list[models.Done], run: str):
     """The corner's Liberty of the cells whose tables pass between points; a cell that misses is left out."""
     arcs, pins, kept, missed, kept_flops = [], {}, [], [], []
@@ -200,7 +214,7 @@ def _write_library(request: Request, kit: Kit, cond: Conditions, done: list[mode
                      for f in kept_flops}
         liberty.write_library(lib, request.corner, cond.header, kept, pins, {c: kit.area_um2(c) for c in cells},
                               run, kept_flops, functions,
-                              CHECKED_NOTE if kept_flops and request.constraints == "checked" else "")
+                              _note(request, kept_flops))
         written = lib
     elif lib.exists():
         lib.unlink()

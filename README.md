@@ -95,8 +95,8 @@ sample with `make char-sample` and the line studies with `make lines`, runs the 
 and checks the pending list. CI's sample (`make char-sample`, architecture section 15):
 
 - at tt, buf_8, clkbuf_8, dfrtp_4 and dlclkp_2: delay and transition tables, pin capacitance,
-  each constraint and pulse-width table at its checked grid point alone (related pin
-  10 ps, constrained pin 400 ps, as the sample's Liberty header says), and the drivers
+  dfrtp_4's constraint and pulse-width tables each at its checked grid point alone (related
+  pin 10 ps, constrained pin 400 ps, as the sample's Liberty header says), and the drivers
   with their fresh unseen lines at four input slews (the first, one off the grid, one in the
   last interval and the last); its Liberty goes to `build/sample/lib/tt` and is
   compared with `lib/sample/netcorr_tt.lib`;
@@ -106,9 +106,10 @@ and checks the pending list. CI's sample (`make char-sample`, architecture secti
 - the line studies' held-out points: the paper domain's and its named line, and the kit
   domain's at both corners, judged by the committed sets of `fits/`.
 
-sdfxtp_1, edfxtp_1, dlxtp_1, the full constraint tables and the six lines that chose the method (reported
-as seen beside the fresh ones, not judged) are the named run's; the committed
-full Liberty `lib/netcorr_tt.lib` is what the Yosys test reads for them. Job counts follow
+sdfxtp_1, edfxtp_1, dlxtp_1, dlclkp_2's gating checks and low pulse, the full constraint
+tables and the six lines that chose the method (reported as seen beside the fresh ones, not
+judged) are the named run's; the committed full Liberty `lib/netcorr_tt.lib` is what the
+Yosys test reads for them. Job counts follow
 the CPU affinity, so `taskset -c 0,1 .ci/run` runs two workers.
 
 ## Tools the project needs
