@@ -46,19 +46,19 @@ def gating_point(g: ClockGate, cond: Conditions, case: dict, x: float, clock_sle
     DC solution holds its first level. A passed pulse must come within the push-out and last
     the high phase; a still output must stay within QUIET_LIMIT through the high phase and the
     fall, which last RESOLUTION at least."""
-    rc, re_ = ramp(cond, clock_slew), ramp(cond, enable_slew)
+    rc, enable_ramp = ramp(cond, clock_slew), ramp(cond, enable_slew)
     lo, hi = bracket(cond, clock_slew, enable_slew)
     early = case["kind"] == "setup"
-    lead = (hi if early else -lo) + re_
-    trail = (-lo if early else hi) + re_
+    lead = (hi if early else -lo) + enable_ramp
+    trail = (-lo if early else hi) + enable_ramp
     waves = {g.clock: Wave(0), g.enable: Wave(case["first"])}
     clock = waves[g.clock]
     clock.to(20e-12 + MARGIN + lead + rc / 2, 1, rc)
     t2 = clock.last.time
     rising = clock.last.start + cond.in_mid("rise") * rc
     crossing = rising - x if early else rising + x
-    waves[g.enable].to(centre(cond, crossing, case["second"], re_), case["second"], re_)
-    high = max(RESOLUTION, trail + re_ / 2 + MARGIN + SETTLE)
+    waves[g.enable].to(centre(cond, crossing, case["second"], enable_ramp), case["second"], enable_ramp)
+    high = max(RESOLUTION, trail + enable_ramp / 2 + MARGIN + SETTLE)
     clock.to(t2 + high, 0, rc)
     fall_start = clock.last.start
     window_end = clock.last.end + SETTLE
