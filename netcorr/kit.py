@@ -104,6 +104,10 @@ class Kit:
         for p in (self.cell_spice, self.combined_lib, self.spinit):
             if not p.is_file():
                 raise KitError(f"kit {self.name!r} lacks {p}")
+        # the kit's SPICE file and Liberty are read once a process: every deck of a cell asks for
+        # its ports, and a clock gate's or latch's for its Liberty group
+        self._subckts: dict[str, str] = {}
+        self._groups: dict[tuple[str, str], str] = {}
 
     # paths
     @property
@@ -143,12 +147,14 @@ class Kit:
     def subckt(self, cell: str) -> str:
         """The cell's .subckt text, as the kit's SPICE file has it."""
         full = cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
-        text = self.cell_spice.read_text()
-        m = re.search(r"^\.subckt\s+" + re.escape(full) + r"\s.*?^\.ends\b[^\n]*\n", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if not m:
-            raise KitError(f"cell {full!r} not found in {self.cell_spice}")
-        return m.group(0)
+        if full not in self._subckts:
+            text = self.cell_spice.read_text()
+            m = re.search(r"^\.subckt\s+" + re.escape(full) + r"\s.*?^\.ends\b[^\n]*\n", text,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+            if not m:
+                raise KitError(f"cell {full!r} not found in {self.cell_spice}")
+            self._subckts[full] = m.group(0)
+        return self._subckts[full]
 
     def ports(self, cell: str) -> list[str]:
         first = self.subckt(cell).splitlines()[0].split()
@@ -169,7 +175,10 @@ class Kit:
 
     def cell_group(self, corner: str, cell: str) -> str:
         """The cell's group in the corner's kit Liberty, braces included."""
-        return cell_group(self.liberty(corner).read_text(), cell)
+        key = (corner, cell)
+        if key not in self._groups:
+            self._groups[key] = cell_group(self.liberty(corner).read_text(), cell)
+        return self._groups[key]
 
     def sequential(self, corner: str, cell: str) -> "Sequential":
         return read_sequential(self.cell_group(corner, cell), cell)
