@@ -268,3 +268,31 @@ def test_an_arc_bench_holds_the_enable_that_lets_its_input_through():
     # the latch's enable arc needs a bench of its own: its data has no rail that lets it through
     with pytest.raises(KitError, match="port D has no place"):
         arc_instance(kit, "tt", "dlxtp_1", "GATE", "Q")
+
+
+class Corner(Ramps):
+    corner = "tt"
+
+
+def made_up_search(values):
+    """A search that gives each group, in the order the table builds them, its own value at every key."""
+    def search(runner, groups, stage):
+        return {g.name: {k: dict(value=values[n], rounds=3) for k in g.keys} for n, g in enumerate(groups)}
+    return search
+
+
+@pytest.mark.parametrize("values", [(150e-12, 90e-12), (90e-12, 150e-12)], ids=["first larger", "second larger"])
+def test_a_gate_pulse_is_the_larger_of_its_two_cases(monkeypatch, values):
+    monkeypatch.setattr(gate, "search", made_up_search(values))
+    (table,) = gate.pulse_tables(None, None, Corner(), GATE, None, (0.01e-9, 0.4e-9))
+    assert (table["pin"], table["level"], table["cases"]) == ("CLK", 0, 2)
+    assert table["values"] == [150e-12, 150e-12]
+
+
+@pytest.mark.parametrize("values", [(130e-12, 80e-12), (80e-12, 130e-12)], ids=["first larger", "second larger"])
+def test_a_latch_has_one_pulse_table_the_larger_of_its_cases(monkeypatch, values):
+    from netcorr.seq import tables
+    monkeypatch.setattr(tables, "search", made_up_search(values))
+    (table,) = tables.pulse_tables(None, None, Corner(), flop(LATCH), None, (0.01e-9,))
+    assert (table["pin"], table["level"], table["cases"]) == ("GATE", 1, 2)
+    assert table["values"] == [130e-12]
