@@ -3,7 +3,7 @@ CI time budget
 
 The budget of the architecture, section 15, is 2 cores and 60 minutes in all, measured by
 ``.ci/run`` on a cold clone pinned to two cores. The shares below are the plan's, redrawn
-from run T where a stage is cheaper or dearer; the total stands. Runs A to S were judged
+from run T where a stage was cheaper or dearer; the total stands. Runs A to S were judged
 against earlier shares, which their conclusions name. The newest run comes first; the
 earlier runs follow, each with the figures that later issues used.
 
@@ -12,23 +12,23 @@ earlier runs follow, each with the figures that later issues used.
 
    * - stage
      - plan's share
-     - run T, 2 cores
+     - run W, 2 cores
      - share from run T
    * - installs (apt, pip into ``.venv``)
      - 2 min
-     - 1.2 min (74 s)
+     - 1.4 min (84 s)
      - 2 min
-   * - unit tests (``make test``, 767 tests)
+   * - unit tests (``make test``, 842 tests)
      - 4 min
-     - 3.1 min (185 s)
+     - 3.6 min (218 s)
      - 4 min
    * - characterisation of CI's sample (``make char-sample``)
      - 22 min
-     - 20.3 min (1219 s)
+     - 29.4 min (1765 s)
      - 23 min
    * - line studies, held-out points (``make lines``)
      - 8 min
-     - 9.0 min (542 s)
+     - 10.3 min (615 s)
      - 10 min
    * - paths, CI's sample
      - 10 min
@@ -36,11 +36,11 @@ earlier runs follow, each with the figures that later issues used.
      - 10 min
    * - signoff checks other than faults
      - 4 min
-     - 0.4 min (23 s)
+     - 0.5 min (28 s)
      - 2 min
    * - faults (five, side by side)
      - 8 min
-     - 4.5 min (271 s)
+     - 5.2 min (312 s)
      - 6 min
    * - margin
      - 2 min
@@ -48,10 +48,94 @@ earlier runs follow, each with the figures that later issues used.
      - 3 min
    * - **total**
      - **60 min**
-     - **38.6 min (2315 s)**
+     - **50.4 min (3024 s)**
      - **60 min**
 
-With the paths' share still free, run T ends at 48.6 minutes of the 60.
+Run W ends at 50.4 minutes; with the paths' 10 minutes that is 60.4, over the 60. The
+characterisation is 6.4 minutes over its share and the line studies 0.3 minutes over
+theirs. The paths issue adds its stage only with a redesign that brings the whole back
+under 60 (see runs U, V and W).
+
+Runs U, V and W: the latch and the clock gate
+---------------------------------------------
+
+Each is ``.ci/run`` on a cold clone with the settings of run P (``HOME`` an empty folder,
+``CI=true``, ``taskset -c 0,1``), and each ended with ``SIGNOFF PASS`` and a clean
+pending check.
+
+- **Run U** (62208a5), CI's sample with dlclkp_2 in full at tt, its gating checks and low
+  pulse at the checked point: 3074 s. Installs 91 s, tests 233 s, characterisation
+  1843 s (tt 1041 s of tables, pin capacitance and line loads and 103 s of drivers, 2221 s
+  of ngspice in 499 processes; ss 618 s and 72 s, 1462 s in 240), line studies 580 s,
+  ``signoff run`` 325 s (the faults 298 s). A cold tt build of dlxtp_1 and dlclkp_2 on
+  cores 4 to 7 overlapped its first ten minutes.
+- Two changes followed. CI's sample leaves dlclkp_2's gating checks and low pulse to the
+  named run, as architecture section 15 has it (``--no-gating``; at tt they took about
+  100 s on two cores). The kit's subckt and Liberty group of a cell are read once a
+  process: in CI's sample at tt the repeated reads took 24 s of the 99 s spent outside
+  ngspice.
+- **Run V** (ad5f2a2) was stopped in its line studies. A probe of ngspice on cores 4 to 7
+  overlapped its ss characterisation, so its figures are not used.
+- **Run W** (ced7eb1), nothing else on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+     - CPU
+   * - apt and pip installs
+     - 84 s
+     -
+   * - ``make test``: 842 tests
+     - 218 s
+     -
+   * - ``make char-sample``, tt: buf_8, clkbuf_8, dfrtp_4 and dlclkp_2 (its tables, pin
+       capacitance and driver; no gating check), the ten other drive strengths' driver
+       models
+     - 1039 s: 951 s tables, pin capacitance and line loads (dfrtp_4 533 s, dlclkp_2 111 s
+       of it), 88 s drivers and checks
+     - 2219 s of ngspice in 423 processes
+   * - ``make char-sample``, ss: the same, no Liberty
+     - 715 s: 637 s (dfrtp_4 307 s, dlclkp_2 104 s) and 78 s
+     - 1570 s of ngspice in 240 processes
+   * - ``make lines``: the paper domain's held-out points and named line (63
+       processes), the kit domain's held-out points at tt and ss (108 and 112)
+     - 615 s
+     - 736 s, 169 s and 166 s of ngspice
+   * - ``signoff run`` whole: rebuilt 0 s, liberty 3 s, reference 5 s, logic 14 s, arcs
+       25 s, spec 20 s; the five faults side by side, 312 s
+     - 340 s
+     -
+   * - ``make pending``
+     - under 1 s
+     -
+   * - **total**
+     - **3024 s**
+     -
+
+Against run T, the characterisation grew by 546 s. Three causes:
+
+- dlclkp_2 at both corners: 215 s of the flops' lane.
+- dfrtp_4, 92 s at tt: the second simulation of each pulse width, and removal tries whose
+  quiet window lasts 2 ns; 57 s at ss, where it has no constraint, from the machine alone.
+- A slower machine. The paper domain's held-out points, the same decks as in run T, took
+  736 s of ngspice against 657 s (+12 %), and the kit domain's 169 and 166 s against 134
+  and 146 s.
+
+A cold build of dlxtp_1 and dlclkp_2 alone at tt, every constraint table and the drivers
+at every slew, 4 workers, took 864 s of ngspice for dlxtp_1 (388 s) and 748 s for
+dlclkp_2 (381 s). The named run at 873e679 (every cell, tt on cores 0 to 3 and ss on 4 to
+7) ran on the cache those runs and the development runs had filled: 94 s and 165 s of new
+ngspice, 163 s and 221 s of tables, 498 s and 441 s of drivers and checks.
+
+The lever for the paths' share is ngspice's start-up, not a smaller sample. One
+process with the corner's ``.include`` takes 0.73 s before its first step (``netcorr
+startup``, tt, best of 3, after run W). CI's sample starts 663 processes, about 480 s of
+CPU, some 4 minutes on two cores. Most of them are the constraint searches' one-point
+decks, one a group and round. The remedies are fewer, longer processes for the searches,
+or an include of only the model files that the sample's cells use (the same models), each
+to be measured before the paths' stage is added.
 
 Runs S and T: the driver's R from the output characteristic
 -----------------------------------------------------------
