@@ -96,10 +96,14 @@ def arc_instance(kit: Kit, corner: str, cell: str, inpin: str, outpin: str) -> s
     named = {inpin: "in", outpin: "out"}
     if any(p not in named and p not in ("VPWR", "VPB", "VGND", "VNB") for p in kit.ports(cell)):
         kind = kit.kind(corner, cell)
-        if kind == "latch" and inpin != kit.sequential(corner, cell).clocked_on:
-            named[kit.sequential(corner, cell).clocked_on] = "vpwr"
-        elif kind == "clock_gate" and inpin == kit.clock_gate(corner, cell).clock:
-            named[kit.clock_gate(corner, cell).enable] = "vpwr"
+        if kind == "latch":
+            enable = kit.sequential(corner, cell).clocked_on
+            if inpin != enable:
+                named[enable] = "vpwr"
+        elif kind == "clock_gate":
+            gate = kit.clock_gate(corner, cell)
+            if inpin == gate.clock:
+                named[gate.enable] = "vpwr"
     return instance_of(kit, cell, named)
 
 

@@ -102,8 +102,7 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
                       for key, r in found_all[_group_name(f, kind, edge, n, i, cond)].items()}
             for (i, j), r in result.items():
                 values[i][j] = max(values[i][j], r["value"])
-            detail.append(dict(case=dict(setting=case.setting, before=case.before, state=case.state,
-                                         stores=case.stores, after=case.after, quiet=case.quiet, clocked=True),
+            detail.append(dict(case=case.record(),
                                values=[[result[(i, j)]["value"] for j in range(len(constrained))]
                                        for i in range(len(related))],
                                rounds=max(r["rounds"] for r in result.values())))

@@ -268,17 +268,12 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
                       for key, r in found_all[f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}"].items()}
             for (i, j), r in result.items():
                 values[i][j] = max(values[i][j], r["value"])
-            detail.append(dict(case=_case_record(case), values=[[result[(i, j)]["value"] for j in range(len(constrained))]
+            detail.append(dict(case=case.record(), values=[[result[(i, j)]["value"] for j in range(len(constrained))]
                                                                 for i in range(len(related))],
                                rounds=max(r["rounds"] for r in result.values())))
         tables.append(dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(related),
                            constrained_slews=list(constrained), values=values, cases=detail))
     return tables
-
-
-def _case_record(case: Case) -> dict:
-    return dict(setting=case.setting, before=case.before, state=case.state, stores=case.stores, after=case.after,
-                quiet=case.quiet, clocked=case.clocked)
 
 
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,

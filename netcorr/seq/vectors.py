@@ -121,6 +121,11 @@ class Case:
         """The level the output moves to, on the measured edge or, where that is quiet, the later one."""
         return 1 - self.state
 
+    def record(self) -> dict:
+        """The case as a table's detail keeps it."""
+        return dict(setting=self.setting, before=self.before, state=self.state, stores=self.stores,
+                    after=self.after, quiet=self.quiet, clocked=self.clocked)
+
 
 def cases(f: Flop, pin: str, edge: str, kind: str) -> list[Case]:
     """The cases of a setup or hold constraint of a data pin: one for each level the flop can
