@@ -296,3 +296,30 @@ def test_a_latch_has_one_pulse_table_the_larger_of_its_cases(monkeypatch, values
     (table,) = tables.pulse_tables(None, None, Corner(), flop(LATCH), None, (0.01e-9,))
     assert (table["pin"], table["level"], table["cases"]) == ("GATE", 1, 2)
     assert table["values"] == [130e-12]
+
+
+@pytest.mark.parametrize("share, ok", [(1.001, True), (0.999, False)])
+def test_a_pulse_check_below_the_least_shape_fails(share, ok):
+    from netcorr.seq import tables
+    least = seq.least_pulse(Corner(), Corner().full_ramp(0.01e-9, "rise"), True)
+    # the value less 5 % lands just above or just below the narrowest pulse that reaches the rail
+    value = share * least / (1 - seq.CHECK_SHARE)
+    table = dict(pin="GATE", level=1, slews=[0.01e-9], values=[value])
+    builders = [lambda x, slew, pid: latch_pulse(x, slew, pid)]
+    if ok:
+        decks, metas, out = tables.pulse_check_decks(Corner(), lambda points, name: name, "dlxtp_1", table, builders)
+        assert [m["x"] for m in metas[0]] == pytest.approx([2 * least + seq.BRACKET, 1.05 * value, 0.95 * value])
+        assert (out["kind"], out["value"]) == ("high pulse", value)
+    else:
+        with pytest.raises(SearchError, match="narrower than the least shape"):
+            tables.pulse_check_decks(Corner(), lambda points, name: name, "dlxtp_1", table, builders)
+
+
+def latch_pulse(x, slew, pid):
+    f = flop(LATCH)
+    return seq.clock_pulse_point(f, Corner(), 1, x, slew, pid, seq_pulse_case(f))
+
+
+def seq_pulse_case(f):
+    from netcorr.seq.vectors import pulse_cases
+    return pulse_cases(f)[0]
