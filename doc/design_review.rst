@@ -4,7 +4,7 @@ Design review
 One row for each finding of *Design review of the architecture, round 1* (O, L and
 B), for each case of the second review of the plan (R2), and for each finding of the
 design review's round 2 (D1, F1, M1 to M5), of its second reader on the Ceff driver
-(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5). The failing case is the review's own, and its figures are the review's
+(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5), and D4-4 of round 4 on review survivors. The failing case is the review's own, and its figures are the review's
 estimates unless the row names a run of the project. Severity is high where a claimed figure or a shipped file would be
 wrong, medium where a budget or a miss would be hidden, and low otherwise.
 
@@ -429,3 +429,21 @@ pending row that the list lacks.
        worst, dfrtp_4 on 3 mm of met1 at 0.28 um at ss, 1.33 ns).
      - tests/test_resistance.py::test_estimates_just_past_the_slew_axis_fail and
        tests/test_resistance.py::test_the_committed_fresh_lines_lie_on_the_slew_axis_at_both_corners.
+   * - D4-4
+     - A survivor could be trained away and delisted: global_heldback_0 at tt (met5
+       w6.4 um, 2535.058 um, Rtr 178.077 ohm, Trise 41.188 ps, CL 16.331 fF) lies past
+       the bound; a later bin change that moves the sets judged during a choice into
+       training would fit the point and the stale-row rule would remove its row.
+     - medium
+     - The survivor is committed with its inputs in ``tests/cases/lines/survivors.toml``.
+       The kit bench reruns it at its corner in every run, judges it with the committed
+       sets and with a refit as an unseen point, and prints it; it stands in
+       ``signoff/pending`` by name with its measured error, and a listed survivor that
+       passes is a stale row. A training point of its name or its inputs is an error in
+       the study and in the fit. A survivor whose truth is undecided fails the bench.
+     - tests/test_survivors.py::test_a_survivor_drawn_as_a_training_point_fails_before_any_simulation,
+       tests/test_survivors.py::test_the_fit_refuses_a_survivor_among_its_training_points,
+       tests/test_survivors.py::test_the_refit_judges_the_survivor_as_unseen,
+       tests/test_survivors.py::test_an_undecided_survivor_fails_the_bench,
+       tests/test_survivors.py::test_a_survivor_past_the_bound_is_listed_with_its_error and
+       pending row brief:survivors:global_heldback_0/tt.

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .char.characterise import DEFAULT_CELLS
 from .drivers.models import RULE_CELLS
+from .lines.survivors import SURVIVOR_FILE
 
 
 
@@ -129,21 +130,44 @@ def _paper_gate(result: dict, fits: Path) -> int:
 
 def cmd_lines_kit(args) -> int:
     from .drivers.checks import load
-    from .lines import kit
+    from .lines import kit, survivors
+    from .lines.study import StudyError
     from .lines.domains import (BINS, committed, differences, domain_name, fit_domain, gate, kit_judged, kit_samples,
-                                kit_stamp)
-    from .model.fit import FitError, judged, worst
+                                kit_stamp, untrained)
+    from .model.fit import FitError, Sample, judged, worst
     from .model.unified import PAPER
-    from .spice.run import Runner
+    from .spice.run import Runner, SpiceError
+    from .wires.line import WireError, load_lines
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if corner is None:
+        print("netcorr lines-kit: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
+        return 1
     if corner not in kit.CORNERS:
         print(f"netcorr lines-kit: no kit domain at corner {corner!r}; the corners are {', '.join(kit.CORNERS)}",
               file=sys.stderr)
         return 1
     build = Path(args.build)
+
+    # every input before the first simulation
+    try:
+        drivers = load(build / "char" / corner / "drivers.json")
+        lines = load_lines(Path(args.wires) / f"{corner}.json")
+        found = survivors.read(Path(args.survivors))
+        mine = survivors.at(found, corner)
+        survivor_points = [(s.layer_class, s.point(lines)) for s in mine]
+        fitted = {} if args.study_only else {
+            c: committed(domain_name(c, corner), Path(args.fits), kit_stamp(c, corner)) for c in kit.LAYER_CLASSES}
+    except (FitError, SpiceError, WireError, ValueError) as e:
+        print(f"netcorr lines-kit: {e}", file=sys.stderr)
+        return 1
+
     runner = Runner(build, jobs=args.jobs)
     sets = kit.WHOLE_STUDY if args.training else kit.HELDOUT_STUDY
-    result = kit.study(runner, Path(args.wires), load(build / "char" / corner / "drivers.json"), corner, sets)
+    try:
+        result = kit.study(runner, Path(args.wires), drivers, corner, sets, survivor_points)
+    except StudyError as e:
+        print(f"netcorr lines-kit: {e}", file=sys.stderr)
+        return 1
     options = (" --training" if args.training else "") + (" --study-only" if args.study_only else "")
     result["run"] = _lines_run(f"netcorr lines-kit --corner {corner}{options}", runner.jobs)
     result["ngspice_cpu_s"] = runner.cpu_s
@@ -151,8 +175,7 @@ def cmd_lines_kit(args) -> int:
           file=sys.stderr)
     out = build / "lines" / kit.study_file(corner, args.training)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=1))
-    differs = []
+    differs, refits = [], {}
     for c in kit.LAYER_CLASSES:
         for name, s in result["classes"][c].items():
             print(f"{c}_{name}_points = {s['points']}")
@@ -163,17 +186,18 @@ def cmd_lines_kit(args) -> int:
         rows = [judged(s, PAPER) for s in training + heldout]
         print(f"paper_{c}_worst_pct = {100 * worst(rows, key='abs_rel')['abs_rel']:.6g}")
         print(f"paper_{c}_median_pct = {100 * statistics.median(r['abs_rel'] for r in rows):.6g}")
+        if args.training:
+            try:
+                untrained(result, training, c, Path(args.survivors))
+            except FitError as e:
+                print(f"netcorr lines-kit: {e}", file=sys.stderr)
+                return 1
 
         # the committed sets on the held-out points
         if args.study_only:
             continue
         name = domain_name(c, corner)
-        try:
-            fitted = committed(name, Path(args.fits), kit_stamp(c, corner))
-            verdict, w, _, _ = gate(fitted, heldout)
-        except FitError as e:
-            print(f"netcorr lines-kit: {e}", file=sys.stderr)
-            return 1
+        verdict, w, _, _ = gate(fitted[c], heldout)
         print(f"{c}_fit_heldout_worst_ratio = {w['ratio']:.6g}")
         print(f"netcorr lines-kit: {name}: fitted sets {verdict} the gate, worst at {w['name']} "
               f"({100 * w['rel']:+.2f} %, {w['ratio']:.3f} of the bound)", file=sys.stderr)
@@ -185,19 +209,42 @@ def cmd_lines_kit(args) -> int:
         if refit is None:
             differs.append(f"{name}: the refit has no set")
             continue
-        differs += differences(fitted, refit)
+        refits[c] = refit
+        differs += differences(fitted[c], refit)
         if gate(refit, heldout)[0] != verdict:
             differs.append(f"{name}: the refit's verdict is not the committed sets' {verdict!r}")
     if args.training and not args.study_only:
         print(f"refit_differs = {len(differs)}")
     for d in differs:
         print(f"netcorr lines-kit: refit: {d}", file=sys.stderr)
+
+    # the survivors, judged as unseen points by the committed sets and by a refit beside them
+    print(f"survivors = {len(mine)}")
+    for row in result["survivors"]:
+        p = kit.point_of(row)
+        sample = Sample(row["name"], p.ratios(), p.tf, row["delay"])
+        if args.study_only:
+            continue
+        j = fitted[row["layer_class"]].judged(sample)
+        row.update(sets=domain_name(row["layer_class"], corner), model=j["model"], rel=j["rel"], ratio=j["ratio"])
+        print(f"survivor_{row['name']}_ratio = {j['ratio']:.6g}")
+        print(f"netcorr lines-kit: survivor {row['name']} ({survivor_text(p)}): ngspice {1e12 * row['delay']:.3f} "
+              f"ps, committed sets {1e12 * j['model']:.3f} ps, {100 * j['rel']:+.2f} %, {j['ratio']:.3f} of the "
+              f"bound", file=sys.stderr)
+        if row["layer_class"] in refits:
+            print(f"survivor_{row['name']}_refit_ratio = {refits[row['layer_class']].judged(sample)['ratio']:.6g}")
+    out.write_text(json.dumps(result, indent=1))
     if args.training:
         print(f"train_listed = {len(result['listed'])}")
     print(f"heldout_undecided = {len(result['undecided_heldout'])}")
     for row in result["undecided_heldout"]:
         print(f"netcorr lines-kit: held-out point {row['name']}: {row['problem']}", file=sys.stderr)
     return 1 if result["undecided_heldout"] else 0
+
+
+def survivor_text(p) -> str:
+    return (f"{p.layer} w{p.width_um:g} um, {p.length_um:.7g} um, Rtr {p.rtr:.6g} ohm, Trise {1e12 * p.trise:.6g} ps, "
+            f"CL {1e15 * p.cl:.6g} fF")
 
 
 def cmd_fit(args) -> int:
@@ -283,13 +330,15 @@ def cmd_gap(args) -> int:
 
 
 def cmd_pending(args) -> int:
-    from .pending import check_pending, driver_rows
-    if args.driver_rows:
+    from .model.fit import FitError
+    from .pending import check_pending, driver_rows, survivor_rows
+    if args.driver_rows or args.survivor_rows:
         try:
-            print("\n".join(driver_rows(Path(args.build))))
-        except ValueError as e:
+            rows = driver_rows(Path(args.build)) if args.driver_rows else survivor_rows(Path(args.build))
+        except (ValueError, FitError) as e:
             print(f"netcorr pending: {e}", file=sys.stderr)
             return 1
+        print("\n".join(rows))
         return 0
     text = Path(args.file).read_text() if Path(args.file).is_file() else None
     if text is None:
@@ -383,6 +432,8 @@ def main(argv=None) -> int:
     lk.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
     lk.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     lk.add_argument("--fits", default="fits", help="folder of the committed fitted sets")
+    lk.add_argument("--survivors", default=str(SURVIVOR_FILE),
+                    help="points of a review's fresh draw past the bound, rerun and judged at their corner")
     lk.add_argument("--training", action="store_true",
                     help="every set, training and seen too, and a refit compared with the committed sets (make fit, "
                          "the named run); written to build/lines/kit_CORNER.json, which netcorr fit reads")
@@ -416,6 +467,9 @@ def main(argv=None) -> int:
     p.add_argument("--name", default="netcorr", help="the signoff configuration's name")
     p.add_argument("--driver-rows", action="store_true",
                    help="print the rows of the driver misses under BUILD, for signoff/pending, and check nothing")
+    p.add_argument("--survivor-rows", action="store_true",
+                   help="print the rows of the survivors that the committed sets miss under BUILD, for "
+                        "signoff/pending, and check nothing")
     p.set_defaults(func=cmd_pending)
     s = sub.add_parser("startup", help="design review B4: ngspice start-up with .include against .lib")
     s.add_argument("--corner", default="tt")

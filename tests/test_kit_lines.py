@@ -317,14 +317,17 @@ def paper_sets(c, stamp=None):
                         stamp or domains.kit_stamp(c, "tt"))
 
 
-def lines_kit(tmp_path, monkeypatch, *options):
-    """netcorr lines-kit at tt on fake truths, judged with the sets in tmp_path/fits."""
+def lines_kit(tmp_path, monkeypatch, *options, survivors="", truths=None):
+    """netcorr lines-kit at tt on fake truths, judged with the sets in tmp_path/fits, with the survivors
+    of the TOML text ``survivors``."""
     ran = []
-    monkeypatch.setattr(kit, "run_truth", fake_truths(ran))
+    monkeypatch.setattr(kit, "run_truth", (truths or fake_truths)(ran))
     monkeypatch.setattr(drivers, "load", lambda path: drivers_with())
     monkeypatch.setattr(cli, "_lines_run", lambda command, jobs: command)
+    (tmp_path / "survivors.toml").write_text(survivors)
     code = cli.main(["lines-kit", "--corner", "tt", "--build", str(tmp_path / "build"), "--wires",
-                     str(kit_wires(tmp_path)), "--fits", str(tmp_path / "fits"), *options])
+                     str(kit_wires(tmp_path)), "--fits", str(tmp_path / "fits"), "--survivors",
+                     str(tmp_path / "survivors.toml"), *options])
     return code, ran
 
 
@@ -338,7 +341,7 @@ def test_lines_kit_judges_the_heldout_points_alone(tmp_path, monkeypatch, capsys
         assert float(figures.pop(f"{c}_fit_heldout_worst_ratio")) < 1e-3
         assert float(figures.pop(f"paper_{c}_worst_pct")) < 1e-6
         assert float(figures.pop(f"paper_{c}_median_pct")) < 1e-6
-    assert figures == {"heldout_undecided": "0"}
+    assert figures == {"heldout_undecided": "0", "survivors": "0"}
 
     # its own file, never the one that netcorr fit reads
     lines = tmp_path / "build" / "lines"

@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -10,13 +11,24 @@ BRIEF = "brief:corner:ss  the ss corner is not characterised yet\n"
 CHECKED = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_1"]
 
 
-def misses(tmp_path, rows, corner="tt", drivers=(), checked=CHECKED, sampled=()):
+def misses(tmp_path, rows, corner="tt", drivers=(), checked=CHECKED, sampled=(), survivor_rel=0.01):
     d = tmp_path / "build" / "char" / corner
     d.mkdir(parents=True, exist_ok=True)
     (d / "misses.json").write_text(json.dumps(rows))
     (d / "driver_misses.json").write_text(json.dumps(list(drivers)))
     (d / "checked.json").write_text(json.dumps({"cells": list(checked), "sampled": list(sampled)}))
+    study(tmp_path / "build", survivor_rel)
     return tmp_path / "build"
+
+
+def study(build, rel, name="global_heldback_0", corner="tt", file="kit_heldout_tt.json"):
+    """A kit study at the committed survivor's corner, whose sets miss it by ``rel`` (bound 5 %)."""
+    point = dict(name=name, layer="met5", width_um=6.4, length_um=2535.058, r=1.0, l=1.0, c=1.0, rtr=178.077,
+                 trise=41.188e-12, cl=16.331e-15)
+    row = dict(name=name, layer_class="global", point=point, delay=60e-12, source="ladder", sets="kit_global_tt",
+               model=60e-12 * (1 + rel), rel=rel, ratio=abs(rel) / 0.05)
+    (build / "lines").mkdir(parents=True, exist_ok=True)
+    (build / "lines" / file).write_text(json.dumps({"corner": corner, "survivors": [row]}))
 
 
 def miss(cell, ratio, corner="tt"):
@@ -167,7 +179,10 @@ def test_committed_list_holds_no_accuracy_gate(tmp_path):
     drivers = [key.split(":", 2)[2].split("/") for _, key, _ in parse_rows(text) if key.startswith("brief:drivers:")
                and "/" in key]
     found = [driver_miss(c, 0.1, corner, edge) for c, corner, edge in drivers]
-    assert check_pending(text, misses(tmp_path, [], drivers=found)) == []
+    errors = [re.search(r"error ([+-][0-9.]+) %", reason).group(1) for _, key, reason in parse_rows(text)
+              if key.startswith("brief:survivors:")]
+    assert errors, "the committed list holds no survivor row"
+    assert check_pending(text, misses(tmp_path, [], drivers=found, survivor_rel=float(errors[0]) / 100)) == []
 
 
 def test_driver_rows_carry_each_miss_and_fail_without_a_file(tmp_path):

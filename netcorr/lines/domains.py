@@ -7,8 +7,9 @@ import numpy as np
 
 from ..model.fit import (BOUND_ABS, BOUND_REL, KEYS, NAMES, ROUNDS, SETTLE, STARTS, WHOLE, Bin, FitError,
                          FittedDomain, Sample, cut, fit, judged, load, to_json, worst)
-from . import bench, kit
+from . import bench, kit, survivors
 from .bench import TF
+from .survivors import SURVIVOR_FILE
 from .study import RANGES, SETS, named_line, sample, training_sets
 
 GENERATOR = "netcorr fit (netcorr/lines/domains.py and netcorr/model/fit.py); do not edit"
@@ -210,8 +211,30 @@ def studies(build: Path, corners=kit.CORNERS) -> list[tuple[str, str, list[Sampl
         result = read(lines / kit.study_file(corner, training=True), _kit_command(corner))
         for c in kit.LAYER_CLASSES:
             training, judged_points = kit_samples(result, c)
+            untrained(result, training, c)
             out.append((domain_name(c, corner), c, training, judged_points, kit_stamp(c, corner)))
     return out
+
+
+def untrained(result: dict, training: list[Sample], layer_class: str, path: Path = SURVIVOR_FILE):
+    """No survivor of the class and corner among the training points, by name or by its inputs
+    (design review D4-4); the study must hold every committed survivor of its corner."""
+    corner = result["corner"]
+    rows = {r["name"]: r for r in result.get("survivors", [])}
+    names = {r["name"] for r in result.get("undecided_heldout", [])}
+    for s in survivors.at(survivors.read(path), corner):
+        if s.layer_class != layer_class:
+            continue
+        if s.name not in rows and s.name not in names:
+            raise FitError(f"the kit study at {corner} has no survivor {s.name}; run {_kit_command(corner)}")
+        for t in training:
+            if t.name == s.name:
+                raise FitError(f"survivor {s.name} stands among the training points of {layer_class} at {corner}")
+        if s.name in rows:
+            p = kit.point_of(rows[s.name])
+            for t in training:
+                if kit.same_inputs((t.ratios, t.tf), (p.ratios(), p.tf)):
+                    raise FitError(f"training point {t.name} of {layer_class} at {corner} is survivor {s.name}")
 
 
 def training_studies(build: Path, corners=kit.CORNERS) -> list[tuple[str, str, list[Sample]]]:

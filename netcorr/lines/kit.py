@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, astuple, dataclass
 from pathlib import Path
 
 from scipy.stats import qmc
@@ -21,6 +21,8 @@ RTR_OHM = (120.0, 16000.0)      # R: buf_16 falling at tt (154 ohm) to buf_1 ris
 # training points, a corner that no driver reaches.
 TRISE_S = (30e-12, 2000e-12)
 CL_F = (0.5e-15, 25e-15)        # under the least input pin (dfrtp_4 D, 1.04 fF at ss) to two of the largest (12.3 fF)
+# a training point this close to a survivor in every ratio and in tf is the survivor, whatever its name
+SAME_POINT_REL = 1e-6
 MARGIN = 1.1                    # the ranges reach 10 % past every driver value they cover
 LAYER_CLASSES = ("local", "intermediate", "global")
 CORNERS = ("tt", "ss")
@@ -183,15 +185,25 @@ def uncovered(drivers: dict) -> list[str]:
     return out
 
 
-def study(runner: Runner, wires: Path, drivers: dict, corner: str, sets: tuple[str, ...]) -> dict:
-    """Every class's points of the named sets at a corner, with their truths."""
+def study(runner: Runner, wires: Path, drivers: dict, corner: str, sets: tuple[str, ...],
+          survivors: list[tuple[str, KitPoint]] = ()) -> dict:
+    """Every class's points of the named sets at a corner, with their truths, and the survivors
+    (class, point) beside them; a survivor without a decided truth counts as an undecided held-out
+    point."""
     missing = uncovered(drivers)
     if missing:
         raise StudyError(f"the kit domain at {corner} does not cover the fitted drivers: " + "; ".join(missing))
     classes = {c: domain(wires, c, corner, sets) for c in LAYER_CLASSES}
     every = [p for drawn in classes.values() for pts in drawn.values() for p in pts]
-    truths = {t.point.name: t for t in run_truth(runner, every)}
+    for c, p in survivors:
+        for name, pts in classes[c].items():
+            for q in pts:
+                if q.name == p.name or (name != "heldout" and same_inputs((q.ratios(), q.tf), (p.ratios(), p.tf))):
+                    raise StudyError(f"survivor {p.name} stands among the drawn {name} points of {c} at {corner} "
+                                     f"as {q.name}")
+    truths = {t.point.name: t for t in run_truth(runner, every + [p for _, p in survivors])}
     result = {"corner": corner, "sets": list(sets), "classes": {}, "undecided_heldout": [], "listed": [],
+              "survivors": [],
               "settings": dict(length_um=LENGTH_UM, rtr_ohm=RTR_OHM, trise_s=TRISE_S, cl_f=CL_F,
                                steps_a_delay=STEPS_A_DELAY, ltra_steps_a_delay=LTRA_STEPS_A_DELAY)}
     for c, drawn in classes.items():
@@ -209,7 +221,19 @@ def study(runner: Runner, wires: Path, drivers: dict, corner: str, sets: tuple[s
                                  check=t.check))
             out[name] = dict(seed=seeds(c, corner)[name][0], points=len(pts), rows=rows)
         result["classes"][c] = out
+    for c, p in survivors:
+        t = truths[p.name]
+        if t.problem:
+            result["undecided_heldout"].append(dict(name=p.name, point=asdict(p), problem=f"survivor: {t.problem}"))
+            continue
+        result["survivors"].append(dict(name=p.name, layer_class=c, point=asdict(p), delay=t.delay, source=t.source))
     return result
+
+
+def same_inputs(a: tuple[Ratios, float], b: tuple[Ratios, float]) -> bool:
+    """Two points with the same ratios and time of flight, to SAME_POINT_REL."""
+    return all(math.isclose(x, y, rel_tol=SAME_POINT_REL) for x, y in zip(astuple(a[0]) + (a[1],),
+                                                                           astuple(b[0]) + (b[1],)))
 
 
 def point_of(row: dict) -> KitPoint:

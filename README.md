@@ -51,7 +51,13 @@ Built so far:
 - the fit of (25): a minimax linear program per bin of each domain, the paper domain cut
   on the height of the first front and each kit class on the ramp's share. The sets are
   committed in `fits/` (`make fit`, `reports/fit.md`), and signoff judges them on
-  held-out points that no fit saw, with the point that sets each worst ratio.
+  held-out points that no fit saw, with the point that sets each worst ratio;
+- the survivors of a review's fresh draw, points past the bound committed with their inputs
+  in `tests/cases/lines/survivors.toml`: the kit bench reruns each at its corner, judges it
+  with the committed sets (and, in the named run, with the refit) as an unseen point and
+  prints it, and no fit takes it as a training point. A survivor that misses stands in
+  `signoff/pending` with its measured error (`netcorr pending --survivor-rows` prints the
+  rows from the build); one that passes there makes its row stale, which fails CI.
 
 What the brief asks for and is not built yet, or misses, stands in `signoff/pending`. The
 ss corner's Liberty is among them: with the flops in, its median error against the kit's ss
@@ -147,6 +153,8 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
     .venv/bin/netcorr pending --driver-rows
                                   the rows of the driver edges that miss their unseen lines, for signoff/pending
+    .venv/bin/netcorr pending --survivor-rows
+                                  the rows of the survivors that the committed sets miss, for signoff/pending
     .venv/bin/netcorr startup     design review B4: ngspice start-up with .include against .lib
 
 ## Layout
@@ -156,7 +164,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/wires/           draw.py (.mag writer), extract.py (Magic), tech.py, line.py (r c l Z0 tf), ladder.py
     netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), exact.py (the
                              exact line), kit.py (kit domain), domains.py (samples, bins, fits, refit check),
-                             report.py, fitreport.py
+                             survivors.py (a review's survivors), report.py, fitreport.py
     netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
     netcorr/char/            characterise.py (one corner's characterisation), nldm.py, steps.py, pincap.py,
                              liberty.py, report.py, startup.py, benchmark.py; extracted.py and gap.py (the corner gap)
