@@ -314,3 +314,32 @@ def test_jobs_follow_the_cpu_affinity(tmp_path, monkeypatch):
     assert "2 workers on 2 cores" in run_name("tt", ["buf_8"], runner.jobs, "grid")
     assert "2 workers on 2 cores" in cli._lines_run("netcorr lines", runner.jobs)
     assert "3 workers on 2 cores" in cli._lines_run("netcorr lines", Runner(tmp_path / "build", jobs=3).jobs)
+
+
+@pytest.mark.parametrize("text, fault", [
+    ('{"deck": "rc_garbled", "results": {"p0": {"d_rise": 6.9', "not JSON"),      # cut short
+    ("NETCORR id=p0 d_rise=6.9e-10\n", "not JSON"),
+    ('{"deck": "rc_garbled", "results": {"p0": {"d_rise": 6.9e-10}, "p1": {}}}', "point p1 lacks d_rise"),
+    ('{"deck": "rc_garbled", "results": {"p0": {"d_rise": 6.9e-10}}}', "lacks point p1"),
+    ('["rc_garbled"]', "holds no results"),
+])
+def test_garbled_cache_entry_is_named_and_not_run_again(tmp_path, monkeypatch, text, fault):
+    import subprocess
+    deck = rc_deck("rc_garbled")
+    runner = Runner(tmp_path / "build", jobs=1)
+    entry = runner.cache / f"{runner.key(deck)}.json"        # the key reads ngspice's identity first
+    entry.parent.mkdir(parents=True)
+    entry.write_text(text)
+
+    def no_process(*args, **kwargs):
+        raise AssertionError(f"a process was started: {args}")
+
+    monkeypatch.setattr(subprocess, "Popen", no_process)
+    with pytest.raises(SpiceError) as e:
+        runner.run([deck])
+    message = str(e.value)
+    assert "\n" not in message
+    assert str(entry) in message and fault in message
+    assert "remove that file and the run makes it again" in message
+    assert runner.started == 0 and runner.hits == 0
+    assert entry.read_text() == text                          # left for the user to see and remove

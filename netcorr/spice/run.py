@@ -4,6 +4,7 @@ import concurrent.futures as cf
 import functools
 import hashlib
 import json
+import math
 import multiprocessing as mp
 import os
 import re
@@ -251,10 +252,56 @@ def _run_timed(deck: Deck, exe: str = "ngspice", folder: Path | None = None) -> 
     return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+def _entry_fault(data, expect: dict[str, list[str]]) -> str | None:
+    """What is wrong with a parsed cache entry for a deck that expects ``expect``, or None."""
+    if not isinstance(data, dict) or not isinstance(data.get("results"), dict):
+        return "it holds no results"
+    results = data["results"]
+    for point, names in expect.items():
+        got = results.get(point)
+        if not isinstance(got, dict):
+            return f"it lacks point {point}"
+        missing = [n for n in names if n not in got]
+        if missing:
+            return f"point {point} lacks {', '.join(missing)}"
+        extra = [n for n in got if n not in names]
+        if extra:
+            return f"point {point} holds unexpected {', '.join(map(str, extra))}"
+        for n in names:
+            v = got[n]
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                return f"measure {n} of point {point} is not a number"
+    extra = [p for p in results if p not in expect]
+    if extra:
+        return f"it holds unexpected point {', '.join(map(str, extra))}"
+    return None
+
+
+def cached(entry: Path, deck: Deck) -> dict[str, dict[str, float]]:
+    """The measures of ``deck`` in the cache entry ``entry``.
+
+    An entry that cannot be read, is not JSON or does not hold exactly the measures the deck
+    expects is an error naming the file: it is never run again silently.
+    """
+    try:
+        data = json.loads(entry.read_text())
+    except json.JSONDecodeError as e:
+        fault = f"it is not JSON ({e.msg}: line {e.lineno} column {e.colno}), perhaps cut short"
+    except (OSError, ValueError) as e:
+        fault = f"it cannot be read ({e.__class__.__name__}: {e})".replace("\n", " ")
+    else:
+        fault = _entry_fault(data, deck.expect)
+    if fault is None:
+        return data["results"]
+    raise SpiceError(f"garbled cache entry {entry} for deck {deck.name}: {fault}; "
+                     "remove that file and the run makes it again")
+
+
 class Runner:
     """Runs decks through the cache in build/cache and a local process pool, one worker a core.
 
-    An entry is written atomically and only for a run whose every measure was found.
+    An entry is written atomically and only for a run whose every measure was found; one that
+    cannot be read back is an error naming it (see ``cached``), before any deck is run.
     """
 
     def __init__(self, build: Path, jobs: int | None = None, exe: str = "ngspice", lane: str | None = None):
@@ -281,10 +328,7 @@ class Runner:
         for i, (d, k) in enumerate(zip(decks, keys)):
             entry = self.cache / f"{k}.json"
             if entry.is_file():
-                data = json.loads(entry.read_text())
-                if set(data.get("results", {})) != set(d.expect):
-                    raise SpiceError(f"cache entry {entry} does not hold the points of deck {d.name}")
-                results[i] = data["results"]
+                results[i] = cached(entry, d)
                 self.hits += 1
             else:
                 todo.append(i)
