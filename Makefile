@@ -16,9 +16,12 @@ CHECK_SLEWS ?= every
 # The main job: wires, every repeater at tt and ss, and the line studies.
 all: char lines
 
+# setup refuses a PYTHON, or a .venv made by one, that pyproject.toml's requires-python excludes
 setup: $(VENV)/.installed
+	@$(PYTHON) tools/check_python.py $(VENV)
 
 $(VENV)/.installed: pyproject.toml
+	@$(PYTHON) tools/check_python.py $(VENV) '$(PYTHON)'
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@

@@ -1,0 +1,104 @@
+"""make setup's check of the Python, run in a copy of the Makefile and pyproject (no venv is made)."""
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+OTHER = Path("/usr/bin/python3")          # on this machine 3.13, where the project requires 3.11
+
+
+def project(tmp_path) -> Path:
+    for name in ("Makefile", "pyproject.toml", "tools/check_python.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def make_setup(folder: Path, python: str) -> subprocess.CompletedProcess:
+    return subprocess.run(["make", "--no-print-directory", "setup", f"PYTHON={python}"], cwd=folder,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+
+
+def checker():
+    spec = importlib.util.spec_from_file_location("check_python", ROOT / "tools" / "check_python.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CHECK = checker()
+SPEC = CHECK.requirement(ROOT / "pyproject.toml")
+CHOOSE = f"make setup PYTHON={CHECK.suggestion(SPEC)}"       # python3.11
+
+
+def fake_venv(folder: Path, version: str, installed: bool) -> Path:
+    python = folder / ".venv" / "bin" / "python"
+    python.parent.mkdir(parents=True)
+    python.write_text(f"#!/bin/sh\necho 'Python {version}'\n")
+    python.chmod(0o755)
+    if installed:
+        (folder / ".venv" / ".installed").touch()         # newer than the copied pyproject
+    return python
+
+
+def test_another_python_is_refused_before_a_venv_is_made(tmp_path):
+    if not OTHER.is_file():
+        pytest.skip(f"no {OTHER}")
+    version = subprocess.run([str(OTHER), "--version"], capture_output=True, text=True).stdout.split()[1]
+    if CHECK.allows(SPEC, tuple(int(x) for x in version.split("."))):
+        pytest.skip(f"{OTHER} is Python {version}, which the project allows")
+    folder = project(tmp_path)
+    out = make_setup(folder, str(OTHER))
+    assert out.returncode != 0
+    (line,) = [x for x in out.stderr.splitlines() if x.startswith("netcorr:")]
+    assert f"PYTHON={OTHER} is Python {version}" in line and SPEC in line and CHOOSE in line
+    assert not (folder / ".venv").exists()
+    assert "-m venv" not in out.stdout
+
+
+@pytest.mark.parametrize("installed", [True, False])
+def test_a_venv_made_by_another_python_is_refused(tmp_path, installed):
+    folder = project(tmp_path)
+    fake_venv(folder, "3.13.5", installed)
+    out = make_setup(folder, sys.executable)
+    assert out.returncode != 0
+    (line,) = [x for x in out.stderr.splitlines() if x.startswith("netcorr:")]
+    assert ".venv was made by Python 3.13.5" in line
+    assert f"remove .venv and run {CHOOSE}" in line
+    assert "-m venv" not in out.stdout and "pip" not in out.stdout
+
+
+def test_a_venv_that_does_not_run_is_refused(tmp_path):
+    folder = project(tmp_path)
+    python = fake_venv(folder, "3.11.7", True)
+    python.unlink()
+    python.symlink_to(tmp_path / "gone" / "python3.11")    # its pyenv version removed
+    out = make_setup(folder, sys.executable)
+    assert out.returncode != 0
+    assert "netcorr: .venv has a Python that does not run" in out.stderr
+
+
+def test_a_venv_of_the_required_python_passes(tmp_path):
+    folder = project(tmp_path)
+    fake_venv(folder, "3.11.7", True)
+    out = make_setup(folder, str(OTHER) if OTHER.is_file() else sys.executable)
+    assert out.returncode == 0, out.stderr
+    assert not out.stderr
+
+
+@pytest.mark.parametrize("spec, version, ok", [
+    (">=3.11,<3.12", (3, 11, 7), True),
+    (">=3.11,<3.12", (3, 12, 0), False),
+    (">=3.11,<3.12", (3, 10, 14), False),
+    ("~=3.11", (3, 13, 1), True),
+    ("~=3.11.2", (3, 11, 1), False),
+    ("==3.11.*", (3, 11, 9), True),
+    ("!=3.12.*, >=3.10", (3, 12, 3), False),
+])
+def test_requirement(spec, version, ok):
+    assert CHECK.allows(spec, version) is ok
+

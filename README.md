@@ -64,6 +64,31 @@ hundred um of it is 15 to 30 kohm.
 
 ## Set-up on a fresh machine
 
+First, what the two commands below do not install. The versions are the ones this
+project runs:
+
+| needs | version run | check with |
+|---|---|---|
+| Python, as `PYTHON` (`requires-python` in `pyproject.toml`) | 3.11 (3.11.7) | `python3 --version` |
+| `ngspice` on PATH | ngspice-45, with KLU | `ngspice -v` |
+| `magic` on PATH | 8.3.629 | `magic -dnull -noconsole --version` |
+| OpenSTA's `sta` on PATH | 3.1.0 | `sta -version` |
+| `yosys` on PATH | 0.69 | `yosys -V` |
+| `signoff` on PATH | 1.6c | `signoff --version` |
+| the sky130A kit, with sky130_fd_sc_hd, in `$PDK_ROOT/sky130A` | open_pdks 1.0.493 | `ls $PDK_ROOT/sky130A` |
+| `make`, `git`, `patch` | any | |
+
+`make setup` makes `.venv` with `PYTHON`, which is `python3` unless you name another, and
+refuses a Python that `requires-python` excludes, and a `.venv` made by one, with one line
+that says which Python it is. Choose the Python on the command line, and remove a `.venv`
+that another Python made first:
+
+    rm -rf .venv
+    make setup PYTHON=python3.11        # or a path, e.g. PYTHON=$HOME/.pyenv/versions/3.11.7/bin/python3
+
+`make test` stops first, with one line, when a program of the table is not on PATH or the
+kit is not under `$PDK_ROOT`.
+
 Run the main job on its embedded default (the wires at tt and ss, the twelve
 repeaters, the three flops, the latch and the clock gate at tt and at ss with their drivers checked at every
 input-slew bin, and the
