@@ -1,5 +1,6 @@
 """make setup's check of the Python, run in a copy of the Makefile and pyproject (no venv is made)."""
 import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -102,3 +103,37 @@ def test_a_venv_of_the_required_python_passes(tmp_path):
 def test_requirement(spec, version, ok):
     assert CHECK.allows(spec, version) is ok
 
+
+def pytest_run(path: str, env_changes: dict) -> subprocess.CompletedProcess:
+    env = {**os.environ, "PATH": path, **env_changes}
+    env = {k: v for k, v in env.items() if v is not None}
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "tests/test_setup.py::test_requirement"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+
+
+def path_without(tmp_path, tool: str) -> str:
+    """PATH without ``tool``'s folder, the other programs of that folder linked from one of tmp_path."""
+    folder = Path(shutil.which(tool)).parent
+    kept = tmp_path / "bin"
+    kept.mkdir()
+    for other in folder.iterdir():
+        if other.name != tool:
+            (kept / other.name).symlink_to(other)
+    dirs = [d for d in os.environ["PATH"].split(os.pathsep) if d and Path(d).resolve() != folder.resolve()]
+    return os.pathsep.join([str(kept)] + dirs)
+
+
+def test_tests_stop_first_without_ngspice(tmp_path):
+    out = pytest_run(path_without(tmp_path, "ngspice"), {})
+    assert out.returncode == 4
+    lines = (out.stdout + out.stderr).splitlines()
+    assert lines == ["Exit: netcorr tests cannot run: ngspice is not on PATH "
+                     "(README.md, Set-up on a fresh machine)"], lines
+
+
+def test_tests_stop_first_without_the_kit(tmp_path):
+    out = pytest_run(os.environ["PATH"], {"PDK_ROOT": None})
+    assert out.returncode == 4
+    assert (out.stdout + out.stderr).splitlines() == [
+        "Exit: netcorr tests cannot run: PDK_ROOT is not set (README.md, Set-up on a fresh machine)"]
