@@ -1,4 +1,3 @@
-"""Before any test: the programs and the kit that the tests run, or one line and a stop."""
 import os
 import shutil
 
@@ -24,4 +23,4 @@ def pytest_configure(config):
         faults.append(f"no {kit} under PDK_ROOT ({root})")
     if faults:
         pytest.exit(f"netcorr tests cannot run: {'; '.join(faults)} "
-                    "(README.md, Set-up on a fresh machine)", returncode=4)
+                    "(see the README, Set-up on a fresh machine)", returncode=4)

@@ -129,11 +129,11 @@ def test_tests_stop_first_without_ngspice(tmp_path):
     assert out.returncode == 4
     lines = (out.stdout + out.stderr).splitlines()
     assert lines == ["Exit: netcorr tests cannot run: ngspice is not on PATH "
-                     "(README.md, Set-up on a fresh machine)"], lines
+                     "(see the README, Set-up on a fresh machine)"], lines
 
 
 def test_tests_stop_first_without_the_kit(tmp_path):
     out = pytest_run(os.environ["PATH"], {"PDK_ROOT": None})
     assert out.returncode == 4
     assert (out.stdout + out.stderr).splitlines() == [
-        "Exit: netcorr tests cannot run: PDK_ROOT is not set (README.md, Set-up on a fresh machine)"]
+        "Exit: netcorr tests cannot run: PDK_ROOT is not set (see the README, Set-up on a fresh machine)"]

@@ -1,13 +1,3 @@
-"""make setup's check: the Python that makes .venv, and the one in it, against requires-python.
-
-    PYTHON tools/check_python.py VENV [PYTHON]
-
-Reads ``requires-python`` from pyproject.toml (in the working folder). With PYTHON (the name
-that make was given) it checks the interpreter running this script, which is the one that
-would make VENV; it checks VENV's own ``bin/python`` whenever VENV has one. It prints one
-line and exits 1 on the first that the requirement excludes. It runs under any Python 3, so
-it reads the pyproject with a regular expression and the specifier by hand.
-"""
 import os
 import re
 import subprocess
