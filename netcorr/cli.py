@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import argparse
 import json
 import os
 import statistics
@@ -13,17 +12,19 @@ from .drivers.models import RULE_CELLS
 
 
 
+# the rule of the reports (README): a run writes them under its build folder; the named run's make targets
+# name reports/, the committed ones
+REPORTS_HELP = "folder of the reports (default: BUILD/reports; the named run's make targets give reports)"
+
+
 def cmd_char(args) -> int:
     from .char.characterise import Request, characterise
 
-    try:
-        request = Request(corner=args.corner, cells=_names(args.cells), sampled=_names(args.sampled),
-                          check_slews=args.check_slews, constraints=args.constraints, liberty=not args.no_liberty,
-                          lib_dir=Path(args.lib_dir) if args.lib_dir else None, build=Path(args.build),
-                          wires=Path(args.wires), reports=Path(args.reports), kit=args.kit,
-                          parasitics=args.parasitics, jobs=args.jobs, gating=not args.no_gating)
-    except ValueError as e:
-        raise SystemExit(f"netcorr char: {e}") from None
+    request = Request(corner=args.corner, cells=_names(args.cells), sampled=_names(args.sampled),
+                      check_slews=args.check_slews, constraints=args.constraints, liberty=not args.no_liberty,
+                      lib_dir=Path(args.lib_dir) if args.lib_dir else None, build=Path(args.build),
+                      wires=Path(args.wires), reports=_reports(args), kit=args.kit,
+                      parasitics=args.parasitics, jobs=args.jobs, gating=not args.no_gating)
     done = characterise(request)
     kept = len(done.kept)
     print(f"netcorr char: no Liberty written (--no-liberty); {kept} cells kept" if done.library is None
@@ -39,6 +40,7 @@ def cmd_char(args) -> int:
 
 
 def cmd_driver_rule(args) -> int:
+    from . import inputs
     from .char.bench import conditions
     from .drivers.checks import choose, training_summary
     from .drivers.models import ESTIMATED_CELLS, estimates, training_study
@@ -46,34 +48,54 @@ def cmd_driver_rule(args) -> int:
     from .drivers.report import write_rule_report
     from .drivers.resistance import CHOSEN
     from .files import revision
-    from .kit import Kit
     from .spice.run import Runner, cores, ngspice_version
-    from .wires.line import load_lines
 
-    kit = Kit(args.kit)
+    # every input before the first simulation
+    corners, cells = _listed(args.corners, "corners"), _listed(args.cells, "cells")
+    kit = inputs.kit(args.kit, corners, cells + tuple(c for c in ESTIMATED_CELLS if c not in cells))
+    lines = {corner: inputs.wires(Path(args.wires), corner) for corner in corners}
+    for found in lines.values():
+        inputs.driver_lines(found)
+    inputs.ngspice()
+
     build = Path(args.build)
     points, judged = [], []
-    for corner in _names(args.corners):
+    for corner in corners:
         cond = conditions(kit, corner, build)
         runner = Runner(build, jobs=args.jobs, lane=corner)
-        wires = load_lines(Path(args.wires) / f"{corner}.json")
-        found, done, curves = training_study(runner, kit, cond, list(_names(args.cells)), build, wires)
+        wires = lines[corner]
+        found, done, curves = training_study(runner, kit, cond, list(cells), build, wires)
         points += [dict(p, corner=corner) for p in found]
         judged += estimates(done, cond, curves, wires, ESTIMATED_CELLS)
     pick = choose(training_summary(points))
     run = (f"`netcorr driver-rule --corners {args.corners} --cells {args.cells}` at {revision()}, "
            f"{ngspice_version()}, {runner.jobs} workers on {cores()} cores, {date.today().isoformat()}")
-    write_rule_report(Path(args.reports) / "driver_rule.md", points, pick, CHOSEN.name, run)
+    write_rule_report(_reports(args) / "driver_rule.md", points, pick, CHOSEN.name, run)
     print(f"netcorr driver-rule: the training figures choose {pick}; the model uses {CHOSEN.name}")
     if pick != CHOSEN.name:
         return 1
-    atomic_write(Path(args.estimates), json.dumps({"generated": f"by netcorr driver-rule from the run {run}",
-                                                   "estimates": judged}, indent=1) + "\n")
+    atomic_write(Path(args.estimates or build / "drivers" / "unseen_estimates.json"),
+                 json.dumps({"generated": f"by netcorr driver-rule from the run {run}", "estimates": judged},
+                            indent=1) + "\n")
     return 0
 
 
 def _names(text: str) -> tuple[str, ...]:
     return tuple(c.strip() for c in text.split(",") if c.strip())
+
+
+def _listed(text: str, what: str) -> tuple[str, ...]:
+    """A comma-separated list that must name one at least."""
+    found = _names(text)
+    if not found:
+        raise ValueError(f"no {what} given")
+    return found
+
+
+def _reports(args) -> Path:
+    """Where a run writes its reports: --reports, or BUILD/reports. The committed reports/ is the named
+    run's (make char, make fit, make driver-rule), which names it."""
+    return Path(args.reports) if args.reports else Path(args.build) / "reports"
 
 
 def _lines_run(command: str, jobs: int) -> str:
@@ -84,9 +106,16 @@ def _lines_run(command: str, jobs: int) -> str:
 
 
 def cmd_lines(args) -> int:
+    from . import inputs
+    from .lines.domains import committed, paper_stamp
     from .lines.report import figures, write_report
     from .lines.study import study
     from .spice.run import Runner
+
+    # the committed sets that will judge the held-out points, and ngspice, before the study
+    if not (args.training or args.study_only):
+        committed("paper", Path(args.fits), paper_stamp())
+    inputs.ngspice()
     runner = Runner(Path(args.build), jobs=args.jobs)
     result = study(runner, training=args.training)
     result["ngspice_cpu_s"] = runner.cpu_s
@@ -100,7 +129,7 @@ def cmd_lines(args) -> int:
             print(f"{name} = {value:.6g}")
         return 0
     if not args.figures_only:
-        write_report(Path(args.reports) / "lines_paper.md", result, _lines_run("netcorr lines", runner.jobs))
+        write_report(_reports(args) / "lines_paper.md", result, _lines_run("netcorr lines", runner.jobs))
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")
     for row in result["undecided_heldout"]:
@@ -227,7 +256,7 @@ def cmd_fit(args) -> int:
             print(f"netcorr fit: {name}: {verdict} at {w['name']}", file=sys.stderr)
             missed += 1
     if not args.no_report:
-        write_fit_report(Path(args.reports) / "fit.md", Path(args.build), summary, _lines_run("netcorr fit", 1),
+        write_fit_report(_reports(args) / "fit.md", Path(args.build), summary, _lines_run("netcorr fit", 1),
                          candidates(Path(args.build)))
     return 1 if missed else 0
 
@@ -240,23 +269,31 @@ def cmd_signoff_report(args) -> int:
     report = load(folder / "report.json")
     run = (f"`signoff run {config}` (signoff {report.get('version', '?')}) on the build of {revision()}, "
            f"{date.today().isoformat()}")
-    write(Path(args.out), report, run, cell_medians(folder / "models", report))
-    print(f"netcorr signoff-report: SIGNOFF {report['verdict']}, written to {args.out}")
+    out = Path(args.out or Path(args.build) / "reports" / "signoff_full.md")
+    write(out, report, run, cell_medians(folder / "models", report))
+    print(f"netcorr signoff-report: SIGNOFF {report['verdict']}, written to {out}")
     return 0
 
 
 def cmd_gap(args) -> int:
+    from . import inputs
     from .char import gap, nldm
     from .seq import tables as seqchar
     from .char.bench import conditions
-    from .kit import Kit
     from .spice.run import Runner
-    kit = Kit(args.kit)
+
+    # every input before the first simulation: the kit's cells and their layouts, ngspice and Magic
+    corners, cells = _listed(args.corners, "corners"), _listed(args.cells, "cells")
+    kit = inputs.kit(args.kit, corners, cells)
+    inputs.layouts(kit, cells)
+    inputs.ngspice()
+    inputs.magic()
+
     build = Path(args.build)
     runner = Runner(build, jobs=args.jobs)
     rows = []
-    for corner in [c.strip() for c in args.corners.split(",") if c.strip()]:
-        for cell in [c.strip() for c in args.cells.split(",") if c.strip()]:
+    for corner in corners:
+        for cell in cells:
             measured = {}
             for parasitics in ("none", "c"):
                 cond = conditions(kit, corner, build, parasitics)
@@ -277,7 +314,7 @@ def cmd_gap(args) -> int:
         print(f"{r['cell']}_{r['corner']}_{r['arc'].replace(' ', '_')}_plain_median_pct = {100 * r['plain']['median']:.4g}")
         print(f"{r['cell']}_{r['corner']}_{r['arc'].replace(' ', '_')}_extracted_median_pct = "
               f"{100 * r['extracted']['median']:.4g}")
-    gap.write_gap_report(Path(args.reports) / "gap.md", rows, _lines_run(f"netcorr gap --corners {args.corners} "
+    gap.write_gap_report(_reports(args) / "gap.md", rows, _lines_run(f"netcorr gap --corners {args.corners} "
                                                                          f"--cells {args.cells}", runner.jobs))
     return 0
 
@@ -291,9 +328,14 @@ def cmd_pending(args) -> int:
             print(f"netcorr pending: {e}", file=sys.stderr)
             return 1
         return 0
-    text = Path(args.file).read_text() if Path(args.file).is_file() else None
-    if text is None:
+    if not Path(args.file).is_file():
         print(f"netcorr pending: {args.file} is missing", file=sys.stderr)
+        return 1
+    try:
+        text = Path(args.file).read_text(encoding="utf-8")
+    except UnicodeDecodeError as e:
+        print(f"netcorr pending: {args.file} is not UTF-8 text: byte {e.object[e.start]:#04x} at offset {e.start}",
+              file=sys.stderr)
         return 1
     print(f"---- {args.file} ----")
     print(text, end="" if text.endswith("\n") else "\n")
@@ -305,10 +347,11 @@ def cmd_pending(args) -> int:
 
 
 def cmd_startup(args) -> int:
+    from . import inputs
     from .char.bench import conditions
-    from .kit import Kit
     from .char.startup import measure_startup
-    kit = Kit(args.kit)
+    kit = inputs.kit(args.kit, [args.corner], ["buf_8"])
+    inputs.ngspice()
     cond = conditions(kit, args.corner, Path(args.build))
     r = measure_startup(kit, cond, Path(args.build), repeats=args.repeats)
     print(f"netcorr startup ({args.corner}, best of {args.repeats}): .include {r['include']['seconds']:.2f} s, "
@@ -317,8 +360,45 @@ def cmd_startup(args) -> int:
     return 0 if r["same_delay"] else 1
 
 
+def _project_errors() -> tuple[type[BaseException], ...]:
+    """The project's own errors, ValueError (the project's Ceff, report, model and vector errors among
+    them) and OSError: a bad input raises one of them. Anything else is a bug and traces back."""
+    from .char.extracted import ExtractError
+    from .char.gap import GapError
+    from .kit import KitError
+    from .lines.exact import ExactError
+    from .lines.study import StudyError
+    from .model.fit import FitError
+    from .seq.search import SearchError
+    from .spice.measure import MeasureError
+    from .spice.run import SpiceError
+    from .wires.line import WireError
+    from .yosys import YosysError
+    return (KitError, WireError, SpiceError, MeasureError, FitError, StudyError, ExactError, GapError, ExtractError,
+            SearchError, YosysError, ValueError, OSError)
+
+
+def _message(e: BaseException) -> str:
+    if isinstance(e, OSError) and e.filename is not None:
+        return f"{e.filename}: {e.strerror or e}"
+    return str(e) or type(e).__name__
+
+
 def main(argv=None) -> int:
+    """One subcommand. A bad input ends it with one line, ``netcorr SUBCOMMAND: message``, on stderr and
+    exit 1 (exit 2 for a bad option), no traceback; NETCORR_TRACEBACK=1 lets the error through."""
     argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        return _main(argv)
+    except _project_errors() as e:     # evaluated only when an error reaches here
+        if (isinstance(e, OSError) and e.filename is None) or os.environ.get("NETCORR_TRACEBACK"):
+            raise
+        print(f"netcorr {argv[0]}: {_message(e)}", file=sys.stderr)
+        return 1
+
+
+def _main(argv: list[str]) -> int:
+    from .inputs import Parser, count
 
     # the wire extraction and the derivations keep their own options
     if argv[:1] == ["wires"]:
@@ -328,7 +408,7 @@ def main(argv=None) -> int:
         from .model.derive import main as derive_main
         return derive_main(argv[1:])
 
-    ap = argparse.ArgumentParser(prog="netcorr")
+    ap = Parser(prog="netcorr")
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("char", help="characterise cells at a corner and write Liberty and drivers")
     c.add_argument("--corner", default="tt")
@@ -342,9 +422,9 @@ def main(argv=None) -> int:
                         "grid point alone (CI's sample), or none")
     c.add_argument("--no-gating", action="store_true",
                    help="leave the clock gate's gating checks and pulse width to the named run (CI's sample)")
-    c.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
+    c.add_argument("--jobs", type=count, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     c.add_argument("--build", default="build")
-    c.add_argument("--reports", default="reports")
+    c.add_argument("--reports", default=None, help=REPORTS_HELP)
     c.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
     c.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
     c.add_argument("--check-slews", choices=("every", "ci"), default="every",
@@ -353,23 +433,25 @@ def main(argv=None) -> int:
                    help="the kit's netlist, or its layout extracted with C (the corner gap study)")
     c.set_defaults(func=cmd_char)
     dr = sub.add_parser("driver-rule", help="the candidate rules for the driver's R on the training loads, both "
-                                            "corners (reports/driver_rule.md); fails if the model uses another")
+                                            "corners (driver_rule.md); fails if the model uses another")
     dr.add_argument("--corners", default="tt,ss")
     dr.add_argument("--cells", default=",".join(RULE_CELLS))
-    dr.add_argument("--jobs", type=int, default=None)
+    dr.add_argument("--jobs", type=count, default=None)
     dr.add_argument("--build", default="build")
-    dr.add_argument("--reports", default="reports")
+    dr.add_argument("--reports", default=None, help=REPORTS_HELP)
     dr.add_argument("--wires", default="build/wires")
     dr.add_argument("--kit", default=None)
-    dr.add_argument("--estimates", default="tests/cases/drivers/unseen_estimates.json",
-                    help="where the fresh lines' far-end transition estimates go (design review D3-5)")
+    dr.add_argument("--estimates", default=None,
+                    help="where the fresh lines' far-end transition estimates go (design review D3-5; default: "
+                         "BUILD/drivers/unseen_estimates.json; make driver-rule gives the committed "
+                         "tests/cases/drivers/unseen_estimates.json)")
     dr.set_defaults(func=cmd_driver_rule)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
-    sub.add_parser("derive", help="re-derive the unified model's constants in sympy (reports/derivation.md)")
+    sub.add_parser("derive", help="re-derive the unified model's constants in sympy (derivation.md)")
     ln = sub.add_parser("lines", help="the paper-domain line study: ladder and LTRA over Latin hypercubes")
     ln.add_argument("--build", default="build")
-    ln.add_argument("--reports", default="reports")
-    ln.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
+    ln.add_argument("--reports", default=None, help=REPORTS_HELP)
+    ln.add_argument("--jobs", type=count, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     ln.add_argument("--figures-only", action="store_true", help="print the figures, write no report")
     ln.add_argument("--training", action="store_true",
                     help="the training sets (make fit), in place of the held-out sets and the named line")
@@ -381,7 +463,7 @@ def main(argv=None) -> int:
     lk.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER")
     lk.add_argument("--build", default="build")
     lk.add_argument("--wires", default="build/wires", help="folder of the extracted wires (netcorr wires)")
-    lk.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
+    lk.add_argument("--jobs", type=count, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
     lk.add_argument("--fits", default="fits", help="folder of the committed fitted sets")
     lk.add_argument("--training", action="store_true",
                     help="every set, training and seen too, and a refit compared with the committed sets (make fit, "
@@ -389,9 +471,9 @@ def main(argv=None) -> int:
     lk.add_argument("--study-only", action="store_true",
                     help="the study alone, without the committed sets' gate or the refit")
     lk.set_defaults(func=cmd_lines_kit)
-    ft = sub.add_parser("fit", help="fit (25) on every domain's training points (build/fits, reports/fit.md)")
+    ft = sub.add_parser("fit", help="fit (25) on every domain's training points (fits/, fit.md)")
     ft.add_argument("--build", default="build")
-    ft.add_argument("--reports", default="reports")
+    ft.add_argument("--reports", default=None, help=REPORTS_HELP)
     ft.add_argument("--fits", default="fits", help="where the fitted sets are written")
     ft.add_argument("--no-report", action="store_true")
     ft.add_argument("--cross-validate", action="store_true",
@@ -401,14 +483,16 @@ def main(argv=None) -> int:
     g.add_argument("--corners", default="tt,ss")
     g.add_argument("--cells", default="buf_8,dfrtp_4")
     g.add_argument("--build", default="build")
-    g.add_argument("--reports", default="reports")
-    g.add_argument("--jobs", type=int, default=None)
+    g.add_argument("--reports", default=None, help=REPORTS_HELP)
+    g.add_argument("--jobs", type=count, default=None)
     g.add_argument("--kit", default=None)
     g.set_defaults(func=cmd_gap)
     r = sub.add_parser("signoff-report", help="a signoff run's short report, from its report.json")
     r.add_argument("--config", default="signoff/netcorr_full.toml")
     r.add_argument("--build", default="build")
-    r.add_argument("--out", default="reports/signoff_full.md")
+    r.add_argument("--out", default=None,
+                   help="default: BUILD/reports/signoff_full.md; after make signoff-full, reports/signoff_full.md "
+                        "is the committed one")
     r.set_defaults(func=cmd_signoff_report)
     p = sub.add_parser("pending", help="print signoff/pending and check it")
     p.add_argument("--file", default="signoff/pending")
@@ -420,7 +504,7 @@ def main(argv=None) -> int:
     s = sub.add_parser("startup", help="design review B4: ngspice start-up with .include against .lib")
     s.add_argument("--corner", default="tt")
     s.add_argument("--build", default="build")
-    s.add_argument("--repeats", type=int, default=3)
+    s.add_argument("--repeats", type=count, default=3)
     s.add_argument("--kit", default=None)
     s.set_defaults(func=cmd_startup)
     args = ap.parse_args(argv)

@@ -92,10 +92,10 @@ def test_sample_grid_lies_on_the_axes():
     assert drivers.SAMPLE_SLEWS[-1] == nldm.SLEW_AXIS[-1] and drivers.SAMPLE_LOADS[-2:] == nldm.LOAD_AXIS[-2:]
 
 
-def test_cells_both_in_full_and_sampled_fail():
+def test_cells_both_in_full_and_sampled_fail(capsys):
     from netcorr import cli
-    with pytest.raises(SystemExit, match="buf_8 both in full and sampled"):
-        cli.main(["char", "--cells", "buf_8,dfrtp_4", "--sampled", "buf_1,buf_8"])
+    assert cli.main(["char", "--cells", "buf_8,dfrtp_4", "--sampled", "buf_1,buf_8"]) == 1
+    assert capsys.readouterr().err == "netcorr char: buf_8 both in full and sampled\n"
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -208,10 +208,10 @@ def test_stage_second_simulations(tt, edge):
     assert st.c_total / pi["ngspice_ceff"] > 1.2
 
 
-def test_char_with_no_constraints_must_write_no_liberty():
+def test_char_with_no_constraints_must_write_no_liberty(capsys):
     from netcorr import cli
-    with pytest.raises(SystemExit, match="give --no-liberty"):
-        cli.main(["char", "--cells", "dfrtp_4", "--constraints", "none"])
+    assert cli.main(["char", "--cells", "dfrtp_4", "--constraints", "none"]) == 1
+    assert "give --no-liberty" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("constraints, gating, kinds, notes", [

@@ -8,13 +8,13 @@ from dataclasses import dataclass, field
 from datetime import date
 from pathlib import Path
 
+from .. import inputs
 from ..drivers import checks, models
 from ..drivers.report import write_driver_report
 from ..files import revision
 from ..kit import Kit, full_name
 from ..seq import tables as seq_tables
 from ..spice.run import Runner, cores, ngspice_version
-from ..wires.line import load_lines
 from . import liberty, nldm, pincap
 from .bench import Conditions, conditions
 from .report import write_char_report, write_flop_report
@@ -48,7 +48,7 @@ class Request:
     lib_dir: Path | None = None
     build: Path = Path("build")
     wires: Path = Path("build/wires")
-    reports: Path = Path("reports")
+    reports: Path | None = None        # default: BUILD/reports; the named run (make char) gives reports/
     kit: str | None = None
     parasitics: str = "none"
     jobs: int | None = None
@@ -66,6 +66,8 @@ class Request:
             raise ValueError("--constraints none leaves the flops without constraints; give --no-liberty")
         if self.check_slews not in ("every", "ci"):
             raise ValueError(f"check slews {self.check_slews!r}: every or ci")
+        if self.jobs is not None and self.jobs < 1:
+            raise ValueError(f"jobs {self.jobs}: one ngspice worker or more")
 
     def options(self) -> str:
         return ((f" --constraints {self.constraints}" if self.constraints != "full" else "")
@@ -94,12 +96,24 @@ def _add(total: Runner, part: Runner):
     total.cpu_s += part.cpu_s
 
 
+def check_inputs(request: Request) -> tuple[Kit, list]:
+    """The kit, the corner and every cell in it, the corner's wires (extracted at that corner, in its
+    style), the driver checks' lines and ngspice: each read and checked before the run writes anything."""
+    kit = inputs.kit(request.kit, [request.corner], request.cells + request.sampled)
+    wires = inputs.wires(request.wires, request.corner)
+    inputs.driver_lines(wires)
+    inputs.ngspice()
+    if request.parasitics == "c":
+        inputs.layouts(kit, request.cells + request.sampled)
+        inputs.magic()
+    return kit, wires
+
+
 def characterise(request: Request) -> Summary:
     """Tables, pin capacitance, Liberty, driver models and reports of one corner."""
     build = Path(request.build)
-    kit = Kit(request.kit)
+    kit, wires = check_inputs(request)
     cond = conditions(kit, request.corner, build, request.parasitics)
-    wires = load_lines(Path(request.wires) / f"{request.corner}.json")
     every = request.check_slews == "every"
     runner = Runner(build, jobs=request.jobs, lane=request.corner)
     run = run_name(request.corner, request.cells, runner.jobs, request.check_slews, request.sampled,
@@ -170,7 +184,7 @@ def characterise(request: Request) -> Summary:
     times.update(ngspice_processes=runner.started, ngspice_cpu_s=runner.cpu_s, cache_hits=runner.hits)
     (cells_dir / "times.json").write_text(json.dumps(times, indent=1))
 
-    reports = Path(request.reports)
+    reports = Path(request.reports or build / "reports")
     write_char_report(reports / f"char_{request.corner}.md", arcs, pins, missed, run)
     if flop_tables:
         write_flop_report(reports / f"flops_{request.corner}.md", flop_tables, cond, run)

@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -252,8 +251,10 @@ def report_text(d: Derivation, run: str) -> str:
 
 
 def main(argv: list[str] | None = None, prog: str = "netcorr derive") -> int:
-    ap = argparse.ArgumentParser(prog=prog, description="re-derive the unified model's constants in sympy")
-    ap.add_argument("--reports", default="reports")
+    from ..inputs import Parser
+    ap = Parser(prog=prog, description="re-derive the unified model's constants in sympy")
+    ap.add_argument("--reports", default="build/reports",
+                    help="folder of derivation.md (default: build/reports; give reports for the committed one)")
     args = ap.parse_args(argv)
     d = derive()
     run = f"`{prog}` at {revision()}, sympy {sp.__version__}, {date.today().isoformat()}"

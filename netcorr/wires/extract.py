@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import argparse
 import math
 import re
 import shutil
@@ -14,14 +13,8 @@ from pathlib import Path
 from ..files import atomic_write, revision
 from ..kit import KitError
 from .draw import FOLDER, LENGTHS, name, wires
-from .line import EPS_R, Line, WireError, save_lines
+from .line import EPS_R, STYLES, Line, WireError, save_lines
 from .tech import Tech
-
-# extraction style of each corner; ss takes the high-R, high-C variant (design review O6)
-STYLES = {
-    "tt": "ngspice()",
-    "ss": "ngspice(hrhc)",
-}
 
 TIMEOUT_S = 600.0
 
@@ -233,22 +226,28 @@ def run_name(command: str) -> str:
 
 
 def main(argv: list[str] | None = None, prog: str = "netcorr wires") -> int:
-    p = argparse.ArgumentParser(prog=prog, description="extract the drawn wires with Magic, per corner")
+    from ..inputs import Parser
+    p = Parser(prog=prog, description="extract the drawn wires with Magic, per corner")
     p.add_argument("--corners", default="tt,ss")
     p.add_argument("--build", default="build")
-    p.add_argument("--reports", default="reports")
+    p.add_argument("--reports", default=None,
+                   help="folder of wires.md (default: BUILD/reports; make char gives reports, the committed one)")
     p.add_argument("--eps-r", type=float, default=EPS_R)
     args = p.parse_args(argv)
     corners = [c.strip() for c in args.corners.split(",") if c.strip()]
     if not corners:
         raise SystemExit(f"{prog}: no corners given")
+    unknown = [c for c in corners if c not in STYLES]
+    if unknown:         # before any corner is extracted again
+        print(f"{prog}: unknown corner {unknown[0]!r}; the corners are {', '.join(STYLES)}", file=sys.stderr)
+        return 1
     try:
         run = run_name(f"{prog} --corners {','.join(corners)} --eps-r {args.eps_r:g}")
         done = [extract_corner(c, Path(args.build), args.eps_r, run) for c in corners]
     except (WireError, KitError) as e:
         print(f"{prog}: {e}", file=sys.stderr)
         return 1
-    report = write_report(Path(args.reports) / "wires.md", done, run, args.eps_r)
+    report = write_report(Path(args.reports or Path(args.build) / "reports") / "wires.md", done, run, args.eps_r)
     for x in done:
         print(f"{x['corner']}: {x['wires']} wires, style {x['style']}, magic {x['magic_s']:.1f} s -> {x['path']}")
     print(f"report {report}")

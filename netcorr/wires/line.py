@@ -8,6 +8,13 @@ from pathlib import Path
 C0 = 299792458.0          # speed of light in vacuum, m/s
 EPS_R = 3.9               # relative permittivity of the dielectric, the specification's default
 
+# the extraction style of each corner, recorded with the corner in its wires file (netcorr wires); ss
+# takes the high-R, high-C variant (design review O6)
+STYLES = {
+    "tt": "ngspice()",
+    "ss": "ngspice(hrhc)",
+}
+
 # layer classes of architecture §4
 CLASSES = {
     "li1": "local", "met1": "local", "met2": "local",
@@ -77,15 +84,29 @@ def save_lines(lines: list[Line], path: Path, **extra) -> Path:
     return path
 
 
-def load_lines(path: Path) -> list[Line]:
+def load_lines(path: Path, corner: str | None = None) -> list[Line]:
+    """The lines of a wires file; with ``corner``, a file extracted at another corner or in another style
+    than the corner's is an error."""
     path = Path(path)
+    if corner is not None and corner not in STYLES:
+        raise WireError(f"no wires at corner {corner!r}; the corners are {', '.join(STYLES)}")
     if not path.is_file():
         raise WireError(f"{path}: no wire data (run the wire extraction first)")
     try:
         data = json.loads(path.read_text())
-        return [Line(**x) for x in data["lines"]]
+        lines = [Line(**x) for x in data["lines"]]
     except (ValueError, KeyError, TypeError) as e:
         raise WireError(f"{path}: cannot read wire data: {e}") from e
+    if corner is not None:
+        style, again = STYLES[corner], f"run netcorr wires --corners {corner}"
+        if (data.get("corner"), data.get("style")) != (corner, style):
+            raise WireError(f"{path}: wires extracted at corner {data.get('corner')!r} in style "
+                            f"{data.get('style')!r}, asked for corner {corner!r} in style {style!r}; {again}")
+        other = next((x for x in lines if x.style != style), None)
+        if other is not None:
+            raise WireError(f"{path}: the {other.layer} wire at {other.width_um:g} um is in style {other.style!r}, "
+                            f"corner {corner!r}'s is {style!r}; {again}")
+    return lines
 
 
 def find(lines: list[Line], layer: str, width_um: float | None = None) -> Line:

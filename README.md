@@ -70,18 +70,30 @@ input-slew bin, and the
 line studies' held-out points judged with the committed sets of `fits/`; writes `build/wires/CORNER.json`,
 `build/lib/CORNER/netcorr_CORNER.lib`, `build/char/CORNER/drivers.json`,
 `build/lines/*.json`, `reports/wires.md`, `reports/char_CORNER.md`, `reports/flops_CORNER.md`,
-`reports/drivers_CORNER.md` and `reports/lines_paper.md`):
+`reports/drivers_CORNER.md` and `build/reports/lines_paper.md`):
 
     make all
 
 and sign off the full library it wrote (`reports/signoff_full.md` is the short report of
-the last such run):
+the last such run, `netcorr signoff-report --out reports/signoff_full.md` after it):
 
     make signoff-full
 
 The named run is `make char`, `make fit` and `make signoff-full`: the full library with
 every constraint table, the kit line study's training points and its refit
 (`netcorr lines-kit --training`), judged by `signoff/netcorr_full.toml`.
+
+The committed reports in `reports/` are the named run's. Every command writes its reports under
+`BUILD/reports` (`build/reports`) unless `--reports` (`--out`) names another folder, and only the targets
+that make the committed reports name `reports/`: the named run's `make char` (with the wires it extracts
+first) and `make fit`, and `make driver-rule`. CI's `make char-sample` and `make lines`, `make wires` alone
+and a command run by hand leave `reports/` alone.
+
+A bad input (an unknown cell, corner or kit, `PDK_ROOT` unset, ngspice off PATH, a wires file of
+another corner or extraction style, a garbled input file, `--jobs` below 1) ends a command with one line
+on stderr that names it, `netcorr COMMAND: ...`, and exit 1 (2 for a bad option), with no traceback.
+A command reads and checks every input it can before its first simulation and before it writes
+anything, so a refused run loses nothing built before. `NETCORR_TRACEBACK=1` lets the error through with its traceback.
 
 Pass the tests:
 
@@ -133,7 +145,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
                                   (reports/driver_rule.md) and the fresh lines' far-end transition estimates
                                   (tests/cases/drivers/unseen_estimates.json); fails if the model uses another rule
     .venv/bin/netcorr lines       the paper domain's held-out points and named line, judged with fits/paper.json;
-                                  writes reports/lines_paper.md
+                                  writes build/reports/lines_paper.md (make fit: reports/lines_paper.md)
     .venv/bin/netcorr lines-kit   the kit domain at a corner (after make char): its held-out points judged with
                                   the committed sets; --training adds the training and seen points and a refit
                                   compared with the committed sets (make fit, the named run)
@@ -141,9 +153,11 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     make fit                      the paper domain's training study, the held-out studies and the fit of (25);
                                   writes fits/ (commit it) and reports/fit.md
     .venv/bin/netcorr fit         the fit alone, on the studies in build/lines
-    .venv/bin/netcorr derive      re-derive the model's constants in sympy; writes reports/derivation.md
+    .venv/bin/netcorr derive      re-derive the model's constants in sympy; writes build/reports/derivation.md
+                                  (--reports reports: the committed one)
     .venv/bin/netcorr gap         buf_8 and dfrtp_4 on the kit's netlist and on its layout extracted with C
-                                  (Magic), each against the kit's tables; writes reports/gap.md
+                                  (Magic), each against the kit's tables; writes build/reports/gap.md
+                                  (--reports reports: the committed one)
     .venv/bin/netcorr pending     print signoff/pending; fail if an accuracy gate stands on it
     .venv/bin/netcorr pending --driver-rows
                                   the rows of the driver edges that miss their unseen lines, for signoff/pending
