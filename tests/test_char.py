@@ -128,10 +128,13 @@ def test_thevenin_hand_check_second_simulation(tt, edge, fit):
     assert abs(other[0] - h["ngspice_delay"]) / h["ngspice_delay"] > 0.1
 
 
-def test_thevenin_hand_check_refuses_negative_t0(tt):
+def test_thevenin_hand_check_takes_negative_t0(tt):
+    """A ramp that starts before the input's 50 % point runs shifted later; a t0 that is no number fails."""
     cond, runner = tt
+    h = drivers.hand_check(runner, cond, "rise", dict(t0=-1e-12, trise=1e-11, rtr=100.0), 1e-15, "neg")
+    assert h["shift"] > 1e-12 and abs(h["delay_rel"]) < 1e-3 and abs(h["slew_rel"]) < 1e-3
     with pytest.raises(Exception, match="t0"):
-        drivers.hand_check(runner, cond, "rise", dict(t0=-1e-12, trise=1e-11, rtr=100.0), 1e-15, "neg")
+        drivers.hand_check(runner, cond, "rise", dict(t0=float("nan"), trise=1e-11, rtr=100.0), 1e-15, "nan")
 
 
 def test_settle_check_fails_a_window_too_short(tt, monkeypatch):

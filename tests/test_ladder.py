@@ -230,10 +230,15 @@ def test_closed_form_against_ngspice(tmp_path, edge):
 
 
 def test_thevenin_line_deck_needs_t0():
+    """A deck cannot start its ramp before time 0: a stage with t0 < 0 is shifted later."""
     header = Kit().header("tt")
     cond = Conditions(corner="tt", vdd=1.8, temp=25.0, header=header, models=None, spiceinit=())
-    with pytest.raises(Exception, match="t0 >= 0"):
+    with pytest.raises(Exception, match="before time 0"):
         thevenin_line_deck(cond, "rise", -1e-12, 30e-12, 800.0, LineLoad(MET3, 2e-3), "x")
+    with pytest.raises(Exception, match="before time 0"):
+        thevenin_line_deck(cond, "rise", -1e-12, 30e-12, 800.0, LineLoad(MET3, 2e-3), "x", shift=0.5e-12)
+    deck = thevenin_line_deck(cond, "rise", -1e-12, 30e-12, 800.0, LineLoad(MET3, 2e-3), "x", shift=11e-12)
+    assert "pwl(0 0 1e-11 0 4e-11 1.8)" in deck.text
 
 
 # a made-up driver table, every value its own

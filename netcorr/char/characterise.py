@@ -100,6 +100,7 @@ def characterise(request: Request) -> Summary:
     kit = Kit(request.kit)
     cond = conditions(kit, request.corner, build, request.parasitics)
     wires = load_lines(Path(request.wires) / f"{request.corner}.json")
+    hand = checks.hand_line(wires)      # the hand check's own line, checked before the first simulation
     every = request.check_slews == "every"
     runner = Runner(build, jobs=request.jobs, lane=request.corner)
     run = run_name(request.corner, request.cells, runner.jobs, request.check_slews, request.sampled,
@@ -165,7 +166,7 @@ def characterise(request: Request) -> Summary:
         {"cells": [full_name(c) for c in request.cells], "sampled": [full_name(c) for c in request.sampled]},
         indent=1))
     driver_misses = models.driver_models(runner, kit, cond, done, samples, pins, cells_dir, run, request.check_slews,
-                                          build)
+                                          build, hand)
     times["drivers_s"] = time.monotonic() - t
     times.update(ngspice_processes=runner.started, ngspice_cpu_s=runner.cpu_s, cache_hits=runner.hits)
     (cells_dir / "times.json").write_text(json.dumps(times, indent=1))

@@ -5,17 +5,17 @@ import json
 import math
 import multiprocessing as mp
 import tomllib
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad, line_delay_slew
-from ..wires.line import CLASSES, Line, find
+from ..wires.line import CLASSES, Line, WireError, find
 from ..char.bench import Conditions, spice_num
 from .ceff import CeffError, DriverTable, PiModel, Stage, far_end
 from .output import Curve, EdgeResult, edge_from_json, edge_json
 from .resistance import CANDIDATES, CHOSEN, RULES, TABLE, Rule, fixed_r, lumped_refusals, settle
-from .lineload import thevenin_line_deck
+from .lineload import ramp_start, shifted_note, source_shift, thevenin_line_deck
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PinCap
 from .thevenin import fit_thevenin, thevenin_delay_slew
@@ -33,6 +33,11 @@ SEEN_LINES = (("met2", 0.14, 800e-6), ("met2", 0.14, 3000e-6), ("met2", 0.56, 20
 
 # the fresh unseen lines, committed before the method ran on them
 FRESH_FILE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "drivers" / "unseen_lines.toml"
+
+# the hand check's own committed stage: a cell, an input slew and a line that is no fit, seen or
+# fresh line (architecture §5)
+HAND_FILE = FRESH_FILE.with_name("hand_line.toml")
+HAND_KEYS = {"cell": str, "slew_ps": (int, float), "layer": str, "width_um": (int, float), "length_um": (int, float)}
 
 # CI's sample (architecture §15): the other drive strengths' driver models on three slews and four
 # loads of the grid, unrefined and with no unseen lines; the full library's run checks them. The
@@ -89,6 +94,62 @@ def unseen_loads(lines: list[Line], cl: float, seen: bool) -> list[LineLoad]:
     """The fresh unseen lines, and the seen ones with ``seen``, each loaded at its far end by ``cl``
     (a copy of the driving cell's input)."""
     return _loads(lines, fresh_lines() + (SEEN_LINES if seen else ()), cl)
+
+
+@dataclass(frozen=True)
+class HandLine:
+    """The hand check's stage: the cell it prefers, the input slew (s) and its own line, an
+    extracted wire and a length (m)."""
+    cell: str
+    slew: float
+    line: Line
+    length_m: float
+
+    @property
+    def name(self) -> str:
+        return line_name(self.line.layer, self.line.width_um, self.length_m)
+
+    def load(self, cl: float) -> LineLoad:
+        """The line ending in ``cl``, a copy of the driving cell's input as the unseen lines end."""
+        return LineLoad(self.line, self.length_m, cl=cl)
+
+
+def hand_line(lines: list[Line], path: Path | None = None,
+              fresh: tuple[tuple[str, float, float], ...] | None = None) -> HandLine:
+    """The hand check's committed stage (HAND_FILE where no path is given), its line taken from the
+    corner's extracted wires. A missing or garbled file, a layer and width not among the wires, a
+    length or slew that is not finite and > 0, or a fit, seen or fresh line (``fresh``, the fresh
+    file's where None) is an error."""
+    path = Path(HAND_FILE if path is None else path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no hand-check line (a committed TOML of cell, slew_ps, layer, width_um, "
+                         f"length_um)")
+    try:
+        row = tomllib.loads(path.read_text())
+        if set(row) != set(HAND_KEYS):
+            raise ValueError(f"keys {', '.join(sorted(row))}, not {', '.join(sorted(HAND_KEYS))}")
+        for key, kind in HAND_KEYS.items():
+            if not isinstance(row[key], kind) or isinstance(row[key], bool):
+                raise ValueError(f"{key} = {row[key]!r} is no {'text' if kind is str else 'number'}")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, ValueError) as e:
+        raise SpiceError(f"{path}: not a hand-check line: {e}") from None
+    layer, width, length, slew = row["layer"], float(row["width_um"]), float(row["length_um"]) * 1e-6, \
+        float(row["slew_ps"]) * 1e-12
+    name = line_name(layer, width, length)
+    if not (math.isfinite(length) and length > 0):
+        raise SpiceError(f"{path}: {name}: the length is not finite and > 0")
+    if not (math.isfinite(slew) and slew > 0):
+        raise SpiceError(f"{path}: the input slew {row['slew_ps']!r} ps is not finite and > 0")
+    if not row["cell"].strip():
+        raise SpiceError(f"{path}: no cell named")
+    try:
+        line = find(lines, layer, width)
+    except WireError as e:
+        raise SpiceError(f"{path}: {name}: {e}") from None
+    taken = {line_name(*x) for x in FIT_LINES + SEEN_LINES + (fresh_lines() if fresh is None else fresh)}
+    if name in taken:
+        raise SpiceError(f"{path}: {name} is a fit, seen or fresh line; the hand check takes a line of its own")
+    return HandLine(cell=row["cell"].strip(), slew=slew, line=line, length_m=length)
 
 
 def line_record(load: LineLoad) -> dict:
@@ -366,80 +427,93 @@ def judge(data: dict, points: list[dict]) -> list[dict]:
     return misses
 
 
-def pi_check_deck(cond: Conditions, edge: str, st, pi: PiModel, name: str) -> Deck:
-    """The stage's Thevenin driving its pi model: the near end's mid time and the charge through Rd by then."""
+def pi_check_deck(cond: Conditions, edge: str, st, pi: PiModel, name: str, shift: float = 0.0) -> Deck:
+    """The stage's Thevenin driving its pi model: the near end's mid time and the charge through Rd by
+    then; the source runs ``shift`` later than t0, so the mid time less ``shift`` is the stage's."""
     src = st.source
-    if src.t0 < 0:
-        raise SpiceError("a pi check deck needs t0 >= 0: the source ramp cannot start before time 0")
+    start = ramp_start("a pi check deck", src.t0, shift)
     tau = (src.r + pi.r) * pi.total
     v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
-    text = fill(template("ceff_pi.sp"), edge=edge, v0=spice_num(v0), v1=spice_num(v1), t0=spice_num(src.t0),
-                t0e=spice_num(src.t0 + src.trise), rd=spice_num(src.r), c_near=spice_num(pi.c_near),
+    text = fill(template("ceff_pi.sp"), edge=edge, v0=spice_num(v0), v1=spice_num(v1), t0=spice_num(start),
+                t0e=spice_num(start + src.trise), rd=spice_num(src.r), c_near=spice_num(pi.c_near),
                 r=spice_num(pi.r), c_far=spice_num(pi.c_far), tstep=spice_num(min(src.trise, tau) / 1000.0),
-                tstop=spice_num(src.t0 + src.trise + 6.0 * tau),
-                mid=spice_num(v0 + cond.out_mid(edge) * (v1 - v0)))
+                tstop=spice_num(start + src.trise + 6.0 * tau),
+                mid=spice_num(v0 + cond.out_mid(edge) * (v1 - v0)), shifted=shifted_note(src.t0, shift))
     return Deck(name=name, text=text, expect={"pi": ["t_mid", "charge"]})
 
 
 def pi_check(runner: Runner, cond: Conditions, edge: str, st: Stage, load: LineLoad, tag: str) -> dict:
     """A second simulation of one stage: ngspice's near-end mid time and charge over voltage
-    against the stage's pin time and Ceff."""
+    against the stage's pin time and Ceff. A source ramp that starts before time 0 runs shifted
+    later, and the mid time is shifted back."""
     pi = PiModel.of_line(load)
-    (res,) = runner.run([pi_check_deck(cond, edge, st, pi, f"ceff_pi_{tag}_{edge}")], stage=f"Ceff check {tag}")
+    shift = source_shift(st.source.t0, st.source.trise)
+    (res,) = runner.run([pi_check_deck(cond, edge, st, pi, f"ceff_pi_{tag}_{edge}", shift)],
+                        stage=f"Ceff check {tag}")
     r = res["pi"]
+    # nothing moves before the ramp starts, so the charge from time 0 is the stage's
     ceff = abs(r["charge"]) / (cond.vdd * cond.out_mid(edge))
+    t_mid = r["t_mid"] - shift
     return dict(edge=edge, line=load.name, c_total=pi.total, ceff=st.ceff, ngspice_ceff=ceff,
-                ceff_rel=(st.ceff - ceff) / ceff, pin_time=st.pin_time, ngspice_pin_time=r["t_mid"],
-                pin_rel=(st.pin_time - r["t_mid"]) / r["t_mid"], rounds=st.rounds, t0=st.source.t0,
-                trise=st.source.trise, rd=st.source.r)
+                ceff_rel=(st.ceff - ceff) / ceff, pin_time=st.pin_time, ngspice_pin_time=t_mid,
+                pin_rel=(st.pin_time - t_mid) / t_mid, rounds=st.rounds, t0=st.source.t0,
+                trise=st.source.trise, rd=st.source.r, shift=shift)
 
 
 def far_check(runner: Runner, cond: Conditions, edge: str, table: DriverTable, st: Stage, load: LineLoad,
               tag: str) -> dict:
     """A second simulation of one stage's far end: ngspice of the Thevenin driving the ladder
-    against the closed form's far-end delay and transition."""
+    against the closed form's far-end delay and transition. A source ramp that starts before time 0
+    runs shifted later, and the far end's times are shifted back."""
     src = st.source
     delay, transition = far_end(table, st, load)
-    (res,) = runner.run([thevenin_line_deck(cond, edge, src.t0, src.trise, src.r, load, f"ceff_far_{tag}_{edge}")],
+    shift = source_shift(src.t0, src.trise)
+    (res,) = runner.run([thevenin_line_deck(cond, edge, src.t0, src.trise, src.r, load, f"ceff_far_{tag}_{edge}",
+                                            shift)],
                         stage=f"far-end check {tag}")
     r = res["line"]
+    t_mid = r["t_mid"] - shift
     sim_transition = abs(r["t_hi"] - r["t_lo"])
-    return dict(edge=edge, line=load.name, closed_delay=delay, ngspice_delay=r["t_mid"],
-                delay_rel=(delay - r["t_mid"]) / r["t_mid"], closed_transition=transition,
-                ngspice_transition=sim_transition, transition_rel=(transition - sim_transition) / sim_transition)
+    return dict(edge=edge, line=load.name, closed_delay=delay, ngspice_delay=t_mid,
+                delay_rel=(delay - t_mid) / t_mid, closed_transition=transition,
+                ngspice_transition=sim_transition, transition_rel=(transition - sim_transition) / sim_transition,
+                shift=shift)
 
 
 def hand_check_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: float, c: float,
-                    name: str) -> Deck:
-    """A Thevenin source driving a lumped C, as a second simulation."""
+                    name: str, shift: float = 0.0) -> Deck:
+    """A Thevenin source driving a lumped C, as a second simulation; the source runs ``shift``
+    later than t0, so the measured times less ``shift`` are the source's."""
+    start = ramp_start("a hand check deck", t0, shift)
     tau = rtr * c
-    tstop = t0 + trise + 12.0 * tau
+    tstop = start + trise + 12.0 * tau
     tstep = min(trise, tau) / 2000.0 if trise > 0 else tau / 2000.0
     v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
 
     def lvl(f):  # the voltage the output crosses at fraction f of its swing
         return v0 + f * (v1 - v0)
 
-    text = fill(template("thevenin_c.sp"), edge=edge, trise=spice_num(trise), t0=spice_num(t0),
+    text = fill(template("thevenin_c.sp"), edge=edge, trise=spice_num(trise), t0=spice_num(start),
                 rtr=spice_num(rtr), cl=spice_num(c), v0=spice_num(v0), v1=spice_num(v1),
-                t0e=spice_num(t0 + trise), tstep=spice_num(tstep), tstop=spice_num(tstop),
+                t0e=spice_num(start + trise), tstep=spice_num(tstep), tstop=spice_num(tstop),
                 mid=spice_num(lvl(cond.out_mid(edge))), lo=spice_num(lvl(cond.slew_lo(edge))),
-                hi=spice_num(lvl(cond.slew_hi(edge))))
+                hi=spice_num(lvl(cond.slew_hi(edge))), shifted=shifted_note(t0, shift))
     return Deck(name=name, text=text, expect={"hand": ["t_mid", "t_lo", "t_hi"]})
 
 
 def hand_check(runner: Runner, cond: Conditions, edge: str, fit: dict, c: float, tag: str) -> dict:
-    """Closed-form delay and slew of a Thevenin source into C against ngspice's."""
-    if fit["t0"] < 0:
-        raise SpiceError("hand check needs t0 >= 0: the source ramp cannot start before time 0")
+    """Closed-form delay and slew of a Thevenin source into C against ngspice's. A ramp that starts
+    before the input's mid crossing (t0 < 0) runs shifted later (``shift`` of the result), and the
+    delay is shifted back."""
+    shift = source_shift(fit["t0"], fit["trise"])
     delay, slew = thevenin_delay_slew(fit["t0"], fit["trise"], fit["rtr"], c, lo=cond.slew_lo(edge),
                                       mid=cond.out_mid(edge), hi=cond.slew_hi(edge))
-    deck = hand_check_deck(cond, edge, fit["t0"], fit["trise"], fit["rtr"], c, f"thevenin_hand_{tag}_{edge}")
+    deck = hand_check_deck(cond, edge, fit["t0"], fit["trise"], fit["rtr"], c, f"thevenin_hand_{tag}_{edge}", shift)
     (res,) = runner.run([deck], stage=f"driver hand check {tag} {edge}")
     r = res["hand"]
-    sim_delay = r["t_mid"]
+    sim_delay = r["t_mid"] - shift
     sim_slew = abs(r["t_hi"] - r["t_lo"])
-    return dict(edge=edge, load=c, t0=fit["t0"], trise=fit["trise"], rtr=fit["rtr"],
+    return dict(edge=edge, load=c, t0=fit["t0"], trise=fit["trise"], rtr=fit["rtr"], shift=shift,
                 closed_delay=delay, ngspice_delay=sim_delay,
                 closed_slew=slew, ngspice_slew=sim_slew,
                 delay_rel=(delay - sim_delay) / sim_delay, slew_rel=(slew - sim_slew) / sim_slew)

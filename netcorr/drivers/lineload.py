@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from ..kit import Kit
@@ -10,6 +11,11 @@ from ..char.nldm import SETTLE_TAUS, _timing
 from ..char.steps import first_lines, update_lines
 
 QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
+
+# A stage's source ramp may start before the input's mid crossing (t0 < 0), which a deck's time 0
+# stands for. Its second simulation then runs the whole source later by a shift, so that the ramp
+# starts RAMP_LEAD after time 0, and the measured times less the shift are the stage's.
+RAMP_LEAD = 10e-12
 
 
 def ladder_text(sections: int) -> str:
@@ -140,23 +146,54 @@ def simulate_points(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin
     return _results(deck, points, res, cond)
 
 
+def source_shift(t0: float, trise: float) -> float:
+    """How much later than its stage a second simulation runs the source: nothing where the ramp
+    starts at or after time 0, else so that it starts RAMP_LEAD after it. A t0 or Trise that is not
+    finite, or a Trise below 0, is an error."""
+    if not (math.isfinite(t0) and math.isfinite(trise) and trise >= 0):
+        raise SpiceError(f"a stage's source needs a finite t0 and a finite Trise >= 0, got t0 {t0!r} s, "
+                         f"Trise {trise!r} s")
+    return 0.0 if t0 >= 0 else RAMP_LEAD - t0
+
+
+def shifted_note(t0: float, shift: float) -> str:
+    """The deck's note of a shifted source (nothing where it is not shifted, so that the deck's text
+    and its cache key stay those of an unshifted stage)."""
+    if shift == 0:
+        return ""
+    return (f" The stage's source (t0 {spice_num(t0)} s) runs {spice_num(shift)} s later here; "
+            f"the measured times less that shift are the stage's.")
+
+
+def ramp_start(what: str, t0: float, shift: float) -> float:
+    """The source ramp's start in the deck, t0 + shift, which must not lie before time 0."""
+    if not (math.isfinite(t0) and math.isfinite(shift)):
+        raise SpiceError(f"{what} needs a finite t0 and shift, got {t0!r} and {shift!r}")
+    start = t0 + shift
+    if start < 0:
+        raise SpiceError(f"{what}: the source ramp would start at t0 + shift = {start:.4g} s, before time 0; "
+                         f"shift the source later (source_shift)")
+    return start
+
+
 def thevenin_line_deck(cond: Conditions, edge: str, t0: float, trise: float, rtr: float,
-                       load: LineLoad, name: str) -> Deck:
-    """The fitted Thevenin source driving a line load, as a second simulation."""
-    if t0 < 0:
-        raise SpiceError("a Thevenin line deck needs t0 >= 0: the source ramp cannot start before time 0")
+                       load: LineLoad, name: str, shift: float = 0.0) -> Deck:
+    """The fitted Thevenin source driving a line load, as a second simulation; the source runs
+    ``shift`` later than t0, so the measured times less ``shift`` are the stage's."""
+    start = ramp_start("a Thevenin line deck", t0, shift)
     rs, ls, cs = load.section_values()
     # tau bounds the far end's slowest time constant; its 80 % comes within 1.7 tau of the ramp's end
     tau = (rtr + rs * load.sections) * load.total_c
-    tstop = t0 + trise + 4.0 * tau
+    tstop = start + trise + 4.0 * tau
     tstep = min(trise, tau) / 400.0 if trise > 0 else tau / 400.0
     v0, v1 = (0.0, cond.vdd) if edge == "rise" else (cond.vdd, 0.0)
 
     def level(f):
         return v0 + f * (v1 - v0)
 
-    text = fill(template("thevenin_line.sp"), edge=edge, trise=spice_num(trise), t0=spice_num(t0),
-                rtr=spice_num(rtr), v0=spice_num(v0), v1=spice_num(v1), t0e=spice_num(t0 + trise),
+    text = fill(template("thevenin_line.sp"), edge=edge, trise=spice_num(trise), t0=spice_num(start),
+                shifted=shifted_note(t0, shift),
+                rtr=spice_num(rtr), v0=spice_num(v0), v1=spice_num(v1), t0e=spice_num(start + trise),
                 sections=load.sections, line=load.name, rs=spice_num(rs), ls=spice_num(ls),
                 cs=spice_num(cs), cl=spice_num(load.cl), ladder=ladder_text(load.sections),
                 tstep=spice_num(tstep), tstop=spice_num(tstop),

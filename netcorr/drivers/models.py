@@ -22,12 +22,6 @@ ESTIMATED_CELLS = ("buf_8", "clkbuf_8", "dfrtp_4")
 RULE_CELLS = ("buf_1", "buf_2", "buf_4", "buf_6", "buf_8", "buf_12", "buf_16",
               "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
 
-# the hand check's stage: the path repeater on the most shielded fresh line at one grid slew
-HAND_CELL = "buf_8"
-HAND_LINE = "met1_w0.14_2500um"
-HAND_SLEW = 0.18e-9
-
-
 @dataclass
 class Done:
     """A cell characterised: its driving arc, pin, check slews, line-load results and, for a flop,
@@ -156,11 +150,23 @@ def training(done: list[Done], cond: Conditions, curves: dict, jobs: int) -> lis
     return [row for part in checks.pooled(_training, work, jobs) for row in part]
 
 
+def hand_checks(runner: Runner, cond: Conditions, done: list[Done], curves: dict, hand: checks.HandLine) -> list[dict]:
+    """The hand check's stage on its own committed line (checks.hand_line): its preferred cell where
+    that is characterised in full, else the first cell in full; the line ends in a copy of the
+    cell's input, as its unseen lines do."""
+    if not done:
+        raise ValueError("the hand check needs a cell characterised in full")
+    d = next((d for d in done if d.arc.cell == full_name(hand.cell)), done[0])
+    return checks.stage_hand_checks(runner, cond, d.arc.cell, d.arc, hand.slew, hand.load(far_pin(d)),
+                                    curves[d.arc.cell])
+
+
 def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list[Done], samples: list[Done], pins: dict,
-                  folder: Path, run: str, check_slews: str, build: Path) -> list[dict]:
+                  folder: Path, run: str, check_slews: str, build: Path, hand: checks.HandLine) -> list[dict]:
     """Every cell's driver model with its output characteristic, its unseen-line checks with Rd and
     the plain Thevenin beside it, the rule's training figures, the joint Ro and Co and the hand
-    checks; writes drivers.json and driver_misses.json in ``folder`` and returns the misses."""
+    checks on ``hand``, the hand check's own line; writes drivers.json and driver_misses.json in
+    ``folder`` and returns the misses."""
     curves = output_curves(runner, kit, cond, [d.arc.cell for d in done + samples], build)
     data = {"corner": cond.corner, "vdd": cond.vdd, "temp": cond.temp, "run": run, "cells": {},
             "rule": resistance.CHOSEN.name}
@@ -191,10 +197,7 @@ def driver_models(runner: Runner, kit: Kit, cond: Conditions, done: list[Done], 
     buffers = [d.arc for d in done if d.tables is None] + [d.arc for d in samples]
     both = families(buffers)
     data["joint"] = [f.to_json() for f in joint.fit_families(buffers, pins, both)] if both else []
-    hand = next((d for d in done if d.arc.cell == full_name(HAND_CELL)), done[0])
-    hand_line = next(x for x in hand.unseen if x.name.startswith(HAND_LINE))
-    data["hand_check"] = checks.stage_hand_checks(runner, cond, hand.arc.cell, hand.arc, HAND_SLEW, hand_line,
-                                                  curves[hand.arc.cell])
+    data["hand_check"] = hand_checks(runner, cond, done, curves, hand)
     misses = checks.judge(data, found)
     (folder / "driver_misses.json").write_text(json.dumps(misses, indent=1))
     checks.save(data, folder / "drivers.json")

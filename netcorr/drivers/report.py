@@ -37,6 +37,18 @@ def _edges(data: dict, group: str):
                 yield cell, edge, od["edges"][edge]
 
 
+def shift_note(hand_checks: list[dict]) -> list[str]:
+    """The hand check's stages whose source ramp starts before the input's 50 % point, which ngspice
+    ran later by a shift; nothing where none was shifted (a driver file from before shifts has none)."""
+    shifted = [h for h in hand_checks if h["lumped"].get("shift")]
+    if not shifted:
+        return []
+    return ["", "Where a stage's source ramp starts before the input's 50 % point (t0 < 0), ngspice ran the whole "
+            "source later, and its times were shifted back: "
+            + "; ".join(f"{h['cell']} {h['edge']}, t0 {_ps(h['lumped']['t0'])} ps, run {_ps(h['lumped']['shift'])} "
+                        f"ps later" for h in shifted) + "."]
+
+
 def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
     unseen = data["unseen"]
     points = unseen["points"]
@@ -211,6 +223,7 @@ def write_driver_report(path: Path, data: dict, cond: Conditions, run: str):
               f"{_pct(far['delay_rel'], 3)} |",
               f"{lead} far-end transition (ps) | {_ps(far['closed_transition'])} | {_ps(far['ngspice_transition'])} "
               f"| {_pct(far['transition_rel'], 3)} |"]
+    L += shift_note(data["hand_check"])
 
     if data["sampled"]:
         L += ["", "## Sampled driver models", "",

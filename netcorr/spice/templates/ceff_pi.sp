@@ -1,5 +1,5 @@
 * netcorr Ceff pi bench (template netcorr/spice/templates/ceff_pi.sp)
-* The stage's Thevenin ({{edge}} edge) behind {{rd}} ohm into the line's pi model; charge counted through vsense.
+* The stage's Thevenin ({{edge}} edge) behind {{rd}} ohm into the line's pi model; charge counted through vsense.{{shifted}}
 vsrc src 0 pwl(0 {{v0}} {{t0}} {{v0}} {{t0e}} {{v1}})
 vsense src drv 0
 rd drv near {{rd}}

@@ -1,5 +1,5 @@
 * netcorr Thevenin hand-check bench (template netcorr/spice/templates/thevenin_c.sp)
-* The fitted driver ({{edge}} edge): a ramp of {{trise}} s starting {{t0}} s after time 0, behind {{rtr}} ohm, into {{cl}} F.
+* The fitted driver ({{edge}} edge): a ramp of {{trise}} s starting {{t0}} s after time 0, behind {{rtr}} ohm, into {{cl}} F.{{shifted}}
 vsrc src 0 pwl(0 {{v0}} {{t0}} {{v0}} {{t0e}} {{v1}})
 rtr src out {{rtr}}
 cload out 0 {{cl}}

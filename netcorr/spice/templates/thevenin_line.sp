@@ -1,5 +1,5 @@
 * netcorr Thevenin line bench (template netcorr/spice/templates/thevenin_line.sp)
-* The fitted driver ({{edge}} edge): a ramp of {{trise}} s starting {{t0}} s after time 0, behind {{rtr}} ohm, into a {{sections}}-section pi ladder of {{line}}.
+* The fitted driver ({{edge}} edge): a ramp of {{trise}} s starting {{t0}} s after time 0, behind {{rtr}} ohm, into a {{sections}}-section pi ladder of {{line}}.{{shifted}}
 vsrc src 0 pwl(0 {{v0}} {{t0}} {{v0}} {{t0e}} {{v1}})
 rtr src out {{rtr}}
 .param rs={{rs}} ls={{ls}} cs={{cs}} cl={{cl}}

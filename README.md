@@ -164,7 +164,8 @@ failed is listed in `signoff/pending`; it is not a sign-off.
                              bench.py (decks), search.py (the lockstep search), tables.py (clock-to-Q, constraints,
                              pulse widths, the Q line loads)
     netcorr/drivers/         output.py (the DC output characteristic), ceff.py, thevenin.py, joint.py (Ro and Co),
-                             lineload.py, checks.py (unseen lines, hand checks), models.py (driver files)
+                             lineload.py, checks.py (unseen lines, hand checks), models.py (driver files); the
+                             hand check's own committed line in tests/cases/drivers/hand_line.toml
     netcorr/yosys.py         Yosys mapping of a small design onto a written Liberty
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
