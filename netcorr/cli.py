@@ -180,7 +180,7 @@ def cmd_lines_kit(args) -> int:
     # every input before the first simulation
     try:
         drivers = load(build / "char" / corner / "drivers.json")
-        lines = load_lines(Path(args.wires) / f"{corner}.json")
+        lines = load_lines(Path(args.wires) / f"{corner}.json", corner)
         found = survivors.read(Path(args.survivors))
         mine = survivors.at(found, corner)
         survivor_points = [(s.layer_class, s.point(lines)) for s in mine]
