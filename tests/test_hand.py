@@ -1,6 +1,7 @@
 """The drivers' hand check: a stage whose source ramp starts before time 0, and the hand check's own
 committed line."""
 import re
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -255,7 +256,7 @@ def test_characterise_checks_the_hand_line_before_any_simulation(tmp_path, monke
     """A garbled hand-check line stops the corner's run before its first simulation."""
     from netcorr.char import characterise as char
     from netcorr.wires.line import save_lines
-    save_lines(WIRES, tmp_path / "wires" / "tt.json")
+    save_lines([replace(x, style="ngspice()") for x in WIRES], tmp_path / "wires" / "tt.json", corner="tt", style="ngspice()")
     monkeypatch.setattr(checks, "HAND_FILE", hand_file(tmp_path, "garbled ="))
 
     def no_simulation(*a, **k):

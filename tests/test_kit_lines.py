@@ -1,5 +1,6 @@
 import json
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -270,7 +271,8 @@ def fake_truths(ran):
 
 
 def kit_wires(tmp_path):
-    save_lines([LI1, MET1, MET3, MET5], tmp_path / "wires" / "tt.json")
+    save_lines([replace(x, style="ngspice()") for x in (LI1, MET1, MET3, MET5)], tmp_path / "wires" / "tt.json",
+               corner="tt", style="ngspice()")
     return tmp_path / "wires"
 
 
