@@ -114,18 +114,6 @@ The named run is `make char`, `make fit` and `make signoff-full`: the full libra
 every constraint table, the kit line study's training points and its refit
 (`netcorr lines-kit --training`), judged by `signoff/netcorr_full.toml`.
 
-The committed reports in `reports/` are the named run's. Every command writes its reports under
-`BUILD/reports` (`build/reports`) unless `--reports` (`--out`) names another folder, and only the targets
-that make the committed reports name `reports/`: the named run's `make char` (with the wires it extracts
-first) and `make fit`, and `make driver-rule`. CI's `make char-sample` and `make lines`, `make wires` alone
-and a command run by hand leave `reports/` alone.
-
-A bad input (an unknown cell, corner or kit, `PDK_ROOT` unset, ngspice off PATH, a wires file of
-another corner or extraction style, a garbled input file, `--jobs` below 1) ends a command with one line
-on stderr that names it, `netcorr COMMAND: ...`, and exit 1 (2 for a bad option), with no traceback.
-A command reads and checks every input it can before its first simulation and before it writes
-anything, so a refused run loses nothing built before. `NETCORR_TRACEBACK=1` lets the error through with its traceback.
-
 Pass the tests:
 
     make test
@@ -155,11 +143,25 @@ judged) are the named run's; the committed full Liberty `lib/netcorr_tt.lib` is 
 Yosys test reads for them. Job counts follow
 the CPU affinity, so `taskset -c 0,1 .ci/run` runs two workers.
 
+## Reports and bad inputs
+
+The committed reports in `reports/` are the named run's. Every command writes its reports under
+`BUILD/reports` (`build/reports`) unless `--reports` (`--out`) names another folder, and only the targets
+that make the committed reports name `reports/`: the named run's `make char` (with the wires it extracts
+first) and `make fit`, and `make driver-rule`. CI's `make char-sample` and `make lines`, `make wires` alone
+and a command run by hand leave `reports/` alone.
+
+A bad input (an unknown cell, corner or kit, `PDK_ROOT` unset, ngspice off PATH, a wires file of
+another corner or extraction style, a garbled input file, `--jobs` below 1) ends a command with one line
+on stderr that names it, `netcorr COMMAND: ...`, and exit 1 (2 for a bad option), with no traceback.
+A command reads and checks every input it can before its first simulation and before it writes
+anything, so a refused run loses nothing built before. `NETCORR_TRACEBACK=1` lets the error through with its traceback.
+
 ## Tools the project needs
 
-On PATH: `ngspice` (45), `magic` (8.3), OpenSTA's `sta`, `yosys`, and `signoff`; the
-sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off, of CI's sample and of
-the full library:
+The table of the set-up section: `ngspice`, `magic`, OpenSTA's `sta`, `yosys` and `signoff`
+on PATH, the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off, of CI's sample
+and of the full library:
 
     signoff run signoff/netcorr.toml
     signoff run signoff/netcorr_full.toml
