@@ -1,6 +1,3 @@
-"""What a run reads, read and checked before its first simulation (issue 34): a bad input is an error
-of the project's own (KitError, WireError, SpiceError, ...) that names it, raised before the run has
-written anything, so that nothing built before is lost."""
 from __future__ import annotations
 
 import argparse

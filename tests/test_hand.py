@@ -1,5 +1,3 @@
-"""The drivers' hand check: a stage whose source ramp starts before time 0, and the hand check's own
-committed line."""
 import re
 from dataclasses import replace
 from pathlib import Path

@@ -1,6 +1,3 @@
-"""Bad inputs (issue 34): each subcommand refuses a bad input with one line that names it, a non-zero
-exit and no traceback, before its first simulation, and a refused run changes nothing under its build
-folder. No test here starts ngspice: a deck that would run fails the test."""
 import json
 import shutil
 import subprocess
@@ -302,3 +299,38 @@ def test_a_bug_still_traces_back(tmp_path, built, monkeypatch):
     monkeypatch.setattr(cli, "cmd_fit", unnamed)
     with pytest.raises(OSError):
         cli.main(["fit", "--build", str(built)])
+
+
+def lines_kit(build: Path, *more: str) -> list[str]:
+    return ["lines-kit", "--build", str(build), "--wires", str(build / "wires"), *more]
+
+
+@pytest.fixture
+def drivers(monkeypatch):
+    from test_kit_lines import drivers_with
+    monkeypatch.setattr(checks, "load", lambda path: drivers_with())
+
+
+def test_lines_kit_with_wires_of_another_corner_is_refused(tmp_path, built, drivers, capsys):
+    shutil.copy(built / "wires" / "ss.json", built / "wires" / "tt.json")
+    before = snapshot(tmp_path)
+    assert cli.main(lines_kit(built, "--corner", "tt")) == 1
+    assert "'ss'" in refused(capsys, "lines-kit")
+    assert snapshot(tmp_path) == before
+
+
+def test_lines_kit_without_its_committed_sets_is_refused_before_its_study(tmp_path, built, drivers, capsys):
+    (tmp_path / "fits").mkdir()
+    before = snapshot(tmp_path)
+    assert cli.main(lines_kit(built, "--corner", "tt", "--fits", str(tmp_path / "fits"))) == 1
+    assert "kit_local_tt.json: no fitted set" in refused(capsys, "lines-kit")
+    assert snapshot(tmp_path) == before
+
+
+def test_lines_kit_without_a_corner_names_the_two_ways_to_give_one(tmp_path, built, drivers, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert cli.main(lines_kit(built)) == 1
+    assert refused(capsys, "lines-kit") == "netcorr lines-kit: no corner: give --corner or set SIGNOFF_CORNER"
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert cli.main(lines_kit(built)) == 1
+    assert "no kit domain at corner 'ff'" in refused(capsys, "lines-kit")

@@ -1,4 +1,3 @@
-"""make setup's check of the Python, run in a copy of the Makefile and pyproject (no venv is made)."""
 import importlib.util
 import os
 import shutil
