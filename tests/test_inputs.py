@@ -185,7 +185,6 @@ def make_commands(*targets: str) -> dict[str, str]:
     return {k: " ; ".join(v) for k, v in found.items()}
 
 
-@pytest.mark.skipif(shutil.which("make") is None, reason="make is not on PATH")
 def test_make_names_reports_for_the_named_run_alone():
     # the named run's targets name reports/: make char and the wires it extracts first, make fit's
     # held-out paper study and fit, make driver-rule and the estimates it commits
