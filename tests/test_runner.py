@@ -316,6 +316,13 @@ def test_jobs_follow_the_cpu_affinity(tmp_path, monkeypatch):
     assert "3 workers on 2 cores" in cli._lines_run("netcorr lines", Runner(tmp_path / "build", jobs=3).jobs)
 
 
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, True])
+def test_workers_below_one_or_not_whole_fail(tmp_path, jobs):
+    with pytest.raises(SpiceError, match="a whole number of 1 or more"):
+        Runner(tmp_path / "build", jobs=jobs)
+    assert Runner(tmp_path / "build", jobs=1).jobs == 1
+
+
 @pytest.mark.parametrize("text, fault", [
     ('{"deck": "rc_garbled", "results": {"p0": {"d_rise": 6.9', "not JSON"),      # cut short
     ("NETCORR id=p0 d_rise=6.9e-10\n", "not JSON"),

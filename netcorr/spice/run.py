@@ -308,6 +308,8 @@ class Runner:
         self.build = Path(build)
         self.cache = self.build / "cache"
         self.runs = self.build / "runs" / lane if lane else self.build / "runs"
+        if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+            raise SpiceError(f"ngspice workers {jobs!r}: a whole number of 1 or more")
         self.jobs = jobs or cores()
         self.exe = exe
         self.started = 0          # ngspice processes this runner started
