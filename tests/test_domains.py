@@ -125,6 +125,7 @@ def test_study_files_missing_or_garbled(tmp_path):
     (tmp_path / "lines" / "paper_training.json").write_text("{not json")
     with pytest.raises(FitError):
         domains.fit_all(tmp_path, tmp_path / "fits")
+    assert not (tmp_path / "fits").exists()
 
 
 def write_studies(tmp_path, coef=KNOWN):

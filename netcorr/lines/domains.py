@@ -262,9 +262,10 @@ def candidates(build: Path, corners=kit.CORNERS) -> list[dict]:
 
 def fit_all(build: Path, out: Path = FITS, corners=kit.CORNERS) -> dict[str, dict]:
     """Every domain's fit; out/DOMAIN.json for each domain whose every bin fitted."""
+    found = studies(build, corners)
     out.mkdir(parents=True, exist_ok=True)
     summary = {}
-    for name, key, training, judged_points, stamp in studies(build, corners):
+    for name, key, training, judged_points, stamp in found:
         parts = fit_domain(name, training, BINS[key], stamp)
         path = out / f"{name}.json"
         if parts["fitted"] is None:
