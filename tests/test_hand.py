@@ -8,7 +8,7 @@ import pytest
 from netcorr.char.bench import conditions
 from netcorr.drivers import checks, models
 from netcorr.drivers.ceff import DriverTable, PiModel, stage
-from netcorr.drivers.lineload import RAMP_LEAD, source_shift, thevenin_line_deck
+from netcorr.char.lineload import RAMP_LEAD, source_shift, thevenin_line_deck
 from netcorr.drivers.thevenin import thevenin_delay_slew
 from netcorr.kit import Kit, full_name
 from netcorr.spice.run import Runner, SpiceError

@@ -11,7 +11,7 @@ from netcorr.drivers.checks import (SEEN_LINES, bound_ratio, fit_loads, judge, s
                                   unseen_loads, worst)
 from netcorr.drivers.checks import load as load_drivers
 from netcorr.drivers.output import Curve, Discharge, EdgeResult, Supply, edge_json
-from netcorr.drivers.lineload import ladder_text, thevenin_line_deck
+from netcorr.char.lineload import ladder_text, thevenin_line_deck
 from netcorr.drivers.thevenin import fit_thevenin, thevenin_delay_slew
 from netcorr.kit import Kit
 from netcorr.spice.run import SpiceError, run_deck
@@ -312,7 +312,7 @@ def test_judge_needs_a_check():
 
 def test_line_deck_text(tmp_path):
     from netcorr.char.bench import conditions
-    from netcorr.drivers.lineload import line_deck
+    from netcorr.char.lineload import line_deck
     kit = Kit()
     cond = conditions(kit, "tt", tmp_path)
     netlist = tmp_path / "cell.spice"

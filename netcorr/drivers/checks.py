@@ -15,7 +15,7 @@ from ..char.bench import Conditions, spice_num
 from .ceff import CeffError, DriverTable, PiModel, Stage, far_end
 from .output import Curve, EdgeResult, edge_from_json, edge_json
 from .resistance import CANDIDATES, CHOSEN, RULES, TABLE, Rule, fixed_r, lumped_refusals, settle
-from .lineload import ramp_start, shifted_note, source_shift, thevenin_line_deck
+from ..char.lineload import ramp_start, shifted_note, source_shift, thevenin_line_deck
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PinCap
 from .thevenin import fit_thevenin, thevenin_delay_slew

@@ -5,13 +5,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..char import nldm, pincap
+from ..char import lineload, nldm, pincap
 from ..char.bench import Conditions, cell_netlist
 from ..kit import Kit, full_name
 from ..seq import gate, tables as seq_tables
 from ..seq.vectors import flop
 from ..spice.run import Runner
-from . import checks, joint, lineload, output, resistance
+from . import checks, joint, output, resistance
 from .ceff import CeffError, far_end
 
 # the cells whose far-end transitions on the fresh lines must lie on the slew axis at both corners

@@ -3,7 +3,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from ..drivers.lineload import ladder_text
+from ..char.lineload import ladder_text
 from ..model.unified import Ratios
 from ..spice.run import Deck, SpiceError, fill, template
 

@@ -8,7 +8,7 @@ from ..kit import Kit
 from ..spice.run import Deck, SpiceError, fill, template
 from ..wires.ladder import LineLoad
 from ..char.bench import Conditions, full_name, instance_of, spice_num
-from ..drivers.lineload import ladder_text
+from ..char.lineload import ladder_text
 from ..char.steps import first_lines, update_lines
 
 GAP = 1e-12             # least time between one edge's end and the next edge's start on a pin

@@ -11,7 +11,7 @@ from ..spice.run import Runner, SpiceError
 from ..wires.ladder import LineLoad
 from ..char import nldm
 from ..char.bench import Conditions, cell_netlist, full_name, settled
-from ..drivers.lineload import line_timing
+from ..char.lineload import line_timing
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
 from .search import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,

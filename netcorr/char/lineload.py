@@ -6,9 +6,9 @@ from pathlib import Path
 from ..kit import Kit
 from ..spice.run import Deck, Runner, SpiceError, fill, template
 from ..wires.ladder import LineLoad
-from ..char.bench import Conditions, arc_instance, check_point, full_name, spice_num
-from ..char.nldm import SETTLE_TAUS, _timing
-from ..char.steps import first_lines, update_lines
+from .bench import Conditions, arc_instance, check_point, full_name, spice_num
+from .nldm import SETTLE_TAUS, _timing
+from .steps import first_lines, update_lines
 
 QUANTITIES = ("d_rise", "d_fall", "s_rise", "s_fall")
 
