@@ -59,7 +59,7 @@ driver-rule: wires
 
 # Old and new step rules side by side on one buf_8 row and one dfrtp_4 clock-to-Q row (the budget document records it).
 bench-char: setup
-	$(BIN)/python -m netcorr.char.benchmark
+	$(BIN)/python -m netcorr.library.benchmark
 
 # CI's line studies: the paper domain's held-out points and named line, then the kit domain's
 # held-out points at each corner (from the drivers that make char fitted), each judged with the

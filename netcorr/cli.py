@@ -7,7 +7,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from .char.characterise import DEFAULT_CELLS
+from .library.characterise import DEFAULT_CELLS
 from .drivers.models import RULE_CELLS
 from .lines.survivors import SURVIVOR_FILE
 
@@ -19,7 +19,7 @@ REPORTS_HELP = "folder of the reports (default: BUILD/reports; the named run's m
 
 
 def cmd_char(args) -> int:
-    from .char.characterise import Request, characterise
+    from .library.characterise import Request, characterise
 
     request = Request(corner=args.corner, cells=_names(args.cells), sampled=_names(args.sampled),
                       check_slews=args.check_slews, constraints=args.constraints, liberty=not args.no_liberty,
@@ -46,9 +46,9 @@ def cmd_driver_rule(args) -> int:
     from .drivers.checks import choose, training_summary
     from .drivers.models import ESTIMATED_CELLS, estimates, training_study
     from .files import atomic_write
-    from .drivers.report import write_rule_report
     from .drivers.resistance import CHOSEN
     from .files import revision
+    from .library.report import write_rule_report
     from .spice.run import Runner, cores, ngspice_version
 
     # every input before the first simulation

@@ -224,7 +224,7 @@ def test_char_with_no_constraints_must_write_no_liberty(capsys):
     ("full", False, ("ff",), ()),
 ])
 def test_the_sample_liberty_says_what_its_sequential_tables_leave_out(constraints, gating, kinds, notes):
-    from netcorr.char import characterise as char
+    from netcorr.library import characterise as char
     request = char.Request(corner="tt", cells=("dfrtp_4",), constraints=constraints, gating=gating)
     assert ("--no-gating" in request.options()) == (not gating)
     note = char._note(request, [SimpleNamespace(kind=k) for k in kinds])

@@ -252,7 +252,7 @@ def test_the_hand_check_fails_with_no_cell_in_full():
 
 def test_characterise_checks_the_hand_line_before_any_simulation(tmp_path, monkeypatch):
     """A garbled hand-check line stops the corner's run before its first simulation."""
-    from netcorr.char import characterise as char
+    from netcorr.library import characterise as char
     from netcorr.wires.line import save_lines
     save_lines([replace(x, style="ngspice()") for x in WIRES], tmp_path / "wires" / "tt.json", corner="tt", style="ngspice()")
     monkeypatch.setattr(checks, "HAND_FILE", hand_file(tmp_path, "garbled ="))
@@ -269,7 +269,7 @@ def test_characterise_checks_the_hand_line_before_any_simulation(tmp_path, monke
 
 
 def test_the_report_names_a_shifted_stage():
-    from netcorr.drivers.report import shift_note
+    from netcorr.library.report import shift_note
     rise = dict(cell="buf_4", edge="rise", lumped=dict(t0=-12.5 * PS, shift=22.5 * PS))
     fall = dict(cell="buf_4", edge="fall", lumped=dict(t0=8 * PS, shift=0.0))
     assert shift_note([fall, dict(fall, lumped=dict(t0=8 * PS))]) == []      # a file from before shifts

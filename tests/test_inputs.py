@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from netcorr import cli
-from netcorr.char import characterise as char_module
+from netcorr.library import characterise as char_module
 from netcorr.char import startup as startup_module
 from netcorr.drivers import checks
 from netcorr.spice import run as run_module

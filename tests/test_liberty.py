@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from netcorr.char.liberty import write_library
+from netcorr.library.liberty import write_library
 from netcorr.char.nldm import ArcTables, miss_ratio
 from netcorr.char.pincap import PinCap, from_charges
 from netcorr.char.table import bilinear

@@ -307,7 +307,7 @@ def test_key_of_a_deck_whose_file_went_missing(tmp_path, monkeypatch):
 def test_jobs_follow_the_cpu_affinity(tmp_path, monkeypatch):
     import os
     from netcorr import cli
-    from netcorr.char.characterise import run_name
+    from netcorr.library.characterise import run_name
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
     runner = Runner(tmp_path / "build")
     assert runner.jobs == 2

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from netcorr.char.bench import conditions, netlist_copy, spice_num
-from netcorr.char.benchmark import worst_change
+from netcorr.library.benchmark import worst_change
 from netcorr.char.nldm import LOAD_AXIS, QUANTITIES, SLEW_AXIS, nldm_deck
 from netcorr.seq.bench import STEP_SKEW, seq_deck
 from netcorr.seq.tables import CLEAR_QUANTITIES, CLOCK_QUANTITIES, _nldm_values, clock_to_q_point, row_deck

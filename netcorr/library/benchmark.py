@@ -7,10 +7,10 @@ import sys
 import time
 from pathlib import Path
 
+from ..char.bench import conditions, netlist_copy
+from ..char.nldm import LOAD_AXIS, QUANTITIES, _timing, nldm_deck
 from ..kit import Kit
 from ..spice.run import Runner, run_deck
-from .bench import conditions, netlist_copy
-from .nldm import LOAD_AXIS, QUANTITIES, _timing, nldm_deck
 from ..seq.tables import CLOCK_QUANTITIES, _nldm_values, probe_settle_ohm, row_deck
 from ..seq.vectors import flop
 

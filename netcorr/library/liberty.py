@@ -2,14 +2,14 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..char.nldm import LIBERTY_NAME, ArcTables
+from ..char.pincap import PinCap
 from ..kit import ClockGate, Header, corner_of
 from ..seq.function import Expression
-from .nldm import LIBERTY_NAME, ArcTables
-from .pincap import PinCap
 
 _CAP_UNITS = {1e-12: "pf", 1e-15: "ff"}
 
-GENERATOR = "netcorr/char/liberty.py (netcorr char)"
+GENERATOR = "netcorr/library/liberty.py (netcorr char)"
 
 
 def _num(x: float) -> str:

@@ -9,15 +9,15 @@ from datetime import date
 from pathlib import Path
 
 from .. import inputs
+from ..char import nldm, pincap
+from ..char.bench import Conditions, conditions
 from ..drivers import checks, models
-from ..drivers.report import write_driver_report
 from ..files import revision
 from ..kit import Kit, full_name
 from ..seq import tables as seq_tables
 from ..spice.run import Runner, cores, ngspice_version
-from . import liberty, nldm, pincap
-from .bench import Conditions, conditions
-from .report import write_char_report, write_flop_report
+from . import liberty
+from .report import write_char_report, write_driver_report, write_flop_report
 
 # every drive strength of the repeaters (architecture §5), buf_8 and clkbuf_8 the paths', the flops,
 # the latch and the clock gate
