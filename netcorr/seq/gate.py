@@ -11,8 +11,8 @@ from ..char.nldm import LOAD_AXIS, SLEW_AXIS
 from ..char.pincap import PIN_SLEW, from_charges
 from .bench import Measure, Point, Wave, seq_deck
 from .search import (BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, CONSTRAINT_STEP, MARGIN, RESOLUTION,
-                     SETTLE, SIDE_SLEW, STORE, Group, SearchError, bracket, centre, least_pulse, measures_between,
-                     outcome, pulse_width, ramp, search)
+                     SETTLE, SIDE_SLEW, STORE, Group, SearchError, bracket, centre, constraint_search, least_pulse,
+                     measures_between, outcome, pulse_width, ramp, search)
 from .tables import CONSTRAINT_GRIDS, FlopTables, constraint_check_decks, pulse_check_decks, run_checks
 
 KINDS = ("setup", "hold")
@@ -120,24 +120,15 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, 
     transition x enable transition."""
     deck_of = _deck_of(kit, cond, g, netlist, "gating check search")
     jobs = [gate_case(kind, edge) for kind in KINDS for edge in ("rise", "fall")]
-    groups = []
-    for case in jobs:
-        def point_of(key, x, pid, case=case):
-            i, j = key
-            return gating_point(g, cond, case, x, related[i], constrained[j], pid)
-        for i in range(len(related)):
-            keys = [(i, j) for j in range(len(constrained))]
-            groups.append(Group(_group_name(g, case, i, cond), keys, point_of, _judge(cond), deck_of,
-                                {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
-    found = search(runner, groups, f"gating checks {g.cell} {cond.corner}")
-    tables = []
-    for case in jobs:
-        result = {key: r for i in range(len(related)) for key, r in found[_group_name(g, case, i, cond)].items()}
-        values = [[result[(i, j)]["value"] for j in range(len(constrained))] for i in range(len(related))]
-        tables.append(dict(pin=g.enable, related=g.clock, related_edge="rise", kind=case["kind"], edge=case["edge"],
-                           related_slews=list(related), constrained_slews=list(constrained), values=values,
-                           cases=[dict(case=case, values=values, rounds=max(r["rounds"] for r in result.values()))]))
-    return tables
+    # one case a table, so its values are the case's
+    searched = constraint_search(runner, cond, deck_of, [
+        ([case], lambda n, i, case=case: _group_name(g, case, i, cond),
+         lambda case, x, a, b, pid: gating_point(g, cond, case, x, a, b, pid))
+        for case in jobs], related, constrained, f"gating checks {g.cell} {cond.corner}")
+    return [dict(pin=g.enable, related=g.clock, related_edge="rise", kind=case["kind"], edge=case["edge"],
+                 related_slews=list(related), constrained_slews=list(constrained), values=values,
+                 cases=[dict(case=case, values=values, rounds=detail["rounds"])])
+            for case, (values, (detail,)) in zip(jobs, searched, strict=True)]
 
 
 def _group_name(g: ClockGate, case: dict, i: int, cond: Conditions) -> str:

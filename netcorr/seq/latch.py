@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import math
 from pathlib import Path
 
 from ..kit import Kit
@@ -8,7 +7,7 @@ from ..spice.run import Runner
 from ..char.bench import Conditions
 from .bench import GRID, Point, Wave, seq_deck
 from .search import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, CONSTRAINT_STEP, MARGIN, RESOLUTION, SETTLE,
-                     SIDE_SLEW, Group, SearchError, bracket, centre, measures_between, outcome, ramp, search)
+                     SIDE_SLEW, SearchError, bracket, centre, constraint_search, measures_between, ramp)
 from .vectors import Case, Flop
 
 KINDS = ("setup", "hold")
@@ -77,39 +76,15 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
     """Setup and hold of the data against the enable's fall, per edge of the data, over enable
     transition x data transition."""
     deck_of = _deck_of(kit, cond, f, netlist, "latch constraint search")
-
-    def judge(meta, result, reference):
-        return outcome(cond, meta, result, reference)
-
     jobs = [(kind, edge, latch_cases(f, edge, kind)) for kind in KINDS for edge in ("rise", "fall")]
-    groups = []
-    for kind, edge, found in jobs:
-        for n, case in enumerate(found):
-            def point_of(key, x, pid, case=case, kind=kind):
-                i, j = key
-                return latch_point(f, cond, case, kind, x, related[i], constrained[j], pid)
-            for i in range(len(related)):
-                keys = [(i, j) for j in range(len(constrained))]
-                groups.append(Group(_group_name(f, kind, edge, n, i, cond), keys, point_of, judge, deck_of,
-                                    {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
-    found_all = search(runner, groups, f"latch constraints {f.seq.cell} {cond.corner}")
-    tables = []
-    for kind, edge, found in jobs:
-        values = [[-math.inf] * len(constrained) for _ in related]
-        detail = []
-        for n, case in enumerate(found):
-            result = {key: r for i in range(len(related))
-                      for key, r in found_all[_group_name(f, kind, edge, n, i, cond)].items()}
-            for (i, j), r in result.items():
-                values[i][j] = max(values[i][j], r["value"])
-            detail.append(dict(case=case.record(),
-                               values=[[result[(i, j)]["value"] for j in range(len(constrained))]
-                                       for i in range(len(related))],
-                               rounds=max(r["rounds"] for r in result.values())))
-        tables.append(dict(pin=f.data[0], related=f.clock, related_edge="fall", kind=kind, edge=edge,
-                           related_slews=list(related), constrained_slews=list(constrained), values=values,
-                           cases=detail))
-    return tables
+    searched = constraint_search(runner, cond, deck_of, [
+        (found, lambda n, i, kind=kind, edge=edge: _group_name(f, kind, edge, n, i, cond),
+         lambda case, x, a, b, pid, kind=kind: latch_point(f, cond, case, kind, x, a, b, pid))
+        for kind, edge, found in jobs], related, constrained, f"latch constraints {f.seq.cell} {cond.corner}")
+    return [dict(pin=f.data[0], related=f.clock, related_edge="fall", kind=kind, edge=edge,
+                 related_slews=list(related), constrained_slews=list(constrained), values=values,
+                 cases=[dict(case=case.record(), **c) for case, c in zip(found, detail, strict=True)])
+            for (kind, edge, found), (values, detail) in zip(jobs, searched, strict=True)]
 
 
 def _group_name(f: Flop, kind: str, edge: str, n: int, i: int, cond: Conditions) -> str:

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from dataclasses import asdict, dataclass
 
 from ..spice.run import Runner, SpiceError
@@ -386,3 +387,39 @@ def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
                           f"{ROUNDS} rounds, among them {open_keys[0]}")
     return {name: {key: dict(value=s.hi, reference=s.reference, rounds=s.rounds, tries=tries[name][key])
                    for key, s in keys.items()} for name, keys in state.items()}
+
+
+def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, related, constrained,
+                      stage: str) -> list[tuple[list[list[float]], list[dict]]]:
+    """Constraint tables over related x constrained transition, found by one search: a group a
+    case and related transition, so that a round's processes fill the cores. ``jobs`` are the
+    tables, each (its cases, (n, i) -> the group name of case n at related transition i,
+    (case, x, related transition, constrained transition, pid) -> (Point, meta)). Returns each
+    table's values, the largest over its cases, and each case's own values and rounds."""
+    def judge(meta, result, reference):
+        return outcome(cond, meta, result, reference)
+
+    groups = []
+    for found, name, point in jobs:
+        for n, case in enumerate(found):
+            def point_of(key, x, pid, case=case, point=point):
+                i, j = key
+                return point(case, x, related[i], constrained[j], pid)
+            for i in range(len(related)):
+                keys = [(i, j) for j in range(len(constrained))]
+                groups.append(Group(name(n, i), keys, point_of, judge, deck_of,
+                                    {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
+    found_all = search(runner, groups, stage)
+    out = []
+    for found, name, _ in jobs:
+        values = [[-math.inf] * len(constrained) for _ in related]
+        detail = []
+        for n, _ in enumerate(found):
+            result = {key: r for i in range(len(related)) for key, r in found_all[name(n, i)].items()}
+            for (i, j), r in result.items():
+                values[i][j] = max(values[i][j], r["value"])
+            detail.append(dict(values=[[result[(i, j)]["value"] for j in range(len(constrained))]
+                                       for i in range(len(related))],
+                               rounds=max(r["rounds"] for r in result.values())))
+        out.append((values, detail))
+    return out

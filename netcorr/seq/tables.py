@@ -15,7 +15,8 @@ from ..char.lineload import line_timing
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
 from .search import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,
-                     clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome, ramp, search)
+                     clear_pulse_point, clock_pulse_point, constraint_point, constraint_search, least_pulse, outcome,
+                     ramp, search)
 from .bench import Measure, Point, Wave, seq_deck
 from ..char.steps import next_tmax
 from .vectors import Case, Flop, PulseCase, cases, flop, pulse_cases
@@ -244,36 +245,14 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
     if f.clear:
         for kind, found in recovery_cases(f).items():
             jobs.append((f.clear, kind, found[0].edge, found))
-    def judge(meta, result, reference):
-        return outcome(cond, meta, result, reference)
-
-    # a group a case and clock transition, so that a round's processes fill the cores
-    groups = []
-    for pin, kind, edge, found in jobs:
-        for n, case in enumerate(found):
-            def point_of(key, x, pid, case=case, kind=kind):
-                i, j = key
-                return constraint_point(f, cond, case, kind, x, related[i], constrained[j], pid)
-            for i in range(len(related)):
-                keys = [(i, j) for j in range(len(constrained))]
-                groups.append(Group(f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}", keys, point_of, judge,
-                                    deck_of, {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
-    found_all = search(runner, groups, f"constraints {f.seq.cell} {cond.corner}")
-    tables = []
-    for pin, kind, edge, found in jobs:
-        values = [[-math.inf] * len(constrained) for _ in related]
-        detail = []
-        for n, case in enumerate(found):
-            result = {key: r for i in range(len(related))
-                      for key, r in found_all[f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}"].items()}
-            for (i, j), r in result.items():
-                values[i][j] = max(values[i][j], r["value"])
-            detail.append(dict(case=case.record(), values=[[result[(i, j)]["value"] for j in range(len(constrained))]
-                                                                for i in range(len(related))],
-                               rounds=max(r["rounds"] for r in result.values())))
-        tables.append(dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(related),
-                           constrained_slews=list(constrained), values=values, cases=detail))
-    return tables
+    searched = constraint_search(runner, cond, deck_of, [
+        (found, lambda n, i, pin=pin, kind=kind, edge=edge: f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}",
+         lambda case, x, a, b, pid, kind=kind: constraint_point(f, cond, case, kind, x, a, b, pid))
+        for pin, kind, edge, found in jobs], related, constrained, f"constraints {f.seq.cell} {cond.corner}")
+    return [dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(related),
+                 constrained_slews=list(constrained), values=values,
+                 cases=[dict(case=case.record(), **c) for case, c in zip(found, detail, strict=True)])
+            for (pin, kind, edge, found), (values, detail) in zip(jobs, searched, strict=True)]
 
 
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
