@@ -203,18 +203,21 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/kit.py           kit paths, corners, Liberty header reader, model include
     netcorr/spice/           run.py (runner, cache), progress.py, measure.py, templates/*.sp
     netcorr/wires/           draw.py (.mag writer), extract.py (Magic), tech.py, line.py (r c l Z0 tf), ladder.py
+    netcorr/char/            nldm.py, steps.py, pincap.py, bench.py, lineload.py (the line-load bench that the
+                             buffers, the flops and the drivers' checks share), table.py, startup.py; extracted.py
+                             and gap.py (the corner gap)
+    netcorr/seq/             the flops: function.py (Liberty functions), vectors.py (the benches' input vectors),
+                             bench.py (decks), search.py (the lockstep search), tables.py (clock-to-Q, constraints,
+                             pulse widths, the Q line loads), latch.py and gate.py (the latch and the clock gate)
+    netcorr/drivers/         output.py (the DC output characteristic), ceff.py, thevenin.py, joint.py (Ro and Co),
+                             resistance.py, checks.py (unseen lines, hand checks), models.py (driver files); the
+                             hand check's own committed line in tests/cases/drivers/hand_line.toml
+    netcorr/library/         characterise.py (one corner's run), liberty.py, report.py (the char, flop and driver
+                             reports), benchmark.py (make bench-char)
+    netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
     netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), exact.py (the
                              exact line), kit.py (kit domain), domains.py (samples, bins, fits, refit check),
                              survivors.py (a review's survivors), report.py, fitreport.py
-    netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
-    netcorr/char/            characterise.py (one corner's characterisation), nldm.py, steps.py, pincap.py,
-                             liberty.py, report.py, startup.py, benchmark.py; extracted.py and gap.py (the corner gap)
-    netcorr/seq/             the flops: function.py (Liberty functions), vectors.py (the benches' input vectors),
-                             bench.py (decks), search.py (the lockstep search), tables.py (clock-to-Q, constraints,
-                             pulse widths, the Q line loads)
-    netcorr/drivers/         output.py (the DC output characteristic), ceff.py, thevenin.py, joint.py (Ro and Co),
-                             lineload.py, checks.py (unseen lines, hand checks), models.py (driver files); the
-                             hand check's own committed line in tests/cases/drivers/hand_line.toml
     netcorr/yosys.py         Yosys mapping of a small design onto a written Liberty
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
@@ -226,6 +229,11 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     reports/                 committed short reports (generated; each names its run)
     doc/                     design_review.rst (the design review table), budget.rst
     tests/                   pytest; cases/ (inputs the project writes, wires/*.mag among them); fixtures/; faults/
+
+Imports run down the stages as listed: char/ imports neither seq/ nor drivers/, seq/ does not
+import drivers/, and library/ (the corner's run, the Liberty and the reports, which read all
+three) stands above them; tests/test_layers.py walks the package's imports and fails on one
+that runs up.
 
 The plan is the architecture document of the project (*elongated-net-correlator:
 architecture*); the design review's findings, each with its severity and the test or
