@@ -12,23 +12,23 @@ earlier runs follow, each with the figures that later issues used.
 
    * - stage
      - plan's share
-     - run W, 2 cores
+     - run Y, 2 cores
      - share from run T
    * - installs (apt, pip into ``.venv``)
      - 2 min
-     - 1.4 min (84 s)
+     - 0.5 min (31 s)
      - 2 min
-   * - unit tests (``make test``, 842 tests)
+   * - unit tests (``make test``, 993 tests)
      - 4 min
-     - 3.6 min (218 s)
+     - 1.6 min (95 s)
      - 4 min
    * - characterisation of CI's sample (``make char-sample``)
      - 22 min
-     - 29.4 min (1765 s)
+     - 13.7 min (824 s)
      - 23 min
    * - line studies, held-out points (``make lines``)
      - 8 min
-     - 10.3 min (615 s)
+     - 4.5 min (269 s)
      - 10 min
    * - paths, CI's sample
      - 10 min
@@ -36,11 +36,11 @@ earlier runs follow, each with the figures that later issues used.
      - 10 min
    * - signoff checks other than faults
      - 4 min
-     - 0.5 min (28 s)
+     - 0.2 min (10 s)
      - 2 min
    * - faults (five, side by side)
      - 8 min
-     - 5.2 min (312 s)
+     - 2.6 min (156 s)
      - 6 min
    * - margin
      - 2 min
@@ -48,13 +48,68 @@ earlier runs follow, each with the figures that later issues used.
      - 3 min
    * - **total**
      - **60 min**
-     - **50.4 min (3024 s)**
+     - **23.1 min (1386 s)**
      - **60 min**
 
-Run W ends at 50.4 minutes; with the paths' 10 minutes that is 60.4, over the 60. The
-characterisation is 6.4 minutes over its share and the line studies 0.3 minutes over
-theirs. The paths issue adds its stage only with a redesign that brings the whole back
-under 60 (see runs U, V and W).
+Run Y ends at 23.1 minutes, on a machine whose ngspice runs the same decks in about 0.42
+of run W's CPU time (936 s against 2219 s for the 423 processes of CI's sample at tt). The
+shares from run T stand; run W, on the slower machine, is the figure to plan the paths'
+stage against (50.4 minutes, 60.4 with the paths' 10).
+
+Runs X and Y: review survivors, bad inputs, the hand check, imports down the stages
+----------------------------------------------------------------------------------------
+
+Each is ``.ci/run`` on a cold clone with the settings of run P (``HOME`` an empty folder,
+``CI=true``, ``taskset -c 0,1``), nothing else on cores 0 and 1, and each ended with
+``SIGNOFF PASS`` and a clean pending check. The stages are the same as in run W; the kit
+bench adds the survivor's three decks at tt, and the corner's run adds the hand check's
+own line in place of a fresh one.
+
+- **Run X** (9a02068), the survivor, the one-line errors, the cache and set-up checks and
+  the hand check's own line: 1311 s.
+- **Run Y** (765d80e), the same with the corner's run and its writers in ``library/``:
+  1386 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - run X
+     - run Y
+   * - apt and pip installs
+     - 36 s
+     - 31 s
+   * - ``make test``
+     - 93 s, 978 tests
+     - 95 s, 993 tests
+   * - ``make char-sample``, tt: tables, pin capacitance and line loads; drivers and checks
+     - 415 s and 39 s; 878 s of ngspice in 423 processes
+     - 443 s and 43 s; 936 s of ngspice in 423 processes
+   * - ``make char-sample``, ss: the same, no Liberty
+     - 273 s and 35 s; 628 s of ngspice in 240 processes
+     - 294 s and 35 s; 677 s of ngspice in 240 processes
+   * - ``make char-sample`` in all, with the wires
+     - 771 s
+     - 824 s
+   * - ``make lines``: the paper domain (63 processes), the kit domain at tt (111, the
+       survivor's among them) and at ss (112)
+     - 265 s; 324 s, 63 s and 60 s of ngspice
+     - 269 s; 333 s, 63 s and 59 s of ngspice
+   * - ``signoff run`` whole; the five faults side by side
+     - 145 s; 133 s
+     - 166 s; 156 s
+   * - ``make pending``
+     - under 1 s
+     - under 1 s
+   * - **total**
+     - **1311 s**
+     - **1386 s**
+
+Both runs started the same ngspice processes at each step. The move into ``library/`` left
+every deck text and cache key as it was: a tt characterisation of buf_1, dfrtp_4, dlxtp_1
+and dlclkp_2 (CI's four slews, constraints at the checked point) made on 9a02068 and run
+again by the moved code found all 553 decks in the cache and started none. The same decks
+took 7 % more ngspice CPU in run Y, so the 75 s between the runs is the machine's spread.
 
 Runs U, V and W: the latch and the clock gate
 ---------------------------------------------
