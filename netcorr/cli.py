@@ -158,15 +158,14 @@ def _paper_gate(result: dict, fits: Path) -> int:
 
 
 def cmd_lines_kit(args) -> int:
+    from . import inputs
     from .drivers.checks import load
     from .lines import kit, survivors
-    from .lines.study import StudyError
     from .lines.domains import (BINS, committed, differences, domain_name, fit_domain, gate, kit_judged, kit_samples,
-                                kit_stamp, untrained)
-    from .model.fit import FitError, Sample, judged, worst
+                                kit_stamp)
+    from .model.fit import Sample, judged, worst
     from .model.unified import PAPER
-    from .spice.run import Runner, SpiceError
-    from .wires.line import WireError, load_lines
+    from .spice.run import Runner
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
     if corner is None:
         print("netcorr lines-kit: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
@@ -178,25 +177,17 @@ def cmd_lines_kit(args) -> int:
     build = Path(args.build)
 
     # every input before the first simulation
-    try:
-        drivers = load(build / "char" / corner / "drivers.json")
-        lines = load_lines(Path(args.wires) / f"{corner}.json", corner)
-        found = survivors.read(Path(args.survivors))
-        mine = survivors.at(found, corner)
-        survivor_points = [(s.layer_class, s.point(lines)) for s in mine]
-        fitted = {} if args.study_only else {
-            c: committed(domain_name(c, corner), Path(args.fits), kit_stamp(c, corner)) for c in kit.LAYER_CLASSES}
-    except (FitError, SpiceError, WireError, ValueError) as e:
-        print(f"netcorr lines-kit: {e}", file=sys.stderr)
-        return 1
+    drivers = load(build / "char" / corner / "drivers.json")
+    lines = inputs.wires(Path(args.wires), corner)
+    mine = survivors.at(survivors.read(Path(args.survivors)), corner)
+    survivor_points = [(s.layer_class, s.point(lines)) for s in mine]
+    fitted = {} if args.study_only else {
+        c: committed(domain_name(c, corner), Path(args.fits), kit_stamp(c, corner)) for c in kit.LAYER_CLASSES}
+    inputs.ngspice()
 
     runner = Runner(build, jobs=args.jobs)
     sets = kit.WHOLE_STUDY if args.training else kit.HELDOUT_STUDY
-    try:
-        result = kit.study(runner, Path(args.wires), drivers, corner, sets, survivor_points)
-    except StudyError as e:
-        print(f"netcorr lines-kit: {e}", file=sys.stderr)
-        return 1
+    result = kit.study(runner, Path(args.wires), drivers, corner, sets, survivor_points)
     options = (" --training" if args.training else "") + (" --study-only" if args.study_only else "")
     result["run"] = _lines_run(f"netcorr lines-kit --corner {corner}{options}", runner.jobs)
     result["ngspice_cpu_s"] = runner.cpu_s
@@ -215,12 +206,6 @@ def cmd_lines_kit(args) -> int:
         rows = [judged(s, PAPER) for s in training + heldout]
         print(f"paper_{c}_worst_pct = {100 * worst(rows, key='abs_rel')['abs_rel']:.6g}")
         print(f"paper_{c}_median_pct = {100 * statistics.median(r['abs_rel'] for r in rows):.6g}")
-        if args.training:
-            try:
-                untrained(result, training, c, Path(args.survivors))
-            except FitError as e:
-                print(f"netcorr lines-kit: {e}", file=sys.stderr)
-                return 1
 
         # the committed sets on the held-out points
         if args.study_only:
@@ -367,14 +352,9 @@ def cmd_gap(args) -> int:
 
 
 def cmd_pending(args) -> int:
-    from .model.fit import FitError
     from .pending import check_pending, driver_rows, survivor_rows
     if args.driver_rows or args.survivor_rows:
-        try:
-            rows = driver_rows(Path(args.build)) if args.driver_rows else survivor_rows(Path(args.build))
-        except (ValueError, FitError) as e:
-            print(f"netcorr pending: {e}", file=sys.stderr)
-            return 1
+        rows = driver_rows(Path(args.build)) if args.driver_rows else survivor_rows(Path(args.build))
         print("\n".join(rows))
         return 0
     if not Path(args.file).is_file():

@@ -96,25 +96,26 @@ def _add(total: Runner, part: Runner):
     total.cpu_s += part.cpu_s
 
 
-def check_inputs(request: Request) -> tuple[Kit, list]:
+def check_inputs(request: Request) -> tuple[Kit, list, checks.HandLine]:
     """The kit, the corner and every cell in it, the corner's wires (extracted at that corner, in its
-    style), the driver checks' lines and ngspice: each read and checked before the run writes anything."""
+    style), the driver checks' lines, the hand check's own line and ngspice: each read and checked
+    before the run writes anything."""
     kit = inputs.kit(request.kit, [request.corner], request.cells + request.sampled)
     wires = inputs.wires(request.wires, request.corner)
     inputs.driver_lines(wires)
+    hand = checks.hand_line(wires)
     inputs.ngspice()
     if request.parasitics == "c":
         inputs.layouts(kit, request.cells + request.sampled)
         inputs.magic()
-    return kit, wires
+    return kit, wires, hand
 
 
 def characterise(request: Request) -> Summary:
     """Tables, pin capacitance, Liberty, driver models and reports of one corner."""
     build = Path(request.build)
-    kit, wires = check_inputs(request)
+    kit, wires, hand = check_inputs(request)
     cond = conditions(kit, request.corner, build, request.parasitics)
-    hand = checks.hand_line(wires)
     every = request.check_slews == "every"
     runner = Runner(build, jobs=request.jobs, lane=request.corner)
     run = run_name(request.corner, request.cells, runner.jobs, request.check_slews, request.sampled,

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..model.fit import FitError
-from ..wires.line import CLASSES, Line
+from ..wires.line import CLASSES, Line, WireError, find
 from .kit import CORNERS, LAYER_CLASSES, KitPoint
 
 SURVIVOR_FILE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "lines" / "survivors.toml"
@@ -29,11 +29,11 @@ class Survivor:
 
     def point(self, lines: list[Line]) -> KitPoint:
         """The survivor on the corner's extracted wire of its layer and width."""
-        wire = [x for x in lines if x.layer == self.layer and math.isclose(x.width_um, self.width_um, rel_tol=1e-9)]
-        if len(wire) != 1:
+        try:
+            w = find(lines, self.layer, self.width_um)
+        except WireError:
             raise ValueError(f"survivor {self.name}: no extracted {self.layer} wire of {self.width_um:g} um at "
-                             f"{self.corner}")
-        w = wire[0]
+                             f"{self.corner}") from None
         return KitPoint(self.name, w.layer, w.width_um, self.length_um, w.r, w.l, w.c, self.rtr_ohm,
                         self.trise_ps * 1e-12, self.cl_ff * 1e-15)
 
