@@ -105,7 +105,11 @@ own line in place of a fresh one.
      - **1311 s**
      - **1386 s**
 
-Both runs started the same ngspice processes at each step. The move into ``library/`` left
+**Run Z** (5cf28b0), after a tidy of the command line's input checks that changes no deck:
+1319 s, ``SIGNOFF PASS`` and a clean pending check (installs 29 s, tests 92 s,
+characterisation 791 s, line studies 264 s, ``signoff run`` 141 s).
+
+Runs X and Y started the same ngspice processes at each step. The move into ``library/`` left
 every deck text and cache key as it was: a tt characterisation of buf_1, dfrtp_4, dlxtp_1
 and dlclkp_2 (CI's four slews, constraints at the checked point) made on 9a02068 and run
 again by the moved code found all 553 decks in the cache and started none. The same decks
