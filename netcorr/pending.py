@@ -239,7 +239,7 @@ def survivor_rows(build: Path, survivor_file: Path = SURVIVOR_FILE) -> list[str]
         if row["ratio"] <= 1.0:
             continue
         p = row["point"]
-        rows.append(f"brief:survivors:{item}  a review's fresh point past the bound ({p['layer']} w{p['width_um']:g} "
+        rows.append(f"brief:survivors:{item}  a fresh point past the bound ({p['layer']} w{p['width_um']:g} "
                     f"um, {p['length_um']:.7g} um, Rtr {p['rtr']:.6g} ohm, Trise {1e12 * p['trise']:.6g} ps, CL "
                     f"{1e15 * p['cl']:.6g} fF), judged by the committed sets {row['sets']}: ngspice "
                     f"{1e12 * row['delay']:.3f} ps, model {1e12 * row['model']:.3f} ps, {survivor_error(row)}, "

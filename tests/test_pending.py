@@ -11,24 +11,35 @@ BRIEF = "brief:corner:ss  the ss corner is not characterised yet\n"
 CHECKED = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_1"]
 
 
-def misses(tmp_path, rows, corner="tt", drivers=(), checked=CHECKED, sampled=(), survivor_rel=0.01):
+def misses(tmp_path, rows, corner="tt", drivers=(), checked=CHECKED, sampled=(), survivor_rel=0.01, others=None):
     d = tmp_path / "build" / "char" / corner
     d.mkdir(parents=True, exist_ok=True)
     (d / "misses.json").write_text(json.dumps(rows))
     (d / "driver_misses.json").write_text(json.dumps(list(drivers)))
     (d / "checked.json").write_text(json.dumps({"cells": list(checked), "sampled": list(sampled)}))
-    study(tmp_path / "build", survivor_rel)
+    study(tmp_path / "build", survivor_rel, others=others)
     return tmp_path / "build"
 
 
-def study(build, rel, name="global_heldback_0", corner="tt", file="kit_heldout_tt.json"):
-    """A kit study at the committed survivor's corner, whose sets miss it by ``rel`` (bound 5 %)."""
-    point = dict(name=name, layer="met5", width_um=6.4, length_um=2535.058, r=1.0, l=1.0, c=1.0, rtr=178.077,
-                 trise=41.188e-12, cl=16.331e-15)
-    row = dict(name=name, layer_class="global", point=point, delay=60e-12, source="ladder", sets="kit_global_tt",
-               model=60e-12 * (1 + rel), rel=rel, ratio=abs(rel) / 0.05)
+def study(build, rel, name="global_heldback_0", file=None, others=None):
+    """Kit studies at the committed survivors' corners, whose sets miss the survivor ``name`` by ``rel``
+    and each other by its value in ``others``, 1 % where it has none (bound 5 %); ``file`` names the
+    study of ``name``'s corner."""
+    from netcorr.lines import survivors
+    found = survivors.read()
+    corner = next(s.corner for s in found if s.name == name)
+    rows = {}
+    for s in found:
+        r = rel if s.name == name else (others or {}).get(s.name, 0.01)
+        point = dict(name=s.name, layer=s.layer, width_um=s.width_um, length_um=s.length_um, r=1.0, l=1.0, c=1.0,
+                     rtr=s.rtr_ohm, trise=s.trise_ps * 1e-12, cl=s.cl_ff * 1e-15)
+        rows.setdefault(s.corner, []).append(
+            dict(name=s.name, layer_class=s.layer_class, point=point, delay=60e-12, source="ladder",
+                 sets=f"kit_{s.layer_class}_{s.corner}", model=60e-12 * (1 + r), rel=r, ratio=abs(r) / 0.05))
     (build / "lines").mkdir(parents=True, exist_ok=True)
-    (build / "lines" / file).write_text(json.dumps({"corner": corner, "survivors": [row]}))
+    for c, found_rows in rows.items():
+        target = file if file and c == corner else f"kit_heldout_{c}.json"
+        (build / "lines" / target).write_text(json.dumps({"corner": c, "survivors": found_rows}))
 
 
 def miss(cell, ratio, corner="tt"):
@@ -179,10 +190,13 @@ def test_committed_list_holds_no_accuracy_gate(tmp_path):
     drivers = [key.split(":", 2)[2].split("/") for _, key, _ in parse_rows(text) if key.startswith("brief:drivers:")
                and "/" in key]
     found = [driver_miss(c, 0.1, corner, edge) for c, corner, edge in drivers]
-    errors = [re.search(r"error ([+-][0-9.]+) %", reason).group(1) for _, key, reason in parse_rows(text)
-              if key.startswith("brief:survivors:")]
+    errors = {key.split(":", 2)[2].split("/")[0]: float(re.search(r"error ([+-][0-9.]+) %", reason).group(1)) / 100
+              for _, key, reason in parse_rows(text) if key.startswith("brief:survivors:")}
     assert errors, "the committed list holds no survivor row"
-    assert check_pending(text, misses(tmp_path, [], drivers=found, survivor_rel=float(errors[0]) / 100)) == []
+    name, rel = next(iter(errors.items()))
+    build = misses(tmp_path, [], drivers=found)
+    study(build, rel, name=name, others=errors)
+    assert check_pending(text, build) == []
 
 
 def test_driver_rows_carry_each_miss_and_fail_without_a_file(tmp_path):

@@ -32,10 +32,16 @@ def write(tmp_path, text):
     return path
 
 
-def test_the_committed_survivor_reads_with_its_inputs():
-    (s,) = survivors.read()
+def test_the_committed_survivors_read_with_their_inputs():
+    found = {s.name: s for s in survivors.read()}
+    assert sorted(found) == ["global_heldback_0"] + [f"global_leastrtr_{i}" for i in range(8)] + [
+        "intermediate_longline_0", "intermediate_longline_1", "intermediate_longline_2"]
+    s = found["global_heldback_0"]
     assert (s.name, s.layer_class, s.corner, s.layer) == ("global_heldback_0", "global", "tt", "met5")
     assert (s.width_um, s.length_um, s.rtr_ohm, s.trise_ps, s.cl_ff) == (6.4, 2535.058, 178.077, 41.188, 16.331)
+    s = found["intermediate_longline_2"]
+    assert (s.layer_class, s.corner, s.layer, s.width_um, s.length_um) == ("intermediate", "ss", "met3", 0.3, 5827.0)
+
 
 
 def test_a_survivor_point_takes_the_corners_wire(tmp_path):
@@ -165,20 +171,21 @@ def sample_of(p):
     return Sample(p.name, p.ratios(), p.tf, eq26_ramp_ratio(p.ratios(), PAPER) * p.tf)
 
 
-def test_the_fit_refuses_a_survivor_among_its_training_points():
-    (s,) = survivors.read()
+def test_the_fit_refuses_a_survivor_among_its_training_points(tmp_path):
+    path = write(tmp_path, ONE.replace("global_review_3", "global_heldback_0").replace("width_um = 1.6", "width_um = 6.4"))
+    (s,) = survivors.read(path)
     p = s.point([Line("met5", 6.4, r=MET5.r, c=MET5.c)])
     result = {"corner": "tt", "survivors": [dict(name=s.name, point=asdict(p))]}
     same = sample_of(replace(p, name="global_train_7"))
     other = sample_of(replace(p, name="global_train_8", length_um=1000.0))
-    domains.untrained(result, [other], "global")
-    domains.untrained(result, [other, same], "local")
+    domains.untrained(result, [other], "global", path)
+    domains.untrained(result, [other, same], "local", path)
     with pytest.raises(FitError, match="training point global_train_7 of global at tt is survivor global_heldback_0"):
-        domains.untrained(result, [other, same], "global")
+        domains.untrained(result, [other, same], "global", path)
     with pytest.raises(FitError, match="survivor global_heldback_0 stands among the training points"):
-        domains.untrained(result, [other, sample_of(replace(p, length_um=1000.0))], "global")
+        domains.untrained(result, [other, sample_of(replace(p, length_um=1000.0))], "global", path)
     with pytest.raises(FitError, match="the kit study at tt has no survivor global_heldback_0"):
-        domains.untrained({"corner": "tt", "survivors": []}, [other], "global")
+        domains.untrained({"corner": "tt", "survivors": []}, [other], "global", path)
 
 
 @pytest.mark.parametrize("rel, row, problem", [
@@ -228,7 +235,7 @@ def test_the_whole_study_stands_in_where_the_heldout_one_is_missing(tmp_path):
 def test_survivor_rows_carry_the_measured_error_and_pass_the_check(tmp_path):
     build = misses(tmp_path, [], survivor_rel=0.0525)
     (row,) = survivor_rows(build)
-    assert row.startswith("brief:survivors:global_heldback_0/tt  a review's fresh point past the bound (met5 w6.4 um, "
+    assert row.startswith("brief:survivors:global_heldback_0/tt  a fresh point past the bound (met5 w6.4 um, "
                           "2535.058 um, Rtr 178.077 ohm, Trise 41.188 ps, CL 16.331 fF)")
     assert "error +5.25 %, 1.050 of the bound" in row
     assert check_pending(BRIEF + row + "\n", build) == []
