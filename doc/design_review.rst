@@ -4,7 +4,7 @@ Design review
 One row for each finding of *Design review of the architecture, round 1* (O, L and
 B), for each case of the second review of the plan (R2), and for each finding of the
 design review's round 2 (D1, F1, M1 to M5), of its second reader on the Ceff driver
-(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5), and D4-4 of round 4 on review survivors. The failing case is the review's own, and its figures are the review's
+(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5), D4-4 of round 4 on review survivors, and I41, a filed case of the kit domain's corners. The failing case is the review's own, and its figures are the review's
 estimates unless the row names a run of the project. Severity is high where a claimed figure or a shipped file would be
 wrong, medium where a budget or a miss would be hidden, and low otherwise.
 
@@ -447,3 +447,11 @@ pending row that the list lacks.
        tests/test_survivors.py::test_an_undecided_survivor_fails_the_bench,
        tests/test_survivors.py::test_a_survivor_past_the_bound_is_listed_with_its_error and
        pending row brief:survivors:global_heldback_0/tt.
+   * - I41
+     - Long minimum-width intermediate lines and long met5 at the least Rtr missed;
+       the held-out draw held none.
+     - high
+     - Corner training and held-out sets for local and intermediate; global's corner
+       stands as survivors.
+     - tests/test_kit_lines.py::test_corner_sample_is_fixed_by_its_seed_and_spans_the_share_edges and
+       pending row brief:survivors:global_leastrtr_0/tt.

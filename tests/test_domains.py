@@ -68,11 +68,14 @@ def test_kit_samples_train_on_the_seen_set():
     point, row = kit_row("local_train_0")
     _, seen = kit_row("local_seen_0")
     _, held = kit_row("local_heldout_0")
+    _, corner = kit_row("local_corner_0")
+    _, held_corner = kit_row("local_heldout_corner_0")
     result = {"corner": "tt", "classes": {"local": {"train": {"rows": [row]}, "seen": {"rows": [seen]},
-                                                    "heldout": {"rows": [held]}}}}
+                                                    "corner": {"rows": [corner]}, "heldout": {"rows": [held]},
+                                                    "heldout_corner": {"rows": [held_corner]}}}}
     training, judged = domains.kit_samples(result, "local")
-    assert [s.name for s in training] == ["local_train_0", "local_seen_0"]
-    assert [s.name for s in judged] == ["local_heldout_0"]
+    assert [s.name for s in training] == ["local_train_0", "local_seen_0", "local_corner_0"]
+    assert [s.name for s in judged] == ["local_heldout_0", "local_heldout_corner_0"]
     assert training[0].ratios == point.ratios() and training[0].tf == pytest.approx(point.tf)
 
     # rL/Z0 and Rtr/Z0 by hand
@@ -97,8 +100,11 @@ def test_stamps_follow_the_definition(monkeypatch):
     assert domains.paper_stamp() != paper
 
     local = domains.kit_stamp("local", "tt")
-    assert local["sets"] == {"train": [301, 384], "seen": [401, 96]}
+    assert local["sets"] == {"train": [301, 384], "seen": [401, 96], "corner": [801, 192]}
     monkeypatch.setattr(kit, "LENGTH_UM", (50.0, 5000.0))
+    assert domains.kit_stamp("local", "tt") != local
+    monkeypatch.setattr(kit, "LENGTH_UM", (50.0, 6000.0))
+    monkeypatch.setattr(kit, "CORNER_SHARE", (0.35, 5.0))
     assert domains.kit_stamp("local", "tt") != local
 
 
@@ -239,9 +245,15 @@ def test_the_paper_gate_prints_its_figures(tmp_path, capsys):
 def test_the_fit_needs_the_whole_kit_study(tmp_path):
     write_studies(tmp_path)
     _, held = kit_row("local_heldout_0")
-    heldout_only = {"corner": "tt", "sets": ["heldout"],
-                    "classes": {c: {"heldout": {"rows": [held]}} for c in kit.LAYER_CLASSES}}
-    assert [s.name for s in domains.kit_judged(heldout_only, "local")] == ["local_heldout_0"]
+    _, held_corner = kit_row("local_heldout_corner_0")
+    heldout_only = {"corner": "tt", "sets": ["heldout", "heldout_corner"],
+                    "classes": {c: {"heldout": {"rows": [held]}, "heldout_corner": {"rows": [held_corner]}}
+                                for c in kit.LAYER_CLASSES}}
+    del heldout_only["classes"]["global"]["heldout_corner"]
+    assert [s.name for s in domains.kit_judged(heldout_only, "local")] == ["local_heldout_0", "local_heldout_corner_0"]
+    assert [s.name for s in domains.kit_judged(heldout_only, "global")] == ["local_heldout_0"]
+    with pytest.raises(FitError, match="has no intermediate set heldout_corner"):
+        domains.kit_judged(dict(heldout_only, classes={"intermediate": {"heldout": {"rows": [held]}}}), "intermediate")
 
     # CI's held-out study has its own file and never stands for the whole study
     (tmp_path / "lines" / kit.study_file("tt", training=False)).write_text(json.dumps(heldout_only))
@@ -251,5 +263,5 @@ def test_the_fit_needs_the_whole_kit_study(tmp_path):
     # a held-out study where the whole one belongs
     (tmp_path / "lines" / kit.study_file("tt", training=True)).write_text(json.dumps(heldout_only))
     for read in (domains.studies, domains.training_studies):
-        with pytest.raises(FitError, match="the kit study at tt has no local set train, seen"):
+        with pytest.raises(FitError, match="the kit study at tt has no local set train, seen, corner"):
             read(tmp_path, corners=("tt",))

@@ -11,6 +11,7 @@ from netcorr.lines.bench import TF, Point, ladder_deck, ltra_as_rc, ltra_deck, s
 from netcorr.lines.kit import CL_F, LENGTH_UM, MARGIN, RTR_OHM, TRISE_S, KitPoint, sample, seeds, uncovered
 from netcorr.lines.study import Truth, decide
 from netcorr.model.fit import FitError, FittedDomain, to_json
+from netcorr.model.fit import share as fit_share
 from netcorr.model.unified import PAPER, eq26_ramp_ratio
 from netcorr.spice.run import SpiceError, run_deck
 from netcorr.wires.ladder import LadderResponse, LineLoad
@@ -45,10 +46,49 @@ def test_sample_is_fixed_by_its_seed_and_in_range():
     assert {p.layer for p in sample(LINES, "global", "heldout", 401, 12)} == {"met5"}
 
 
+def step_by_hand(p):
+    """The step RC delay of (16) with its load terms, from the paper's printed constants."""
+    line_c = p.c * p.length
+    return 0.377 * p.r * p.c * p.length ** 2 + 0.693 * p.rtr * (line_c + p.cl) + 0.693 * p.r * p.length * p.cl
+
+
+def test_corner_sample_is_fixed_by_its_seed_and_spans_the_share_edges():
+    a = kit.corner_sample(LINES, "local", "corner", 801, 48)
+    assert a == kit.corner_sample(LINES, "local", "corner", 801, 48)
+    assert a != kit.corner_sample(LINES, "local", "corner", 802, 48)
+    assert [p.name for p in a] == [f"local_corner_{i}" for i in range(48)]
+    shares = []
+    for p in a + kit.corner_sample(LINES, "global", "corner", 821, 48):
+        assert kit.CORNER_LENGTH_UM[0] <= p.length_um <= kit.CORNER_LENGTH_UM[1]
+        assert kit.CORNER_RTR_OHM[0] <= p.rtr <= kit.CORNER_RTR_OHM[1]
+        assert TRISE_S[0] <= p.trise <= TRISE_S[1] and CL_F[0] <= p.cl <= CL_F[1]
+        share = p.trise / step_by_hand(p)
+        assert share == pytest.approx(fit_share(p.ratios()), rel=1e-9)
+        if TRISE_S[0] < p.trise < TRISE_S[1]:
+            assert kit.CORNER_SHARE[0] <= share <= kit.CORNER_SHARE[1]
+            shares.append(share)
+    for edge in (0.5, 1.0, 2.0, 4.0):
+        assert any(edge / 1.5 < x < edge for x in shares) and any(edge < x < edge * 1.5 for x in shares), edge
+
+
+def test_corner_sample_holds_trise_at_the_ends_of_its_range():
+    # li1 of 1.5 mm or more is some 100 kohm: its least share needs a ramp far past 2 ns
+    li1 = [p for p in kit.corner_sample(LINES, "local", "corner", 801, 48) if p.layer == "li1"]
+    assert li1 and all(p.trise == TRISE_S[1] for p in li1)
+    assert all(kit.CORNER_SHARE[0] * step_by_hand(p) > TRISE_S[1] for p in li1)
+
+    # behind 120 ohm, 1.5 mm of met5 charges in some 11 ps: a share of 0.35 is under 30 ps
+    low = replace(kit.corner_sample(LINES, "global", "corner", 821, 1)[0], length_um=1500.0, rtr=120.0, cl=0.5e-15)
+    assert kit.CORNER_SHARE[0] * step_by_hand(low) < TRISE_S[0]
+    held = [p for p in kit.corner_sample(LINES, "global", "corner", 821, 96) if p.trise == TRISE_S[0]]
+    assert held and all(p.trise / step_by_hand(p) > kit.CORNER_SHARE[0] for p in held)
+
+
 def test_every_class_and_corner_draws_its_own_seeds():
     drawn = [seed for layer_class in kit.LAYER_CLASSES for corner in kit.CORNERS
              for seed, _ in seeds(layer_class, corner).values()]
-    assert len(drawn) == len(set(drawn)) == 18
+    assert len(drawn) == len(set(drawn)) == 3 * 6 + 2 * 4
+    assert all(list(seeds("global", corner)) == ["train", "seen", "heldout"] for corner in kit.CORNERS)
 
 
 def test_sample_of_a_class_without_wires_fails():
@@ -280,16 +320,17 @@ def test_a_heldout_study_runs_the_heldout_points_alone(tmp_path, monkeypatch):
     ran = []
     monkeypatch.setattr(kit, "run_truth", fake_truths(ran))
     result = kit.study(None, kit_wires(tmp_path), drivers_with(), "tt", kit.HELDOUT_STUDY)
-    assert result["sets"] == ["heldout"]
+    assert result["sets"] == ["heldout", "heldout_corner"]
     for c in kit.LAYER_CLASSES:
-        seed, count = seeds(c, "tt")["heldout"]
-        drawn = sample([LI1, MET1, MET3, MET5], c, "heldout", seed, count)
-        assert list(result["classes"][c]) == ["heldout"]
-        held = result["classes"][c]["heldout"]
-        assert (held["seed"], held["points"]) == (seed, count)
-        assert [r["name"] for r in held["rows"]] == [f"{c}_heldout_{i}" for i in range(count)]
-        assert [kit.point_of(r) for r in held["rows"]] == drawn
-    assert len(ran) == 3 * kit.HELDOUT[1] and all("_heldout_" in name for name in ran)
+        names = ["heldout", "heldout_corner"] if c in kit.CORNER_CLASSES else ["heldout"]
+        assert list(result["classes"][c]) == names
+        for name, draw in zip(names, (sample, kit.corner_sample)):
+            seed, count = seeds(c, "tt")[name]
+            held = result["classes"][c][name]
+            assert (held["seed"], held["points"]) == (seed, count)
+            assert [r["name"] for r in held["rows"]] == [f"{c}_{name}_{i}" for i in range(count)]
+            assert [kit.point_of(r) for r in held["rows"]] == draw([LI1, MET1, MET3, MET5], c, name, seed, count)
+    assert len(ran) == 3 * kit.HELDOUT[1] + 2 * kit.HELDOUT_CORNER[1] and all("_heldout_" in name for name in ran)
 
 
 def test_the_whole_study_draws_train_and_seen(tmp_path, monkeypatch):
@@ -299,12 +340,12 @@ def test_the_whole_study_draws_train_and_seen(tmp_path, monkeypatch):
     for c in kit.LAYER_CLASSES:
         assert {n: (s["seed"], s["points"], len(s["rows"])) for n, s in result["classes"][c].items()} == {
             n: (seed, count, count) for n, (seed, count) in seeds(c, "tt").items()}
-    assert len(ran) == 3 * (kit.TRAIN[1] + kit.SEEN[1] + kit.HELDOUT[1])
+    assert len(ran) == 3 * (kit.TRAIN[1] + kit.SEEN[1] + kit.HELDOUT[1]) + 2 * (kit.CORNER[1] + kit.HELDOUT_CORNER[1])
 
 
 @pytest.mark.parametrize("sets", [(), ("heldout", "test"), ("training",)])
 def test_a_study_of_unknown_sets_fails(tmp_path, sets):
-    with pytest.raises(ValueError, match="the sets are train, seen, heldout"):
+    with pytest.raises(ValueError, match="the sets are train, seen, corner, heldout, heldout_corner"):
         kit.domain(kit_wires(tmp_path), "local", "tt", sets)
 
 
@@ -337,9 +378,11 @@ def test_lines_kit_judges_the_heldout_points_alone(tmp_path, monkeypatch, capsys
     commit(tmp_path, paper_sets)
     code, ran = lines_kit(tmp_path, monkeypatch)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert code == 0 and len(ran) == 3 * kit.HELDOUT[1]
+    assert code == 0 and len(ran) == 3 * kit.HELDOUT[1] + 2 * kit.HELDOUT_CORNER[1]
     for c in kit.LAYER_CLASSES:
         assert figures.pop(f"{c}_heldout_points") == figures.pop(f"{c}_heldout_decided") == "96"
+        if c in kit.CORNER_CLASSES:
+            assert figures.pop(f"{c}_heldout_corner_points") == figures.pop(f"{c}_heldout_corner_decided") == "96"
         assert float(figures.pop(f"{c}_fit_heldout_worst_ratio")) < 1e-3
         assert float(figures.pop(f"paper_{c}_worst_pct")) < 1e-6
         assert float(figures.pop(f"paper_{c}_median_pct")) < 1e-6
@@ -350,7 +393,7 @@ def test_lines_kit_judges_the_heldout_points_alone(tmp_path, monkeypatch, capsys
     assert sorted(p.name for p in lines.iterdir()) == ["kit_heldout_tt.json"]
     result = json.loads((lines / "kit_heldout_tt.json").read_text())
     assert result["run"] == "netcorr lines-kit --corner tt"
-    with pytest.raises(FitError, match="has no local set train, seen"):
+    with pytest.raises(FitError, match="has no local set train, seen, corner"):
         domains.kit_samples(result, "local")
 
 
@@ -360,17 +403,22 @@ def test_lines_kit_training_refits_every_set(tmp_path, monkeypatch, capsys):
     code, ran = lines_kit(tmp_path, monkeypatch, "--training")
     out = capsys.readouterr()
     figures = dict(line.split(" = ") for line in out.out.splitlines())
-    assert code == 0 and len(ran) == 3 * (kit.TRAIN[1] + kit.SEEN[1] + kit.HELDOUT[1])
+    assert code == 0 and len(ran) == 3 * (kit.TRAIN[1] + kit.SEEN[1] + kit.HELDOUT[1]) + \
+        2 * (kit.CORNER[1] + kit.HELDOUT_CORNER[1])
     for c in kit.LAYER_CLASSES:
         assert [figures[f"{c}_{n}_points"] for n in ("train", "seen", "heldout")] == ["384", "96", "96"]
+        assert figures.get(f"{c}_corner_points") == ("192" if c in kit.CORNER_CLASSES else None)
         assert float(figures[f"{c}_fit_heldout_worst_ratio"]) < 1e-3
     assert (figures["train_listed"], figures["heldout_undecided"]) == ("0", "0")
     assert int(figures["refit_differs"]) > 0 and "refit against 0.15 committed" in out.err
 
     # the sets that make fit would commit from this study
     result = json.loads((tmp_path / "build" / "lines" / "kit_tt.json").read_text())
-    assert result["sets"] == ["train", "seen", "heldout"]
+    assert result["sets"] == ["train", "seen", "corner", "heldout", "heldout_corner"]
     assert len(domains.kit_samples(result, "global")[0]) == kit.TRAIN[1] + kit.SEEN[1]
+    assert len(domains.kit_samples(result, "local")[0]) == kit.TRAIN[1] + kit.SEEN[1] + kit.CORNER[1]
+    assert len(domains.kit_samples(result, "global")[1]) == kit.HELDOUT[1]
+    assert len(domains.kit_samples(result, "local")[1]) == kit.HELDOUT[1] + kit.HELDOUT_CORNER[1]
     commit(tmp_path, lambda c: domains.fit_domain(domains.domain_name(c, "tt"), domains.kit_samples(result, c)[0],
                                                   domains.BINS[c], domains.kit_stamp(c, "tt"))["fitted"])
     assert lines_kit(tmp_path, monkeypatch, "--training")[0] == 0
@@ -384,7 +432,8 @@ def test_lines_kit_study_for_the_fit(tmp_path, monkeypatch, capsys):
     assert "refit_differs" not in figures and not any(k.endswith("_fit_heldout_worst_ratio") for k in figures)
     result = json.loads((tmp_path / "build" / "lines" / "kit_tt.json").read_text())
     assert result["run"] == "netcorr lines-kit --corner tt --training --study-only"
-    assert all(list(result["classes"][c]) == ["train", "seen", "heldout"] for c in kit.LAYER_CLASSES)
+    assert list(result["classes"]["global"]) == ["train", "seen", "heldout"]
+    assert all(list(result["classes"][c]) == list(kit.WHOLE_STUDY) for c in kit.CORNER_CLASSES)
 
 
 def test_lines_kit_fails_on_sets_of_another_study(tmp_path, monkeypatch, capsys):

@@ -252,3 +252,16 @@ def test_netcorr_pending_prints_the_survivor_rows(tmp_path, capsys):
     (build / "lines" / "kit_heldout_tt.json").unlink()
     assert cli.main(["pending", "--survivor-rows", "--build", str(build)]) == 1
     assert "no kit study at tt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rel, verdict", [(0.0501, "misses"), (-0.0501, "misses"), (0.0499, "holds")])
+def test_the_fit_report_judges_each_survivor_with_the_sets_just_fitted(tmp_path, rel, verdict):
+    from netcorr.lines.fitreport import _survivors
+    p = replace(survivors.read(write(tmp_path, ONE))[0].point([MET5]), cl=0.0)
+    model = eq26_ramp_ratio(p.ratios(), PAPER) * p.tf
+    row = dict(name=p.name, layer_class="global", point=asdict(p), delay=model / (1 + rel))
+    (tmp_path / "lines").mkdir()
+    (tmp_path / "lines" / "kit_tt.json").write_text(json.dumps({"corner": "tt", "survivors": [row]}))
+    fitted = paper_sets("global")
+    (line,) = [x for x in _survivors(tmp_path, {"kit_global_tt": {"parts": {"fitted": fitted}}}) if "global_review_3" in x]
+    assert f"{100 * rel:+.2f} %" in line and line.endswith(f"| {verdict} |")

@@ -64,11 +64,15 @@ def paper_stamp() -> dict:
 
 def kit_stamp(layer_class: str, corner: str) -> dict:
     seeds = kit.seeds(layer_class, corner)
-    return dict(study="kit", layer_class=layer_class, corner=corner,
-                ranges=dict(length_um=list(kit.LENGTH_UM), rtr_ohm=list(kit.RTR_OHM), trise_s=list(kit.TRISE_S),
-                            cl_f=list(kit.CL_F)),
-                sets={k: list(v) for k, v in seeds.items() if k != "heldout"}, truth=_truth(),
-                method=_method(BINS[layer_class]))
+    stamp = dict(study="kit", layer_class=layer_class, corner=corner,
+                 ranges=dict(length_um=list(kit.LENGTH_UM), rtr_ohm=list(kit.RTR_OHM), trise_s=list(kit.TRISE_S),
+                             cl_f=list(kit.CL_F)),
+                 sets={k: list(v) for k, v in seeds.items() if k not in kit.HELDOUT_STUDY}, truth=_truth(),
+                 method=_method(BINS[layer_class]))
+    if "corner" in seeds:
+        stamp["corner_ranges"] = dict(length_um=list(kit.CORNER_LENGTH_UM), rtr_ohm=list(kit.CORNER_RTR_OHM),
+                                      share=list(kit.CORNER_SHARE))
+    return stamp
 
 
 def _point_samples(result: dict, names) -> list[Sample]:
@@ -100,6 +104,7 @@ def paper_judged(result: dict) -> list[Sample]:
 
 def _kit_points(result: dict, layer_class: str, names: tuple[str, ...]) -> list[Sample]:
     sets = result["classes"][layer_class]
+    names = tuple(name for name in names if name in kit.seeds(layer_class, result["corner"]))
     missing = [name for name in names if name not in sets]
     if missing:
         raise FitError(f"the kit study at {result['corner']} has no {layer_class} set {', '.join(missing)}; "
@@ -113,13 +118,13 @@ def _kit_points(result: dict, layer_class: str, names: tuple[str, ...]) -> list[
 
 
 def kit_judged(result: dict, layer_class: str) -> list[Sample]:
-    """The held-out points of a class."""
-    return _kit_points(result, layer_class, ("heldout",))
+    """The held-out points of a class, both held-out sets."""
+    return _kit_points(result, layer_class, kit.HELDOUT_STUDY)
 
 
 def kit_samples(result: dict, layer_class: str) -> tuple[list[Sample], list[Sample]]:
-    """Training points (the training set and the seen set) and the held-out points of a class."""
-    return _kit_points(result, layer_class, ("train", "seen")), kit_judged(result, layer_class)
+    """Training points (the training, seen and corner sets) and the held-out points of a class."""
+    return _kit_points(result, layer_class, kit.TRAINING_SETS), kit_judged(result, layer_class)
 
 
 def domain_name(layer_class: str, corner: str) -> str:

@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import math
-from dataclasses import asdict, astuple, dataclass
+from dataclasses import asdict, astuple, dataclass, replace
 from pathlib import Path
 
 from scipy.stats import qmc
 
+from ..model.fit import share
 from ..model.unified import Ratios
 from ..spice.run import Runner
 from ..wires.line import CLASSES, Line, load_lines
@@ -21,6 +22,13 @@ RTR_OHM = (120.0, 16000.0)      # R: buf_16 falling at tt (154 ohm) to buf_1 ris
 # training points, a corner that no driver reaches.
 TRISE_S = (30e-12, 2000e-12)
 CL_F = (0.5e-15, 25e-15)        # under the least input pin (dfrtp_4 D, 1.04 fF at ss) to two of the largest (12.3 fF)
+
+# the corners of the domain that a draw over the whole of it leaves thin: long lines, where rL/Z0 is
+# largest on the narrow wires, behind the lower Rtr, where Rtr/Z0 is least on met5, on both sides of
+# each edge of the ramp's share
+CORNER_LENGTH_UM = (1500.0, 6000.0)
+CORNER_RTR_OHM = (120.0, 2000.0)
+CORNER_SHARE = (0.35, 6.0)
 # a training point this close to a survivor in every ratio and in tf is the survivor, whatever its name
 SAME_POINT_REL = 1e-6
 MARGIN = 1.1                    # the ranges reach 10 % past every driver value they cover
@@ -31,14 +39,23 @@ CORNERS = ("tt", "ss")
 # held-out sets while the method and bins were chosen (the study of 2b6ce30); they train now.
 # The held-out sets of seed 501 judged the sets fitted while the drivers' R was Rd, and those of seed
 # 601 the sets of the grown ranges with Trise from 15 ps; each change of the ranges draws fresh seeds.
+# The corner sets draw from the domain's corners alone, one to train and one held out.
 TRAIN = (301, 384)
 SEEN = (401, 96)
+CORNER = (801, 192)
 HELDOUT = (701, 96)
+HELDOUT_CORNER = (901, 96)
 FORMER_HELDOUT = (501, 601)
 
-# CI draws the held-out set alone; make fit and the named run draw every set, for the fit and its refit
-WHOLE_STUDY = ("train", "seen", "heldout")
-HELDOUT_STUDY = ("heldout",)
+# CI draws the held-out sets alone; make fit and the named run draw every set, for the fit and its refit
+WHOLE_STUDY = ("train", "seen", "corner", "heldout", "heldout_corner")
+HELDOUT_STUDY = ("heldout", "heldout_corner")
+TRAINING_SETS = ("train", "seen", "corner")
+CORNER_SETS = ("corner", "heldout_corner")
+# (25) does not hold the global class at the least Rtr on long met5 (the fit report): trained on its
+# corner, its bins miss the held-out set drawn over the whole domain. It draws no corner sets, and its
+# fresh points there stand as survivors.
+CORNER_CLASSES = ("local", "intermediate")
 
 # the largest step: the time scale of the crossing over this count, for the ladder and for LTRA's
 # first run; where LTRA is then more than 1 % off the ladder (3.1 % on 1.2 mm of met1), its step
@@ -49,8 +66,10 @@ LTRA_STEPS_A_DELAY = 200
 
 def seeds(layer_class: str, corner: str) -> dict[str, tuple[int, int]]:
     offset = 10 * LAYER_CLASSES.index(layer_class) + CORNERS.index(corner)
-    return {"train": (TRAIN[0] + offset, TRAIN[1]), "seen": (SEEN[0] + offset, SEEN[1]),
-            "heldout": (HELDOUT[0] + offset, HELDOUT[1])}
+    out = {"train": (TRAIN[0] + offset, TRAIN[1]), "seen": (SEEN[0] + offset, SEEN[1]),
+           "corner": (CORNER[0] + offset, CORNER[1]), "heldout": (HELDOUT[0] + offset, HELDOUT[1]),
+           "heldout_corner": (HELDOUT_CORNER[0] + offset, HELDOUT_CORNER[1])}
+    return out if layer_class in CORNER_CLASSES else {k: v for k, v in out.items() if k not in CORNER_SETS}
 
 
 @dataclass(frozen=True)
@@ -135,6 +154,25 @@ def sample(lines: list[Line], layer_class: str, set_name: str, seed: int, count:
     return points
 
 
+def corner_sample(lines: list[Line], layer_class: str, set_name: str, seed: int, count: int) -> list[KitPoint]:
+    """A Latin hypercube over the domain's corners: long lines of every wire of the class behind the
+    lower Rtr, with Trise set by the ramp's share across every bin edge. Length, Rtr and the share are
+    spread on a log scale; a Trise that the share puts outside the domain's range is held at its end."""
+    wires = class_lines(lines, layer_class)
+    unit = qmc.LatinHypercube(d=5, seed=seed).random(count)
+    points = []
+    for i, (u_wire, u_len, u_rtr, u_share, u_cl) in enumerate(unit):
+        w = wires[min(int(u_wire * len(wires)), len(wires) - 1)]
+        p = KitPoint(
+            name=f"{layer_class}_{set_name}_{i}", layer=w.layer, width_um=w.width_um,
+            length_um=_log(CORNER_LENGTH_UM, u_len), r=w.r, l=w.l, c=w.c, rtr=_log(CORNER_RTR_OHM, u_rtr),
+            trise=TRISE_S[0], cl=float(CL_F[0] + u_cl * (CL_F[1] - CL_F[0])))
+        step = p.trise / share(p.ratios())
+        trise = _log(CORNER_SHARE, u_share) * step
+        points.append(replace(p, trise=min(max(trise, TRISE_S[0]), TRISE_S[1])))
+    return points
+
+
 def _log(bounds: tuple[float, float], u: float) -> float:
     lo, hi = bounds
     return float(lo * (hi / lo) ** u)
@@ -150,7 +188,9 @@ def domain(wires: Path, layer_class: str, corner: str, sets: tuple[str, ...]) ->
     if not sets or any(name not in WHOLE_STUDY for name in sets):
         raise ValueError(f"kit sets {', '.join(sets) or 'none'}: the sets are {', '.join(WHOLE_STUDY)}")
     lines = load_lines(Path(wires) / f"{corner}.json")
-    return {name: sample(lines, layer_class, name, *seeds(layer_class, corner)[name]) for name in sets}
+    drawn = seeds(layer_class, corner)
+    return {name: (corner_sample if name in CORNER_SETS else sample)(lines, layer_class, name, *drawn[name])
+            for name in sets if name in drawn}
 
 
 def uncovered(drivers: dict) -> list[str]:
@@ -198,7 +238,7 @@ def study(runner: Runner, wires: Path, drivers: dict, corner: str, sets: tuple[s
     for c, p in survivors:
         for name, pts in classes[c].items():
             for q in pts:
-                if q.name == p.name or (name != "heldout" and same_inputs((q.ratios(), q.tf), (p.ratios(), p.tf))):
+                if q.name == p.name or (name not in HELDOUT_STUDY and same_inputs((q.ratios(), q.tf), (p.ratios(), p.tf))):
                     raise StudyError(f"survivor {p.name} stands among the drawn {name} points of {c} at {corner} "
                                      f"as {q.name}")
     truths = {t.point.name: t for t in run_truth(runner, every + [p for _, p in survivors])}
@@ -213,7 +253,7 @@ def study(runner: Runner, wires: Path, drivers: dict, corner: str, sets: tuple[s
             for p in pts:
                 t = truths[p.name]
                 if t.problem:
-                    (result["undecided_heldout"] if name == "heldout" else result["listed"]).append(
+                    (result["undecided_heldout"] if name in HELDOUT_STUDY else result["listed"]).append(
                         dict(name=p.name, point=asdict(p), problem=t.problem))
                     continue
                 rows.append(dict(name=p.name, point=asdict(p), delay=t.delay, source=t.source,

@@ -49,10 +49,14 @@ Built so far:
   decides and the exact line (the line's two-port in the Laplace domain, inverted with
   mpmath) checks it;
 - the fit of (25): a minimax linear program per bin of each domain, the paper domain cut
-  on the height of the first front and each kit class on the ramp's share. The sets are
-  committed in `fits/` (`make fit`, `reports/fit.md`), and signoff judges them on
-  held-out points that no fit saw, with the point that sets each worst ratio;
-- the survivors of a review's fresh draw, points past the bound committed with their inputs
+  on the height of the first front and each kit class on the ramp's share. Each kit class
+  also trains on the domain's corners (long lines behind the lower Rtr, on both sides of
+  each share edge). The sets are committed in `fits/` (`make fit`, `reports/fit.md`), and
+  signoff judges them on held-out points that no fit saw, with the point that sets each
+  worst ratio; the local and intermediate classes are judged on held-out corner points too.
+  The global class at the least Rtr on long met5 is not held by (25): its fresh points
+  there are survivors;
+- the survivors, fresh points past the bound committed with their inputs
   in `tests/cases/lines/survivors.toml`: the kit bench reruns each at its corner, judges it
   with the committed sets (and, in the named run, with the refit) as an unseen point and
   prints it, and no fit takes it as a training point. A survivor that misses stands in
@@ -217,7 +221,7 @@ failed is listed in `signoff/pending`; it is not a sign-off.
     netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
     netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), exact.py (the
                              exact line), kit.py (kit domain), domains.py (samples, bins, fits, refit check),
-                             survivors.py (a review's survivors), report.py, fitreport.py
+                             survivors.py (the survivors), report.py, fitreport.py
     netcorr/yosys.py         Yosys mapping of a small design onto a written Liberty
     netcorr/pending.py       checks on signoff/pending
     netcorr/review.py        checks on the design review table
