@@ -40,6 +40,30 @@ def cmd_char(args) -> int:
     return 0
 
 
+def cmd_constraint_between(args) -> int:
+    from .files import atomic_write
+    from .library.between import check, read_rows, report
+    from .spice.run import Runner
+
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if corner is None:
+        print("netcorr constraint-between: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
+        return 1
+    rows = read_rows(Path(args.rows), corner)
+    lib = Path(args.lib or Path(args.build) / "lib" / corner / f"netcorr_{corner}.lib")
+    runner = Runner(Path(args.build), jobs=args.jobs, lane=f"between_{corner}")
+    results = check(rows, lib, corner, Path(args.build), runner, args.kit)
+    out = _reports(args) / f"between_{corner}.md"
+    atomic_write(out, "\n".join(report(results, lib, _lines_run(f"netcorr constraint-between --corner {corner}",
+                                                                   runner.jobs))) + "\n")
+    worst = max(results, key=lambda r: r["ratio"])
+    print(f"netcorr constraint-between: {sum(r['ratio'] > 1 for r in results)} of {len(results)} points past the "
+          f"bound, the worst {worst['cell']} {worst['kind']} {worst['pin']} {worst['edge']} at "
+          f"{worst['related_s'] * 1e12:.4g} / {worst['constrained_s'] * 1e12:.4g} ps; report {out}")
+    print(f"between_worst_ratio = {worst['ratio']:.4f}")
+    return 0
+
+
 def cmd_driver_rule(args) -> int:
     from . import inputs
     from .char.bench import conditions
@@ -475,6 +499,16 @@ def _main(argv: list[str]) -> int:
                          "BUILD/drivers/unseen_estimates.json; make driver-rule gives the committed "
                          "tests/cases/drivers/unseen_estimates.json)")
     dr.set_defaults(func=cmd_driver_rule)
+    cb = sub.add_parser("constraint-between", help="the constraint tables between their index points: the row "
+                        "file's points and each named table's last interval, searched and judged against the Liberty")
+    cb.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER")
+    cb.add_argument("--rows", default="tests/cases/constraints/between.toml")
+    cb.add_argument("--lib", default=None, help="default: BUILD/lib/CORNER/netcorr_CORNER.lib")
+    cb.add_argument("--jobs", type=count, default=None, help="ngspice workers (default: one a core of the CPU affinity)")
+    cb.add_argument("--build", default="build")
+    cb.add_argument("--reports", default=None, help=REPORTS_HELP)
+    cb.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
+    cb.set_defaults(func=cmd_constraint_between)
     sub.add_parser("wires", help="extract the drawn wires with Magic at each corner")
     sub.add_parser("derive", help="re-derive the unified model's constants in sympy (derivation.md)")
     ln = sub.add_parser("lines", help="the paper-domain line study: ladder and LTRA over Latin hypercubes")

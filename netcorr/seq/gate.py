@@ -11,8 +11,8 @@ from ..char.nldm import LOAD_AXIS, SLEW_AXIS
 from ..char.pincap import PIN_SLEW, from_charges
 from .bench import Measure, Point, Wave, seq_deck
 from .search import (BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, CONSTRAINT_STEP, MARGIN, RESOLUTION,
-                     SETTLE, SIDE_SLEW, STORE, Group, SearchError, bracket, centre, constraint_search, least_pulse,
-                     measures_between, outcome, pulse_width, ramp, search)
+                     SETTLE, SIDE_SLEW, STORE, Group, SearchError, bracket, centre, least_pulse,
+                     measures_between, outcome, pulse_width, ramp, search, searched_tables)
 from .tables import CONSTRAINT_GRIDS, FlopTables, constraint_check_decks, pulse_check_decks, run_checks
 
 KINDS = ("setup", "hold")
@@ -114,25 +114,27 @@ def _judge(cond: Conditions):
     return judge
 
 
+def constraint_jobs(kit: Kit, cond: Conditions, g: ClockGate, netlist: Path) -> tuple[object, list[tuple[dict, tuple]]]:
+    """The deck builder and each table's fields and search job: setup and hold of the enable
+    against the clock's rise, per edge of the enable, one case a table."""
+    deck_of = _deck_of(kit, cond, g, netlist, "gating check search")
+    return deck_of, [
+        (dict(pin=g.enable, related=g.clock, related_edge="rise", kind=case["kind"], edge=case["edge"]),
+         ([case], lambda n, row, case=case: _group_name(g, case, row, cond),
+          lambda case, x, a, b, pid: gating_point(g, cond, case, x, a, b, pid)))
+        for case in (gate_case(kind, edge) for kind in KINDS for edge in ("rise", "fall"))]
+
+
 def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, netlist: Path,
                       related=CONSTRAINT_SLEWS, constrained=CONSTRAINT_SLEWS) -> list[dict]:
     """Setup and hold of the enable against the clock's rise, per edge of the enable, over clock
     transition x enable transition."""
-    deck_of = _deck_of(kit, cond, g, netlist, "gating check search")
-    jobs = [gate_case(kind, edge) for kind in KINDS for edge in ("rise", "fall")]
-    # one case a table, so its values are the case's
-    searched = constraint_search(runner, cond, deck_of, [
-        ([case], lambda n, i, case=case: _group_name(g, case, i, cond),
-         lambda case, x, a, b, pid: gating_point(g, cond, case, x, a, b, pid))
-        for case in jobs], related, constrained, f"gating checks {g.cell} {cond.corner}")
-    return [dict(pin=g.enable, related=g.clock, related_edge="rise", kind=case["kind"], edge=case["edge"],
-                 related_slews=list(related), constrained_slews=list(constrained), values=values,
-                 cases=[dict(case=case, values=values, rounds=detail["rounds"])])
-            for case, (values, (detail,)) in zip(jobs, searched, strict=True)]
+    deck_of, jobs = constraint_jobs(kit, cond, g, netlist)
+    return searched_tables(runner, cond, deck_of, jobs, related, constrained, f"gating checks {g.cell} {cond.corner}")
 
 
-def _group_name(g: ClockGate, case: dict, i: int, cond: Conditions) -> str:
-    return f"gating_{case['kind']}_{g.cell}_{g.enable}_{case['edge']}_s{i}_{cond.corner}"
+def _group_name(g: ClockGate, case: dict, row: str, cond: Conditions) -> str:
+    return f"gating_{case['kind']}_{g.cell}_{g.enable}_{case['edge']}_{row}_{cond.corner}"
 
 
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, netlist: Path,

@@ -7,7 +7,7 @@ from ..spice.run import Runner
 from ..char.bench import Conditions
 from .bench import GRID, Point, Wave, seq_deck
 from .search import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, CONSTRAINT_STEP, MARGIN, RESOLUTION, SETTLE,
-                     SIDE_SLEW, SearchError, bracket, centre, constraint_search, measures_between, ramp)
+                     SIDE_SLEW, SearchError, bracket, centre, measures_between, ramp, searched_tables)
 from .vectors import Case, Flop
 
 KINDS = ("setup", "hold")
@@ -71,21 +71,25 @@ def _deck_of(kit: Kit, cond: Conditions, f: Flop, netlist: Path, about: str):
     return deck
 
 
+def constraint_jobs(kit: Kit, cond: Conditions, f: Flop, netlist: Path) -> tuple[object, list[tuple[dict, tuple]]]:
+    """The deck builder and each table's fields and search job: setup and hold of the data against
+    the enable's fall, per edge of the data."""
+    deck_of = _deck_of(kit, cond, f, netlist, "latch constraint search")
+    return deck_of, [
+        (dict(pin=f.data[0], related=f.clock, related_edge="fall", kind=kind, edge=edge),
+         (latch_cases(f, edge, kind), lambda n, row, kind=kind, edge=edge: _group_name(f, kind, edge, n, row, cond),
+          lambda case, x, a, b, pid, kind=kind: latch_point(f, cond, case, kind, x, a, b, pid)))
+        for kind in KINDS for edge in ("rise", "fall")]
+
+
 def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
                       related=CONSTRAINT_SLEWS, constrained=CONSTRAINT_SLEWS) -> list[dict]:
     """Setup and hold of the data against the enable's fall, per edge of the data, over enable
     transition x data transition."""
-    deck_of = _deck_of(kit, cond, f, netlist, "latch constraint search")
-    jobs = [(kind, edge, latch_cases(f, edge, kind)) for kind in KINDS for edge in ("rise", "fall")]
-    searched = constraint_search(runner, cond, deck_of, [
-        (found, lambda n, i, kind=kind, edge=edge: _group_name(f, kind, edge, n, i, cond),
-         lambda case, x, a, b, pid, kind=kind: latch_point(f, cond, case, kind, x, a, b, pid))
-        for kind, edge, found in jobs], related, constrained, f"latch constraints {f.seq.cell} {cond.corner}")
-    return [dict(pin=f.data[0], related=f.clock, related_edge="fall", kind=kind, edge=edge,
-                 related_slews=list(related), constrained_slews=list(constrained), values=values,
-                 cases=[dict(case=case.record(), **c) for case, c in zip(found, detail, strict=True)])
-            for (kind, edge, found), (values, detail) in zip(jobs, searched, strict=True)]
+    deck_of, jobs = constraint_jobs(kit, cond, f, netlist)
+    return searched_tables(runner, cond, deck_of, jobs, related, constrained,
+                           f"latch constraints {f.seq.cell} {cond.corner}")
 
 
-def _group_name(f: Flop, kind: str, edge: str, n: int, i: int, cond: Conditions) -> str:
-    return f"latch_{kind}_{f.seq.cell}_{f.data[0]}_{edge}_{n}_s{i}_{cond.corner}"
+def _group_name(f: Flop, kind: str, edge: str, n: int, row: str, cond: Conditions) -> str:
+    return f"latch_{kind}_{f.seq.cell}_{f.data[0]}_{edge}_{n}_{row}_{cond.corner}"

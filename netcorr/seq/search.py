@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import hashlib
 import math
 from dataclasses import asdict, dataclass
 
@@ -389,37 +390,76 @@ def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
                    for key, s in keys.items()} for name, keys in state.items()}
 
 
-def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, related, constrained,
-                      stage: str) -> list[tuple[list[list[float]], list[dict]]]:
-    """Constraint tables over related x constrained transition, found by one search: a group a
-    case and related transition, so that a round's processes fill the cores. ``jobs`` are the
-    tables, each (its cases, (n, i) -> the group name of case n at related transition i,
-    (case, x, related transition, constrained transition, pid) -> (Point, meta)). Returns each
-    table's values, the largest over its cases, and each case's own values and rounds."""
+def _label(a: float, keys: list, related, constrained) -> str:
+    """A row's name: s and its index on the first grid, where it is that grid's whole row, else its
+    transition and a digest of its constrained transitions."""
+    if a in related and [b for _, b in keys] == list(constrained):
+        return f"s{list(related).index(a)}"
+    digest = hashlib.sha256(repr([b for _, b in keys]).encode()).hexdigest()[:8]
+    return f"r{a * 1e12:.6g}ps_{digest}".replace(".", "p")
+
+
+def point_values(runner: Runner, cond: Conditions, deck_of, jobs: list, wanted: list[list[tuple]], stage: str,
+                 grid: tuple | None = None) -> list[dict]:
+    """Each job's value at each of its wanted (related, constrained) transitions, the largest over
+    its cases: one search, a group a case and related transition. ``jobs`` are (its cases, (n, row)
+    -> the group name of case n at row, (case, x, related, constrained, pid) -> (Point, meta));
+    ``grid`` names the rows of the first grid as before."""
+    related, constrained = grid or ((), ())
+
     def judge(meta, result, reference):
         return outcome(cond, meta, result, reference)
 
-    groups = []
-    for found, name, point in jobs:
+    groups, owners = [], []
+    for t, (found, name, point) in enumerate(jobs):
+        rows: dict[float, list] = {}
+        for a, b in sorted(set(wanted[t])):
+            rows.setdefault(a, []).append((a, b))
         for n, case in enumerate(found):
             def point_of(key, x, pid, case=case, point=point):
-                i, j = key
-                return point(case, x, related[i], constrained[j], pid)
-            for i in range(len(related)):
-                keys = [(i, j) for j in range(len(constrained))]
-                groups.append(Group(name(n, i), keys, point_of, judge, deck_of,
-                                    {k: bracket(cond, related[k[0]], constrained[k[1]]) for k in keys}))
+                return point(case, x, key[0], key[1], pid)
+            for a, keys in rows.items():
+                groups.append(Group(name(n, _label(a, keys, related, constrained)), keys, point_of, judge, deck_of,
+                                    {k: bracket(cond, *k) for k in keys}))
+                owners.append((t, n))
     found_all = search(runner, groups, stage)
-    out = []
-    for found, name, _ in jobs:
-        values = [[-math.inf] * len(constrained) for _ in related]
-        detail = []
-        for n, _ in enumerate(found):
-            result = {key: r for i in range(len(related)) for key, r in found_all[name(n, i)].items()}
-            for (i, j), r in result.items():
-                values[i][j] = max(values[i][j], r["value"])
-            detail.append(dict(values=[[result[(i, j)]["value"] for j in range(len(constrained))]
-                                       for i in range(len(related))],
-                               rounds=max(r["rounds"] for r in result.values())))
-        out.append((values, detail))
+    out = [{} for _ in jobs]
+    for g, (t, n) in zip(groups, owners):
+        for key, r in found_all[g.name].items():
+            entry = out[t].setdefault(key, dict(value=-math.inf, cases={}))
+            entry["value"] = max(entry["value"], r["value"])
+            entry["cases"][n] = dict(value=r["value"], rounds=r["rounds"])
     return out
+
+
+def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, related, constrained,
+                      stage: str) -> list[dict]:
+    """Constraint tables over related x constrained transition, found by one search: a group a
+    case and related transition, so that a round's processes fill the cores. ``jobs`` are as
+    point_values takes them. Returns each table's axes, values (the largest over its cases) and
+    each case's values and rounds."""
+    grid = [(a, b) for a in related for b in constrained]
+    found = point_values(runner, cond, deck_of, jobs, [grid for _ in jobs], stage, (related, constrained))
+    out = []
+    for (cases, _, _), table in zip(jobs, found):
+        out.append(dict(related_slews=list(related), constrained_slews=list(constrained),
+                        values=[[table[(a, b)]["value"] for b in constrained] for a in related],
+                        cases=[dict(values=[[table[(a, b)]["cases"][n]["value"] for b in constrained] for a in related],
+                                    rounds=max(table[pt]["cases"][n]["rounds"] for pt in grid))
+                               for n in range(len(cases))]))
+    return out
+
+
+def table_fields(searched: dict) -> dict:
+    """A searched table's fields as the Liberty and the reports read them, without its cases."""
+    return {k: v for k, v in searched.items() if k != "cases"}
+
+
+def searched_tables(runner: Runner, cond: Conditions, deck_of, jobs: list, related, constrained,
+                    stage: str) -> list[dict]:
+    """Each job's table from one refined search beside the others, with its cases' records."""
+    searched = constraint_search(runner, cond, deck_of, [job for _, job in jobs], related, constrained, stage)
+    return [dict(fields, **table_fields(table),
+                 cases=[dict(case=case.record() if isinstance(case, Case) else case, **c)
+                        for case, c in zip(job[0], table["cases"], strict=True)])
+            for (fields, job), table in zip(jobs, searched, strict=True)]

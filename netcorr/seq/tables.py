@@ -15,8 +15,8 @@ from ..char.lineload import line_timing
 from ..char.nldm import LOAD_AXIS, SLEW_AXIS, ArcTables
 from ..char.pincap import PIN_LOAD, PIN_SLEW, PinCap, from_charges
 from .search import (BRACKET, CHECK_SHARE, CONSTRAINT_SLEWS, MARGIN, SIDE_SLEW, Group, SearchError, bracket, centre,
-                     clear_pulse_point, clock_pulse_point, constraint_point, constraint_search, least_pulse, outcome,
-                     ramp, search)
+                     clear_pulse_point, clock_pulse_point, constraint_point, least_pulse, outcome,
+                     ramp, search, searched_tables)
 from .bench import Measure, Point, Wave, seq_deck
 from ..char.steps import next_tmax
 from .vectors import Case, Flop, PulseCase, cases, flop, pulse_cases
@@ -231,11 +231,9 @@ def recovery_cases(f: Flop) -> dict[str, list[Case]]:
                              quiet=True, clocked=clocked) for clocked in (True, False)]}
 
 
-def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
-                      related=CONSTRAINT_SLEWS, constrained=CONSTRAINT_SLEWS) -> list[dict]:
-    """Setup and hold of every data pin, recovery and removal of the clear, per edge of the
-    constrained pin, over clock transition x that pin's transition; each value the largest over
-    the pin's cases. Every case's search runs beside the others."""
+def constraint_jobs(kit: Kit, cond: Conditions, f: Flop, netlist: Path) -> tuple[object, list[tuple[dict, tuple]]]:
+    """The deck builder and each constraint table's fields and search job (its cases, its groups'
+    names, its tries): setup and hold of every data pin, recovery and removal of the clear."""
     deck_of = _deck_of(kit, cond, f, netlist, "constraint search")
     jobs = []
     for pin in f.data:
@@ -245,14 +243,20 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netli
     if f.clear:
         for kind, found in recovery_cases(f).items():
             jobs.append((f.clear, kind, found[0].edge, found))
-    searched = constraint_search(runner, cond, deck_of, [
-        (found, lambda n, i, pin=pin, kind=kind, edge=edge: f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_s{i}_{cond.corner}",
-         lambda case, x, a, b, pid, kind=kind: constraint_point(f, cond, case, kind, x, a, b, pid))
-        for pin, kind, edge, found in jobs], related, constrained, f"constraints {f.seq.cell} {cond.corner}")
-    return [dict(pin=pin, related=f.clock, kind=kind, edge=edge, related_slews=list(related),
-                 constrained_slews=list(constrained), values=values,
-                 cases=[dict(case=case.record(), **c) for case, c in zip(found, detail, strict=True)])
-            for (pin, kind, edge, found), (values, detail) in zip(jobs, searched, strict=True)]
+    return deck_of, [
+        (dict(pin=pin, related=f.clock, kind=kind, edge=edge),
+         (found, lambda n, row, pin=pin, kind=kind, edge=edge: f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_{row}_{cond.corner}",
+          lambda case, x, a, b, pid, kind=kind: constraint_point(f, cond, case, kind, x, a, b, pid)))
+        for pin, kind, edge, found in jobs]
+
+
+def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,
+                      related=CONSTRAINT_SLEWS, constrained=CONSTRAINT_SLEWS) -> list[dict]:
+    """Setup and hold of every data pin, recovery and removal of the clear, per edge of the
+    constrained pin, over clock transition x that pin's transition; each value the largest over
+    the pin's cases. Every case's search runs beside the others."""
+    deck_of, jobs = constraint_jobs(kit, cond, f, netlist)
+    return searched_tables(runner, cond, deck_of, jobs, related, constrained, f"constraints {f.seq.cell} {cond.corner}")
 
 
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, f: Flop, netlist: Path,

@@ -1,0 +1,129 @@
+# Points between the constraint tables' first index points (10, 400 and 1500 ps on both pins),
+# as STA reads them. Each row stays, whatever the tables' index points become; the check adds
+# the centre of each named table's last interval in both axes.
+
+[[tt.row]]
+cell = "dfrtp_4"
+kind = "recovery"
+pin = "RESET_B"
+edge = "rise"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dfrtp_4"
+kind = "recovery"
+pin = "RESET_B"
+edge = "rise"
+at_ps = [950, 950]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "hold"
+pin = "D"
+edge = "rise"
+at_ps = [950, 950]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "setup"
+pin = "GATE"
+edge = "rise"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "setup"
+pin = "GATE"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "sdfxtp_1"
+kind = "hold"
+pin = "SCE"
+edge = "rise"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "hold"
+pin = "GATE"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "edfxtp_1"
+kind = "setup"
+pin = "D"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "setup"
+pin = "D"
+edge = "fall"
+at_ps = [950, 950]
+
+[[tt.row]]
+cell = "sdfxtp_1"
+kind = "setup"
+pin = "D"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "sdfxtp_1"
+kind = "setup"
+pin = "SCE"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dfrtp_4"
+kind = "hold"
+pin = "D"
+edge = "rise"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "setup"
+pin = "D"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dfrtp_4"
+kind = "setup"
+pin = "D"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "hold"
+pin = "D"
+edge = "fall"
+at_ps = [950, 950]
+
+[[tt.row]]
+cell = "sdfxtp_1"
+kind = "setup"
+pin = "SCD"
+edge = "fall"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "sdfxtp_1"
+kind = "hold"
+pin = "D"
+edge = "rise"
+at_ps = [205, 205]
+
+[[tt.row]]
+cell = "sdfxtp_1"
+kind = "hold"
+pin = "D"
+edge = "fall"
+at_ps = [205, 205]
