@@ -4,7 +4,7 @@ Design review
 One row for each finding of *Design review of the architecture, round 1* (O, L and
 B), for each case of the second review of the plan (R2), and for each finding of the
 design review's round 2 (D1, F1, M1 to M5), of its second reader on the Ceff driver
-(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5), D4-4 of round 4 on review survivors, and I41, a filed case of the kit domain's corners. The failing case is the review's own, and its figures are the review's
+(C1 to C5) and of round 3 on the driver's R and CI's sample (D3-1 to D3-5), D4-4 of round 4 on review survivors, and I41 and I42, filed cases of the kit domain's corners and of the constraint tables between their index points. The failing case is the review's own, and its figures are the review's
 estimates unless the row names a run of the project. Severity is high where a claimed figure or a shipped file would be
 wrong, medium where a budget or a miss would be hidden, and low otherwise.
 
@@ -455,3 +455,11 @@ pending row that the list lacks.
        stands as survivors.
      - tests/test_kit_lines.py::test_corner_sample_is_fixed_by_its_seed_and_spans_the_share_edges and
        pending row brief:survivors:global_leastrtr_0/tt.
+   * - I42
+     - Constraint tables on 3 x 3 index points missed the bound between them, up to 7.0 times.
+     - high
+     - Constraint axes split where a midpoint misses the bound; a bench searches between
+       points against the written Liberty.
+     - tests/test_seq.py::test_a_bend_gets_index_points_until_its_midpoints_hold,
+       tests/test_between.py::test_the_liberty_value_at_the_first_centre_by_hand and
+       signoff's spec row constraint_between.

@@ -356,3 +356,128 @@ def test_constraint_grids_of_the_sample():
 def test_an_unknown_constraint_grid_fails():
     with pytest.raises(ValueError, match="constraints must be one of"):
         seq_char.characterise_flop(None, None, None, "dfrtp_4", constraints="some")
+
+
+class AnyPid(dict):
+    def __missing__(self, pid):
+        return {}
+
+
+def answer(monkeypatch):
+    def run(self, decks, stage=""):
+        self.decks.append(list(decks))
+        return [AnyPid() for _ in decks]
+
+    monkeypatch.setattr(Runner, "run", run)
+
+
+@pytest.mark.parametrize("window", [(80e-12, 120e-12), (150e-12, 190e-12), (0.0, 40e-12)],
+                         ids=["holds the value", "above it", "below it"])
+def test_a_window_finds_the_value_of_the_whole_bracket(monkeypatch, window):
+    answer(monkeypatch)
+    point_of, judge, deck_of = made_up({"a": 100e-12}, cliff=150e-12)
+    ends = {"a": (-1.5e-9, 2.5e-9)}
+    whole = search(Runner(), [Group("whole", ["a"], point_of, judge, deck_of, ends)], "test")["whole"]["a"]
+    runner = Runner()
+    found = search(runner, [Group("window", ["a"], point_of, judge, deck_of, ends, window={"a": window})],
+                   "test")["window"]["a"]
+    assert found["value"] == pytest.approx(whole["value"], abs=seq.TOLERANCE)
+    tried = [t["x"] for t in found["tries"]]
+    assert tried[1:3] == list(window)
+    if window[0] > whole["value"]:
+        # the window passes at its low end, so the bracket's failing end is tried next
+        assert tried[3] == ends["a"][0]
+
+
+def test_a_window_fewer_rounds_than_the_whole_bracket(monkeypatch):
+    answer(monkeypatch)
+    point_of, judge, deck_of = made_up({"a": 100e-12}, cliff=150e-12)
+    ends = {"a": (-1.5e-9, 2.5e-9)}
+    whole = search(Runner(), [Group("whole", ["a"], point_of, judge, deck_of, ends)], "test")["whole"]["a"]
+    found = search(Runner(), [Group("window", ["a"], point_of, judge, deck_of, ends,
+                                    window={"a": (80e-12, 120e-12)})], "test")["window"]["a"]
+    assert found["rounds"] < whole["rounds"]
+
+
+def test_a_window_above_a_bracket_that_passes_everywhere_fails(monkeypatch):
+    answer(monkeypatch)
+    point_of, judge, deck_of = made_up({"a": -2e-9})
+    with pytest.raises(SearchError, match="passes at the bracket's failing end"):
+        search(Runner(), [Group("early", ["a"], point_of, judge, deck_of, {"a": (-1.5e-9, 2.5e-9)},
+                                window={"a": (0.0, 40e-12)})], "test")
+
+
+def surface(monkeypatch, limits):
+    """constraint_search over made-up cells: case n's least passing time at (related, constrained)
+    is limits[n](a, b), with a cliff below it."""
+    answer(monkeypatch)
+    monkeypatch.setattr(seq, "bracket", lambda cond, a, b: (-1.5e-9, 2.5e-9))
+
+    def outcome(cond, meta, result, reference):
+        limit = limits[meta["case"]](*meta["at"])
+        return Trial(meta["x"], passed=meta["x"] >= limit, delay=None)
+
+    monkeypatch.setattr(seq, "outcome", outcome)
+
+    def point(case, x, a, b, pid):
+        return Point(pid, {}, [], 1e-9, 1e-12), dict(x=x, case=case, at=(a, b))
+
+    return [(list(range(len(limits))), lambda n, row: f"made_up_{n}_{row}", point)]
+
+
+SLEWS = (0.01e-9, 0.4e-9, 1.5e-9)
+
+
+def test_a_plane_needs_no_index_point(monkeypatch):
+    jobs = surface(monkeypatch, [lambda a, b: 50e-12 + 0.2 * a - 0.1 * b])
+    runner = Runner()
+    (table,) = seq.constraint_search(runner, None, lambda points, name: name, jobs, SLEWS, SLEWS, "test")
+    assert table["refined"] == 0
+    assert table["related_slews"] == list(SLEWS) and table["constrained_slews"] == list(SLEWS)
+    assert table["worst_between"]["bound_ratio"] < 1.0
+    # the grid's rows are searched first, under the names of a search without refinement
+    assert sorted(runner.decks[0]) == [f"made_up_0_s{i}_pass" for i in range(3)]
+
+
+def test_a_bend_gets_index_points_until_its_midpoints_hold(monkeypatch):
+    jobs = surface(monkeypatch, [lambda a, b: 0.3 * b * b / 1.5e-9])
+    (table,) = seq.constraint_search(Runner(), None, lambda points, name: name, jobs, SLEWS, SLEWS, "test")
+    assert table["refined"] >= 1
+    assert len(table["constrained_slews"]) > 3
+    for mid in (0.205e-9, 0.95e-9):
+        assert any(x == pytest.approx(mid, abs=1e-18) for x in table["constrained_slews"])
+    assert table["worst_between"]["bound_ratio"] <= 1.0
+    for row, a in zip(table["values"], table["related_slews"]):
+        for v, b in zip(row, table["constrained_slews"]):
+            assert v == pytest.approx(0.3 * b * b / 1.5e-9, abs=seq.TOLERANCE)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_table_is_the_larger_case_at_every_point(monkeypatch, order):
+    shapes = [lambda a, b: 100e-12 + 0.1 * a, lambda a, b: 100e-12 + 0.1 * b]
+    jobs = surface(monkeypatch, [shapes[k] for k in order])
+    (table,) = seq.constraint_search(Runner(), None, lambda points, name: name, jobs, SLEWS, SLEWS, "test")
+    for row, a in zip(table["values"], table["related_slews"]):
+        for v, b in zip(row, table["constrained_slews"]):
+            assert v == pytest.approx(100e-12 + 0.1 * max(a, b), abs=seq.TOLERANCE)
+    assert [c["values"][-1][0] for c in table["cases"]] == pytest.approx(
+        [shapes[k](1.5e-9, 0.01e-9) for k in order], abs=seq.TOLERANCE)
+
+
+def test_a_single_point_grid_is_not_refined(monkeypatch):
+    jobs = surface(monkeypatch, [lambda a, b: 0.3 * b * b / 1.5e-9])
+    (table,) = seq.constraint_search(Runner(), None, lambda points, name: name, jobs, (0.01e-9,), (0.4e-9,), "test")
+    assert table["refined"] == 0 and table["worst_between"] == {} and table["midpoints"] == []
+
+
+@pytest.mark.parametrize("ratio, splits", [(0.99, False), (1.01, True)])
+def test_a_midpoint_just_past_the_bound_splits(ratio, splits):
+    from netcorr.char import nldm
+    slews, loads = [0.0, 1.0], [0.0, 1.0]
+    table = {"value": [[1e-9, 1e-9], [1e-9, 1e-9]]}
+    found = 1e-9 / (1 - ratio * nldm.BOUND_PCT / 100)
+    checks = [dict(slew=0.5, load=0.0, kind="slew", i=0, j=None)]
+    results, split_s, _ = nldm.judge(slews, loads, table, checks, {(0.5, 0.0): {"value": found}}, ("value",),
+                                     target_at=(nldm.BOUND_PCT, nldm.BOUND_S))
+    assert bool(split_s) == splits
+    assert results[0]["bound_ratio"] == pytest.approx(ratio, rel=1e-9)

@@ -204,6 +204,18 @@ def _note(request: Request, kept_flops: list) -> str:
     return " ".join(notes)
 
 
+@dataclass
+class RefinedTable:
+    """A constraint table's worst miss between its index points, as the arcs give theirs."""
+    cell: str
+    worst_between: dict
+
+
+def _refined(tables: seq_tables.FlopTables) -> list[RefinedTable]:
+    return [RefinedTable(tables.cell, dict(t["worst_between"], table=f"{t['kind']} {t['pin']} {t['edge']}"))
+            for t in tables.constraints if t.get("worst_between")]
+
+
 def _write_library(request: Request, kit: Kit, cond: Conditions, done: list[models.Done], run: str):
     """The corner's Liberty of the cells whose tables pass between points; a cell that misses is left out."""
     arcs, pins, kept, missed, kept_flops = [], {}, [], [], []
@@ -217,7 +229,7 @@ def _write_library(request: Request, kit: Kit, cond: Conditions, done: list[mode
             pins[(a.cell, a.inpin)] = pincap.PinCap(a.cell, a.inpin, request.corner,
                                                     d.tables.pins[a.inpin]["rise_f"], d.tables.pins[a.inpin]["fall_f"])
             arcs.append(a)
-        worst = max(d.tables.arcs, key=lambda a: a.worst_between["bound_ratio"])
+        worst = max([*d.tables.arcs, *_refined(d.tables)], key=lambda a: a.worst_between["bound_ratio"])
         if worst.worst_between["bound_ratio"] > 1.0:
             missed.append(worst)
         else:

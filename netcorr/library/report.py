@@ -3,13 +3,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..char.bench import Conditions
-from ..char.nldm import BOUND_PCT, BOUND_S, TARGET_PCT, TARGET_S, ArcTables
+from ..char.nldm import BOUND_PCT, BOUND_S, MAX_POINTS, MAX_ROUNDS, TARGET_PCT, TARGET_S, ArcTables
 from ..drivers.checks import EDGES, training_summary, worst
 from ..drivers.joint import FamilyFit, report_lines
 from ..drivers.output import edge_from_json
 from ..drivers.resistance import RULES
 from ..files import atomic_write
-from ..seq.search import CHECK_SHARE, PUSH_OUT, QUIET_LIMIT, RESOLUTION, TOLERANCE
+from ..seq.search import CHECK_SHARE, CONSTRAINT_SLEWS, PUSH_OUT, QUIET_LIMIT, RESOLUTION, SearchError, TOLERANCE
+from ..seq.tables import checked_point
 from ..wires.ladder import SECTIONS
 from ..wires.line import CLASSES
 
@@ -52,6 +53,20 @@ def write_char_report(path: Path, arcs: list[ArcTables], pins: dict, missed: lis
 
 
 
+def _checked(table: dict, values: list[list[float]]) -> str:
+    """A table's value at the checked point, related pin 10 ps and constrained pin 400 ps."""
+    try:
+        i, j = checked_point(table)
+    except SearchError:
+        return "-"
+    return f"{values[i][j] * 1e12:.1f}"
+
+
+def _spread(values: list[list[float]]) -> str:
+    flat = [v for row in values for v in row]
+    return f"{min(flat) * 1e12:.1f}, {max(flat) * 1e12:.1f}"
+
+
 def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
     """The sequential cells' constraints, pulse widths, pin capacitances and second simulations."""
     L = [f"# Flip-flops, latch and clock gate at {cond.corner} ({cond.vdd:g} V, {cond.temp:g} C)", "",
@@ -66,7 +81,13 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
          "found by a search that runs every point of a table in lockstep (regula falsi where both ends have a "
          f"push-out, bisection elsewhere) to a bracket of {TOLERANCE * 1e12:g} ps, and the largest over the "
          "cases that sensitise the pin (a select pin has one for each level it can store). Times between the "
-         "pins' input thresholds, in ps; rows are the related pin's transition, columns the constrained pin's.", ""]
+         "pins' input thresholds, in ps. A table starts on the index points "
+         f"{', '.join(_ps(s) for s in CONSTRAINT_SLEWS)} ps on both pins; every midpoint (either axis, or the "
+         "centre) is searched in the same way, and an interval is split at a midpoint that misses bilinear "
+         f"interpolation by more than the specification's bound, max({BOUND_PCT:g} %, {BOUND_S * 1e12:g} ps), "
+         f"for up to {MAX_ROUNDS} rounds and {MAX_POINTS} points an axis. 'Worst between points' is the last "
+         "round's largest miss as a ratio to that bound (pass <= 1); a cell with a table past it is left out of "
+         "the Liberty.", ""]
     for f in flops:
         L += [f"## {f.cell}", ""]
         L += ["| arc | rounds | worst between points | at |", "|---|---|---|---|"]
@@ -74,12 +95,18 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
             w = a.worst_between
             L.append(f"| {a.inpin} to {a.outpin} | {a.rounds} | {w['bound_ratio']:.3f} | {_ps(w['slew'])} ps, "
                      f"{_ff(w['load'])} fF, {w['quantity']} |")
-        L += ["", "| constraint | pin | edge | against | cases | table (ps) |", "|---|---|---|---|---|---|"]
+        L += ["", "| constraint | pin | edge | against | cases | related pin (ps) | constrained pin (ps) | rounds | "
+              "worst between points | at (ps) | at 10, 400 ps | least, greatest (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for t in f.constraints:
-            rows = "; ".join(", ".join(f"{v * 1e12:.1f}" for v in row) for row in t["values"])
+            w = t.get("worst_between") or {}
+            worst = f"{w['bound_ratio']:.3f} | {_ps(w['slew'])}, {_ps(w['load'])}" if w else "- | -"
             L.append(f"| {t['kind']} | {t['pin']} | {t['edge']} | {t['related']} {t.get('related_edge', 'rise')} | "
-                     f"{len(t['cases'])} | {rows} |")
-        L += ["", "Where a table has more than one case, each case's own table (ps):", ""]
+                     f"{len(t['cases'])} | {', '.join(_ps(x) for x in t['related_slews'])} | "
+                     f"{', '.join(_ps(x) for x in t['constrained_slews'])} | {t.get('refined', 0)} | {worst} | "
+                     f"{_checked(t, t['values'])} | {_spread(t['values'])} |")
+        L += ["", "Where a table has more than one case, each case's own value at the checked point and its least "
+              "and greatest (ps):", ""]
         for t in f.constraints:
             if len(t["cases"]) < 2:
                 continue
@@ -87,8 +114,8 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
                 case = c["case"]
                 what = (f"stores {case['stores']}" + (", quiet" if case["quiet"] else "")
                         + ("" if case.get("clocked", True) else ", clock idle"))
-                rows = "; ".join(", ".join(f"{v * 1e12:.1f}" for v in row) for row in c["values"])
-                L.append(f"- {t['kind']} {t['pin']} {t['edge']}, {what}: {rows}")
+                L.append(f"- {t['kind']} {t['pin']} {t['edge']}, {what}: {_checked(t, c['values'])}; "
+                         f"{_spread(c['values'])}")
         L += ["", "A clock pulse's least width is the largest over every data vector that moves the state (a "
               "clock gate's low pulse: its latch taking either level).", "",
               "| pulse | pin | vectors | transitions (ps) | least width (ps) |", "|---|---|---|---|---|"]

@@ -5,7 +5,9 @@ import math
 from dataclasses import asdict, dataclass
 
 from ..spice.run import Runner, SpiceError
+from ..char import nldm
 from ..char.bench import Conditions
+from ..char.table import bilinear
 from .bench import Measure, Point, Wave
 from .vectors import Case, Flop, PulseCase
 
@@ -30,6 +32,9 @@ QUIET_LIMIT = 0.10
 # a quiet window's least length: near the boundary dlclkp_2 made full edges up to about 1.4 ns
 # after CLK, as its latch resolved
 RESOLUTION = 2.0e-9
+# a point between index points first tries this window either side of its grid's interpolation
+WINDOW_SHARE = 0.10
+WINDOW_S = 10e-12
 
 
 class SearchError(RuntimeError):
@@ -274,6 +279,7 @@ class Search:
     g_hi: float | None = None
     last: str = ""
     rounds: int = 0
+    verify: bool = False        # the failing end is the bracket's, not yet tried
 
     def next(self) -> float:
         """Regula falsi where both ends have a margin, else bisection."""
@@ -297,7 +303,7 @@ class Search:
         self.rounds += 1
 
     def done(self) -> bool:
-        return self.hi - self.lo <= TOLERANCE
+        return not self.verify and self.hi - self.lo <= TOLERANCE
 
 
 def margin(trial: Trial, reference: float | None) -> float | None:
@@ -316,6 +322,7 @@ class Group:
     deck_of: object             # (points, name) -> Deck
     bracket: dict                # key -> (failing end, passing end)
     least_shape: dict | None = None
+    window: dict | None = None   # key -> (low, high) inside the bracket, tried first
 
 
 def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
@@ -324,7 +331,8 @@ def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
 
     The bracket's passing end gives each key's reference delay and must pass; its failing end
     must fail, except for a pulse whose least shape (``least_shape[key]``) passes: that shape is
-    then its value.
+    then its value. A key with a window tries both its ends in place of the failing end, and
+    keeps the bracket's ends where the window does not hold the value.
     """
     tries = {g.name: {key: [] for key in g.keys} for g in groups}
 
@@ -335,22 +343,25 @@ def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
                 continue
             points, meta = [], {}
             for k, key in enumerate(g.keys):
-                if key in xs[g.name]:
-                    point, m = g.point_of(key, xs[g.name][key], f"p{k}")
+                for m, x in enumerate(xs[g.name].get(key, ())):
+                    pid = f"p{k}" if m == 0 else f"p{k}_{m}"
+                    point, info = g.point_of(key, x, pid)
                     points.append(point)
-                    meta[f"p{k}"] = (key, m)
+                    meta[pid] = (key, info)
             decks.append(g.deck_of(points, f"{g.name}_{tag}"))
             metas.append((g.name, meta))
         out = {}
         for (name, meta), res in zip(metas, runner.run(decks, stage=f"{stage} {tag}")):
-            out[name] = {key: (m, res[pid]) for pid, (key, m) in meta.items()}
+            out[name] = {}
+            for pid, (key, info) in meta.items():
+                out[name].setdefault(key, []).append((info, res[pid]))
         return out
 
     state: dict[str, dict] = {}
-    passing = run({g.name: {key: g.bracket[key][1] for key in g.keys} for g in groups}, "pass")
+    passing = run({g.name: {key: [g.bracket[key][1]] for key in g.keys} for g in groups}, "pass")
     for g in groups:
         state[g.name] = {}
-        for key, (meta, result) in passing[g.name].items():
+        for key, [(meta, result)] in passing[g.name].items():
             trial = g.judge(meta, result, None)
             tries[g.name][key].append(asdict(trial))
             if not trial.passed:
@@ -358,30 +369,49 @@ def search(runner: Runner, groups: list[Group], stage: str) -> dict[str, dict]:
             low = (g.least_shape or {}).get(key, g.bracket[key][0])
             state[g.name][key] = Search(lo=low, hi=g.bracket[key][1], reference=trial.delay,
                                         g_hi=margin(trial, trial.delay))
-    failing = run({g.name: {key: s.lo for key, s in state[g.name].items()} for g in groups}, "fail")
+    window = {g.name: g.window or {} for g in groups}
+    failing = run({g.name: {key: list(window[g.name].get(key, (s.lo,))) for key, s in state[g.name].items()}
+                   for g in groups}, "fail")
     for g in groups:
-        for key, (meta, result) in failing[g.name].items():
+        for key, found in failing[g.name].items():
             s = state[g.name][key]
-            trial = g.judge(meta, result, s.reference)
-            tries[g.name][key].append(asdict(trial))
+            trials = [g.judge(meta, result, s.reference) for meta, result in found]
+            tries[g.name][key] += [asdict(t) for t in trials]
+            if key in window[g.name]:
+                low, high = trials
+                if low.passed:
+                    s.hi, s.g_hi, s.verify = low.x, margin(low, s.reference), True
+                elif high.passed:
+                    s.lo, s.g_lo, s.hi, s.g_hi = low.x, margin(low, s.reference), high.x, margin(high, s.reference)
+                else:
+                    s.lo, s.g_lo = high.x, margin(high, s.reference)
+                continue
+            (trial,) = trials
             if trial.passed:
                 if g.least_shape is None or key not in g.least_shape:
                     raise SearchError(f"{g.name} {key}: passes at the bracket's failing end, {s.lo * 1e12:g} ps")
                 s.hi = s.lo
             else:
                 s.g_lo = margin(trial, s.reference)
+    by_name = {g.name: g for g in groups}
     for r in range(ROUNDS):
-        todo = {g.name: {key: s.next() for key, s in state[g.name].items() if not s.done()} for g in groups}
+        todo = {g.name: {key: [s.lo if s.verify else s.next()] for key, s in state[g.name].items() if not s.done()}
+                for g in groups}
         if not any(todo.values()):
             break
         results = run(todo, f"r{r + 1}")
-        by_name = {g.name: g for g in groups}
         for name, keys in results.items():
-            for key, (meta, result) in keys.items():
+            for key, [(meta, result)] in keys.items():
                 s = state[name][key]
                 trial = by_name[name].judge(meta, result, s.reference)
                 tries[name][key].append(asdict(trial))
-                s.update(todo[name][key], trial.passed, margin(trial, s.reference))
+                if s.verify:
+                    if trial.passed:
+                        raise SearchError(f"{name} {key}: passes at the bracket's failing end, {s.lo * 1e12:g} ps")
+                    s.g_lo, s.verify = margin(trial, s.reference), False
+                    s.rounds += 1
+                    continue
+                s.update(todo[name][key][0], trial.passed, margin(trial, s.reference))
     open_keys = [(name, key) for name, keys in state.items() for key, s in keys.items() if not s.done()]
     if open_keys:
         raise SearchError(f"{stage}: {len(open_keys)} points still wider than {TOLERANCE * 1e12:g} ps after "
@@ -400,11 +430,12 @@ def _label(a: float, keys: list, related, constrained) -> str:
 
 
 def point_values(runner: Runner, cond: Conditions, deck_of, jobs: list, wanted: list[list[tuple]], stage: str,
-                 grid: tuple | None = None) -> list[dict]:
+                 grid: tuple | None = None, estimates: list | None = None) -> list[dict]:
     """Each job's value at each of its wanted (related, constrained) transitions, the largest over
     its cases: one search, a group a case and related transition. ``jobs`` are (its cases, (n, row)
     -> the group name of case n at row, (case, x, related, constrained, pid) -> (Point, meta));
-    ``grid`` names the rows of the first grid as before."""
+    ``grid`` names the rows of the first grid as before; ``estimates[t][n]`` maps a point to an
+    interpolated value of case n, around which its search first tries a window."""
     related, constrained = grid or ((), ())
 
     def judge(meta, result, reference):
@@ -418,9 +449,18 @@ def point_values(runner: Runner, cond: Conditions, deck_of, jobs: list, wanted: 
         for n, case in enumerate(found):
             def point_of(key, x, pid, case=case, point=point):
                 return point(case, x, key[0], key[1], pid)
+            guess = estimates[t][n] if estimates else {}
             for a, keys in rows.items():
+                ends = {k: bracket(cond, *k) for k in keys}
+                window = {}
+                for k in keys:
+                    if k in guess:
+                        half = max(WINDOW_SHARE * abs(guess[k]), WINDOW_S)
+                        low, high = max(guess[k] - half, ends[k][0]), min(guess[k] + half, ends[k][1])
+                        if low < high:
+                            window[k] = (low, high)
                 groups.append(Group(name(n, _label(a, keys, related, constrained)), keys, point_of, judge, deck_of,
-                                    {k: bracket(cond, *k) for k in keys}))
+                                    ends, window=window or None))
                 owners.append((t, n))
     found_all = search(runner, groups, stage)
     out = [{} for _ in jobs]
@@ -434,19 +474,65 @@ def point_values(runner: Runner, cond: Conditions, deck_of, jobs: list, wanted: 
 
 def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, related, constrained,
                       stage: str) -> list[dict]:
-    """Constraint tables over related x constrained transition, found by one search: a group a
-    case and related transition, so that a round's processes fill the cores. ``jobs`` are as
-    point_values takes them. Returns each table's axes, values (the largest over its cases) and
-    each case's values and rounds."""
-    grid = [(a, b) for a in related for b in constrained]
-    found = point_values(runner, cond, deck_of, jobs, [grid for _ in jobs], stage, (related, constrained))
+    """Constraint tables over related x constrained transition, refined as the delay tables are:
+    every table's midpoints searched, and an interval split where a midpoint misses the
+    specification's bound, for up to nldm.MAX_ROUNDS rounds and nldm.MAX_POINTS points an axis.
+    Every table's searches of a round run side by side. Returns each table's axes, values (the
+    largest over its cases), each case's values and rounds, its rounds of refinement and its last
+    round's midpoints with the worst of them."""
+    first = (list(related), list(constrained))
+    axes = [first for _ in jobs]
+    memo: list[dict] = [{} for _ in jobs]
+    rounds = [0] * len(jobs)
+    checks: list[list] = [[] for _ in jobs]
+    active = set(range(len(jobs)))
+    while active:
+        # the grid first, with the decks of a search without refinement, then its midpoints
+        wanted, estimates = [[] for _ in jobs], [[{} for _ in found] for found, _, _ in jobs]
+        on_grid = set()
+        for t in active:
+            r, c = axes[t]
+            wanted[t] = [(a, b) for a in r for b in c if (a, b) not in memo[t]]
+            if wanted[t]:
+                on_grid.add(t)
+                continue
+            checks[t] = nldm.midpoints(r, c) if len(r) > 1 and len(c) > 1 else []
+            wanted[t] = [pt for pt in ((ck["slew"], ck["load"]) for ck in checks[t]) if pt not in memo[t]]
+            for n in range(len(jobs[t][0])):
+                grid = [[memo[t][(a, b)]["cases"][n]["value"] for b in c] for a in r]
+                estimates[t][n] = {pt: bilinear(r, c, grid, *pt) for pt in wanted[t]}
+        if any(wanted):
+            for t, found in enumerate(point_values(runner, cond, deck_of, jobs, wanted, stage, first, estimates)):
+                memo[t].update(found)
+        for t in sorted(active - on_grid):
+            r, c = axes[t]
+            if not checks[t]:
+                active.discard(t)
+                continue
+            values = [[memo[t][(a, b)]["value"] for b in c] for a in r]
+            found = {(ck["slew"], ck["load"]): {"value": memo[t][(ck["slew"], ck["load"])]["value"]}
+                     for ck in checks[t]}
+            # split at the bound itself, not at half of it as the delay tables do: each midpoint
+            # here is a whole search, not one simulation
+            results, split_r, split_c = nldm.judge(r, c, {"value": values}, checks[t], found, ("value",),
+                                                   target_at=(nldm.BOUND_PCT, nldm.BOUND_S))
+            checks[t] = results
+            grow_r = [0.5 * (r[i] + r[i + 1]) for i in sorted(split_r)][: nldm.MAX_POINTS - len(r)]
+            grow_c = [0.5 * (c[j] + c[j + 1]) for j in sorted(split_c)][: nldm.MAX_POINTS - len(c)]
+            if not (grow_r or grow_c) or rounds[t] >= nldm.MAX_ROUNDS:
+                active.discard(t)
+                continue
+            axes[t] = (sorted(r + grow_r), sorted(c + grow_c))
+            rounds[t] += 1
     out = []
-    for (cases, _, _), table in zip(jobs, found):
-        out.append(dict(related_slews=list(related), constrained_slews=list(constrained),
-                        values=[[table[(a, b)]["value"] for b in constrained] for a in related],
-                        cases=[dict(values=[[table[(a, b)]["cases"][n]["value"] for b in constrained] for a in related],
-                                    rounds=max(table[pt]["cases"][n]["rounds"] for pt in grid))
-                               for n in range(len(cases))]))
+    for t, (found, _, _) in enumerate(jobs):
+        r, c = axes[t]
+        cases = [dict(values=[[memo[t][(a, b)]["cases"][n]["value"] for b in c] for a in r],
+                      rounds=max(memo[t][(a, b)]["cases"][n]["rounds"] for a in r for b in c))
+                 for n in range(len(found))]
+        out.append(dict(related_slews=r, constrained_slews=c,
+                        values=[[memo[t][(a, b)]["value"] for b in c] for a in r], cases=cases, refined=rounds[t],
+                        midpoints=checks[t], worst_between=nldm.worst_of(checks[t]) if checks[t] else {}))
     return out
 
 

@@ -245,7 +245,8 @@ def constraint_jobs(kit: Kit, cond: Conditions, f: Flop, netlist: Path) -> tuple
             jobs.append((f.clear, kind, found[0].edge, found))
     return deck_of, [
         (dict(pin=pin, related=f.clock, kind=kind, edge=edge),
-         (found, lambda n, row, pin=pin, kind=kind, edge=edge: f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_{row}_{cond.corner}",
+         (found,
+          lambda n, row, pin=pin, kind=kind, edge=edge: f"{kind}_{f.seq.cell}_{pin}_{edge}_{n}_{row}_{cond.corner}",
           lambda case, x, a, b, pid, kind=kind: constraint_point(f, cond, case, kind, x, a, b, pid)))
         for pin, kind, edge, found in jobs]
 

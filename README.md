@@ -28,7 +28,12 @@ Built so far:
   models. Where the output must stay still (removal, the latch's hold, GCLK with GATE low
   across CLK's rise) a constraint holds while the output's peak excursion stays within 10 % of
   Vdd over a window of at least 2 ns from the edge, long enough for a late edge as a latch
-  resolves; each search and each pulse width is checked again at one point;
+  resolves; each search and each pulse width is checked again at one point. A constraint table
+  starts on 10, 400 and 1500 ps on both pins and gains an index point wherever a search at a
+  midpoint misses bilinear interpolation by more than the specification's bound (the delay
+  tables split at half of it); `netcorr constraint-between` searches again the points of
+  `tests/cases/constraints/between.toml` and the centre of each named table's last interval and
+  judges the written Liberty there (`reports/between_tt.md`);
 - the drivers' Ceff Thevenin: the cell's own tables give the ramp (t0, Trise) at Ceff of the line's
   RC pi model, and its resistance R comes from the cell's DC output characteristic (an ngspice
   sweep of the output from its rail, a flop's state set by a clock edge first), by the rule that
@@ -217,7 +222,8 @@ failed is listed in `signoff/pending`; it is not a sign-off.
                              resistance.py, checks.py (unseen lines, hand checks), models.py (driver files); the
                              hand check's own committed line in tests/cases/drivers/hand_line.toml
     netcorr/library/         characterise.py (one corner's run), liberty.py, report.py (the char, flop and driver
-                             reports), benchmark.py (make bench-char)
+                             reports), between.py (the constraint tables between index points), benchmark.py
+                             (make bench-char)
     netcorr/model/           unified.py (the paper's equations), derive.py (sympy derivations), fit.py
     netcorr/lines/           bench.py (ladder and LTRA decks), study.py (Latin hypercubes, truth), exact.py (the
                              exact line), kit.py (kit domain), domains.py (samples, bins, fits, refit check),
