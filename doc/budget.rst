@@ -12,23 +12,23 @@ earlier runs follow, each with the figures that later issues used.
 
    * - stage
      - plan's share
-     - run Y, 2 cores
+     - run AA, 2 cores
      - share from run T
    * - installs (apt, pip into ``.venv``)
      - 2 min
-     - 0.5 min (31 s)
+     - 0.6 min (36 s)
      - 2 min
-   * - unit tests (``make test``, 993 tests)
+   * - unit tests (``make test``, 1036 tests)
      - 4 min
-     - 1.6 min (95 s)
+     - 1.8 min (105 s)
      - 4 min
    * - characterisation of CI's sample (``make char-sample``)
      - 22 min
-     - 13.7 min (824 s)
+     - 14.2 min (851 s)
      - 23 min
    * - line studies, held-out points (``make lines``)
      - 8 min
-     - 4.5 min (269 s)
+     - 5.7 min (343 s)
      - 10 min
    * - paths, CI's sample
      - 10 min
@@ -36,11 +36,11 @@ earlier runs follow, each with the figures that later issues used.
      - 10 min
    * - signoff checks other than faults
      - 4 min
-     - 0.2 min (10 s)
+     - 0.3 min (15 s)
      - 2 min
    * - faults (five, side by side)
      - 8 min
-     - 2.6 min (156 s)
+     - 2.9 min (171 s)
      - 6 min
    * - margin
      - 2 min
@@ -48,13 +48,36 @@ earlier runs follow, each with the figures that later issues used.
      - 3 min
    * - **total**
      - **60 min**
-     - **23.1 min (1386 s)**
+     - **25.4 min (1522 s)**
      - **60 min**
 
-Run Y ends at 23.1 minutes, on a machine whose ngspice runs the same decks in about 0.42
-of run W's CPU time (936 s against 2219 s for the 423 processes of CI's sample at tt). The
-shares from run T stand; run W, on the slower machine, is the figure to plan the paths'
-stage against (50.4 minutes, 60.4 with the paths' 10).
+Run AA ends at 25.4 minutes. The shares from run T stand; run W, on a slower machine, is
+the figure to plan the paths' stage against (50.4 minutes, 60.4 with the paths' 10).
+
+Run AA: the kit domain's corner sets and the refined constraint tables
+------------------------------------------------------------------------
+
+**Run AA** (1d2c68a) is ``.ci/run`` on a cold clone with the settings of run P (``HOME``
+an empty folder, ``CI=true``, ``taskset -c 0,1``), nothing else on cores 0 and 1: 1522 s,
+``SIGNOFF PASS`` and a clean pending check. Installs 36 s, ``make test`` 105 s (1036
+tests), ``make char-sample`` 851 s (tt 473 s of tables, pin capacitance and line loads and
+46 s of drivers, 1011 s of ngspice in 423 processes; ss 289 s and 35 s, 663 s in 240),
+``make lines`` 343 s, ``signoff run`` 186 s (the five faults 171 s of it).
+
+- ``make lines`` grew by 74 s against run Y: the kit domain's held-out corner sets add
+  75 processes a corner (186 at tt, 122 s of ngspice; 187 at ss, 107 s). The paper domain
+  started its 63 processes as before (344 s of ngspice).
+- CI's sample keeps one checked point a constraint table, which the refinement leaves as it
+  was: its tt decks are the same 423 processes as in run Y.
+- The next commit, 8b88e0d, changes one bin's coefficients in ``fits/`` and no deck.
+
+The refinement costs the named run alone. ``netcorr char`` at ss (6 workers, beside tt on
+the same 8 cores), on a cache that held dfrtp_4's and part of sdfxtp_1's index points: 35170
+s of ngspice in 14713 processes, 9546 s of tables; the flops' ngspice took dfrtp_4 7742 s,
+sdfxtp_1 11543 s, edfxtp_1 10645 s, dlxtp_1 2370 s and dlclkp_2 2030 s. The tt run shared
+its cache with runs beside it, so its figures are not a cost. ``signoff run
+signoff/netcorr_full.toml`` on that build took 388 s of spec benches cold (the between
+points' searches on 6 cores and the kit study at both corners) and 11 s from the cache.
 
 Runs X and Y: review survivors, bad inputs, the hand check, imports down the stages
 ----------------------------------------------------------------------------------------
