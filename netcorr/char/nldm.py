@@ -188,16 +188,24 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
         need(grid + [(ck["slew"], ck["load"]) for ck in checks])
         tables = {q: [[memo[(s, c)][q] for c in loads] for s in slews] for q in quantities}
         results, split_s, split_c = judge(slews, loads, tables, checks, memo, quantities)
-        grow_s = [_mid(slews[i], slews[i + 1]) for i in sorted(split_s)][: MAX_POINTS - len(slews)]
-        grow_c = [_mid(loads[j], loads[j + 1]) for j in sorted(split_c)][: MAX_POINTS - len(loads)]
-        if not (grow_s or grow_c) or rounds >= max_rounds:
+        grown = grow(slews, loads, split_s, split_c)
+        if grown is None or rounds >= max_rounds:
             break
-        slews = sorted(slews + grow_s)
-        loads = sorted(loads + grow_c)
+        slews, loads = grown
         rounds += 1
     return ArcTables(cell=full_name(cell), inpin=inpin, outpin=outpin, corner=cond.corner,
                      slews=slews, loads=loads, tables=tables, settle_ohm=settle_ohm, midpoints=results, rounds=rounds,
                      worst_between=worst_of(results))
+
+
+def grow(slews: list[float], loads: list[float], split_s: set[int], split_c: set[int]):
+    """Both axes with the midpoints of their split intervals added, up to MAX_POINTS an axis, or
+    None where nothing is added."""
+    grow_s = [_mid(slews[i], slews[i + 1]) for i in sorted(split_s)][: MAX_POINTS - len(slews)]
+    grow_c = [_mid(loads[j], loads[j + 1]) for j in sorted(split_c)][: MAX_POINTS - len(loads)]
+    if not (grow_s or grow_c):
+        return None
+    return sorted(slews + grow_s), sorted(loads + grow_c)
 
 
 def midpoints(slews: list[float], loads: list[float]) -> list[dict]:

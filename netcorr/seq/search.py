@@ -517,12 +517,11 @@ def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, rel
             results, split_r, split_c = nldm.judge(r, c, {"value": values}, checks[t], found, ("value",),
                                                    target_at=(nldm.BOUND_PCT, nldm.BOUND_S))
             checks[t] = results
-            grow_r = [0.5 * (r[i] + r[i + 1]) for i in sorted(split_r)][: nldm.MAX_POINTS - len(r)]
-            grow_c = [0.5 * (c[j] + c[j + 1]) for j in sorted(split_c)][: nldm.MAX_POINTS - len(c)]
-            if not (grow_r or grow_c) or rounds[t] >= nldm.MAX_ROUNDS:
+            grown = nldm.grow(r, c, split_r, split_c)
+            if grown is None or rounds[t] >= nldm.MAX_ROUNDS:
                 active.discard(t)
                 continue
-            axes[t] = (sorted(r + grow_r), sorted(c + grow_c))
+            axes[t] = grown
             rounds[t] += 1
     out = []
     for t, (found, _, _) in enumerate(jobs):
