@@ -64,12 +64,18 @@ tests), ``make char-sample`` 851 s (tt 473 s of tables, pin capacitance and line
 46 s of drivers, 1011 s of ngspice in 423 processes; ss 289 s and 35 s, 663 s in 240),
 ``make lines`` 343 s, ``signoff run`` 186 s (the five faults 171 s of it).
 
-- ``make lines`` grew by 74 s against run Y: the kit domain's held-out corner sets add
-  75 processes a corner (186 at tt, 122 s of ngspice; 187 at ss, 107 s). The paper domain
-  started its 63 processes as before (344 s of ngspice).
+- ``make lines`` took 74 s more than in run Y. The kit domain's held-out corner sets add
+  75 processes a corner: 186 at tt with 122 s of ngspice against 63 s, 187 at ss with 107 s
+  against 59 s. The paper domain started its 63 processes as before, 344 s of ngspice
+  against 333 s.
 - CI's sample keeps one checked point a constraint table, which the refinement leaves as it
   was: its tt decks are the same 423 processes as in run Y.
 - The next commit, 8b88e0d, changes one bin's coefficients in ``fits/`` and no deck.
+- **Run AB** (707fdc5), the same settings on the budget's commit: 1682 s, ``SIGNOFF PASS``
+  and a clean pending check (installs 34 s, tests 115 s, characterisation 1050 s, line
+  studies 329 s, ``signoff run`` 152 s). Its characterisation started the same 423 and
+  240 processes as run AA's, with 1188 s and 861 s of ngspice against 1011 s and 663 s: the
+  199 s between the runs is the machine's spread.
 
 The refinement costs the named run alone. ``netcorr char`` at ss (6 workers, beside tt on
 the same 8 cores), on a cache that held dfrtp_4's and part of sdfxtp_1's index points: 35170
