@@ -2,7 +2,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from netcorr.cli import main
-from netcorr.library.between import BetweenError, Row, judged, last_interval, liberty_table, read_rows
+from netcorr.library.between import BetweenError, Row, inside, judged, last_interval, liberty_table, read_rows
 
 ROW = """
 [[tt.row]]
@@ -147,6 +147,18 @@ def test_the_last_interval_is_its_centre_in_both_axes():
     assert found.source == "last interval"
     with pytest.raises(BetweenError, match="one index point"):
         last_interval(Row("x", "setup", "D", "rise", 0, 0), ([0.01e-9], [0.01e-9, 0.4e-9], [[0.0, 0.0]]))
+
+
+@pytest.mark.parametrize("at_ps, within", [((10, 1500), True), ((1500, 10), True), ((9.99, 400), False),
+                                           ((400, 1500.01), False), ((1500.01, 400), False), ((400, 9.99), False)])
+def test_a_row_on_an_end_index_point_is_inside(at_ps, within):
+    row = Row("dfrtp_4", "recovery", "RESET_B", "rise", at_ps[0] * 1e-12, at_ps[1] * 1e-12)
+    assert inside(row, table()) == within
+
+
+def test_a_row_on_the_first_index_points_reads_the_corner_value():
+    found = judged(Row("dfrtp_4", "recovery", "RESET_B", "rise", 10e-12, 10e-12), table(), -81e-12)
+    assert found["liberty_s"] == pytest.approx(-81e-12, abs=1e-18) and found["ratio"] == pytest.approx(0.0)
 
 
 def test_a_missing_liberty_fails_before_any_simulation(tmp_path, capsys):

@@ -97,14 +97,28 @@ def test_quiet_points_measure_their_window_and_moving_ones_do_not():
     ("rise", "setup", 0, 1, False), ("fall", "setup", 1, 0, False),
     ("rise", "hold", 0, 0, True), ("fall", "hold", 1, 1, True)])
 def test_latch_cases_by_hand(edge, kind, state, stores, quiet):
-    (case,) = latch.latch_cases(flop(LATCH), edge, kind)
-    assert (case.state, case.stores, case.quiet, case.after["D"]) == (state, stores, quiet, 1 - state)
+    opened, open_since = latch.latch_cases(flop(LATCH), edge, kind)
+    for case in (opened, open_since):
+        assert (case.state, case.stores, case.quiet, case.after["D"]) == (state, stores, quiet, 1 - state)
+    assert (opened.clocked, open_since.clocked) == (True, False)
+
+
+@pytest.mark.parametrize("kind", latch.KINDS)
+def test_a_latch_open_since_the_operating_point_closes_as_the_opened_one(kind):
+    f = flop(LATCH)
+    opened, open_since = latch.latch_cases(f, "fall", kind)
+    a, meta_a = latch.latch_point(f, Ramps(), opened, kind, 60e-12, 0.4e-9, 0.01e-9, "p0")
+    b, meta_b = latch.latch_point(f, Ramps(), open_since, kind, 60e-12, 0.4e-9, 0.01e-9, "p0")
+    assert (a.waves["GATE"].start, b.waves["GATE"].start) == (0, 1)
+    assert [e.level for e in b.waves["GATE"].edges] == [0, 1]
+    assert b.waves["GATE"].edges == a.waves["GATE"].edges[1:]
+    assert b.waves["D"] == a.waves["D"] and meta_b == meta_a and b.measures == a.measures
 
 
 @pytest.mark.parametrize("kind, x", [("setup", 150e-12), ("setup", -40e-12), ("hold", 150e-12), ("hold", -40e-12)])
 def test_latch_data_moves_the_searched_time_from_the_closing_threshold(kind, x):
     f = flop(LATCH)
-    (case,) = latch.latch_cases(f, "rise", kind)
+    case, _ = latch.latch_cases(f, "rise", kind)
     point, meta = latch.latch_point(f, Ramps(), case, kind, x, 0.01e-9, 0.4e-9, "p0")
     enable, data = point.waves["GATE"], point.waves["D"]
     assert [e.level for e in enable.edges] == [1, 0, 1]
@@ -130,8 +144,34 @@ def test_a_latch_case_of_another_kind_fails():
 @pytest.mark.parametrize("kind, edge, takes, quiet", [
     ("setup", "rise", 1, False), ("setup", "fall", 0, True), ("hold", "rise", 0, True), ("hold", "fall", 1, False)])
 def test_gating_cases_by_hand(kind, edge, takes, quiet):
-    case = gate.gate_case(kind, edge)
-    assert (case["takes"], case["quiet"]) == (takes, quiet)
+    idle, running = gate.gate_cases(kind, edge)
+    for case in (idle, running):
+        assert (case["takes"], case["quiet"]) == (takes, quiet)
+    assert (idle["running"], running["running"]) == (False, True)
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
+@pytest.mark.parametrize("slew", [0.01e-9, 1.5e-9])
+def test_a_running_clock_pulses_a_period_before_the_measured_rise(kind, edge, slew):
+    idle, running = gate.gate_cases(kind, edge)
+    x = 40e-12
+    a, meta_a = gate.gating_point(GATE, Ramps(), idle, x, slew, 0.4e-9, "p0")
+    b, meta_b = gate.gating_point(GATE, Ramps(), running, x, slew, 0.4e-9, "p0")
+    clock, enable = b.waves["CLK"], b.waves["GATE"]
+    assert [e.level for e in clock.edges] == [1, 0, 1, 0, 1]
+    assert clock.edges[2].time - clock.edges[0].time >= gate.PERIOD - GRID
+    # the enable takes its first level while the clock is low, before the measured rise
+    first = idle["first"]
+    assert enable.start == 1 - first and enable.edges[0].level == first
+    assert clock.edges[1].end < enable.edges[0].start and enable.edges[0].end < clock.edges[2].start
+    # from the measured rise on, the bench is the idle clock's, moved in time
+    shift = clock.edges[2].time - a.waves["CLK"].edges[0].time
+    assert shift > 0
+    assert [e.time - shift for e in clock.edges[2:]] == pytest.approx([e.time for e in a.waves["CLK"].edges],
+                                                                       abs=GRID)
+    assert enable.edges[1].time - shift == pytest.approx(a.waves["GATE"].edges[0].time, abs=GRID)
+    assert meta_b["reference_time"] - shift == pytest.approx(meta_a["reference_time"], abs=GRID)
+    assert meta_b["quiet"] == meta_a["quiet"]
 
 
 @pytest.mark.parametrize("kind, edge, x", [("setup", "rise", 120e-12), ("setup", "fall", -30e-12),
@@ -177,9 +217,10 @@ def test_every_bench_of_the_grid_has_edges_apart(slew):
         for x in seq.bracket(Ramps(), slew, other):
             for kind in latch.KINDS:
                 for edge in ("rise", "fall"):
-                    (case,) = latch.latch_cases(f, edge, kind)
-                    built = [latch.latch_point(f, Ramps(), case, kind, x, slew, other, "p0"),
-                             gate.gating_point(GATE, Ramps(), gate.gate_case(kind, edge), x, slew, other, "p0")]
+                    built = [latch.latch_point(f, Ramps(), case, kind, x, slew, other, "p0")
+                             for case in latch.latch_cases(f, edge, kind)]
+                    built += [gate.gating_point(GATE, Ramps(), case, x, slew, other, "p0")
+                              for case in gate.gate_cases(kind, edge)]
                     for point, _ in built:
                         for pin, wave in point.waves.items():
                             wave.check(pin)
@@ -323,3 +364,13 @@ def latch_pulse(x, slew, pid):
 def seq_pulse_case(f):
     from netcorr.seq.vectors import pulse_cases
     return pulse_cases(f)[0]
+
+
+def test_each_history_has_its_own_line_in_the_report():
+    from netcorr.library.report import _case_label
+    opened, open_since = (c.record() for c in latch.latch_cases(flop(LATCH), "rise", "hold"))
+    idle, running = gate.gate_cases("hold", "fall")
+    assert _case_label("latch", opened) == "stores 0, quiet"
+    assert _case_label("latch", open_since) == "stores 0, quiet, open since the operating point"
+    assert _case_label("clock_gate", idle) == "takes 1, clock idle"
+    assert _case_label("clock_gate", running) == "takes 1, clock running"

@@ -21,6 +21,7 @@ KINDS = ("setup", "hold", "recovery", "removal")
 EDGES = ("rise", "fall")
 ROW_KEYS = {"cell", "kind", "pin", "edge", "at_ps"}
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11}
+EDGE_S = 1e-18      # a row this close to an end index point is on it, s
 
 
 class BetweenError(ValueError):
@@ -117,12 +118,22 @@ def last_interval(row: Row, table) -> Row:
                0.5 * (constrained[-2] + constrained[-1]), "last interval")
 
 
+def inside(row: Row, table) -> bool:
+    """Whether a row lies within the table's index in both axes. A row on an end index point is
+    inside: 10 ps from a file and 0.01 ns from a Liberty differ in the last bit."""
+    related, constrained, _ = table
+    return all(axis[0] - EDGE_S <= x <= axis[-1] + EDGE_S
+               for axis, x in ((related, row.related), (constrained, row.constrained)))
+
+
 def judged(row: Row, table, searched: float) -> dict:
     """A row's Liberty value (bilinear, as STA reads it), the search's value, their miss as a ratio
     to the specification's bound and its sense: a Liberty value below the search's lets a late
     edge pass, and is optimistic."""
     related, constrained, values = table
-    written = bilinear(related, constrained, values, row.related, row.constrained)
+    # a row inside by EDGE_S is read on the end index point
+    at = [min(max(x, axis[0]), axis[-1]) for axis, x in ((related, row.related), (constrained, row.constrained))]
+    written = bilinear(related, constrained, values, *at)
     return dict(cell=row.cell, kind=row.kind, pin=row.pin, edge=row.edge, source=row.source,
                 related_s=row.related, constrained_s=row.constrained, liberty_s=written, searched_s=searched,
                 ratio=miss_ratio(written, searched, BOUND_PCT, BOUND_S),
@@ -154,8 +165,7 @@ def check(rows: list[Row], lib_path: Path, corner: str, build: Path, runner: Run
             written[row.table] = liberty_table(lib, row)
     points = rows + [last_interval(Row(*key, 0.0, 0.0), table) for key, table in written.items()]
     for p in points:
-        related, constrained, _ = written[p.table]
-        if not (related[0] <= p.related <= related[-1] and constrained[0] <= p.constrained <= constrained[-1]):
+        if not inside(p, written[p.table]):
             raise BetweenError(f"{full_name(p.cell)} {p.kind} {p.pin} {p.edge}: ({p.related * 1e12:g} ps, "
                                f"{p.constrained * 1e12:g} ps) lies outside the written table")
     kit = inputs.kit(kit_name, [corner], sorted({p.cell for p in points}))

@@ -10,6 +10,7 @@ from ..drivers.output import edge_from_json
 from ..drivers.resistance import RULES
 from ..files import atomic_write
 from ..seq.search import CHECK_SHARE, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, PUSH_OUT, QUIET_LIMIT, RESOLUTION, SearchError, TOLERANCE
+from ..seq import gate
 from ..seq.tables import checked_point
 from ..wires.ladder import SECTIONS
 from ..wires.line import CLASSES
@@ -67,6 +68,17 @@ def _spread(values: list[list[float]]) -> str:
     return f"{min(flat) * 1e12:.1f}, {max(flat) * 1e12:.1f}"
 
 
+def _case_label(kind: str, case: dict) -> str:
+    """A case's line in a report: what the measured edge stores (a clock gate: the level its latch
+    takes), whether the output stays still, and the history that sets the state."""
+    if kind == "clock_gate":
+        return (f"takes {case['takes']}" + (", quiet" if case["quiet"] else "")
+                + (", clock running" if case["running"] else ", clock idle"))
+    history = "" if case.get("clocked", True) else (", open since the operating point" if kind == "latch"
+                                                     else ", clock idle")
+    return f"stores {case['stores']}" + (", quiet" if case["quiet"] else "") + history
+
+
 def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
     """The sequential cells' constraints, pulse widths, pin capacitances and second simulations."""
     L = [f"# Flip-flops, latch and clock gate at {cond.corner} ({cond.vdd:g} V, {cond.temp:g} C)", "",
@@ -81,7 +93,11 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
          "edge, long enough for a late edge as the latch resolves. Each value is the least time that holds, "
          "found by a search that runs every point of a table in lockstep (regula falsi where both ends have a "
          f"push-out, bisection elsewhere) to a bracket of {TOLERANCE * 1e12:g} ps, and the largest over the "
-         "cases that sensitise the pin (a select pin has one for each level it can store). Times between the "
+         "cases that sensitise the pin: a select pin has one for each level it can store, a clear one after a "
+         "clock pulse under it and one with the clock idle, a latch's data one with the enable opened shortly "
+         "before the closing edge and one with it open since the operating point, and a clock gate's enable one "
+         "with the clock idle low and one with it running (a pulse at least "
+         f"{gate.PERIOD * 1e9:g} ns before the measured rise, the enable at its other level). Times between the "
          "pins' input thresholds, in ps. A table starts on the index points "
          f"{', '.join(_ps(s) for s in CONSTRAINT_SLEWS)} ps on both pins; every midpoint (either axis, or the "
          "centre) is searched in the same way, and an interval is split at a midpoint that misses bilinear "
@@ -112,9 +128,7 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
             if len(t["cases"]) < 2:
                 continue
             for c in t["cases"]:
-                case = c["case"]
-                what = (f"stores {case['stores']}" + (", quiet" if case["quiet"] else "")
-                        + ("" if case.get("clocked", True) else ", clock idle"))
+                what = _case_label(f.kind, c["case"])
                 L.append(f"- {t['kind']} {t['pin']} {t['edge']}, {what}: {_checked(t, c['values'])}; "
                          f"{_spread(c['values'])}")
         L += ["", "A clock pulse's least width is the largest over every data vector that moves the state (a "

@@ -16,18 +16,26 @@ from .search import (BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, CONSTRAINT_STEP
 from .tables import CONSTRAINT_GRIDS, FlopTables, constraint_check_decks, pulse_check_decks, run_checks
 
 KINDS = ("setup", "hold")
+PERIOD = 7e-9       # the running clock's least period, s
 
 
-def gate_case(kind: str, edge: str) -> dict:
-    """A gating check's case: the enable's first and second level, and whether the clock's rising
-    edge must pass a pulse (the level it takes is 1) or leave the output still."""
+def gate_case(kind: str, edge: str, running: bool = False) -> dict:
+    """A gating check's case: the enable's first and second level, whether the clock's rising
+    edge must pass a pulse (the level it takes is 1) or leave the output still, and the clock's
+    history: idle low from the operating point, or running (one pulse a period before the measured
+    rise, with the enable at its other level)."""
     if kind not in KINDS:
         raise SearchError(f"a gating check is setup or hold, not {kind!r}")
     if edge not in ("rise", "fall"):
         raise SearchError(f"an edge is rise or fall, not {edge!r}")
     first, second = (0, 1) if edge == "rise" else (1, 0)
     takes = second if kind == "setup" else first
-    return dict(kind=kind, edge=edge, first=first, second=second, takes=takes, quiet=takes == 0)
+    return dict(kind=kind, edge=edge, first=first, second=second, takes=takes, quiet=takes == 0, running=running)
+
+
+def gate_cases(kind: str, edge: str) -> list[dict]:
+    """A gating check's cases: the clock idle, then running."""
+    return [gate_case(kind, edge, running) for running in (False, True)]
 
 
 def _after_pulse(g: ClockGate, cond: Conditions, waves: dict, clock_ramp: float, free_from: float) -> float:
@@ -43,17 +51,33 @@ def gating_point(g: ClockGate, cond: Conditions, case: dict, x: float, clock_sle
                  pid: str) -> tuple[Point, dict]:
     """A try of a gating check: the enable moves ``x`` before the clock's rising threshold (setup)
     or ``x`` after it (hold). The clock is low from the start, so the latch is open and the
-    DC solution holds its first level. A passed pulse must come within the push-out and last
-    the high phase; a still output must stay within QUIET_LIMIT through the high phase and the
-    fall, which last RESOLUTION at least."""
+    DC solution holds its first level; where the case's clock runs, it pulses once with the
+    enable at its other level, which then moves to its first while the clock is low, and the
+    measured rise comes at least a period after the pulse's. A passed pulse must come within the
+    push-out and last the high phase; a still output must stay within QUIET_LIMIT through the high
+    phase and the fall, which last RESOLUTION at least."""
     rc, enable_ramp = ramp(cond, clock_slew), ramp(cond, enable_slew)
     lo, hi = bracket(cond, clock_slew, enable_slew)
     early = case["kind"] == "setup"
     lead = (hi if early else -lo) + enable_ramp
     trail = (-lo if early else hi) + enable_ramp
-    waves = {g.clock: Wave(0), g.enable: Wave(case["first"])}
+    running = case["running"]
+    waves = {g.clock: Wave(0), g.enable: Wave(1 - case["first"] if running else case["first"])}
     clock = waves[g.clock]
-    clock.to(20e-12 + MARGIN + lead + rc / 2, 1, rc)
+    free = 20e-12
+    earliest = 0.0
+
+    # running clock
+    if running:
+        side = ramp(cond, SIDE_SLEW)
+        first_rise = 20e-12 + max(rc, side)
+        clock.to(first_rise, 1, rc)
+        clock.to(first_rise + max(SETTLE, rc + MARGIN), 0, rc)
+        waves[g.enable].to(clock.last.end + side / 2 + MARGIN, case["first"], side)
+        free = waves[g.enable].last.end
+        earliest = first_rise + PERIOD
+
+    clock.to(max(free + MARGIN + lead + rc / 2, earliest), 1, rc)
     t2 = clock.last.time
     rising = clock.last.start + cond.in_mid("rise") * rc
     crossing = rising - x if early else rising + x
@@ -116,13 +140,13 @@ def _judge(cond: Conditions):
 
 def constraint_jobs(kit: Kit, cond: Conditions, g: ClockGate, netlist: Path) -> tuple[object, list[tuple[dict, tuple]]]:
     """The deck builder and each table's fields and search job: setup and hold of the enable
-    against the clock's rise, per edge of the enable, one case a table."""
+    against the clock's rise, per edge of the enable, with the clock idle and running."""
     deck_of = _deck_of(kit, cond, g, netlist, "gating check search")
     return deck_of, [
-        (dict(pin=g.enable, related=g.clock, related_edge="rise", kind=case["kind"], edge=case["edge"]),
-         ([case], lambda n, row, case=case: _group_name(g, case, row, cond),
+        (dict(pin=g.enable, related=g.clock, related_edge="rise", kind=kind, edge=edge),
+         (gate_cases(kind, edge), lambda n, row, kind=kind, edge=edge: _group_name(g, kind, edge, n, row, cond),
           lambda case, x, a, b, pid: gating_point(g, cond, case, x, a, b, pid)))
-        for case in (gate_case(kind, edge) for kind in KINDS for edge in ("rise", "fall"))]
+        for kind in KINDS for edge in ("rise", "fall")]
 
 
 def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, netlist: Path,
@@ -133,8 +157,8 @@ def constraint_tables(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, 
     return searched_tables(runner, cond, deck_of, jobs, related, constrained, f"gating checks {g.cell} {cond.corner}")
 
 
-def _group_name(g: ClockGate, case: dict, row: str, cond: Conditions) -> str:
-    return f"gating_{case['kind']}_{g.cell}_{g.enable}_{case['edge']}_{row}_{cond.corner}"
+def _group_name(g: ClockGate, kind: str, edge: str, n: int, row: str, cond: Conditions) -> str:
+    return f"gating_{kind}_{g.cell}_{g.enable}_{edge}_{n}_{row}_{cond.corner}"
 
 
 def pulse_tables(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, netlist: Path,
@@ -185,10 +209,10 @@ def pin_capacitances(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, n
 
 def check_decks(kit: Kit, cond: Conditions, g: ClockGate, netlist: Path, table: dict):
     """A gating table's second simulation at its checked grid point."""
-    case = gate_case(table["kind"], table["edge"])
     return constraint_check_decks(cond, _deck_of(kit, cond, g, netlist, "gating check"),
                                   f"check_gating_{table['kind']}_{full_name(g.cell)}_{table['edge']}_{cond.corner}",
-                                  table, [case], lambda case, x, a, b, pid: gating_point(g, cond, case, x, a, b, pid))
+                                  table, gate_cases(table["kind"], table["edge"]),
+                                  lambda case, x, a, b, pid: gating_point(g, cond, case, x, a, b, pid))
 
 
 def second_simulations(runner: Runner, kit: Kit, cond: Conditions, g: ClockGate, netlist: Path,

@@ -14,9 +14,10 @@ KINDS = ("setup", "hold")
 
 
 def latch_cases(f: Flop, edge: str, kind: str) -> list[Case]:
-    """The one case of a setup or hold of the latch's data against the enable's fall. Setup: the
-    data moves to its second level while the latch is open, and the closing edge must store it.
-    Hold: the data moves after the closing edge, and the output must stay still."""
+    """The cases of a setup or hold of the latch's data against the enable's fall, one a history
+    of the enable: opened shortly before the closing edge, and open since the operating point.
+    Setup: the data moves to its second level while the latch is open, and the closing edge must
+    store it. Hold: the data moves after the closing edge, and the output must stay still."""
     if kind not in KINDS:
         raise SearchError(f"a latch constraint is setup or hold, not {kind!r}")
     if edge not in ("rise", "fall"):
@@ -25,25 +26,27 @@ def latch_cases(f: Flop, edge: str, kind: str) -> list[Case]:
     a, b = (0, 1) if edge == "rise" else (1, 0)
     stores = b if kind == "setup" else a
     return [Case(pin=pin, edge=edge, setting={pin: a}, before={pin: a}, state=a, stores=stores, after={pin: b},
-                 quiet=kind == "hold")]
+                 quiet=kind == "hold", clocked=opened) for opened in (True, False)]
 
 
 def latch_point(f: Flop, cond: Conditions, case: Case, kind: str, x: float, enable_slew: float, data_slew: float,
                 pid: str) -> tuple[Point, dict]:
-    """A try of the latch: the enable opens it with the data at the case's first level, the data
-    moves ``x`` before the enable's closing threshold (setup) or ``x`` after it (hold), and the
-    enable opens it again later with the data at its second level, which moves the output whatever
-    happened. A setup's delay runs from the data's threshold, as the output follows the data."""
+    """A try of the latch: the enable opens it with the data at the case's first level (or, unless
+    the case is clocked, holds it open from the operating point), the data moves ``x`` before the
+    enable's closing threshold (setup) or ``x`` after it (hold), and the enable opens it again later
+    with the data at its second level, which moves the output whatever happened. A setup's delay
+    runs from the data's threshold, as the output follows the data."""
     rc, rd, side = ramp(cond, enable_slew), ramp(cond, data_slew), ramp(cond, SIDE_SLEW)
     lo, hi = bracket(cond, enable_slew, data_slew)
     early = kind == "setup"
     lead = (hi if early else -lo) + rd
     trail = (-lo if early else hi) + rd
     pin = case.pin
-    waves = {f.clock: Wave(0), pin: Wave(case.setting[pin])}
+    waves = {f.clock: Wave(0 if case.clocked else 1), pin: Wave(case.setting[pin])}
     enable = waves[f.clock]
     t1 = 20e-12 + max(rc, side)
-    enable.to(t1, 1, rc)
+    if case.clocked:
+        enable.to(t1, 1, rc)
     settled = t1 + rc / 2 + SETTLE
     enable.to(settled + MARGIN + lead + rc / 2, 0, rc)
     t2 = enable.last.time

@@ -110,7 +110,9 @@ class Case:
     stores: int                     # the state the measured edge must store
     after: dict[str, int]           # the later edge's vector
     quiet: bool = False
-    clocked: bool = True            # a clock edge sets the state; else the clear alone, the clock idle
+    # a clock edge sets the state; else none does: the clear alone with the clock idle, or a latch
+    # open since the operating point
+    clocked: bool = True
 
     @property
     def levels(self) -> tuple[int, int]:

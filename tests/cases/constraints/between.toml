@@ -1,6 +1,6 @@
-# Points between the constraint tables' first index points (10, 400 and 1500 ps on both pins),
-# as STA reads them. Each row stays, whatever the tables' index points become; the check adds
-# the centre of each named table's last interval in both axes.
+# Points of the constraint tables as STA reads them, between the first index points (10, 400 and
+# 1500 ps on both pins) and where a second history of the latch or the clock gate moves the value. Each row stays, whatever the tables' index points become; the check
+# adds the centre of each named table's last interval in both axes.
 
 [[tt.row]]
 cell = "dfrtp_4"
@@ -127,3 +127,60 @@ kind = "hold"
 pin = "D"
 edge = "fall"
 at_ps = [205, 205]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "hold"
+pin = "GATE"
+edge = "fall"
+at_ps = [302.5, 10]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "hold"
+pin = "GATE"
+edge = "fall"
+at_ps = [351.25, 10]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "hold"
+pin = "GATE"
+edge = "fall"
+at_ps = [253.75, 10]
+
+[[tt.row]]
+cell = "dlclkp_2"
+kind = "hold"
+pin = "GATE"
+edge = "fall"
+at_ps = [400, 10]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "hold"
+pin = "D"
+edge = "fall"
+at_ps = [131.875, 10]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "setup"
+pin = "D"
+edge = "rise"
+at_ps = [1293.75, 1225]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "setup"
+pin = "D"
+edge = "rise"
+at_ps = [1293.75, 1362.5]
+
+[[tt.row]]
+cell = "dlxtp_1"
+kind = "setup"
+pin = "D"
+edge = "rise"
+at_ps = [1293.75, 1087.5]
+
