@@ -124,7 +124,7 @@ def test_latch_data_moves_the_searched_time_from_the_closing_threshold(kind, x):
     assert [e.level for e in enable.edges] == [1, 0, 1]
     closing = enable.crossing(1, 0.5)
     moved = data.crossing(0, 0.5)
-    # an edge starts on the 1 ps grid, so a try's time is good to half a picosecond
+    # an edge starts on the grid, so a try's time is good to half a grid step
     assert moved - closing == pytest.approx(-x if kind == "setup" else x, abs=GRID / 2 + 1e-15)
     assert meta["reference_time"] == pytest.approx(closing - x if kind == "setup" else closing + x)
     start, end = meta["window"]

@@ -12,7 +12,7 @@ from ..char.lineload import ladder_text
 from ..char.steps import first_lines, update_lines
 
 GAP = 1e-12             # least time between one edge's end and the next edge's start on a pin
-GRID = 1e-12            # edges start on a 1 ps grid, as in the buffers' benches
+GRID = 0.25e-12         # edges start on a 0.25 ps grid, finer than a constraint search's bracket
 # the largest step is a hair off whole picoseconds: where a run of full steps lands a rounding
 # error short of a source corner, ngspice 45 stops with a step too small. The step rule's
 # steps are whole picoseconds too and take the same skew.

@@ -17,7 +17,7 @@ SIDE_SLEW = 0.08e-9                               # table transition of the pins
 PUSH_OUT = 0.10                                   # a constraint holds to this push-out of clock-to-Q
 BRACKET = 0.6e-9                                  # the searched time spans this plus the two ramps either way, s
 ROUNDS = 24                                       # search rounds after the bracket, at most
-TOLERANCE = 1e-12                                 # a search stops when its bracket is this narrow, s
+TOLERANCE = 0.25e-12                              # a search stops when its bracket is this narrow, s
 CHECK_SHARE = 0.05                                # the second simulation moves a found value by this share
 RAIL = 0.1                                        # an output within this share of the swing is at its rail
 CONSTRAINT_STEP = 5e-12                            # largest step of a constraint or pulse point, s
@@ -109,7 +109,7 @@ def frame(f: Flop, cond: Conditions, setting: dict, before: dict, after: dict, c
     t2 = clock.last.time
     clock_in = clock.last.start + cond.in_mid("rise") * rc
     if move is not None:
-        # the edge's start moves to the grid, so the try's time is good to half a picosecond
+        # the edge's start moves to the grid, so the try's time is good to half a grid step
         waves[move.pin].to(centre(cond, clock_in + move.offset, move.level, move.ramp), move.level, move.ramp)
     fall = t2 + (high if high is not None else max(SETTLE, trail + MARGIN, rc + MARGIN))
     clock.to(fall, 0, rc)
