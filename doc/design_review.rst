@@ -458,8 +458,23 @@ pending row that the list lacks.
    * - I42
      - Constraint tables on 3 x 3 index points missed the bound between them, up to 7.0 times.
      - high
-     - Constraint axes split where a midpoint misses the bound; a bench searches between
+     - Constraint axes split where a midpoint misses half the bound; a bench searches between
        points against the written Liberty.
      - tests/test_seq.py::test_a_bend_gets_index_points_until_its_midpoints_hold,
        tests/test_between.py::test_the_liberty_value_at_the_first_centre_by_hand and
+       signoff's spec row constraint_between.
+   * - I48
+     - Latch and clock-gate tables came from one history; a running clock or a gate open
+       since the operating point needed up to 3.9 ps more.
+     - high
+     - Each of their tables is the larger over both histories.
+     - tests/test_quiet.py::test_a_running_clock_pulses_a_period_before_the_measured_rise,
+       tests/test_quiet.py::test_a_latch_open_since_the_operating_point_closes_as_the_opened_one and
+       signoff's spec row constraint_between.
+   * - I49
+     - Constraint midpoints held, but points between them and the index points missed, up to
+       1.17 bounds.
+     - high
+     - Constraint intervals split at half the bound, as the delay tables'.
+     - tests/test_seq.py::test_a_constraint_midpoint_under_the_bound_but_past_half_of_it_splits and
        signoff's spec row constraint_between.

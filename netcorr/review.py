@@ -14,7 +14,7 @@ from .pending import parse_rows
 REVIEW_IDS = ("O1", "O2", "O3", "O4", "O5", "O6", "L1", "L2", "L3",
               "B1", "B2", "B3", "B4", "B5", "R2-1", "R2-2", "R2-3",
               "D1", "F1", "M1", "M2", "M3", "M4", "M5", "C1", "C2", "C3", "C4", "C5", "D3-1", "D3-2", "D3-3", "D3-4", "D3-5",
-              "D4-4", "I41", "I42")
+              "D4-4", "I41", "I42", "I48", "I49")
 COLUMNS = ("id", "failing case", "severity", "fix or reason for none", "covered by")
 SEVERITIES = ("high", "medium", "low")
 NODE_ID = re.compile(r"tests/[\w/.-]+\.py::[\w\[\]:.-]+")

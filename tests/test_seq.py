@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from netcorr.char.nldm import miss_ratio
+from netcorr.char.table import bilinear
 from netcorr.seq import search as seq
 from netcorr.seq import tables as seq_char
 from netcorr.seq.function import Expression, FunctionError
@@ -471,13 +473,28 @@ def test_a_single_point_grid_is_not_refined(monkeypatch):
 
 
 @pytest.mark.parametrize("ratio, splits", [(0.99, False), (1.01, True)])
-def test_a_midpoint_just_past_the_bound_splits(ratio, splits):
+def test_a_midpoint_just_past_half_the_bound_splits(ratio, splits):
     from netcorr.char import nldm
     slews, loads = [0.0, 1.0], [0.0, 1.0]
     table = {"value": [[1e-9, 1e-9], [1e-9, 1e-9]]}
-    found = 1e-9 / (1 - ratio * nldm.BOUND_PCT / 100)
+    found = 1e-9 / (1 - ratio * nldm.TARGET_PCT / 100)
     checks = [dict(slew=0.5, load=0.0, kind="slew", i=0, j=None)]
-    results, split_s, _ = nldm.judge(slews, loads, table, checks, {(0.5, 0.0): {"value": found}}, ("value",),
-                                     target_at=(nldm.BOUND_PCT, nldm.BOUND_S))
+    results, split_s, _ = nldm.judge(slews, loads, table, checks, {(0.5, 0.0): {"value": found}}, ("value",))
     assert bool(split_s) == splits
-    assert results[0]["bound_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert results[0]["target_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert results[0]["bound_ratio"] == pytest.approx(ratio * nldm.TARGET_PCT / nldm.BOUND_PCT, rel=1e-9)
+
+
+def test_a_constraint_midpoint_under_the_bound_but_past_half_of_it_splits(monkeypatch):
+    # a bow on the constrained axis between 400 and 1500 ps, 7 ps deep at 950 ps: 0.7 of the bound
+    # there, so only a split at half the bound adds 950 ps, and the quarter points then hold
+    def bow(a, b):
+        u = (b - 0.95e-9) / 0.55e-9
+        return 200e-12 - (7e-12 * (1 - u * u) if b > 0.4e-9 else 0.0)
+
+    jobs = surface(monkeypatch, [bow])
+    (table,) = seq.constraint_search(Runner(), None, lambda points, name: name, jobs, SLEWS, SLEWS, "test")
+    assert any(x == pytest.approx(0.95e-9, abs=1e-18) for x in table["constrained_slews"])
+    for b in (0.675e-9, 0.8125e-9, 1.225e-9):
+        written = bilinear(table["related_slews"], table["constrained_slews"], table["values"], 0.205e-9, b)
+        assert miss_ratio(written, bow(0.205e-9, b), 5.0, 2e-12) < 0.5

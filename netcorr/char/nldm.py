@@ -218,11 +218,10 @@ def midpoints(slews: list[float], loads: list[float]) -> list[dict]:
                for i, s in enumerate(smid) for j, c in enumerate(cmid)])
 
 
-def judge(slews, loads, tables, checks, values, quantities=QUANTITIES,
-          target_at=(TARGET_PCT, TARGET_S)) -> tuple[list[dict], set[int], set[int]]:
-    """Each check's worst miss over the tables, against the target (``target_at``, a share in %
-    and seconds) and the bound, and the intervals to split: a slew midpoint that misses splits its
-    slew interval, a load midpoint its load interval, a centre both."""
+def judge(slews, loads, tables, checks, values, quantities=QUANTITIES) -> tuple[list[dict], set[int], set[int]]:
+    """Each check's worst miss over the tables, against the target and the bound, and the
+    intervals to split: a slew midpoint that misses the target splits its slew interval, a load
+    midpoint its load interval, a centre both."""
     results, split_s, split_c = [], set(), set()
     for ck in checks:
         s, c = ck["slew"], ck["load"]
@@ -230,7 +229,7 @@ def judge(slews, loads, tables, checks, values, quantities=QUANTITIES,
         for q in quantities:
             table_v = bilinear(slews, loads, tables[q], s, c)
             sim_v = values[(s, c)][q]
-            target.append((miss_ratio(table_v, sim_v, *target_at), q))
+            target.append((miss_ratio(table_v, sim_v, TARGET_PCT, TARGET_S), q))
             bound.append((miss_ratio(table_v, sim_v, BOUND_PCT, BOUND_S), q))
         rt, qt = max(target)
         rb, qb = max(bound)

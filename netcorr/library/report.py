@@ -101,9 +101,10 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
          "pins' input thresholds, in ps. A table starts on the index points "
          f"{', '.join(_ps(s) for s in CONSTRAINT_SLEWS)} ps on both pins; every midpoint (either axis, or the "
          "centre) is searched in the same way, and an interval is split at a midpoint that misses bilinear "
-         f"interpolation by more than the specification's bound, max({BOUND_PCT:g} %, {BOUND_S * 1e12:g} ps), "
-         f"for up to {MAX_ROUNDS} rounds and {MAX_POINTS} points an axis. 'Worst between points' is the last "
-         "round's largest miss as a ratio to that bound (pass <= 1); a cell with a table past it is left out of "
+         f"interpolation by more than half the specification's bound, max({TARGET_PCT:g} %, "
+         f"{TARGET_S * 1e12:g} ps), for up to {MAX_ROUNDS} rounds and {MAX_POINTS} points an axis. 'Worst "
+         "between points' is the last round's largest miss as a ratio to the bound, "
+         f"max({BOUND_PCT:g} %, {BOUND_S * 1e12:g} ps) (pass <= 1); a cell with a table past it is left out of "
          "the Liberty.", ""]
     for f in flops:
         L += [f"## {f.cell}", ""]

@@ -475,7 +475,7 @@ def point_values(runner: Runner, cond: Conditions, deck_of, jobs: list, wanted: 
 def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, related, constrained,
                       stage: str) -> list[dict]:
     """Constraint tables over related x constrained transition, refined as the delay tables are:
-    every table's midpoints searched, and an interval split where a midpoint misses the
+    every table's midpoints searched, and an interval split where a midpoint misses half the
     specification's bound, for up to nldm.MAX_ROUNDS rounds and nldm.MAX_POINTS points an axis.
     Every table's searches of a round run side by side. Returns each table's axes, values (the
     largest over its cases), each case's values and rounds, its rounds of refinement and its last
@@ -512,10 +512,7 @@ def constraint_search(runner: Runner, cond: Conditions, deck_of, jobs: list, rel
             values = [[memo[t][(a, b)]["value"] for b in c] for a in r]
             found = {(ck["slew"], ck["load"]): {"value": memo[t][(ck["slew"], ck["load"])]["value"]}
                      for ck in checks[t]}
-            # split at the bound itself, not at half of it as the delay tables do: each midpoint
-            # here is a whole search, not one simulation
-            results, split_r, split_c = nldm.judge(r, c, {"value": values}, checks[t], found, ("value",),
-                                                   target_at=(nldm.BOUND_PCT, nldm.BOUND_S))
+            results, split_r, split_c = nldm.judge(r, c, {"value": values}, checks[t], found, ("value",))
             checks[t] = results
             grown = nldm.grow(r, c, split_r, split_c)
             if grown is None or rounds[t] >= nldm.MAX_ROUNDS:

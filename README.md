@@ -25,13 +25,16 @@ Built so far:
   high pulse, with its `latch` group; the clock gate's CLK-to-GCLK tables (GATE held high),
   GATE's setup and hold against CLK's rise as clock-gating checks, CLK's least low pulse, with
   the kit's `clock_gating_integrated_cell`, statetable and pin flags; the Q and GCLK driver
-  models. Where the output must stay still (removal, the latch's hold, GCLK with GATE low
-  across CLK's rise) a constraint holds while the output's peak excursion stays within 10 % of
-  Vdd over a window of at least 2 ns from the edge, long enough for a late edge as a latch
-  resolves; each search and each pulse width is checked again at one point. A constraint table
-  starts on 10, 400 and 1500 ps on both pins and gains an index point wherever a search at a
-  midpoint misses bilinear interpolation by more than the specification's bound (the delay
-  tables split at half of it); `netcorr constraint-between` searches again the points of
+  models. Each latch and clock-gate constraint is the larger over two histories: GATE opened
+  shortly before its closing edge or open since the operating point, and CLK idle low or
+  running (a pulse at least 7 ns before the checked rise). Where the output must stay still
+  (removal, the latch's hold, GCLK with GATE low across CLK's rise) a constraint holds while
+  the output's peak excursion stays within 10 % of Vdd over a window of at least 2 ns from the
+  edge, long enough for a late edge as a latch resolves; each search and each pulse width is
+  checked again at one point. A constraint table starts on 10, 400 and 1500 ps on both pins
+  and gains an index point wherever a search at a midpoint misses bilinear interpolation by
+  more than half the specification's bound, as the delay tables do; `netcorr
+  constraint-between` searches again the points of
   `tests/cases/constraints/between.toml` and the centre of each named table's last interval and
   judges the written Liberty there (`reports/between_tt.md`);
 - the drivers' Ceff Thevenin: the cell's own tables give the ramp (t0, Trise) at Ceff of the line's
