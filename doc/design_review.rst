@@ -473,8 +473,10 @@ pending row that the list lacks.
        signoff's spec row constraint_between.
    * - I49
      - Constraint midpoints held, but points between them and the index points missed, up to
-       1.17 bounds.
+       1.11 bounds.
      - high
-     - Constraint intervals split at half the bound, as the delay tables'.
-     - tests/test_seq.py::test_a_constraint_midpoint_under_the_bound_but_past_half_of_it_splits and
+     - Constraint intervals split at half the bound, as the delay tables', the worst first
+       where an axis is full; searches stop at a 0.25 ps bracket.
+     - tests/test_seq.py::test_a_constraint_midpoint_under_the_bound_but_past_half_of_it_splits,
+       tests/test_char.py::test_a_capped_axis_takes_its_worst_splits_first and
        signoff's spec row constraint_between.

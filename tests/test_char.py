@@ -37,7 +37,7 @@ def test_bilinear_surface_needs_no_split():
     assert len(checks) == 2 * 3 + 3 * 2 + 2 * 2
     res, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks,
                              values_of(plane, [(k["slew"], k["load"]) for k in checks]))
-    assert ss == set() and sc == set()
+    assert not ss and not sc
     assert max(r["bound_ratio"] for r in res) < 1e-9
 
 
@@ -53,7 +53,7 @@ def test_a_miss_splits_only_its_interval(bump, split_s, split_c):
     bump = key(checks, *bump)
     vals[bump]["d_fall"] = plane(*bump) * 1.026
     res, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks, vals)
-    assert (ss, sc) == (split_s, split_c)
+    assert (set(ss), set(sc)) == (split_s, split_c)
     worst = nldm.worst_of(res)
     assert (worst["slew"], worst["load"], worst["quantity"]) == (bump[0], bump[1], "d_fall")
     # by hand: |x - 1.026 x| / (5 % of 1.026 x) = 0.026 / 0.0513 (the values here exceed 40 ps)
@@ -67,7 +67,7 @@ def test_just_inside_the_target_needs_no_split():
     k = key(checks, 55e-12, 10e-15)
     vals[k]["s_rise"] = plane(*k) * 1.024
     _, ss, sc = nldm.judge(SLEWS, LOADS, tables_of(plane), checks, vals)
-    assert ss == set() and sc == set()
+    assert not ss and not sc
 
 
 def curved(s, c):
@@ -229,3 +229,14 @@ def test_the_sample_liberty_says_what_its_sequential_tables_leave_out(constraint
     assert ("--no-gating" in request.options()) == (not gating)
     note = char._note(request, [SimpleNamespace(kind=k) for k in kinds])
     assert note == " ".join(getattr(char, f"{n}_NOTE") for n in notes)
+
+
+@pytest.mark.parametrize("order", [(0.6, 3.0), (3.0, 0.6)])
+def test_a_capped_axis_takes_its_worst_splits_first(order):
+    slews = [float(k) for k in range(nldm.MAX_POINTS - 1)]
+    first, last = order
+    grown_s, grown_c = nldm.grow(slews, [0.0, 1.0], {0: first, len(slews) - 2: last}, {})
+    # room for one point: the interval that misses more gets it, whichever end it is at
+    assert len(grown_s) == nldm.MAX_POINTS and grown_c == [0.0, 1.0]
+    added = (set(grown_s) - set(slews)).pop()
+    assert added == (0.5 if first > last else len(slews) - 1.5)

@@ -198,11 +198,16 @@ def characterise(runner: Runner, kit: Kit, cond: Conditions, cell: str, inpin: s
                      worst_between=worst_of(results))
 
 
-def grow(slews: list[float], loads: list[float], split_s: set[int], split_c: set[int]):
+def _worst_first(split: dict[int, float]) -> list[int]:
+    return sorted(split, key=lambda i: (-split[i], i))
+
+
+def grow(slews: list[float], loads: list[float], split_s: dict[int, float], split_c: dict[int, float]):
     """Both axes with the midpoints of their split intervals added, up to MAX_POINTS an axis, or
-    None where nothing is added."""
-    grow_s = [_mid(slews[i], slews[i + 1]) for i in sorted(split_s)][: MAX_POINTS - len(slews)]
-    grow_c = [_mid(loads[j], loads[j + 1]) for j in sorted(split_c)][: MAX_POINTS - len(loads)]
+    None where nothing is added. ``split_s`` and ``split_c`` map an interval to its worst miss
+    against the target; where an axis has room for fewer than asked, the worst go first."""
+    grow_s = [_mid(slews[i], slews[i + 1]) for i in _worst_first(split_s)][: MAX_POINTS - len(slews)]
+    grow_c = [_mid(loads[j], loads[j + 1]) for j in _worst_first(split_c)][: MAX_POINTS - len(loads)]
     if not (grow_s or grow_c):
         return None
     return sorted(slews + grow_s), sorted(loads + grow_c)
@@ -218,11 +223,11 @@ def midpoints(slews: list[float], loads: list[float]) -> list[dict]:
                for i, s in enumerate(smid) for j, c in enumerate(cmid)])
 
 
-def judge(slews, loads, tables, checks, values, quantities=QUANTITIES) -> tuple[list[dict], set[int], set[int]]:
+def judge(slews, loads, tables, checks, values, quantities=QUANTITIES) -> tuple[list[dict], dict[int, float], dict[int, float]]:
     """Each check's worst miss over the tables, against the target and the bound, and the
-    intervals to split: a slew midpoint that misses the target splits its slew interval, a load
-    midpoint its load interval, a centre both."""
-    results, split_s, split_c = [], set(), set()
+    intervals to split with their worst miss against the target: a slew midpoint that misses the
+    target splits its slew interval, a load midpoint its load interval, a centre both."""
+    results, split_s, split_c = [], {}, {}
     for ck in checks:
         s, c = ck["slew"], ck["load"]
         target, bound = [], []
@@ -237,9 +242,9 @@ def judge(slews, loads, tables, checks, values, quantities=QUANTITIES) -> tuple[
                             target_quantity=qt, target_ratio=rt))
         if rt > 1.0:
             if ck["kind"] in ("slew", "centre"):
-                split_s.add(ck["i"])
+                split_s[ck["i"]] = max(split_s.get(ck["i"], 0.0), rt)
             if ck["kind"] in ("load", "centre"):
-                split_c.add(ck["j"])
+                split_c[ck["j"]] = max(split_c.get(ck["j"], 0.0), rt)
     return results, split_s, split_c
 
 

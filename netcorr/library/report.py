@@ -32,7 +32,9 @@ def write_char_report(path: Path, arcs: list[ArcTables], pins: dict, missed: lis
          f"Index grid: the project's own 7 x 7 start; an interval is split at its midpoint where a fresh "
          f"ngspice run at a midpoint (either axis, or the centre) misses bilinear interpolation by more than "
          f"max({TARGET_PCT:g} %, {TARGET_S * 1e12:g} ps) (half the specification's arc bound of "
-         f"max({BOUND_PCT:g} %, {BOUND_S * 1e12:g} ps)). 'Worst between points' is the last round's largest "
+         f"max({BOUND_PCT:g} %, {BOUND_S * 1e12:g} ps)), for up to {MAX_ROUNDS} rounds and {MAX_POINTS} points "
+         f"an axis, the worst misses first where an axis has no room for all. 'Worst between points' is the "
+         f"last round's largest "
          f"miss over all midpoints and the four tables, as a ratio to the specification's bound (pass <= 1).",
          "",
          "| cell | arc | rounds | input transitions (ps) | loads (fF) | worst between points | at (slew ps, load fF, table) | input pin rise / fall (fF) |",
@@ -102,7 +104,8 @@ def write_flop_report(path: Path, flops: list, cond: Conditions, run: str):
          f"{', '.join(_ps(s) for s in CONSTRAINT_SLEWS)} ps on both pins; every midpoint (either axis, or the "
          "centre) is searched in the same way, and an interval is split at a midpoint that misses bilinear "
          f"interpolation by more than half the specification's bound, max({TARGET_PCT:g} %, "
-         f"{TARGET_S * 1e12:g} ps), for up to {MAX_ROUNDS} rounds and {MAX_POINTS} points an axis. 'Worst "
+         f"{TARGET_S * 1e12:g} ps), for up to {MAX_ROUNDS} rounds and {MAX_POINTS} points an axis, the worst "
+         "misses first where an axis has no room for all. 'Worst "
          "between points' is the last round's largest miss as a ratio to the bound, "
          f"max({BOUND_PCT:g} %, {BOUND_S * 1e12:g} ps) (pass <= 1); a cell with a table past it is left out of "
          "the Liberty.", ""]

@@ -33,7 +33,8 @@ Built so far:
   edge, long enough for a late edge as a latch resolves; each search and each pulse width is
   checked again at one point. A constraint table starts on 10, 400 and 1500 ps on both pins
   and gains an index point wherever a search at a midpoint misses bilinear interpolation by
-  more than half the specification's bound, as the delay tables do; `netcorr
+  more than half the specification's bound, as the delay tables do (up to 13 points an axis,
+  the worst misses first); `netcorr
   constraint-between` searches again the points of
   `tests/cases/constraints/between.toml` and the centre of each named table's last interval and
   judges the written Liberty there (`reports/between_tt.md`);
