@@ -12,23 +12,23 @@ earlier runs follow, each with the figures that later issues used.
 
    * - stage
      - plan's share
-     - run AA, 2 cores
+     - run AC, 2 cores
      - share from run T
    * - installs (apt, pip into ``.venv``)
      - 2 min
-     - 0.6 min (36 s)
+     - 0.7 min (41 s)
      - 2 min
-   * - unit tests (``make test``, 1036 tests)
+   * - unit tests (``make test``, 1051 tests)
      - 4 min
-     - 1.8 min (105 s)
+     - 1.9 min (112 s)
      - 4 min
    * - characterisation of CI's sample (``make char-sample``)
      - 22 min
-     - 14.2 min (851 s)
+     - 15.5 min (928 s)
      - 23 min
    * - line studies, held-out points (``make lines``)
      - 8 min
-     - 5.7 min (343 s)
+     - 5.5 min (332 s)
      - 10 min
    * - paths, CI's sample
      - 10 min
@@ -36,11 +36,11 @@ earlier runs follow, each with the figures that later issues used.
      - 10 min
    * - signoff checks other than faults
      - 4 min
-     - 0.3 min (15 s)
+     - 0.2 min (11 s)
      - 2 min
    * - faults (five, side by side)
      - 8 min
-     - 2.9 min (171 s)
+     - 2.6 min (155 s)
      - 6 min
    * - margin
      - 2 min
@@ -48,11 +48,38 @@ earlier runs follow, each with the figures that later issues used.
      - 3 min
    * - **total**
      - **60 min**
-     - **25.4 min (1522 s)**
+     - **26.4 min (1581 s)**
      - **60 min**
 
-Run AA ends at 25.4 minutes. The shares from run T stand; run W, on a slower machine, is
+Run AC ends at 26.4 minutes. The shares from run T stand; run W, on a slower machine, is
 the figure to plan the paths' stage against (50.4 minutes, 60.4 with the paths' 10).
+
+Run AC: searches to 0.25 ps and the latch's and clock gate's second histories
+-------------------------------------------------------------------------------
+
+**Run AC** (the tree of 30da297, the code of this change before its library) is
+``.ci/run`` on a cold clone with the settings of run P (``HOME`` an empty folder,
+``CI=true``, ``taskset -c 0,1``), while the named run's searches ran on cores 2 to 7:
+1581 s, ``SIGNOFF PASS`` and a clean pending check. Installs 41 s, ``make test`` 112 s
+(1051 tests), ``make char-sample`` 928 s (tt 521 s of tables, pin capacitance and line
+loads and 46 s of drivers, 1071 s of ngspice in 442 processes; ss 312 s and 41 s, 708 s in
+240), ``make lines`` 332 s, ``signoff run`` 166 s (the five faults 155 s of it).
+
+- The searches stop at a 0.25 ps bracket on a 0.25 ps edge grid, where they stopped at
+  1 ps: CI's sample at tt starts 442 ngspice processes against the 423 of runs AA and AB,
+  for the checked point of each constraint table and the pulse widths. Its ss sample has
+  no constraint search and starts the same 240.
+- The clock gate's second history and the split at half the bound cost the named run
+  alone: CI's sample leaves the gating checks to it (``--no-gating``), and a table of one
+  checked point has no interval to split.
+
+The named run at tt of this method ran each flop in a build of its own beside the others
+on one cache, 8 cores in all (cores 2 to 7 while run AC ran). dlxtp_1 took 10417 s of
+ngspice in 4857 processes and dlclkp_2 11115 s in 4510, each about 2 h of wall time;
+dfrtp_4 took 2 h as well, on a cache that held its first 12 minutes. sdfxtp_1 and edfxtp_1
+were stopped after 2 h in their third refinement round of up to five, with 3528 and 2789
+decks done. The repeaters took 2635 s in 615 processes. ``netcorr char`` over the
+repeaters, dfrtp_4, dlxtp_1 and dlclkp_2 then wrote the library from the cache in 143 s.
 
 Run AA: the kit domain's corner sets and the refined constraint tables
 ------------------------------------------------------------------------

@@ -42,7 +42,7 @@ def cmd_char(args) -> int:
 
 def cmd_constraint_between(args) -> int:
     from .files import atomic_write
-    from .library.between import check, read_rows, report
+    from .library.between import ROW_FILE, check, read_rows, report
     from .spice.run import Runner
 
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
@@ -54,8 +54,10 @@ def cmd_constraint_between(args) -> int:
     runner = Runner(Path(args.build), jobs=args.jobs, lane=f"between_{corner}")
     results = check(rows, lib, corner, Path(args.build), runner, args.kit)
     out = _reports(args) / f"between_{corner}.md"
-    atomic_write(out, "\n".join(report(results, lib, _lines_run(f"netcorr constraint-between --corner {corner}",
-                                                                   runner.jobs))) + "\n")
+    # a row file other than the committed one is named in the report
+    rows_given = "" if Path(args.rows) == ROW_FILE else f" --rows {args.rows}"
+    atomic_write(out, "\n".join(report(results, lib, _lines_run(f"netcorr constraint-between --corner {corner}"
+                                                                   f"{rows_given}", runner.jobs))) + "\n")
     worst = max(results, key=lambda r: r["ratio"])
     print(f"netcorr constraint-between: {sum(r['ratio'] > 1 for r in results)} of {len(results)} points past the "
           f"bound, the worst {worst['cell']} {worst['kind']} {worst['pin']} {worst['edge']} at "

@@ -177,3 +177,15 @@ def test_a_point_outside_the_written_table_fails(tmp_path, capsys):
                  "--build", str(tmp_path / "build")]) == 1
     assert "lies outside the written table" in capsys.readouterr().err
 
+
+
+def test_a_row_file_other_than_the_committed_one_is_named_in_the_report(tmp_path, monkeypatch):
+    from netcorr.library import between
+    rows = rows_file(tmp_path, ROW)
+    lib = tmp_path / "made_up.lib"
+    lib.write_text(LIBERTY)
+    found = judged(Row("dfrtp_4", "recovery", "RESET_B", "rise", 205e-12, 950e-12), table(), 0.0)
+    monkeypatch.setattr(between, "check", lambda *args, **kw: [found])
+    assert main(["constraint-between", "--corner", "tt", "--rows", str(rows), "--lib", str(lib),
+                 "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports")]) == 0
+    assert f"--rows {rows}`" in (tmp_path / "reports" / "between_tt.md").read_text()

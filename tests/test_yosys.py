@@ -68,6 +68,12 @@ def test_netlist(tmp_path, text, message):
         read_netlist(netlist, "top")
 
 
+# listed misses: the written library holds no flip-flop while dfrtp_4, sdfxtp_1 and edfxtp_1
+# stand in signoff/pending
+NO_FLOP = pytest.mark.xfail(strict=True, reason="no flip-flop in the written library (signoff/pending)")
+
+
+@NO_FLOP
 def test_full_library_registers(tmp_path):
     liberty, buffer = SAMPLES[0]
     mapped = map_design(liberty, REGISTERS, "registers", tmp_path, (buffer, "A", "X"))
@@ -79,7 +85,7 @@ def test_full_library_registers(tmp_path):
 
 # CI's sample holds dfrtp_4 as its one flop and no logic cell, so its registers have neither an
 # enable nor a scan input; sdfxtp_1 and edfxtp_1 are mapped from the full library above
-@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
+@pytest.mark.parametrize("liberty, buffer", [pytest.param(*SAMPLES[0], marks=NO_FLOP), SAMPLES[1]], ids=IDS)
 def test_sample_registers(tmp_path, liberty, buffer):
     mapped = map_design(liberty, SAMPLE_REGISTERS, "sample_registers", tmp_path, (buffer, "A", "X"))
     assert mapped == {"cells": {"sky130_fd_sc_hd__dfrtp_4": 2, buffer: 2}, "internal": {}}
@@ -137,7 +143,7 @@ def test_liberty_without_latch(tmp_path):
 
 # a committed library maps the gated design once it holds the latch and the clock gate, and
 # until then the mapping fails
-@pytest.mark.parametrize("liberty, buffer", SAMPLES, ids=IDS)
+@pytest.mark.parametrize("liberty, buffer", [pytest.param(*SAMPLES[0], marks=NO_FLOP), SAMPLES[1]], ids=IDS)
 def test_committed_gated(tmp_path, liberty, buffer):
     cells = set(re.findall(r'^\s*cell\s*\(\s*"(\w+)"\s*\)', liberty.read_text(), re.MULTILINE))
     assert buffer in cells

@@ -19,7 +19,8 @@ Built so far:
   checked again at one point), the least pulse of the clock and the clear, each pin's
   capacitance, and the Q driver models (`reports/flops_CORNER.md`); the ff groups and the
   pins' functions come from the kit's Liberty, and Yosys maps a small design onto the
-  written Liberty;
+  Liberty that holds them (CI's sample; the written full library holds none of them now,
+  below);
 - the latch dlxtp_1 and the clock gate dlclkp_2 at tt and ss, in the same report: the latch's
   GATE-to-Q and open D-to-Q tables, setup and hold of D against GATE's fall and GATE's least
   high pulse, with its `latch` group; the clock gate's CLK-to-GCLK tables (GATE held high),
@@ -76,7 +77,12 @@ What the brief asks for and is not built yet, or misses, stands in `signoff/pend
 ss corner's Liberty is among them: with the flops in, its median error against the kit's ss
 tables passes signoff's limit of 25 %, so it is left out of the written library; the
 corner gap study (`netcorr gap`, `reports/gap.md`) measures how much of that the kit's
-layout capacitance explains.
+layout capacitance explains. The written tt library holds the repeaters, dlxtp_1 and
+dlclkp_2. dfrtp_4 is left out: its recovery table misses the bound between index points with
+13 on each axis. sdfxtp_1 and edfxtp_1 are not built yet by the method above. The ss reports
+come from an earlier run, before the latch's and the clock gate's second histories, the
+split at half the bound and the searches to 0.25 ps. All of these stand in
+`signoff/pending`.
 
 li1 is drawn, extracted and in the line study, but it is no path or repeater layer: a few
 hundred um of it is 15 to 30 kohm.
@@ -153,7 +159,8 @@ and checks the pending list. CI's sample (`make char-sample`, architecture secti
 sdfxtp_1, edfxtp_1, dlxtp_1, dlclkp_2's gating checks and low pulse, the full constraint
 tables and the six lines that chose the method (reported as seen beside the fresh ones, not
 judged) are the named run's; the committed full Liberty `lib/netcorr_tt.lib` is what the
-Yosys test reads for them. Job counts follow
+Yosys test reads for them, and its register mappings are listed misses while it holds no
+flip-flop. Job counts follow
 the CPU affinity, so `taskset -c 0,1 .ci/run` runs two workers.
 
 ## Reports and bad inputs
