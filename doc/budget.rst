@@ -73,6 +73,11 @@ loads and 46 s of drivers, 1071 s of ngspice in 442 processes; ss 312 s and 41 s
   alone: CI's sample leaves the gating checks to it (``--no-gating``), and a table of one
   checked point has no interval to split.
 
+**Run AD** (f78ef8c, with the regenerated library) is the same on a cold clone with
+nothing else running: 1426 s, ``SIGNOFF PASS`` and a clean pending check (installs 36 s,
+tests 103 s with 1051 passed and 3 listed misses, characterisation 808 s, line studies
+312 s, ``signoff run`` 165 s).
+
 The named run at tt of this method ran each flop in a build of its own beside the others
 on one cache, 8 cores in all (cores 2 to 7 while run AC ran). dlxtp_1 took 10417 s of
 ngspice in 4857 processes and dlclkp_2 11115 s in 4510, each about 2 h of wall time;
