@@ -178,7 +178,6 @@ def test_a_point_outside_the_written_table_fails(tmp_path, capsys):
     assert "lies outside the written table" in capsys.readouterr().err
 
 
-
 def test_a_row_file_other_than_the_committed_one_is_named_in_the_report(tmp_path, monkeypatch):
     from netcorr.library import between
     rows = rows_file(tmp_path, ROW)

@@ -70,7 +70,8 @@ def test_netlist(tmp_path, text, message):
 
 # listed misses: the written library holds no flip-flop while dfrtp_4, sdfxtp_1 and edfxtp_1
 # stand in signoff/pending
-NO_FLOP = pytest.mark.xfail(strict=True, reason="no flip-flop in the written library (signoff/pending)")
+NO_FLOP = pytest.mark.xfail(strict=True, reason="dfrtp_4, sdfxtp_1 and edfxtp_1 are out of lib/netcorr_tt.lib "
+                                                "(signoff/pending)")
 
 
 @NO_FLOP
